@@ -23,23 +23,30 @@ from aldep import align, codes, energy, eye, prbs, stimulus, waveform  # noqa: E
 UI         = 78.125e-12
 WORD       = 8 * UI
 T0         = 200e-12          # first rising edge of every bench clock at its source
-WORDS      = 26               # 208 bits of PRBS7
+WORDS      = 22               # 176 bits of PRBS7
+EYE_WORDS  = 8                # bits of the eye search before the codes are known
 EDGE       = 15e-12           # 20-80% edge of bench sources
 SOURCE_OHM = 100
-STEP       = 0.5e-12
+STEP       = 1e-12
 
 I_LINE     = 6.25e-3          # aggressor and strobe bench current
 C_TX_BENCH = 200e-15          # bench pad capacitance at the aggressors' and strobe's tx
 
 # When each serialiser input takes word m, in 1.6 GHz periods after the
 # word's first clock edge T0 + m * WORD (inside the input's allowed window).
-DATA_START = {"standin": [-0.25] * 4 + [0.25] * 4}
+DATA_START = {"standin": [-0.25] * 4 + [0.25] * 4, "cells": [0.05] * 8}
 
 # clock load of the byte's seven other lanes on each strobe phase
 OTHER_LANES_CLOCK_FF = 7 * 3.0 + 30.0
 
 TERMINATION_NODE = "xbus.dq_t"   # victim side of the bus's 40 ohm termination
 TERMINATION_OHM  = 40.0
+
+LOAD_AT    = T0             # the bench toggles the delay line's load pin once
+RTL_INPUT_FF = 1.0            # deserialiser outputs into the controller's flip-flops
+
+STROBE_SETTLE = LOAD_AT + 1.2e-9  # the load pin's handshake has taken the code by then
+STROBE_WINDOW = 8 * UI
 
 SKIP_BITS  = 16               # start-up bits left out of the eye
 DROP_WORDS = 3                # received words before the pipeline is full
@@ -48,8 +55,9 @@ MAX_SLIP   = 8 * 8
 
 def parse():
     parser = argparse.ArgumentParser(description="lane bench")
-    parser.add_argument("--standin", action="store_true",
-                        help="behavioural bring-up stand-ins in place of the cells (never signed off)")
+    parser.add_argument("--standin", default="",
+                        help="comma-separated blocks replaced by behavioural bring-up stand-ins "
+                             "(ser8, drv, vref_dac, slicer, strobe_rx, strobe_dly, clk_dist, des); never signed off")
     return parser.parse_args()
 
 
@@ -70,15 +78,29 @@ class Corner:
         self.name = os.environ.get("SIGNOFF_CORNER", "?")
 
 
-def cell_files(netlist):
-    """Parent cell files: every cells/*.sp whose subcircuit the netlist lacks."""
-    leaves = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text()))
-    parents = []
+def subcircuits(text):
+    """{name: text} of every subcircuit in a netlist."""
+    return {match[1].lower(): match[0] for match in
+            re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)}
+
+
+def circuit_text(netlist, standin):
+    """Leaves from the netlist, parents from cells/, and the named stand-ins in their place."""
+    leaves = subcircuits(netlist.read_text())
+    parts = [text for name, text in leaves.items() if name not in standin]
     for path in sorted((ROOT / "cells").glob("*.sp")):
-        name = re.search(r"(?im)^\.subckt\s+(\S+)", path.read_text())
-        if name and name[1] not in leaves:
-            parents.append(path)
-    return parents
+        for name, text in subcircuits(path.read_text()).items():
+            if name not in leaves and name not in standin:
+                parts.append(text)
+    if standin:
+        stand = (ROOT / "benches" / "standin.sp").read_text()
+        parts += re.findall(r"(?m)^\.model .*$", stand)
+        found = subcircuits(stand)
+        unknown = standin - set(found)
+        if unknown:
+            raise SystemExit(f"lane: no stand-in for {', '.join(sorted(unknown))}")
+        parts += [found[name] for name in sorted(standin)]
+    return "\n\n".join(parts) + "\n"
 
 
 def run_ngspice(deck_text, name, folder, results):
@@ -117,66 +139,96 @@ def tie(code, width, prefix):
     return [f"{'vdd' if bit else '0'}" for bit in codes.code_bits(code, width)]
 
 
-def lane_deck(corner, bits, swing, vref_e, vref_o, delay, t_stop, standin, t_launch):
-    lines = [f"* ALDEP lane at {corner.name}", f".include {corner.header}"]
-    if standin:
-        lines += [f".include {ROOT / 'benches' / 'standin.sp'}"]
-    else:
-        lines += [f".include {corner.netlist}"] + [f".include {path}" for path in cell_files(corner.netlist)]
-    lines += [f".include {ROOT / 'benches' / 'channel.sp'}", ""]
+def deck_head(corner, standin, title):
+    (corner.folder / "circuit.sp").write_text(circuit_text(corner.netlist, standin))
+    return [f"* {title} at {corner.name}", f".include {corner.header}", f".include {corner.folder / 'circuit.sp'}",
+            f".include {ROOT / 'benches' / 'channel.sp'}", "",
+            "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Vterm vterm 0 {vddq}", ""]
 
-    # supplies
-    lines += ["Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Vterm vterm 0 {vddq}", ""]
 
-    # bench clocks
+def device_lines(bits, swing, t_stop, standin, t_launch):
+    """Bench clocks and words, the device's serialiser and driver, the bus and aggressors."""
+    lines = []
     for name, freq in (("ck1g6", 1.6e9), ("ck3g2", 3.2e9), ("ck6g4", 6.4e9)):
         lines.append(source(name, name, stimulus.pwl_clock(freq, T0, t_stop, 0, "vdd", EDGE)))
 
-    # serialiser inputs: d_k carries bit 8m + k of word m
-    start = DATA_START["standin" if standin else "cells"]
+    # d_k carries bit 8m + k of word m
+    start = DATA_START["standin" if "ser8" in standin else "cells"]
     for k in range(8):
-        lane_bits = bits[k::8]
         t0 = T0 + start[k] * WORD
-        lines.append(source(f"d{k}", f"d{k}", stimulus.pwl_bits(lane_bits, WORD, t0, 0, "vdd", EDGE)))
+        lines.append(source(f"d{k}", f"d{k}", stimulus.pwl_bits(bits[k::8], WORD, t0, 0, "vdd", EDGE)))
 
-    # device
     swing_pins = " ".join(tie(swing, 7, "c"))
     lines += ["", "xser d0 d1 d2 d3 d4 d5 d6 d7 ck1g6 ck3g2 ck6g4 ser_q ser_qb vdd 0 ser8",
-              f"xdrv ser_q ser_qb vdd {swing_pins} dq_tx vdd vddq 0 drv", ""]
-
-    # bus, aggressors and strobe
-    lines += ["xbus dq_tx dq_rx ag1_tx ag1_rx ag2_tx ag2_rx vterm 0 bus",
-              "xstb dqs_tx dqs_rx dqsb_tx dqsb_rx vterm 0 strobe_bus"]
+              f"xdrv ser_q ser_qb vdd {swing_pins} dq_tx vdd vddq 0 drv", "",
+              "xbus dq_tx dq_rx ag1_tx ag1_rx ag2_tx ag2_rx vterm 0 bus"]
     for name, shift in (("ag1", 40), ("ag2", 80)):
         aggressor = np.roll(bits, -shift)
         lines.append(source(name, f"{name}_tx", stimulus.pwl_current_bits(aggressor, UI, t_launch, I_LINE, EDGE), volts=False))
         lines.append(f"C{name} {name}_tx 0 {C_TX_BENCH:g}")
-    strobe = np.arange(len(bits) + 8) % 2
-    lines.append(source("dqs", "dqs_tx", stimulus.pwl_current_bits(strobe, UI, t_launch, I_LINE, EDGE), volts=False))
-    lines.append(source("dqsb", "dqsb_tx", stimulus.pwl_current_bits(1 - strobe, UI, t_launch, I_LINE, EDGE), volts=False))
-    lines += [f"Cdqs dqs_tx 0 {C_TX_BENCH:g}", f"Cdqsb dqsb_tx 0 {C_TX_BENCH:g}", ""]
+    return lines + [""]
 
-    # controller
+
+def strobe_lines(n_bits, delay, t_launch, standin):
+    """Strobe pair from bench current sources, the strobe bus, receiver, delay line and spine."""
+    strobe = np.arange(n_bits + 8) % 2
     delay_pins = " ".join(tie(delay, 7, "c"))
-    vref_pins = " ".join(tie(vref_e, 6, "e") + tie(vref_o, 6, "o"))
-    dly_params = f" td={20e-12 + delay * 1e-12:g}" if standin else ""
-    lines += ["xsrx dqs_rx dqsb_rx sclk sclkb vdd 0 strobe_rx",
-              f"xdly sclk sclkb {delay_pins} ld ie io vdd 0 strobe_dly{dly_params}",
-              "xdist ie io clk_e clk_o vdd 0 clk_dist",
-              f"Cbyte_e clk_e 0 {OTHER_LANES_CLOCK_FF * 1e-15:g}",
-              f"Cbyte_o clk_o 0 {OTHER_LANES_CLOCK_FF * 1e-15:g}",
-              f"xvref {vref_pins} vref_e vref_o vddq vdd 0 vref_dac",
-              "xse dq_rx vref_e clk_e se seb vdd 0 slicer",
-              "xso dq_rx vref_o clk_o so sob vdd 0 slicer",
-              "xdes se so clk_e clk_o q0 q1 q2 q3 q4 q5 q6 q7 rck vdd 0 des"]
-    lines += [f"Cq{k} q{k} 0 1f" for k in range(8)] + ["Crck rck 0 2f"]
-    lines.append(source("ld", "ld", f"0 0 {T0:g} 0 {T0 + 20e-12:g} {{vdd}}"))
+    dly_params = f" td={20e-12 + delay * 1e-12:g}" if "strobe_dly" in standin else ""
+    return ["xstb dqs_tx dqs_rx dqsb_tx dqsb_rx vterm 0 strobe_bus",
+            source("dqs", "dqs_tx", stimulus.pwl_current_bits(strobe, UI, t_launch, I_LINE, EDGE), volts=False),
+            source("dqsb", "dqsb_tx", stimulus.pwl_current_bits(1 - strobe, UI, t_launch, I_LINE, EDGE), volts=False),
+            f"Cdqs dqs_tx 0 {C_TX_BENCH:g}", f"Cdqsb dqsb_tx 0 {C_TX_BENCH:g}",
+            "xsrx dqs_rx dqsb_rx sclk sclkb vdd 0 strobe_rx",
+            f"xdly sclk sclkb {delay_pins} ld ie io vdd 0 strobe_dly{dly_params}",
+            source("ld", "ld", f"0 0 {LOAD_AT:g} 0 {LOAD_AT + 2 * EDGE:g} {{vdd}}"),
+            "xdist ie io clk_e clk_o vdd 0 clk_dist",
+            f"Cbyte_e clk_e 0 {OTHER_LANES_CLOCK_FF * 1e-15:g}",
+            f"Cbyte_o clk_o 0 {OTHER_LANES_CLOCK_FF * 1e-15:g}", ""]
 
+
+def receiver_lines(vref_e, vref_o):
+    vref_pins = " ".join(tie(vref_e, 6, "e") + tie(vref_o, 6, "o"))
+    lines = [f"xvref {vref_pins} vref_e vref_o vddq vdd 0 vref_dac",
+             "xse dq_rx vref_e clk_e se seb vdd 0 slicer",
+             "xso dq_rx vref_o clk_o so sob vdd 0 slicer",
+             "xdes se so clk_e clk_o q0 q1 q2 q3 q4 q5 q6 q7 rck vdd 0 des"]
+    return lines + [f"Cq{k} q{k} 0 {RTL_INPUT_FF * 1e-15:g}" for k in range(8)] + [f"Crck rck 0 {2 * RTL_INPUT_FF * 1e-15:g}", ""]
+
+
+def tail_lines(t_stop, vectors, name):
+    return ["", f".tran {STEP:g} {t_stop:g} 0 {STEP:g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=10", "run", f"wrdata {name} {' '.join(vectors)}", ".endc", ".end", ""]
+
+
+def lane_deck(corner, bits, swing, vref_e, vref_o, delay, t_stop, standin, t_launch):
+    lines = deck_head(corner, standin, "ALDEP lane")
+    lines += device_lines(bits, swing, t_stop, standin, t_launch)
+    lines += strobe_lines(len(bits), delay, t_launch, standin)
+    lines += receiver_lines(vref_e, vref_o)
     vectors = ["v(dq_tx)", "v(dq_rx)", "v(clk_e)", "v(clk_o)", "v(rck)"] + [f"v(q{k})" for k in range(8)]
     vectors += ["i(vdd)", "i(vddq)", f"v({TERMINATION_NODE})"]
-    lines += ["", f".tran {STEP:g} {t_stop:g} 0 {STEP:g}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=10", "run", f"wrdata lane.dat {' '.join(vectors)}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + tail_lines(t_stop, vectors, "lane.dat"))
+
+
+def eye_deck(corner, bits, swing, t_stop, standin, t_launch):
+    """Device, bus and the two slicers' inputs, for the eye at dq_rx before the codes are known."""
+    lines = deck_head(corner, standin, "ALDEP lane eye search")
+    lines += device_lines(bits, swing, t_stop, standin, t_launch)
+    lines += ["Vref_probe vref_probe 0 {0.82*vddq}",
+              "xse dq_rx vref_probe 0 se seb vdd 0 slicer",
+              "xso dq_rx vref_probe 0 so sob vdd 0 slicer"]
+    return "\n".join(lines + tail_lines(t_stop, ["v(dq_rx)"], "eye.dat"))
+
+
+def strobe_deck(corner, delay, t_stop, standin, t_launch):
+    """Strobe path alone with the lane's own slicer and deserialiser clock loads."""
+    lines = deck_head(corner, standin, "ALDEP strobe timing search")
+    lines += strobe_lines(int(t_stop / UI) + 8, delay, t_launch, standin)
+    lines += ["Vprobe probe 0 {0.8*vddq}",
+              "xse probe probe clk_e se seb vdd 0 slicer",
+              "xso probe probe clk_o so sob vdd 0 slicer",
+              "xdes 0 0 clk_e clk_o q0 q1 q2 q3 q4 q5 q6 q7 rck vdd 0 des"]
+    return "\n".join(lines + tail_lines(t_stop, ["v(clk_e)", "v(clk_o)"], "strobe.dat"))
 
 
 # -----------------------------------------------------------------------------
@@ -209,41 +261,94 @@ def termination_energy(t, columns, vddq, t0, t1):
     return energy.energy_pj_per_bit(t, [(vddq, current)], t0, t1, 1 / UI)
 
 
+def swing_code(corner):
+    """The code the swing calibration would apply, from the driver bench's search."""
+    import driver as driver_bench
+    paths = {"header": corner.header, "netlist": corner.netlist}
+    text = driver_bench.simulate(driver_bench.table_deck(paths), "swing_table", corner.folder)
+    pad, _ = driver_bench.read_code_table(text)
+    vddq = driver_bench.read_one(text, "vddq_row")
+    target = vddq - driver_bench.read_one(text, "target_row")
+    return driver_bench.calibration_code(vddq - pad, target)
+
+
 # -----------------------------------------------------------------------------
 # main
 # -----------------------------------------------------------------------------
+def eye_search(corner, bits, swing, standin, t_launch):
+    """Eye at dq_rx from the device and bus alone: vref code and the eye centre's time."""
+    t_stop = T0 + (EYE_WORDS + 1) * WORD
+    run_ngspice(eye_deck(corner, bits[:8 * EYE_WORDS], swing, t_stop, standin, t_launch), "eye", corner.folder, ["eye.dat"])
+    t, columns = waveform.read_wrdata(corner.folder / "eye.dat")
+    found = eye.measure_eye(t, columns["v(dq_rx)"], bits[:8 * EYE_WORDS], UI, T0, skip=SKIP_BITS, max_latency_ui=40)
+    if found.height <= 0:
+        raise SystemExit(f"lane: the eye at dq_rx is closed ({found.height * 1e3:.1f} mV) before the receiver")
+    return found, T0 + found.latency_ui * UI + found.phase
+
+
+def strobe_shift(corner, delay, centre, standin, t_launch):
+    """Extra delay, within half a UI, that would put the slicers' clock edges on the eye centre."""
+    t_stop = STROBE_SETTLE + STROBE_WINDOW
+    name = f"strobe_{delay}"
+    run_ngspice(strobe_deck(corner, delay, t_stop, standin, t_launch), name, corner.folder, ["strobe.dat"])
+    t, columns = waveform.read_wrdata(corner.folder / "strobe.dat")
+    edges = sampling_edges(t, columns, corner.vdd, STROBE_SETTLE)
+    if edges.size < 8:
+        raise SystemExit(f"lane: the strobe path gave {edges.size} clock edges at code {delay}")
+    return codes.sampling_shift(edges, UI, centre)
+
+
+def delay_search(corner, centre, standin, t_launch):
+    """Delay code that samples at the eye centre, from runs of the strobe path alone.
+
+    A step of eight codes stays under half a UI, so its shift unwraps; that
+    slope then unwraps the full range, and the chosen code is checked and
+    refined once with the local slope.
+    """
+    if "strobe_dly" in standin:
+        return int(np.clip(64 + round(strobe_shift(corner, 64, centre, standin, t_launch) / 1e-12), 0, 127))
+    wrap = lambda value: (value + UI / 2) % UI - UI / 2
+    shift = {code: strobe_shift(corner, code, centre, standin, t_launch) for code in (0, 8)}
+    slope = -wrap(shift[8] - shift[0]) / 8
+    if not slope > 0:
+        raise SystemExit(f"lane: the strobe delay does not rise with its code ({slope * 1e12:.2f} ps a code)")
+    shift[127] = strobe_shift(corner, 127, centre, standin, t_launch)
+    span = 127 * slope
+    span += wrap(shift[0] - shift[127] - span)
+    slope = span / 127
+
+    # targets at the code-0 delay plus the shift, plus any whole number of UI
+    targets = [shift[0] + k * UI for k in range(-3, 4)]
+    inside = [target for target in targets if 0 <= target <= span]
+    if not inside:
+        raise SystemExit(f"lane: no delay code reaches the eye centre (range {span * 1e12:.1f} ps)")
+    target = min(inside, key=lambda value: abs(value - span / 2))
+    code = int(np.clip(round(target / slope), 0, 127))
+    left = strobe_shift(corner, code, centre, standin, t_launch)
+    code = int(np.clip(code + round(left / slope), 0, 127))
+    print(f"strobe search: {slope * 1e12:.2f} ps a code, range {span * 1e12:.1f} ps, code {code}")
+    return code
+
+
 def main():
     options = parse()
+    standin = {name.strip().lower() for name in options.standin.split(",") if name.strip()}
     corner = Corner()
-    folder = corner.folder
     bits = prbs.prbs7(8 * WORDS)
     t_stop = T0 + (WORDS + 1) * WORD
-    t_launch = T0 + (15e-12 if options.standin else 0.0)
+    t_launch = T0 + (15e-12 if "ser8" in standin else 0.0)
 
-    swing = 64
-    delay = 64
-    vref = codes.vref_code(0.82 * corner.vddq, corner.vddq)[0]
+    # codes: swing from the driver's table, vref and delay from the eye and the strobe path
+    swing = 64 if "drv" in standin else swing_code(corner)
+    found, centre = eye_search(corner, bits, swing, standin, t_launch)
+    vref, clipped = codes.vref_code(found.centre, corner.vddq)
+    delay = delay_search(corner, centre, standin, t_launch)
+    print(f"eye search: {found.height * 1e3:.1f} mV at {found.centre * 1e3:.1f} mV, "
+          f"vref code {vref}{' (clipped)' if clipped else ''}, delay code {delay}")
 
-    # first pass: eye at the slicer input, then codes
-    deck = lane_deck(corner, bits, swing, vref, vref, delay, t_stop, options.standin, t_launch)
-    run_ngspice(deck, "lane_first", folder, ["lane.dat"])
-    t, columns = waveform.read_wrdata(folder / "lane.dat")
-    first = eye.measure_eye(t, columns["v(dq_rx)"], bits, UI, T0, skip=SKIP_BITS, max_latency_ui=40)
-    vref, clipped = codes.vref_code(first.centre, corner.vddq)
-    centre = T0 + first.latency_ui * UI + first.phase
-    edges = sampling_edges(t, columns, corner.vdd, T0 + SKIP_BITS * UI)
-    shift = codes.sampling_shift(edges, UI, centre)
-    print(f"first pass: eye {first.height * 1e3:.1f} mV, centre {first.centre * 1e3:.1f} mV, "
-          f"shift {shift * 1e12:.1f} ps, vref code {vref}{' (clipped)' if clipped else ''}")
-    if options.standin:
-        delay = int(np.clip(delay + round(shift / 1e-12), 0, 127))
-    else:
-        raise SystemExit("lane: delay search on the strobe cells is not written yet")
-
-    # final pass
-    deck = lane_deck(corner, bits, swing, vref, vref, delay, t_stop, options.standin, t_launch)
-    run_ngspice(deck, "lane", folder, ["lane.dat"])
-    t, columns = waveform.read_wrdata(folder / "lane.dat")
+    # the whole lane
+    run_ngspice(lane_deck(corner, bits, swing, vref, vref, delay, t_stop, standin, t_launch), "lane", corner.folder, ["lane.dat"])
+    t, columns = waveform.read_wrdata(corner.folder / "lane.dat")
     final = eye.measure_eye(t, columns["v(dq_rx)"], bits, UI, T0, skip=SKIP_BITS, max_latency_ui=40)
     serial = received_bits(t, columns, corner.vdd)
     match = align.align_bits(bits, serial, MAX_SLIP)
