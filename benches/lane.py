@@ -47,6 +47,7 @@ RTL_INPUT_FF = 1.0            # deserialiser outputs into the controller's flip-
 
 STROBE_SETTLE = LOAD_AT + 1.2e-9  # the load pin's handshake has taken the code by then
 STROBE_WINDOW = 8 * UI
+SEARCH_CODES  = (0, 8, 127)
 
 SKIP_BITS  = 16               # start-up bits left out of the eye
 DROP_WORDS = 3                # received words before the pipeline is full
@@ -103,25 +104,35 @@ def circuit_text(netlist, standin):
     return "\n\n".join(parts) + "\n"
 
 
-def run_ngspice(deck_text, name, folder, results):
-    """Run one deck; fail on any error or on a result file that is missing."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    for result in results:
-        (folder / result).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
-    bad = [line for line in done.stdout.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                        r"no such command|Unable to open", line)]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"lane: ngspice failed in {name} ({done.returncode}): {bad[:3]}; see {log}")
-    for result in results:
-        if not (folder / result).is_file() or (folder / result).stat().st_size == 0:
-            raise SystemExit(f"lane: {name} wrote no {result}; see {log}")
-    return done.stdout
+def run_ngspice(jobs, folder):
+    """Run decks side by side, one ngspice thread each in a folder of its own.
+
+    jobs is a list of (name, deck text, result file); returns the result
+    paths. Any error, a non-zero exit or a missing result fails the bench.
+    """
+    running = []
+    for name, text, result in jobs:
+        place = folder / name
+        place.mkdir(exist_ok=True)
+        (place / result).unlink(missing_ok=True)
+        (place / f"{name}.sp").write_text(text)
+        log = open(place / f"{name}.log", "w")
+        running.append((name, place, result, log,
+                        subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)))
+    paths = []
+    for name, place, result, log, process in running:
+        code = process.wait()
+        log.close()
+        text = (place / f"{name}.log").read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                            r"no such command|Unable to open", line)]
+        if code != 0 or bad:
+            raise SystemExit(f"lane: ngspice failed in {name} ({code}): {bad[:3]}; see {place / name}.log")
+        if not (place / result).is_file() or (place / result).stat().st_size == 0:
+            raise SystemExit(f"lane: {name} wrote no {result}; see {place / name}.log")
+        paths.append(place / result)
+    return paths
 
 
 # -----------------------------------------------------------------------------
@@ -140,7 +151,9 @@ def tie(code, width, prefix):
 
 
 def deck_head(corner, standin, title):
-    (corner.folder / "circuit.sp").write_text(circuit_text(corner.netlist, standin))
+    circuit = corner.folder / "circuit.sp"
+    if not circuit.exists():
+        circuit.write_text(circuit_text(corner.netlist, standin))
     return [f"* {title} at {corner.name}", f".include {corner.header}", f".include {corner.folder / 'circuit.sp'}",
             f".include {ROOT / 'benches' / 'channel.sp'}", "",
             "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Vterm vterm 0 {vddq}", ""]
@@ -196,7 +209,7 @@ def receiver_lines(vref_e, vref_o):
 
 
 def tail_lines(t_stop, vectors, name):
-    return ["", f".tran {STEP:g} {t_stop:g} 0 {STEP:g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+    return ["", ".options method=gear", f".tran {STEP:g} {t_stop:g} 0 {STEP:g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=10", "run", f"wrdata {name} {' '.join(vectors)}", ".endc", ".end", ""]
 
 
@@ -228,7 +241,7 @@ def strobe_deck(corner, delay, t_stop, standin, t_launch):
               "xse probe probe clk_e se seb vdd 0 slicer",
               "xso probe probe clk_o so sob vdd 0 slicer",
               "xdes 0 0 clk_e clk_o q0 q1 q2 q3 q4 q5 q6 q7 rck vdd 0 des"]
-    return "\n".join(lines + tail_lines(t_stop, ["v(clk_e)", "v(clk_o)"], "strobe.dat"))
+    return "\n".join(lines + tail_lines(t_stop, ["v(clk_e)", "v(clk_o)"], f"strobe_{delay}.dat"))
 
 
 # -----------------------------------------------------------------------------
@@ -275,57 +288,60 @@ def swing_code(corner):
 # -----------------------------------------------------------------------------
 # main
 # -----------------------------------------------------------------------------
-def eye_search(corner, bits, swing, standin, t_launch):
-    """Eye at dq_rx from the device and bus alone: vref code and the eye centre's time."""
+def eye_job(corner, bits, swing, standin, t_launch):
     t_stop = T0 + (EYE_WORDS + 1) * WORD
-    run_ngspice(eye_deck(corner, bits[:8 * EYE_WORDS], swing, t_stop, standin, t_launch), "eye", corner.folder, ["eye.dat"])
-    t, columns = waveform.read_wrdata(corner.folder / "eye.dat")
+    return ("eye", eye_deck(corner, bits[:8 * EYE_WORDS], swing, t_stop, standin, t_launch), "eye.dat")
+
+
+def eye_result(corner, path, bits):
+    """Eye at dq_rx from the device and bus alone, and the time of its centre."""
+    t, columns = waveform.read_wrdata(path)
     found = eye.measure_eye(t, columns["v(dq_rx)"], bits[:8 * EYE_WORDS], UI, T0, skip=SKIP_BITS, max_latency_ui=40)
     if found.height <= 0:
         raise SystemExit(f"lane: the eye at dq_rx is closed ({found.height * 1e3:.1f} mV) before the receiver")
     return found, T0 + found.latency_ui * UI + found.phase
 
 
-def strobe_shift(corner, delay, centre, standin, t_launch):
+def strobe_job(corner, delay, standin, t_launch):
+    return (f"strobe_{delay}", strobe_deck(corner, delay, STROBE_SETTLE + STROBE_WINDOW, standin, t_launch),
+            f"strobe_{delay}.dat")
+
+
+def strobe_shift(corner, path, centre):
     """Extra delay, within half a UI, that would put the slicers' clock edges on the eye centre."""
-    t_stop = STROBE_SETTLE + STROBE_WINDOW
-    name = f"strobe_{delay}"
-    run_ngspice(strobe_deck(corner, delay, t_stop, standin, t_launch), name, corner.folder, ["strobe.dat"])
-    t, columns = waveform.read_wrdata(corner.folder / "strobe.dat")
+    t, columns = waveform.read_wrdata(path)
     edges = sampling_edges(t, columns, corner.vdd, STROBE_SETTLE)
     if edges.size < 8:
-        raise SystemExit(f"lane: the strobe path gave {edges.size} clock edges at code {delay}")
+        raise SystemExit(f"lane: the strobe path gave {edges.size} clock edges in {path}")
     return codes.sampling_shift(edges, UI, centre)
 
 
-def delay_search(corner, centre, standin, t_launch):
+def wrap(value):
+    return (value + UI / 2) % UI - UI / 2
+
+
+def delay_code(shift, corner, centre, standin, t_launch):
     """Delay code that samples at the eye centre, from runs of the strobe path alone.
 
-    A step of eight codes stays under half a UI, so its shift unwraps; that
-    slope then unwraps the full range, and the chosen code is checked and
-    refined once with the local slope.
+    shift holds the shifts measured at codes 0, 8 and 127. A step of eight
+    codes stays under half a UI, so its shift unwraps; that slope unwraps the
+    full range, and the chosen code is checked and refined once with it.
     """
-    if "strobe_dly" in standin:
-        return int(np.clip(64 + round(strobe_shift(corner, 64, centre, standin, t_launch) / 1e-12), 0, 127))
-    wrap = lambda value: (value + UI / 2) % UI - UI / 2
-    shift = {code: strobe_shift(corner, code, centre, standin, t_launch) for code in (0, 8)}
     slope = -wrap(shift[8] - shift[0]) / 8
     if not slope > 0:
         raise SystemExit(f"lane: the strobe delay does not rise with its code ({slope * 1e12:.2f} ps a code)")
-    shift[127] = strobe_shift(corner, 127, centre, standin, t_launch)
     span = 127 * slope
     span += wrap(shift[0] - shift[127] - span)
     slope = span / 127
 
-    # targets at the code-0 delay plus the shift, plus any whole number of UI
-    targets = [shift[0] + k * UI for k in range(-3, 4)]
-    inside = [target for target in targets if 0 <= target <= span]
+    # the code-0 delay plus the shift, plus any whole number of UI
+    inside = [shift[0] + k * UI for k in range(-3, 4) if 0 <= shift[0] + k * UI <= span]
     if not inside:
         raise SystemExit(f"lane: no delay code reaches the eye centre (range {span * 1e12:.1f} ps)")
     target = min(inside, key=lambda value: abs(value - span / 2))
     code = int(np.clip(round(target / slope), 0, 127))
-    left = strobe_shift(corner, code, centre, standin, t_launch)
-    code = int(np.clip(code + round(left / slope), 0, 127))
+    path, = run_ngspice([strobe_job(corner, code, standin, t_launch)], corner.folder)
+    code = int(np.clip(code + round(strobe_shift(corner, path, centre) / slope), 0, 127))
     print(f"strobe search: {slope * 1e12:.2f} ps a code, range {span * 1e12:.1f} ps, code {code}")
     return code
 
@@ -340,15 +356,25 @@ def main():
 
     # codes: swing from the driver's table, vref and delay from the eye and the strobe path
     swing = 64 if "drv" in standin else swing_code(corner)
-    found, centre = eye_search(corner, bits, swing, standin, t_launch)
+    searches = [eye_job(corner, bits, swing, standin, t_launch)]
+    if "strobe_dly" not in standin:
+        searches += [strobe_job(corner, code, standin, t_launch) for code in SEARCH_CODES]
+    paths = run_ngspice(searches, corner.folder)
+    found, centre = eye_result(corner, paths[0], bits)
     vref, clipped = codes.vref_code(found.centre, corner.vddq)
-    delay = delay_search(corner, centre, standin, t_launch)
+    if "strobe_dly" in standin:
+        path, = run_ngspice([strobe_job(corner, 64, standin, t_launch)], corner.folder)
+        delay = int(np.clip(64 + round(strobe_shift(corner, path, centre) / 1e-12), 0, 127))
+    else:
+        shift = {code: strobe_shift(corner, path, centre) for code, path in zip(SEARCH_CODES, paths[1:])}
+        delay = delay_code(shift, corner, centre, standin, t_launch)
     print(f"eye search: {found.height * 1e3:.1f} mV at {found.centre * 1e3:.1f} mV, "
           f"vref code {vref}{' (clipped)' if clipped else ''}, delay code {delay}")
 
     # the whole lane
-    run_ngspice(lane_deck(corner, bits, swing, vref, vref, delay, t_stop, standin, t_launch), "lane", corner.folder, ["lane.dat"])
-    t, columns = waveform.read_wrdata(corner.folder / "lane.dat")
+    path, = run_ngspice([("lane", lane_deck(corner, bits, swing, vref, vref, delay, t_stop, standin, t_launch), "lane.dat")],
+                        corner.folder)
+    t, columns = waveform.read_wrdata(path)
     final = eye.measure_eye(t, columns["v(dq_rx)"], bits, UI, T0, skip=SKIP_BITS, max_latency_ui=40)
     serial = received_bits(t, columns, corner.vdd)
     match = align.align_bits(bits, serial, MAX_SLIP)

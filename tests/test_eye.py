@@ -78,7 +78,17 @@ def test_phase_counts_from_the_bit_start():
     assert eye.latency_ui == 4
     assert eye.phase == pytest.approx(42 / 64 * UI, abs=1e-18)
     assert eye.height == pytest.approx(0.2, abs=1e-9)
-    assert eye.width_ui == 53 / 64
+    # open everywhere but on the crossing, which lies 10/64 UI after the bit start
+    assert eye.width_ui == 63 / 64
+
+
+@pytest.mark.parametrize("shift", [0, 20, 32, 47])
+def test_width_does_not_stop_at_the_bit_start(shift):
+    # the same eye observed later by part of a UI keeps its width
+    t, v = nrz(isi_levels(BITS, 0.2, 0.04), latency=3)
+    eye = measure_eye(t + shift / 64 * UI, v, BITS, UI, T_FIRST, skip=2)
+    assert eye.width_ui == 60 / 64
+    assert eye.height == pytest.approx(0.16, abs=1e-9)
 
 
 @pytest.mark.parametrize("latency", [0, 16])

@@ -70,17 +70,25 @@ def measure_eye(t, v, bits, ui, t_first, skip=0, phases=64, max_latency_ui=16):
         raise ValueError(f"fewer than {MIN_LEVELS} ones or {MIN_LEVELS} zeros can be sampled")
     height, latency, p, low_one, high_zero, n_bits = best
 
-    # width at the centre level
+    # width at the centre level, up to one UI either side of the best instant
     centre = (low_one[p] + high_zero[p]) / 2
-    is_open = (low_one > centre) & (high_zero < centre)
+    span = np.arange(-phases, phases + 1) * ui / phases
+    instants = float(t_first) + (index + latency) * ui + offsets[p]
+    usable = (index >= skip) & (instants + span[0] >= t[0]) & (instants + span[-1] <= t[-1])
+    ones = usable & (bits == 1)
+    zeros = usable & (bits == 0)
     run = 0
-    if is_open[p]:
-        first = last = p
-        while first > 0 and is_open[first - 1]:
-            first -= 1
-        while last < phases - 1 and is_open[last + 1]:
-            last += 1
-        run = last - first + 1
+    if ones.sum() and zeros.sum():
+        low = np.interp(instants[ones, None] + span, t, v).min(axis=0)
+        high = np.interp(instants[zeros, None] + span, t, v).max(axis=0)
+        is_open = (low > centre) & (high < centre)
+        if is_open[phases]:
+            first = last = phases
+            while first > 0 and is_open[first - 1]:
+                first -= 1
+            while last < span.size - 1 and is_open[last + 1]:
+                last += 1
+            run = last - first + 1
 
     return Eye(
         height=float(height),

@@ -1,0 +1,25 @@
+* ---------------------------------------------------------------------------
+* dev_ref.sp         Device ratiometric taps with decoupling
+* ---------------------------------------------------------------------------
+
+.subckt dev_ref vddq vss t_cal t_dn t_up
+
+* ---------------------------------------------------------------------------
+* Ladder
+* ---------------------------------------------------------------------------
+* 20 kohm in all, 35 uA at tt. The leg taps sit midway between each leg's
+* plateau and final level on the simulated channel step, centred over the
+* tt, ss and ff corners.
+Rtop     vddq   t_up   {1.72k*rfac}   $ t_up  = 0.914 VDDQ
+Rup_dn   t_up   t_dn   {3.84k*rfac}   $ t_dn  = 0.722 VDDQ
+Rdn_cal  t_dn   t_cal  {1.58k*rfac}   $ t_cal = 0.643 VDDQ
+Rcal     t_cal  vss    {12.86k*rfac}
+
+* ---------------------------------------------------------------------------
+* Decoupling
+* ---------------------------------------------------------------------------
+Cup      t_up   vss    {500f*cfac}    $ 500 fF: a sense pair's kick moves the tap well under 1 mV
+Cdn      t_dn   vss    {500f*cfac}
+Ccal     t_cal  vss    {1p*cfac}      $ 1 pF: the calibration comparator's input pair is 16 times the slicer's
+
+.ends dev_ref

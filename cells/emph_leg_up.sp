@@ -1,0 +1,68 @@
+* ---------------------------------------------------------------------------
+* emph_leg_up.sp     Self-timed rising-edge emphasis leg
+* ---------------------------------------------------------------------------
+
+.subckt emph_leg_up pad en_b tap vddq vss
+
+* enable
+Nen_p    en     en_b   vddq   vddq   pmos_slvt  l=20n  nfin=6   $ 6 fins: drives the NAND's 28-fin en input
+Nen_n    en     en_b   vss    vss    nmos_slvt  l=20n  nfin=6
+
+* ---------------------------------------------------------------------------
+* Sense stage
+* ---------------------------------------------------------------------------
+* The tap sits near 0.91 VDDQ, so the pair runs at a high gate drive to keep
+* its tail clear of the loads. sense falls once the pad rises above tap, and
+* is clamped high while the leg is idle.
+Nin_pad  sense  pad    tail   vss    nmos_slvt  l=20n  nfin=4   $ 4 fins: 0.37 V of gate drive, tail at 0.27 V
+Nin_tap  mir    tap    tail   vss    nmos_slvt  l=20n  nfin=4   $ matches Nin_pad
+Ntail    tail   on     vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: about 80 uA for both stages
+Nld_dio  mir    mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ 12 fins: 0.28 V gate drive leaves the pair 0.15 V of drain
+Nld_out  sense  mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ matches Nld_dio
+Nclamp   sense  en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: holds an idle node
+
+* second stage: trip rises once sense falls below the balance level mir
+Nset     trip   sense  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: sense swings only to 0.4 V here
+Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: reference at an eighth of Nset's width
+Nref_d   nb     nb     vss    vss    nmos_slvt  l=20n  nfin=2
+Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: mirrors the reference 1:1 into trip
+
+* ---------------------------------------------------------------------------
+* Trip latch
+* ---------------------------------------------------------------------------
+Nclear   trip   en_b   vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: overrides the hold while en_b is high
+Ntb_p    tripb  trip   vddq   vddq   pmos_slvt  l=20n  nfin=2
+Ntb_n    tripb  trip   vss    vss    nmos_slvt  l=20n  nfin=10  $ 10 fins: the falling tripb is the switch-off edge
+Nhold    trip   tripb  vddq   vddq   pmos_rvt   l=20n  nfin=1   $ 1 fin RVT: weak, so the clear wins
+
+* tail enable, NOR of en_b and trip
+Non_pe   on_m   en_b   vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: series pair into one tail gate
+Non_pt   on     trip   on_m   vddq   pmos_slvt  l=20n  nfin=2
+Non_ne   on     en_b   vss    vss    nmos_slvt  l=20n  nfin=1
+Non_nt   on     trip   vss    vss    nmos_slvt  l=20n  nfin=1
+
+* ---------------------------------------------------------------------------
+* Leg gate and leg
+* ---------------------------------------------------------------------------
+Nnd_pe   gp     en     vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: leg off when en_b rises
+Nnd_pt   gp     tripb  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: the 7 fF leg gate, once trip rises
+Nnd_ne   gp     en     nd     vss    nmos_slvt  l=20n  nfin=12  $ 12 fins: series pair, leg on 11 ps after pd
+Nnd_nt   nd     tripb  vss    vss    nmos_slvt  l=20n  nfin=12
+Nleg     pad    gp     vddq   vddq   pmos_slvt  l=20n  nfin=120 $ 120 fins: 2.1 mA at VDDQ - 125 mV, tt, in triode
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+Cw_en     en     vss  {0.15f*cfac}
+Cw_sense  sense  vss  {0.15f*cfac}
+Cw_mir    mir    vss  {0.15f*cfac}
+Cw_tail   tail   vss  {0.15f*cfac}
+Cw_nb     nb     vss  {0.15f*cfac}
+Cw_trip   trip   vss  {0.15f*cfac}
+Cw_tripb  tripb  vss  {0.15f*cfac}
+Cw_on_m   on_m   vss  {0.15f*cfac}
+Cw_on     on     vss  {0.15f*cfac}
+Cw_nd     nd     vss  {0.15f*cfac}
+Cw_gp     gp     vss  {0.15f*cfac}
+
+.ends emph_leg_up
