@@ -19,6 +19,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 	$(SIGNOFF) run $(CONFIG)
 
 # typical lane on transistors, printed

@@ -111,6 +111,8 @@ def calibration_code(swing, target):
     swing = np.asarray(swing, dtype=float)
     if swing.shape != (CODES,) or not np.all(np.isfinite(swing)) or not math.isfinite(target):
         raise BenchError("calibration needs 128 finite swings and a finite target")
+    if np.any(np.diff(swing) <= 0):
+        raise BenchError("swing does not rise with the code")
     code = 0
     for bit in reversed(range(7)):
         trial = code | (1 << bit)
@@ -368,6 +370,20 @@ def simulate(deck_text, name, folder):
     return result.stdout
 
 
+def calibrated_code(paths, folder, name="table"):
+    """The calibration stand-in's code, with the table it was found in.
+
+    Returns (code, vddq, swing, current, target): swing and current for every
+    code, target the ratiometric swing (1 - 0.643) vddq / rcalfac.
+    """
+    text = simulate(table_deck(paths), name, folder)
+    vddq = read_one(text, "vddq_row")
+    target = vddq - read_one(text, "target_row")
+    pad, current = read_code_table(text)
+    swing = vddq - pad
+    return calibration_code(swing, target), vddq, swing, current, target
+
+
 def main():
     try:
         paths = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
@@ -376,13 +392,8 @@ def main():
         raise BenchError(f"{error.args[0]} is not set") from error
 
     # code table and calibration
-    text = simulate(table_deck(paths), "table", folder)
-    vddq = read_one(text, "vddq_row")
-    target_level = read_one(text, "target_row")
-    pad, current = read_code_table(text)
-    swing = vddq - pad
-    target = vddq - target_level
-    code = calibration_code(swing, target)
+    code, vddq, swing, current, target = calibrated_code(paths, folder)
+    pad = vddq - swing
     current_cal = current[code]
     step_min, step_max = code_steps(current, current_cal)
 
@@ -418,6 +429,11 @@ def main():
         ("enable_skew_ps", 1e12 * timing["enable_skew"]),
         ("predriver_fj_per_edge", 1e15 * energy / data_edges(BITS)),
     ]
+    print_figures(figures)
+
+
+def print_figures(figures):
+    """One 'name = value' line per figure, as signoff reads them."""
     for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

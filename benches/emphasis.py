@@ -2,9 +2,7 @@
 # -----------------------------------------------------------------------------
 # emphasis.py         Emphasis eye gain, leg current and tap margins
 # -----------------------------------------------------------------------------
-import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,6 +16,9 @@ from aldep.prbs import prbs7  # noqa: E402
 from aldep.stimulus import pwl_bits  # noqa: E402
 from aldep.waveform import crossings, read_wrdata  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from driver import BenchError, calibrated_code, code_pins, header, print_figures, simulate  # noqa: E402
+
 # -----------------------------------------------------------------------------
 # bench constants
 # -----------------------------------------------------------------------------
@@ -29,42 +30,15 @@ BITS       = 176
 SKIP       = 16               # start-up bits left out of every figure
 RUN        = 4                # equal bits that count as a settled level
 STEP       = 0.5e-12
-CODES      = 128
 TAP_RATIO  = 0.643            # dev_ref calibration tap, fraction of vddq
-R_BUS      = 40.0             # bus termination; off-chip, so no rfac
 PAD_LOAD   = 200e-15          # an idle aggressor's driving position
 SLICER_IN  = 1e-15            # each slicer input until the slicer's is measured
 HOLD       = 1e-9             # leg bench time at each steady state
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # -----------------------------------------------------------------------------
 # ngspice output
 # -----------------------------------------------------------------------------
-def read_rows(text, tag, width):
-    """Every line 'tag v1 .. vwidth' of ngspice output, as float tuples."""
-    rows = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        if len(words) != width + 1:
-            raise BenchError(f"garbled '{tag}' line: {line!r}")
-        try:
-            values = tuple(float(word) for word in words[1:])
-        except ValueError as error:
-            raise BenchError(f"garbled '{tag}' line: {line!r}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"non-finite '{tag}' line: {line!r}")
-        rows.append(values)
-    if not rows:
-        raise BenchError(f"no '{tag}' lines in the ngspice output")
-    return rows
-
-
 def read_waves(path, names):
     """Named columns of a wrdata file, each of which must be present."""
     try:
@@ -77,31 +51,6 @@ def read_waves(path, names):
     if time.size < 100:
         raise BenchError(f"{path} holds only {time.size} points")
     return time, {name: columns[name] for name in names}
-
-
-# -----------------------------------------------------------------------------
-# calibration
-# -----------------------------------------------------------------------------
-def calibration_code(swing, target):
-    """Binary search from the MSB, rounded to the nearer code.
-
-    swing[code] rises with the code. A bit is kept while the swing stays below
-    the target, and the result moves up one code when the target lies above
-    the midpoint to the next code, as the half-weight replica segment does.
-    """
-    swing = np.asarray(swing, dtype=float)
-    if swing.shape != (CODES,) or not np.all(np.isfinite(swing)) or not math.isfinite(target):
-        raise BenchError("calibration needs 128 finite swings and a finite target")
-    if np.any(np.diff(swing) <= 0):
-        raise BenchError("swing does not rise with the code")
-    code = 0
-    for bit in reversed(range(7)):
-        trial = code | (1 << bit)
-        if swing[trial] < target:
-            code = trial
-    if code < CODES - 1 and 0.5 * (swing[code] + swing[code + 1]) < target:
-        code += 1
-    return code
 
 
 # -----------------------------------------------------------------------------
@@ -229,48 +178,6 @@ def steady_current(rows):
 # -----------------------------------------------------------------------------
 # decks
 # -----------------------------------------------------------------------------
-def header(paths):
-    return (f".include {paths['header']}\n"
-            f".include {paths['netlist']}\n"
-            ".option numdgt=8\n")
-
-
-def code_pins(code):
-    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(7))
-
-
-def table_deck(paths):
-    """DC pad level into 40 ohm to vddq with pd high, for every code."""
-    sources = "\n".join(f"Vc{bit}  c{bit}  0  0" for bit in range(7))
-    alters = "\n".join(
-        f"  let level = vdd_level * (floor(setting / {1 << bit}) % 2)\n"
-        f"  alter Vc{bit} dc = $&level" for bit in range(7))
-    return f"""emphasis code table
-{header(paths)}
-.csparam vdd_level = {{vdd}}
-.csparam target_level = {{vddq - (1 - {TAP_RATIO}) * vddq / rcalfac}}
-Vdd     vdd     0  {{vdd}}
-Vddq    vddq    0  {{vddq}}
-Rbus    vddq    pad  {R_BUS}
-{sources}
-Xmain   pad  vdd  c0 c1 c2 c3 c4 c5 c6  0  drv_main
-Xpad    pad  vddq  0  pad_esd
-
-.control
-let setting = 0
-while setting < {CODES}
-{alters}
-  op
-  echo code_row $&setting $&v(pad)
-  let setting = setting + 1
-end
-echo vddq_row $&v(vddq)
-echo target_row $&target_level
-.endc
-.end
-"""
-
-
 def lane_deck(paths, bits, code, emphasis, wave_file):
     """Driver, legs and bus at the calibrated code, PRBS7 from the bench."""
     data = pwl_bits(bits, UI, T_FIRST, 0, "vdd", EDGE_2080)
@@ -357,41 +264,6 @@ def state_currents(time, columns, count, hold=HOLD, tail=100e-12):
 # -----------------------------------------------------------------------------
 # run
 # -----------------------------------------------------------------------------
-def simulate(deck_text, name, folder):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
-    return result.stdout
-
-
-def one_row(text, tag):
-    rows = read_rows(text, tag, 1)
-    if len(rows) != 1:
-        raise BenchError(f"{len(rows)} '{tag}' lines, expected one")
-    return rows[0][0]
-
-
-def calibrate(paths, folder):
-    """Code whose swing into 40 ohm is nearest the calibration target.
-
-    The replica sinks a quarter of the current through 160 ohm x rcalfac
-    until zq meets the 0.643 VDDQ tap, so the swing it sets into 40 ohm is
-    (1 - 0.643) VDDQ / rcalfac.
-    """
-    text = simulate(table_deck(paths), "table", folder)
-    rows = read_rows(text, "code_row", 2)
-    if [int(row[0]) for row in rows] != list(range(CODES)):
-        raise BenchError("code table does not hold codes 0 to 127 in order")
-    vddq = one_row(text, "vddq_row")
-    swing = vddq - np.array([row[1] for row in rows])
-    return calibration_code(swing, vddq - one_row(text, "target_row"))
-
-
 def leg_static(paths, folder):
     """Largest terminal current of either leg over its steady states."""
     low = f"{TAP_RATIO}*vddq"
@@ -419,7 +291,7 @@ def main():
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set") from error
 
-    code = calibrate(paths, folder)
+    code = calibrated_code(paths, folder)[0]
     static = leg_static(paths, folder)
 
     # lane with legs on, then off
@@ -460,8 +332,7 @@ def main():
         ("leg_off_dn_ps", 1e12 * off_dn.max()),
         ("leg_off_up_ps", 1e12 * off_up.max()),
     ]
-    for name, value in figures:
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -50,7 +50,8 @@ STROBE_WINDOW = 8 * UI
 SEARCH_CODES  = (0, 8, 127)
 
 SKIP_BITS  = 16               # start-up bits left out of the eye
-DROP_WORDS = 3                # received words before the pipeline is full
+DROP_WORDS = 5                # received words before the first bit sent reaches q0..q7
+VREF_START = 46               # vref code of the reference levels before the eye is known
 MAX_SLIP   = 8 * 8
 
 
@@ -208,28 +209,61 @@ def receiver_lines(vref_e, vref_o):
     return lines + [f"Cq{k} q{k} 0 {RTL_INPUT_FF * 1e-15:g}" for k in range(8)] + [f"Crck rck 0 {2 * RTL_INPUT_FF * 1e-15:g}", ""]
 
 
+def reference_job(corner, vref_e, vref_o, standin):
+    """Operating point of the reference networks alone, to start the lane settled."""
+    vref_pins = " ".join(tie(vref_e, 6, "e") + tie(vref_o, 6, "o"))
+    lines = deck_head(corner, standin, "ALDEP reference levels")
+    lines += ["xref vddq 0 t_cal t_dn t_up dev_ref",
+              f"xvref {vref_pins} vref_e vref_o vddq vdd 0 vref_dac",
+              ".op", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata references.dat v(t_cal) v(t_dn) v(t_up) v(vref_e) v(vref_o)", ".endc", ".end", ""]
+    return ("references", "\n".join(lines), "references.dat")
+
+
+def reference_levels(path):
+    """Node name in the lane: DC level, from the reference networks' operating point."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        values = [float(word) for word in handle.readline().split()]
+    if len(values) != len(names) or not all(np.isfinite(values)):
+        raise SystemExit(f"lane: the reference operating point in {path} is garbled")
+    levels = dict(zip(names, values))
+    return {"xdrv.t_cal": levels["v(t_cal)"], "xdrv.t_dn": levels["v(t_dn)"], "xdrv.t_up": levels["v(t_up)"],
+            "vref_e": levels["v(vref_e)"], "vref_o": levels["v(vref_o)"]}
+
+
+def initial_lines(levels, nodes):
+    """Slow reference nodes start at their DC levels: the lane starts from uic, and the
+    taps' decoupling behind their ladders would take several ns to charge."""
+    return [f".ic v({node})={levels[node]:.6f}" for node in nodes]
+
+
 def tail_lines(t_stop, vectors, name):
     return ["", ".options method=gear", f".tran {STEP:g} {t_stop:g} 0 {STEP:g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=10", "run", f"wrdata {name} {' '.join(vectors)}", ".endc", ".end", ""]
 
 
-def lane_deck(corner, bits, swing, vref_e, vref_o, delay, t_stop, standin, t_launch):
+def lane_deck(corner, bits, swing, vref_e, vref_o, delay, t_stop, standin, t_launch, levels):
     lines = deck_head(corner, standin, "ALDEP lane")
     lines += device_lines(bits, swing, t_stop, standin, t_launch)
     lines += strobe_lines(len(bits), delay, t_launch, standin)
     lines += receiver_lines(vref_e, vref_o)
+    if "drv" not in standin and "vref_dac" not in standin:
+        lines += initial_lines(levels, ["xdrv.t_cal", "xdrv.t_dn", "xdrv.t_up", "vref_e", "vref_o"])
     vectors = ["v(dq_tx)", "v(dq_rx)", "v(clk_e)", "v(clk_o)", "v(rck)"] + [f"v(q{k})" for k in range(8)]
     vectors += ["i(vdd)", "i(vddq)", f"v({TERMINATION_NODE})"]
     return "\n".join(lines + tail_lines(t_stop, vectors, "lane.dat"))
 
 
-def eye_deck(corner, bits, swing, t_stop, standin, t_launch):
+def eye_deck(corner, bits, swing, t_stop, standin, t_launch, levels):
     """Device, bus and the two slicers' inputs, for the eye at dq_rx before the codes are known."""
     lines = deck_head(corner, standin, "ALDEP lane eye search")
     lines += device_lines(bits, swing, t_stop, standin, t_launch)
     lines += ["Vref_probe vref_probe 0 {0.82*vddq}",
               "xse dq_rx vref_probe 0 se seb vdd 0 slicer",
               "xso dq_rx vref_probe 0 so sob vdd 0 slicer"]
+    if "drv" not in standin:
+        lines += initial_lines(levels, ["xdrv.t_cal", "xdrv.t_dn", "xdrv.t_up"])
     return "\n".join(lines + tail_lines(t_stop, ["v(dq_rx)"], "eye.dat"))
 
 
@@ -278,19 +312,15 @@ def swing_code(corner):
     """The code the swing calibration would apply, from the driver bench's search."""
     import driver as driver_bench
     paths = {"header": corner.header, "netlist": corner.netlist}
-    text = driver_bench.simulate(driver_bench.table_deck(paths), "swing_table", corner.folder)
-    pad, _ = driver_bench.read_code_table(text)
-    vddq = driver_bench.read_one(text, "vddq_row")
-    target = vddq - driver_bench.read_one(text, "target_row")
-    return driver_bench.calibration_code(vddq - pad, target)
+    return driver_bench.calibrated_code(paths, corner.folder, "swing_table")[0]
 
 
 # -----------------------------------------------------------------------------
 # main
 # -----------------------------------------------------------------------------
-def eye_job(corner, bits, swing, standin, t_launch):
+def eye_job(corner, bits, swing, standin, t_launch, levels):
     t_stop = T0 + (EYE_WORDS + 1) * WORD
-    return ("eye", eye_deck(corner, bits[:8 * EYE_WORDS], swing, t_stop, standin, t_launch), "eye.dat")
+    return ("eye", eye_deck(corner, bits[:8 * EYE_WORDS], swing, t_stop, standin, t_launch, levels), "eye.dat")
 
 
 def eye_result(corner, path, bits):
@@ -356,7 +386,11 @@ def main():
 
     # codes: swing from the driver's table, vref and delay from the eye and the strobe path
     swing = 64 if "drv" in standin else swing_code(corner)
-    searches = [eye_job(corner, bits, swing, standin, t_launch)]
+    levels = {}
+    if "drv" not in standin and "vref_dac" not in standin:
+        path, = run_ngspice([reference_job(corner, VREF_START, VREF_START, standin)], corner.folder)
+        levels = reference_levels(path)
+    searches = [eye_job(corner, bits, swing, standin, t_launch, levels)]
     if "strobe_dly" not in standin:
         searches += [strobe_job(corner, code, standin, t_launch) for code in SEARCH_CODES]
     paths = run_ngspice(searches, corner.folder)
@@ -371,9 +405,11 @@ def main():
     print(f"eye search: {found.height * 1e3:.1f} mV at {found.centre * 1e3:.1f} mV, "
           f"vref code {vref}{' (clipped)' if clipped else ''}, delay code {delay}")
 
-    # the whole lane
-    path, = run_ngspice([("lane", lane_deck(corner, bits, swing, vref, vref, delay, t_stop, standin, t_launch), "lane.dat")],
-                        corner.folder)
+    # the whole lane, its references started at the chosen codes' levels
+    if levels:
+        levels = reference_levels(run_ngspice([reference_job(corner, vref, vref, standin)], corner.folder)[0])
+    path, = run_ngspice([("lane", lane_deck(corner, bits, swing, vref, vref, delay, t_stop, standin, t_launch, levels),
+                          "lane.dat")], corner.folder)
     t, columns = waveform.read_wrdata(path)
     final = eye.measure_eye(t, columns["v(dq_rx)"], bits, UI, T0, skip=SKIP_BITS, max_latency_ui=40)
     serial = received_bits(t, columns, corner.vdd)

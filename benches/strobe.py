@@ -22,7 +22,7 @@ PERIOD      = 156.25e-12     # strobe period, 6.4 GHz
 UI          = PERIOD / 2
 EDGE        = 15e-12         # 20-80% edge of every bench source
 SOURCE_OHM  = 100
-STEP        = 4e-12          # largest time step
+STEP        = 2e-12          # largest time step
 T_LAUNCH    = 100e-12        # first bit boundary of the strobe at its source
 
 REST_BITS    = 14            # strobe at rest while the bus and latches power up
@@ -469,8 +469,11 @@ def applied_loads(t, columns, vdd, loads):
         if seen != control_pattern(code):
             raise SystemExit(f"strobe: load {k} should apply code {code}; controls read {seen}")
         applied[k] = (start, end)
+    # Power-up may have left the first code in place. Its load window would
+    # have closed within three cycles of the sampling edge.
     if 0 not in applied:
-        applied[0] = (0.0, 0.0)
+        loaded = source_rise(loads[0][0]) + SAMPLE_AFTER + 3 * PERIOD
+        applied[0] = (loaded, loaded)
     return applied
 
 

@@ -11,7 +11,7 @@
 
 * driver
 Np      out    in     vdd    vdd  pmos_lvt  l=20n nfin=3   $ 3 fins: rise and fall within 1 ps at full load
-Nn      out    in     vss    vss  nmos_lvt  l=20n nfin=2   $ 2 fins: 16 stages make 1.5 UI at ff
+Nn      out    in     vss    vss  nmos_lvt  l=20n nfin=2   $ 2 fins: with 7-fin loads, 1 ps a code at ff
 
 * unit loads, one per row of the code and one for the column
 Nl0     row0b  out    row0b  vss  nmos_lvt  l=20n nfin=7   $ 7 fins: one code step, 1 ps at ff

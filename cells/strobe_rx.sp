@@ -29,7 +29,7 @@ Rlp     vdd    in_p   {5k*rfac}
 * Mirror amplifiers
 * ---------------------------------------------------------------------------
 * out_a rises when inp is above inn, out_b when it is below.
-Nad     mir_a  in_p   tail_a vss  nmos_slvt l=20n nfin=4   $ 4 fins: input common mode near 0.55 V
+Nad     mir_a  in_p   tail_a vss  nmos_slvt l=20n nfin=4   $ 4 fins: input common mode near 0.6 V
 Nao     out_a  in_n   tail_a vss  nmos_slvt l=20n nfin=4   $ matches Nad
 Nam     mir_a  mir_a  vdd    vdd  pmos_lvt  l=20n nfin=4   $ 4 fins: diode near 0.35 V below vdd
 Nan     out_a  mir_a  vdd    vdd  pmos_lvt  l=20n nfin=4   $ matches Nam

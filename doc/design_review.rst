@@ -102,3 +102,71 @@ the table says so, and the item stands in signoff/pending.
      - Minor
      - None: the range is the specification's. The raw offset is reported.
      - The slicer bench's raw offset figure.
+
+2. Second reading
+-----------------
+
+These cases were found by reading the plan, with nothing simulated. Each
+held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Separate even and odd dividers start in an unknown relative phase;
+       in about half of all starts the interleaved word reads b2 b1 b4 b3,
+       which no bit slip repairs.
+     - Serious
+     - One divider per rate; both capture phases come from its master and
+       slave latches, so their order is fixed.
+     - The deserialiser bench runs all four divider start states at every
+       corner and compares the bit order in each.
+   * - 2
+     - The strobe path drives eight lanes' slicers and dividers but was
+       simulated with one lane's load, so its edges could exceed the half
+       period.
+     - Serious
+     - A clock distribution cell (clk_dist) after strobe_dly; the strobe
+       and lane benches load clk_e and clk_o with the other seven lanes'
+       clock inputs and the byte's spine wire.
+     - The strobe bench's edge figure and the lane's PRBS rows.
+   * - 3
+     - A binary delay code caught mid-change by a strobe edge loads 0 or
+       127 for a cycle and slips the dividers.
+     - Serious
+     - A load pin ld on strobe_dly; the strobe domain synchronises it and
+       takes all seven bits together.
+     - The strobe bench's glitch count while the code steps both ways.
+   * - 4
+     - The self-synchronising checker mixes even and odd bits, so slicers
+       with offsets of opposite sign cannot be trimmed apart.
+     - Serious
+     - Check each slicer's own bits with the decimated recurrence
+       (b(n) = b(n-12) xor b(n-14) for PRBS7, b(n-28) xor b(n-30) for
+       PRBS15), with a logic case of opposite offsets.
+     - Not built yet: the checker is listed in signoff/pending with this
+       rule.
+   * - 5
+     - Vref's top tap cuts off the passing interval of a slicer with a large
+       offset, so the interval's centre leaves more than 10 mV of offset.
+     - Serious
+     - If code 63 still passes, measure the offset against a static low
+       level and set vref to the nominal eye centre plus that offset; the
+       residual figure follows the sequencer's rule.
+     - Not built yet: the sequencer is listed in signoff/pending with this
+       rule. The slicer bench's residual now trims directly and clamps at
+       code 63.
+   * - 6
+     - Nothing tells the device or the user that a retrack burst starts, so
+       either user data is lost or training bits are delivered as data.
+     - Serious
+     - A retrack request and acknowledge between ctl_top and dev_top, a
+       tx_ready that pauses user words and an rx_valid that marks user data,
+       with a test of a retrack during user traffic.
+     - Not built yet: listed in signoff/pending with this rule.

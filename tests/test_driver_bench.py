@@ -56,6 +56,8 @@ def test_search_rejects_bad_tables():
         driver.calibration_code(swing, 0.2)
     with pytest.raises(BenchError):
         driver.calibration_code(linear_table(), math.nan)
+    with pytest.raises(BenchError):
+        driver.calibration_code(linear_table()[::-1], 0.2)
 
 
 # -----------------------------------------------------------------------------

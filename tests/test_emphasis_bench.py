@@ -19,37 +19,6 @@ VDDQ = 0.7
 
 
 # -----------------------------------------------------------------------------
-# calibration search
-# -----------------------------------------------------------------------------
-def linear_table():
-    # 2 mV a code from 100 mV
-    return 0.100 + 0.002 * np.arange(128)
-
-
-def test_search_rounds_to_nearer_code():
-    swing = linear_table()
-    assert emphasis.calibration_code(swing, 0.2012) == 51
-    assert emphasis.calibration_code(swing, 0.2008) == 50
-
-
-def test_search_stops_at_range_ends():
-    swing = linear_table()
-    assert emphasis.calibration_code(swing, 0.050) == 0
-    assert emphasis.calibration_code(swing, 0.500) == 127
-
-
-def test_search_rejects_bad_tables():
-    with pytest.raises(BenchError):
-        emphasis.calibration_code(linear_table()[:100], 0.2)
-    with pytest.raises(BenchError):
-        emphasis.calibration_code(linear_table()[::-1], 0.2)
-    swing = linear_table()
-    swing[40] = np.nan
-    with pytest.raises(BenchError):
-        emphasis.calibration_code(swing, 0.2)
-
-
-# -----------------------------------------------------------------------------
 # runs
 # -----------------------------------------------------------------------------
 def test_settled_edges_and_ends():
@@ -209,10 +178,3 @@ def test_garbled_wave_file_fails(tmp_path):
         emphasis.read_waves(tmp_path / "missing.txt", ["v(pad)"])
 
 
-def test_ngspice_rows():
-    text = "code_row 0 0.45\nother\ncode_row 1 0.44\n"
-    assert emphasis.read_rows(text, "code_row", 2) == [(0.0, 0.45), (1.0, 0.44)]
-    with pytest.raises(BenchError):
-        emphasis.read_rows("code_row 1\n", "code_row", 2)
-    with pytest.raises(BenchError):
-        emphasis.read_rows("nothing\n", "code_row", 2)
