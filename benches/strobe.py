@@ -248,10 +248,11 @@ def worst_skew(skews):
 
 
 def clean_edge(line_in, line_out, updates, stages_in, stages_out, guard):
-    """Index of the first edge that passes every stage changed by the load
-    into a code after that load, and every stage changed by the load out of
-    it before that one. Arrival at a stage is taken between the line's input
-    and output in proportion to its position. Returns None if no edge does."""
+    """Index of the edge that passes every stage changed by the load into a
+    code after that load, and every stage changed by the load out of it
+    before that one, with the widest margin; None if no margin exceeds
+    guard. Arrival at a stage is taken between the line's input and output
+    in proportion to its position."""
     line_in = np.asarray(line_in, dtype=float)
     line_out = np.asarray(line_out, dtype=float)
     if line_in.size != line_out.size:
@@ -262,8 +263,9 @@ def clean_edge(line_in, line_out, updates, stages_in, stages_out, guard):
     span = line_out - line_in
     first = line_in + (min(stages_in) + 1) / STAGES * span
     last = line_in + (max(stages_out) + 1) / STAGES * span
-    ok = np.flatnonzero((first > into_end + guard) & (last < out_start - guard))
-    return int(ok[0]) if ok.size else None
+    margin = np.minimum(first - into_end, out_start - last)
+    best = int(np.argmax(margin))
+    return best if margin[best] > guard else None
 
 
 def transition_times(t, v, vdd):

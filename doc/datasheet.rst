@@ -102,14 +102,20 @@ residual offset, worst seed (slicer)       2.4 mV     5.2 mV     2.2 mV     10 m
 raw offset, worst seed (slicer)            59.1 mV    59.1 mV    59.1 mV    reported
 deserialiser bit errors, 4 states (des)    0          0          0          0
 deserialiser stage margin, worst (des)     66.7 ps    56.6 ps    60.1 ps    39 ps
-strobe delay, mean step (lane search)      1.08 ps    1.16 ps    1.05 ps    4 ps
-strobe delay range (lane search)           136.7 ps   147.6 ps   133.8 ps   117 at ff
+strobe delay, largest step (strobe)        1.62 ps    2.47 ps    1.54 ps    4 ps
+strobe delay, smallest step (strobe)       0.52 ps    0.09 ps    0.43 ps    0
+strobe delay range (strobe)                136.6 ps   147.6 ps   133.5 ps   117 at ff
+strobe even/odd skew (strobe)              0.24 ps    1.01 ps    0.30 ps    3 ps
+strobe insertion delay, code 0 (strobe)    239 ps     322 ps     184 ps
+clock edge at the loaded pins (strobe)     12.1 ps    17.1 ps    8.9 ps
+lost or added divided edges (strobe)       0          0          0          0
 =========================================  =========  =========  =========  =============
 
-The serialiser, driver, emphasis, slicer_tcq, vref, slicer and des figures
-are from the blocks' own benches as they were last run while the blocks
-were designed; the lane search figures are from the lane bench runs of
-section 4. The emphasis figures at ss and ff and the two temperature sweeps
+The driver, strobe, swing and slicer offset figures are from the CI
+sign-off run named in README.md section 2. The serialiser, emphasis (ss and
+ff), slicer_tcq, vref and des figures are from the blocks' own benches as
+they were last run while the blocks were designed; the same benches ran
+again in that sign-off run and met every row that holds them. The emphasis figures at ss and ff and the two temperature sweeps
 (ss at -20 C: gain 77.7%; ff at 105 C: gain 53.5%, static leg current
 4.3 uA) were run while the legs were designed.
 

@@ -192,3 +192,21 @@ says.
    straddling the bit start read 0.25 UI where it was open for about 0.8 UI.
    The width is now searched up to one UI either side of the best instant,
    and a test observes one eye at several offsets within the UI.
+
+9.3 Lane words garbled until the references settled
+   The lane starts from uic, so vref (240 fF behind the ladder and the
+   mux) and the dev_ref taps (500 fF and 1 pF behind 20 kohm) charged for
+   several ns. The first words read all ones, the received stream began
+   before the first bit sent, and the alignment found no slip (53 errors in
+   113 bits at tt). Runs of the slicers and deserialiser alone on the
+   recorded waveforms showed both blocks correct. The lane now solves the
+   reference networks' operating point at its codes and starts those nodes
+   there, and drops the first five received words (0 errors in 152 bits at
+   every corner in the CI sign-off run).
+
+9.4 Sampling offset at tt
+   In the CI sign-off run the lane sampled 12.8 ps from the eye centre at
+   tt against 1.3 ps at ss and 2.4 ps at ff. The delay code comes from runs
+   of the strobe path alone, whose insertion delay differs from that in the
+   whole lane. The eye is 0.875 UI wide there, so no bit failed; the cause
+   has not been run down yet.

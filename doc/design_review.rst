@@ -89,8 +89,11 @@ the table says so, and the item stands in signoff/pending.
      - Serious
      - Four drift points, one code-stepping transient per delay table, the
        lane characterising its own corner only.
-     - Not covered yet: the model bench is not built. CI wall time is
-       recorded with each run.
+     - Partly: the model bench is not built; the lane characterises its own
+       corner only, and its code searches run side by side. The CI sign-off
+       run took 43 minutes of benches on 8 cores (README, section 2), above
+       the 30 minute aim, because the whole lane costs about 35 CPU minutes
+       a corner.
    * - 10
      - Gray-coded counters stepping by more than one per cycle read wrong.
      - Minor

@@ -116,17 +116,20 @@ def test_update_windows_group_bursts():
     assert windows[1] == pytest.approx((1000 * PS, 1000 * PS), abs=1.5 * PS)
 
 
-def test_clean_edge_avoids_both_loads():
+def test_clean_edge_keeps_widest_margin_from_both_loads():
     # edges enter every 156 ps and cross the line in 160 ps
     line_in = np.arange(10) * 156 * PS
     line_out = line_in + 160 * PS
-    # load into the code switches stage 3 at 300 ps, the load out of it stage 4 at 900 ps
+    # the load into the code switches stage 3 and ends at 300 ps; edge n
+    # reaches it at 156 n + 40 ps. The load out of it switches stage 4 from
+    # 900 ps; edge n reaches that at 156 n + 50 ps. Margins for n = 2..5 are
+    # 52, 208, 226 and 70 ps.
     updates = ((290 * PS, 300 * PS), (900 * PS, 910 * PS))
-    n = strobe.clean_edge(line_in, line_out, updates, [3], [4], 25 * PS)
-    # edge 2 reaches stage 3 at 312 + 40 = 352 ps and stage 4 at 362 ps: clear
-    # edge 1 reaches stage 3 at 196 ps: before the load
-    assert n == 2
-    # a later load out of the code leaves no edge
+    assert strobe.clean_edge(line_in, line_out, updates, [3], [4], 25 * PS) == 4
+    # the same loads in the other order of distance: out of the code earlier
+    updates = ((290 * PS, 300 * PS), (700 * PS, 710 * PS))   # margins 52, 208, 26
+    assert strobe.clean_edge(line_in, line_out, updates, [3], [4], 25 * PS) == 3
+    # no edge clears a load out of the code at 350 ps
     assert strobe.clean_edge(line_in, line_out, ((290 * PS, 300 * PS), (350 * PS, 360 * PS)), [3], [4], 25 * PS) is None
     with pytest.raises(ValueError):
         strobe.clean_edge(line_in, line_out[:-1], updates, [3], [4], 25 * PS)

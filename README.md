@@ -26,25 +26,32 @@ the bus, the bench clocks and the data and strobe sources are the bench's.
 ## 2. Results
 
 Each figure below comes from the schematic (pre-layout transistors with
-estimated wire loads) and names the bench that made it, run with
-`signoff sim signoff/aldep.toml BENCH --corner C` on this revision's cells.
-The model, the logic and the flow are not built yet, so no figure comes from
-them. The lane carried PRBS7 through ngspice for the bits stated; a short
-run proves no low error rate.
+estimated wire loads) and names the bench that made it. All come from one
+`signoff run signoff/aldep.toml` made by `.ci/run` on a clean clone of the
+revision that added the lane's reference start-up; it ended SIGNOFF OPEN
+after 43 minutes of benches on 8 cores. The model, the logic and the flow
+are not built yet, so no figure comes from them. The lane carried 176 bits
+of PRBS7 through ngspice at each corner and compared 152 of them after
+start-up; a short run proves no low error rate.
 
 | row (limit)                         | bench    | tt     | ss     | ff     |
 |-------------------------------------|----------|--------|--------|--------|
-LANE_TABLE
+| PRBS7 bit errors (0) | lane | 0 | 0 | 0 |
+| bits compared (>= 127) | lane | 152 | 152 | 152 |
+| slicer-input eye height (>= 75 mV at ss) | lane | 223.4 mV | 161.3 mV | 259.2 mV |
+| slicer-input eye width (>= 0.40 UI at ss) | lane | 0.875 UI | 0.781 UI | 0.906 UI |
+| sampling offset from eye centre | lane | 12.8 ps | 1.3 ps | -2.4 ps |
+| energy per bit (stretch, <= 1.0 pJ) | lane | 0.297 pJ | 0.248 pJ | 0.354 pJ |
+| codes found: swing / vref / delay | lane | 56 / 43 / 94 | 102 / 43 / 40 | 26 / 46 / 76 |
 | emphasis gain, legs on over off (>= 25%, tt) | emphasis | 89.7% |  |  |
 | swing after calibration (230 to 270 mV) | driver | 249.2 mV | 234.5 mV | 264.6 mV |
-| strobe delay step (<= 4 ps)         | lane (strobe search) | 1.08 ps | 1.16 ps | 1.05 ps |
-| strobe delay range (>= 78 ps)       | lane (strobe search) | 136.7 ps | 147.6 ps | 133.8 ps |
+| largest strobe delay step (<= 4 ps) | strobe   | 1.62 ps | 2.47 ps | 1.54 ps |
+| smallest strobe delay step (>= 0)   | strobe   | 0.52 ps | 0.09 ps | 0.43 ps |
+| strobe delay range (>= 78 ps)       | strobe   | 136.6 ps | 147.6 ps | 133.5 ps |
 | residual slicer offset, worst of 20 seeds (<= 10 mV) | slicer | 2.4 mV | 5.2 mV | 2.2 mV |
 | raw slicer offset, worst of 20 seeds (reported) | slicer | 59.1 mV | 59.1 mV | 59.1 mV |
 
-The strobe step and range in this table are the lane's own search figures
-(mean step over the range); the strobe bench measures every code.
-Rows not met, and parts not built, are listed in `signoff/pending`, which CI
+The strobe bench measures every code. Rows not met, and parts not built, are listed in `signoff/pending`, which CI
 prints. doc/datasheet.rst holds the block figures.
 
 ![Eye at dq_rx, tt, emphasis legs on and off](doc/figures/eye_legs_tt.png)
