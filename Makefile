@@ -5,10 +5,11 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/aldep.toml
 CORNER  ?= tt
+MODEL   := build/signoff/aldep.sim.model/spec/model/tt/lane_model.json
 
 export PYTHONPATH := $(CURDIR)/model:$(PYTHONPATH)
 
-.PHONY: all test unit signoff lane bench figures clean
+.PHONY: all test unit signoff lane bench logic rtl-lint logic-reset model-params clean
 
 all: test
 
@@ -23,13 +24,32 @@ signoff:
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 	$(SIGNOFF) run $(CONFIG)
 
-# typical lane on transistors, printed
+# typical lane on transistors, printed; its progress is in the bench's own log
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
 # one bench at one corner, e.g. make bench BENCH=driver CORNER=ss
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the logic bench around the lane model, and its reset test alone
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+logic-reset:
+	$(PYTHON) tests/logic/reset.py
+
+rtl-lint:
+	iverilog -g2012 -Wall -o /dev/null -c rtl/files.f
+	yosys -q -p "read_slang -D SYNTHESIS -f rtl/files.f --top ctl_top --top dev_top; hierarchy -check; proc; opt_clean; check -assert; select -assert-none t:\$$dlatch"
+
+# lane model parameters at tt for the logic bench, made by the model bench;
+# signoff sim ends non-zero while the drift rows stay unprinted, so only the
+# copied file is checked
+model-params:
+	rm -f $(MODEL)
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt
+	cp $(MODEL) tests/cases/lane_model_tt.json
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@
 # driver.py           Pull-down swing calibration and driver block figures
 # -----------------------------------------------------------------------------
 import math
-import os
+import re
+import shutil
 import subprocess
 import sys
 import warnings
@@ -11,12 +12,21 @@ from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT / "model") not in sys.path:
+    sys.path.insert(0, str(ROOT / "model"))
+
+from aldep import spice  # noqa: E402
+
 # -----------------------------------------------------------------------------
 # bench constants
 # -----------------------------------------------------------------------------
-CODES      = 128
+CODES      = 256              # replica and applied codes in half steps (ch, c0..c6)
+BITS_CODE  = 8
+APPLIED    = 255              # applied codes 0 to 254, the sum of two 7-bit codes
 TAP_RATIO  = 0.643            # dev_ref calibration tap, fraction of vddq
 R_BUS      = 40.0             # bus termination; off-chip, so no rfac
+R_CAL      = 80.0             # calibration resistor, scaled by rcalfac
 UI         = 78.125e-12
 EDGE       = 25e-12           # 0-100% ramp of a 15 ps 20-80% source edge
 SOURCE_OHM = 100
@@ -28,8 +38,27 @@ AC_FREQ    = 1e9
 BITS       = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1,
               1, 0, 0, 0, 0, 1, 0, 1, 0, 0, 0, 1]   # first 32 bits of PRBS7
 
+# comparator offset search
+SEEDS      = range(1, 11)     # seed 1 is the lane's and the emphasis bench's
+SIGMA_VT   = 3e-3             # V, each cal_cmp input device (16 times the slicer's area)
+SPAN       = 5e-3             # V, window either side of the threshold the seed predicts
+WIDE       = 30e-3            # V, window either side of zero where the first one holds no change
+HALVINGS   = 6                # bisection steps, to SPAN / 32
+STROBE_AT  = 50e-12           # strobe edge start, after the operating point
+READ_AT    = 300e-12          # q read well after the latch has resolved
+CMP_STEP   = 1e-12            # larger ceilings abort at a strobe edge
+Q_LOAD     = 1.15e-15         # one logic input and its wire
 
-class BenchError(RuntimeError):
+# files and the loop
+TIMEOUT     = 0xFFFF
+TABLE_FILE  = "code_table.txt"
+OFFSET_FILE = "decisions.txt"
+LOOP_FILES  = [ROOT / "rtl" / "swing_cal.sv", ROOT / "benches" / "swing_loop.sv"]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(spice.BenchFailure):
     pass
 
 
@@ -65,14 +94,29 @@ def read_one(text, tag, width=1):
 
 
 def read_code_table(text):
-    """Pad level and sunk current for every code, in code order."""
-    rows = read_rows(text, "code_row", 3)
+    """Pad level, sunk current, zq and tap for every code, in code order."""
+    rows = read_rows(text, "code_row", 5)
     codes = [int(row[0]) for row in rows]
     if codes != list(range(CODES)):
         raise BenchError(f"code table holds codes {codes[:3]}..., not 0 to {CODES - 1}")
-    pad = np.array([row[1] for row in rows])
-    current = np.array([row[2] for row in rows])
-    return pad, current
+    table = np.array([row[1:] for row in rows])
+    return {"pad": table[:, 0], "current": table[:, 1], "zq": table[:, 2], "tap": table[:, 3]}
+
+
+def read_measures(text, names):
+    """Values of '.meas' lines 'name = number', in the order asked."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise BenchError(f"no result for {', '.join(missing[:4])}")
+    result = [values[name.lower()] for name in names]
+    if not all(math.isfinite(value) for value in result):
+        raise BenchError("a measure is not finite")
+    return result
 
 
 def read_waves(path, names):
@@ -99,35 +143,13 @@ def read_waves(path, names):
 
 
 # -----------------------------------------------------------------------------
-# calibration stand-in
+# block figures
 # -----------------------------------------------------------------------------
-def calibration_code(swing, target):
-    """Binary search from the MSB, then round to the nearer code.
-
-    swing[code] rises with the code. A bit is kept while the swing stays
-    below the target; the last step rounds up when the target lies above the
-    midpoint to the next code, as the half-weight replica segment does.
-    """
-    swing = np.asarray(swing, dtype=float)
-    if swing.shape != (CODES,) or not np.all(np.isfinite(swing)) or not math.isfinite(target):
-        raise BenchError("calibration needs 128 finite swings and a finite target")
-    if np.any(np.diff(swing) <= 0):
-        raise BenchError("swing does not rise with the code")
-    code = 0
-    for bit in reversed(range(7)):
-        trial = code | (1 << bit)
-        if swing[trial] < target:
-            code = trial
-    if code < CODES - 1 and 0.5 * (swing[code] + swing[code + 1]) < target:
-        code += 1
-    return code
-
-
 def code_steps(current, reference):
     """Smallest and largest step between neighbouring codes, % of reference."""
     current = np.asarray(current, dtype=float)
-    if current.shape != (CODES,) or not reference > 0:
-        raise BenchError("code steps need 128 currents and a positive reference")
+    if current.ndim != 1 or current.size < 2 or not np.all(np.isfinite(current)) or not reference > 0:
+        raise BenchError("code steps need finite currents of two codes or more and a positive reference")
     steps = 100.0 * np.diff(current) / reference
     return float(steps.min()), float(steps.max())
 
@@ -152,6 +174,145 @@ def capacitance_from_ac(current_imag, frequency, amplitude=1.0):
     if not capacitance > 0:
         raise BenchError(f"pad shows no capacitance ({capacitance} F)")
     return capacitance
+
+
+def swing_extremes(swings):
+    """Lowest and highest swing over the seeds."""
+    swings = np.asarray(swings, dtype=float)
+    if swings.ndim != 1 or swings.size == 0 or not np.all(np.isfinite(swings)):
+        raise BenchError("swing extremes need at least one finite swing")
+    return float(swings.min()), float(swings.max())
+
+
+# -----------------------------------------------------------------------------
+# comparator offset
+# -----------------------------------------------------------------------------
+def threshold_shifts(seed):
+    """Threshold shifts of cal_cmp's a and b input devices for one seed."""
+    rng = np.random.default_rng(seed)
+    return rng.normal(0.0, SIGMA_VT, 2)
+
+
+def predicted_thresholds(shifts):
+    """zq minus the tap at which each swap state keeps the trial, from the
+    input devices' threshold shifts alone (swap 0, swap 1).
+
+    A positive shift lowers a device's threshold, so side a wins when
+    v(a) - v(b) > shift_b - shift_a. With swap 0 side a is zq; with swap 1
+    it is the tap, and q low keeps the trial.
+    """
+    shift_a, shift_b = shifts
+    return shift_b - shift_a, shift_a - shift_b
+
+
+def decisions(levels, vdd):
+    """Output levels to bits. A level in the middle half of the supply
+    means the comparator did not resolve, which is an error."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size == 0 or not np.all(np.isfinite(levels)) or not vdd > 0:
+        raise BenchError("no usable comparator output levels")
+    unresolved = np.abs(levels - vdd / 2) < vdd / 4
+    if np.any(unresolved):
+        raise BenchError(f"comparator unresolved at decisions {np.flatnonzero(unresolved).tolist()}")
+    return (levels > vdd / 2).astype(int)
+
+
+def flip_sense(q_low, q_high):
+    """q above the threshold, from decisions at the two ends of a window."""
+    if q_low is None or q_high is None:
+        raise BenchError("the comparator did not resolve at an end of its search window")
+    if q_low == q_high:
+        raise BenchError("the decision does not change inside the search window")
+    return int(q_high)
+
+
+def halve(bracket, q, q_low):
+    """One bisection step on (low, high) from the decision q at its middle,
+    given q at its low end. q is None for a comparator that did not
+    resolve, which puts the threshold at the middle."""
+    low, high = bracket
+    middle = 0.5 * (low + high)
+    if q is None:
+        return middle, middle
+    return (low, middle) if q != q_low else (middle, high)
+
+
+def bracket_threshold(bracket, window):
+    """Threshold from a finished bisection inside its window."""
+    (low, high), (first_low, first_high) = bracket, window
+    if not (first_low <= low <= high <= first_high):
+        raise BenchError(f"bracket {bracket} lies outside its window {window}")
+    return 0.5 * (low + high)
+
+
+# -----------------------------------------------------------------------------
+# calibration loop
+# -----------------------------------------------------------------------------
+def loop_table(above_tap, thresholds, senses=None):
+    """Table file of the loop bench. Each seed's line holds, for swap 0 and
+    swap 1, zq minus the tap at which q changes and the level of q above
+    it; 256 lines of zq minus the tap for every replica code follow. By
+    default q is high above the threshold with swap 0 and low with swap 1,
+    as cal_cmp's input swap makes it."""
+    above_tap = np.asarray(above_tap, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if above_tap.shape != (CODES,) or not np.all(np.isfinite(above_tap)):
+        raise BenchError(f"the loop needs {CODES} finite zq levels")
+    if thresholds.ndim != 2 or thresholds.shape[1] != 2 or thresholds.shape[0] < 1 \
+            or not np.all(np.isfinite(thresholds)):
+        raise BenchError("the loop needs a finite pair of thresholds for each seed")
+    senses = np.tile([1, 0], (len(thresholds), 1)) if senses is None else np.asarray(senses)
+    if senses.shape != thresholds.shape or not np.all((senses == 0) | (senses == 1)):
+        raise BenchError("the loop needs a q level of 0 or 1 above each threshold")
+    lines = [f"seeds {thresholds.shape[0]}"]
+    lines += [f"{first:.9e} {int(sense_0)} {second:.9e} {int(sense_1)}"
+              for (first, second), (sense_0, sense_1) in zip(thresholds, senses)]
+    lines += [f"{level:.9e}" for level in above_tap]
+    return "\n".join(lines) + "\n"
+
+
+def read_loop(text, seeds):
+    """One result a seed from the loop bench's loop_row lines."""
+    if "loop_error" in text:
+        raise BenchError("the loop bench rejected its table")
+    rows = read_rows(text, "loop_row", 8)
+    if [int(row[0]) for row in rows] != list(range(seeds)):
+        raise BenchError(f"the loop reported {len(rows)} seeds, expected {seeds}")
+    results = []
+    for row in rows:
+        first, second, code, low, high, timed_out, cycles = (int(value) for value in row[1:])
+        if not (0 <= first < 128 and 0 <= second < 128 and code == first + second):
+            raise BenchError(f"the loop's codes {first} + {second} = {code} are inconsistent")
+        results.append({"first": first, "second": second, "code": code, "flag_low": bool(low),
+                        "flag_high": bool(high), "timed_out": bool(timed_out), "cycles": cycles})
+    return results
+
+
+def run_loop(above_tap, thresholds, folder, timeout=TIMEOUT, senses=None):
+    """swing_cal in Icarus against the tabled replica and comparator."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "loop_table.txt").write_text(loop_table(above_tap, thresholds, senses))
+    return loop_bench(folder, len(thresholds), timeout)
+
+
+def loop_bench(folder, seeds, timeout=TIMEOUT):
+    """Compile and run the loop bench on folder/loop_table.txt."""
+    folder = Path(folder)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    steps = [["iverilog", "-g2012", "-o", "swing_loop.vvp"] + [str(path) for path in LOOP_FILES],
+             ["vvp", "-n", "swing_loop.vvp", "+table=loop_table.txt", f"+timeout={timeout}"]]
+    output = ""
+    for command in steps:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
+        output += result.stdout + result.stderr
+        if result.returncode != 0:
+            (folder / "loop.log").write_text(output)
+            raise BenchError(f"{command[0]} failed (exit {result.returncode}), see {folder / 'loop.log'}")
+    (folder / "loop.log").write_text(output)
+    return read_loop(output, seeds)
 
 
 # -----------------------------------------------------------------------------
@@ -238,40 +399,98 @@ def header(paths):
 
 
 def code_pins(code):
-    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(7))
+    """drv and drv_main pins ch c0 .. c6 for an applied code in half steps."""
+    if not 0 <= code < CODES:
+        raise BenchError(f"applied code {code} lies outside 0 to {CODES - 1}")
+    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(BITS_CODE))
 
 
 def table_deck(paths):
-    """DC pad level into 40 ohm to vddq with pd high, for every code."""
-    sources = "\n".join(f"Vc{bit}  c{bit}  0  0" for bit in range(7))
+    """DC levels for every code with pd high: drv_main's pad into 40 ohm,
+    the replica's zq into Rcal, and the tap that cal_cmp compares it with."""
+    names = ["ch"] + [f"c{bit}" for bit in range(7)]
+    sources = "\n".join(f"V{name}  {name}  0  0" for name in names)
     alters = "\n".join(
         f"  let level = vdd_level * (floor(setting / {1 << bit}) % 2)\n"
-        f"  alter Vc{bit} dc = $&level" for bit in range(7))
+        f"  alter V{name} dc = $&level" for bit, name in enumerate(names))
     return f"""driver code table
 {header(paths)}
 .csparam vdd_level = {{vdd}}
 .csparam target_level = {{vddq - (1 - {TAP_RATIO}) * vddq / rcalfac}}
 Vdd     vdd     0  {{vdd}}
 Vddq    vddq    0  {{vddq}}
+{sources}
+
+* pull-down into the bus termination
 Vbus    vddq    bus_top  0
 Rbus    bus_top pad  {R_BUS}
-{sources}
-Xmain   pad  vdd  c0 c1 c2 c3 c4 c5 c6  0  drv_main
+Xmain   pad  vdd  ch c0 c1 c2 c3 c4 c5 c6  0  drv_main
 Xpad    pad  vddq  0  pad_esd
+
+* replica into the bench resistor, and the tap that cal_cmp compares it
+* with. cal_cmp's gates left the tap unchanged to 1 uV, so it is left out.
+Rcal    vddq  zq  {{{R_CAL:g}*rcalfac}}
+Xrep    zq  vdd  ch c0 c1 c2 c3 c4 c5 c6  0  drv_replica
+Xzq     zq  vddq  0  pad_esd
+Xref    vddq  0  t_cal  t_dn  t_up  dev_ref
+
+* Every operating point here fell back to gmin stepping. Starting there
+* halves the table's time and gives the same levels.
+.options noopiter
 
 .control
 let setting = 0
 while setting < {CODES}
 {alters}
   op
-  echo code_row $&setting $&v(pad) $&i(Vbus)
+  echo code_row $&setting $&v(pad) $&i(Vbus) $&v(zq) $&v(t_cal) >> {TABLE_FILE}
   let setting = setting + 1
 end
-echo vddq_row $&v(vddq)
-echo target_row $&target_level
+echo vddq_row $&v(vddq) >> {TABLE_FILE}
+echo target_row $&target_level >> {TABLE_FILE}
 .endc
 .end
 """
+
+
+def offset_deck(paths, levels, shifts, swap):
+    """One cal_cmp a seed, each with its own tap, strobed once from its
+    operating point, as after the loop's settling cycles. levels[i] is seed
+    i's zq source offset from the nominal tap."""
+    stop = READ_AT + 20e-12
+    lines = [
+        "cal_cmp offset search",
+        header(paths).rstrip(),
+        f".param tap_level = {{{TAP_RATIO} * vddq}}",
+        "Vdd     vdd    0  {vdd}",
+        "Vddq    vddq   0  {vddq}",
+        f"Vck     ck_s   0  PWL(0 0 {STROBE_AT:.4e} 0 {STROBE_AT + EDGE:.4e} {{vdd}})",
+        f"Vsw     sw_s   0  {'{vdd}' if swap else '0'}",
+    ]
+    for i, (level, (shift_a, shift_b)) in enumerate(zip(levels, shifts)):
+        lines += [
+            f"* seed {i}: zq through the bench resistor, the tap from its own ladder",
+            f"Vzq{i}   zs{i}   0  {{tap_level{level:+.6e}}}",
+            f"Rzq{i}   zs{i}   zq{i}  {{{R_CAL:g}*rcalfac}}",
+            f"Xzq{i}   zq{i}   vddq  0  pad_esd",
+            f"Xref{i}  vddq  0  tcal{i}  tdn{i}  tup{i}  dev_ref",
+            f"Rck{i}   ck_s  ck{i}  {SOURCE_OHM}",
+            f"Rsw{i}   sw_s  sw{i}  {SOURCE_OHM}",
+            f"X{i}     zq{i} tcal{i} sw{i} ck{i} q{i} vdd 0 cal_cmp"
+            f" dvta={shift_a:.6e} dvtb={shift_b:.6e}",
+            f"Cq{i}    q{i}  0  {{{Q_LOAD:g}*cfac}}",
+        ]
+    lines += ["", "* as in the code table", ".options noopiter", "",
+              ".control", f"tran {CMP_STEP:g} {stop:.4e} 0 {CMP_STEP:g}"]
+    names = []
+    for i in range(len(levels)):
+        lines += [f"meas tran tap{i} find v(tcal{i}) at=1p",
+                  f"meas tran zq{i} find v(zq{i}) at=1p",
+                  f"meas tran q{i} find v(q{i}) at={READ_AT:.4e}"]
+        names += [f"tap{i}", f"zq{i}", f"q{i}"]
+    lines += [f"echo {name} = $&{name} >> {OFFSET_FILE}" for name in names]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def cal_deck(paths, code, pad_low):
@@ -358,67 +577,157 @@ echo energy_row $&energy
 # -----------------------------------------------------------------------------
 # run
 # -----------------------------------------------------------------------------
-def simulate(deck_text, name, folder):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
-    return result.stdout
+def comparator_thresholds(paths, folder, name, seeds, vdd):
+    """Thresholds of cal_cmp for each seed, as zq minus the DC tap at which
+    q changes, and the level of q above them (swap 0, swap 1). Both ends of
+    a window around the value that the seed's threshold shifts predict are
+    decided first, and then a bisection runs on transistors. Each swap state
+    has its own deck, and the two run side by side."""
+    shifts = [threshold_shifts(seed) for seed in seeds]
+    windows = [[(centre - SPAN, centre + SPAN) for centre in predicted_thresholds(shift)]
+               for shift in shifts]
+    brackets = [list(pair) for pair in windows]
+    above = [[[], []] for _ in seeds]
+
+    def decide(label, pick):
+        """q of every seed in both swap states, at the levels pick chooses."""
+        jobs = []
+        for swap in (0, 1):
+            levels = [pick(pair[swap]) for pair in brackets]
+            jobs.append(spice.Job(f"{name}_{label}_swap{swap}", offset_deck(paths, levels, shifts, swap),
+                                  (OFFSET_FILE,)))
+        done = spice.run(jobs, folder, parallel=2)
+        found = []
+        for swap, job in enumerate(jobs):
+            text = (done[job.name][1] / OFFSET_FILE).read_text()
+            row = []
+            for i, pair in enumerate(brackets):
+                tap, zq, level = read_measures(text, [f"tap{i}", f"zq{i}", f"q{i}"])
+                # the source's offset and zq minus the tap differ by the pad's leakage drop
+                above[i][swap].append(zq - tap - pick(pair[swap]))
+                try:
+                    row.append(int(decisions([level], vdd)[0]))
+                except BenchError:
+                    row.append(None)
+            found.append(row)
+        return found
+
+    low_q = decide("low", lambda pair: pair[0])
+    high_q = decide("high", lambda pair: pair[1])
+
+    # a threshold outside its predicted window is searched again over a wide one
+    missed = [(i, swap) for i in range(len(seeds)) for swap in (0, 1)
+              if low_q[swap][i] is not None and low_q[swap][i] == high_q[swap][i]]
+    if missed:
+        for i, swap in missed:
+            brackets[i][swap] = windows[i][swap] = (-WIDE, WIDE)
+        wide_low = decide("wide_low", lambda pair: pair[0])
+        wide_high = decide("wide_high", lambda pair: pair[1])
+        for i, swap in missed:
+            low_q[swap][i], high_q[swap][i] = wide_low[swap][i], wide_high[swap][i]
+
+    senses = []
+    for i, seed in enumerate(seeds):
+        pair = []
+        for swap in (0, 1):
+            try:
+                pair.append(flip_sense(low_q[swap][i], high_q[swap][i]))
+            except BenchError as error:
+                raise BenchError(f"cal_cmp seed {seed}, swap {swap}: {error}") from error
+        senses.append(pair)
+    for step in range(HALVINGS):
+        middle_q = decide(f"step{step}", lambda pair: 0.5 * sum(pair))
+        for i, pair in enumerate(brackets):
+            for swap in (0, 1):
+                pair[swap] = halve(pair[swap], middle_q[swap][i], low_q[swap][i])
+
+    thresholds = [[bracket_threshold(pair[swap], window[swap]) + float(np.mean(shift[swap]))
+                   for swap in (0, 1)] for pair, window, shift in zip(brackets, windows, above)]
+    return np.array(thresholds), np.array(senses)
+
+
+def calibrate(paths, folder, seeds, name="table", vdd=None):
+    """Code tables, comparator thresholds and the loop's result per seed."""
+    folder = Path(folder)
+    place = spice.run([spice.Job(name, table_deck(paths), (TABLE_FILE,))], folder)[name][1]
+    text = (place / TABLE_FILE).read_text()
+    vddq = read_one(text, "vddq_row")
+    target = vddq - read_one(text, "target_row")
+    table = read_code_table(text)
+    if vdd is None:
+        vdd = vddq
+    thresholds, senses = comparator_thresholds(paths, folder, f"{name}_offset", list(seeds), vdd)
+    results = run_loop(table["zq"] - table["tap"], thresholds, folder / f"{name}_loop", senses=senses)
+    for seed, result in zip(seeds, results):
+        if result["timed_out"]:
+            raise BenchError(f"the calibration of seed {seed} timed out")
+    return {"vddq": vddq, "target": target, "table": table, "thresholds": thresholds, "senses": senses,
+            "results": results, "swing": vddq - table["pad"]}
 
 
 def calibrated_code(paths, folder, name="table"):
-    """The calibration stand-in's code, with the table it was found in.
+    """The applied code that swing_cal finds with the first seed's comparator.
 
-    Returns (code, vddq, swing, current, target): swing and current for every
-    code, target the ratiometric swing (1 - 0.643) vddq / rcalfac.
+    Returns (code, vddq, swing, current, target): swing and current of
+    drv_main for every applied code, target the ratiometric swing
+    (1 - 0.643) vddq / rcalfac.
     """
-    text = simulate(table_deck(paths), name, folder)
-    vddq = read_one(text, "vddq_row")
-    target = vddq - read_one(text, "target_row")
-    pad, current = read_code_table(text)
-    swing = vddq - pad
-    return calibration_code(swing, target), vddq, swing, current, target
+    found = calibrate(paths, folder, [SEEDS[0]], name)
+    return (found["results"][0]["code"], found["vddq"], found["swing"],
+            found["table"]["current"], found["target"])
 
 
 def main():
-    try:
-        paths = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set") from error
+    corner = spice.corner_from_environment()
+    paths = {"header": str(corner.header), "netlist": str(corner.netlist)}
+    folder = corner.folder
 
-    # code table and calibration
-    code, vddq, swing, current, target = calibrated_code(paths, folder)
-    pad = vddq - swing
+    # code tables, comparator offsets and the loop
+    found = calibrate(paths, folder, list(SEEDS), "table", corner.vdd)
+    vddq, swing, target = found["vddq"], found["swing"], found["target"]
+    current = found["table"]["current"]
+    codes = [result["code"] for result in found["results"]]
+    code = codes[0]
     current_cal = current[code]
-    step_min, step_max = code_steps(current, current_cal)
+    lowest, highest = swing_extremes(swing[codes])
+    step_min, step_max = code_steps(current[:APPLIED], min(current[codes]))
 
-    # output resistance and pad capacitance at that code
-    text = simulate(cal_deck(paths, code, pad[code]), "cal", folder)
+    # output resistance, pad capacitance and predriver edges at the first seed's code
+    wave_file = "predriver.txt"
+    done = spice.run([spice.Job("cal", cal_deck(paths, code, vddq - swing[code])),
+                      spice.Job("transient", transient_deck(paths, code, wave_file), (wave_file,))],
+                     folder, parallel=2)
+    text = done["cal"][0]
     (pad_a, current_a), (pad_b, current_b) = read_rows(text, "rout_row", 2)
     # ngspice gives the current into the source's positive node, so the sunk current is its negative
     rout = output_resistance(pad_a, -current_a, pad_b, -current_b)
     pad_cap = capacitance_from_ac(read_one(text, "cap_row"), AC_FREQ)
-
-    # predriver edges into the real pull-down
-    wave_file = folder / "predriver.txt"
-    text = simulate(transient_deck(paths, code, wave_file.name), "transient", folder)
-    time, waves = read_waves(wave_file, ["d", "pd", "en_dn", "en_up_b", "vdd"])
+    text, place = done["transient"]
+    time, waves = read_waves(place / wave_file, ["d", "pd", "en_dn", "en_up_b", "vdd"])
     vdd = float(np.median(waves["vdd"]))
     timing = pd_timing(time, waves, vdd, data_edges(BITS))
     energy = read_one(text, "energy_row")
 
-    figures = [
-        ("cal_code", code),
-        ("swing_mv", 1e3 * swing[code]),
+    figures = []
+    for result, (keep_0, keep_1) in zip(found["results"], found["thresholds"]):
+        figures += [
+            ("cal_code", result["code"]),
+            ("swing_mv", 1e3 * swing[result["code"]]),
+            ("cal_first", result["first"]),
+            ("cal_second", result["second"]),
+            ("cmp_offset_mv", 1e3 * keep_0),
+            ("cmp_offset_swapped_mv", -1e3 * keep_1),
+            ("cmp_residual_mv", 0.5e3 * (keep_0 + keep_1)),
+        ]
+    figures += [
+        ("range_flags", sum(r["flag_low"] or r["flag_high"] for r in found["results"])),
+        ("swing_low_mv", 1e3 * lowest),
+        ("swing_high_mv", 1e3 * highest),
+        ("target_mv", 1e3 * target),
         ("i_cal_ma", 1e3 * current_cal),
         ("rout_ohm", rout),
         ("i_min_ratio", current[0] / current_cal),
-        ("i_max_ratio", current[-1] / current_cal),
+        ("i_max_ratio", current[APPLIED - 1] / current_cal),
         ("step_max_pct", step_max),
         ("step_min_pct", step_min),
         ("pad_cap_ff", 1e15 * pad_cap),
@@ -441,6 +750,6 @@ def print_figures(figures):
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (spice.BenchFailure, OSError, subprocess.SubprocessError) as error:
         print(f"driver bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# emphasis.py         Emphasis eye gain, leg current and tap margins
+# emphasis.py         Emphasis eye gain, leg timing, tap margins and current
 # -----------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
@@ -10,30 +9,49 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from aldep import codes, spice, stimulus  # noqa: E402
 from aldep.eye import measure_eye  # noqa: E402
 from aldep.prbs import prbs7  # noqa: E402
-from aldep.stimulus import pwl_bits  # noqa: E402
 from aldep.waveform import crossings, read_wrdata  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "benches"))
-from driver import BenchError, calibrated_code, code_pins, header, print_figures, simulate  # noqa: E402
+import driver  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # bench constants
 # -----------------------------------------------------------------------------
 UI         = 78.125e-12
+PERIOD     = 2 * UI           # strobe
 EDGE_2080  = 15e-12
 SOURCE_OHM = 100
-T_FIRST    = 100e-12          # start of bit 0
-BITS       = 176
+T_FIRST    = 100e-12          # start of bit 0 at d
+BITS       = 143              # the start-up bits, then one PRBS7 period
 SKIP       = 16               # start-up bits left out of every figure
 RUN        = 4                # equal bits that count as a settled level
-STEP       = 0.5e-12
+STEP       = 1e-12
 TAP_RATIO  = 0.643            # dev_ref calibration tap, fraction of vddq
 PAD_LOAD   = 200e-15          # an idle aggressor's driving position
-SLICER_IN  = 1e-15            # each slicer input until the slicer's is measured
+VREF_CODE  = 46               # slicer reference, the trained eye centre's starting code
 HOLD       = 1e-9             # leg bench time at each steady state
+
+# The serialiser's q and qb edges into this driver, from the ser bench: mean
+# 20-80% time of q and the lag of qb behind q. Its duty-cycle distortion
+# (0.02 ps at tt) is left out.
+SER_EDGE = {"tt": (6.8e-12, -0.06e-12), "ss": (9.3e-12, -0.11e-12), "ff": (5.6e-12, -0.06e-12)}
+
+# Bit opening at d to the eye centre at dq_rx, where the slicers are clocked.
+SAMPLE_AT = {"tt": 117e-12, "ss": 120e-12, "ff": 95e-12}
+
+PARTIAL_LOW   = 0.2           # leg gate band, fraction of vddq, that a partial trip stays inside
+PARTIAL_HIGH  = 0.8
+PARTIAL_LIMIT = 10e-12        # longest stay inside the band that is a plain edge
+
+DRIVER_ERRORS = tuple({getattr(driver, "BenchError", spice.BenchFailure), spice.BenchFailure})
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 # -----------------------------------------------------------------------------
@@ -54,13 +72,27 @@ def read_waves(path, names):
 
 
 # -----------------------------------------------------------------------------
-# eye and levels
+# runs and edges
 # -----------------------------------------------------------------------------
 def settled_edges(bits, run, skip):
     """Indices k of bits that change after at least run equal bits."""
     bits = np.asarray(bits, dtype=int)
     return [k for k in range(max(run, skip), bits.size)
             if bits[k] != bits[k - 1] and np.all(bits[k - run:k] == bits[k - 1])]
+
+
+def all_edges(bits, skip):
+    """(k, length of the run that k ends) for every change from bit skip on."""
+    bits = np.asarray(bits, dtype=int)
+    edges = []
+    for k in range(max(skip, 1), bits.size):
+        if bits[k] == bits[k - 1]:
+            continue
+        length = 1
+        while k - length - 1 >= 0 and bits[k - length - 1] == bits[k - 1]:
+            length += 1
+        edges.append((k, length))
+    return edges
 
 
 def settled_ends(bits, run, skip):
@@ -76,23 +108,27 @@ def settled_ends(bits, run, skip):
     return ends
 
 
-def pad_edges(time, pad, mark, bits, ui, t_first, run, skip):
-    """Time at which the pad crosses mark after each settled edge.
+def pad_latency(time, pad, mark, bits, ui, t_first, run, skip):
+    """Mean delay from a bit's opening to the pad's edge, falling and rising.
 
-    A falling bit crosses the up tap and a rising bit the down tap, each
-    halfway up the first step. Returns (k, falling, time) for every edge.
+    Only edges after run equal bits are timed, each at its first crossing of
+    mark within 1.5 UI of the bit's opening: a falling bit crosses the up
+    tap and a rising bit the down tap, each early in its first step.
+    Returns {True: falling latency, False: rising latency}.
     """
-    edges = []
+    found = {True: [], False: []}
     for k in settled_edges(bits, run, skip):
         falling = bits[k] == 0
         level = mark["up"] if falling else mark["dn"]
-        found = crossings(time, pad - level, 0.0, "fall" if falling else "rise")
+        times = crossings(time, pad - level, 0.0, "fall" if falling else "rise")
         begin = t_first + k * ui
-        found = found[(found > begin) & (found < begin + ui)]
-        if found.size == 0:
-            raise BenchError(f"no pad edge within a UI of bit {k}")
-        edges.append((k, falling, float(found[0])))
-    return edges
+        times = times[(times > begin) & (times < begin + 1.5 * ui)]
+        if times.size == 0:
+            raise BenchError(f"no pad edge within 1.5 UI of bit {k}")
+        found[falling].append(float(times[0]) - begin)
+    if not found[True] or not found[False]:
+        raise BenchError("tap margins need settled edges of both directions")
+    return {falling: float(np.mean(delays)) for falling, delays in found.items()}
 
 
 def window_extreme(time, wave, start, stop, lowest):
@@ -102,36 +138,49 @@ def window_extreme(time, wave, start, stop, lowest):
     return float(wave[inside].min() if lowest else wave[inside].max())
 
 
+# -----------------------------------------------------------------------------
+# tap margins
+# -----------------------------------------------------------------------------
 def tap_margins(time, pad, tap_dn, tap_up, bits, ui, t_first, run=RUN, skip=SKIP):
     """Smallest distance of each tap from its plateau and its final level.
 
-    The plateau is the middle half of the UI that follows a pad edge after
-    run equal bits. The final level is the middle half of the last bit of a
-    run of run or more equal bits, delayed by the mean pad latency. Returns
-    (dn, up) in volts, negative where a level lies on the wrong side of its
-    tap.
+    The plateau of every edge, whatever the run before it, is the middle
+    half of the UI after the pad's edge, placed by the mean latency of the
+    settled edges of its direction. Its margin is the pad's distance from
+    the tap on the side where the leg stays on. The final level is the middle
+    half of the last bit of a run of run or more equal bits. Returns (dn, up)
+    in volts, negative where a level lies on the wrong side of its tap, and
+    the worst plateau margin of each direction after a short run, as
+    {(falling, run length): margin}.
     """
     time = np.asarray(time, dtype=float)
     pad = np.asarray(pad, dtype=float)
-    edges = pad_edges(time, pad, {"dn": tap_dn, "up": tap_up}, bits, ui, t_first, run, skip)
-    if not any(f for _, f, _ in edges) or all(f for _, f, _ in edges):
-        raise BenchError("tap margins need settled edges of both directions")
-    latency = float(np.mean([t - (t_first + k * ui) for k, _, t in edges]))
+    latency = pad_latency(time, pad, {"dn": tap_dn, "up": tap_up}, bits, ui, t_first, run, skip)
 
     # plateaus
     dn = []
     up = []
-    for _, falling, t in edges:
-        start, stop = t + 0.25 * ui, t + 0.75 * ui
+    by_run = {}
+    for k, length in all_edges(bits, skip):
+        falling = bits[k] == 0
+        start = t_first + k * ui + latency[falling] + 0.25 * ui
+        stop = start + 0.5 * ui
+        if stop > time[-1]:
+            continue
         if falling:
-            dn.append(window_extreme(time, pad - tap_dn, start, stop, True))
+            margin = window_extreme(time, pad - tap_dn, start, stop, True)
+            dn.append(margin)
         else:
-            up.append(window_extreme(time, tap_up - pad, start, stop, True))
+            margin = window_extreme(time, tap_up - pad, start, stop, True)
+            up.append(margin)
+        key = (bool(falling), min(length, run))
+        by_run[key] = min(by_run.get(key, margin), margin)
 
     # final levels
     finals = {0: 0, 1: 0}
+    settle = 0.5 * (latency[True] + latency[False])
     for j, level in settled_ends(bits, run, skip):
-        start = t_first + (j + 0.25) * ui + latency
+        start = t_first + (j + 0.25) * ui + settle
         stop = start + 0.5 * ui
         if stop > time[-1]:
             continue
@@ -142,30 +191,83 @@ def tap_margins(time, pad, tap_dn, tap_up, bits, ui, t_first, run=RUN, skip=SKIP
             up.append(window_extreme(time, pad - tap_up, start, stop, True))
     if not all(finals.values()):
         raise BenchError("tap margins need a settled run of each level inside the waveform")
-    return min(dn), min(up)
+    return min(dn), min(up), by_run
 
 
-def switch_off_times(time, pad, tap, gate, threshold, falling):
-    """Delay from each tap crossing of a conducting leg to its gate crossing
-    threshold. falling selects the down leg (pad falls, NMOS gate falls);
-    otherwise the up leg (pad rises, PMOS gate rises)."""
+# -----------------------------------------------------------------------------
+# leg gate timing
+# -----------------------------------------------------------------------------
+def switch_off_times(time, pad, tap, gate, vddq, falling):
+    """Delay to each switch-off of a leg from the tap crossing that precedes it.
+
+    falling selects the down leg (pad falls through its tap, NMOS gate on
+    high); otherwise the up leg (pad rises, PMOS gate on low). A switch-off
+    is the gate crossing half of vddq towards off. Its pulse starts where the
+    gate last left its off rail, 20% of vddq towards on. The delay runs from
+    the last tap crossing inside the pulse, or from the pulse's start when
+    the pad was already past the tap then. A pulse with the pad still short
+    of the tap at its switch-off was ended by the data, and is not counted.
+    """
+    time = np.asarray(time, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    tap = np.asarray(tap, dtype=float)
+    gate = np.asarray(gate, dtype=float)
+    on, off = ("rise", "fall") if falling else ("fall", "rise")
+    beyond = (lambda level: level < 0) if falling else (lambda level: level > 0)
+    difference = pad - tap
+    passes = crossings(time, difference, 0.0, "fall" if falling else "rise")
+    rail = (0.2 if falling else 0.8) * vddq
+    starts = crossings(time, gate, rail, on)
+    ends = crossings(time, gate, 0.5 * vddq, off)
+    delays = []
+    for t_off in ends:
+        earlier = starts[starts < t_off]
+        if earlier.size == 0:
+            continue
+        t_on = earlier[-1]
+        if not beyond(np.interp(t_off, time, difference)):
+            continue
+        inside = passes[(passes >= t_on) & (passes <= t_off)]
+        if inside.size:
+            delays.append(t_off - inside[-1])
+        elif beyond(np.interp(t_on, time, difference)):
+            delays.append(t_off - t_on)
+    if not delays:
+        raise BenchError("no leg switch-off after a tap crossing")
+    return np.array(delays)
+
+
+def partial_trips(time, gate, vddq, low=PARTIAL_LOW, high=PARTIAL_HIGH, limit=PARTIAL_LIMIT):
+    """Stays of a leg gate strictly inside low..high of vddq longer than limit.
+
+    A stay still open at the end of the waveform counts when it is already
+    longer than limit.
+    """
     time = np.asarray(time, dtype=float)
     gate = np.asarray(gate, dtype=float)
-    direction = "fall" if falling else "rise"
-    passes = crossings(time, np.asarray(pad) - np.asarray(tap), 0.0, direction)
-    turns = crossings(time, gate, threshold, direction)
-    delays = []
-    for t in passes:
-        conducting = np.interp(t, time, gate)
-        if (conducting > threshold) != falling:
+    if time.size < 2 or time.size != gate.size:
+        raise BenchError("a leg gate waveform needs matching time and values")
+    inside = (gate > low * vddq) & (gate < high * vddq)
+    changes = np.flatnonzero(np.diff(inside.astype(int))) + 1
+    bounds = np.concatenate([[0], changes, [inside.size]])
+    count = 0
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        if not inside[begin]:
             continue
-        later = turns[turns > t]
-        if later.size == 0:
-            raise BenchError(f"leg still on after the tap crossing at {t:g} s")
-        delays.append(later[0] - t)
-    if not delays:
-        raise BenchError("no tap crossing while the leg conducts")
-    return np.array(delays)
+        enter = band_crossing(time, gate, begin - 1, low * vddq, high * vddq) if begin > 0 else time[0]
+        leave = band_crossing(time, gate, end - 1, low * vddq, high * vddq) if end < inside.size else time[-1]
+        if leave - enter > limit:
+            count += 1
+    return count
+
+
+def band_crossing(time, gate, index, low, high):
+    """Time between samples index and index + 1 where gate crosses low or high."""
+    v0, v1 = gate[index], gate[index + 1]
+    for level in (low, high):
+        if (v0 - level) * (v1 - level) <= 0 and v0 != v1:
+            return time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
+    return time[index + 1]
 
 
 def steady_current(rows):
@@ -175,47 +277,77 @@ def steady_current(rows):
     return max(max(abs(value) for value in row) for row in rows)
 
 
+def state_currents(time, columns, count, hold=HOLD, tail=100e-12):
+    """Mean of each terminal current over the last tail of every state."""
+    rows = []
+    for n in range(count):
+        stop = (n + 1) * hold
+        inside = (time >= stop - tail) & (time < stop)
+        if np.count_nonzero(inside) < 2:
+            raise BenchError(f"state {n} has no samples before {stop:g} s")
+        rows.append(tuple(float(np.mean(wave[inside])) for wave in columns))
+    return rows
+
+
 # -----------------------------------------------------------------------------
 # decks
 # -----------------------------------------------------------------------------
-def lane_deck(paths, bits, code, emphasis, wave_file):
-    """Driver, legs and bus at the calibrated code, PRBS7 from the bench."""
-    data = pwl_bits(bits, UI, T_FIRST, 0, "vdd", EDGE_2080)
-    data_b = pwl_bits(1 - np.asarray(bits), UI, T_FIRST, 0, "vdd", EDGE_2080)
+def header(corner):
+    return f".include {corner.header}\n.include {corner.netlist}\n"
+
+
+def corner_value(table, corner):
+    if corner.name not in table:
+        raise BenchError(f"no {corner.name} entry in the bench's per-corner table")
+    return table[corner.name]
+
+
+def source(name, node, values):
+    return f"V{name}  {node}_src  0  pwl({values})\nR{name}  {node}_src  {node}  {SOURCE_OHM}"
+
+
+def lane_deck(corner, bits, code, emphasis, wave_file):
+    """Driver, legs and bus at the calibrated code, fed with the serialiser's
+    edges and loaded by the receiver's two slicers."""
+    bits = np.asarray(bits, dtype=int)
     stop = T_FIRST + (len(bits) + 2) * UI
-    return f"""emphasis lane, legs {'on' if emphasis else 'off'}
-{header(paths)}
-.include {ROOT / 'cells' / 'drv.sp'}
-.include {ROOT / 'benches' / 'channel.sp'}
-Vdd     vdd     0  {{vdd}}
-Vddq    vddq    0  {{vddq}}
-Vd      d_src   0  pwl({data})
-Vdb     db_src  0  pwl({data_b})
-Rd      d_src   d   {SOURCE_OHM}
-Rdb     db_src  db  {SOURCE_OHM}
+    vref = codes.vref_level(VREF_CODE, corner.vddq)
+    sample = T_FIRST + corner_value(SAMPLE_AT, corner)
+    lines = [f"emphasis lane, legs {'on' if emphasis else 'off'}", header(corner),
+             f".include {ROOT / 'cells' / 'drv.sp'}", f".include {ROOT / 'benches' / 'channel.sp'}", "",
+             "Vdd     vdd     0  {vdd}", "Vddq    vddq    0  {vddq}", ""]
 
-Xdrv    d db {'vdd' if emphasis else '0'} {code_pins(code)} pad vdd vddq 0  drv
-Xbus    pad rx ag1_tx ag1_rx ag2_tx ag2_rx vddq 0  bus
+    # serialiser output edges
+    edge, lag = corner_value(SER_EDGE, corner)
+    lines += ["* d and db with the serialiser's own edges and skew",
+              source("d", "d", stimulus.pwl_bits(bits, UI, T_FIRST, 0, "vdd", edge)),
+              source("db", "db", stimulus.pwl_bits(1 - bits, UI, T_FIRST + lag, 0, "vdd", edge)), ""]
 
-* quiet aggressors: their driving positions carry a pad's load and no current
-Cag1    ag1_tx  0  {PAD_LOAD:g}
-Cag2    ag2_tx  0  {PAD_LOAD:g}
+    # driver and bus
+    lines += [f"Xdrv    d db {'vdd' if emphasis else '0'} {driver.code_pins(code)} pad vdd vddq 0  drv",
+              "Xbus    pad rx ag1_tx ag1_rx ag2_tx ag2_rx vddq 0  bus",
+              "* quiet aggressors: their driving positions carry a pad's load and no current",
+              f"Cag1    ag1_tx  0  {PAD_LOAD:g}", f"Cag2    ag2_tx  0  {PAD_LOAD:g}", ""]
 
-* two slicer inputs at 1 fF each, until the slicer's own input is measured
-Crx     rx      0  {2 * SLICER_IN:g}
+    # receiver slicers, even on the rising half of the strobe and odd on the falling
+    lines += ["* the two slicers, clocked at the eye centre, their references at a vref tap level",
+              f"Vref    vref    0  {vref:.6f}",
+              source("clk_e", "clk_e", stimulus.pwl_clock(1 / PERIOD, sample, stop, 0, "vdd", EDGE_2080)),
+              source("clk_o", "clk_o", stimulus.pwl_clock(1 / PERIOD, sample + UI, stop, 0, "vdd", EDGE_2080))]
+    lines += [f"Cw_{node}  {node}  0  {{0.15f*cfac}}" for node in ("clk_e", "clk_o", "se", "seb", "so", "sob")]
+    lines += ["Xse     rx vref clk_e se seb vdd 0  slicer",
+              "Xso     rx vref clk_o so sob vdd 0  slicer", "",
+              "* KLU gives the same waveforms within 0.01 mV and runs 2.3 to 2.8 times faster at ss and ff",
+              ".options klu",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+              f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+              f"wrdata {wave_file} v(pad) v(rx) v(d) v(xdrv.t_dn) v(xdrv.t_up) v(xdrv.xdn.gate) "
+              "v(xdrv.xup.gp) v(vddq) v(se) v(so)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
 
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-tran {STEP:g} {stop:g} 0 {STEP:g}
-wrdata {wave_file} v(pad) v(rx) v(xdrv.t_dn) v(xdrv.t_up) v(xdrv.xdn.gate) v(xdrv.xup.gp) v(vddq)
-.endc
-.end
-"""
 
-
-def leg_deck(paths, cell, states, wave_file):
+def leg_deck(corner, cell, states, wave_file):
     """One leg alone, with a dev_ref tap, its enable from the bench and its
     pad forced. states lists (enable level, pad level) as parameter
     expressions, each held for HOLD."""
@@ -228,7 +360,7 @@ def leg_deck(paths, cell, states, wave_file):
         pad += [f"{start + ramp:g} {{{level_pad}}}", f"{start + HOLD:g} {{{level_pad}}}"]
     tap = "t_dn" if cell == "emph_leg_dn" else "t_up"
     return f"""emphasis {cell} steady states
-{header(paths)}
+{header(corner)}
 Vddq    vddq    0  {{vddq}}
 Vq      vddq    vddq_leg  0
 Vs      vss_leg 0  0
@@ -249,22 +381,10 @@ wrdata {wave_file} i(vq) i(vp) i(vs)
 """
 
 
-def state_currents(time, columns, count, hold=HOLD, tail=100e-12):
-    """Mean of each terminal current over the last tail of every state."""
-    rows = []
-    for n in range(count):
-        stop = (n + 1) * hold
-        inside = (time >= stop - tail) & (time < stop)
-        if np.count_nonzero(inside) < 2:
-            raise BenchError(f"state {n} has no samples before {stop:g} s")
-        rows.append(tuple(float(np.mean(wave[inside])) for wave in columns))
-    return rows
-
-
 # -----------------------------------------------------------------------------
 # run
 # -----------------------------------------------------------------------------
-def leg_static(paths, folder):
+def leg_static(corner):
     """Largest terminal current of either leg over its steady states."""
     low = f"{TAP_RATIO}*vddq"
     plans = {
@@ -273,51 +393,58 @@ def leg_static(paths, folder):
         # idle low, tripped high, idle high, idle low
         "emph_leg_up": [("vdd", low), ("0", "vddq"), ("vdd", "vddq"), ("vdd", low)],
     }
+    jobs = [spice.Job(cell, leg_deck(corner, cell, states, f"{cell}.txt"), (f"{cell}.txt",))
+            for cell, states in plans.items()]
+    done = spice.run(jobs, corner.folder)
     largest = 0.0
+    names = ["i(vq)", "i(vp)", "i(vs)"]
     for cell, states in plans.items():
-        wave_file = f"{cell}.txt"
-        simulate(leg_deck(paths, cell, states, wave_file), cell, folder)
-        names = ["i(vq)", "i(vp)", "i(vs)"]
-        time, waves = read_waves(folder / wave_file, names)
+        time, waves = read_waves(done[cell][1] / f"{cell}.txt", names)
         rows = state_currents(time, [waves[name] for name in names], len(states))
         largest = max(largest, steady_current(rows))
     return largest
 
 
 def main():
+    corner = spice.corner_from_environment()
+    paths = {"header": str(corner.header), "netlist": str(corner.netlist)}
     try:
-        paths = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set") from error
-
-    code = calibrated_code(paths, folder)[0]
-    static = leg_static(paths, folder)
+        code = driver.calibrated_code(paths, corner.folder, "table")[0]
+    except DRIVER_ERRORS as error:
+        raise BenchError(f"swing calibration: {error}") from error
+    static = leg_static(corner)
 
     # lane with legs on, then off
     bits = prbs7(BITS)
-    names = ["v(pad)", "v(rx)", "v(xdrv.t_dn)", "v(xdrv.t_up)",
+    names = ["v(pad)", "v(rx)", "v(d)", "v(xdrv.t_dn)", "v(xdrv.t_up)",
              "v(xdrv.xdn.gate)", "v(xdrv.xup.gp)", "v(vddq)"]
+    jobs = [spice.Job(name, lane_deck(corner, bits, code, emphasis, f"{name}.txt"), (f"{name}.txt",))
+            for name, emphasis in (("lane_on", True), ("lane_off", False))]
+    done = spice.run(jobs, corner.folder)
     eyes = {}
-    for emphasis in (True, False):
-        name = "lane_on" if emphasis else "lane_off"
-        simulate(lane_deck(paths, bits, code, emphasis, f"{name}.txt"), name, folder)
-        time, waves = read_waves(folder / f"{name}.txt", names)
+    for name in ("lane_on", "lane_off"):
+        time, waves = read_waves(done[name][1] / f"{name}.txt", names)
         try:
-            eyes[emphasis] = measure_eye(time, waves["v(rx)"], bits, UI, T_FIRST, skip=SKIP)
+            eyes[name] = measure_eye(time, waves["v(rx)"], bits, UI, T_FIRST, skip=SKIP)
         except ValueError as error:
             raise BenchError(f"{name}: {error}") from error
-        if not emphasis:
+        if name != "lane_on":
             continue
+        vddq = float(np.median(waves["v(vddq)"]))
         pad, tap_dn, tap_up = waves["v(pad)"], waves["v(xdrv.t_dn)"], waves["v(xdrv.t_up)"]
-        margin_dn, margin_up = tap_margins(time, pad, tap_dn, tap_up, bits, UI, T_FIRST)
-        half = 0.5 * float(np.median(waves["v(vddq)"]))
-        off_dn = switch_off_times(time, pad, tap_dn, waves["v(xdrv.xdn.gate)"], half, True)
-        off_up = switch_off_times(time, pad, tap_up, waves["v(xdrv.xup.gp)"], half, False)
+        margin_dn, margin_up, by_run = tap_margins(time, pad, tap_dn, tap_up, bits, UI, T_FIRST)
+        gate_dn, gate_up = waves["v(xdrv.xdn.gate)"], waves["v(xdrv.xup.gp)"]
+        off_dn = switch_off_times(time, pad, tap_dn, gate_dn, vddq, True)
+        off_up = switch_off_times(time, pad, tap_up, gate_up, vddq, False)
+        partial = {"dn": partial_trips(time, gate_dn, vddq), "up": partial_trips(time, gate_up, vddq)}
+        sample_offset = eyes[name].latency_ui * UI + eyes[name].phase - corner_value(SAMPLE_AT, corner)
 
-    on, off = eyes[True], eyes[False]
+    on, off = eyes["lane_on"], eyes["lane_off"]
     if not (on.height > 0 and off.height > 0):
         raise BenchError(f"eye closed: {on.height:g} V with legs on, {off.height:g} V off")
+    for (falling, length), margin in sorted(by_run.items()):
+        print(f"emphasis {'falling' if falling else 'rising'} plateau after a run of "
+              f"{length}{'+' if length == RUN else ''}: {1e3 * margin:.1f} mV from its tap")
     figures = [
         ("cal_code", code),
         ("eye_bits", off.n_bits),
@@ -326,18 +453,25 @@ def main():
         ("width_on_ui", on.width_ui),
         ("width_off_ui", off.width_ui),
         ("gain_pct", 100 * (on.height / off.height - 1)),
+        ("sample_offset_ps", 1e12 * sample_offset),
         ("leg_static_ua", 1e6 * static),
         ("tap_margin_dn_mv", 1e3 * margin_dn),
         ("tap_margin_up_mv", 1e3 * margin_up),
         ("leg_off_dn_ps", 1e12 * off_dn.max()),
         ("leg_off_up_ps", 1e12 * off_up.max()),
+        ("leg_off_count", off_dn.size + off_up.size),
+        ("partial_trips", partial["dn"] + partial["up"]),
+        ("partial_trips_dn", partial["dn"]),
+        ("partial_trips_up", partial["up"]),
     ]
-    print_figures(figures)
+    for name, value in figures:
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
 
 
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, spice.BenchFailure) + DRIVER_ERRORS as error:
         print(f"emphasis bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,11 +4,14 @@
 # ---------------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+from aldep import spice  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Conditions
@@ -157,17 +160,12 @@ def deck(header, netlist, pads, codes, shifts):
 
 def simulate(run, pads, codes, shifts, vdd):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"offset_{run}.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                         pads, codes, shifts))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / f"offset_{run}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {path.name}")
+    name = f"offset_{run}"
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], pads, codes, shifts)
+    log, _ = spice.run([(name, text)], folder)[name]
     cycles = len(pads[0])
     names = [f"s{i}_{k}" for i in range(len(pads)) for k in range(1, cycles + 1)]
-    levels = np.reshape(read_measures(result.stdout, names), (len(pads), cycles))
+    levels = np.reshape(read_measures(log, names), (len(pads), cycles))
     return [decisions(row, vdd) for row in levels]
 
 
@@ -220,7 +218,7 @@ def main():
 def cli():
     try:
         main()
-    except (RuntimeError, ValueError, KeyError, OSError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError, spice.BenchFailure) as error:
         print(f"slicer.py: {error}", file=sys.stderr)
         return 1
     return 0

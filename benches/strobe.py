@@ -2,9 +2,6 @@
 # -----------------------------------------------------------------------------
 # strobe.py           Strobe receiver, delay line and byte clock at one corner
 # -----------------------------------------------------------------------------
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from aldep import stimulus, waveform  # noqa: E402
+from aldep import prbs, spice, stimulus, waveform  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # timing
@@ -33,6 +30,14 @@ DOWN_CYCLES  = 1             # strobe cycles per code on the way down
 DOWN_TO      = 95            # lowest code on the way down
 FLUSH_CYCLES = 5             # strobe stopped at the end until every edge is out
 
+# A table of chosen codes moves between them in jumps of at most JUMP codes,
+# one load a cycle, and holds each chosen code for HOLD_CYCLES. A jump
+# changes every stage, so the held code needs an edge that crosses the
+# whole line between two loads. 16 codes move a half period by 20 ps or
+# less at ss, which no stage swallows.
+JUMP        = 16
+HOLD_CYCLES = 4
+
 # Sampling edge of the code's synchroniser, after the strobe's source edge
 # (flight, receiver and clock tap): 70 to 110 ps over the corners. ld and the
 # code pins are placed against its middle.
@@ -50,17 +55,21 @@ COLUMNS = 15
 I_STROBE = 6.25e-3           # strobe source current, as the data driver's
 C_TX     = 200e-15           # pad capacitance at the strobe's source
 
+# One lane's load on each strobe phase: its slicer's clock input, its
+# deserialiser's divider and the lane's clock net, as charge per edge over
+# vdd. The lane_load deck of this bench gave 1.30, 1.18 and 1.48 fF at tt,
+# ss and ff (lane_clock_ff, the larger of clk_e and clk_o, rising and
+# falling; schematic), and the largest stands for every corner.
+LANE_CLOCK_FF = 1.48
+
 # Each phase drives a spine from the byte's centre, two branches of 75 um
 # with four lanes each. Wire at 0.2 fF/um, and 1 ohm/um for a widened
-# upper-metal track. Lane loads are estimates until the slicer and
-# deserialiser benches report theirs. The farthest lane of branch a also
-# carries the divide-by-two that counts clk_e's edges.
+# upper-metal track. The farthest lane of branch a also carries the
+# divide-by-two that counts clk_e's edges.
 SPINE_UM         = 150.0
 SPINE_FF_PER_UM  = 0.2
 SPINE_OHM_PER_UM = 1.0
 LANES            = 8
-SLICER_CLOCK_FF  = 1.5       # slicer clock input
-DES_CLOCK_FF     = 2.0       # deserialiser clock inputs on one phase
 
 # Receiver input range: (name, differential peak-to-peak, common mode).
 # The received strobe swings down from vddq, so the largest swing sits
@@ -72,6 +81,19 @@ INPUT_EDGE   = 35e-12        # 20-80% edge of the received strobe
 INPUT_OHM    = 25            # loaded bus seen from the controller pad
 C_PAD        = 200e-15
 INPUT_CYCLES = 10
+
+# Lane clock load: bench clocks on one lane's clock pins
+LOAD_CYCLES  = 8
+LOAD_SKIP    = 3             # cycles while the divider and slicers start
+LOAD_BITS    = 2 * LOAD_CYCLES
+RTL_INPUT_FF = 1.0           # deserialiser outputs into the controller's flip-flops
+
+# Full-load tail: code 127 with a steady strobe, then one long high and one
+# long low phase. The bus narrows the first pulse after each.
+TAIL_STEADY = 10
+TAIL_FROM   = 5              # first steady cycle at every node, the code loaded
+TAIL_LONG   = 4              # half periods in each long phase
+TAIL_AFTER  = 3
 
 
 # -----------------------------------------------------------------------------
@@ -88,6 +110,26 @@ def schedule(first=0, last=CODES - 1, bottom=DOWN_TO):
     for code in range(last - 1, bottom - 1, -1):
         loads.append((loads[-1][0] + (UP_CYCLES if code == last - 1 else DOWN_CYCLES), code))
     return loads
+
+
+def table_schedule(codes):
+    """Loads that visit the chosen codes in rising order: each chosen code is
+    held for HOLD_CYCLES and the codes between are passed in jumps of at most
+    JUMP, one cycle each. A last load closes the final code's window."""
+    chosen = sorted(set(int(code) for code in codes))
+    if not chosen or chosen[0] < 0 or chosen[-1] >= CODES:
+        raise ValueError(f"codes {codes} are not a list of codes 0..{CODES - 1}")
+    loads, held = [(REST_CYCLES, chosen[0])], {0}
+    for code in chosen[1:]:
+        current = loads[-1][1]
+        while code - current > JUMP:
+            current += JUMP
+            loads.append((loads[-1][0] + (HOLD_CYCLES if len(loads) - 1 in held else 1), current))
+        loads.append((loads[-1][0] + (HOLD_CYCLES if len(loads) - 1 in held else 1), code))
+        held.add(len(loads) - 1)
+    closing = chosen[-1] - 1 if chosen[-1] > 0 else 1
+    loads.append((loads[-1][0] + HOLD_CYCLES, closing))
+    return loads, sorted(held)
 
 
 def rising_part(loads):
@@ -160,17 +202,19 @@ def control_pattern(code):
 
 
 def changed_stages(code_from, code_to):
-    """Stages whose load changes when the code steps by one. A step across a
-    row boundary trades a column load for a row load in every stage, so all
-    of them count. From an unknown code (None) every stage counts."""
+    """Stages whose load changes when the code moves. Within a row only the
+    columns between the two codes change; a move into another row trades
+    column loads for row loads in every stage. From an unknown code (None)
+    every stage counts."""
     if code_from is None:
         return list(range(STAGES))
-    if abs(code_to - code_from) != 1:
-        raise ValueError(f"step {code_from} to {code_to} is not one code")
-    upper = max(code_from, code_to)
-    if upper % 16 == 0:
+    control_pattern(code_from), control_pattern(code_to)
+    if code_from == code_to:
+        raise ValueError(f"code {code_from} does not move")
+    lower, upper = sorted((code_from, code_to))
+    if lower // 16 != upper // 16:
         return list(range(STAGES))
-    return [(upper - 1) % 16]
+    return list(range(lower % 16, upper % 16))
 
 
 # -----------------------------------------------------------------------------
@@ -239,6 +283,16 @@ def delay_figures(delays):
             "range": float(delays[-1] - delays[0]), "insertion": float(delays[0])}
 
 
+def phase_skew(pin_e, pin_o, where_e, where_o):
+    """clk_o's rising edge against clk_e's, less the half period between
+    them, for each code: where_e and where_o index the edges measured."""
+    pin_e, pin_o = np.asarray(pin_e, dtype=float), np.asarray(pin_o, dtype=float)
+    where_e, where_o = np.asarray(where_e, dtype=int), np.asarray(where_o, dtype=int)
+    if where_e.shape != where_o.shape:
+        raise ValueError(f"{where_e.size} even edges for {where_o.size} odd edges")
+    return (pin_o[where_o] - pin_e[where_e]) - (where_o - where_e + 0.5) * PERIOD
+
+
 def worst_skew(skews):
     """Largest magnitude of the even and odd skew over the codes."""
     skews = np.asarray(skews, dtype=float)
@@ -266,6 +320,40 @@ def clean_edge(line_in, line_out, updates, stages_in, stages_out, guard):
     margin = np.minimum(first - into_end, out_start - last)
     best = int(np.argmax(margin))
     return best if margin[best] > guard else None
+
+
+def pulse_errors(rises, expected, period):
+    """Pulses lost or added in a clock of fixed period whose delay drifts
+    slowly: a rise within half a period of the last one kept is added, a
+    gap of n periods has lost n - 1, and the count must come to expected."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    if rises.size == 0:
+        return int(expected)
+    lost = added = 0
+    kept = rises[0]
+    for rise in rises[1:]:
+        slots = int(np.round((rise - kept) / period))
+        if slots <= 0:
+            added += 1
+        else:
+            lost += slots - 1
+            kept = rise
+    return lost + added + abs(rises.size - added + lost - int(expected))
+
+
+def divider_errors(clock_rises, divider_edges, period):
+    """Divided clock edges lost or added: the divider toggles exactly once
+    after each rising clock edge and before the next, and never before the
+    first."""
+    clock_rises = np.sort(np.asarray(clock_rises, dtype=float))
+    divider_edges = np.sort(np.asarray(divider_edges, dtype=float))
+    if clock_rises.size == 0:
+        raise ValueError("no clock edges to divide")
+    bounds = np.append(clock_rises, clock_rises[-1] + period)
+    counts = np.histogram(divider_edges, bins=bounds)[0]
+    early = np.count_nonzero(divider_edges < clock_rises[0])
+    late = np.count_nonzero(divider_edges >= bounds[-1])
+    return int(np.abs(counts - 1).sum() + early + late)
 
 
 def transition_times(t, v, vdd):
@@ -312,51 +400,51 @@ def charge_per_step(t, current, edges, before, after):
     return float(np.mean(values))
 
 
+def clock_load(t, v, current, vdd, skip):
+    """Capacitance that a clock pin presents: the charge per rising edge and
+    per falling edge over vdd, the larger of the two, after skip edges."""
+    rises, falls = full_swings(t, v, 0.2 * vdd, 0.8 * vdd)
+    if rises.size <= skip or falls.size <= skip:
+        raise ValueError(f"{rises.size} rising and {falls.size} falling edges; more than {skip} needed")
+    charge_up = charge_per_step(t, current, rises[skip:], 0.45 * UI, 0.45 * UI)
+    charge_down = charge_per_step(t, current, falls[skip:], 0.45 * UI, 0.45 * UI)
+    return max(charge_up, -charge_down) / vdd
+
+
+def tail_shortfall(t, out, vdd, t_from, t_to):
+    """Worst distance from its rail that a node keeps before its next
+    transition: vdd less the peak of every high phase, and the trough of
+    every low phase, between the node's own mid crossings, for the phases
+    that begin between t_from and t_to."""
+    rises, falls = full_swings(t, out, 0.2 * vdd, 0.8 * vdd)
+    high = low = None
+    for starts, ends, is_high in ((rises, falls, True), (falls, rises, False)):
+        for start in starts[(starts > t_from) & (starts < t_to)]:
+            later = ends[ends > start]
+            if not later.size:
+                continue
+            phase = (t >= start) & (t <= later[0])
+            if is_high:
+                high = max(high or 0.0, vdd - out[phase].max())
+            else:
+                low = max(low or 0.0, out[phase].min())
+    if high is None or low is None:
+        raise ValueError("no complete high and low phase in the time given")
+    return high, low
+
+
 # -----------------------------------------------------------------------------
-# corner and files
+# decks
 # -----------------------------------------------------------------------------
-class Corner:
-    def __init__(self):
-        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-        missing = [name for name in need if not os.environ.get(name)]
-        if missing:
-            raise SystemExit(f"strobe: missing environment {', '.join(missing)} (run under signoff)")
-        self.header = Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.name = os.environ.get("SIGNOFF_CORNER", "?")
-
-
-def run_ngspice(text, name, folder, results):
-    """Run one deck; fail on any error or on a result file that is missing."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    for result in results:
-        (folder / result).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
-    bad = [line for line in done.stdout.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                        r"no such command|Unable to open", line)]
-    if done.returncode != 0 or bad:
-        raise SystemExit(f"strobe: ngspice failed in {name} ({done.returncode}): {bad[:3]}; see {log}")
-    for result in results:
-        if not (folder / result).is_file() or (folder / result).stat().st_size == 0:
-            raise SystemExit(f"strobe: {name} wrote no {result}; see {log}")
-
-
 def source(name, node, values):
     """A bench voltage source behind its 100 ohm source resistance."""
     return [f"V{name} {name}_src 0 pwl({values})", f"R{name} {name}_src {node} {SOURCE_OHM}"]
 
 
-def head(corner, title):
-    return [f"* {title}", f".include {corner.header}", f".include {corner.netlist}",
-            f".include {ROOT / 'cells' / 'strobe_dly.sp'}", f".include {ROOT / 'benches' / 'channel.sp'}",
-            ".option klu", ""]
+def head(corner, title, parents=("strobe_dly",)):
+    return ([f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
+            + [f".include {ROOT / 'cells' / (parent + '.sp')}" for parent in parents]
+            + [f".include {ROOT / 'benches' / 'channel.sp'}", ".option klu", ""])
 
 
 def tran(t_stop, step, vectors, name):
@@ -365,6 +453,25 @@ def tran(t_stop, step, vectors, name):
     # load devices, whose source and drain are one net, and stalls.
     return [f".tran {step:g} {t_stop:g} 0 {step:g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=10", "run", f"wrdata {name} {' '.join(vectors)}", ".endc", ".end", ""]
+
+
+def strobe_lines(bits):
+    """Strobe pair from bench current sources through a copy of the data bus."""
+    dqs = stimulus.pwl_current_bits(bits, UI, T_LAUNCH, I_STROBE, EDGE)
+    dqsb = stimulus.pwl_current_bits([1 - bit for bit in bits], UI, T_LAUNCH, I_STROBE, EDGE)
+    return ["Vterm vterm 0 {vddq}", "xstb dqs_tx dqs_rx dqsb_tx dqsb_rx vterm 0 strobe_bus",
+            f"Idqs dqs_tx 0 pwl({dqs})", f"Idqsb dqsb_tx 0 pwl({dqsb})",
+            f"Cdqs dqs_tx 0 {C_TX:g}", f"Cdqsb dqsb_tx 0 {C_TX:g}", ""]
+
+
+def path_lines():
+    """Receiver, both delay lines and the clock drivers; the sense sources
+    measure the delay line's input charge."""
+    pins = " ".join(f"c{bit}" for bit in range(7))
+    return ["xrx dqs_rx dqsb_rx sclk sclkb vdd 0 strobe_rx",
+            "Vsense_e sclk sclk_in 0", "Vsense_o sclkb sclkb_in 0",
+            f"xdly sclk_in sclkb_in {pins} ld ie io vdd 0 strobe_dly",
+            "xdist ie io clk_e clk_o vdd 0 clk_dist", ""]
 
 
 def spine(phase, pin):
@@ -377,54 +484,53 @@ def spine(phase, pin):
             tap = f"{phase}_{branch}{k}"
             lines += [f"Rs_{tap} {node} {tap} {{{segment * SPINE_OHM_PER_UM:g}*rfac}}",
                       f"Cs_{tap} {tap} 0 {{{segment * SPINE_FF_PER_UM:g}f*cfac}}",
-                      f"Cl_{tap} {tap} 0 {SLICER_CLOCK_FF + DES_CLOCK_FF:g}f"]
+                      f"Cl_{tap} {tap} 0 {LANE_CLOCK_FF:g}f"]
             node = tap
     return lines, f"{phase}_a{LANES // 2 - 1}"
 
 
-def sweep_deck(corner, loads):
+def byte_load():
+    """Both spines with their lanes; returns the lines and far pins."""
+    spine_e, far_e = spine("e", "clk_e")
+    spine_o, far_o = spine("o", "clk_o")
+    return spine_e + spine_o + [""], far_e, far_o
+
+
+def controls():
+    return [f"v(xdly.row{i}b)" for i in range(ROWS)] + [f"v(xdly.col{j}b)" for j in range(COLUMNS)]
+
+
+def code_deck(corner, loads, title, load_lines, pins, name, extra=()):
+    """Strobe path stepping through loads; returns the deck and its stop time."""
     cycles = strobe_cycles(loads)
     bits = [0] * REST_BITS + [1, 0] * cycles + [0] * (2 * FLUSH_CYCLES)
     t_stop = T_LAUNCH + len(bits) * UI
-    lines = head(corner, "strobe path through every code")
-    lines += ["Vdd vdd 0 {vdd}", "Vdiv vdd_div 0 {vdd}", "Vterm vterm 0 {vddq}", ""]
-
-    # strobe: current sources on a copy of the data bus, dqs low at rest
-    dqs = stimulus.pwl_current_bits(bits, UI, T_LAUNCH, I_STROBE, EDGE)
-    dqsb = stimulus.pwl_current_bits([1 - bit for bit in bits], UI, T_LAUNCH, I_STROBE, EDGE)
-    lines += ["xstb dqs_tx dqs_rx dqsb_tx dqsb_rx vterm 0 strobe_bus",
-              f"Idqs dqs_tx 0 pwl({dqs})", f"Idqsb dqsb_tx 0 pwl({dqsb})",
-              f"Cdqs dqs_tx 0 {C_TX:g}", f"Cdqsb dqsb_tx 0 {C_TX:g}", ""]
-
-    # code pins and ld from the logic
+    lines = head(corner, title) + ["Vdd vdd 0 {vdd}", ""] + strobe_lines(bits)
     for bit in range(7):
         lines += source(f"c{bit}", f"c{bit}", code_pwl(loads, bit))
     lines += source("ld", "ld", ld_pwl(loads)) + [""]
+    lines += path_lines() + list(load_lines)
+    vectors = (["v(dqs_rx)", "v(dqsb_rx)", "v(sclk)", "v(sclkb)", "v(ie)", "v(io)"]
+               + [f"v({pin})" for pin in pins] + list(extra) + controls())
+    lines += tran(t_stop, STEP, list(dict.fromkeys(vectors)), name)
+    return "\n".join(lines), t_stop
 
-    # strobe path; the sense sources measure the delay line's input charge
-    pins = " ".join(f"c{bit}" for bit in range(7))
-    lines += ["xrx dqs_rx dqsb_rx sclk sclkb vdd 0 strobe_rx",
-              "Vsense_e sclk sclk_in 0", "Vsense_o sclkb sclkb_in 0",
-              f"xdly sclk_in sclkb_in {pins} ld ie io vdd 0 strobe_dly",
-              "xdist ie io clk_e clk_o vdd 0 clk_dist", ""]
-    spine_e, far_e = spine("e", "clk_e")
-    spine_o, far_o = spine("o", "clk_o")
-    lines += spine_e + spine_o
+
+def sweep_deck(corner, loads):
+    load_lines, far_e, far_o = byte_load()
     # divide-by-two of clk_e from two code latches, clk_o as the complement
-    lines += [f"xdiv_m div_qb {far_o} {far_e} div_m div_mb vdd_div 0 dly_latch",
-              f"xdiv_s div_m {far_e} {far_o} div_q div_qb vdd_div 0 dly_latch", ""]
-
-    controls = [f"v(xdly.row{i}b)" for i in range(ROWS)] + [f"v(xdly.col{j}b)" for j in range(COLUMNS)]
-    vectors = ["v(dqs_rx)", "v(dqsb_rx)", "v(sclk)", "v(sclkb)", "v(ie)", "v(io)",
-               f"v({far_e})", f"v({far_o})", "v(div_q)", "i(vdd)", "i(vsense_e)", "i(vsense_o)"] + controls
-    lines += tran(t_stop, STEP, vectors, "sweep.dat")
-    return "\n".join(lines), t_stop, far_e, far_o
+    load_lines += ["Vdiv vdd_div 0 {vdd}",
+                   f"xdiv_m div_qb {far_o} {far_e} div_m div_mb vdd_div 0 dly_latch",
+                   f"xdiv_s div_m {far_e} {far_o} div_q div_qb vdd_div 0 dly_latch", ""]
+    text, t_stop = code_deck(corner, loads, "strobe path through every code", load_lines, (far_e, far_o),
+                             "sweep.dat", ("v(div_q)", "i(vdd)", "i(vsense_e)", "i(vsense_o)"))
+    return text, t_stop, far_e, far_o
 
 
 def receiver_deck(corner, load_ff):
     bits = [0] * REST_BITS + [1, 0] * INPUT_CYCLES
     t_stop = T_LAUNCH + len(bits) * UI
-    lines = head(corner, "strobe receiver over its input range") + ["Vdd vdd 0 {vdd}", ""]
+    lines = head(corner, "strobe receiver over its input range", ()) + ["Vdd vdd 0 {vdd}", ""]
     for name, swing, common in INPUT_CASES:
         quarter = swing / 4
         for side, pattern in (("p", bits), ("n", [1 - b for b in bits])):
@@ -444,32 +550,86 @@ def receiver_deck(corner, load_ff):
     return "\n".join(lines)
 
 
+def lane_load_deck(corner):
+    """One lane's slicers and deserialiser on bench clocks, the slicers
+    deciding PRBS7 data against a mid-eye reference."""
+    t0 = 200e-12
+    clock = [1, 0] * LOAD_CYCLES
+    data = prbs.prbs7(LOAD_BITS)
+    t_stop = t0 + (LOAD_BITS + 1) * UI
+    lines = head(corner, "one lane's clock load on both strobe phases", ("des",)) + ["Vdd vdd 0 {vdd}", ""]
+
+    # clocks, each sensed at the lane's pin
+    for phase, pattern in (("e", clock), ("o", [1 - bit for bit in clock])):
+        lines += source(f"ck{phase}", f"ck{phase}", stimulus.pwl_bits(pattern, UI, t0, 0, "vdd", EDGE))
+        lines += [f"Vsense_{phase} ck{phase} clk_{phase} 0", f"Cw_clk_{phase} clk_{phase} 0 {{0.15f*cfac}}"]
+
+    # data centred between the clock edges, and the reference
+    lines += source("dq", "dq", stimulus.pwl_bits(data, UI, t0 - UI / 2, "vddq-0.25", "vddq", EDGE))
+    lines += source("vref", "vref", "0 {0.82*vddq}")
+    lines += ["", "xse dq vref clk_e se seb vdd 0 slicer",
+              "xso dq vref clk_o so sob vdd 0 slicer",
+              "xdes se so clk_e clk_o q0 q1 q2 q3 q4 q5 q6 q7 rck vdd 0 des"]
+    lines += [f"Cq{k} q{k} 0 {RTL_INPUT_FF:g}f" for k in range(8)] + [f"Crck rck 0 {2 * RTL_INPUT_FF:g}f", ""]
+    vectors = ["v(clk_e)", "v(clk_o)", "i(vsense_e)", "i(vsense_o)", "v(se)", "v(so)", "v(rck)"]
+    lines += tran(t_stop, STEP, vectors, "lane_load.dat")
+    return "\n".join(lines)
+
+
+def tail_bits():
+    """Strobe bits of the tail deck and the source times of the edges that
+    follow its long phases."""
+    long_high, long_low = [1] * TAIL_LONG, [0] * TAIL_LONG
+    pattern = [1, 0] * TAIL_STEADY + long_high + long_low + [1, 0] * TAIL_AFTER
+    bits = [0] * REST_BITS + pattern + [0] * 8
+    start = REST_BITS + 2 * TAIL_STEADY
+    after_high = T_LAUNCH + (start + TAIL_LONG) * UI
+    after_low = T_LAUNCH + (start + 2 * TAIL_LONG) * UI
+    return bits, after_high, after_low
+
+
+def tail_deck(corner):
+    """Both lines held at code 127 with the byte's load, every stage node kept."""
+    bits, _, _ = tail_bits()
+    t_stop = T_LAUNCH + len(bits) * UI
+    lines = head(corner, "delay line at full load, steady and after long phases") + ["Vdd vdd 0 {vdd}", ""]
+    lines += strobe_lines(bits)
+    for bit in range(7):
+        lines += source(f"c{bit}", f"c{bit}", "0 {vdd}")
+    lines += source("ld", "ld", step_pwl([(T_LAUNCH + 2 * UI, 1)])) + [""]
+    load_lines, _, _ = byte_load()
+    lines += path_lines() + load_lines
+    vectors = ["v(sclk)", "v(sclkb)", "v(ie)", "v(io)", "v(xdist.e_1)", "v(xdist.o_1)", "v(dqs_rx)", "v(dqsb_rx)"]
+    vectors += [f"v(xdly.{line}{k})" for line in "eo" for k in range(1, STAGES)]
+    lines += tran(t_stop, STEP, vectors + controls(), "tail.dat")
+    return "\n".join(lines), t_stop
+
+
 # -----------------------------------------------------------------------------
-# sweep analysis
+# analysis
 # -----------------------------------------------------------------------------
 def applied_loads(t, columns, vdd, loads):
     """Switching window of every load that changed a control, checked
     against the pattern its code should leave behind."""
-    names = [f"v(xdly.row{i}b)" for i in range(ROWS)] + [f"v(xdly.col{j}b)" for j in range(COLUMNS)]
-    controls = [columns[name] for name in names]
-    windows = update_windows(t, controls, vdd, UI)
+    controls_now = [columns[name] for name in controls()]
+    windows = update_windows(t, controls_now, vdd, UI)
 
-    # the first load may find code 0 already in place
+    # the first load may find its code already in place
     changes = [k for k in range(1, len(loads))]
     if len(windows) == len(changes) + 1:
         changes = [0] + changes
     elif len(windows) != len(changes):
-        raise SystemExit(f"strobe: {len(windows)} load windows for {len(changes)} code changes")
+        raise spice.BenchFailure(f"strobe: {len(windows)} load windows for {len(changes)} code changes")
 
     applied = {}
     for index, (k, (start, end)) in enumerate(zip(changes, windows)):
         code = loads[k][1]
         following = windows[index + 1][0] if index + 1 < len(windows) else end + 2 * UI
         settled = min((end + following) / 2, t[-1])
-        levels = [waveform.sample(t, v, [settled])[0] for v in controls]
+        levels = [waveform.sample(t, v, [settled])[0] for v in controls_now]
         seen = [1 if level > 0.8 * vdd else 0 if level < 0.2 * vdd else None for level in levels]
         if seen != control_pattern(code):
-            raise SystemExit(f"strobe: load {k} should apply code {code}; controls read {seen}")
+            raise spice.BenchFailure(f"strobe: load {k} should apply code {code}; controls read {seen}")
         applied[k] = (start, end)
     # Power-up may have left the first code in place. Its load window would
     # have closed within three cycles of the sampling edge.
@@ -479,80 +639,177 @@ def applied_loads(t, columns, vdd, loads):
     return applied
 
 
-def delay_table(t, columns, vdd, loads, far_e, far_o):
-    """Delays of clk_e and clk_o for every code on the way up, and their skew."""
+def path_edges(t, columns, vdd, pin_e, pin_o):
+    """Rising edges at the receiver input, the line inputs and outputs and
+    the pins, which must all count alike."""
     vd = columns["v(dqs_rx)"] - columns["v(dqsb_rx)"]
     in_rise, in_fall = full_swings(t, vd, -0.02, 0.02)
     lines = {}
-    for phase, line_in, line_out, pin in (("e", "v(sclk)", "v(ie)", f"v({far_e})"),
-                                          ("o", "v(sclkb)", "v(io)", f"v({far_o})")):
-        rises = [full_swings(t, columns[name], 0.2 * vdd, 0.8 * vdd)[0] for name in (line_in, line_out, pin)]
-        lines[phase] = rises
+    for phase, line_in, line_out, pin in (("e", "v(sclk)", "v(ie)", f"v({pin_e})"),
+                                          ("o", "v(sclkb)", "v(io)", f"v({pin_o})")):
+        lines[phase] = [full_swings(t, columns[name], 0.2 * vdd, 0.8 * vdd)[0] for name in (line_in, line_out, pin)]
     counts = {len(in_rise), len(in_fall)} | {len(r) for rises in lines.values() for r in rises}
     if len(counts) != 1:
-        raise SystemExit(f"strobe: edge counts differ along the path {sorted(counts)}; pulses were lost or added")
+        raise spice.BenchFailure(f"strobe: edge counts differ along the path {sorted(counts)}; "
+                                 "pulses were lost or added")
+    flight = in_rise - source_rise(np.arange(in_rise.size))
+    if np.any(flight <= 0) or np.any(flight >= PERIOD):
+        raise spice.BenchFailure("strobe: receiver edges do not follow the source's cycles one for one")
+    return in_rise, in_fall, lines
 
+
+def measured_codes(t, columns, vdd, loads, measure, pin_e, pin_o):
+    """For each load index in measure, the index of a clean edge on each
+    phase. Returns the edges along the path and the indices."""
+    in_rise, in_fall, lines = path_edges(t, columns, vdd, pin_e, pin_o)
     applied = applied_loads(t, columns, vdd, loads)
-    up = rising_part(loads)
-    if up == len(loads):
-        raise ValueError("the schedule has no load after its last rising code")
-    delay = {"e": np.full(up, np.nan), "o": np.full(up, np.nan)}
-    where = {"e": np.zeros(up, dtype=int), "o": np.zeros(up, dtype=int)}
-    for k in range(up):
+    where = {"e": np.zeros(len(measure), dtype=int), "o": np.zeros(len(measure), dtype=int)}
+    for i, k in enumerate(measure):
+        if k + 1 >= len(loads):
+            raise ValueError(f"load {k} has no load after it to close its window")
         code = loads[k][1]
         into = changed_stages(None if k == 0 else loads[k - 1][1], code)
         out = changed_stages(code, loads[k + 1][1])
         updates = (applied[k], applied[k + 1])
-        for phase, source_edges in (("e", in_rise), ("o", in_fall)):
-            line_in, line_out, pin = lines[phase]
+        for phase in ("e", "o"):
+            line_in, line_out, _ = lines[phase]
             n = clean_edge(line_in, line_out, updates, into, out, GUARD)
             if n is None:
-                raise SystemExit(f"strobe: code {code} has no {phase} edge clear of its load changes")
-            delay[phase][k] = pin[n] - source_edges[n]
-            where[phase][k] = n
-    skew = (lines["o"][2][where["o"]] - lines["e"][2][where["e"]]) - (where["o"] - where["e"] + 0.5) * PERIOD
-    return delay["e"], delay["o"], skew, in_rise
+                raise spice.BenchFailure(f"strobe: code {code} has no {phase} edge clear of its load changes")
+            where[phase][i] = n
+    return in_rise, in_fall, lines, where
 
 
-def pulse_errors(t, columns, vdd, far_e, far_o, expected):
-    """Edges lost or added at both clock pins and at the divider on clk_e."""
-    errors = 0
-    for name in (f"v({far_e})", f"v({far_o})"):
-        rises, _ = full_swings(t, columns[name], 0.2 * vdd, 0.8 * vdd)
-        errors += abs(len(rises) - expected)
-    rises, falls = full_swings(t, columns["v(div_q)"], 0.2 * vdd, 0.8 * vdd)
-    errors += abs(len(rises) + len(falls) - expected)
-    return errors
+def sweep_delays(t, columns, vdd, loads, far_e, far_o):
+    """Delays of clk_e and clk_o from the receiver input for every code on
+    the way up, and their skew."""
+    up = rising_part(loads)
+    if up == len(loads):
+        raise ValueError("the schedule has no load after its last rising code")
+    in_rise, in_fall, lines, where = measured_codes(t, columns, vdd, loads, range(up), far_e, far_o)
+    delay_e = lines["e"][2][where["e"]] - in_rise[where["e"]]
+    delay_o = lines["o"][2][where["o"]] - in_fall[where["o"]]
+    skew = phase_skew(lines["e"][2], lines["o"][2], where["e"], where["o"])
+    return delay_e, delay_o, skew, in_rise
 
 
 def powered(t, columns, t_stop):
     """The waveforms from half a period before the strobe's first edge, once
     power-up has settled; the run must have reached t_stop."""
     if t_stop is not None and t[-1] < 0.999 * t_stop:
-        raise SystemExit(f"strobe: run stopped at {t[-1]:g} s of {t_stop:g} s")
+        raise spice.BenchFailure(f"strobe: run stopped at {t[-1]:g} s of {t_stop:g} s")
     keep = t >= source_rise(0) - UI
     return t[keep], {name: v[keep] for name, v in columns.items()}
 
 
 # -----------------------------------------------------------------------------
+# delay table for other benches
+# -----------------------------------------------------------------------------
+def delay_table(corner, codes=None, load_lines=None, pins=None, folder=None, name="strobe_table"):
+    """Delay of every chosen code from one transient that loads the codes
+    through ld in rising order, while the strobe runs.
+
+    corner      spice.Corner; its netlist must hold strobe_rx, dly_sync,
+                dly_latch, dly_dec, dly_stage, clk_dist and every cell that
+                load_lines use
+    codes       codes 0..127 to measure (every code if None)
+    load_lines  netlist lines that load clk_e and clk_o (the outputs of
+                clk_dist) with the lane and the rest of the byte, with an
+                .include of any parent cell they use (cells/des.sp); None
+                gives this bench's spine of eight lanes of LANE_CLOCK_FF
+    pins        (even pin, odd pin) where the lane's clocks are read; with
+                load_lines None, the far lane's taps
+    folder      where the run goes (corner.folder if None)
+
+    Returns {code: (even, odd)} in seconds: the rising edge of the even pin
+    after the strobe's rising edge at its source, and of the odd pin after
+    its falling edge at the source. Raises spice.BenchFailure when the run
+    fails or an edge is lost.
+    """
+    if load_lines is None:
+        if pins is not None:
+            raise ValueError("pins are given only with load_lines")
+        load_lines, pin_e, pin_o = byte_load()
+    else:
+        if pins is None or len(pins) != 2:
+            raise ValueError("load_lines need pins = (even pin, odd pin)")
+        pin_e, pin_o = pins
+        load_lines = list(load_lines)
+    if codes is None:
+        loads = schedule(0, CODES - 1, CODES - 2)
+        measure = list(range(CODES))
+    else:
+        loads, measure = table_schedule(codes)
+    folder = Path(folder if folder is not None else corner.folder)
+
+    text, t_stop = code_deck(corner, loads, "strobe delay table", load_lines, (pin_e, pin_o), f"{name}.dat")
+    done = spice.run([spice.Job(name, text, (f"{name}.dat",))], folder)
+    t, columns = powered(*waveform.read_wrdata(done[name][1] / f"{name}.dat"), t_stop)
+    in_rise, in_fall, lines, where = measured_codes(t, columns, corner.vdd, loads, measure, pin_e, pin_o)
+
+    table = {}
+    for i, k in enumerate(measure):
+        n_e, n_o = where["e"][i], where["o"][i]
+        even = lines["e"][2][n_e] - source_rise(n_e)
+        odd = lines["o"][2][n_o] - (source_rise(n_o) + UI)
+        table[loads[k][1]] = (float(even), float(odd))
+    return table
+
+
+# -----------------------------------------------------------------------------
 # main
 # -----------------------------------------------------------------------------
-def main(loads=None):
-    corner = Corner()
-    loads = loads or schedule()
+def tail_figures(t, columns, vdd):
+    """Worst tails of any stage output at code 127 in steady state, and the
+    pulses that the lines lose after the long phases."""
+    if [1 if columns[name][-1] > 0.8 * vdd else 0 if columns[name][-1] < 0.2 * vdd else None
+            for name in controls()] != control_pattern(CODES - 1):
+        raise spice.BenchFailure("strobe: the tail deck did not load code 127")
+    steady = (source_rise(TAIL_FROM), source_rise(TAIL_STEADY))
+    high = low = 0.0
+    lost = 0
+    for line, first, last in (("e", "v(sclk)", "v(ie)"), ("o", "v(sclkb)", "v(io)")):
+        nodes = [f"v(xdly.{line}{k})" for k in range(1, STAGES)] + [last, f"v(xdist.{line}_1)"]
+        for node in nodes:
+            tail_high, tail_low = tail_shortfall(t, columns[node], vdd, *steady)
+            high, low = max(high, tail_high), max(low, tail_low)
+        sent = full_swings(t, columns[first], 0.2 * vdd, 0.8 * vdd)[0].size
+        lost += sent - full_swings(t, columns[last], 0.2 * vdd, 0.8 * vdd)[0].size
+    return high, low, lost
 
-    text, t_stop, far_e, far_o = sweep_deck(corner, loads)
-    run_ngspice(text, "sweep", corner.folder, ["sweep.dat"])
-    t, columns = powered(*waveform.read_wrdata(corner.folder / "sweep.dat"), t_stop)
+
+def main(loads=None):
+    try:
+        corner = spice.corner_from_environment()
+    except spice.BenchFailure as error:
+        raise SystemExit(f"strobe: {error}")
+    loads = loads or schedule()
     vdd = corner.vdd
 
+    # sweep, lane load and full-load tail
+    text, t_stop, far_e, far_o = sweep_deck(corner, loads)
+    tail_text, tail_stop = tail_deck(corner)
+    done = spice.run([spice.Job("sweep", text, ("sweep.dat",)),
+                      spice.Job("lane_load", lane_load_deck(corner), ("lane_load.dat",)),
+                      spice.Job("tail", tail_text, ("tail.dat",))], corner.folder)
+    t, columns = powered(*waveform.read_wrdata(done["sweep"][1] / "sweep.dat"), t_stop)
+
+    # edges lost or added at both clock pins and at the divider on clk_e
+    vd = columns["v(dqs_rx)"] - columns["v(dqsb_rx)"]
+    expected = full_swings(t, vd, -0.02, 0.02)[0].size
+    pin_rises = {pin: full_swings(t, columns[f"v({pin})"], 0.2 * vdd, 0.8 * vdd)[0] for pin in (far_e, far_o)}
+    div_rise, div_fall = full_swings(t, columns["v(div_q)"], 0.2 * vdd, 0.8 * vdd)
+    glitches = (sum(pulse_errors(rises, expected, PERIOD) for rises in pin_rises.values())
+                + divider_errors(pin_rises[far_e], np.concatenate([div_rise, div_fall]), PERIOD))
+    print(f"glitch_count = {glitches}")
+
     # delay table on the way up
-    delay_e, delay_o, skew, in_rise = delay_table(t, columns, vdd, loads, far_e, far_o)
+    delay_e, delay_o, skew, in_rise = sweep_delays(t, columns, vdd, loads, far_e, far_o)
     figures = delay_figures(delay_e)
     odd = delay_figures(delay_o)
-
-    # edges through both sweeps, and the clock pins' transitions
-    glitches = pulse_errors(t, columns, vdd, far_e, far_o, len(in_rise))
+    np.savetxt(corner.folder / "delay_table.csv",
+               np.column_stack([np.arange(delay_e.size), delay_e * 1e12, delay_o * 1e12, skew * 1e12]),
+               fmt=["%d", "%.3f", "%.3f", "%.3f"], delimiter=",", header="code,even_ps,odd_ps,skew_ps")
     edges = np.concatenate([transition_times(t, columns[f"v({pin})"], vdd) for pin in (far_e, far_o)])
 
     # strobe path current over the sweep, and the delay line's input load
@@ -561,9 +818,18 @@ def main(loads=None):
     line_rises, _ = full_swings(t, columns["v(sclk)"], 0.2 * vdd, 0.8 * vdd)
     load_ff = charge_per_step(t, columns["i(vsense_e)"], line_rises[4:], 40e-12, 60e-12) / vdd * 1e15
 
+    # one lane's clock load
+    tl, lane = waveform.read_wrdata(done["lane_load"][1] / "lane_load.dat")
+    lane_ff = max(clock_load(tl, lane[f"v(clk_{phase})"], lane[f"i(vsense_{phase})"], vdd, LOAD_SKIP)
+                  for phase in "eo") * 1e15
+
+    # stage tails at full load
+    t_tail, tail = powered(*waveform.read_wrdata(done["tail"][1] / "tail.dat"), tail_stop)
+    tail_high, tail_low, idle_lost = tail_figures(t_tail, tail, vdd)
+
     # receiver over its input range
-    run_ngspice(receiver_deck(corner, load_ff), "receiver", corner.folder, ["receiver.dat"])
-    tr, rx = powered(*waveform.read_wrdata(corner.folder / "receiver.dat"), None)
+    done = spice.run([spice.Job("receiver", receiver_deck(corner, load_ff), ("receiver.dat",))], corner.folder)
+    tr, rx = powered(*waveform.read_wrdata(done["receiver"][1] / "receiver.dat"), None)
     duty = []
     for name, _, _ in INPUT_CASES:
         for pin in (f"v({name}_clk)", f"v({name}_clkb)"):
@@ -581,7 +847,6 @@ def main(loads=None):
     print(f"step_min_ps = {min(figures['step_min'], odd['step_min']) * 1e12:.3f}")
     print(f"range_ps = {min(figures['range'], odd['range']) * 1e12:.2f}")
     print(f"skew_ps = {worst_skew(skew) * 1e12:.3f}")
-    print(f"glitch_count = {glitches}")
     print(f"insertion_ps = {figures['insertion'] * 1e12:.2f}")
     print(f"delay_127_ps = {delay_e[-1] * 1e12:.2f}")
     print(f"edge_ps = {edges.max() * 1e12:.2f}")
@@ -589,7 +854,14 @@ def main(loads=None):
     print(f"cin_ff = {cin_ff:.3f}")
     print(f"load_ff = {load_ff:.3f}")
     print(f"idd_ua = {idd * 1e6:.1f}")
+    print(f"lane_clock_ff = {lane_ff:.3f}")
+    print(f"tail_high_mv = {tail_high * 1e3:.2f}")
+    print(f"tail_low_mv = {tail_low * 1e3:.2f}")
+    print(f"idle_lost_pulses = {idle_lost}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except spice.BenchFailure as error:
+        raise SystemExit(f"strobe: {error}")

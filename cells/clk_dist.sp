@@ -11,7 +11,7 @@
 * ---------------------------------------------------------------------------
 * Even phase
 * ---------------------------------------------------------------------------
-Ne1p    e_1    ie     vdd    vdd  pmos_lvt  l=20n nfin=3    $ 3 fins: a delay stage's input load
+Ne1p    e_1    ie     vdd    vdd  pmos_lvt  l=20n nfin=4    $ 4 fins: a delay stage's input load
 Ne1n    e_1    ie     vss    vss  nmos_lvt  l=20n nfin=2
 Ne2p    e_2    e_1    vdd    vdd  pmos_lvt  l=20n nfin=14   $ 14 fins: taper of 3.5
 Ne2n    e_2    e_1    vss    vss  nmos_lvt  l=20n nfin=9
@@ -23,7 +23,7 @@ Ne4n    clk_e  e_3    vss    vss  nmos_lvt  l=20n nfin=120  $ 120 fins: rise and
 * ---------------------------------------------------------------------------
 * Odd phase
 * ---------------------------------------------------------------------------
-No1p    o_1    io     vdd    vdd  pmos_lvt  l=20n nfin=3    $ matches the even phase
+No1p    o_1    io     vdd    vdd  pmos_lvt  l=20n nfin=4    $ matches the even phase
 No1n    o_1    io     vss    vss  nmos_lvt  l=20n nfin=2
 No2p    o_2    o_1    vdd    vdd  pmos_lvt  l=20n nfin=14
 No2n    o_2    o_1    vss    vss  nmos_lvt  l=20n nfin=9

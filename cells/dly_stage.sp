@@ -10,7 +10,7 @@
 .subckt dly_stage in out row0b row1b row2b row3b row4b row5b row6b colb vdd vss
 
 * driver
-Np      out    in     vdd    vdd  pmos_lvt  l=20n nfin=3   $ 3 fins: rise and fall within 1 ps at full load
+Np      out    in     vdd    vdd  pmos_lvt  l=20n nfin=4   $ 4 fins: rising tail settles before the next edge at ss, full load
 Nn      out    in     vss    vss  nmos_lvt  l=20n nfin=2   $ 2 fins: with 7-fin loads, 1 ps a code at ff
 
 * unit loads, one per row of the code and one for the column

@@ -2,9 +2,9 @@
 * drv.sp             DQ driver with self-timed emphasis legs
 * ---------------------------------------------------------------------------
 
-.subckt drv d db emph_en c0 c1 c2 c3 c4 c5 c6 pad vdd vddq vss
+.subckt drv d db emph_en ch c0 c1 c2 c3 c4 c5 c6 pad vdd vddq vss
 Xpre   d db emph_en pd en_dn en_up_b vdd vss   predriver
-Xmain  pad pd c0 c1 c2 c3 c4 c5 c6 vss         drv_main
+Xmain  pad pd ch c0 c1 c2 c3 c4 c5 c6 vss      drv_main
 Xdn    pad en_dn t_dn vddq vss                 emph_leg_dn
 Xup    pad en_up_b t_up vddq vss               emph_leg_up
 Xref   vddq vss t_cal t_dn t_up                dev_ref

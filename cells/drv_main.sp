@@ -2,7 +2,7 @@
 * drv_main.sp        Segmented current-mode pull-down
 * ---------------------------------------------------------------------------
 
-.subckt drv_main pad pd c0 c1 c2 c3 c4 c5 c6 vss
+.subckt drv_main pad pd ch c0 c1 c2 c3 c4 c5 c6 vss
 
 * ---------------------------------------------------------------------------
 * Base segment
@@ -18,8 +18,14 @@ Nbase_bottom  base_mid  pd  vss       vss  nmos_lvt  l=20n  nfin=136
 * ---------------------------------------------------------------------------
 * Each segment is a pd switch over three devices gated by its code bit. The
 * 4-stack sets 13 uA a fin at the low level and keeps the output resistance
-* near 400 ohm, so a 4-fin LSB is 0.82% of nominal and the 1:4 replica keeps
-* whole fins.
+* near 400 ohm, so a 4-fin LSB is 0.82% of nominal and the 1:2 replica keeps
+* whole fins. The 2-fin half segment ch carries the odd half step of the
+* applied code, the mean of the two calibration searches.
+Nsegh_switch  pad       pd  segh_a    vss  nmos_lvt  l=20n  nfin=2    $ 2 fins: half an LSB
+Nsegh_upper   segh_a    ch  segh_b    vss  nmos_lvt  l=20n  nfin=2
+Nsegh_middle  segh_b    ch  segh_c    vss  nmos_lvt  l=20n  nfin=2
+Nsegh_lower   segh_c    ch  vss       vss  nmos_lvt  l=20n  nfin=2
+
 Nseg0_switch  pad       pd  seg0_a    vss  nmos_lvt  l=20n  nfin=4    $ 4 fins: one LSB
 Nseg0_upper   seg0_a    c0  seg0_b    vss  nmos_lvt  l=20n  nfin=4
 Nseg0_middle  seg0_b    c0  seg0_c    vss  nmos_lvt  l=20n  nfin=4
@@ -59,6 +65,9 @@ Nseg6_lower   seg6_c    c6  vss       vss  nmos_lvt  l=20n  nfin=256
 * Wire loads
 * ---------------------------------------------------------------------------
 Cw_base_mid  base_mid  vss  {0.15f*cfac}
+Cw_segh_a    segh_a    vss  {0.15f*cfac}
+Cw_segh_b    segh_b    vss  {0.15f*cfac}
+Cw_segh_c    segh_c    vss  {0.15f*cfac}
 Cw_seg0_a    seg0_a    vss  {0.15f*cfac}
 Cw_seg0_b    seg0_b    vss  {0.15f*cfac}
 Cw_seg0_c    seg0_c    vss  {0.15f*cfac}

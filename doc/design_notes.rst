@@ -32,6 +32,36 @@ says.
    and the tx point against the plateau. Against half the settled rx level
    the flight would read 44 ps.
 
+1.5 Trace loss levelled off above 10 GHz
+   One skin pole and one dielectric pole per section, at 5.1 and 8.0 GHz,
+   gave the trace alone a log-log loss slope of 0.28 between 12.8 and
+   20 GHz. Three skin branches (corners 0.3, 2.7 and 18 GHz) and three
+   dielectric branches per section bring it to 0.74 (trace-alone deck in
+   tests/test_channel.py).
+
+1.6 Victim at 38 ohm
+   The self capacitance of 25 fF plus twice the coupling capacitance made
+   the quiet-neighbour victim 37.85 ohm at 6.4 GHz. The self capacitance
+   was cut to 21.75 fF, so self plus coupling is 25 fF a ps (39.91 ohm,
+   open and short deck of one segment).
+
+1.7 Separate skin and dielectric shapes moved the impedance
+   A square-root skin term with a dielectric term proportional to
+   frequency gave 36 to 38 ohm over 3 to 20 GHz and 51 ohm at 0.1 GHz in a
+   Python ABCD model of the section. Each dielectric branch now mirrors a
+   skin branch (same corner, C = L/1600, R = 1600/R), so the line is 40 ohm
+   at every frequency.
+
+1.8 First re-tune missed loss and flight
+   Keeping 3.75 ps segments gave -5.51 dB and a 41.0 ps flight, because
+   the new branches slow the line at low frequency. 3.25 ps segments with a
+   larger loss scale give -5.997 dB and 39.1 ps (channel bench, tt).
+
+1.9 Long coupled-line ac sweep stalled
+   On the new ladder an ac sweep of 16 coupled segments took 84 s for eight
+   points, and 30 segments did not finish in 9 minutes. The impedance test
+   uses one segment, open and then shorted.
+
 2. Measurement package
 ----------------------
 
@@ -65,6 +95,38 @@ says.
    140 fF of pad metal gave 173 fF at ss, which leaves less than the legs'
    30 fF within 200 fF. The pad metal was cut to 120 fF (150 fF at ss with
    driver and clamps).
+
+3.5 Time step too small at the comparator's strobe
+   With a maximum step of 2 to 50 ps, ngspice aborted at a strobe edge of
+   cal_cmp. A 1 ps step runs cleanly, and each decision is kept short.
+
+3.6 A fast strobe biased the calibration tap
+   The first offset search strobed cal_cmp every 500 ps, and each decision
+   saw t_cal 1.3 to 1.5 mV above its DC level, left from the last kick on
+   1 pF behind about 4.6 kohm. This gave a +1.5 mV shift common to both
+   swap states (driver bench, tt). In use there is one strobe every
+   12.5 ns. Each decision is now a single strobe from the operating point,
+   searched by bisection.
+
+3.7 A shift that the input swap could not cancel
+   With single strobes the threshold still moved the same way in both swap
+   states, by 0.70 to 0.78 mV at tt and 0.94 to 1.09 mV at ff, against the
+   1.0 mV budget. zq recovers through 80 ohm within a few ps while the tap
+   sits on 1 pF, so the kick reaches the two inputs differently. 40 fF on
+   each gate node behind the swap switches brings it under 0.1 mV (driver
+   bench at ff, tt and ss).
+
+3.8 Slow code table
+   Every operating point of the 256-code table fell back to gmin stepping
+   (38 s), and a solver note landed inside a printed result row at tt.
+   `.options noopiter` gives the same levels in 20 s, and results are
+   written to a file.
+
+3.9 The planted comparator fault crashed the bench
+   With the swap fault applied, the second search window held no change of
+   decision, so the bench exited without a swing figure, which is no catch.
+   The offset search now reads which way q flips from the window's ends,
+   widens to 30 mV when needed, and the loop uses the direction measured.
 
 4. Lane bench
 -------------
@@ -106,6 +168,13 @@ says.
    `>` in an ngspice `let` is taken as output redirection, so every bit
    compared wrong. The bench uses `gt` and `ne`.
 
+5.5 Serialiser bench with the real driver load
+   Loading q and qb with the whole drv cell cost 61 CPU s a run at tt. The
+   early and late skew runs are combined (each stage retimes on its own
+   clock, so one run tests both windows), with a 2 ps step and KLU. Against
+   a 1 ps step, clock to q moves 0.4 ps and the duty-cycle distortion
+   0.001 ps. The bench takes 86 to 108 CPU s a corner.
+
 6. Emphasis legs
 ----------------
 
@@ -136,6 +205,36 @@ says.
    driver pull-down and the NAND's enable input were too small. 12 and 6 fins
    bring it to 69 to 71 ps.
 
+6.6 Emphasis bench slow at ss and ff
+   At ss and ff each solver iteration cost about three times that at tt
+   with the same iteration count (30-bit runs: 75.5 s at ss, 77.3 s at ff,
+   25.4 s at tt). `.options klu` brings them to 32.4, 27.3 and 29.0 s with
+   waveforms within 0.01 mV.
+
+6.7 Emphasis bench with the serialiser's last stage as cells
+   Driving d and db from ser_mux2_hr with a 0.5 ps step cost 356 CPU s at
+   tt. d and db now carry the ser bench's measured edges (6.8, 9.3 and
+   5.6 ps at tt, ss and ff, qb within 0.11 ps of q) with a 1 ps step and
+   143 bits. Against 0.5 ps at tt the eye moved 0.2 mV, margins 0.7 mV and
+   switch-off 0.1 ps, with the same partial trips.
+
+6.8 Tap margins after a single bit
+   Once plateaus after runs of every length were counted, the worst margin
+   came from the plateau after a single bit: the pad then starts from the
+   opposite plateau rather than the rail, so its next plateau sits 11 to
+   20 mV from the tap (emphasis bench, every corner). Open.
+
+6.9 Up leg's turn-on counted as a partial trip
+   The up leg's gate spends 12.0 ps (tt), 14.7 ps (ss) and 10.8 ps (ff)
+   between 80% and 20% of VDDQ on every turn-on, because the 120-fin leg
+   gate is discharged through a 12+12-fin series pair.
+
+6.10 Slicer clock phase in the emphasis bench
+   The assumed eye-centre instants were 15 ps late at ff and 10 ps late at
+   ss. They are set per corner (117, 120 and 95 ps after the bit opening at
+   tt, ss and ff), and the runs show the slicer clocks within 0.4 ps of the
+   eye centre.
+
 7. Receiver
 -----------
 
@@ -154,6 +253,70 @@ says.
    Vref drift from kickback moved one seed's threshold across a grid point
    between two scans. Each bracket is widened by 1 mV before it is scanned
    again.
+
+7.4 A linear read-out of the slicer's noise was not linear
+   Reading the difference of the integrating nodes at a fixed instant gave
+   3.2 and 9.8 mV for two equal 2 mV input steps at tt, because about
+   22 mV rms of noise swamped the linear range. The noise bench fits a
+   Gaussian to the decision probability against input instead.
+
+7.5 Noise sources made the noise run slow
+   trrandom sources with a 0.5 ps hold on every device cost 1.4 s a clock
+   cycle against 0.29 s without noise. Seeded PWL sources on the eleven
+   core devices, switched on only around each clock crossing, cost about
+   1 s a cycle.
+
+7.6 Delay stage rising tail at full load
+   At ss with every load switched in (code 127), a 3-fin pull-up driving
+   eight 7-fin unit loads, whose channels invert near the top of the
+   swing, left the even nodes' highs 21 to 27 mV short of vdd, and falls
+   were 10 to 12 ps slower than rises in every stage (strobe bench's tail
+   deck, ss). A 4-fin pull-up in dly_stage and in clk_dist's first
+   inverters brings the tail to 9.3 mV, on a par with the falling one, and
+   every strobe row is met at tt, ss and ff.
+
+7.7 First strobe pulse lost after an idle
+   At ss and code 127 the bus narrows the first strobe pulse after 4 UI at
+   one level to about 63 ps at the line's input, and because falls are
+   still slower than rises the odd nodes' low phase is only 64 to 66 ps, so
+   that pulse shrinks stage by stage and dies at stage 8 or 10 (strobe
+   bench, ss, idle_lost_pulses = 1). Not fixed. A balanced stage with a
+   3-fin pull-down is the candidate, which would need larger unit loads to
+   keep the ff range above 117 ps. A continuous strobe is assumed.
+
+7.8 A lost and an added divided edge cancelled
+   The glitch count compared the number of divided edges with the number
+   expected, so one lost and one added edge gave 0. Each clock pin is now
+   checked for one pulse a period, and the divider must toggle exactly once
+   between two clock rises.
+
+7.9 Default tolerance of approximate comparisons
+   pytest.approx carries an absolute tolerance of 1e-12, so checks of
+   femtofarad and femtocoulomb figures accepted any value. The strobe
+   tests give explicit tolerances.
+
+7.10 Slicer noise over budget
+   The slicer's input-referred noise is 3.05 mV rms at tt, 4.03 at ss and
+   2.61 at ff against 1.5 mV (slicer_noise bench, schematic), with an
+   integration phase of about 8 ps at tt and an input common mode of
+   0.57 V that limits how far the integrating nodes can swing. The input
+   pair alone gives 2.17 mV at tt, the latch devices alone 1.51 mV. Three
+   attempts were run on copies of the cell (the cell is unchanged):
+
+   - 1 fF x cfac on each integrating node gave 2.61, 2.90 and 2.13 mV with
+     every other slicer row met, at a cost of 5.9 ps of clock to output at
+     ss (39.65 ps against 45).
+   - nmos_rvt latch devices raised the noise to 5.47 mV at tt, probably
+     because the input pair leaves saturation as the integrating nodes fall
+     further (not checked).
+   - A 4-fin tail gave 3.29 mV at tt, within the bench's 13% spread of the
+     8-fin tail.
+
+   Scaling the first attempt as 1/C puts the integrating nodes near 2.7 fF,
+   so 1.5 mV at tt would need about 8.5 fF more, about 50 ps of clock to
+   output at ss against 11 ps of margin. The other route, about four times
+   the input pair and tail, roughly triples the slicer's clock load. The
+   row stays open with these figures.
 
 8. Deserialiser
 ---------------
@@ -210,3 +373,119 @@ says.
    of the strobe path alone, whose insertion delay differs from that in the
    whole lane. The eye is 0.875 UI wide there, so no bit failed; the cause
    has not been run down yet.
+
+10. Logic
+---------
+
+10.1 A search skipped after its start pulse
+   eye_train read the slicers' done flags in the same cycle as the seek
+   pulse took effect, so the first coarse delay and the whole fine step
+   were skipped and training stopped with STATUS 0x40 (logic bench on the
+   synthetic tt model, and the link test). A wait state now follows every
+   seek, retrack, step and centre pulse.
+
+10.2 The delay mover ran on after an abort
+   A step time-out aborted the mover for one cycle, which it saw only in
+   its step state, so an abort during load or settle was missed and the
+   code moved on by up to 18 steps after STATUS showed the time-out (logic
+   bench, time-out cases of steps 2 and 3). The abort is now held until the
+   current step has settled.
+
+10.3 A free-running word between the static zeros and the seed
+   Switching the device's pattern at the command edge sent one word of
+   free-running PRBS ahead of the seed word, which could let alignment pass
+   at a wrong slip. The source now switches on the same cycle as the
+   restart, and every lane's seed makes its first bit a 1.
+
+10.4 Bit-level loops slow in Icarus
+   Per-bit loops in prbs_gen and prbs_check ran about 30 times slower than
+   whole-vector logic (eight generators took 16 s for 8,000 words). Both
+   are whole-vector logic now, about 0.5 ms a word for ctl_top with PRBS
+   flowing.
+
+10.5 Temporaries in a reset flip-flop block
+   Local temporaries inside an asynchronously reset always_ff gave 88
+   read_slang warnings. The function moved to a continuous assignment.
+
+10.6 Package constants in a generate port
+   Icarus turned package constants used in a generate block's port
+   expression into implicit nets. The values are computed outside the
+   generate.
+
+10.7 Instance named checker
+   checker is a SystemVerilog keyword. The instance was renamed.
+
+10.8 Switch index set with its toggle
+   The word index at which the device switches pattern was written in the
+   same cycle as its sideband toggle, so it had no bundled-data margin. It
+   is now set one cycle before.
+
+11. Lane model
+--------------
+
+11.1 Drift from a cold start
+   Started from zero node voltages, the bus's dielectric branches took
+   several ns to charge, so dq_rx crept 20 mV over the first 24 bits and a
+   repeated step differed from the first by 12 mV (model bench, tt). The
+   characterisation starts from its operating point, the level holds at
+   VDDQ, and the repeat error is 2.1 mV.
+
+11.2 Crosstalk taken for the data's arrival
+   The aggressor steps were placed ahead of the victim's first edge to save
+   a transient, and the arrival detector found them at 0 ps. The measured
+   aggressor responses are subtracted before the data steps are extracted.
+
+11.3 Each window's end bent by the next edge
+   The next edge moves the pad 10 to 20 ps before its 1% arrival, which
+   bent every tail by about 2 mV. The last half UI of each window is
+   dropped and the tail carried on along its fitted exponential.
+
+11.4 Long tails on the bus
+   A response is still about 8 mV short of its DC level 12 UI after the
+   edge. Each response is measured over 8 UI, extended to 16 UI along its
+   exponential, then blended onto the DC swing; the blend is printed as
+   model_tail_adjust_mv (4.4 to 5.0 mV at tt, ss and ff).
+
+11.5 Full strobe delay table too costly for the model
+   All 128 codes ran past 8.7 CPU minutes in the strobe table alone. The
+   model takes nine codes (every 16th and 127) and interpolates; against
+   the strobe bench's 128-code table at tt the error is at most 0.50 ps
+   (0.23 ps rms) and the range agrees within 0.03 ps.
+
+11.6 Step transient slow on the bus
+   The step transient cost 3.75 CPU s a UI with the default solver, and
+   1.87 s with KLU. Runs of two and three bits reuse the response after a
+   run of four; on the earlier bus they agreed within 3 mV.
+
+11.7 Slicer offset search too costly for the model
+   The slicer bench's 20-seed search cost 262 CPU s. The model simulates
+   only the seed with the largest threshold difference (about 15 s), which
+   gives the same -59.1 mV.
+
+10.9 Slip wrap leaves a lane a word behind
+   Each lane picks its lowest passing bit slip on its own while the word
+   index is shared, so a lane whose slip wraps past 15 lands one word
+   behind the others. This shows only with the whole-bit lane skews that
+   the logic bench adds to reach all 16 slips; those runs accept and report
+   a one-word lag per lane, and the nominal byte requires exact framing.
+   Per-bit deskew is later work.
+
+10.10 Logic bench over its CPU budget
+   One training on the model is about 25,000 words, at about 0.6 ms a word
+   in Icarus and 0.6 ms in Python with the lane model, so the bench's
+   eight trainings take about 5.5 CPU minutes against 3. Fewer trainings or
+   faster RTL simulation would be needed to meet it.
+
+10.11 Vref set by the range rule did not follow drift
+   On the tt lane model every slicer's passing vref interval reaches code
+   63, so the range rule sets every vref (code 46 plus the offset measured
+   against the static low level). The rule ran only in training, and
+   retracks held these slicers out of recentring, so after the logic
+   bench's supply step (+10 ps, -10 mV) and two retracks every code was
+   still 46 or 47 against eye centres near 39. When the rule loads a code
+   it now records the code's distance above the slicer's lower window edge,
+   and a retrack moves the code one step at a time toward the re-measured
+   lower edge plus that distance, falling back to the interval's centre if
+   that point leaves the interval. The codes then move from 46 to 42 to 44
+   against centres of 39 to 40, within the case's tolerance of two codes
+   or an eighth of the eye height (logic bench, 16 of 16 cases).

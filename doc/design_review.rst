@@ -27,24 +27,28 @@ the table says so, and the item stands in signoff/pending.
      - Serious
      - Start at code 46, find each slicer's coarse vref at four delays, then
        scan delay with each slicer at its own vref.
-     - Not covered yet: the training logic and its bench are not built.
+     - The logic bench's byte_offsets_ss case: a byte with seeded offsets
+       (12 mV sigma a device) on an eye scaled to 76.7 mV trains and runs
+       error-free on the model.
    * - 2
      - Retrack probes one step either side and parks one step inside the
        contour, leaving the sampling point up to 8 ps off centre at ss.
      - Serious
      - Each retrack re-measures the window edges from their last positions
        and re-centres.
-     - Not covered yet: the model's drift rows and the logic bench are not
-       built.
+     - The logic bench's supply_step case (codes back within two codes or
+       an eighth of the eye height of the centre after two retracks). The
+       model's drift rows are not built yet and stand in signoff/pending.
    * - 3
      - Swing budget did not close (truncating search, half-step mean,
        unflagged clipping by a 51 mV comparator offset).
      - Serious
      - 7-bit code over 0.5 to 1.6 of nominal, rounded last decision,
        3 mV sigma cal_cmp, dedicated dev_ref tap, range-end flags.
-     - The driver bench's swing row at every corner (code from a rounded
-       binary search against the ratiometric target). The replica,
-       comparator and logic cases are not built yet.
+     - The driver bench's swing row at every corner, with the code found by
+       swing_cal in Icarus against the transistor replica and comparator
+       over 10 comparator seeds; the logic bench's cal_crossings and
+       cal_out_of_range cases.
    * - 4
      - Pad levels taken from an unloaded bus, and threshold-set leg trips
        that cannot hold over temperature.
@@ -75,15 +79,16 @@ the table says so, and the item stands in signoff/pending.
      - Serious
      - 7-bit line of at least 1.5 UI (117 ps) at ff; the widest contiguous
        window is kept.
-     - The strobe bench's range figure; the logic case with the eye near
-       code 0 is not built yet.
+     - The strobe bench's range rows (117 ps held at ff) and the logic
+       bench's eye_near_zero case.
    * - 8
      - A self-synchronising checker locks on a slipped word and passes a
        stuck slicer.
      - Serious
      - Alignment by a seeded frame at each of 16 slips; a stream with no
        transition or an over-long run counts as errors.
-     - Not covered yet: the checker and the logic bench are not built.
+     - The logic bench's bit_slips case (all 16 slips) and stuck_slicers
+       case (stuck at 0 and at 1).
    * - 9
      - The drift characterisation broke the CI time budget.
      - Serious
@@ -98,7 +103,8 @@ the table says so, and the item stands in signoff/pending.
      - Gray-coded counters stepping by more than one per cycle read wrong.
      - Minor
      - Freeze-and-read handshake.
-     - Not covered yet: the logic is not built.
+     - The logic bench's error_bursts case (bursts of up to 8 a word counted
+       exactly) and the crossing test in tests/logic.
    * - 11
      - About 48 mV of trim range above the ss eye centre, so about 6% of
        16-slicer bytes run out of trim.
@@ -153,8 +159,8 @@ held for the plan as written.
      - Check each slicer's own bits with the decimated recurrence
        (b(n) = b(n-12) xor b(n-14) for PRBS7, b(n-28) xor b(n-30) for
        PRBS15), with a logic case of opposite offsets.
-     - Not built yet: the checker is listed in signoff/pending with this
-       rule.
+     - The per-slicer checker in rtl/prbs_check.sv, the checker tests in
+       tests/logic and the logic bench's opposite_offsets case (+/-36 mV).
    * - 5
      - Vref's top tap cuts off the passing interval of a slicer with a large
        offset, so the interval's centre leaves more than 10 mV of offset.
@@ -162,9 +168,10 @@ held for the plan as written.
      - If code 63 still passes, measure the offset against a static low
        level and set vref to the nominal eye centre plus that offset; the
        residual figure follows the sequencer's rule.
-     - Not built yet: the sequencer is listed in signoff/pending with this
-       rule. The slicer bench's residual now trims directly and clamps at
-       code 63.
+     - The sequencer applies the rule (rtl/eye_train.sv), and retracks move
+       a slicer set by it with its lower window edge (design note 10.11).
+       The logic bench's link test and supply_step case cover it. The slicer
+       bench's residual still trims directly and clamps at code 63.
    * - 6
      - Nothing tells the device or the user that a retrack burst starts, so
        either user data is lost or training bits are delivered as data.
@@ -172,4 +179,150 @@ held for the plan as written.
      - A retrack request and acknowledge between ctl_top and dev_top, a
        tx_ready that pauses user words and an rx_valid that marks user data,
        with a test of a retrack during user traffic.
-     - Not built yet: listed in signoff/pending with this rule.
+     - The logic bench's retrack_traffic case (no user word lost or
+       duplicated across a retrack) and the link test in tests/logic.
+
+3. Review of the landed lane
+----------------------------
+
+The landed lane was read cell by cell and bench by bench, its measurement
+code was probed with mutants, and the bus was solved again by an independent
+nodal solver. The table gives each finding with the repair made and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The eye was read at its best phase, not where the lane samples; the
+       tt lane sampled 12.8 ps off the centre, and 19.5 ps off the ss eye
+       falls from 160 to about 51 mV.
+     - Serious
+     - @LANE_OFFSET_FIX@
+     - @LANE_OFFSET_COVER@
+   * - 13
+     - The lane tests no mismatch: both slicers are ideal and share one vref
+       code.
+     - Serious
+     - The slicer bench's worst seed with opposite signs on even and odd,
+       each slicer with its own trimmed code.
+     - Not covered yet: the lane still runs ideal slicers on one code; it is
+       listed in signoff/pending.
+   * - 14
+     - A mean of two 7-bit codes rounded again to 7 bits can be a whole step
+       off (270.4 mV at ff in the worst seed).
+     - Serious
+     - A half-LSB segment ch in drv_main, the applied code c1 + c2 in half
+       steps, a 1:2 replica (LSB 2 fins, ch 1 fin) into 80 ohm, and cal_cmp
+       with an input swap.
+     - The driver bench's swing row at every corner over 10 comparator
+       seeds, its code step row (0.554% at ff), and the fault
+       cal_cmp_swap_straight, which the swing row catches.
+   * - 15
+     - The bus flattered the edges: single-pole skin and dielectric
+       branches level off above 10 GHz (slope 0.2 at 20 GHz) and the victim
+       was 38 ohm.
+     - Serious
+     - Three skin and three mirrored dielectric branches per section with
+       corners from 0.3 to 18 GHz, and 21.75 fF self capacitance, re-tuned
+       to the same rows.
+     - The channel bench's three rows, and tests/test_channel.py (trace
+       loss rising from 6.4 to 12.8 to 20 GHz with a slope of 0.5 or more,
+       the quiet victim at 40 +/- 1 ohm, pulse against inverse FFT within
+       2%).
+   * - 16
+     - CI's wall time and CPU did not close: the lane costs 6.5 CPU s a bit,
+       the emphasis bench runs at every corner, and signoff runs faults last
+       with the cores split among them.
+     - Serious
+     - @LANE_CPU_FIX@
+     - @LANE_CPU_COVER@
+   * - 17
+     - A signed row's measurement could not fail: a strobe glitch count
+       that always returns 0 passed every test, and the lane bench's own
+       functions had none.
+     - Serious
+     - Known-answer tests of the glitch count with a lost, an added, and a
+       lost plus an added divided edge (the old count gave 0 for the last),
+       and of the skew with unequal edge indices; tests of the lane's
+       read-out, the reference file and the termination energy's sign; one
+       ngspice runner (model/aldep/spice.py) that reads the log as well as
+       the exit code, used by every Python bench.
+     - tests/test_strobe_bench.py, tests/test_lane_bench.py,
+       tests/test_energy.py, tests/test_spice.py.
+   * - 18
+     - The emphasis bench had blind spots: tap margins only after four equal
+       bits, switch-off timed from the first crossing, and half-tripped leg
+       gates unseen.
+     - Serious
+     - Tap margins on plateaus after runs of every length, switch-off from
+       the last crossing inside each gate pulse, and partial trips (a leg
+       gate in 20 to 80% of VDDQ for over 10 ps) counted in an own row.
+     - The emphasis bench's rows leg_tap_margin_dn/up, leg_switch_off_dn/up
+       and leg_partial_trips at every corner, and tests/test_emphasis_bench.py
+       (a crossing during turn-on, worst switch-off in both orders, partial
+       trips of 6 and 14 ps). The margins, switch-off and trips are missed
+       and listed in signoff/pending.
+
+4. Repairs of the landed lane
+-----------------------------
+
+The repairs below came out of the same review and the work plan that
+followed it. Each names its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Repair
+     - Change
+     - Covered by
+   * - Bus loss
+     - As finding 15.
+     - The channel rows and tests/test_channel.py.
+   * - CI cost
+     - @LANE_CPU_FIX@
+     - The CPU of every bench at every corner in doc/datasheet.rst, from the
+       CI sign-off run.
+   * - Serialiser clock skew
+     - The ser bench runs nominal, all-early and all-late clocks (ck3g2
+       78 ps and ck6g4 39 ps against the slower clock), repeating a failing
+       run stage by stage.
+     - Own rows ser_skew_c_early/late (39 ps) and ser_skew_b_early/late
+       (78 ps) at every corner.
+   * - Real loads and drives
+     - ser's q and qb drive the whole drv cell; the emphasis bench's dq_rx
+       carries two clocked slicers and its d and db take the serialiser's
+       measured edges; one measured per-lane clock load (1.48 fF, the
+       largest of the three corners) in the strobe and lane benches.
+     - The ser and emphasis benches' rows, and the strobe bench's own row
+       strobe_lane_load.
+   * - Energy
+     - @LANE_ENERGY_FIX@
+     - @LANE_ENERGY_COVER@
+   * - Missing tests
+     - As finding 17, and the emphasis switch-off worst-of in both orders.
+     - The test files named under finding 17.
+   * - Sampling offset
+     - As finding 12.
+     - As finding 12.
+   * - Emphasis blind spots
+     - As finding 18.
+     - As finding 18.
+   * - Documents
+     - Every figure of README.md and doc/datasheet.rst names its run; the
+       strobe figures are re-recorded; the claim that emphasis met every row
+       is gone; the slicer_raw stretch row is stated as missed. The full-load
+       tail of the delay stage was reproduced at ss and fixed with a 4-fin
+       pull-up (design note 7.6).
+     - The strobe bench prints tail_high_mv and tail_low_mv at every corner
+       (make bench BENCH=strobe CORNER=ss reruns it).
+   * - The main command
+     - @LANE_MAIN_FIX@
+     - @LANE_MAIN_COVER@

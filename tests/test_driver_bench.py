@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 import importlib.util
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -16,79 +17,240 @@ spec.loader.exec_module(driver)
 BenchError = driver.BenchError
 
 
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
+                                  reason="Icarus Verilog is not installed")
+
+
 # -----------------------------------------------------------------------------
-# calibration search
+# code pins
 # -----------------------------------------------------------------------------
-def linear_table():
-    # 2 mV a code from 100 mV
-    return 0.100 + 0.002 * np.arange(128)
+def test_code_pins_put_the_half_step_first():
+    assert driver.code_pins(1) == "vdd 0 0 0 0 0 0 0"
+    assert driver.code_pins(2) == "0 vdd 0 0 0 0 0 0"
+    # ch low, c0 and c6 high
+    assert driver.code_pins(130) == "0 vdd 0 0 0 0 0 vdd"
+    assert driver.code_pins(254).split() == ["0"] + ["vdd"] * 7
 
 
-def test_search_rounds_to_nearer_code():
-    swing = linear_table()
-    assert driver.calibration_code(swing, 0.2012) == 51
-    assert driver.calibration_code(swing, 0.2008) == 50
-    assert driver.calibration_code(swing, 0.2000) == 50
+def test_code_pins_reject_codes_out_of_range():
+    for code in (-1, 256):
+        with pytest.raises(BenchError):
+            driver.code_pins(code)
 
 
-def test_search_stops_at_range_ends():
-    swing = linear_table()
-    assert driver.calibration_code(swing, 0.050) == 0
-    assert driver.calibration_code(swing, 0.500) == 127
+# -----------------------------------------------------------------------------
+# calibration loop (swing_cal in Icarus)
+# -----------------------------------------------------------------------------
+def linear_above_tap(crossing):
+    """zq minus the tap, 1 mV a half step, zero at a known replica code."""
+    return 1e-3 * (crossing - np.arange(256))
 
 
-def test_search_matches_nearest_on_uneven_table():
-    # steps that shrink toward the top, as the pull-down's do
-    codes = np.arange(128)
-    swing = 0.120 + 0.0025 * codes - 0.000006 * codes ** 2
-    rng = np.random.default_rng(7)
-    for target in rng.uniform(swing[0], swing[-1], 200):
-        nearest = int(np.argmin(np.abs(swing - target)))
-        assert driver.calibration_code(swing, target) == nearest
+@needs_icarus
+def test_loop_finds_nearest_code_of_a_linear_table(tmp_path):
+    for crossing, code in ((100.4, 100), (101.6, 102), (57.2, 58), (57.0, 56)):
+        result = driver.run_loop(linear_above_tap(crossing), [(0.0, 0.0)], tmp_path)[0]
+        assert result["code"] == code, crossing
+        assert not (result["flag_low"] or result["flag_high"] or result["timed_out"])
 
 
-def test_search_rejects_bad_tables():
+@needs_icarus
+def test_loop_cancels_offsets_of_either_sign(tmp_path):
+    rng = np.random.default_rng(5)
+    crossings = rng.uniform(20, 230, 6)
+    offsets = [-9.3e-3, -2.2e-3, 0.7e-3, 4.1e-3, 12.5e-3]
+    for crossing in crossings:
+        thresholds = [(offset, -offset) for offset in offsets]
+        results = driver.run_loop(linear_above_tap(crossing), thresholds, tmp_path)
+        for offset, result in zip(offsets, results):
+            # each search rounds to nearest, so the sum lies within a half step of the crossing
+            assert abs(result["code"] - crossing) <= 1.0, (crossing, offset)
+            # the two searches move apart by the offset, 1 mV a half step
+            assert result["second"] - result["first"] == pytest.approx(1e3 * offset, abs=1.01)
+
+
+@needs_icarus
+def test_loop_offset_without_swap_would_move_the_code(tmp_path):
+    # a threshold that does not change sign with the swap moves the result
+    result = driver.run_loop(linear_above_tap(120.0), [(6e-3, 6e-3)], tmp_path)[0]
+    assert result["code"] == 114
+
+
+@needs_icarus
+def test_loop_flags_range_ends(tmp_path):
+    low = driver.run_loop(linear_above_tap(-5.0), [(0.0, 0.0)], tmp_path)[0]
+    assert (low["code"], low["flag_low"], low["flag_high"]) == (0, True, False)
+    high = driver.run_loop(linear_above_tap(300.0), [(0.0, 0.0)], tmp_path)[0]
+    assert (high["code"], high["flag_low"], high["flag_high"]) == (254, False, True)
+    # one search at its end is enough
+    one = driver.run_loop(linear_above_tap(2.0), [(3e-3, -3e-3)], tmp_path)[0]
+    assert one["flag_low"] and not one["flag_high"]
+
+
+@needs_icarus
+def test_loop_times_out(tmp_path):
+    result = driver.run_loop(linear_above_tap(100.0), [(0.0, 0.0)], tmp_path, timeout=50)[0]
+    assert result["timed_out"]
+    assert result["code"] == 0
+    full = driver.run_loop(linear_above_tap(100.0), [(0.0, 0.0)], tmp_path)[0]
+    assert not full["timed_out"] and full["cycles"] < 400
+
+
+@needs_icarus
+def test_loop_bench_fails_on_garbled_table(tmp_path):
+    good = driver.loop_table(linear_above_tap(100.0), [(0.0, 0.0)])
+    for text in (good.replace("seeds 1", "seeds 2"), good.replace("0.000000000e+00 1 0.000000000e+00 0", "x 1 y 0"),
+                 good.replace("0.000000000e+00 1 0.000000000e+00 0", "0 2 0 0"),
+                 "\n".join(good.splitlines()[:-3]) + "\n", good + "1e-3\n"):
+        (tmp_path / "loop_table.txt").write_text(text)
+        with pytest.raises(BenchError):
+            driver.loop_bench(tmp_path, 1)
+    (tmp_path / "loop_table.txt").unlink()
     with pytest.raises(BenchError):
-        driver.calibration_code(linear_table()[:100], 0.2)
-    swing = linear_table()
-    swing[40] = math.nan
+        driver.loop_bench(tmp_path, 1)
+
+
+def test_loop_table_rejects_bad_input():
     with pytest.raises(BenchError):
-        driver.calibration_code(swing, 0.2)
+        driver.loop_table(np.zeros(128), [(0.0, 0.0)])
     with pytest.raises(BenchError):
-        driver.calibration_code(linear_table(), math.nan)
+        driver.loop_table(np.zeros(256), [])
     with pytest.raises(BenchError):
-        driver.calibration_code(linear_table()[::-1], 0.2)
+        driver.loop_table(np.zeros(256), [(0.0, math.nan)])
+    with pytest.raises(BenchError):
+        driver.loop_table(np.full(256, math.inf), [(0.0, 0.0)])
+
+
+def test_read_loop_checks_its_rows():
+    good = "loop_row 0 50 51 101 0 0 0 177\nloop_row 1 49 52 101 0 1 0 177\n"
+    results = driver.read_loop(good, 2)
+    assert [r["code"] for r in results] == [101, 101]
+    assert results[1]["flag_high"] and not results[0]["flag_high"]
+    with pytest.raises(BenchError):
+        driver.read_loop(good, 3)
+    with pytest.raises(BenchError):
+        driver.read_loop("loop_row 0 50 51 100 0 0 0 177\n", 1)
+    with pytest.raises(BenchError):
+        driver.read_loop("loop_row 0 50 51 101 0 0 0\n", 1)
+    with pytest.raises(BenchError):
+        driver.read_loop(good + "loop_error garbled code line\n", 2)
+
+
+# -----------------------------------------------------------------------------
+# comparator offset
+# -----------------------------------------------------------------------------
+def test_threshold_shifts_are_fixed_and_scaled():
+    assert np.array_equal(driver.threshold_shifts(1), driver.threshold_shifts(1))
+    assert not np.array_equal(driver.threshold_shifts(1), driver.threshold_shifts(2))
+    spread = np.std([driver.threshold_shifts(seed) for seed in range(1, 401)])
+    assert spread == pytest.approx(3e-3, rel=0.1)
+
+
+def test_predicted_thresholds_follow_the_stronger_device():
+    # a lower threshold on side a (zq with swap 0) keeps the trial at a lower zq
+    assert driver.predicted_thresholds((2e-3, 0.0)) == pytest.approx((-2e-3, 2e-3))
+    assert driver.predicted_thresholds((0.0, 3e-3)) == pytest.approx((3e-3, -3e-3))
+
+
+def test_decisions_reject_unresolved_levels():
+    assert list(driver.decisions([0.01, 0.69, 0.0], 0.7)) == [0, 1, 0]
+    with pytest.raises(BenchError):
+        driver.decisions([0.01, 0.35], 0.7)
+    with pytest.raises(BenchError):
+        driver.decisions([], 0.7)
+    with pytest.raises(BenchError):
+        driver.decisions([math.nan], 0.7)
+
+
+def bisect(threshold, window, high_above=1, steps=8):
+    low_q = int(window[0] > threshold) if high_above else int(window[0] <= threshold)
+    bracket = window
+    for _ in range(steps):
+        middle = 0.5 * sum(bracket)
+        q = int(middle > threshold) if high_above else int(middle <= threshold)
+        bracket = driver.halve(bracket, q, low_q)
+    return driver.bracket_threshold(bracket, window)
+
+
+def test_bisection_finds_a_known_threshold_either_sense():
+    window = (-5e-3, 5e-3)
+    for threshold in (-3.3e-3, 0.4e-3, 4.2e-3):
+        for high_above in (1, 0):
+            assert bisect(threshold, window, high_above) == pytest.approx(threshold, abs=10e-3 / 256)
+
+
+def test_bisection_collapses_on_an_unresolved_decision():
+    assert driver.halve((-1e-3, 3e-3), None, 0) == (1e-3, 1e-3)
+    assert driver.halve((-1e-3, 3e-3), 1, 0) == (-1e-3, 1e-3)
+    assert driver.halve((-1e-3, 3e-3), 0, 0) == (1e-3, 3e-3)
+    assert driver.halve((-1e-3, 3e-3), 0, 1) == (-1e-3, 1e-3)
+
+
+def test_flip_sense_needs_a_change_inside_the_window():
+    assert driver.flip_sense(0, 1) == 1
+    assert driver.flip_sense(1, 0) == 0
+    for ends in ((0, 0), (1, 1), (None, 1), (0, None)):
+        with pytest.raises(BenchError):
+            driver.flip_sense(*ends)
+    with pytest.raises(BenchError):
+        driver.bracket_threshold((6e-3, 7e-3), (-5e-3, 5e-3))
+
+
+@needs_icarus
+def test_loop_follows_the_measured_q_sense(tmp_path):
+    # a comparator whose swap does nothing keeps the trial on q low at every code
+    stuck = driver.run_loop(linear_above_tap(110.0), [(0.0, 0.0)], tmp_path, senses=[(1, 1)])[0]
+    assert (stuck["first"], stuck["second"], stuck["code"]) == (55, 127, 182)
+    assert stuck["flag_high"]
+    with pytest.raises(BenchError):
+        driver.loop_table(linear_above_tap(110.0), [(0.0, 0.0)], senses=[(1, 2)])
+
+
+# -----------------------------------------------------------------------------
+# swing over the seeds
+# -----------------------------------------------------------------------------
+def test_swing_extremes_in_either_order():
+    assert driver.swing_extremes([0.2492, 0.2311, 0.2688]) == (0.2311, 0.2688)
+    assert driver.swing_extremes([0.2688, 0.2311, 0.2492]) == (0.2311, 0.2688)
+    with pytest.raises(BenchError):
+        driver.swing_extremes([])
+    with pytest.raises(BenchError):
+        driver.swing_extremes([0.25, math.nan])
 
 
 # -----------------------------------------------------------------------------
 # steps, output resistance, capacitance
 # -----------------------------------------------------------------------------
 def test_code_steps_pick_extremes_in_either_order():
-    base = 1e-3 + 50e-6 * np.arange(128)
+    base = 1e-3 + 25e-6 * np.arange(255)
     wide_early = base.copy()
-    wide_early[10:] += 20e-6          # step 9 to 10 is 70 uA
-    wide_early[100:] -= 30e-6         # step 99 to 100 is 20 uA
+    wide_early[10:] += 20e-6          # step 9 to 10 is 45 uA
+    wide_early[200:] -= 15e-6         # step 199 to 200 is 10 uA
     wide_late = base.copy()
-    wide_late[10:] -= 30e-6
-    wide_late[100:] += 20e-6
+    wide_late[10:] -= 15e-6
+    wide_late[200:] += 20e-6
     for current in (wide_early, wide_late):
         smallest, largest = driver.code_steps(current, 5e-3)
-        assert smallest == pytest.approx(0.4)
-        assert largest == pytest.approx(1.4)
+        assert smallest == pytest.approx(0.2)
+        assert largest == pytest.approx(0.9)
 
 
 def test_code_steps_keep_sign_of_falling_step():
-    current = 1e-3 + 50e-6 * np.arange(128)
-    current[64:] -= 100e-6
+    current = 1e-3 + 25e-6 * np.arange(255)
+    current[128:] -= 50e-6
     smallest, _ = driver.code_steps(current, 5e-3)
-    assert smallest == pytest.approx(-1.0)
+    assert smallest == pytest.approx(-0.5)
 
 
 def test_code_steps_reject_bad_input():
     with pytest.raises(BenchError):
-        driver.code_steps(np.ones(127), 5e-3)
+        driver.code_steps(np.ones(1), 5e-3)
     with pytest.raises(BenchError):
-        driver.code_steps(np.ones(128), 0.0)
+        driver.code_steps(np.ones(255), 0.0)
+    current = np.ones(255)
+    current[3] = math.nan
+    with pytest.raises(BenchError):
+        driver.code_steps(current, 5e-3)
 
 
 def test_output_resistance_known_answer():
@@ -192,14 +354,35 @@ def test_rows_read_and_reject_garbage():
         driver.read_rows("code_row 0 nan 0.1\n", "code_row", 3)
 
 
+def table_text(count=256):
+    return "".join(f"code_row {k} {0.6 - 0.001 * k} {1e-3 + 2.5e-5 * k} {0.6 - 0.001 * k + 1e-6} 0.4501\n"
+                   for k in range(count))
+
+
 def test_code_table_needs_every_code():
-    full = "".join(f"code_row {k} {0.6 - 0.002 * k} {1e-3 + 5e-5 * k}\n" for k in range(128))
-    pad, current = driver.read_code_table(full)
-    assert pad[127] == pytest.approx(0.6 - 0.254)
-    assert current[0] == pytest.approx(1e-3)
-    short = "".join(f"code_row {k} 0.5 0.001\n" for k in range(127))
+    table = driver.read_code_table(table_text())
+    assert table["pad"][255] == pytest.approx(0.6 - 0.255)
+    assert table["current"][0] == pytest.approx(1e-3)
+    assert table["zq"][10] - table["pad"][10] == pytest.approx(1e-6)
+    assert table["tap"][200] == pytest.approx(0.4501)
     with pytest.raises(BenchError):
-        driver.read_code_table(short)
+        driver.read_code_table(table_text(255))
+    swapped = table_text().replace("code_row 3 ", "code_row 4 ", 1)
+    with pytest.raises(BenchError):
+        driver.read_code_table(swapped)
+    with pytest.raises(BenchError):
+        driver.read_code_table(table_text().replace("0.4501", "0.4501 0.1", 1))
+
+
+def test_measures_read_and_reject_garbage():
+    text = "tap0 = 4.501000e-01\nq0 = 6.99e-01\nnoise line\n"
+    assert driver.read_measures(text, ["q0", "tap0"]) == [0.699, 0.4501]
+    with pytest.raises(BenchError):
+        driver.read_measures(text, ["zq0"])
+    with pytest.raises(BenchError):
+        driver.read_measures("q0 = 6.99e-01x\n", ["q0"])
+    with pytest.raises(BenchError):
+        driver.read_measures("q0 = nan\n", ["q0"])
 
 
 def test_waves_read_and_reject_garbage(tmp_path):

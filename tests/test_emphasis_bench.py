@@ -54,8 +54,9 @@ BITS = [1] * 6 + [0] * 5 + [1] * 5 + [0] * 6 + [1] * 6 + [0, 1] * 3 + [1] * 4
 
 def margins(plateau_dn, low, plateau_up, tap_dn, tap_up):
     time, pad = synthetic_pad(BITS, plateau_dn, low, plateau_up)
-    return emphasis.tap_margins(time, pad, np.full(time.size, tap_dn),
-                                np.full(time.size, tap_up), BITS, UI, T_FIRST, run=4, skip=0)
+    dn, up, _ = emphasis.tap_margins(time, pad, np.full(time.size, tap_dn),
+                                     np.full(time.size, tap_up), BITS, UI, T_FIRST, run=4, skip=0)
+    return dn, up
 
 
 def test_margins_limited_by_plateaus():
@@ -95,42 +96,140 @@ def test_margins_fail_without_pad_edge():
 
 
 # -----------------------------------------------------------------------------
+# short runs
+# -----------------------------------------------------------------------------
+def test_all_edges_give_the_run_each_ends():
+    bits = [1, 1, 1, 0, 1, 0, 0, 1, 1, 1, 1, 1, 0]
+    assert emphasis.all_edges(bits, 0) == [(3, 3), (4, 1), (5, 1), (7, 2), (12, 5)]
+    assert emphasis.all_edges(bits, 6) == [(7, 2), (12, 5)]
+
+
+def test_short_run_plateau_sets_the_margin():
+    """A falling edge after a single one lands 20 mV short of the down tap."""
+    time, pad = synthetic_pad(BITS, 0.575, 0.450, 0.575)
+    single = [k for k, length in emphasis.all_edges(BITS, 0) if length == 1 and BITS[k] == 0]
+    assert single
+    for k in single:
+        edge = T_FIRST + k * UI + 20e-12
+        pad[(time >= edge + 5e-12) & (time < edge + UI)] = 0.520
+    dn, up, by_run = emphasis.tap_margins(time, pad, np.full(time.size, 0.540), np.full(time.size, 0.660),
+                                          BITS, UI, T_FIRST, run=4, skip=0)
+    assert dn == pytest.approx(-0.020, abs=1e-4)
+    assert by_run[(True, 1)] == pytest.approx(-0.020, abs=1e-4)
+    assert by_run[(True, 4)] == pytest.approx(0.035, abs=1e-4)
+    assert up == pytest.approx(0.040, abs=1e-4)
+
+
+# -----------------------------------------------------------------------------
 # switch-off
 # -----------------------------------------------------------------------------
 def ramp(time, start, stop, v0, v1):
     return np.interp(time, [start, stop], [v0, v1])
 
 
+def pulse(time, up_at, down_at, width=8e-12, low=0.0, high=VDDQ):
+    """Gate that rises from low to high at up_at and falls back at down_at."""
+    return (ramp(time, up_at, up_at + width, low, high) - ramp(time, down_at, down_at + width, 0, high - low))
+
+
 def test_switch_off_of_down_leg():
     time = np.arange(0, 400e-12, 0.25e-12)
     pad = ramp(time, 100e-12, 140e-12, 0.58, 0.45)        # crosses 0.515 at 120 ps
-    gate = ramp(time, 128e-12, 136e-12, 0.7, 0.0)         # half supply at 132 ps
-    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, 0.35, True)
+    gate = pulse(time, 60e-12, 128e-12)                   # half supply at 132 ps
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
     assert delays == pytest.approx([12e-12], abs=0.1e-12)
 
 
 def test_switch_off_of_up_leg():
     time = np.arange(0, 400e-12, 0.25e-12)
     pad = ramp(time, 100e-12, 150e-12, 0.575, 0.70)       # crosses 0.6375 at 125 ps
-    gate = ramp(time, 140e-12, 150e-12, 0.0, 0.7)         # half supply at 145 ps
-    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.6375), gate, 0.35, False)
+    gate = VDDQ - pulse(time, 60e-12, 140e-12, width=10e-12)   # half supply at 145 ps
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.6375), gate, VDDQ, False)
     assert delays == pytest.approx([20e-12], abs=0.1e-12)
 
 
-def test_switch_off_ignores_a_leg_already_off():
+def test_switch_off_counts_from_the_last_crossing_before_it():
+    """The pad dips through the tap, recovers, and crosses again 6 ps before the switch-off."""
     time = np.arange(0, 400e-12, 0.25e-12)
-    pad = ramp(time, 100e-12, 140e-12, 0.58, 0.45)
-    gate = np.zeros(time.size)
-    with pytest.raises(BenchError):
-        emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, 0.35, True)
+    pad = np.interp(time, [0, 100e-12, 110e-12, 120e-12, 130e-12, 200e-12],
+                    [0.58, 0.58, 0.50, 0.56, 0.45, 0.45])  # crosses 0.515 at ~108 and ~123 ps
+    gate = pulse(time, 60e-12, 125e-12)                   # half supply at 129 ps
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
+    second = 120e-12 + (0.56 - 0.515) / (0.56 - 0.45) * 10e-12
+    assert delays == pytest.approx([129e-12 - second], abs=0.1e-12)
 
 
-def test_switch_off_fails_when_leg_stays_on():
+def test_crossing_during_turn_on_is_timed():
+    """The pad crosses 1 ps after the gate leaves its rail, before the gate is half on."""
+    time = np.arange(0, 400e-12, 0.25e-12)
+    pad = ramp(time, 100e-12, 110e-12, 0.58, 0.45)        # crosses 0.515 at 105 ps
+    gate = pulse(time, 102e-12, 120e-12, width=10e-12)    # 20% at 104 ps, half off at 125 ps
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
+    assert delays == pytest.approx([20e-12], abs=0.1e-12)
+
+
+def test_leg_armed_past_its_tap_is_timed_from_its_start():
+    time = np.arange(0, 400e-12, 0.25e-12)
+    pad = np.full(time.size, 0.45)
+    gate = pulse(time, 100e-12, 110e-12)                  # 20% at 101.6 ps, half off at 114 ps
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
+    assert delays == pytest.approx([12.4e-12], abs=0.1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(12e-12, 20e-12), (20e-12, 12e-12)])
+def test_switch_off_worst_in_either_order(first, second):
+    time = np.arange(0, 800e-12, 0.25e-12)
+    pad = (ramp(time, 100e-12, 140e-12, 0.58, 0.45) + ramp(time, 250e-12, 260e-12, 0, 0.13)
+           - ramp(time, 400e-12, 440e-12, 0, 0.13))      # crossings at 120 and 420 ps
+    gate = pulse(time, 60e-12, 116e-12 + first) + pulse(time, 360e-12, 416e-12 + second)
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
+    assert delays == pytest.approx([first, second], abs=0.1e-12)
+    assert delays.max() == pytest.approx(20e-12, abs=0.1e-12)
+
+
+def test_switch_off_by_the_data_is_not_counted():
     time = np.arange(0, 400e-12, 0.25e-12)
     pad = ramp(time, 100e-12, 140e-12, 0.58, 0.45)
-    gate = np.full(time.size, 0.7)
+    gate = pulse(time, 60e-12, 128e-12) + pulse(time, 200e-12, 300e-12)
+    pad = np.where(time > 180e-12, 0.60, pad)            # the second pulse ends with the pad high
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
+    assert delays == pytest.approx([12e-12], abs=0.1e-12)
+
+
+def test_switch_off_fails_without_a_switch_off():
+    time = np.arange(0, 400e-12, 0.25e-12)
+    pad = ramp(time, 100e-12, 140e-12, 0.58, 0.45)
     with pytest.raises(BenchError):
-        emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, 0.35, True)
+        emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), np.zeros(time.size), VDDQ, True)
+    with pytest.raises(BenchError):
+        emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), np.full(time.size, VDDQ), VDDQ, True)
+
+
+# -----------------------------------------------------------------------------
+# partial trips
+# -----------------------------------------------------------------------------
+def test_plain_edges_are_no_partial_trips():
+    time = np.arange(0, 400e-12, 0.25e-12)
+    gate = pulse(time, 60e-12, 200e-12, width=12e-12)     # 7.2 ps inside 20-80% each way
+    assert emphasis.partial_trips(time, gate, VDDQ) == 0
+
+
+@pytest.mark.parametrize("hold, expected", [(6e-12, 0), (14e-12, 1)])
+def test_gate_held_half_way_is_a_partial_trip(hold, expected):
+    time = np.arange(0, 400e-12, 0.25e-12)
+    gate = np.interp(time, [0, 100e-12, 102e-12, 102e-12 + hold, 104e-12 + hold],
+                     [0, 0, 0.35, 0.35, 0])
+    assert emphasis.partial_trips(time, gate, VDDQ) == expected
+
+
+def test_each_partial_trip_counts_and_an_open_one_too():
+    time = np.arange(0, 400e-12, 0.25e-12)
+    gate = np.interp(time, [0, 50e-12, 52e-12, 70e-12, 72e-12, 150e-12, 152e-12, 180e-12, 182e-12,
+                            370e-12, 372e-12],
+                     [0, 0, 0.3, 0.3, 0.7, 0.7, 0.4, 0.4, 0.0, 0.0, 0.5])
+    assert emphasis.partial_trips(time, gate, VDDQ) == 3
+    with pytest.raises(BenchError):
+        emphasis.partial_trips(time[:1], gate[:1], VDDQ)
 
 
 # -----------------------------------------------------------------------------
@@ -178,3 +277,34 @@ def test_garbled_wave_file_fails(tmp_path):
         emphasis.read_waves(tmp_path / "missing.txt", ["v(pad)"])
 
 
+
+
+# -----------------------------------------------------------------------------
+# decks
+# -----------------------------------------------------------------------------
+class Corner:
+    name = "tt"
+    header = Path("/none/header.spice")
+    netlist = Path("/none/cells.spice")
+    vddq = 0.7
+
+
+def test_lane_deck_loads_rx_with_two_clocked_slicers():
+    bits = emphasis.prbs7(40)
+    deck = emphasis.lane_deck(Corner(), bits, 112, True, "w.txt")
+    slicers = [line for line in deck.splitlines() if line.endswith(" slicer")]
+    assert len(slicers) == 2
+    assert {line.split()[1] for line in slicers} == {"rx"}
+    assert {line.split()[3] for line in slicers} == {"clk_e", "clk_o"}
+    drv = next(line for line in deck.splitlines() if line.startswith("Xdrv"))
+    assert drv.split()[1:4] == ["d", "db", "vdd"]
+    assert len(drv.split()) == 1 + 3 + 8 + 5
+    off = emphasis.lane_deck(Corner(), bits, 112, False, "w.txt")
+    assert next(line for line in off.splitlines() if line.startswith("Xdrv")).split()[3] == "0"
+
+
+def test_lane_deck_needs_a_known_corner():
+    other = Corner()
+    other.name = "sf"
+    with pytest.raises(BenchError):
+        emphasis.lane_deck(other, emphasis.prbs7(40), 112, True, "w.txt")

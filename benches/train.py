@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# train.py            Codes the real logic trains on a lane model
+# -----------------------------------------------------------------------------
+"""Run dev_top and ctl_top under cocotb around the lane model given by
+--params, through the whole training sequence from reset, and write the
+swing, vref and delay codes with the final STATUS to --out as JSON.
+
+Exit status: 0 when the byte locked, 1 when the logic or the simulator
+could not run, 3 when the sequence ran but did not lock (the JSON still
+holds its STATUS)."""
+import argparse
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests/logic"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import runner  # noqa: E402
+from aldep.lanemodel import LaneModel  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--params", required=True, type=Path, help="lane model parameter file (JSON)")
+    parser.add_argument("--out", required=True, type=Path, help="codes file to write (JSON)")
+    parser.add_argument("--work", required=True, type=Path, help="folder for the build and the run")
+    parser.add_argument("--lanes", type=int, default=1, help="lanes whose codes are written (1 to 8)")
+    args = parser.parse_args(argv)
+
+    if not args.params.is_file():
+        raise runner.RunFailure(f"no parameter file {args.params}")
+    LaneModel.load(args.params)
+    if not 1 <= args.lanes <= 8:
+        raise runner.RunFailure(f"--lanes {args.lanes} is not 1 to 8")
+    out = args.out.resolve()
+    out.unlink(missing_ok=True)
+    env = runner.environment(args.work.resolve() / "unused.txt", args.params.resolve(),
+                             TRAIN_OUT=out, TRAIN_LANES=args.lanes)
+    xml = runner.simulate(args.work, ["train_byte"], env, module="train_case")
+    if not runner.xunit_verdicts(xml).get("train_byte") or not out.is_file():
+        raise runner.RunFailure(f"the training run failed; see {args.work / 'train_case.log'}")
+    codes = json.loads(out.read_text())
+    print(f"swing_code = {codes['swing_code']}")
+    print(f"vref_code_even = {codes['vref_codes'][0]}")
+    print(f"vref_code_odd = {codes['vref_codes'][1]}")
+    print(f"delay_code = {codes['delay_code']}")
+    print(f"status = {codes['status']}")
+    return 0 if codes["locked"] else 3
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (runner.RunFailure, OSError, ValueError, KeyError) as error:
+        print(f"train.py: {error}", file=sys.stderr)
+        sys.exit(1)
