@@ -41,7 +41,7 @@ HOLD       = 1e-9             # leg bench time at each steady state
 SER_EDGE = {"tt": (6.8e-12, -0.06e-12), "ss": (9.3e-12, -0.11e-12), "ff": (5.6e-12, -0.06e-12)}
 
 # Bit opening at d to the eye centre at dq_rx, where the slicers are clocked.
-SAMPLE_AT = {"tt": 117e-12, "ss": 120e-12, "ff": 95e-12}
+SAMPLE_AT = {"tt": 117e-12, "ss": 120e-12, "ff": 112e-12}
 
 PARTIAL_LOW   = 0.2           # leg gate band, fraction of vddq, that a partial trip stays inside
 PARTIAL_HIGH  = 0.8

@@ -27,7 +27,7 @@ Cqb qb  vss 5f
 * ---------------------------------------------------------------------------
 * driver: switched 6.25 mA pull-down, no emphasis
 * ---------------------------------------------------------------------------
-.subckt drv d db emph_en c0 c1 c2 c3 c4 c5 c6 pad vdd vddq vss
+.subckt drv d db emph_en ch c0 c1 c2 c3 c4 c5 c6 pad vdd vddq vss
 Bon on vss V = v(d) < v(vdd)/2 ? 1 : 0
 Ron on onf 1k
 Con onf vss 10f

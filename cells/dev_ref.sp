@@ -7,12 +7,12 @@
 * ---------------------------------------------------------------------------
 * Ladder
 * ---------------------------------------------------------------------------
-* 20 kohm in all, 35 uA at tt. The leg taps sit midway between each leg's
-* plateau and final level on the simulated channel step, centred over the
-* tt, ss and ff corners.
-Rtop     vddq   t_up   {1.72k*rfac}   $ t_up  = 0.914 VDDQ
-Rup_dn   t_up   t_dn   {3.84k*rfac}   $ t_dn  = 0.722 VDDQ
-Rdn_cal  t_dn   t_cal  {1.58k*rfac}   $ t_cal = 0.643 VDDQ
+* 20 kohm in all, 35 uA at tt. Each leg tap sits between the plateau after
+* a single bit, which starts from the opposite plateau rather than the rail,
+* and the settled final level, balanced over the tt, ss and ff corners.
+Rtop     vddq   t_up   {1.20k*rfac}   $ t_up  = 0.940 VDDQ
+Rup_dn   t_up   t_dn   {4.44k*rfac}   $ t_dn  = 0.718 VDDQ
+Rdn_cal  t_dn   t_cal  {1.50k*rfac}   $ t_cal = 0.643 VDDQ
 Rcal     t_cal  vss    {12.86k*rfac}
 
 * ---------------------------------------------------------------------------

@@ -22,8 +22,8 @@ Nld_out  sense  mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ matches Nld_di
 Nclamp   sense  en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: holds an idle node
 
 * second stage: trip rises once sense falls below the balance level mir
-Nset     trip   sense  vddq   vddq   pmos_slvt  l=20n  nfin=12  $ 12 fins: charges the 16-fin kill gate in a few ps
-Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: reference at a sixth of Nset's width
+Nset     trip   sense  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: charges the 24-fin kill gate in a few ps
+Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: reference at an eighth of Nset's width
 Nref_d   nb     nb     vss    vss    nmos_slvt  l=20n  nfin=2
 Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: mirrors the reference 1:1 into trip
 
@@ -32,8 +32,8 @@ Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: mirror
 * ---------------------------------------------------------------------------
 Nclear   trip   enb    vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: overrides the hold while en is low
 Ntb_p    tripb  trip   vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: drives the NAND's trip input
-Ntb_n    tripb  trip   vss    vss    nmos_slvt  l=20n  nfin=2
-Nhold    trip   tripb  vddq   vddq   pmos_rvt   l=20n  nfin=1   $ 1 fin RVT: weak, so the clear wins
+Ntb_n    tripb  trip   vss    vss    nmos_slvt  l=20n  nfin=4   $ 4 fins: ends Nkill's fight with Ndrv_p sooner
+Nhold    trip   tripb  vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin SLVT: snaps a rising trip, and the clear still wins
 
 * ---------------------------------------------------------------------------
 * Leg gate and leg
@@ -44,9 +44,9 @@ Nnd_pe   gateb  en     vddq   vddq   pmos_slvt  l=20n  nfin=6   $ 6 fins: leg of
 Nnd_pt   gateb  tripb  vddq   vddq   pmos_slvt  l=20n  nfin=6
 Nnd_ne   gateb  en     nd     vss    nmos_slvt  l=20n  nfin=6   $ 6 fins: series pair, leg on 6 ps after pd
 Nnd_nt   nd     tripb  vss    vss    nmos_slvt  l=20n  nfin=6
-Ndrv_p   gate   gateb  vddq   vddq   pmos_slvt  l=20n  nfin=8   $ 8 fins: half of Nkill, so Nkill wins at once
+Ndrv_p   gate   gateb  vddq   vddq   pmos_slvt  l=20n  nfin=8   $ 8 fins: a third of Nkill, so Nkill wins at once
 Ndrv_n   gate   gateb  vss    vss    nmos_slvt  l=20n  nfin=12  $ 12 fins: the 2.5 fF leg gate, at the end of the bit
-Nkill    gate   trip   vss    vss    nmos_slvt  l=20n  nfin=16  $ 16 fins: twice Ndrv_p
+Nkill    gate   trip   vss    vss    nmos_slvt  l=20n  nfin=24  $ 24 fins: takes gate through 80-20% within 10 ps at ss
 Nleg     pad    gate   vss    vss    nmos_slvt  l=20n  nfin=44  $ 44 fins: 2.1 mA at VDDQ - 125 mV, tt
 
 * ---------------------------------------------------------------------------

@@ -5,8 +5,8 @@
 .subckt emph_leg_up pad en_b tap vddq vss
 
 * enable
-Nen_p    en     en_b   vddq   vddq   pmos_slvt  l=20n  nfin=6   $ 6 fins: drives the NAND's 28-fin en input
-Nen_n    en     en_b   vss    vss    nmos_slvt  l=20n  nfin=6
+Nen_p    en     en_b   vddq   vddq   pmos_slvt  l=20n  nfin=10  $ 10 fins: drives the NAND's 52-fin en input
+Nen_n    en     en_b   vss    vss    nmos_slvt  l=20n  nfin=10
 
 * ---------------------------------------------------------------------------
 * Sense stage
@@ -32,7 +32,7 @@ Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: mirror
 * ---------------------------------------------------------------------------
 Nclear   trip   en_b   vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: overrides the hold while en_b is high
 Ntb_p    tripb  trip   vddq   vddq   pmos_slvt  l=20n  nfin=2
-Ntb_n    tripb  trip   vss    vss    nmos_slvt  l=20n  nfin=10  $ 10 fins: the falling tripb is the switch-off edge
+Ntb_n    tripb  trip   vss    vss    nmos_slvt  l=20n  nfin=14  $ 14 fins: the falling tripb is the switch-off edge, into 52 fins
 Nhold    trip   tripb  vddq   vddq   pmos_rvt   l=20n  nfin=1   $ 1 fin RVT: weak, so the clear wins
 
 * tail enable, NOR of en_b and trip
@@ -44,10 +44,10 @@ Non_nt   on     trip   vss    vss    nmos_slvt  l=20n  nfin=1
 * ---------------------------------------------------------------------------
 * Leg gate and leg
 * ---------------------------------------------------------------------------
-Nnd_pe   gp     en     vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: leg off when en_b rises
-Nnd_pt   gp     tripb  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: the 7 fF leg gate, once trip rises
-Nnd_ne   gp     en     nd     vss    nmos_slvt  l=20n  nfin=12  $ 12 fins: series pair, leg on 11 ps after pd
-Nnd_nt   nd     tripb  vss    vss    nmos_slvt  l=20n  nfin=12
+Nnd_pe   gp     en     vddq   vddq   pmos_slvt  l=20n  nfin=24  $ 24 fins: gp through 20-80% within 10 ps at ss
+Nnd_pt   gp     tripb  vddq   vddq   pmos_slvt  l=20n  nfin=24  $ 24 fins: the 7 fF leg gate, once trip rises
+Nnd_ne   gp     en     nd     vss    nmos_slvt  l=20n  nfin=28  $ 28 fins: series pair, gp through 80-20% within 10 ps at ss
+Nnd_nt   nd     tripb  vss    vss    nmos_slvt  l=20n  nfin=28
 Nleg     pad    gp     vddq   vddq   pmos_slvt  l=20n  nfin=120 $ 120 fins: 2.1 mA at VDDQ - 125 mV, tt, in triode
 
 * ---------------------------------------------------------------------------

@@ -4,9 +4,10 @@ ALDEP datasheet
 ALDEP carries one DRAM data lane from the memory device's pad driver to the
 controller's parallel output at 12.8 Gb/s (UI = 78.125 ps), with half-rate
 clocking from a forwarded differential strobe. Every figure in this document
-comes from the schematic (pre-layout ASAP7 transistors with 0.15 fF x cfac
-on every internal net) and names the bench that made it. No figure comes
-from a model or an extracted layout yet.
+names the bench and the run that made it, and says whether it comes from
+the schematic (pre-layout ASAP7 transistors with 0.15 fF x cfac on every
+internal net) or from the lane model. No figure comes from an extracted
+layout.
 
 1. Operation
 ------------
@@ -21,6 +22,15 @@ adds pull-down current and the rising leg pull-up current during the
 plateau; each senses the pad against its own ratiometric dev_ref tap and
 latches itself off at the first crossing, so no control signal runs faster
 than the data.
+
+The swing is calibrated against the bench resistor. drv_replica, a 1:2
+copy of the pull-down with a 1-fin half-weight segment, sinks its current
+through Rcal (80 ohm x rcalfac) to VDDQ at zq, and cal_cmp compares zq with
+dev_ref's 0.643 VDDQ tap. swing_cal runs two 7-bit binary searches, the
+second with the comparator's inputs swapped, each rounded to nearest with
+the half-weight segment, and applies c1 + c2 in half steps to drv_main,
+whose own half-LSB segment ch takes bit 0 of that 8-bit code. Either search
+that ends at 0 or 127 sets flag_low or flag_high.
 
 The controller receives the strobe differentially, delays it by a 7-bit
 switched-load line loaded through the ld handshake in the strobe domain,
@@ -44,7 +54,9 @@ clk_buf       in clk clkb vdd vss                                         bench 
 ser_mux2      d0 d1 clk clkb q vdd vss                                    2:1 latch-mux, stages A and B
 ser_mux2_hr   d0 d1 clk clkb q qb vdd vss                                 final half-rate 2:1 at 6.4 GHz
 predriver     d db emph_en pd en_dn en_up_b vdd vss                       pull-down gate drive and leg enables
-drv_main      pad pd c0 ... c6 vss                                        segmented current-mode pull-down
+drv_main      pad pd ch c0 ... c6 vss                                     segmented pull-down with half-LSB segment ch
+drv_replica   zq pd ch c0 ... c6 vss                                      1:2 replica, half-weight segment ch
+cal_cmp       inp inn swap clk q vdd vss (dvta, dvtb)                     calibration comparator with input swap
 emph_leg_dn   pad en tap vddq vss                                         pad-sensing falling-edge leg (SLVT)
 emph_leg_up   pad en_b tap vddq vss                                       pad-sensing rising-edge leg (SLVT)
 dev_ref       vddq vss t_cal t_dn t_up                                    ratiometric taps with decoupling
@@ -62,11 +74,13 @@ div2          clk clkb q qb m mb qout vdd vss                             divide
 des_1to2      d clk clkb q0 q1 vdd vss                                    1:2 deserialiser stage
 ============  ==========================================================  ==========================================
 
-Two ports differ from the first cut of the plan. div2 gains m and mb (the
+Three ports differ from the first cut of the plan. div2 gains m and mb (the
 master phase) and qout (a buffered copy of q for the logic's load), because
 the deserialiser takes both capture phases from one divider. strobe_dly
 gains ld, because the code is taken in the strobe domain after the logic
-toggles ld.
+toggles ld. drv_main, drv_replica and the parent drv gain ch ahead of
+c0..c6 (drv: d db emph_en ch c0 ... c6 pad vdd vddq vss), because the
+applied swing code has a half-LSB bit.
 
 3. Block figures
 ----------------
@@ -128,3 +142,136 @@ its clock to q. The inputs may change from 309 ps before to 311 ps after
 that edge. The deserialiser's outputs change 9 to 17 ps after rck falls, so
 the logic samples them on rck's rising edge with about 300 ps either side.
 The lane bench's figures are those of README.md section 2.
+
+5. Logic
+--------
+
+The logic is synthesisable SystemVerilog in rtl/, listed in order in
+rtl/files.f. The device top dev_top holds eight lanes of ser16to8 and
+prbs_gen and one swing_cal. The controller top ctl_top holds eight lanes of
+des8to16, rx_ctrl and prbs_check, and eye_train (with one vref_track per
+slicer), train_seq and regs. Both tops go through Yosys (read_slang) with no
+latch; ctl_top synthesises to about 25,000 generic cells and dev_top to
+about 2,100. The stock flow is not built yet.
+
+The device top's pins are listed below. Lane l of a bus takes bits
+[16l+15:16l] of a word bus and [8l+7:8l] of a byte bus.
+
+===============  ====  ====  ==========  ===================================================
+pin              dir   bits  clock       function
+===============  ====  ====  ==========  ===================================================
+tx_clk800        in    1                 800 MHz word clock
+tx_clk1g6        in    1                 1.6 GHz byte clock, rising edges with tx_clk800's
+rst_n            in    1     async       active-low reset, released per clock domain
+tx_word          in    128   tx_clk800   user words, bit 0 sent first, taken while tx_ready
+tx_ready         out   1     tx_clk800   high while user words are sent
+tx_d             out   64    tx_clk1g6   serialiser inputs d0..d7, word[7:0] then word[15:8]
+swing_code       out   64    tx_clk800   applied code in half steps, equal on every lane
+emph_en          out   8     tx_clk800   emphasis leg enable per lane
+rep_code         out   7     tx_clk800   replica c0..c6
+rep_half         out   1     tx_clk800   replica ch
+cmp_swap         out   1     tx_clk800   comparator input swap
+cmp_clk          out   1     tx_clk800   comparator strobe, one pulse a decision
+cmp_q            in    1     tx_clk800   comparator output
+sb_req           in    1     async       sideband request, toggles once a command
+sb_addr          in    3     bundled     command, stable until sb_ack follows
+sb_wdata         in    16    bundled     command data, stable until sb_ack follows
+sb_ack           out   1     tx_clk800   acknowledge, toggles to equal sb_req
+sb_rdata         out   16    tx_clk800   reply, stable a cycle before sb_ack toggles
+===============  ====  ====  ==========  ===================================================
+
+The controller top's pins are listed below. Its sideband pins are the
+device's with the directions reversed.
+
+===============  ====  ====  ==========  ===================================================
+pin              dir   bits  clock       function
+===============  ====  ====  ==========  ===================================================
+ctl_clk800       in    1                 training, sequencer and registers
+rx_clk1g6        in    1                 deserialiser rck, one byte per lane per rising edge
+rst_n            in    1     async       active-low reset
+rx_q             in    64    rx_clk1g6   q0..q7 per lane, q0 earliest, even slicer on q0, q2, q4, q6
+rx_word          out   128   rx_clk1g6   user words
+rx_valid         out   1     rx_clk1g6   high for one cycle per user word
+dly_code         out   7     ctl_clk800  strobe delay code, one step a move
+dly_ld           out   1     ctl_clk800  toggles once after each step
+vref_code        out   96    ctl_clk800  slicer s on [6s+5:6s], slicer 2l is lane l's even
+psel, penable    in    1, 1  ctl_clk800  register bus strobes
+pwrite           in    1     ctl_clk800  write on psel, penable and pwrite
+paddr, pwdata    in    8, 16 ctl_clk800  register address and data
+prdata           out   16    ctl_clk800  read data while psel
+pready, pslverr  out   1, 1  ctl_clk800  always ready; error on an unmapped address
+===============  ====  ====  ==========  ===================================================
+
+The controller writes the device's mode registers over the sideband. The
+commands are given below.
+
+=======  ==========  ============================================================  =====================================
+sb_addr  name        write data                                                    reply
+=======  ==========  ============================================================  =====================================
+0        CONFIG      [0] PRBS15, [1] emphasis enable; restarts the generator       echo
+1        PATTERN     0 training PRBS, 1 static low, 2 restart from the seed on     switch index for 3 and 4, else 0
+                     the next word, 3 training from index + 256, 4 user words
+                     from index + 256
+2        CAL_START   time-out in cycles; starts the swing calibration              0
+3        CAL_STATUS  none                                                          [12] timed_out, [11] flag_high,
+                                                                                   [10] flag_low, [9] done, [8] busy,
+                                                                                   [7:0] swing code
+4        SWING       [8] force, [7:0] code                                         echo
+=======  ==========  ============================================================  =====================================
+
+The registers are 16 bits wide, one an address, on ctl_clk800. They are
+listed below.
+
+=========  ==============  =====  ======  =======  ==============================================================
+address    register        bits   access  reset    meaning
+=========  ==============  =====  ======  =======  ==============================================================
+0x00       CTRL            8      RW      0x08     [0] start, [1] retrack enable, [2] PRBS15, [3] emphasis
+                                                   enable, [4] take a scan point, [5] keep the forced swing code
+0x01       STATUS          8      RO      0x00     [0] done, [1] locked, [2] flag_low, [3] flag_high, [6:4] step
+                                                   that stopped training, [7] time-out
+0x02       SWING_CODE      8      RW      0        calibrated code in half steps; a write forces it
+0x03       DELAY_CODE      7      RW      0        strobe delay; a write moves the line one step at a time
+0x04       RETRACK_PERIOD  16     RW      0xFFFF   ctl_clk800 cycles between retrack bursts
+0x05       TIMEOUT         16     RW      0xFFFF   cycles allowed a step, and for the device's calibration
+0x06       SCAN_DELAY      7      RW      0        scan point's delay code
+0x07       SCAN_VREF       6      RW      46       scan point's vref code, applied to every slicer
+0x08       SCAN_COUNT      16     RO      0        saturating sum of the 16 error counts at the scan point
+0x10+s     VREF_CODE[s]    6      RW      46       slicer s's vref code
+0x20+s     ERR_COUNT[s]    16     RO      0        slicer s's last error count, saturating
+=========  ==============  =====  ======  =======  ==============================================================
+
+STATUS reads 0x03 when the byte is trained and running, and 0x14 or 0x18
+when calibration stopped on flag_low or flag_high. The step field counts
+steps 1 (calibration) to 6 (run, retrack or scan).
+
+6. Training
+-----------
+
+Training starts when CTRL bit 0 is written and runs the steps below, each
+under its own TIMEOUT counter that sets STATUS bit 7 and the step number
+and stops training.
+
+1. Swing calibration on the device (two searches, the second swapped).
+2. Coarse vref of each slicer from code 46, its passing interval found at
+   four delay codes over one UI.
+3. Strobe delay scan with every slicer at its own vref, every fourth code
+   and then code by code at the edges, keeping the widest window common to
+   all 16 slicers and taking its centre.
+4. Fine vref scan of each slicer at that delay.
+5. Word alignment: the device restarts its PRBS from the agreed seed on a
+   word boundary and the controller compares its own seeded copy at each of
+   the 16 bit slips.
+6. Run, with a retrack burst every RETRACK_PERIOD cycles. A burst
+   re-measures each window edge from its last position and moves each code
+   one step toward its centre, while tx_ready and rx_valid keep user words
+   from being lost or repeated.
+
+The checker tests each slicer's own bits with the decimated recurrence
+(b(n) = b(n-12) xor b(n-14) for PRBS7), and counts a stream with no
+transition or with an over-long run as errors. Where code 63 still passes,
+a slicer's vref is set to the nominal eye centre plus its offset measured
+against the static low level, and retracks then move that vref with the
+slicer's lower window edge. On the tt lane model one training takes about
+25,000 words (about 39 us with the default settle and dwell), and one
+retrack burst about 3.9 us (link test on a stand-in eye); the retrain row
+is not assessed yet.

@@ -225,15 +225,51 @@ says.
    20 mV from the tap (emphasis bench, every corner). Open.
 
 6.9 Up leg's turn-on counted as a partial trip
-   The up leg's gate spends 12.0 ps (tt), 14.7 ps (ss) and 10.8 ps (ff)
+   The up leg's gate spent 12.0 ps (tt), 14.7 ps (ss) and 10.8 ps (ff)
    between 80% and 20% of VDDQ on every turn-on, because the 120-fin leg
-   gate is discharged through a 12+12-fin series pair.
+   gate was discharged through a 12+12-fin series pair (36, 54 and 35
+   partial trips). A 28+28-fin pair, 24-fin pull-ups, a 10-fin enable
+   inverter and a 14-fin gate driver bring the trips to 0 at tt, ss and ff
+   (emphasis bench).
 
 6.10 Slicer clock phase in the emphasis bench
    The assumed eye-centre instants were 15 ps late at ff and 10 ps late at
    ss. They are set per corner (117, 120 and 95 ps after the bit opening at
    tt, ss and ff), and the runs show the slicer clocks within 0.4 ps of the
    eye centre.
+
+6.11 Up leg's trip sagged at ss
+   With t_up at 0.914 VDDQ the plateau after a single zero sat 20 to 38 mV
+   below the tap, where the up leg's second stage (16-fin set device
+   against a 2-fin reference) is half on at ss, so its trip node sagged
+   over about 60 ps and a pulse ended by the data took 11 to 15 ps through
+   the band. t_up moved to 0.940 VDDQ, and the ss up-leg trips went to 0.
+
+6.12 Down leg's gate fell slowly at ss
+   The 16-fin kill device fought the 8-fin gate driver pull-up while trip
+   rose slowly, giving 10.0 to 10.7 ps in the band at ss. A 24-fin kill
+   device and a 4-fin gate driver pull-down give 0 trips at ss.
+
+6.13 Tap margin after a single bit against the final level
+   For each leg the margin after a one-bit run and the margin to the final
+   level add up to a fixed amount at each corner (falling 65.6, 63.5 and
+   66.0 mV at tt, ss and ff; rising 61.8, 55.4 and 66.4 mV), so no single
+   VDDQ ratio gives 30 mV on both sides for the falling leg at ff or the
+   rising leg at ss. The taps are balanced over the corners: t_dn at 0.718
+   and t_up at 0.940 VDDQ. The rising margin is met at tt and ff (30.2 and
+   30.6 mV) and the falling one is not (17.5, 20.9 and 12.1 mV).
+
+6.14 A lower falling tap slowed the switch-off
+   The down leg's first stage sits well off balance at the tap crossing, so
+   trip starts only once the pad is about 20 mV past the tap, and a lower
+   tap is crossed on a flatter part of the edge. Moving t_dn from 0.722 to
+   0.702 VDDQ raised the falling switch-off by 1.1, 1.7 and 0.6 ps, so t_dn
+   stays at 0.718 VDDQ with a 16-fin set device and an SLVT hold device.
+
+6.15 Changes to the down leg that were dropped
+   A 1-fin reference device let trip rise closer to the crossing but too
+   slowly at ss (6 partial trips), and a 32-fin kill device loaded trip and
+   slowed the switch-off by 0.2 ps at tt and 0.4 ps at ss.
 
 7. Receiver
 -----------
@@ -368,11 +404,55 @@ says.
    every corner in the CI sign-off run).
 
 9.4 Sampling offset at tt
-   In the CI sign-off run the lane sampled 12.8 ps from the eye centre at
-   tt against 1.3 ps at ss and 2.4 ps at ff. The delay code comes from runs
-   of the strobe path alone, whose insertion delay differs from that in the
-   whole lane. The eye is 0.875 UI wide there, so no bit failed; the cause
-   has not been run down yet.
+   In the CI sign-off run of the first lane the lane sampled 12.8 ps from
+   the eye centre at tt against 1.3 ps at ss and 2.4 ps at ff. The cause
+   was the reference, not the strobe path: the eye was measured at its best
+   phase, and at tt the eye's top is flat to 5 mV from -4 to +16 ps around
+   the middle of the opening (181.5 to 186.2 mV in a 2 ps tt lane), so the
+   best phase wandered 5 to 15 ps after the middle. Measured against the
+   middle of the opening the clocks were -0.36 ps off, and the strobe
+   path's delay in the whole lane differs from the search run's by only
+   -0.2 to +0.9 ps. The eye centre is now the middle of the opening at the
+   eye's centre level, both for the delay code and for the figures, and each
+   slicer's offset and margin are printed at its own clock crossings.
+
+9.5 Bit 0 lost while the delay line took its code
+   The clock intervals were 155, 236 and 167 ps around 0.96 ns while the
+   delay line loaded its code, which cost 1 error in 159 bits (tt). The
+   check starts at the first bit after both clocks are steady within 3 ps.
+
+9.6 Power-up counted as a code load
+   The first strobe search at tt saw 8 load changes for 7 loads. Control
+   changes before the first ld toggle are ignored.
+
+9.7 No clean edge at two or three cycles a code
+   The receiver-to-clock path is up to 2.3 strobe periods, so a code held
+   for two or three cycles gave no edge clear of the change (tt). The
+   lane's strobe search holds each code four cycles with a 10 ps guard.
+
+9.8 Strobe search stopped at a larger step
+   The strobe search stopped with timestep too small at node c0 with gear
+   at 3 ps (tt) and 2 ps (ff), and at a strobe bus node with trap at 2 ps
+   (ff). It runs gear at 1 ps.
+
+9.9 A larger lane step lowered the eye
+   Gear at a 3 ps largest step gave an eye 3.06 mV lower than gear at 1 ps
+   at tt with the same codes. Trap at 2.5 ps gave 0.73 mV lower at tt and
+   0.28 mV at ss with the same bits, and runs in about 9 CPU minutes.
+
+9.10 Trap at 2.5 ps stopped at ff
+   At ff the trap 2.5 ps lane stopped with timestep too small at the
+   predriver's pull-up node at 0.569 ns, and ngspice retried the failed
+   transient at every resume point. The bench reads the abort from the log
+   and stops the run at once, then reruns at the 1 ps reference step
+   (16.3 CPU minutes of lane). Trap at 2 ps runs through at ff and gave the
+   same bits over 140 and an eye 0.04 mV lower than the 1 ps reference
+   (9.0 CPU minutes), so ff uses it.
+
+9.11 Received words framed differently between runs
+   The deserialiser's dividers start in either phase, so the received
+   words of two runs of one lane differ in framing. The step check compares
+   decisions per bit sent.
 
 10. Logic
 ---------

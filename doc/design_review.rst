@@ -204,8 +204,15 @@ test or run that covers it.
        tt lane sampled 12.8 ps off the centre, and 19.5 ps off the ss eye
        falls from 160 to about 51 mV.
      - Serious
-     - @LANE_OFFSET_FIX@
-     - @LANE_OFFSET_COVER@
+     - The cause was the reference: a flat-topped eye's best phase wandered 5
+       to 15 ps after the middle of the opening (design note 9.4). The eye
+       centre is now the middle of the opening, and each slicer's offset from
+       it and its margin against its vref at its own clock crossings are
+       printed.
+     - Own rows lane_sample_offset (+/-6 ps) and lane_sample_margin
+       (37.5 mV) at every corner, and tests/test_lane_bench.py (offset sign,
+       margin in both orders, a bit on the wrong side). The model's
+       agreement within 3 ps is not built yet (signoff/pending).
    * - 13
      - The lane tests no mismatch: both slicers are ideal and share one vref
        code.
@@ -241,8 +248,14 @@ test or run that covers it.
        the emphasis bench runs at every corner, and signoff runs faults last
        with the cores split among them.
      - Serious
-     - @LANE_CPU_FIX@
-     - @LANE_CPU_COVER@
+     - The lane stops once 127 bits can be checked (166 bits), one strobe
+       run steps its codes through ld in place of separate runs, the eye
+       search is shorter, and the lane runs trap with KLU at 2.5 ps (tt,
+       ss) and 2 ps (ff), each shown to give the same bits and an eye within
+       1 mV of the gear 1 ps run at its corner (design notes 9.9 and 9.10).
+     - The CPU of every bench at every corner, recorded in doc/datasheet.rst
+       from the CI sign-off run, with the main and fault phases' wall
+       time.
    * - 17
      - A signed row's measurement could not fail: a strobe glitch count
        that always returns 0 passed every test, and the lane bench's own
@@ -287,7 +300,11 @@ followed it. Each names its test or run.
      - As finding 15.
      - The channel rows and tests/test_channel.py.
    * - CI cost
-     - @LANE_CPU_FIX@
+     - The lane stops once 127 bits can be checked (166 bits), one strobe
+       run steps its codes through ld in place of separate runs, the eye
+       search is shorter, and the lane runs trap with KLU at 2.5 ps (tt,
+       ss) and 2 ps (ff), each shown to give the same bits and an eye within
+       1 mV of the gear 1 ps run at its corner (design notes 9.9 and 9.10).
      - The CPU of every bench at every corner in doc/datasheet.rst, from the
        CI sign-off run.
    * - Serialiser clock skew
@@ -304,8 +321,11 @@ followed it. Each names its test or run.
      - The ser and emphasis benches' rows, and the strobe bench's own row
        strobe_lane_load.
    * - Energy
-     - @LANE_ENERGY_FIX@
-     - @LANE_ENERGY_COVER@
+     - The strobe path has its own supply in the lane deck; each lane counts
+       one eighth of it and of the strobe pair's terminations, plus the bench
+       clock sources' drive.
+     - The lane's energy row and its printed parts, and tests/test_energy.py
+       (the termination current's sign, the parts' sum).
    * - Missing tests
      - As finding 17, and the emphasis switch-off worst-of in both orders.
      - The test files named under finding 17.
@@ -324,5 +344,8 @@ followed it. Each names its test or run.
      - The strobe bench prints tail_high_mv and tail_low_mv at every corner
        (make bench BENCH=strobe CORNER=ss reruns it).
    * - The main command
-     - @LANE_MAIN_FIX@
-     - @LANE_MAIN_COVER@
+     - The lane bench writes each step to its log as it starts and a line per
+       tenth of the lane's simulated time; the README gives make lane's run
+       time and where to follow it.
+     - make lane at tt (728 s wall). It still ends with a make error while
+       the model_agreement row has no value, which stands in signoff/pending.

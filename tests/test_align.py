@@ -94,3 +94,26 @@ def test_bad_order_raises(order):
 def test_flat_words_raise():
     with pytest.raises(ValueError):
         words_to_serial(np.zeros(8), range(8))
+
+
+# received bits from before the first bit sent
+
+
+def test_bits_before_the_first_sent_are_left_out():
+    received = np.concatenate(([1, 1, 0, 1, 1], SENT[:150]))
+    assert align_bits(SENT, received, max_slip=16, min_slip=-8) == Alignment(slip=-5, errors=0, checked=150)
+
+
+def test_a_late_start_still_finds_a_positive_slip_with_negative_slips_allowed():
+    assert align_bits(SENT, SENT[7:157], max_slip=16, min_slip=-8) == Alignment(slip=7, errors=0, checked=150)
+
+
+def test_an_error_after_the_left_out_bits_is_counted():
+    received = np.concatenate(([0, 0, 0], SENT[:150]))
+    received[3] ^= 1
+    assert align_bits(SENT, received, max_slip=16, min_slip=-8) == Alignment(slip=-3, errors=1, checked=150)
+
+
+def test_min_slip_above_max_slip_raises():
+    with pytest.raises(ValueError):
+        align_bits(SENT, SENT[:150], max_slip=2, min_slip=3)

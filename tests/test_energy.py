@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from aldep.energy import energy_pj_per_bit
+from aldep.energy import energy_pj_per_bit, termination_current
 
 RATE = 12.8e9
 T = np.linspace(0, 2e-9, 201)
@@ -90,3 +90,26 @@ def test_bad_supplies_raise(supplies):
 def test_bad_bit_rate_raises(rate):
     with pytest.raises(ValueError):
         energy_pj_per_bit(T, [(0.7, constant(-1e-3))], 0, 2e-9, rate)
+
+
+# termination current
+
+
+def test_termination_current_into_the_bus_is_positive_energy():
+    t = np.linspace(0, 1e-9, 11)
+    current = termination_current(np.full(t.size, 0.5), 0.7, 40.0)          # 5 mA into the bus
+    assert current == pytest.approx(np.full(t.size, -5e-3), rel=1e-12)
+    assert energy_pj_per_bit(t, [(0.7, current)], 0, 1e-9, RATE) == exactly(5 * ONE_MILLIAMP)
+
+
+def test_termination_current_back_into_the_supply_is_negative_energy():
+    t = np.linspace(0, 1e-9, 11)
+    current = termination_current(np.full(t.size, 0.78), 0.7, 40.0)         # the bus above the supply
+    assert energy_pj_per_bit(t, [(0.7, current)], 0, 1e-9, RATE) == exactly(-2 * ONE_MILLIAMP)
+
+
+@pytest.mark.parametrize("node, ohms", [(np.array([0.5, np.nan]), 40.0), (np.array([0.5, 0.5]), 0.0),
+                                        (np.array([0.5, 0.5]), -40.0)])
+def test_bad_termination_inputs_raise(node, ohms):
+    with pytest.raises(ValueError):
+        termination_current(node, 0.7, ohms)

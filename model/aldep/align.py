@@ -21,21 +21,28 @@ class Alignment:
     checked: int
 
 
-def align_bits(sent, received, max_slip):
-    """Compare received[k] with sent[k + slip] for slip 0..max_slip and
-    return the slip with the fewest errors, ties going to the smaller slip."""
+def align_bits(sent, received, max_slip, min_slip=0):
+    """Compare received[k] with sent[k + slip] for slip min_slip..max_slip and
+    return the slip with the fewest errors, ties going to the smaller slip.
+
+    A negative slip leaves out the first -slip received bits, which came
+    before the first bit sent.
+    """
     sent = bit_array(sent, "sent")
     received = bit_array(received, "received")
     max_slip = operator.index(max_slip)
-    if max_slip < 0:
-        raise ValueError(f"max_slip must not be negative, got {max_slip}")
+    min_slip = operator.index(min_slip)
+    if min_slip > max_slip:
+        raise ValueError(f"min_slip {min_slip} is above max_slip {max_slip}")
 
     candidates = []
-    for slip in range(max_slip + 1):
-        checked = min(received.size, sent.size - slip)
+    for slip in range(min_slip, max_slip + 1):
+        first_received, first_sent = max(0, -slip), max(0, slip)
+        checked = min(received.size - first_received, sent.size - first_sent)
         if checked < MIN_CHECKED:
             raise ValueError(f"slip {slip} leaves {max(checked, 0)} bits, fewer than {MIN_CHECKED}")
-        errors = int(np.count_nonzero(received[:checked] != sent[slip : slip + checked]))
+        errors = int(np.count_nonzero(received[first_received : first_received + checked]
+                                      != sent[first_sent : first_sent + checked]))
         candidates.append(Alignment(slip, errors, checked))
     return min(candidates, key=lambda candidate: candidate.errors)
 

@@ -44,3 +44,16 @@ def energy_pj_per_bit(t, supplies, t0, t1, bit_rate):
     # trapezoidal mean
     energy = np.sum((power[1:] + power[:-1]) / 2 * np.diff(window))
     return float(energy / (t1 - t0) / bit_rate * 1e12)
+
+
+def termination_current(v_node, v_supply, ohms):
+    """Branch current of a termination's supply, from the voltage at the
+    resistor's bus end: negative while the supply delivers current into the
+    bus, as energy_pj_per_bit expects."""
+    v_node = np.asarray(v_node, dtype=float)
+    ohms = float(ohms)
+    if not (np.isfinite(ohms) and ohms > 0):
+        raise ValueError(f"termination resistance must be positive, got {ohms}")
+    if not np.isfinite(v_node).all():
+        raise ValueError("termination voltage holds a non-finite number")
+    return -(np.asarray(v_supply, dtype=float) - v_node) / ohms

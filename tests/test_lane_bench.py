@@ -1,0 +1,355 @@
+# -----------------------------------------------------------------------------
+# test_lane_bench.py  Read-out, sampling, codes and energy of the lane bench
+# -----------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aldep import eye, prbs
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "lane.py"
+spec = importlib.util.spec_from_file_location("lane_bench", BENCH)
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
+
+PS = 1e-12
+UI = lane.UI
+VDD = 0.7
+
+
+# -----------------------------------------------------------------------------
+# deserialiser read-out
+# -----------------------------------------------------------------------------
+def deserialiser(words, period=8 * UI, start=1e-9, step=2 * PS):
+    """rck rising at start + (n + 0.5) * period; q holds word n from start + n * period."""
+    words = np.asarray(words)
+    t = np.arange(0, start + (len(words) + 1) * period, step)
+    n = np.floor((t - start) / period).astype(int)
+    phase = (t - start) / period - n
+    columns = {"v(rck)": np.where((n >= 0) & (n < len(words)) & (phase >= 0.5), VDD, 0.0)}
+    for k in range(8):
+        column = np.zeros_like(t)
+        inside = (n >= 0) & (n < len(words))
+        column[inside] = VDD * words[n[inside], k]
+        columns[f"v(q{k})"] = column
+    return t, columns
+
+
+def test_words_are_read_at_rck_in_order():
+    words = prbs.prbs7(48).reshape(6, 8)
+    t, columns = deserialiser(words)
+    edges, read = lane.received_words(t, columns, VDD, 0.0)
+    assert read.tolist() == words.tolist()
+    assert edges[0] == pytest.approx(1e-9 + 4 * UI, abs=2 * PS)
+    assert lane.serial_bits(read).tolist() == prbs.prbs7(48).tolist()
+
+
+def test_words_before_the_start_are_left_out():
+    words = prbs.prbs7(48).reshape(6, 8)
+    t, columns = deserialiser(words)
+    _, read = lane.received_words(t, columns, VDD, 1e-9 + 2 * 8 * UI)
+    assert read.tolist() == words[2:].tolist()
+
+
+def test_an_output_between_levels_fails():
+    words = prbs.prbs7(48).reshape(6, 8)
+    t, columns = deserialiser(words)
+    columns["v(q3)"] = np.full_like(t, VDD / 2)
+    with pytest.raises(lane.LaneFailure):
+        lane.received_words(t, columns, VDD, 0.0)
+
+
+def test_a_stopped_rck_fails():
+    t, columns = deserialiser(prbs.prbs7(48).reshape(6, 8))
+    columns["v(rck)"] = np.zeros_like(t)
+    with pytest.raises(lane.LaneFailure):
+        lane.received_words(t, columns, VDD, 0.0)
+
+
+def test_a_missing_output_fails():
+    t, columns = deserialiser(prbs.prbs7(48).reshape(6, 8))
+    del columns["v(q7)"]
+    with pytest.raises(KeyError):
+        lane.received_words(t, columns, VDD, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# eye centre and sampling
+# -----------------------------------------------------------------------------
+def trapezoid_data(bits, t_first, rise, step=0.25 * PS, low=0.45, high=0.7):
+    """NRZ data with linear transitions of length rise starting at each bit boundary."""
+    t = np.arange(0, t_first + (bits.size + 1) * UI, step)
+    v = np.full_like(t, low if bits[0] == 0 else high)
+    for i in range(bits.size):
+        start = t_first + i * UI
+        before = bits[i - 1] if i else bits[0]
+        ramp = np.clip((t - start) / rise, 0, 1)
+        here = (t >= start) & (t < start + UI)
+        level_from = high if before else low
+        level_to = high if bits[i] else low
+        v[here] = level_from + (level_to - level_from) * ramp[here]
+    return t, v
+
+
+def test_eye_middle_is_the_middle_of_the_opening_not_the_best_phase():
+    bits = prbs.prbs7(80)
+    rise = 30 * PS
+    t_first = 200 * PS
+    t, v = trapezoid_data(bits, t_first, rise)
+    found = eye.measure_eye(t, v, bits, UI, t_first, skip=4, max_latency_ui=2)
+    middle = lane.eye_middle(t, v, bits, UI, t_first, found, 4)
+    # Every transition crosses the centre level rise / 2 after its bit
+    # boundary, so the eye is open from there for a whole UI. The flat top
+    # puts the best phase at the end of the ramp, 24 ps early.
+    open_from = t_first + found.latency_ui * UI + rise / 2
+    assert middle == pytest.approx(open_from + UI / 2, abs=1 * PS)
+    assert t_first + found.latency_ui * UI + found.phase < middle - 20 * PS
+
+
+def test_slicer_offset_sign_and_margin():
+    bits = prbs.prbs7(60)
+    t_first = 100 * PS
+    t, v = trapezoid_data(bits, t_first, 20 * PS)
+    centre = t_first + UI / 2 + 5 * PS
+    threshold = np.full_like(t, 0.6)
+    late = centre + np.arange(60) * UI + 3 * PS
+    early = centre + np.arange(60) * UI - 4 * PS
+    offset, margin, count = lane.slicer_sampling(t, v, threshold, late, bits, centre, UI, range(10, 50))
+    assert offset == pytest.approx(3 * PS, abs=1e-15)
+    assert count == 40
+    assert margin == pytest.approx(0.1, abs=1e-9)     # 0.7 - 0.6 beats 0.6 - 0.45
+    offset, _, _ = lane.slicer_sampling(t, v, threshold, early, bits, centre, UI, range(10, 50))
+    assert offset == pytest.approx(-4 * PS, abs=1e-15)
+
+
+def test_margin_picks_the_worse_side_in_both_orders():
+    bits = prbs.prbs7(60)
+    t, v = trapezoid_data(bits, 100 * PS, 20 * PS)
+    crossings = 100 * PS + UI / 2 + np.arange(60) * UI
+    low_threshold = np.full_like(t, 0.5)      # zeros 50 mV away, ones 200 mV
+    high_threshold = np.full_like(t, 0.66)    # ones 40 mV away, zeros 210 mV
+    _, low_margin, _ = lane.slicer_sampling(t, v, low_threshold, crossings, bits, crossings[0], UI, range(0, 60))
+    _, high_margin, _ = lane.slicer_sampling(t, v, high_threshold, crossings, bits, crossings[0], UI, range(0, 60))
+    assert (low_margin, high_margin) == (pytest.approx(0.05, abs=1e-9), pytest.approx(0.04, abs=1e-9))
+
+
+def test_a_bit_on_the_wrong_side_gives_a_negative_margin():
+    bits = prbs.prbs7(60)
+    t, v = trapezoid_data(bits, 100 * PS, 20 * PS)
+    crossings = 100 * PS + UI / 2 + np.arange(60) * UI
+    wrong = bits.copy()
+    wrong[30] ^= 1
+    _, margin, _ = lane.slicer_sampling(t, v, np.full_like(t, 0.6), crossings, wrong, crossings[0], UI, range(0, 60))
+    assert margin < -0.09
+
+
+def test_no_crossing_on_the_checked_bits_fails():
+    bits = prbs.prbs7(60)
+    t, v = trapezoid_data(bits, 100 * PS, 20 * PS)
+    crossings = 100 * PS + UI / 2 + np.arange(5) * UI
+    with pytest.raises(lane.LaneFailure):
+        lane.slicer_sampling(t, v, np.full_like(t, 0.6), crossings, bits, crossings[0], UI, range(20, 60))
+
+
+# -----------------------------------------------------------------------------
+# delay code
+# -----------------------------------------------------------------------------
+CODES = (16, 32, 48, 64, 80, 96, 112)
+
+
+def test_delay_code_lands_on_the_target_nearest_the_middle():
+    delays = 100 * PS + (np.array(CODES) - 16) * 1.0 * PS     # 100 to 196 ps, middle 148 ps
+    code, aimed = lane.choose_delay(CODES, delays, 10 * PS)
+    assert aimed == pytest.approx(10 * PS + 2 * UI)            # 166.25 ps
+    assert code == 82
+
+
+def test_delay_code_follows_an_uneven_table():
+    delays = 100 * PS + np.array([0, 10, 30, 40, 50, 60, 110]) * PS
+    code, aimed = lane.choose_delay(CODES, delays, 47 * PS)
+    assert aimed == pytest.approx(47 * PS + UI)
+    assert code == 44                                          # a straight line would give 38
+
+
+@pytest.mark.parametrize("delays", [
+    100 * PS + np.array([0, 10, 5, 40, 50, 60, 110]) * PS,     # not rising
+    100 * PS + np.arange(7) * 10 * PS,                         # less than a UI
+    100 * PS + np.arange(6) * 20 * PS,                         # a code missing
+])
+def test_a_bad_delay_table_fails(delays):
+    with pytest.raises(lane.LaneFailure):
+        lane.choose_delay(CODES, delays, 10 * PS)
+
+
+def test_source_edges_of_the_two_phases():
+    assert lane.source_edges(1e-9, 2, "e").tolist() == pytest.approx([1e-9, 1e-9 + 2 * UI])
+    assert lane.source_edges(1e-9, 2, "o").tolist() == pytest.approx([1e-9 + UI, 1e-9 + 3 * UI])
+
+
+# -----------------------------------------------------------------------------
+# reference levels
+# -----------------------------------------------------------------------------
+HEADER = " v(t_cal) v(t_dn) v(t_up) v(vref_e) v(vref_o)"
+
+
+def test_reference_levels_are_read(tmp_path):
+    path = tmp_path / "references.dat"
+    path.write_text(f"{HEADER}\n 0.45 0.52 0.61 0.574 0.577\n")
+    levels = lane.read_references(path)
+    assert levels == {"xdrv.t_cal": 0.45, "xdrv.t_dn": 0.52, "xdrv.t_up": 0.61, "vref_e": 0.574, "vref_o": 0.577}
+
+
+@pytest.mark.parametrize("text", [
+    f"{HEADER}\n 0.45 0.52 0.61 0.574\n",                      # a value short
+    f"{HEADER}\n 0.45 0.52 0.61 0.574 x\n",                    # not a number
+    f"{HEADER}\n 0.45 0.52 0.61 0.574 nan\n",                  # not finite
+    " v(t_cal) v(t_dn) v(t_up) v(vref_e) v(other)\n 0.45 0.52 0.61 0.574 0.5\n",
+    f"{HEADER}\n",
+    "",
+])
+def test_garbled_reference_levels_fail(tmp_path, text):
+    path = tmp_path / "references.dat"
+    path.write_text(text)
+    with pytest.raises(lane.LaneFailure):
+        lane.read_references(path)
+
+
+def test_missing_reference_file_fails(tmp_path):
+    with pytest.raises(lane.LaneFailure):
+        lane.read_references(tmp_path / "references.dat")
+
+
+# -----------------------------------------------------------------------------
+# energy parts
+# -----------------------------------------------------------------------------
+def supplies(t, amps):
+    """Lane columns with constant branch currents (negative while a source delivers)."""
+    columns = {"i(vdd)": np.full(t.size, -amps["vdd"]), "i(vddq)": np.full(t.size, -amps["vddq"]),
+               "i(vdd_strobe)": np.full(t.size, -amps["strobe"]),
+               "i(vterm_strobe)": np.full(t.size, -amps["strobe_term"]),
+               f"v({lane.TERMINATION_NODE})": np.full(t.size, 0.7 - 40 * amps["term"])}
+    for name in ("1g6", "3g2", "6g4"):
+        columns[f"v(ck{name}_src)"] = np.full(t.size, 0.7)
+        columns[f"i(vck{name})"] = np.full(t.size, -amps["clock"])
+    return columns
+
+
+def test_energy_parts_known_answer():
+    t = np.linspace(0, 2e-9, 101)
+    amps = {"vdd": 1e-3, "vddq": 2e-3, "strobe": 8e-3, "strobe_term": 16e-3, "term": 3e-3, "clock": 1e-4}
+    parts = lane.energy_parts(t, supplies(t, amps), 0.7, 0.7, 0, 2e-9)
+    per_amp = 0.7 * UI * 1e12                       # pJ per bit for 1 A from 0.7 V
+    assert parts["vdd"] == pytest.approx(1e-3 * per_amp)
+    assert parts["vddq"] == pytest.approx(2e-3 * per_amp)
+    assert parts["termination"] == pytest.approx(3e-3 * per_amp)
+    assert parts["strobe_supply"] == pytest.approx(1e-3 * per_amp)          # an eighth of 8 mA
+    assert parts["strobe_termination"] == pytest.approx(2e-3 * per_amp)     # an eighth of 16 mA
+    assert parts["clock_sources"] == pytest.approx(3e-4 * per_amp)
+    assert all(value > 0 for value in parts.values())
+
+
+def test_energy_parts_need_every_column():
+    t = np.linspace(0, 2e-9, 101)
+    columns = supplies(t, {"vdd": 1e-3, "vddq": 1e-3, "strobe": 1e-3, "strobe_term": 1e-3, "term": 1e-3,
+                           "clock": 1e-4})
+    del columns["i(vdd_strobe)"]
+    with pytest.raises(KeyError):
+        lane.energy_parts(t, columns, 0.7, 0.7, 0, 2e-9)
+
+
+# -----------------------------------------------------------------------------
+# steady clock
+# -----------------------------------------------------------------------------
+def test_clock_is_steady_after_its_last_uneven_interval():
+    period = 2 * UI
+    crossings = np.concatenate(([0.57e-9, 0.7257e-9, 0.9615e-9], 0.9615e-9 + 167 * PS + np.arange(20) * period))
+    assert lane.steady_from(crossings, period) == pytest.approx(0.9615e-9 + 167 * PS)
+
+
+def test_an_even_clock_is_steady_from_its_first_crossing():
+    crossings = 1e-9 + np.arange(20) * 2 * UI
+    assert lane.steady_from(crossings, 2 * UI) == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("crossings", [
+    1e-9 + np.arange(3) * 2 * UI,                                   # too few
+    1e-9 + np.arange(20) * 2 * UI + np.where(np.arange(20) == 18, 10 * PS, 0),   # uneven at the end
+])
+def test_a_clock_that_never_settles_fails(crossings):
+    with pytest.raises(lane.LaneFailure):
+        lane.steady_from(crossings, 2 * UI)
+
+
+# -----------------------------------------------------------------------------
+# strobe search
+# -----------------------------------------------------------------------------
+def pulses(t, rises, high_time=UI, edge=5 * PS):
+    v = np.zeros_like(t)
+    for rise in rises:
+        v = np.maximum(v, np.clip((t - rise) / edge + 0.5, 0, 1) * np.clip((rise + high_time - t) / edge + 0.5, 0, 1))
+    return VDD * v
+
+
+def search_run(delays_e, delays_o, extra_window=False):
+    """Strobe search waveforms: each code's delay applies to edges that enter the line after its load."""
+    loads = lane.search_loads()
+    first = lane.strobe_bench.source_rise(0)
+    t = np.arange(0, lane.strobe_bench.source_rise(loads[-1][0] + lane.SEARCH_CYCLES) + 4 * UI, 0.5 * PS)
+    windows = [lane.strobe_bench.ld_toggle(loads, k) + 365 * PS for k in range(len(loads))]
+    control = np.zeros_like(t)
+    for k, when in enumerate(windows):
+        control = np.where(t >= when, VDD * ((k + 1) % 2), control)
+    if extra_window:
+        control = np.where((t > windows[1] + 100 * PS) & (t < windows[1] + 110 * PS), VDD - control, control)
+    columns = {"v(xdly.row0b)": control}
+    count = 2 * loads[-1][0] + 8
+    for phase, line, clock, delays in (("e", "v(sclk)", "v(clk_e)", delays_e), ("o", "v(sclkb)", "v(clk_o)", delays_o)):
+        sources = lane.source_edges(first, count, phase)
+        starts = sources + 80 * PS
+        code = np.searchsorted(windows, starts)            # loads applied before each edge enters the line
+        ends = sources + np.array([delays[max(k - 1, 0)] for k in code])
+        keep = ends < t[-1] - 10 * PS
+        columns[line] = pulses(t, starts[keep])
+        columns[clock] = pulses(t, ends[keep])
+    return t, columns, loads, first
+
+
+def test_search_reads_each_code_on_an_edge_clear_of_its_loads():
+    delays_e = np.array([283.0, 331.0, 378.0]) * PS
+    delays_o = delays_e - 0.5 * PS
+    t, columns, loads, first = search_run(delays_e, delays_o)
+    table = lane.search_delays(t, columns, VDD, loads, first)
+    assert table["e"] == pytest.approx(delays_e, abs=0.2 * PS)
+    assert table["o"] == pytest.approx(delays_o, abs=0.2 * PS)
+
+
+def test_search_with_an_extra_load_change_fails():
+    delays = np.array([283.0, 331.0, 378.0]) * PS
+    t, columns, loads, first = search_run(delays, delays, extra_window=True)
+    with pytest.raises(lane.LaneFailure):
+        lane.search_delays(t, columns, VDD, loads, first)
+
+
+def test_search_with_a_lost_clock_edge_fails():
+    delays = np.array([283.0, 331.0, 378.0]) * PS
+    t, columns, loads, first = search_run(delays, delays)
+    columns["v(clk_e)"] = np.zeros_like(t)
+    with pytest.raises(lane.LaneFailure):
+        lane.search_delays(t, columns, VDD, loads, first)
+
+
+def test_stop_children_ends_only_the_named_child():
+    import subprocess
+    import time
+    named, other = subprocess.Popen(["sleep", "20"]), subprocess.Popen(["cat"], stdin=subprocess.PIPE)
+    try:
+        lane.stop_children("sleep")
+        time.sleep(0.3)
+        assert named.poll() == -15 and other.poll() is None
+    finally:
+        for process in (named, other):
+            if process.poll() is None:
+                process.kill()
+            process.wait()
