@@ -3,7 +3,7 @@
 # plot_eye.py         Eye at dq_rx with emphasis legs on and off
 # -----------------------------------------------------------------------------
 # Generates doc/figures/eye_legs_tt.png from the waveforms that the emphasis
-# bench leaves in its run folder (lane_on.txt and lane_off.txt).
+# bench leaves in its run folder (lane_on/lane_on.txt and lane_off/lane_off.txt).
 import sys
 from pathlib import Path
 
@@ -43,8 +43,8 @@ def main():
     out = ROOT / "doc/figures/eye_legs_tt.png"
     bits = prbs7(emphasis.BITS)
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True, dpi=100)
-    for axis, name, title in zip(axes, ("lane_on.txt", "lane_off.txt"), ("legs on", "legs off")):
-        x, traces, found = folded(folder / name, bits)
+    for axis, name, title in zip(axes, ("lane_on", "lane_off"), ("legs on", "legs off")):
+        x, traces, found = folded(folder / name / f"{name}.txt", bits)
         axis.plot(x, 1e3 * traces.T, color="tab:blue", linewidth=0.4, alpha=0.35)
         axis.set_title(f"{title}: {1e3 * found.height:.0f} mV, {found.width_ui:.2f} UI")
         axis.set_xlabel("time from eye centre (UI)")

@@ -85,53 +85,89 @@ applied swing code has a half-LSB bit.
 3. Block figures
 ----------------
 
-The table gives each block's figures at the three corners, from the bench
-named in the first column.
+Every figure below comes from one run, the CI sign-off run: `.ci/run` on a
+clean clone of the revision that first landed the logic and the lane model
+(commit "Lane at 15 CPU minutes a corner with its sampling offset found"),
+which ended SIGNOFF OPEN. All are from the schematic except the model's
+rows, which say so. The table gives each figure at the three corners, from
+the bench named in the first column.
 
-=========================================  =========  =========  =========  =============
-figure (bench)                             tt         ss         ff         budget
-=========================================  =========  =========  =========  =============
-serialiser clock to q (ser)                43.0 ps    57.1 ps    34.0 ps
-serialiser even/odd UI difference (ser)    0.13 ps    0.04 ps    0.14 ps    2 ps
-serialiser bit errors of 56 (ser)          0          0          0          0
-calibrated code (driver)                   56         102        26
-swing (driver)                             249.2 mV   234.5 mV   264.6 mV   230 to 270
-output resistance at the low level         401 ohm    405 ohm    341 ohm    200 at ss
-largest code step (driver)                 0.85%      0.62%      1.11%      0.9%
-pad capacitance, pull-down and clamps      133 fF     150 fF     116 fF     200 with legs
-pd 10-90% edge, slowest (driver)           18.9 ps    24.3 ps    16.1 ps    15 to 25
-eye at dq_rx, legs on (emphasis)           229 mV     164 mV     264 mV
-eye at dq_rx, legs off (emphasis)          121 mV     111 mV     131 mV
-emphasis gain (emphasis)                   89.7%      48.7%      101%       25% at tt
-leg switch-off, falling / rising           19.9/26.5  25.4/25.9  15.3/21.5  15 ps
-largest static leg current (emphasis)      0.21 uA    2.44 uA    0.07 uA    10 uA
-slicer clock to q, 2 mV (slicer_tcq)       23.8 ps    33.8 ps    17.9 ps    45 at ss
-slicer kickback, pad / vref (slicer_tcq)   0.11/0.87  0.07/0.59  0.21/1.25  5 / 2 mV
-slicer clock input capacitance             0.94 fF    0.83 fF    1.12 fF
-vref LSB (vref)                            3.33 mV    3.16 mV    3.50 mV
-vref INL (vref)                            0.002      0.075      0.001      1 LSB
-ladder current (vref)                      66.7 uA    55.1 uA    82.4 uA    100 uA
-vref settling, full scale (vref)           8.1 ns     12.5 ns    5.2 ns     20 ns
-residual offset, worst seed (slicer)       2.4 mV     5.2 mV     2.2 mV     10 mV
-raw offset, worst seed (slicer)            59.1 mV    59.1 mV    59.1 mV    reported
-deserialiser bit errors, 4 states (des)    0          0          0          0
-deserialiser stage margin, worst (des)     66.7 ps    56.6 ps    60.1 ps    39 ps
-strobe delay, largest step (strobe)        1.62 ps    2.47 ps    1.54 ps    4 ps
-strobe delay, smallest step (strobe)       0.52 ps    0.09 ps    0.43 ps    0
-strobe delay range (strobe)                136.6 ps   147.6 ps   133.5 ps   117 at ff
-strobe even/odd skew (strobe)              0.24 ps    1.01 ps    0.30 ps    3 ps
-strobe insertion delay, code 0 (strobe)    239 ps     322 ps     184 ps
-clock edge at the loaded pins (strobe)     12.1 ps    17.1 ps    8.9 ps
-lost or added divided edges (strobe)       0          0          0          0
-=========================================  =========  =========  =========  =============
+==============================================  ===========  ===========  ===========  ================
+figure (bench)                                  tt           ss           ff           budget or row
+==============================================  ===========  ===========  ===========  ================
+serialiser clock to q (ser)                     41.74 ps
+serialiser duty-cycle distortion (ser)          0.016 ps     0.045 ps     0.102 ps     2 ps
+serialiser bit errors (ser)                     0            0            0            0
+ck6g4 skew carried, early and late (ser)        39 ps        39 ps        39 ps        39 ps
+ck3g2 skew carried, early and late (ser)        78 ps        78 ps        78 ps        78 ps
+applied swing code, seed 1 (driver)             113          206          53
+swing over 10 comparator seeds (driver)         249.2-250.1  235.2-235.8  264.6-265.9  230 to 270 mV
+output resistance at the low level (driver)     395.8 ohm    396.5 ohm    335.4 ohm    200 ohm
+largest applied code step (driver)              0.424%       0.308%       0.554%       0.9%
+pad capacitance, pull-down and clamps (driver)  133.1 fF     150.2 fF     115.9 fF     170 fF
+pd 10-90% edge, slowest (driver)                18.9 ps      24.4 ps      16.1 ps      15 to 25 ps
+eye at dq_rx, legs on (emphasis)                218.8 mV     175.7 mV     248.6 mV
+eye at dq_rx, legs off (emphasis)               114.4 mV     105.1 mV     124.7 mV
+emphasis gain (emphasis)                        91.3%        67.2%        99.3%        25% at tt
+tap margin, falling / rising (emphasis)         17.5/30.2    20.9/27.4    12.2/30.6    30 mV
+leg switch-off, falling / rising (emphasis)     20.5/21.9    23.9/21.3    16.4/17.6    15 ps
+partial trips of the leg gates (emphasis)       0            0            0            0
+largest static leg current (emphasis)           0.54 uA      2.69 uA      1.35 uA      10 uA
+slicer clock to q, 2 mV (slicer_tcq)            23.8 ps      33.8 ps      17.9 ps      45 ps
+slicer kickback, pad / vref (slicer_tcq)        0.11/0.87    0.07/0.59    0.21/1.25    5 / 2 mV
+slicer input-referred noise (slicer_noise)      3.05 mV      4.03 mV      2.61 mV      1.5 mV
+residual offset, worst of 20 seeds (slicer)     2.4 mV       5.2 mV       2.2 mV       10 mV
+raw offset, worst of 20 seeds (slicer)          59.1 mV      59.1 mV      59.1 mV      53 mV (stretch)
+vref INL (vref)                                 0.001        0.075        0.001        1 LSB
+ladder current (vref)                           66.7 uA      55.1 uA      82.4 uA      100 uA
+vref settling, full scale (vref)                8.1 ns       12.5 ns      5.2 ns       20 ns
+strobe delay, largest step (strobe)             1.66 ps      1.68 ps      1.54 ps      4 ps
+strobe delay, smallest step (strobe)            0.38 ps      0.27 ps      0.42 ps      0
+strobe delay range (strobe)                     126.5 ps     137.9 ps     123.9 ps     78 ps, 117 at ff
+strobe even/odd skew (strobe)                   0.26 ps      0.55 ps      0.19 ps      3 ps
+lost or added divided edges (strobe)            0            0            0            0
+one lane's clock load a phase (strobe)          1.30 fF      1.18 fF      1.48 fF      1.48 fF
+deserialiser bit errors, 4 states (des)         0            0            0            0
+deserialiser stage margin, worst (des)          66.7 ps      56.6 ps      60.1 ps      39 ps
+==============================================  ===========  ===========  ===========  ================
 
-The driver, strobe, swing and slicer offset figures are from the CI
-sign-off run named in README.md section 2. The serialiser, emphasis (ss and
-ff), slicer_tcq, vref and des figures are from the blocks' own benches as
-they were last run while the blocks were designed; the same benches ran
-again in that sign-off run and met every row that holds them. The emphasis figures at ss and ff and the two temperature sweeps
-(ss at -20 C: gain 77.7%; ff at 105 C: gain 53.5%, static leg current
-4.3 uA) were run while the legs were designed.
+The slicer's raw offset misses its 53 mV stretch row at every corner
+(59.1 mV for seed 13), so about 6% of 16-slicer bytes would run out of trim
+range at ss. The emphasis legs meet the gain row and the partial-trip row,
+and miss the tap-margin and switch-off rows listed in section 9.
+
+The lane's figures are given below. The lane carries PRBS7 through ngspice
+with every data-path block as transistors, and compares the bits after
+start-up; a short run proves no low error rate. Its vref and delay codes
+come from its own searches at its corner, not yet from the logic. The
+model's figures are estimates of the lane model at the codes that the logic
+found on it (Icarus under cocotb), at 1e-12 with 3 mV rms noise and 0.8 ps
+rms jitter assumed.
+
+=========================================  =========  =========  =========  ================
+figure (bench)                             tt         ss         ff         row
+=========================================  =========  =========  =========  ================
+bit errors / bits compared (lane)          0 / 139    0 / 131    0 / 140    0 / 127
+slicer-input eye height (lane)             215.1 mV   171.4 mV   245.6 mV   75 mV at ss
+slicer-input eye width (lane)              0.859 UI   0.797 UI   0.906 UI   0.40 UI at ss
+sample offset, even / odd (lane)           1.96/1.94  1.71/1.67  2.12/2.08  +/-6 ps
+sample margin, worst slicer (lane)         96.7 mV    73.0 mV    111.3 mV   37.5 mV
+codes swing / vref / delay (lane)          113/46/38  206/46/53  53/46/79
+energy per bit (lane)                      0.272 pJ   0.236 pJ   0.318 pJ   1.0 pJ (stretch)
+codes swing / vref / delay (model, logic)  112/46/34  206/47/51  52/46/76
+eye height at 1e-12 (model)                125.5 mV   89.8 mV    169.5 mV
+eye width at 1e-12 (model)                 0.641 UI   0.562 UI   0.703 UI
+repeated step against the first (model)    1.95 mV    1.77 mV    2.53 mV    5 mV
+model cost                                 8.6 us     9.8 us     9.9 us     a bit
+=========================================  =========  =========  =========  ================
+
+Energy per bit is the lane's VDD and VDDQ supply power, its termination
+current, one eighth of the strobe pair's terminations and of the strobe
+path's supply (receiver, delay line and clock drivers), and the bench clock
+sources' drive, over 127 bits after start-up. At tt the parts are 0.019
+(VDD), 0.032 (VDDQ), 0.169 (termination), 0.009 (strobe path) and 0.043 pJ
+(strobe terminations), with the clock sources' drive under 0.001 pJ (lane
+bench, tt, run before the legs' last resizing).
 
 4. Timing
 ---------
@@ -141,7 +177,10 @@ is centred at the serialiser output at k * 625 + 585.9 + i * 78.125 ps plus
 its clock to q. The inputs may change from 309 ps before to 311 ps after
 that edge. The deserialiser's outputs change 9 to 17 ps after rck falls, so
 the logic samples them on rck's rising edge with about 300 ps either side.
-The lane bench's figures are those of README.md section 2.
+In the lane, bit 0 reaches its eye centre at dq_rx 692.4 ps after the
+bench clocks' first rising edge at tt (710.8 ps at ss, 680.8 ps at ff), and
+the lane's delay code puts each slicer's clock crossing within 2.2 ps of
+the eye centre (lane bench, CI sign-off run of section 3).
 
 5. Logic
 --------
@@ -157,50 +196,50 @@ about 2,100. The stock flow is not built yet.
 The device top's pins are listed below. Lane l of a bus takes bits
 [16l+15:16l] of a word bus and [8l+7:8l] of a byte bus.
 
-===============  ====  ====  ==========  ===================================================
-pin              dir   bits  clock       function
-===============  ====  ====  ==========  ===================================================
-tx_clk800        in    1                 800 MHz word clock
-tx_clk1g6        in    1                 1.6 GHz byte clock, rising edges with tx_clk800's
-rst_n            in    1     async       active-low reset, released per clock domain
-tx_word          in    128   tx_clk800   user words, bit 0 sent first, taken while tx_ready
-tx_ready         out   1     tx_clk800   high while user words are sent
-tx_d             out   64    tx_clk1g6   serialiser inputs d0..d7, word[7:0] then word[15:8]
-swing_code       out   64    tx_clk800   applied code in half steps, equal on every lane
-emph_en          out   8     tx_clk800   emphasis leg enable per lane
-rep_code         out   7     tx_clk800   replica c0..c6
-rep_half         out   1     tx_clk800   replica ch
-cmp_swap         out   1     tx_clk800   comparator input swap
-cmp_clk          out   1     tx_clk800   comparator strobe, one pulse a decision
-cmp_q            in    1     tx_clk800   comparator output
-sb_req           in    1     async       sideband request, toggles once a command
-sb_addr          in    3     bundled     command, stable until sb_ack follows
-sb_wdata         in    16    bundled     command data, stable until sb_ack follows
-sb_ack           out   1     tx_clk800   acknowledge, toggles to equal sb_req
-sb_rdata         out   16    tx_clk800   reply, stable a cycle before sb_ack toggles
-===============  ====  ====  ==========  ===================================================
+==========  ===  ====  =========  ===================================================
+pin         dir  bits  clock      function
+==========  ===  ====  =========  ===================================================
+tx_clk800   in   1                800 MHz word clock
+tx_clk1g6   in   1                1.6 GHz byte clock, rising edges with tx_clk800's
+rst_n       in   1     async      active-low reset, released per clock domain
+tx_word     in   128   tx_clk800  user words, bit 0 sent first, taken while tx_ready
+tx_ready    out  1     tx_clk800  high while user words are sent
+tx_d        out  64    tx_clk1g6  serialiser inputs d0..d7, word[7:0] then word[15:8]
+swing_code  out  64    tx_clk800  applied code in half steps, equal on every lane
+emph_en     out  8     tx_clk800  emphasis leg enable per lane
+rep_code    out  7     tx_clk800  replica c0..c6
+rep_half    out  1     tx_clk800  replica ch
+cmp_swap    out  1     tx_clk800  comparator input swap
+cmp_clk     out  1     tx_clk800  comparator strobe, one pulse a decision
+cmp_q       in   1     tx_clk800  comparator output
+sb_req      in   1     async      sideband request, toggles once a command
+sb_addr     in   3     bundled    command, stable until sb_ack follows
+sb_wdata    in   16    bundled    command data, stable until sb_ack follows
+sb_ack      out  1     tx_clk800  acknowledge, toggles to equal sb_req
+sb_rdata    out  16    tx_clk800  reply, stable a cycle before sb_ack toggles
+==========  ===  ====  =========  ===================================================
 
 The controller top's pins are listed below. Its sideband pins are the
 device's with the directions reversed.
 
-===============  ====  ====  ==========  ===================================================
-pin              dir   bits  clock       function
-===============  ====  ====  ==========  ===================================================
-ctl_clk800       in    1                 training, sequencer and registers
-rx_clk1g6        in    1                 deserialiser rck, one byte per lane per rising edge
-rst_n            in    1     async       active-low reset
-rx_q             in    64    rx_clk1g6   q0..q7 per lane, q0 earliest, even slicer on q0, q2, q4, q6
-rx_word          out   128   rx_clk1g6   user words
-rx_valid         out   1     rx_clk1g6   high for one cycle per user word
-dly_code         out   7     ctl_clk800  strobe delay code, one step a move
-dly_ld           out   1     ctl_clk800  toggles once after each step
-vref_code        out   96    ctl_clk800  slicer s on [6s+5:6s], slicer 2l is lane l's even
-psel, penable    in    1, 1  ctl_clk800  register bus strobes
-pwrite           in    1     ctl_clk800  write on psel, penable and pwrite
-paddr, pwdata    in    8, 16 ctl_clk800  register address and data
-prdata           out   16    ctl_clk800  read data while psel
-pready, pslverr  out   1, 1  ctl_clk800  always ready; error on an unmapped address
-===============  ====  ====  ==========  ===================================================
+===============  ===  =====  ==========  ===========================================================
+pin              dir  bits   clock       function
+===============  ===  =====  ==========  ===========================================================
+ctl_clk800       in   1                  training, sequencer and registers
+rx_clk1g6        in   1                  deserialiser rck, one byte per lane per rising edge
+rst_n            in   1      async       active-low reset
+rx_q             in   64     rx_clk1g6   q0..q7 per lane, q0 earliest, even slicer on q0, q2, q4, q6
+rx_word          out  128    rx_clk1g6   user words
+rx_valid         out  1      rx_clk1g6   high for one cycle per user word
+dly_code         out  7      ctl_clk800  strobe delay code, one step a move
+dly_ld           out  1      ctl_clk800  toggles once after each step
+vref_code        out  96     ctl_clk800  slicer s on [6s+5:6s], slicer 2l is lane l's even
+psel, penable    in   1, 1   ctl_clk800  register bus strobes
+pwrite           in   1      ctl_clk800  write on psel, penable and pwrite
+paddr, pwdata    in   8, 16  ctl_clk800  register address and data
+prdata           out  16     ctl_clk800  read data while psel
+pready, pslverr  out  1, 1   ctl_clk800  always ready; error on an unmapped address
+===============  ===  =====  ==========  ===========================================================
 
 The controller writes the device's mode registers over the sideband. The
 commands are given below.
@@ -275,3 +314,49 @@ slicer's lower window edge. On the tt lane model one training takes about
 25,000 words (about 39 us with the default settle and dwell), and one
 retrack burst about 3.9 us (link test on a stand-in eye); the retrain row
 is not assessed yet.
+
+7. Run time
+-----------
+
+The table gives each bench's time at every corner that its rows name, in
+the CI sign-off run of section 3. Benches run one ngspice thread each, eight
+side by side, and the figures are each run's time under that load (for the
+lane, the CPU that it counts itself, with its two searches side by side).
+
+============  ========  ========  ========  ===============================
+bench         tt        ss        ff        plan (CPU minutes a corner)
+============  ========  ========  ========  ===============================
+lane          14.4      13.9      17.5      15
+strobe        15.5      13.9      15.6      3
+slicer        6.2       6.2       6.3       4
+model         5.7       5.3       5.8       8
+emphasis      5.1       4.2       4.5       5
+slicer_noise  4.7       4.6       4.5
+des           4.2       4.1       4.2
+driver        1.5       1.8       1.8       2
+ser           1.7       1.6       2.3       2
+vref          1.6       1.8       2.0
+slicer_tcq    1.5       1.7       1.7
+logic         5.3                           3 (no corners)
+channel       0.1                           1
+============  ========  ========  ========  ===============================
+
+The whole `.ci/run` took 32.3 minutes on 8 cores and 203 CPU minutes (unit
+tests about 1.6 minutes, the sign-off's main phase 25.9 minutes, its fault
+phase 4.9 minutes). That is over the 180 CPU minutes and 30 minutes that CI
+must stay within, so a 2-core machine would need about 102 minutes. The
+strobe bench (45 CPU minutes against 9 planned), the lane at ff under load
+and the slicer noise bench, which is not in the plan, make up most of the
+excess; it stands in signoff/pending.
+
+8. Not met
+----------
+
+Every row not met, and every part not built, stands in signoff/pending,
+which CI prints. In the CI sign-off run of section 3 these rows were
+missed or not measured: model_agreement, drift_width and drift_height (the
+lane prints no model eye and the drift case is not built), the three flow
+rows (the flow is not built), slicer_noise, leg_tap_margin_dn,
+leg_tap_margin_up, leg_switch_off_dn and leg_switch_off_up, and the stretch
+rows slicer_raw (59.1 mV against 53 mV) and retrain_time (not measured).
+The energy stretch row is met (0.318 pJ at ff, the worst corner).

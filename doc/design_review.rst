@@ -94,11 +94,11 @@ the table says so, and the item stands in signoff/pending.
      - Serious
      - Four drift points, one code-stepping transient per delay table, the
        lane characterising its own corner only.
-     - Partly: the model bench is not built; the lane characterises its own
-       corner only, and its code searches run side by side. The CI sign-off
-       run took 43 minutes of benches on 8 cores (README, section 2), above
-       the 30 minute aim, because the whole lane costs about 35 CPU minutes
-       a corner.
+     - Partly: the model bench characterises its own corner in 5.3 to 5.8
+       minutes, and the lane in 13.9 to 17.5 CPU minutes. The CI run of the
+       revision that landed the logic and the model took 203 CPU minutes and
+       32.3 minutes on 8 cores, over the 180 and 30 minutes; it stands in
+       signoff/pending (ci_cost).
    * - 10
      - Gray-coded counters stepping by more than one per cycle read wrong.
      - Minor

@@ -5,7 +5,10 @@ pin on the ASAP7 0.7 V FinFET kit. The memory device serialises each byte
 lane 8:1 and drives the bus with an open-drain current-mode pull-down whose
 self-timed, pad-sensing emphasis legs boost every edge. The controller
 samples the pad with two strobe-clocked StrongARM slicers against a
-per-slicer VREF and deserialises to 16-bit words.
+per-slicer VREF and deserialises to 16-bit words. The swing is calibrated
+against a bench resistor through a replica and a swapped comparator, and
+the controller's logic trains each slicer's VREF and the strobe delay and
+retracks them while user data runs.
 
 ## 1. Block diagram
 
@@ -23,36 +26,54 @@ the bus, the bench clocks and the data and strobe sources are the bench's.
                                                                    |      clk_e     clk_o
     dqs/dqsb bench sources ==[strobe bus]==> strobe_rx -> strobe_dly (7 b, ld) -> clk_dist
 
+    calibration: drv_replica --zq-- Rcal to VDDQ, cal_cmp against dev_ref's 0.643 VDDQ tap
+    logic (rtl/): dev_top (ser16to8, prbs_gen, swing_cal) and ctl_top (des8to16, prbs_check,
+                  eye_train, train_seq, regs), joined by a sideband; trained on the lane model
+
 ## 2. Results
 
-Each figure below comes from the schematic (pre-layout transistors with
-estimated wire loads) and names the bench that made it. All come from one
-`signoff run signoff/aldep.toml` made by `.ci/run` on a clean clone of the
-revision that added the lane's reference start-up; it ended SIGNOFF OPEN
-after 43 minutes of benches on 8 cores. The model, the logic and the flow
-are not built yet, so no figure comes from them. The lane carried 176 bits
-of PRBS7 through ngspice at each corner and compared 152 of them after
-start-up; a short run proves no low error rate.
+Every figure below comes from one `signoff run signoff/aldep.toml`, made by
+`.ci/run` on a clean clone of the revision that first landed the logic and
+the lane model; it ended SIGNOFF OPEN. Figures marked schematic come from
+pre-layout transistors with estimated wire loads; figures marked model come
+from the lane model with the codes that the real logic found on it, at
+1e-12 with 3 mV rms noise and 0.8 ps rms jitter assumed. The lane carried
+166 bits of PRBS7 through ngspice at each corner and compared 131 to 140
+of them after start-up; a short run proves no low error rate. Its vref and
+delay codes still come from its own searches, not from the logic.
 
-| row (limit)                         | bench    | tt     | ss     | ff     |
-|-------------------------------------|----------|--------|--------|--------|
-| PRBS7 bit errors (0) | lane | 0 | 0 | 0 |
-| bits compared (>= 127) | lane | 152 | 152 | 152 |
-| slicer-input eye height (>= 75 mV at ss) | lane | 223.4 mV | 161.3 mV | 259.2 mV |
-| slicer-input eye width (>= 0.40 UI at ss) | lane | 0.875 UI | 0.781 UI | 0.906 UI |
-| sampling offset from eye centre | lane | 12.8 ps | 1.3 ps | -2.4 ps |
-| energy per bit (stretch, <= 1.0 pJ) | lane | 0.297 pJ | 0.248 pJ | 0.354 pJ |
-| codes found: swing / vref / delay | lane | 56 / 43 / 94 | 102 / 43 / 40 | 26 / 46 / 76 |
-| emphasis gain, legs on over off (>= 25%, tt) | emphasis | 89.7% |  |  |
-| swing after calibration (230 to 270 mV) | driver | 249.2 mV | 234.5 mV | 264.6 mV |
-| largest strobe delay step (<= 4 ps) | strobe   | 1.62 ps | 2.47 ps | 1.54 ps |
-| smallest strobe delay step (>= 0)   | strobe   | 0.52 ps | 0.09 ps | 0.43 ps |
-| strobe delay range (>= 78 ps)       | strobe   | 136.6 ps | 147.6 ps | 133.5 ps |
-| residual slicer offset, worst of 20 seeds (<= 10 mV) | slicer | 2.4 mV | 5.2 mV | 2.2 mV |
-| raw slicer offset, worst of 20 seeds (reported) | slicer | 59.1 mV | 59.1 mV | 59.1 mV |
+| row (limit)                                      | bench, source       | tt        | ss        | ff        |
+|--------------------------------------------------|---------------------|-----------|-----------|-----------|
+| PRBS7 bit errors (0)                             | lane, schematic     | 0         | 0         | 0         |
+| bits compared (>= 127)                           | lane, schematic     | 139       | 131       | 140       |
+| slicer-input eye height (>= 75 mV at ss)         | lane, schematic     | 215.1 mV  | 171.4 mV  | 245.6 mV  |
+| slicer-input eye width (>= 0.40 UI at ss)        | lane, schematic     | 0.859 UI  | 0.797 UI  | 0.906 UI  |
+| sample offset, worst slicer (+/-6 ps)            | lane, schematic     | 1.96 ps   | 1.71 ps   | 2.12 ps   |
+| sample margin, worst slicer (>= 37.5 mV)         | lane, schematic     | 96.7 mV   | 73.0 mV   | 111.3 mV  |
+| energy per bit (stretch, <= 1.0 pJ)              | lane, schematic     | 0.272 pJ  | 0.236 pJ  | 0.318 pJ  |
+| model against lane eye height (<= 20%)           | lane                | not measured | not measured | not measured |
+| eye height at 1e-12, trained point               | model, model        | 125.5 mV  | 89.8 mV   | 169.5 mV  |
+| eye width at 1e-12, trained point                | model, model        | 0.641 UI  | 0.562 UI  | 0.703 UI  |
+| codes found by the logic: swing / vref / delay   | model, model        | 112/46/34 | 206/47/51 | 52/46/76  |
+| logic bench failures (0), lanes checked (>= 8)   | logic, model        | 0, 8      |           |           |
+| unknown outputs after reset (0)                  | logic, Icarus       | 0         |           |           |
+| emphasis gain, legs on over off (>= 25%, tt)     | emphasis, schematic | 91.3%     | 67.2%     | 99.3%     |
+| swing after calibration, 10 seeds (230 to 270 mV)| driver, schematic   | 249.2-250.1 mV | 235.2-235.8 mV | 264.6-265.9 mV |
+| largest strobe delay step (<= 4 ps)              | strobe, schematic   | 1.66 ps   | 1.68 ps   | 1.54 ps   |
+| smallest strobe delay step (>= 0)                | strobe, schematic   | 0.38 ps   | 0.27 ps   | 0.42 ps   |
+| strobe delay range (>= 78 ps)                    | strobe, schematic   | 126.5 ps  | 137.9 ps  | 123.9 ps  |
+| residual slicer offset, worst of 20 seeds (<= 10 mV) | slicer, schematic | 2.4 mV  | 5.2 mV    | 2.2 mV    |
+| raw slicer offset, worst of 20 seeds (stretch, <= 53 mV, missed) | slicer, schematic | 59.1 mV | 59.1 mV | 59.1 mV |
+| model drift eye and retrain time                 | model               | not built |           |           |
+| logic flow violations and slack                  | flow                | not built |           |           |
 
-The strobe bench measures every code. Rows not met, and parts not built, are listed in `signoff/pending`, which CI
-prints. doc/datasheet.rst holds the block figures.
+The bus meets its own rows (-6.00 dB at 6.4 GHz, 39.1 ps loaded flight,
+-29.97 dB crosstalk). The run took 32.3 minutes on 8 cores and 203 CPU
+minutes, over the 30 minutes and 180 CPU minutes that CI must stay within.
+Rows not met (among them the slicer's noise and the emphasis legs' tap
+margins and switch-off), parts not built and budgets not met are listed in
+`signoff/pending`, which CI prints. doc/datasheet.rst holds the block
+figures, the logic's pins and registers, and each bench's run time.
 
 ![Eye at dq_rx, tt, emphasis legs on and off](doc/figures/eye_legs_tt.png)
 
@@ -60,20 +81,30 @@ prints. doc/datasheet.rst holds the block figures.
 
 ## 3. Tools
 
-The project needs ngspice 45 with OSDI, Python 3.11 with numpy, scipy,
-matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the
-machine's sign-off command (`signoff help`). `signoff run
-signoff/aldep.toml` judges every row of the locked limits. Only
-`SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that all
-that failed stands in `signoff/pending`.
+The project needs ngspice 45 with OSDI, Icarus Verilog 13, Python 3.11 with
+numpy, scipy, matplotlib, pytest and cocotb 2.1, the ASAP7 kit under
+`$PDK_ROOT`, and `signoff`, the machine's sign-off command (`signoff
+help`). Yosys with read_slang checks that the logic synthesises (`make
+rtl-lint`). `signoff run signoff/aldep.toml` judges every row of the locked
+limits. Only `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN`
+means that all that failed stands in `signoff/pending`.
 
 ## 4. Use
 
-    make lane     # the typical lane on transistors, printed
-    make test     # every test: unit tests, then the whole sign-off run
+    make lane          # the typical lane on transistors, printed
+    make logic         # the logic bench around the lane model
+    make test          # every test: unit tests, then the whole sign-off run
 
-`make bench BENCH=driver CORNER=ss` runs one bench at one corner. CI runs
-`.ci/run`, which installs what the project uses and calls `make test`.
+`make lane` takes about 12 minutes on one core (728 s wall at tt, 12.2 CPU
+minutes). Its progress, a line a step and one per tenth of the lane's
+simulated time, can be followed with `tail -f
+build/signoff/aldep.sim.lane/spec/lane/tt/command.log`. It ends with a make
+error while the lane prints no model_agreement figure, which stands in
+`signoff/pending`. `make bench BENCH=driver CORNER=ss` runs one bench at one
+corner, `make model-params` remakes the lane model's tt parameter file that
+the logic bench reads, and `make rtl-lint` compiles and synthesises the
+logic. CI runs `.ci/run`, which installs what the project uses and calls
+`make test`.
 
 ## 5. Repository
 
@@ -81,7 +112,8 @@ that failed stands in `signoff/pending`.
 |-----------|-----------------------------------------------------------------|
 | cells/    | one SPICE subcircuit per block, leaves and parents              |
 | benches/  | ngspice decks, the bus model and the bench scripts              |
-| model/    | the aldep Python package: measurements, codes, stimulus         |
-| tests/    | pytest tests of the measurements and bench scripts              |
+| rtl/      | the logic in SystemVerilog, file list rtl/files.f               |
+| model/    | the aldep Python package: lane model, measurements, runner      |
+| tests/    | pytest tests, the logic's cocotb benches, cases/, faults/       |
 | signoff/  | aldep.toml, the locked aldep.limits.toml, pending               |
 | doc/      | datasheet, design review, design notes, figures                 |
