@@ -3,7 +3,6 @@
 # driver.py           Pull-down swing calibration and driver block figures
 # -----------------------------------------------------------------------------
 import math
-import re
 import shutil
 import subprocess
 import sys
@@ -55,8 +54,6 @@ TABLE_FILE  = "code_table.txt"
 OFFSET_FILE = "decisions.txt"
 LOOP_FILES  = [ROOT / "rtl" / "swing_cal.sv", ROOT / "benches" / "swing_loop.sv"]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 
 class BenchError(spice.BenchFailure):
     pass
@@ -105,18 +102,7 @@ def read_code_table(text):
 
 def read_measures(text, names):
     """Values of '.meas' lines 'name = number', in the order asked."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise BenchError(f"no result for {', '.join(missing[:4])}")
-    result = [values[name.lower()] for name in names]
-    if not all(math.isfinite(value) for value in result):
-        raise BenchError("a measure is not finite")
-    return result
+    return spice.read_measures(text, names, BenchError)
 
 
 def read_waves(path, names):

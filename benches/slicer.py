@@ -3,7 +3,6 @@
 # slicer.py          Slicer offset before and after VREF trim
 # ---------------------------------------------------------------------------
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -33,8 +32,6 @@ MARGIN      = 1e-3        # V, added to each side of a bracket before a rescan
 DAC_RES     = 10e3
 DAC_CAP     = "240f"
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 
 # ---------------------------------------------------------------------------
 # Measurement
@@ -54,16 +51,7 @@ def trim_code(offset, vddq):
     return min(max(code, 0), CODES - 1)
 
 
-def read_measures(text, names):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise RuntimeError(f"no result for {', '.join(missing[:4])}")
-    return [values[name.lower()] for name in names]
+read_measures = spice.read_measures
 
 
 def decisions(levels, vdd):

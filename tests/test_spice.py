@@ -93,3 +93,14 @@ def test_corner_from_environment():
     environ["SIGNOFF_VDD"] = "0.7V!"
     with pytest.raises(spice.BenchFailure):
         spice.corner_from_environment(environ)
+
+
+def test_read_measures_in_order_and_garbled():
+    log = "b = 2.5e-3\nnoise\n A = -1 \n"
+    assert spice.read_measures(log, ["a", "b"]) == [-1.0, 2.5e-3]
+    assert spice.read_measures(log, ["b", "a"]) == [2.5e-3, -1.0]
+    for text in ("a = 1.2.3\n", "a = failed\n", "", "a = nan\n"):
+        with pytest.raises(spice.BenchFailure):
+            spice.read_measures(text, ["a"])
+    with pytest.raises(KeyError):
+        spice.read_measures("", ["a"], KeyError)

@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # spice.py            ngspice runs and corner settings of every bench
 # -----------------------------------------------------------------------------
+import math
 import os
 import re
 import subprocess
@@ -16,6 +17,25 @@ class BenchFailure(RuntimeError):
 # so the log is read as well as the exit code.
 BAD_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
                       r"no such command|Unable to open")
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_measures(text, names, error=BenchFailure):
+    """Values of lines 'name = number' of a log, in the order asked."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise error(f"no result for {', '.join(missing[:4])}")
+    result = [values[name.lower()] for name in names]
+    if not all(math.isfinite(value) for value in result):
+        raise error("a measure is not finite")
+    return result
 
 
 def bad_lines(text):
