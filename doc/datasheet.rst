@@ -191,7 +191,8 @@ prbs_gen and one swing_cal. The controller top ctl_top holds eight lanes of
 des8to16, rx_ctrl and prbs_check, and eye_train (with one vref_track per
 slicer), train_seq and regs. Both tops go through Yosys (read_slang) with no
 latch; ctl_top synthesises to about 25,000 generic cells and dev_top to
-about 2,100. The stock flow is not built yet.
+about 2,100 (Yosys synth of each top, run while the logic was written and
+again after the range-rule retrack was added). The stock flow is not built yet.
 
 The device top's pins are listed below. Lane l of a bus takes bits
 [16l+15:16l] of a word bus and [8l+7:8l] of a byte bus.

@@ -95,8 +95,9 @@ means that all that failed stands in `signoff/pending`.
     make logic         # the logic bench around the lane model
     make test          # every test: unit tests, then the whole sign-off run
 
-`make lane` takes about 12 minutes on one core (728 s wall at tt, 12.2 CPU
-minutes). Its progress, a line a step and one per tenth of the lane's
+`make lane` takes about 12 minutes on one core (728 s wall and 12.2 CPU
+minutes in one run at tt while the bench was written; 14.4 CPU minutes at
+tt in the CI sign-off run, with seven other benches beside it). Its progress, a line a step and one per tenth of the lane's
 simulated time, can be followed with `tail -f
 build/signoff/aldep.sim.lane/spec/lane/tt/command.log`. It ends with a make
 error while the lane prints no model_agreement figure, which stands in
