@@ -5,6 +5,7 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import results  # noqa: E402
 import runner   # noqa: E402
 from aldep.lanemodel import LaneModel  # noqa: E402
-from plan import CASES, TESTS, PARAMS  # noqa: E402
+from plan import CASES, GROUPS, TESTS, PARAMS  # noqa: E402
 
 
 def summary(verdicts, figures, xunit):
@@ -72,17 +73,45 @@ def reset_outputs(folder):
     return unknown
 
 
+def check_groups(groups, tests):
+    """The groups must hold every test once and nothing else."""
+    named = [test for group in groups for test in group]
+    if sorted(named) != sorted(tests) or len(set(named)) != len(named):
+        raise ValueError(f"the groups {groups} do not hold each of the tests {sorted(tests)} once")
+
+
+def run_groups(work, groups, params):
+    """Run each group of tests in its own folder and simulator process, side
+    by side. Returns the joined xUnit verdicts and the joined results text."""
+    check_groups(groups, TESTS)
+
+    def one(index):
+        folder = work / f"cases{index}"
+        path = folder / "cases.txt"
+        folder.mkdir(parents=True, exist_ok=True)
+        path.unlink(missing_ok=True)
+        xml = runner.simulate(folder, groups[index], runner.environment(path, params))
+        text = path.read_text() if path.is_file() else ""
+        return runner.xunit_verdicts(xml), text
+
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        done = list(pool.map(one, range(len(groups))))
+    xunit, text = {}, ""
+    for verdicts, part in done:
+        xunit.update(verdicts)
+        text += part
+    return xunit, text
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    path = work / "cases.txt"
-    path.unlink(missing_ok=True)
     start = time.process_time()
 
     LaneModel.load(ROOT / PARAMS)
-    xml = runner.simulate(work / "cases", list(TESTS), runner.environment(path, ROOT / PARAMS))
-    verdicts, figures = results.read(path)
-    failures, lanes, lines = summary(verdicts, figures, runner.xunit_verdicts(xml))
+    xunit, text = run_groups(work, GROUPS, ROOT / PARAMS)
+    verdicts, figures = results.parse(text)
+    failures, lanes, lines = summary(verdicts, figures, xunit)
 
     unknown = reset_outputs(work / "reset")
 

@@ -26,6 +26,7 @@ GRID        = 16
 RAW_SPAN    = 90e-3       # V, first search window either side of the tap
 TRIM_SPAN   = 6e-3        # V, window either side of the predicted residual
 MARGIN      = 1e-3        # V, added to each side of a bracket before a rescan
+MAX_STEP    = 2e-12       # s, largest time step of the offset runs
 
 # vref_dac seen from a slicer at code 46: 9.9 kohm at ss (7.1 at tt), so the
 # largest value is used for every corner, with the mux's decoupling.
@@ -137,7 +138,10 @@ def deck(header, netlist, pads, codes, shifts):
             f"Cq{i}    q{i}  0  {{1.15f*cfac}}",
             f"Cqb{i}   qb{i} 0  {{1.15f*cfac}}",
         ]
-    lines.append(f".tran 0.1p {stop:.6e} 0 0.5p")
+    # A 2 ps largest step gave the same raw and residual offsets for all 20
+    # seeds as 0.5 ps at tt, ss and ff, in a third of the CPU time: the step
+    # control still takes fine steps through each decision (design notes 7.11).
+    lines.append(f".tran 0.1p {stop:.6e} 0 {MAX_STEP:g}")
     for i in range(len(pads)):
         for k in range(1, cycles + 1):
             at = FIRST_EDGE + k * PERIOD + SAMPLE_AT

@@ -451,8 +451,10 @@ def tran(t_stop, step, vectors, name):
     # The run starts from power-up (uic) rather than an operating point: the
     # operating point's gmin stepping meets singular internal nodes in the
     # load devices, whose source and drain are one net, and stalls.
+    # Only the vectors written are kept, which cuts the sweep's memory.
     return [f".tran {step:g} {t_stop:g} 0 {step:g} uic", ".control", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=10", "run", f"wrdata {name} {' '.join(vectors)}", ".endc", ".end", ""]
+            "option numdgt=10", f"save {' '.join(vectors)}", "run", f"wrdata {name} {' '.join(vectors)}",
+            ".endc", ".end", ""]
 
 
 def strobe_lines(bits):

@@ -354,6 +354,18 @@ says.
    the input pair and tail, roughly triples the slicer's clock load. The
    row stays open with these figures.
 
+7.11 Slicer offset runs held to a 0.5 ps step
+   The slicer bench's three offset runs (20 slicers, 16 cycles each) took
+   about 5.3 CPU minutes a corner at a 0.5 ps largest step, against 4 in
+   the plan. At 2 ps they gave the same raw and residual offsets for all
+   20 seeds at tt, ss and ff (every printed figure identical), in 110, 126
+   and 128 CPU s against 319, 357 and 318 (slicer bench under signoff sim,
+   schematic, run side by side with other benches). The step control still
+   takes fine steps through each decision. The bench and the model's offset
+   search now run at 2 ps. The same change in the slicer noise bench moved
+   its figure from 3.05 to 3.27 mV at tt for 20% less CPU, so that bench
+   keeps 0.5 ps.
+
 8. Deserialiser
 ---------------
 
@@ -453,6 +465,26 @@ says.
    The deserialiser's dividers start in either phase, so the received
    words of two runs of one lane differ in framing. The step check compares
    decisions per bit sent.
+
+9.12 The lane at ff over 15 CPU minutes
+   The ff lane took 17.7 CPU minutes under signoff sim (4.1 for the swing
+   code, the two searches and the references, the rest for the 166-bit
+   lane), and 17.5 under the CI run's load, against 15. On the lane's first
+   2.5 ns at ff, device evaluation is 89% of the run: about 1425 BSIM-CMG
+   devices at about 15 us an evaluation, four Newton iterations a time
+   point, with the 2 ps ceiling setting most time points. Three attempts
+   on that 2.5 ns deck:
+
+   - trap at 2.5 ps, with ngspice's xmu at 0.5, 0.49 and 0.45: each stops
+     with timestep too small by 0.57 ns (a serialiser latch node, then bus
+     nodes);
+   - gear at 2 ps and at 2.5 ps: both stop by 0.88 ns at bus nodes;
+   - looser tolerances at trap 2 ps: reltol 2e-3 saved 3% of the
+     iterations, vntol 1e-5 with abstol 1e-10 none, trtol 14 none.
+
+   Keeping only the written vectors (save) cut the lane's memory to a
+   third and its CPU by 4%, and is kept. The ff lane stays over its budget
+   and is listed in signoff/pending (lane_cpu_ff).
 
 10. Logic
 ---------

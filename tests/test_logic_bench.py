@@ -368,3 +368,22 @@ def test_vref_runs_follow_the_eye_past_the_ladder(offsets, even, odd):
     model = Window(0.42 + 0.0033 * 19.5, 0.42 + 0.0033 * 40.5)
     sent = np.concatenate([np.ones(reference.LEAD, np.uint8), prbs7(200, seed=0x45)])
     assert reference.vref_runs(model, sent, 10, offsets, seed=1) == (even, odd)
+
+
+# ---------------------------------------------------------------------------
+# the groups of tests that run side by side
+# ---------------------------------------------------------------------------
+def test_groups_hold_every_test_once():
+    bench = load_bench()
+    bench.check_groups(plan.GROUPS, plan.TESTS)
+
+
+@pytest.mark.parametrize("groups", [
+    [["run_nominal"]],
+    plan.GROUPS + [["run_nominal"]],
+    plan.GROUPS + [["run_unknown"]],
+    [],
+])
+def test_groups_reject_missing_repeated_or_unknown_tests(groups):
+    with pytest.raises(ValueError):
+        load_bench().check_groups(groups, plan.TESTS)

@@ -18,3 +18,14 @@ TESTS = {
 }
 
 CASES = [name for names in TESTS.values() for name in names]
+
+# The tests run in three Icarus processes side by side, each test in one of
+# them. The groups balance the tests' run times, as cocotb's results file of
+# one logic bench run gave them (nominal 69 s, offsets 55, ss byte 48, eye
+# edge 39, stuck 38, timeout4 36, timeout3 27, calibration 9), so the bench
+# takes about a third of its CPU time on the clock.
+GROUPS = [
+    ["run_nominal", "run_timeout4"],
+    ["run_offsets", "run_ss_byte"],
+    ["run_eye_edge", "run_stuck", "run_timeout3", "run_calibration"],
+]
