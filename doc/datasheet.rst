@@ -86,9 +86,11 @@ applied swing code has a half-LSB bit.
 ----------------
 
 Every figure below comes from one run, the CI sign-off run: `.ci/run` on a
-clean clone of the revision that first landed the logic and the lane model
-(commit "Lane at 15 CPU minutes a corner with its sampling offset found"),
-which ended SIGNOFF OPEN. All are from the schematic except the model's
+clean clone of the revision whose commit begins "Slicer offset runs at a
+2 ps step", which ended SIGNOFF OPEN. Every figure equals that of the
+earlier CI run of the revision that first landed the logic and the lane
+model (commit "Lane at 15 CPU minutes a corner with its sampling offset
+found"). All are from the schematic except the model's
 rows, which say so. The table gives each figure at the three corners, from
 the bench named in the first column.
 
@@ -321,34 +323,42 @@ is not assessed yet.
 
 The table gives each bench's time at every corner that its rows name, in
 the CI sign-off run of section 3. Benches run one ngspice thread each, eight
-side by side, and the figures are each run's time under that load (for the
-lane, the CPU that it counts itself, with its two searches side by side).
+side by side, and the figures are each run's time under that load: the
+time from a run's command file to its log for a bench of one process, which
+is its CPU time; the CPU that the lane and the model count themselves (each
+runs two searches side by side); and the CPU that the logic bench counts
+(three Icarus processes side by side, 2.6 minutes on the clock).
 
 ============  ========  ========  ========  ===============================
 bench         tt        ss        ff        plan (CPU minutes a corner)
 ============  ========  ========  ========  ===============================
-lane          14.4      13.9      17.5      15
-strobe        15.5      13.9      15.6      3
-slicer        6.2       6.2       6.3       4
-model         5.7       5.3       5.8       8
-emphasis      5.1       4.2       4.5       5
-slicer_noise  4.7       4.6       4.5
-des           4.2       4.1       4.2
-driver        1.5       1.8       1.8       2
-ser           1.7       1.6       2.3       2
-vref          1.6       1.8       2.0
-slicer_tcq    1.5       1.7       1.7
-logic         5.3                           3 (no corners)
+lane          13.9      13.0      16.6      15
+strobe        14.9      13.3      14.7      3
+model         5.5       5.5       5.7       8
+emphasis      4.3       3.5       3.7       5
+slicer_noise  3.9       4.0       3.9
+des           4.2       3.7       4.2
+slicer        1.9       2.1       2.1       4
+ser           2.0       1.6       2.0       2
+driver        1.6       1.7       1.8       2
+vref          1.5       1.6       1.8
+slicer_tcq    1.4       1.3       1.4
+logic         5.8                           3 (no corners)
 channel       0.1                           1
 ============  ========  ========  ========  ===============================
 
-The whole `.ci/run` took 32.3 minutes on 8 cores and 203 CPU minutes (unit
-tests about 1.6 minutes, the sign-off's main phase 25.9 minutes, its fault
-phase 4.9 minutes). That is over the 180 CPU minutes and 30 minutes that CI
-must stay within, so a 2-core machine would need about 102 minutes. The
-strobe bench (45 CPU minutes against 9 planned), the lane at ff under load
-and the slicer noise bench, which is not in the plan, make up most of the
-excess; it stands in signoff/pending.
+The whole `.ci/run` took 27.0 minutes on 8 cores and 180.6 CPU minutes
+(/usr/bin/time over the run): the unit tests about 1.6 minutes, the
+sign-off's main phase 22.7 minutes and its fault phase 2.6 minutes. The
+wall time is within CI's 30 minutes; the CPU is 0.6 minutes over its 180,
+so a 2-core machine would need about 90 minutes, inside CI's two hours.
+Against the run before it (203 CPU minutes, 32.3 minutes), the slicer
+bench's offset runs at a 2 ps step (same offsets at every corner, design
+notes 7.11) saved about 12 CPU minutes, and the logic bench's tests in
+three processes cut the fault phase from 4.9 to 2.6 minutes. The strobe
+bench (43 CPU minutes against 9 planned) and the lane at ff (16.6 against
+15, design notes 9.12) are over their plan; both, and the whole run's CPU,
+stand in signoff/pending.
 
 8. Not met
 ----------

@@ -483,8 +483,9 @@ says.
      iterations, vntol 1e-5 with abstol 1e-10 none, trtol 14 none.
 
    Keeping only the written vectors (save) cut the lane's memory to a
-   third and its CPU by 4%, and is kept. The ff lane stays over its budget
-   and is listed in signoff/pending (lane_cpu_ff).
+   third and its CPU by 4%, and is kept. In the next CI run the ff lane
+   took 16.6 CPU minutes (tt 13.9, ss 13.0); it stays over its budget and
+   is listed in signoff/pending (lane_cpu_ff).
 
 10. Logic
 ---------
@@ -601,3 +602,36 @@ says.
    that point leaves the interval. The codes then move from 46 to 42 to 44
    against centres of 39 to 40, within the case's tolerance of two codes
    or an eighth of the eye height (logic bench, 16 of 16 cases).
+
+12. Run time
+------------
+
+12.1 The strobe sweep cannot hold a code for one cycle
+   The strobe bench's sweep (about 13 of its 14 to 15 CPU minutes a
+   corner) holds each code for two strobe cycles on the way up. Its tt run
+   (26,444 time points over 47.5 ns, about 28 ms each, the 2 ps ceiling
+   setting most of them) was read back to ask whether one cycle would do:
+   with one cycle, no code at tt leaves an edge 55 ps clear of its load
+   changes on both phases, 8 of 126 do at 30 ps and 39 at 20 ps, because
+   the load windows are up to 34 ps wide and the edge meets the changed
+   stage at a phase fixed by the code's column. A 4 ps ceiling cut the
+   CPU by a third but moved every delay by +1.25 ps on average and the
+   smallest step from 0.375 to 0.162 ps, and a 6 ps ceiling stopped with
+   timestep too small at 2.9 ns. The sweep is unchanged and stands in
+   signoff/pending (strobe_cpu).
+
+12.2 Whole run at its CPU line
+   Three changes brought the CI run from 203 to 180.6 CPU minutes and from
+   32.3 to 27.0 minutes: the slicer bench's 2 ps step (7.11), the logic
+   bench's tests in three processes (fault phase 4.9 to 2.6 minutes on the
+   clock), and keeping only the written vectors in the lane and strobe
+   decks (9.12). Tried and not kept, each against the same bench at tt:
+   KLU in the deserialiser, slicer_tcq, slicer and slicer noise decks
+   (0 to 8% less CPU, and the noise figure moved from 3.05 to 3.38 mV); a
+   2 ps step in the slicer noise bench (20% less, figure to 3.27 mV); a
+   2 ps step in the emphasis bench's lane decks (27% less, eyes within
+   0.6 mV, but the legs' static current read 1.86 against 0.54 uA with its
+   deck's ceiling raised with it). The run stays 0.6 CPU minutes over 180,
+   with the strobe bench (43 CPU minutes against 9 planned) and the lane
+   (43.5 against 45, ff 16.6 against 15) the largest parts; it stands in
+   signoff/pending (ci_cost).

@@ -94,11 +94,12 @@ the table says so, and the item stands in signoff/pending.
      - Serious
      - Four drift points, one code-stepping transient per delay table, the
        lane characterising its own corner only.
-     - Partly: the model bench characterises its own corner in 5.3 to 5.8
-       minutes, and the lane in 13.9 to 17.5 CPU minutes. The CI run of the
-       revision that landed the logic and the model took 203 CPU minutes and
-       32.3 minutes on 8 cores, over the 180 and 30 minutes; it stands in
-       signoff/pending (ci_cost).
+     - Partly: the model bench characterises its own corner in 5.5 to 5.7
+       CPU minutes, and the lane takes 13.0 to 16.6 CPU minutes. The CI run
+       of the revision that ran the slicer's offset runs at a 2 ps step
+       took 180.6 CPU minutes and 27.0 minutes on 8 cores, against 180 and
+       30; the CPU stands in signoff/pending (ci_cost), with the lane at ff
+       (lane_cpu_ff) and the strobe bench (strobe_cpu).
    * - 10
      - Gray-coded counters stepping by more than one per cycle read wrong.
      - Minor
@@ -253,6 +254,10 @@ test or run that covers it.
        search is shorter, and the lane runs trap with KLU at 2.5 ps (tt,
        ss) and 2 ps (ff), each shown to give the same bits and an eye within
        1 mV of the gear 1 ps run at its corner (design notes 9.9 and 9.10).
+       The slicer bench's offset runs take a 2 ps step (the same offsets at
+       each corner, design notes 7.11), the logic bench runs its tests in
+       three processes, and the lane and strobe decks keep only the vectors
+       that they write (design notes 9.12 and 12.2).
      - The CPU of every bench at every corner, recorded in doc/datasheet.rst
        from the CI sign-off run, with the main and fault phases' wall
        time.
@@ -305,8 +310,14 @@ followed it. Each names its test or run.
        search is shorter, and the lane runs trap with KLU at 2.5 ps (tt,
        ss) and 2 ps (ff), each shown to give the same bits and an eye within
        1 mV of the gear 1 ps run at its corner (design notes 9.9 and 9.10).
-     - The CPU of every bench at every corner in doc/datasheet.rst, from the
-       CI sign-off run.
+       The slicer bench's offset runs take a 2 ps step (the same offsets at
+       each corner, design notes 7.11), the logic bench runs its tests in
+       three processes, and the lane and strobe decks keep only the vectors
+       that they write (design notes 9.12 and 12.2).
+     - The CPU of every bench at every corner in doc/datasheet.rst, section
+       7, from the CI sign-off run (27.0 minutes and 180.6 CPU minutes in
+       all; the lane 13.9, 13.0 and 16.6 CPU minutes at tt, ss and ff, the
+       ff run over its 15, design notes 9.12).
    * - Serialiser clock skew
      - The ser bench runs nominal, all-early and all-late clocks (ck3g2
        78 ps and ck6g4 39 ps against the slower clock), repeating a failing
