@@ -29,7 +29,8 @@ T_FIRST    = 100e-12          # start of bit 0 at d
 BITS       = 143              # the start-up bits, then one PRBS7 period
 SKIP       = 16               # start-up bits left out of every figure
 RUN        = 4                # equal bits that count as a settled level
-STEP       = 1e-12
+STEP       = 1e-12            # output step, and the leg decks' (their ceiling is 4 steps)
+LANE_STEP  = 2e-12            # largest step of the lane decks (design notes 6.16)
 TAP_RATIO  = 0.643            # dev_ref calibration tap, fraction of vddq
 PAD_LOAD   = 200e-15          # an idle aggressor's driving position
 VREF_CODE  = 46               # slicer reference, the trained eye centre's starting code
@@ -340,7 +341,7 @@ def lane_deck(corner, bits, code, emphasis, wave_file):
               "* KLU gives the same waveforms within 0.01 mV and runs 2.3 to 2.8 times faster at ss and ff",
               ".options klu",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-              f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+              f"tran {STEP:g} {stop:g} 0 {LANE_STEP:g}",
               f"wrdata {wave_file} v(pad) v(rx) v(d) v(xdrv.t_dn) v(xdrv.t_up) v(xdrv.xdn.gate) "
               "v(xdrv.xup.gp) v(vddq) v(se) v(so)",
               ".endc", ".end", ""]

@@ -271,6 +271,17 @@ says.
    slowly at ss (6 partial trips), and a 32-fin kill device loaded trip and
    slowed the switch-off by 0.2 ps at tt and 0.4 ps at ss.
 
+6.16 The emphasis bench over the run's CPU line
+   The emphasis bench's two lane decks (legs on and off, 143 bits each) ran
+   at a 1 ps ceiling, 3.5 to 4.3 CPU minutes a corner in the CI run that
+   came to 180.6 CPU minutes. At a 2 ps ceiling, against that run's figures
+   (emphasis bench under signoff sim, schematic): the eyes within 0.6 mV
+   at tt, ss and ff, widths and sample offsets the same, switch-off within
+   0.15 ps, partial trips 0, static current the same (its leg decks keep
+   their ceiling), and 117 to 142 CPU s a corner. The tap margins move most:
+   falling at ff 12.19 to 10.74 mV, rising at ss 27.41 to 28.22 mV, both
+   rows staying missed against 30 mV. The lane decks now run at 2 ps.
+
 7. Receiver
 -----------
 
@@ -627,11 +638,11 @@ says.
    clock), and keeping only the written vectors in the lane and strobe
    decks (9.12). Tried and not kept, each against the same bench at tt:
    KLU in the deserialiser, slicer_tcq, slicer and slicer noise decks
-   (0 to 8% less CPU, and the noise figure moved from 3.05 to 3.38 mV); a
-   2 ps step in the slicer noise bench (20% less, figure to 3.27 mV); a
-   2 ps step in the emphasis bench's lane decks (27% less, eyes within
-   0.6 mV, but the legs' static current read 1.86 against 0.54 uA with its
-   deck's ceiling raised with it). The run stays 0.6 CPU minutes over 180,
-   with the strobe bench (43 CPU minutes against 9 planned) and the lane
-   (43.5 against 45, ff 16.6 against 15) the largest parts; it stands in
-   signoff/pending (ci_cost).
+   (0 to 8% less CPU, and the noise figure moved from 3.05 to 3.38 mV), and
+   a 2 ps step in the slicer noise bench (20% less, figure to 3.27 mV). A
+   2 ps step in the emphasis bench's leg decks as well as its lane decks
+   read the legs' static current as 1.86 against 0.54 uA, so only the lane
+   decks took it (6.16). That run stayed 0.6 CPU minutes over 180, with the
+   strobe bench (43 CPU minutes against 9 planned) and the lane (43.5
+   against 45, ff 16.6 against 15) the largest parts; the emphasis bench's
+   lane decks at 2 ps (6.16) were then added to bring it under.
