@@ -86,11 +86,8 @@ applied swing code has a half-LSB bit.
 ----------------
 
 Every figure below comes from one run, the CI sign-off run: `.ci/run` on a
-clean clone of the revision whose commit begins "Slicer offset runs at a
-2 ps step", which ended SIGNOFF OPEN. Every figure equals that of the
-earlier CI run of the revision that first landed the logic and the lane
-model (commit "Lane at 15 CPU minutes a corner with its sampling offset
-found"). All are from the schematic except the model's
+clean clone of the revision whose commit begins "Emphasis bench's lane
+decks at a 2 ps ceiling", which ended SIGNOFF OPEN. All are from the schematic except the model's
 rows, which say so. The table gives each figure at the three corners, from
 the bench named in the first column.
 
@@ -108,11 +105,11 @@ output resistance at the low level (driver)     395.8 ohm    396.5 ohm    335.4 
 largest applied code step (driver)              0.424%       0.308%       0.554%       0.9%
 pad capacitance, pull-down and clamps (driver)  133.1 fF     150.2 fF     115.9 fF     170 fF
 pd 10-90% edge, slowest (driver)                18.9 ps      24.4 ps      16.1 ps      15 to 25 ps
-eye at dq_rx, legs on (emphasis)                218.8 mV     175.7 mV     248.6 mV
-eye at dq_rx, legs off (emphasis)               114.4 mV     105.1 mV     124.7 mV
-emphasis gain (emphasis)                        91.3%        67.2%        99.3%        25% at tt
-tap margin, falling / rising (emphasis)         17.5/30.2    20.9/27.4    12.2/30.6    30 mV
-leg switch-off, falling / rising (emphasis)     20.5/21.9    23.9/21.3    16.4/17.6    15 ps
+eye at dq_rx, legs on (emphasis)                218.2 mV     175.3 mV     248.5 mV
+eye at dq_rx, legs off (emphasis)               113.9 mV     104.7 mV     124.1 mV
+emphasis gain (emphasis)                        91.6%        67.4%        100.3%       25% at tt
+tap margin, falling / rising (emphasis)         17.8/30.4    20.6/28.2    10.7/30.7    30 mV
+leg switch-off, falling / rising (emphasis)     20.5/22.0    23.9/21.3    16.3/17.7    15 ps
 partial trips of the leg gates (emphasis)       0            0            0            0
 largest static leg current (emphasis)           0.54 uA      2.69 uA      1.35 uA      10 uA
 slicer clock to q, 2 mV (slicer_tcq)            23.8 ps      33.8 ps      17.9 ps      45 ps
@@ -323,42 +320,49 @@ is not assessed yet.
 
 The table gives each bench's time at every corner that its rows name, in
 the CI sign-off run of section 3. Benches run one ngspice thread each, eight
-side by side, and the figures are each run's time under that load: the
-time from a run's command file to its log for a bench of one process, which
-is its CPU time; the CPU that the lane and the model count themselves (each
-runs two searches side by side); and the CPU that the logic bench counts
-(three Icarus processes side by side, 2.6 minutes on the clock).
+side by side, and the figures are each run's time under that load: for a
+bench of one process, the time from its command file to its log, which is
+its CPU time or more where the lane, model and logic benches' extra
+processes left more runnable processes than cores; the CPU that the lane
+and the model count themselves (each runs two searches side by side); and
+the CPU that the logic bench counts (three Icarus processes side by side,
+2.3 minutes on the clock).
 
 ============  ========  ========  ========  ===============================
 bench         tt        ss        ff        plan (CPU minutes a corner)
 ============  ========  ========  ========  ===============================
-lane          13.9      13.0      16.6      15
-strobe        14.9      13.3      14.7      3
-model         5.5       5.5       5.7       8
-emphasis      4.3       3.5       3.7       5
-slicer_noise  3.9       4.0       3.9
-des           4.2       3.7       4.2
-slicer        1.9       2.1       2.1       4
-ser           2.0       1.6       2.0       2
-driver        1.6       1.7       1.8       2
-vref          1.5       1.6       1.8
-slicer_tcq    1.4       1.3       1.4
-logic         5.8                           3 (no corners)
+lane          12.9      12.7      15.5      15
+strobe        13.4      12.3      13.0      3
+model         5.0       4.9       4.5       8
+emphasis      3.4       1.6       1.8       5
+slicer_noise  2.8       2.9       2.7
+des           3.3       3.3       3.7
+slicer        2.2       1.8       1.9       4
+ser           1.0       0.9       1.4       2
+driver        1.6       1.9       1.8       2
+vref          1.0       1.1       1.5
+slicer_tcq    0.9       1.0       1.0
+logic         5.1                           3 (no corners)
 channel       0.1                           1
 ============  ========  ========  ========  ===============================
 
-The whole `.ci/run` took 27.0 minutes on 8 cores and 180.6 CPU minutes
-(/usr/bin/time over the run): the unit tests about 1.6 minutes, the
-sign-off's main phase 22.7 minutes and its fault phase 2.6 minutes. The
-wall time is within CI's 30 minutes; the CPU is 0.6 minutes over its 180,
-so a 2-core machine would need about 90 minutes, inside CI's two hours.
-Against the run before it (203 CPU minutes, 32.3 minutes), the slicer
-bench's offset runs at a 2 ps step (same offsets at every corner, design
-notes 7.11) saved about 12 CPU minutes, and the logic bench's tests in
-three processes cut the fault phase from 4.9 to 2.6 minutes. The strobe
-bench (43 CPU minutes against 9 planned) and the lane at ff (16.6 against
-15, design notes 9.12) are over their plan; both, and the whole run's CPU,
-stand in signoff/pending.
+The whole `.ci/run` took 23.3 minutes on 8 cores and 156.1 CPU minutes
+(/usr/bin/time over the run): the unit tests about 1.2 minutes, the
+sign-off's main phase 19.8 minutes and its fault phase 2.2 minutes. Both
+are within CI's 30 minutes and 180 CPU minutes, and a 2-core machine would
+need about 80 minutes, inside CI's two hours. The CI run of the revision
+before, whose commit begins "Slicer offset runs at a 2 ps step", took 180.6
+CPU minutes and 27.0 minutes with the emphasis bench's lane decks at 1 ps
+(3.5 to 4.3 CPU minutes a corner); its other benches ran the same decks
+and took from 14% less to twice as long, mostly 8 to 40% longer, so a
+run's times vary with the machine's load by that much. Against the run
+before those (203 CPU minutes, 32.3 minutes), the slicer bench's offset
+runs at a 2 ps step (same offsets at every corner, design notes 7.11)
+saved about 12 CPU minutes, the emphasis bench's lane decks at 2 ps (6.16)
+about 5, and the logic bench's tests in three processes cut the fault
+phase from 4.9 to 2.2 minutes. The strobe
+bench (39 CPU minutes against 9 planned) and the lane at ff (15.5 against
+15, design notes 9.12) are over their plan; both stand in signoff/pending.
 
 8. Not met
 ----------

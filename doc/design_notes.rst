@@ -257,7 +257,9 @@ says.
    VDDQ ratio gives 30 mV on both sides for the falling leg at ff or the
    rising leg at ss. The taps are balanced over the corners: t_dn at 0.718
    and t_up at 0.940 VDDQ. The rising margin is met at tt and ff (30.2 and
-   30.6 mV) and the falling one is not (17.5, 20.9 and 12.1 mV).
+   30.6 mV) and the falling one is not (17.5, 20.9 and 12.1 mV). These
+   figures are the emphasis bench's on the schematic at its 1 ps step,
+   before 6.16.
 
 6.14 A lower falling tap slowed the switch-off
    The down leg's first stage sits well off balance at the tap crossing, so
@@ -494,9 +496,10 @@ says.
      iterations, vntol 1e-5 with abstol 1e-10 none, trtol 14 none.
 
    Keeping only the written vectors (save) cut the lane's memory to a
-   third and its CPU by 4%, and is kept. In the next CI run the ff lane
-   took 16.6 CPU minutes (tt 13.9, ss 13.0); it stays over its budget and
-   is listed in signoff/pending (lane_cpu_ff).
+   third and its CPU by 4%, and is kept. In the next two CI runs the ff
+   lane took 16.6 and 15.5 CPU minutes (tt 13.9 and 12.9, ss 13.0 and
+   12.7); it stays over its budget and is listed in signoff/pending
+   (lane_cpu_ff).
 
 10. Logic
 ---------
@@ -644,5 +647,9 @@ says.
    read the legs' static current as 1.86 against 0.54 uA, so only the lane
    decks took it (6.16). That run stayed 0.6 CPU minutes over 180, with the
    strobe bench (43 CPU minutes against 9 planned) and the lane (43.5
-   against 45, ff 16.6 against 15) the largest parts; the emphasis bench's
-   lane decks at 2 ps (6.16) were then added to bring it under.
+   against 45, ff 16.6 against 15) the largest parts. With the emphasis
+   bench's lane decks at 2 ps (6.16) added, the next CI run took 156.1 CPU
+   minutes and 23.3 minutes; its other benches ran the same decks as the
+   run before and took from 14% less to half as long, so about 20 of the
+   24.5 CPU minutes saved came from the machine's load, not from the
+   change, and the margin under 180 is smaller than the run shows.

@@ -94,12 +94,13 @@ the table says so, and the item stands in signoff/pending.
      - Serious
      - Four drift points, one code-stepping transient per delay table, the
        lane characterising its own corner only.
-     - Partly: the model bench characterises its own corner in 5.5 to 5.7
-       CPU minutes, and the lane takes 13.0 to 16.6 CPU minutes. The CI run
-       of the revision that ran the slicer's offset runs at a 2 ps step
-       took 180.6 CPU minutes and 27.0 minutes on 8 cores, against 180 and
-       30; the CPU stands in signoff/pending (ci_cost), with the lane at ff
-       (lane_cpu_ff) and the strobe bench (strobe_cpu).
+     - Partly: the model bench characterises its own corner in 4.5 to 5.0
+       CPU minutes, and the lane takes 12.7 to 15.5 CPU minutes. The CI run
+       of the revision that put the emphasis bench's lane decks at 2 ps took
+       156.1 CPU minutes and 23.3 minutes on 8 cores, within 180 and 30 (the
+       run before it, on mostly the same decks under more load, 180.6 and
+       27.0). The lane at ff (lane_cpu_ff) and the strobe bench
+       (strobe_cpu) stand in signoff/pending over their plan.
    * - 10
      - Gray-coded counters stepping by more than one per cycle read wrong.
      - Minor
@@ -257,7 +258,8 @@ test or run that covers it.
        The slicer bench's offset runs take a 2 ps step (the same offsets at
        each corner, design notes 7.11), the logic bench runs its tests in
        three processes, and the lane and strobe decks keep only the vectors
-       that they write (design notes 9.12 and 12.2).
+       that they write, and the emphasis bench's lane decks take a 2 ps
+       step (design notes 6.16, 9.12 and 12.2).
      - The CPU of every bench at every corner, recorded in doc/datasheet.rst
        from the CI sign-off run, with the main and fault phases' wall
        time.
@@ -313,10 +315,11 @@ followed it. Each names its test or run.
        The slicer bench's offset runs take a 2 ps step (the same offsets at
        each corner, design notes 7.11), the logic bench runs its tests in
        three processes, and the lane and strobe decks keep only the vectors
-       that they write (design notes 9.12 and 12.2).
+       that they write, and the emphasis bench's lane decks take a 2 ps
+       step (design notes 6.16, 9.12 and 12.2).
      - The CPU of every bench at every corner in doc/datasheet.rst, section
-       7, from the CI sign-off run (27.0 minutes and 180.6 CPU minutes in
-       all; the lane 13.9, 13.0 and 16.6 CPU minutes at tt, ss and ff, the
+       7, from the CI sign-off run (23.3 minutes and 156.1 CPU minutes in
+       all; the lane 12.9, 12.7 and 15.5 CPU minutes at tt, ss and ff, the
        ff run over its 15, design notes 9.12).
    * - Serialiser clock skew
      - The ser bench runs nominal, all-early and all-late clocks (ck3g2

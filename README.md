@@ -33,10 +33,8 @@ the bus, the bench clocks and the data and strobe sources are the bench's.
 ## 2. Results
 
 Every figure below comes from one `signoff run signoff/aldep.toml`, made by
-`.ci/run` on a clean clone of the revision whose commit begins "Slicer
-offset runs at a 2 ps step"; it ended SIGNOFF OPEN. (Every figure equals
-that of the earlier CI run of the revision that first landed the logic and
-the lane model.) Figures marked schematic come from
+`.ci/run` on a clean clone of the revision whose commit begins "Emphasis
+bench's lane decks at a 2 ps ceiling"; it ended SIGNOFF OPEN. Figures marked schematic come from
 pre-layout transistors with estimated wire loads; figures marked model come
 from the lane model with the codes that the real logic found on it, at
 1e-12 with 3 mV rms noise and 0.8 ps rms jitter assumed. The lane carried
@@ -59,7 +57,7 @@ delay codes still come from its own searches, not from the logic.
 | codes found by the logic: swing / vref / delay   | model, model        | 112/46/34 | 206/47/51 | 52/46/76  |
 | logic bench failures (0), lanes checked (>= 8)   | logic, model        | 0, 8      |           |           |
 | unknown outputs after reset (0)                  | logic, Icarus       | 0         |           |           |
-| emphasis gain, legs on over off (>= 25%, tt)     | emphasis, schematic | 91.3%     | 67.2%     | 99.3%     |
+| emphasis gain, legs on over off (>= 25%, tt)     | emphasis, schematic | 91.6%     | 67.4%     | 100.3%    |
 | swing after calibration, 10 seeds (230 to 270 mV)| driver, schematic   | 249.2-250.1 mV | 235.2-235.8 mV | 264.6-265.9 mV |
 | largest strobe delay step (<= 4 ps)              | strobe, schematic   | 1.66 ps   | 1.68 ps   | 1.54 ps   |
 | smallest strobe delay step (>= 0)                | strobe, schematic   | 0.38 ps   | 0.27 ps   | 0.42 ps   |
@@ -70,10 +68,10 @@ delay codes still come from its own searches, not from the logic.
 | logic flow violations and slack                  | flow                | not built |           |           |
 
 The bus meets its own rows (-6.00 dB at 6.4 GHz, 39.1 ps loaded flight,
--29.97 dB crosstalk). The whole `.ci/run` took 27.0 minutes on 8 cores and
-180.6 CPU minutes: within the 30 minutes, and 0.6 CPU minutes over the 180
-that CI must stay within, which stands in `signoff/pending` with the lane's
-ff run (16.6 CPU minutes against 15).
+-29.97 dB crosstalk). The whole `.ci/run` took 23.3 minutes on 8 cores and
+156.1 CPU minutes, within the 30 minutes and 180 CPU minutes that CI must
+stay within; the lane's ff run (15.5 CPU minutes against 15) stands in
+`signoff/pending`.
 Rows not met (among them the slicer's noise and the emphasis legs' tap
 margins and switch-off), parts not built and budgets not met are listed in
 `signoff/pending`, which CI prints. doc/datasheet.rst holds the block
@@ -103,7 +101,7 @@ means that all that failed stands in `signoff/pending`.
     make test          # every test: unit tests, then the whole sign-off run
 
 `make lane` takes about 12 minutes on one core (728 s wall and 12.2 CPU
-minutes in one run at tt while the bench was written; 13.9 CPU minutes at
+minutes in one run at tt while the bench was written; 12.9 CPU minutes at
 tt in the CI sign-off run, with seven other benches beside it). Its progress, a line a step and one per tenth of the lane's
 simulated time, can be followed with `tail -f
 build/signoff/aldep.sim.lane/spec/lane/tt/command.log`. It ends with a make
