@@ -621,9 +621,10 @@ says.
 ------------
 
 12.1 The strobe sweep cannot hold a code for one cycle
-   The strobe bench's sweep (about 13 of its 14 to 15 CPU minutes a
-   corner) holds each code for two strobe cycles on the way up. Its tt run
-   (26,444 time points over 47.5 ns, about 28 ms each, the 2 ps ceiling
+   The strobe bench's sweep (about 13 of its 13 to 15 CPU minutes a
+   corner in the two CI runs of this change) holds each code for two
+   strobe cycles on the way up. Its tt run under signoff sim (schematic;
+   26,444 time points over 47.5 ns, about 28 ms each, the 2 ps ceiling
    setting most of them) was read back to ask whether one cycle would do:
    with one cycle, no code at tt leaves an edge 55 ps clear of its load
    changes on both phases, 8 of 126 do at 30 ps and 39 at 20 ps, because
