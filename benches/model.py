@@ -28,7 +28,12 @@ WORD       = 8 * UI
 T0         = 200e-12          # first rising edge of every bench clock at its source
 EDGE       = 15e-12           # 20-80% edge of bench sources
 SOURCE_OHM = 100
-STEP       = 1e-12            # largest time step, as the lane
+
+# The step responses run trap at a 2 ps ceiling: on the tt step pattern it
+# moved dq_rx by at most 1.45 mV at fixed times against gear at 1 ps, in 71
+# CPU s instead of 100. A run that stops on its step goes again at 1 ps gear.
+SOLVER     = {"step": 2e-12, "options": "method=trap klu"}
+REFERENCE  = {"step": 1e-12, "options": "method=gear klu"}
 GRID       = 1e-12            # response sample spacing
 DATA_START = 0.05             # serialiser inputs take word m 0.05 WORD after its first clock edge
 
@@ -130,11 +135,12 @@ def source(name, node, values, volts=True):
     return [f"I{name} {node} 0 PWL({values})"]
 
 
-def tran(t_stop, vectors, name):
+def tran(t_stop, vectors, name, settings=SOLVER):
     # The run starts from its operating point, not uic: the bus's dielectric
     # branches would otherwise charge over several ns and move dq_rx through
     # the whole characterisation.
-    return ["", ".options method=gear klu", f".tran {STEP:g} {t_stop:g} 0 {STEP:g}", ".control",
+    step = settings["step"]
+    return ["", f".options {settings['options']}", f".tran {step:g} {t_stop:g} 0 {step:g}", ".control",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
             f"wrdata {name} {' '.join(vectors)}", ".endc", ".end", ""]
 
@@ -171,7 +177,7 @@ def read_point(path):
     return None, dict(zip(lines[0], values))
 
 
-def data_deck(corner, bits, swing_pins, t_stop):
+def data_deck(corner, bits, swing_pins, t_stop, settings=SOLVER):
     """Serialiser, driver with legs, bus and receiver load; each aggressor
     steps up once ahead of the victim's first arrival."""
     lines = head(corner, "ALDEP lane model step responses")
@@ -186,7 +192,7 @@ def data_deck(corner, bits, swing_pins, t_stop):
         lines += source(name, f"{name}_tx", stimulus.pwl_current_bits(pattern, UI, T0, I_LINE, EDGE), volts=False)
         lines.append(f"C{name} {name}_tx 0 {C_TX_BENCH:g}")
     lines += [""] + receiver_load()
-    return "\n".join(lines + tran(t_stop, ["v(dq_rx)", "v(dq_tx)"], "data.dat"))
+    return "\n".join(lines + tran(t_stop, ["v(dq_rx)", "v(dq_tx)"], "data.dat", settings))
 
 
 # -----------------------------------------------------------------------------
@@ -323,15 +329,20 @@ def strobe_timing(corner, codes=None):
 
 
 def slicer_offset(corner):
-    """Raw offset (volts, signed) of the slicer bench's worst seed, found by
-    that bench's own search. The seed with the largest threshold difference
-    between its input devices is taken, so one slicer is simulated, not twenty."""
+    """Raw offsets (volts, signed) of the lane's two slicers, found by the
+    slicer bench's own search: the even slicer carries the slicer bench's
+    worst seed, the odd one the same shifts with opposite signs. The seed
+    with the largest threshold difference between its input devices is
+    taken, so two slicers are simulated, not twenty.
+
+    Returns ((even offset, odd offset), seed, (dvtp, dvtn) of the even slicer)."""
     import slicer
     shifts = {seed: slicer.threshold_shifts(seed) for seed in slicer.SEEDS}
     worst = max(shifts, key=lambda seed: abs(shifts[seed][0] - shifts[seed][1]))
-    raw = slicer.search("raw", [(-slicer.RAW_SPAN, slicer.RAW_SPAN)], 2, [slicer.CENTRE_CODE], [shifts[worst]],
+    pair = [tuple(shifts[worst]), tuple(-shifts[worst])]
+    raw = slicer.search("raw", [(-slicer.RAW_SPAN, slicer.RAW_SPAN)] * 2, 2, [slicer.CENTRE_CODE] * 2, pair,
                         corner.vdd)
-    return float(raw[0]), worst
+    return (float(raw[0]), float(raw[1])), worst, tuple(float(value) for value in shifts[worst])
 
 
 def slicer_noise():
@@ -342,7 +353,7 @@ def slicer_noise():
 
 
 def calibration_table(corner):
-    """Applied swing code, replica pin level for every half code, the
+    """Applied swing code, DC swing and replica pin level for every half code, the
     calibration tap and cal_cmp's offset, from the driver bench's functions.
 
     Where the driver bench simulates the replica and the comparator
@@ -359,7 +370,7 @@ def calibration_table(corner):
     if hasattr(driver, "calibrate"):
         found = driver.calibrate(paths, folder, [driver.SEEDS[0]], "swing_table", corner.vdd)
         code = int(found["results"][0]["code"])
-        dc_swing = float(found["swing"][code])
+        swings = np.asarray(found["swing"], dtype=float)
         zq = np.asarray(found["table"]["zq"], dtype=float)
         tap = float(np.median(found["table"]["tap"]))
         # q = 1 when zq - tap > keep_0 with swap low, and when zq - tap < keep_1 with it high
@@ -367,28 +378,42 @@ def calibration_table(corner):
         offset, source = 0.5 * (keep_0 - keep_1), "the driver bench's replica table and cal_cmp seed 1"
     else:
         code, vddq, swings, current, _ = driver.calibrated_code(paths, folder, "swing_table")
-        dc_swing = float(swings[code])
+        swings = np.asarray(swings, dtype=float)
         zq = float(vddq) - np.abs(np.asarray(current, dtype=float)) * REPLICA * rcal
         tap, offset = None, CAL_OFFSET_STANDIN
         source = "drv_main's table current halved for the 1:2 replica; comparator offset a stated zero"
     if zq.shape != (lanemodel.HALF_CODES,) or not np.all(np.isfinite(zq)):
         raise spice.BenchFailure(f"the driver's code table gives {zq.shape} replica levels, not 256")
-    return int(code), dc_swing, zq, rcal, tap, offset, source
+    return int(code), swings, zq, rcal, tap, offset, source
 
 
 # -----------------------------------------------------------------------------
 # parameters
 # -----------------------------------------------------------------------------
-def characterise(corner):
+def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=True):
     """Every block's parameters at the corner; returns them and the CPU
-    seconds of each part's runs."""
+    seconds of each part's runs.
+
+    swing_code    half code whose step responses are taken; None takes the
+                  code that the driver bench's calibration loop applies
+    strobe_codes  delay codes measured in the strobe table; the rest are
+                  interpolated
+    offsets       False leaves the slicer offset search out and writes
+                  zero offsets, saying so in the parameters
+    """
     folder = corner.folder
     cpu = {}
     import driver
 
     # calibration table and references
     cpu_before = child_cpu()
-    code, dc_swing, zq, rcal, cal_tap, cal_offset, zq_source = calibration_table(corner)
+    code, swings, zq, rcal, cal_tap, cal_offset, zq_source = calibration_table(corner)
+    calibrated = code
+    if swing_code is not None:
+        code = int(swing_code)
+    if not 0 <= code < swings.size:
+        raise spice.BenchFailure(f"swing code {code} is outside the driver's table")
+    dc_swing = float(swings[code])
     swing_pins = driver.code_pins(code)
     done = spice.run([spice.Job("references", reference_deck(corner), ("references.dat",))], folder)
     _, levels = read_point(done["references"][1] / "references.dat")
@@ -405,8 +430,9 @@ def characterise(corner):
         except BaseException as error:          # re-raised below, in the main thread
             failures.append((name, error))
 
-    threads = [threading.Thread(target=keep, args=("strobe", strobe_timing)),
-               threading.Thread(target=keep, args=("offset", slicer_offset))]
+    threads = [threading.Thread(target=keep, args=("strobe", lambda point: strobe_timing(point, strobe_codes)))]
+    if offsets:
+        threads.append(threading.Thread(target=keep, args=("offset", slicer_offset)))
     for thread in threads:
         thread.start()
     for thread in threads:
@@ -415,12 +441,24 @@ def characterise(corner):
         name, error = failures[0]
         raise spice.BenchFailure(f"{name}: {error}")
     even, odd = results["strobe"]
-    offset, offset_seed = results["offset"]
+    if offsets:
+        pair, offset_seed, shifts = results["offset"]
+        offset_source = f"slicer bench search, seed {offset_seed} on the even slicer and its negative on the odd"
+    else:
+        pair, offset_seed, shifts = (0.0, 0.0), 0, (0.0, 0.0)
+        offset_source = "not searched at this point: zero"
     cpu["strobe table and slicer offset"] = child_cpu() - cpu_before - sum(cpu.values())
 
     # step responses and crosstalk in one transient
     bits, edges, t_stop = step_pattern()
-    done = spice.run([spice.Job("data", data_deck(corner, bits, swing_pins, t_stop), ("data.dat",))], folder)
+    try:
+        done = spice.run([spice.Job("data", data_deck(corner, bits, swing_pins, t_stop), ("data.dat",))], folder)
+    except spice.BenchFailure as error:
+        if "Timestep too small" not in str(error):
+            raise
+        log(f"the step responses stopped on their step ({error}); they run again at 1 ps with gear")
+        deck = data_deck(corner, bits, swing_pins, t_stop, REFERENCE)
+        done = spice.run([spice.Job("data", deck, ("data.dat",))], folder)
     t, columns = waveform.read_wrdata(done["data"][1] / "data.dat")
     if t[-1] < 0.999 * t_stop:
         raise spice.BenchFailure(f"the step response run stopped at {t[-1]:g} s of {t_stop:g} s")
@@ -459,8 +497,9 @@ def characterise(corner):
         "crosstalk": {"start": 0.0, "step": GRID, "shifts": [40, 80],
                       "rise": [[round(float(value), 8) for value in row] for row in crosstalk_rows]},
         "vref_taps": [round(float(value), 7) for value in taps],
-        "slicer": {"noise_sigma": noise, "noise_source": noise_source, "worst_offset": offset,
-                   "offset_seed": offset_seed},
+        "slicer": {"noise_sigma": noise, "noise_source": noise_source, "worst_offset": pair[0],
+                   "offsets": list(pair), "offset_seed": offset_seed, "shifts": list(shifts),
+                   "offset_source": offset_source},
         "strobe": {"t0": float(STROBE_RISE_BIT * UI + even[0]),
                    "tdly": [round(float(value - even[0]), 15) for value in even],
                    "odd_skew": [round(float(o - e), 15) for e, o in zip(even, odd)],
@@ -469,7 +508,7 @@ def characterise(corner):
         "calibration": {"zq": [round(float(value), 7) for value in zq],
                         "tap": float(cal_tap if cal_tap is not None else levels["v(t_cal)"]),
                         "rcal": rcal, "offset": cal_offset, "source": zq_source,
-                        "code": code},
+                        "code": calibrated, "responses_code": code},
         "checks": {"repeat_mv": repeats * 1e3, "settle_adjust_mv": adjust * 1e3},
     }
     return parameters, cpu
