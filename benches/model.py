@@ -30,8 +30,9 @@ EDGE       = 15e-12           # 20-80% edge of bench sources
 SOURCE_OHM = 100
 
 # The step responses run trap at a 2 ps ceiling: on the tt step pattern it
-# moved dq_rx by at most 1.45 mV at fixed times against gear at 1 ps, in 71
-# CPU s instead of 100. A run that stops on its step goes again at 1 ps gear.
+# moved dq_rx by at most 1.45 mV at fixed times against gear at 1 ps, and
+# took 71 CPU s against 120 in runs of that deck side by side with one other
+# bench. A run that stops on its step goes again at 1 ps gear.
 SOLVER     = {"step": 2e-12, "options": "method=trap klu"}
 REFERENCE  = {"step": 1e-12, "options": "method=gear klu"}
 GRID       = 1e-12            # response sample spacing
