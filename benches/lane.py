@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# lane.py             Transistor lane at one corner: bits, eye, energy
+# lane.py             Transistor lane deck and its measurements
 # -----------------------------------------------------------------------------
-import argparse
 import math
 import os
 import re
-import resource
 import signal
 import sys
 import threading
@@ -33,8 +31,6 @@ SOURCE_OHM = 100
 
 CHECK_BITS  = 127             # one PRBS7 period
 SKIP_BITS   = 16              # start-up bits left out of the eye
-EYE_BITS    = 48              # bits of the eye search before the codes are known
-EYE_TAIL    = 11 * UI         # latency of bit 0 to its eye centre at dq_rx, 9 UI, and a margin
 MAX_SLIP    = 16
 PRE_DATA_BITS = 24            # received bits that may precede bit 0 in the first words read
 
@@ -48,7 +44,7 @@ STEADY      = 3e-12           # clock period error of a steady clock
 
 # When each serialiser input takes word m, in 1.6 GHz periods after the
 # word's first clock edge T0 + m * WORD (inside the input's allowed window).
-DATA_START = {"standin": [-0.25] * 4 + [0.25] * 4, "cells": [0.05] * 8}
+DATA_START = 0.05
 
 # -----------------------------------------------------------------------------
 # solver
@@ -60,11 +56,8 @@ DATA_START = {"standin": [-0.25] * 4 + [0.25] * 4, "cells": [0.05] * 8}
 # at the predriver (timestep too small), and trap at 2 ps gave the same bits
 # over 140 and an eye 0.04 mV lower. KLU gives the same waveforms (within
 # 2 nV over the lane's first 2 ns) 10% faster, but breaks .noise, so it
-# stays in this bench's own decks. The strobe search runs at 1 ps because at
-# ff it stopped at 2 ps with gear and with trap (timestep too small).
+# stays in this bench's own decks.
 REFERENCE = {"step": 1e-12, "options": "method=gear klu"}
-SEARCH    = {"step": 2e-12, "options": "method=gear klu"}
-STROBE    = {"step": 1e-12, "options": "method=gear klu"}
 FAST      = {"tt": {"step": 2.5e-12, "options": "method=trap klu"},
              "ss": {"step": 2.5e-12, "options": "method=trap klu"},
              "ff": {"step": 2e-12,   "options": "method=trap klu"}}
@@ -86,18 +79,6 @@ TERMINATION_OHM  = 40.0
 LANES_PER_STROBE = 8
 
 LOAD_AT    = T0               # the lane toggles the delay line's load pin once
-VREF_START = 46               # vref code of the reference levels before the eye is known
-
-# -----------------------------------------------------------------------------
-# strobe search
-# -----------------------------------------------------------------------------
-# One run steps the delay code through ld, in the strobe bench's own stimulus
-# timing, and measures the source-to-clock delay at each code.
-SEARCH_CODES  = (16, 64, 112)
-SEARCH_FIRST  = 2             # strobe cycle of the first load
-SEARCH_CYCLES = 4             # strobe cycles per code: receiver to clock pin is up to 2.3 periods
-SEARCH_GUARD  = 10e-12        # an edge this close to a load change is not used
-SEARCH_INPUT  = 0.03          # slicer input above its reference in the search, V
 
 PROGRESS_STEPS = 10
 
@@ -110,22 +91,6 @@ def log(text):
     print(f"lane: {text}", flush=True)
 
 
-def parse(argv=None):
-    parser = argparse.ArgumentParser(description="lane bench")
-    parser.add_argument("--standin", default="",
-                        help="comma-separated blocks replaced by behavioural bring-up stand-ins "
-                             "(ser8, drv, vref_dac, slicer, strobe_rx, clk_dist, des); never signed off")
-    parser.add_argument("--reference", action="store_true",
-                        help="rerun the lane of this folder's last run at the reference 1 ps step "
-                             "and compare the two")
-    parser.add_argument("--rerun", action="store_true",
-                        help="rerun the lane of this folder's last run at the bench's own step, and compare "
-                             "it with the reference run if the folder holds one")
-    parser.add_argument("--swing", type=int, help="use this swing code rather than the driver's code table")
-    parser.add_argument("--jobs", type=int, default=1, help="searches run side by side (1 or 2)")
-    return parser.parse_args(argv)
-
-
 # -----------------------------------------------------------------------------
 # files
 # -----------------------------------------------------------------------------
@@ -135,22 +100,14 @@ def subcircuits(text):
             re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text)}
 
 
-def circuit_text(netlist, standin):
-    """Leaves from the netlist, parents from cells/, and the named stand-ins in their place."""
+def circuit_text(netlist):
+    """Leaves from the netlist and their parents from cells/."""
     leaves = subcircuits(Path(netlist).read_text())
-    parts = [text for name, text in leaves.items() if name not in standin]
+    parts = list(leaves.values())
     for path in sorted((ROOT / "cells").glob("*.sp")):
         for name, text in subcircuits(path.read_text()).items():
-            if name not in leaves and name not in standin:
+            if name not in leaves:
                 parts.append(text)
-    if standin:
-        stand = (ROOT / "benches" / "standin.sp").read_text()
-        parts += re.findall(r"(?m)^\.model .*$", stand)
-        found = subcircuits(stand)
-        unknown = standin - set(found)
-        if unknown:
-            raise LaneFailure(f"no stand-in for {', '.join(sorted(unknown))}")
-        parts += [found[name] for name in sorted(standin)]
     return "\n\n".join(parts) + "\n"
 
 
@@ -201,7 +158,7 @@ def swing_pins(swing):
 
 
 class Deck:
-    def __init__(self, corner, standin, title, settings):
+    def __init__(self, corner, title, settings):
         self.settings = settings
         self.lines = [f"* {title} at {corner.name}", f".include {corner.header}",
                       f".include {corner.folder / 'circuit.sp'}",
@@ -236,14 +193,13 @@ def bench_clocks(t_stop):
             for name, freq in (("ck1g6", 1.6e9), ("ck3g2", 3.2e9), ("ck6g4", 6.4e9))]
 
 
-def device_lines(bits, swing, t_stop, standin, t_launch):
+def device_lines(bits, swing, t_stop, t_launch):
     """Bench clocks and words, the device's serialiser and driver, the bus and aggressors."""
     lines = bench_clocks(t_stop)
 
     # d_k carries bit 8m + k of word m
-    start = DATA_START["standin" if "ser8" in standin else "cells"]
     for k in range(8):
-        t0 = T0 + start[k] * WORD
+        t0 = T0 + DATA_START * WORD
         lines.append(source(f"d{k}", f"d{k}", stimulus.pwl_bits(bits[k::8], WORD, t0, 0, "vdd", EDGE)))
 
     lines += ["", "xser d0 d1 d2 d3 d4 d5 d6 d7 ck1g6 ck3g2 ck6g4 ser_q ser_qb vdd 0 ser8",
@@ -280,15 +236,20 @@ def strobe_path(delay_pins, byte_load=True):
     return lines + [""]
 
 
-def receiver_lines(vref_e, vref_o):
+def receiver_lines(vref_e, vref_o, shifts=(0.0, 0.0)):
     vref_pins = " ".join(tie(vref_e, 6) + tie(vref_o, 6))
-    return [f"xvref {vref_pins} vref_e vref_o vddq vdd 0 vref_dac"] + slicer_lines("dq_rx", "vref_e", "vref_o")
+    return [f"xvref {vref_pins} vref_e vref_o vddq vdd 0 vref_dac"] + \
+        slicer_lines("dq_rx", "vref_e", "vref_o", shifts)
 
 
-def slicer_lines(data, ref_e, ref_o):
-    """Both slicers and the deserialiser, its outputs into the controller's flip-flops."""
-    lines = [f"xse {data} {ref_e} clk_e se seb vdd 0 slicer",
-             f"xso {data} {ref_o} clk_o so sob vdd 0 slicer",
+def slicer_lines(data, ref_e, ref_o, shifts=(0.0, 0.0)):
+    """Both slicers and the deserialiser, its outputs into the controller's flip-flops.
+
+    shifts are the threshold shifts (dvtp, dvtn) of the even slicer's input
+    devices; the odd slicer carries them with opposite signs."""
+    dvtp, dvtn = (float(value) for value in shifts)
+    lines = [f"xse {data} {ref_e} clk_e se seb vdd 0 slicer dvtp={dvtp:.6e} dvtn={dvtn:.6e}",
+             f"xso {data} {ref_o} clk_o so sob vdd 0 slicer dvtp={-dvtp:.6e} dvtn={-dvtn:.6e}",
              "xdes se so clk_e clk_o q0 q1 q2 q3 q4 q5 q6 q7 rck vdd 0 des"]
     return lines + [f"Cq{k} q{k} 0 {RTL_INPUT_FF * 1e-15:g}" for k in range(8)] + \
         [f"Crck rck 0 {2 * RTL_INPUT_FF * 1e-15:g}", ""]
@@ -300,10 +261,10 @@ def initial_lines(levels, nodes):
     return [f".ic v({node})={levels[node]:.6f}" for node in nodes]
 
 
-def reference_job(corner, vref_e, vref_o, standin):
+def reference_job(corner, vref_e, vref_o):
     """Operating point of the reference networks alone, to start the lane settled."""
     vref_pins = " ".join(tie(vref_e, 6) + tie(vref_o, 6))
-    deck = Deck(corner, standin, "ALDEP reference levels", REFERENCE)
+    deck = Deck(corner, "ALDEP reference levels", REFERENCE)
     deck.add(["xref vddq 0 t_cal t_dn t_up dev_ref",
               f"xvref {vref_pins} vref_e vref_o vddq vdd 0 vref_dac",
               ".op", ".control", "run", "set wr_singlescale", "set wr_vecnames",
@@ -311,13 +272,16 @@ def reference_job(corner, vref_e, vref_o, standin):
     return spice.Job("references", "\n".join(deck.lines), ("references.dat",))
 
 
-def lane_job(corner, bits, swing, vref, delay, t_stop, standin, t_launch, levels, settings, name="lane"):
-    deck = Deck(corner, standin, "ALDEP lane", settings)
-    deck.add(device_lines(bits, swing, t_stop, standin, t_launch))
+def lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts=(0.0, 0.0), name="lane"):
+    """The whole lane: vrefs holds the even and odd slicers' codes, shifts the
+    even slicer's input threshold shifts (the odd one takes their negatives)."""
+    t_launch = T0
+    deck = Deck(corner, "ALDEP lane", settings)
+    deck.add(device_lines(bits, swing, t_stop, t_launch))
     deck.add(strobe_pair(np.arange(bits.size + 8) % 2, t_launch))
     deck.add(strobe_path(" ".join(tie(delay, 7))))
     deck.add([source("ld", "ld", f"0 0 {LOAD_AT:g} 0 {LOAD_AT + EDGE / 0.6:g} {{vdd}}")])
-    deck.add(receiver_lines(vref, vref))
+    deck.add(receiver_lines(*vrefs, shifts))
     if levels:
         deck.add(initial_lines(levels, ["xdrv.t_cal", "xdrv.t_dn", "xdrv.t_up", "vref_e", "vref_o"]))
     vectors = ["v(dq_tx)", "v(dq_rx)", "v(clk_e)", "v(clk_o)", "v(rck)", "v(vref_e)", "v(vref_o)",
@@ -327,119 +291,6 @@ def lane_job(corner, bits, swing, vref, delay, t_stop, standin, t_launch, levels
                 for kind, prefix, suffix in (("v", "", "_src"), ("i", "v", ""))]
     text = deck.transient(t_stop, vectors, f"{name}.dat", progress=True)
     return spice.Job(name, text, (f"{name}.dat",))
-
-
-def eye_job(corner, bits, swing, standin, t_launch, levels, settings):
-    """Device, bus and the two slicers' inputs, for the eye at dq_rx before the codes are known."""
-    t_stop = T0 + EYE_BITS * UI + EYE_TAIL
-    deck = Deck(corner, standin, "ALDEP lane eye search", settings)
-    deck.add(device_lines(bits[:EYE_BITS + 16], swing, t_stop, standin, t_launch))
-    deck.add(["Vref_probe vref_probe 0 {0.82*vddq}",
-              "xse dq_rx vref_probe 0 se seb vdd 0 slicer",
-              "xso dq_rx vref_probe 0 so sob vdd 0 slicer"])
-    if levels:
-        deck.add(initial_lines(levels, ["xdrv.t_cal", "xdrv.t_dn", "xdrv.t_up"]))
-    return spice.Job("eye", deck.transient(t_stop, ["v(dq_rx)"], "eye.dat"), ("eye.dat",))
-
-
-# -----------------------------------------------------------------------------
-# strobe search
-# -----------------------------------------------------------------------------
-def search_loads():
-    """(strobe cycle, code) of every load of the strobe search."""
-    return [(SEARCH_FIRST + k * SEARCH_CYCLES, code) for k, code in enumerate(SEARCH_CODES)]
-
-
-def strobe_job(corner, standin, settings):
-    """Strobe path with the lane's clock loads, its code stepped through ld."""
-    loads = search_loads()
-    cycles = loads[-1][0] + SEARCH_CYCLES + 1
-    bits = [0] * strobe_bench.REST_BITS + [1, 0] * cycles
-    t_stop = strobe_bench.source_rise(cycles - 1) + 4 * UI
-    deck = Deck(corner, standin, "ALDEP lane strobe search", settings)
-    deck.add(strobe_pair(bits, strobe_bench.T_LAUNCH))
-    for bit in range(7):
-        deck.add([source(f"c{bit}", f"c{bit}", strobe_bench.code_pwl(loads, bit))])
-    deck.add([source("ld", "ld", strobe_bench.ld_pwl(loads))])
-    deck.add(strobe_path(" ".join(f"c{bit}" for bit in range(7))))
-    # the clock pins of both slicers and of the deserialiser's first divider
-    deck.add(["Vprobe probe 0 {0.82*vddq}", f"Vin probe_in 0 {{0.82*vddq+{SEARCH_INPUT:g}}}",
-              "xse probe_in probe clk_e se seb vdd 0 slicer",
-              "xso probe_in probe clk_o so sob vdd 0 slicer",
-              "xdiv clk_e clk_o ck3_s ck3_sb ck3_m ck3_mb ck3_out vdd 0 div2", ""])
-    controls = [f"v(xdly.row{i}b)" for i in range(strobe_bench.ROWS)] + \
-               [f"v(xdly.col{j}b)" for j in range(strobe_bench.COLUMNS)]
-    vectors = ["v(sclk)", "v(sclkb)", "v(clk_e)", "v(clk_o)"] + controls
-    return spice.Job("strobe", deck.transient(t_stop, vectors, "strobe.dat"), ("strobe.dat",))
-
-
-def source_edges(first_rise, count, phase):
-    """Centres of the strobe's rising source edges that clk_e (phase e) or clk_o (phase o) follow."""
-    return first_rise + (np.arange(count) * 2 + (1 if phase == "o" else 0)) * UI
-
-
-def search_delays(t, columns, vdd, loads, first_rise, guard=SEARCH_GUARD):
-    """Delay from the strobe's source edge to each clock's crossing, for every code of the search.
-
-    The n-th rising crossing of a clock belongs to the n-th source edge of its
-    phase. A code is measured on the last edge whose path through the line
-    lies after its own load and before the next one.
-    """
-    controls = [columns[name] for name in columns if name.startswith("v(xdly.")]
-    if not controls:
-        raise LaneFailure("the strobe search recorded no load controls")
-    # changes before the first load are the latches powering up
-    windows = [window for window in strobe_bench.update_windows(t, controls, vdd, UI)
-               if window[0] > strobe_bench.ld_toggle(loads, 0)]
-    if len(windows) == len(loads) - 1:
-        windows = [(first_rise, first_rise)] + windows    # power-up left the first code in place
-    if len(windows) != len(loads):
-        raise LaneFailure(f"{len(windows)} load changes for {len(loads)} loads in the strobe search")
-    table = {}
-    for phase, line, clock in (("e", "v(sclk)", "v(clk_e)"), ("o", "v(sclkb)", "v(clk_o)")):
-        starts = waveform.crossings(t, columns[line], vdd / 2, "rise")
-        ends = waveform.crossings(t, columns[clock], vdd / 2, "rise")
-        starts = starts[starts > first_rise - UI]
-        ends = ends[ends > starts[0]] if starts.size else ends
-        count = min(starts.size, ends.size)
-        if count < len(loads):
-            raise LaneFailure(f"the strobe search gave {count} {phase} clock edges")
-        sources = source_edges(first_rise, count, phase)
-        delays = []
-        for k in range(len(loads)):
-            after = windows[k][1]
-            before = windows[k + 1][0] if k + 1 < len(windows) else np.inf
-            clean = np.flatnonzero((starts[:count] > after + guard) & (ends[:count] < before - guard))
-            if clean.size == 0:
-                raise LaneFailure(f"code {loads[k][1]} has no {phase} edge clear of its load changes")
-            n = clean[-1]
-            delays.append(ends[n] - sources[n])
-        table[phase] = np.array(delays)
-    return table
-
-
-def choose_delay(search_codes, delays, target):
-    """Code whose source-to-clock delay is target plus a whole number of UI, nearest the middle of the table.
-
-    delays must rise with the code; the code is interpolated between the
-    searched codes and rounded.
-    """
-    search_codes = np.asarray(search_codes, dtype=float)
-    delays = np.asarray(delays, dtype=float)
-    if delays.size != search_codes.size or delays.size < 2 or not np.all(np.isfinite(delays)):
-        raise LaneFailure("the strobe search table is incomplete")
-    if np.any(np.diff(delays) <= 0):
-        raise LaneFailure(f"the strobe delay does not rise with its code: {np.round(delays * 1e12, 1)} ps")
-    if delays[-1] - delays[0] < UI:
-        raise LaneFailure(f"the searched codes span {(delays[-1] - delays[0]) * 1e12:.1f} ps, less than a UI")
-    middle = (delays[0] + delays[-1]) / 2
-    candidate = target + UI * np.round((middle - target) / UI)
-    if candidate < delays[0]:
-        candidate += UI
-    if candidate > delays[-1]:
-        candidate -= UI
-    code = int(round(float(np.interp(candidate, delays, search_codes))))
-    return int(np.clip(code, 0, 127)), float(candidate)
 
 
 # -----------------------------------------------------------------------------
@@ -551,42 +402,6 @@ def energy_parts(t, columns, vdd, vddq, t0, t1):
     }
 
 
-def insertion_change(crossings, first_source, delay, t_from):
-    """Mean change of a clock's source-to-crossing delay against the strobe search's delay, over
-    the crossings after t_from; the lane's source edges fall every strobe period from first_source."""
-    crossings = np.asarray(crossings, dtype=float)
-    crossings = crossings[crossings > t_from]
-    if crossings.size == 0:
-        raise LaneFailure("no clock crossings to compare with the strobe search")
-    period = 2 * UI
-    lag = (crossings - first_source - delay) % period
-    return float(np.mean(np.where(lag > period / 2, lag - period, lag)))
-
-
-def offset_sources(t, columns, vdd, table, delay, aimed, search_centre, middle):
-    """Log the parts of the sampling offset: the code's rounding, the lane's insertion delay
-    against the strobe search's, and the final eye's centre against the search eye's."""
-    codes_searched = np.array(SEARCH_CODES, dtype=float)
-    rounding = float(np.interp(delay, codes_searched, (table["e"] + table["o"]) / 2)) - aimed
-    change = {}
-    for phase, clock, first in (("e", "v(clk_e)", T0 + UI), ("o", "v(clk_o)", T0 + 2 * UI)):
-        crossings = waveform.crossings(t, columns[clock], vdd / 2, "rise")
-        expected = float(np.interp(delay, codes_searched, table[phase]))
-        change[phase] = insertion_change(crossings, first, expected, T0 + SKIP_BITS * UI)
-    moved = middle - search_centre
-    moved -= UI * round(moved / UI)
-    log(f"sampling offset parts: code rounding {rounding * 1e12:+.1f} ps; lane against strobe search "
-        f"{change['e'] * 1e12:+.1f} ps (e), {change['o'] * 1e12:+.1f} ps (o); final eye centre against "
-        f"the search eye's {moved * 1e12:+.1f} ps (a later centre lowers the offset)")
-
-
-def swing_code(corner):
-    """The code the swing calibration would apply, from the driver bench's search."""
-    import driver as driver_bench
-    paths = {"header": corner.header, "netlist": corner.netlist}
-    return int(driver_bench.calibrated_code(paths, corner.folder, "swing_table")[0])
-
-
 # -----------------------------------------------------------------------------
 # runs
 # -----------------------------------------------------------------------------
@@ -639,108 +454,31 @@ def stop_children(command):
                 pass
 
 
-def cpu_seconds():
-    """User CPU of every finished child of this bench so far: ngspice runs and the driver's loop."""
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
-def main(argv=None):
-    options = parse(argv)
-    standin = {name.strip().lower() for name in options.standin.split(",") if name.strip()}
-    if "strobe_dly" in standin:
-        raise LaneFailure("the strobe search steps the code through ld, which the delay stand-in has no pins for")
-    corner = spice.corner_from_environment()
-    settings = REFERENCE if options.reference else FAST.get(corner.name, FAST["ff"])
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    (corner.folder / "circuit.sp").write_text(circuit_text(corner.netlist, standin))
-    t_launch = T0 + (15e-12 if "ser8" in standin else 0.0)
-    log(f"corner {corner.name}, largest step {settings['step'] * 1e12:g} ps, options {settings['options']}")
-
-    # codes
-    levels = {}
-    record = corner.folder / "lane_codes.txt"
-    if options.reference or options.rerun:
-        try:
-            swing, vref, delay, centre = (float(word) for word in record.read_text().split())
-        except (OSError, ValueError) as error:
-            raise LaneFailure(f"the reference run needs the codes of a lane run in this folder ({error})") from error
-        swing, vref, delay = int(swing), int(vref), int(delay)
-        log(f"codes of the lane run in this folder: swing {swing}, vref {vref}, delay {delay}")
-        table = None
-    else:
-        log("vref and delay codes come from this bench's own searches, not from the logic")
-        log("step 1: swing code from the driver's code table")
-        swing = 64 if "drv" in standin else options.swing if options.swing is not None else swing_code(corner)
-        log(f"swing code {swing}")
-        if "drv" not in standin and "vref_dac" not in standin:
-            log("step 2: reference levels")
-            done = spice.run([reference_job(corner, VREF_START, VREF_START, standin)], corner.folder)
-            levels = read_references(done["references"][1] / "references.dat")
-        log(f"step 3: eye search ({EYE_BITS} bits) and strobe search (codes {', '.join(map(str, SEARCH_CODES))} "
-            f"through ld)")
-        search_bits = prbs.prbs7(EYE_BITS + 16)
-        done = spice.run([eye_job(corner, search_bits, swing, standin, t_launch, levels, SEARCH),
-                          strobe_job(corner, standin, STROBE)], corner.folder, parallel=options.jobs)
-        log(f"searches done, {cpu_seconds() / 60:.1f} CPU minutes so far")
-        t, columns = waveform.read_wrdata(done["eye"][1] / "eye.dat")
-        found = eye.measure_eye(t, columns["v(dq_rx)"], search_bits[:EYE_BITS], UI, T0, skip=SKIP_BITS,
-                                max_latency_ui=40)
-        if found.height <= 0:
-            raise LaneFailure(f"the eye at dq_rx is closed ({found.height * 1e3:.1f} mV) before the receiver")
-        centre = eye_middle(t, columns["v(dq_rx)"], search_bits[:EYE_BITS], UI, T0, found, SKIP_BITS)
-        vref, clipped = codes.vref_code(found.centre, corner.vddq)
-        log(f"eye search: {found.height * 1e3:.1f} mV at {found.centre * 1e3:.1f} mV, vref code {vref}"
-            f"{' (clipped)' if clipped else ''}; bit 0 centre {(centre - T0) * 1e12:.1f} ps after T0, "
-            f"best phase {(T0 + found.latency_ui * UI + found.phase - centre) * 1e12:+.1f} ps from it")
-
-        t, columns = waveform.read_wrdata(done["strobe"][1] / "strobe.dat")
-        loads = search_loads()
-        table = search_delays(t, columns, corner.vdd, loads, strobe_bench.source_rise(0))
-        mean = (table["e"] + table["o"]) / 2
-        delay, aimed = choose_delay(SEARCH_CODES, mean, (centre - T0) % UI)
-        log("strobe search, source to clock (ps): " + ", ".join(
-            f"{code}: {e * 1e12:.1f}/{o * 1e12:.1f}" for code, e, o in zip(SEARCH_CODES, table["e"], table["o"])))
-        log(f"delay code {delay} for {aimed * 1e12:.1f} ps")
-
-    # the whole lane, its references started at the chosen codes' levels
-    if "drv" not in standin and "vref_dac" not in standin:
-        done = spice.run([reference_job(corner, vref, vref, standin)], corner.folder)
-        levels = read_references(done["references"][1] / "references.dat")
-    t_stop = centre + (SETTLE_BITS + CHECK_BITS + 8) * UI + DES_LATENCY
-    bits = prbs.prbs7(int(math.ceil((t_stop - T0) / UI)) + 8)
-    if not (options.reference or options.rerun):
-        record.write_text(f"{swing} {vref} {delay} {float(centre)!r}\n")
-    name = "lane_reference" if options.reference else "lane"
-    log(f"step 4: the lane, {bits.size} bits to {t_stop * 1e9:.2f} ns")
-    job = lane_job(corner, bits, swing, vref, delay, t_stop, standin, t_launch, levels, settings, name)
+def simulate(corner, bits, swing, vrefs, delay, t_stop, levels, shifts):
+    """The lane at the corner's own step; a run that stops on its step goes
+    again at the reference step. Returns the time and the written columns."""
+    settings = FAST.get(corner.name, FAST["ff"])
+    log(f"the lane, {bits.size} bits to {t_stop * 1e9:.2f} ns, largest step {settings['step'] * 1e12:g} ps, "
+        f"options {settings['options']}")
+    job = lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts)
     try:
         done = run_with_progress(job, corner.folder, t_stop)
     except spice.BenchFailure as error:
-        if settings is REFERENCE or "Timestep too small" not in str(error):
+        if "Timestep too small" not in str(error):
             raise
         log(f"the lane stopped at its own step ({error}); it runs again at the reference 1 ps step")
-        job = lane_job(corner, bits, swing, vref, delay, t_stop, standin, t_launch, levels, REFERENCE, name)
+        job = lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, REFERENCE, shifts)
         done = run_with_progress(job, corner.folder, t_stop)
-    log(f"lane simulated, {cpu_seconds() / 60:.1f} CPU minutes so far")
-    t, columns = waveform.read_wrdata(done[name][1] / f"{name}.dat")
+    t, columns = waveform.read_wrdata(done["lane"][1] / "lane.dat")
     if t[-1] < t_stop * 0.999:
         raise LaneFailure(f"the lane stopped at {t[-1] * 1e9:.3f} ns of {t_stop * 1e9:.3f} ns")
-
-    log("step 5: eye, bits, sampling and energy")
-    found = results(t, columns, bits, corner)
-    if table is not None:
-        offset_sources(t, columns, corner.vdd, table, delay, aimed, centre, found["middle"])
-    other = corner.folder / ("lane/lane.dat" if options.reference else "lane_reference/lane_reference.dat")
-    if (options.reference or options.rerun) and other.is_file():
-        fast, reference = (None, found) if options.reference else (found, None)
-        compare_step(corner, bits, fast, reference, t_stop)
-    report(found, swing, vref, delay)
-    log(f"{cpu_seconds() / 60:.1f} CPU minutes of simulation in all")
-    return 0
+    return t, columns
 
 
-def results(t, columns, bits, corner):
-    """Eye, bits, sampling and energy of a finished lane run."""
+def results(t, columns, bits, corner, offsets=(0.0, 0.0)):
+    """Eye, bits, sampling and energy of a finished lane run. offsets are the
+    even and odd slicers' input offsets, added to their vref nodes to give
+    each slicer's threshold."""
     final = eye.measure_eye(t, columns["v(dq_rx)"], bits, UI, T0, skip=SKIP_BITS, max_latency_ui=40)
     middle = eye_middle(t, columns["v(dq_rx)"], bits, UI, T0, final, SKIP_BITS)
 
@@ -757,8 +495,9 @@ def results(t, columns, bits, corner):
     checked = range(first + max(match.slip, 0), first + max(match.slip, 0) + match.checked)
 
     sampling = {}
-    for phase in ("e", "o"):
-        sampling[phase] = slicer_sampling(t, columns["v(dq_rx)"], columns[f"v(vref_{phase})"], crossings[phase],
+    for phase, offset in zip(("e", "o"), offsets):
+        threshold = columns[f"v(vref_{phase})"] + float(offset)
+        sampling[phase] = slicer_sampling(t, columns["v(dq_rx)"], threshold, crossings[phase],
                                           bits, middle, UI, checked)
 
     # energy over whole bits after start-up
@@ -769,72 +508,3 @@ def results(t, columns, bits, corner):
             "serial": serial, "match": match, "sampling": sampling, "parts": parts, "words": len(edges),
             "first_word": edges[0], "steady": steady, "first": first, "checked": checked,
             "decided": serial[max(0, -match.slip):max(0, -match.slip) + match.checked]}
-
-
-def compare_step(corner, bits, fast, reference, t_stop):
-    """Log the lane at the bench's own step against the reference run with the same codes; the
-    run not given is read from this folder."""
-    waves = {}
-    for name in ("lane", "lane_reference"):
-        waves[name] = waveform.read_wrdata(corner.folder / name / f"{name}.dat")
-        if waves[name][0][-1] < 0.999 * t_stop:
-            log(f"no step check: the run in {name}/ stopped at {waves[name][0][-1] * 1e9:.3f} ns")
-            return
-    fast = fast or results(*waves["lane"], bits, corner)
-    reference = reference or results(*waves["lane_reference"], bits, corner)
-    common = range(max(fast["checked"].start, reference["checked"].start),
-                   min(fast["checked"].stop, reference["checked"].stop))
-    same = len(common) >= CHECK_BITS and all(
-        np.array_equal(run["decided"][common.start - run["checked"].start:common.stop - run["checked"].start],
-                       bits[common.start:common.stop]) for run in (fast, reference))
-    (t, columns), (tr, reference_columns) = waves["lane"], waves["lane_reference"]
-    window = (tr > T0 + SKIP_BITS * UI) & (tr < min(t[-1], tr[-1]))
-    moved = np.max(np.abs(np.interp(tr[window], t, columns["v(dq_rx)"]) - reference_columns["v(dq_rx)"][window]))
-    log(f"step check against the reference: bits {'the same' if same else 'DIFFERENT'} over the "
-        f"{len(common)} bits both checked (the dividers may start in either phase); eye height "
-        f"{(fast['eye'].height - reference['eye'].height) * 1e3:+.2f} mV, width "
-        f"{fast['eye'].width_ui - reference['eye'].width_ui:+.3f} UI, sample offsets "
-        f"{(fast['sampling']['e'][0] - reference['sampling']['e'][0]) * 1e12:+.2f}/"
-        f"{(fast['sampling']['o'][0] - reference['sampling']['o'][0]) * 1e12:+.2f} ps, "
-        f"largest dq_rx change at a fixed time {moved * 1e3:.1f} mV")
-
-
-def report(found, swing, vref, delay):
-    final, match = found["eye"], found["match"]
-    log(f"t0: the bench clocks' first rising edges and the strobe source's bit 0 are at T0 = {T0 * 1e12:.0f} ps, "
-        f"word m enters the serialiser at T0 + (m + {DATA_START['cells'][0]}) words; bit 0's eye centre at dq_rx "
-        f"is {(found['middle'] - T0) * 1e12:.1f} ps after T0, the best phase {(found['best'] - found['middle']) * 1e12:+.1f} "
-        f"ps from it")
-    log(f"clocks steady from {found['steady'] * 1e9:.3f} ns, so the check starts at bit {found['first']}; "
-        f"{found['words']} words read from {found['first_word'] * 1e9:.3f} ns, "
-        f"{max(-match.slip, 0)} received bits before the first checked bit left out")
-    print(f"swing_code = {swing}")
-    print(f"vref_code = {vref}")
-    print(f"delay_code = {delay}")
-    print(f"bit_errors = {match.errors}")
-    print(f"bits_checked = {match.checked}")
-    print(f"bit_slip = {match.slip}")
-    print(f"eye_height_mv = {final.height * 1e3:.2f}")
-    print(f"eye_width_ui = {final.width_ui:.3f}")
-    print(f"eye_centre_mv = {final.centre * 1e3:.2f}")
-    for phase, label in (("e", "even"), ("o", "odd")):
-        offset, margin, count = found["sampling"][phase]
-        log(f"{label} slicer: {count} crossings on the checked bits, sampling slot 0 at "
-            f"{(found['middle'] + offset - T0) * 1e12:.1f} ps after T0; a positive offset samples late")
-        print(f"sample_offset_ps = {offset * 1e12:.2f}")
-        print(f"sample_margin_mv = {margin * 1e3:.2f}")
-    # The strobe pair's terminations and the strobe path (receiver, delay line
-    # and clock drivers) serve the byte's eight lanes, so a lane carries an eighth.
-    log("energy per bit: VDD, VDDQ, the victim's termination, an eighth of the strobe path's supply and of "
-        "the strobe pair's terminations, and the bench clock sources' drive")
-    for key, value in found["parts"].items():
-        print(f"energy_{key}_pj = {value:.4f}")
-    print(f"energy_pj_per_bit = {sum(found['parts'].values()):.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (LaneFailure, spice.BenchFailure, ValueError) as error:
-        print(f"lane: FAILED: {error}", flush=True)
-        sys.exit(1)

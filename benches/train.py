@@ -28,6 +28,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True, type=Path, help="codes file to write (JSON)")
     parser.add_argument("--work", required=True, type=Path, help="folder for the build and the run")
     parser.add_argument("--lanes", type=int, default=1, help="lanes whose codes are written (1 to 8)")
+    parser.add_argument("--offsets", type=float, nargs=2, default=(0.0, 0.0), metavar=("EVEN", "ODD"),
+                        help="input offsets (V) of every lane's even and odd slicer")
     args = parser.parse_args(argv)
 
     if not args.params.is_file():
@@ -38,7 +40,8 @@ def main(argv=None):
     out = args.out.resolve()
     out.unlink(missing_ok=True)
     env = runner.environment(args.work.resolve() / "unused.txt", args.params.resolve(),
-                             TRAIN_OUT=out, TRAIN_LANES=args.lanes)
+                             TRAIN_OUT=out, TRAIN_LANES=args.lanes,
+                             TRAIN_OFFSETS=" ".join(f"{value!r}" for value in args.offsets))
     xml = runner.simulate(args.work, ["train_byte"], env, module="train_case")
     if not runner.xunit_verdicts(xml).get("train_byte") or not out.is_file():
         raise runner.RunFailure(f"the training run failed; see {args.work / 'train_case.log'}")

@@ -154,41 +154,6 @@ def test_no_crossing_on_the_checked_bits_fails():
 
 
 # -----------------------------------------------------------------------------
-# delay code
-# -----------------------------------------------------------------------------
-CODES = (16, 32, 48, 64, 80, 96, 112)
-
-
-def test_delay_code_lands_on_the_target_nearest_the_middle():
-    delays = 100 * PS + (np.array(CODES) - 16) * 1.0 * PS     # 100 to 196 ps, middle 148 ps
-    code, aimed = lane.choose_delay(CODES, delays, 10 * PS)
-    assert aimed == pytest.approx(10 * PS + 2 * UI)            # 166.25 ps
-    assert code == 82
-
-
-def test_delay_code_follows_an_uneven_table():
-    delays = 100 * PS + np.array([0, 10, 30, 40, 50, 60, 110]) * PS
-    code, aimed = lane.choose_delay(CODES, delays, 47 * PS)
-    assert aimed == pytest.approx(47 * PS + UI)
-    assert code == 44                                          # a straight line would give 38
-
-
-@pytest.mark.parametrize("delays", [
-    100 * PS + np.array([0, 10, 5, 40, 50, 60, 110]) * PS,     # not rising
-    100 * PS + np.arange(7) * 10 * PS,                         # less than a UI
-    100 * PS + np.arange(6) * 20 * PS,                         # a code missing
-])
-def test_a_bad_delay_table_fails(delays):
-    with pytest.raises(lane.LaneFailure):
-        lane.choose_delay(CODES, delays, 10 * PS)
-
-
-def test_source_edges_of_the_two_phases():
-    assert lane.source_edges(1e-9, 2, "e").tolist() == pytest.approx([1e-9, 1e-9 + 2 * UI])
-    assert lane.source_edges(1e-9, 2, "o").tolist() == pytest.approx([1e-9 + UI, 1e-9 + 3 * UI])
-
-
-# -----------------------------------------------------------------------------
 # reference levels
 # -----------------------------------------------------------------------------
 HEADER = " v(t_cal) v(t_dn) v(t_up) v(vref_e) v(vref_o)"
@@ -283,63 +248,8 @@ def test_a_clock_that_never_settles_fails(crossings):
 
 
 # -----------------------------------------------------------------------------
-# strobe search
+# runs
 # -----------------------------------------------------------------------------
-def pulses(t, rises, high_time=UI, edge=5 * PS):
-    v = np.zeros_like(t)
-    for rise in rises:
-        v = np.maximum(v, np.clip((t - rise) / edge + 0.5, 0, 1) * np.clip((rise + high_time - t) / edge + 0.5, 0, 1))
-    return VDD * v
-
-
-def search_run(delays_e, delays_o, extra_window=False):
-    """Strobe search waveforms: each code's delay applies to edges that enter the line after its load."""
-    loads = lane.search_loads()
-    first = lane.strobe_bench.source_rise(0)
-    t = np.arange(0, lane.strobe_bench.source_rise(loads[-1][0] + lane.SEARCH_CYCLES) + 4 * UI, 0.5 * PS)
-    windows = [lane.strobe_bench.ld_toggle(loads, k) + 365 * PS for k in range(len(loads))]
-    control = np.zeros_like(t)
-    for k, when in enumerate(windows):
-        control = np.where(t >= when, VDD * ((k + 1) % 2), control)
-    if extra_window:
-        control = np.where((t > windows[1] + 100 * PS) & (t < windows[1] + 110 * PS), VDD - control, control)
-    columns = {"v(xdly.row0b)": control}
-    count = 2 * loads[-1][0] + 8
-    for phase, line, clock, delays in (("e", "v(sclk)", "v(clk_e)", delays_e), ("o", "v(sclkb)", "v(clk_o)", delays_o)):
-        sources = lane.source_edges(first, count, phase)
-        starts = sources + 80 * PS
-        code = np.searchsorted(windows, starts)            # loads applied before each edge enters the line
-        ends = sources + np.array([delays[max(k - 1, 0)] for k in code])
-        keep = ends < t[-1] - 10 * PS
-        columns[line] = pulses(t, starts[keep])
-        columns[clock] = pulses(t, ends[keep])
-    return t, columns, loads, first
-
-
-def test_search_reads_each_code_on_an_edge_clear_of_its_loads():
-    delays_e = np.array([283.0, 331.0, 378.0]) * PS
-    delays_o = delays_e - 0.5 * PS
-    t, columns, loads, first = search_run(delays_e, delays_o)
-    table = lane.search_delays(t, columns, VDD, loads, first)
-    assert table["e"] == pytest.approx(delays_e, abs=0.2 * PS)
-    assert table["o"] == pytest.approx(delays_o, abs=0.2 * PS)
-
-
-def test_search_with_an_extra_load_change_fails():
-    delays = np.array([283.0, 331.0, 378.0]) * PS
-    t, columns, loads, first = search_run(delays, delays, extra_window=True)
-    with pytest.raises(lane.LaneFailure):
-        lane.search_delays(t, columns, VDD, loads, first)
-
-
-def test_search_with_a_lost_clock_edge_fails():
-    delays = np.array([283.0, 331.0, 378.0]) * PS
-    t, columns, loads, first = search_run(delays, delays)
-    columns["v(clk_e)"] = np.zeros_like(t)
-    with pytest.raises(lane.LaneFailure):
-        lane.search_delays(t, columns, VDD, loads, first)
-
-
 def test_stop_children_ends_only_the_named_child():
     import subprocess
     import time

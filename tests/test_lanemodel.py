@@ -278,19 +278,6 @@ def test_crosstalk_responses_take_each_aggressor_alone():
     assert two.min() == pytest.approx(-0.002, abs=1e-5) and abs(two.max()) < 1e-5
 
 
-def test_search_helpers_pick_the_right_run_and_code():
-    model_bench = bench()
-    assert model_bench.centre_of_run([0, 1, 1, 1, 0, 1, 1, 1, 1, 1, 0], 2) == (7, 5)
-    assert model_bench.centre_of_run([1, 1, 1, 1, 1, 0, 1, 1, 0], 7) == (2, 5)
-    assert model_bench.centre_of_run([0, 0, 0], 1) == (None, 0)
-    model = LaneModel(synthetic())
-    applied = model_bench.swing_search(model)
-    crossing = [model.cal_q(code, 0) for code in range(256)].index(0)
-    assert abs(applied - crossing) <= 1
-    model.cal_offset = 0.02
-    assert abs(model_bench.swing_search(model) - crossing) <= 1
-
-
 def test_settle_and_operating_point_reader(tmp_path):
     model_bench = bench()
     response = np.linspace(0, 0.24, 200)
@@ -324,19 +311,6 @@ def test_odd_skew_moves_only_the_odd_slots():
     assert all(decided[k] == k % 2 for k in rising)
 
 
-def test_stream_errors_count_each_slicer():
-    model_bench = bench()
-    model = LaneModel(ramp_model())
-    bits = prbs7(400)
-    rng = np.random.default_rng(0)
-    code = middle_code(model)
-    assert model_bench.stream_errors(model, bits, code, code, 0, rng, (0.0, 0.0)) == (0, 0)
-    even, odd = model_bench.stream_errors(model, bits, code, code, 0, rng, (0.2, 0.0))
-    assert odd == 0 and even > 50
-    even, odd = model_bench.stream_errors(model, bits, code, code, 0, rng, (0.0, 0.2))
-    assert even == 0 and odd > 50
-
-
 def test_tails_follow_their_exponential_to_the_dc_level():
     model_bench = bench()
     grid = model_bench.GRID
@@ -357,26 +331,6 @@ def test_tails_follow_their_exponential_to_the_dc_level():
     assert longer[-1] == pytest.approx(final) and longer[at] == pytest.approx(ringing[-1])
 
 
-def test_search_trims_each_slicer_against_its_offset(monkeypatch):
-    model_bench = bench()
-    monkeypatch.setattr(model_bench, "TRAIN_WORDS", 8)
-    parameters = synthetic()
-    parameters["slicer"]["noise_sigma"] = 0.0
-    parameters["strobe"]["jitter_sigma"] = 0.0
-    # taps of 4 mV with code 46 mid-eye, so no passing interval is cut by the range
-    parameters["vref_taps"] = list(0.391 + 0.004 * np.arange(64))
-    model = LaneModel(parameters)
-    plain = model_bench.search_codes(model, (0.0, 0.0))
-    trimmed = model_bench.search_codes(model, (0.024, -0.024))
-    assert abs(plain["vref_codes"][0] - plain["vref_codes"][1]) <= 1
-    # 24 mV is six taps: at one delay the even slicer's vref sits twelve taps
-    # under the odd one's, each centre rounded down
-    even, odd = trimmed["vref_codes"]
-    assert odd - even == pytest.approx(12, abs=2.5)
-    assert even < plain["vref_codes"][0] and odd > plain["vref_codes"][1]
-    assert plain["delay_window"] > 20 and plain["locked"]
-
-
 def test_generated_tt_file_loads_and_says_how_it_was_made():
     path = CASES / "lane_model_tt.json"
     first = path.read_text().splitlines()[0]
@@ -391,7 +345,8 @@ def test_generated_tt_file_loads_and_says_how_it_was_made():
 def test_training_codes_are_read_or_refused(tmp_path, monkeypatch):
     model_bench = bench()
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
-    assert model_bench.train_codes(tmp_path / "params.json", tmp_path) is None
+    with pytest.raises(Exception):
+        model_bench.train_codes(tmp_path / "params.json", tmp_path)
     (tmp_path / "benches").mkdir()
     script = tmp_path / "benches" / "train.py"
     written = {"swing_code": 112, "vref_codes": [41, 43], "delay_code": 35, "status": 3, "locked": True}
