@@ -56,11 +56,14 @@ DATA_START = 0.05
 # at the predriver (timestep too small), and trap at 2 ps gave the same bits
 # over 140 and an eye 0.04 mV lower. KLU gives the same waveforms (within
 # 2 nV over the lane's first 2 ns) 10% faster, but breaks .noise, so it
-# stays in this bench's own decks.
+# stays in this bench's own decks. On the trained codes with mismatched
+# slicers, trap at 2 ps stopped at ff 1.3 ns in (timestep too small in the
+# bus ladder, whose sections ring near 340 GHz), and gear at 2 ps stopped
+# 2.5 ns in; trap at 1.5 ps ran through, so ff takes 1.5 ps.
 REFERENCE = {"step": 1e-12, "options": "method=gear klu"}
 FAST      = {"tt": {"step": 2.5e-12, "options": "method=trap klu"},
              "ss": {"step": 2.5e-12, "options": "method=trap klu"},
-             "ff": {"step": 2e-12,   "options": "method=trap klu"}}
+             "ff": {"step": 1.5e-12, "options": "method=trap klu"}}
 
 # -----------------------------------------------------------------------------
 # loads and bus

@@ -654,3 +654,51 @@ says.
    run before and took from 14% less to half as long, so about 20 of the
    24.5 CPU minutes saved came from the machine's load, not from the
    change, and the margin under 180 is smaller than the run shows.
+
+13. Lane on the logic's codes
+-----------------------------
+
+13.1 The model's sampling offset read against the best phase
+   The model bench printed a sampling offset of -12.43 ps at tt (signoff
+   sim model --corner tt on the revision that started this work, model),
+   although the logic had centred its delay window on the model's eye. The
+   offset was taken against the model eye's best phase, which on a
+   flat-topped eye lies 10 to 13 ps after the middle of its opening, as
+   design note 9.4 found for the lane. The model now reads the middle of the
+   opening at its centre level with the lane's own function, over the same
+   bits and span as the lane, and prints each slicer's offset from it. In
+   the lane bench runs below the model predicted +0.23 and +0.17 ps at tt
+   where the lane measured -0.84 and -0.87 ps.
+
+13.2 Mismatched slicers at the top of the vref range
+   The lane's slicers carry the slicer bench's worst seed (seed 13, raw
+   offset -59.07 mV) on the even slicer and its negative on the odd one.
+   The even slicer's threshold then needs a vref 59 mV above the eye centre,
+   which is above code 63 at ss (545 mV eye centre, 598.5 mV top tap). The
+   logic's range rule places such a slicer from the static low level, and
+   trained codes 63 and 28 at tt and ss and 62 and 30 at ff. In the lane
+   bench runs the smallest sample margins were 93.5 mV at tt and 70.5 mV at
+   ss against 37.5 mV (schematic).
+
+13.3 Trap at 2 ps stopped at ff on the trained codes
+   With the trained codes and mismatched slicers the ff lane stopped 1.3 ns
+   in at its 2 ps trap ceiling (timestep too small at a node of the bus
+   ladder), where the same deck with the lane's own codes had run through.
+   The ladder's sections ring near 340 GHz, far above what a 2 ps step
+   resolves, and trap does not damp them. On the first 2.6 ns of that deck
+   gear at 2 ps stopped at 2.5 ns and trap at 1.5 ps ran through (179 CPU s).
+   The lane at ff now runs trap at 1.5 ps. The bench falls back to gear at
+   1 ps after any stop; that fallback took about 93 CPU s a simulated ns at
+   ff, so it would cost the whole lane about 20 CPU minutes.
+
+13.4 Characterisation trimmed for the lane bench
+   The lane bench repeats the model's characterisation and training, so
+   both were made cheaper. The step responses run trap at a 2 ps ceiling
+   (dq_rx within 1.45 mV of gear at 1 ps at fixed times, 71 against 120
+   CPU s in runs of the tt deck side by side with one other bench), and the
+   strobe table takes five codes instead of nine: in the strobe bench's
+   sweep of every code in the CI run of 3ca1607, a straight line through
+   codes 0, 32, 64, 96 and 127 missed no code by more than 0.64 ps at any
+   corner. The lane bench then took 11.6 CPU minutes at tt (nine strobe
+   codes) and 12.2 at ss (five codes) under signoff sim, its transistor
+   lane 8.1 and 9.0 of them.

@@ -213,16 +213,20 @@ test or run that covers it.
        printed.
      - Own rows lane_sample_offset (+/-6 ps) and lane_sample_margin
        (37.5 mV) at every corner, and tests/test_lane_bench.py (offset sign,
-       margin in both orders, a bit on the wrong side). The model's
-       agreement within 3 ps is not built yet (signoff/pending).
+       margin in both orders, a bit on the wrong side). The own row
+       model_sample_offset holds the model's predicted offset within 3 ps of
+       the lane's at every corner, and tests/test_agreement.py checks the
+       prediction's sign, the odd slicer's skew and the span measured.
    * - 13
      - The lane tests no mismatch: both slicers are ideal and share one vref
        code.
      - Serious
      - The slicer bench's worst seed with opposite signs on even and odd,
        each slicer with its own trimmed code.
-     - Not covered yet: the lane still runs ideal slicers on one code; it is
-       listed in signoff/pending.
+     - The lane bench: the even slicer carries seed 13's threshold shifts
+       and the odd one their negatives, the logic trains each slicer's vref
+       on the model with both offsets, and each slicer's margin is read
+       against its vref plus its offset (design note 13.2).
    * - 14
      - A mean of two 7-bit codes rounded again to 7 bits can be a whole step
        off (270.4 mV at ff in the worst seed).
@@ -361,5 +365,6 @@ followed it. Each names its test or run.
      - The lane bench writes each step to its log as it starts and a line per
        tenth of the lane's simulated time; the README gives make lane's run
        time and where to follow it.
-     - make lane at tt (728 s wall). It still ends with a make error while
-       the model_agreement row has no value, which stands in signoff/pending.
+     - make lane at tt. The lane bench is the model bench's script run as a
+       second bench, so it prints every step of the characterisation and
+       training before the lane.
