@@ -654,3 +654,53 @@ says.
    run before and took from 14% less to half as long, so about 20 of the
    24.5 CPU minutes saved came from the machine's load, not from the
    change, and the margin under 180 is smaller than the run shows.
+
+13. Planted faults
+------------------
+
+13.1 Emphasis legs on each other's tap
+   The planted fault drv_leg_taps_swapped connects the falling leg to
+   t_up (0.940 VDDQ) and the rising leg to t_dn (0.718 VDDQ) in drv. The
+   slip is easy to make because the two leg instances are written alike,
+   with the tap as their third port, and the two tap names differ in one
+   word. Either order gives a netlist that runs without a warning. The
+   swing calibration does not see it either, because drv_replica and
+   cal_cmp carry no legs, so the calibrated code stays at 113 and the
+   logic still locks. Each wrong tap lies between the pad's starting
+   level and its plateau, so it is crossed on the way to the plateau. In
+   the step run's dq_tx the pad leaves the unpatched waveform about 17 ps
+   (falling) and 33 ps (rising) after those crossings, near the start of
+   the plateau.
+
+   The figures of the two runs are given below. Both are runs of the model
+   bench under signoff sim at tt on the revision that adds this fault,
+   with every block characterised on the schematic and the eye an
+   estimate at 1e-12 with 3 mV rms noise and 0.8 ps rms jitter assumed.
+   The first is the unpatched tree, and the second is a copy with the
+   patch applied.
+
+   ===================================  ==========  ==========
+   figure (model bench, tt)             unpatched   patched
+   ===================================  ==========  ==========
+   eye height at 1e-12                  127.25 mV   38.00 mV
+   eye width at 1e-12                   0.656 UI    0.516 UI
+   inner eye, same bits as the lane     201.56 mV   103.07 mV
+   calibrated / trained swing code      113 / 112   113 / 112
+   trained vref codes, even / odd       46 / 46     48 / 47
+   trained delay code                   35          32
+   bench CPU                            241.6 s     193.4 s
+   ===================================  ==========  ==========
+
+   The row model_eye_typical holds the tt eye height to at least 100 mV,
+   so the fault misses it by 62 mV and the unpatched tree meets it with
+   27 mV to spare. The bound comes from the slow corner, where the same
+   bench on the same revision read 89.75 mV (0.562 UI, 188.2 CPU s)
+   against 169.5 mV at ff (0.703 UI, 247.1 CPU s), so ss keeps 0.705 of
+   the tt eye. At ss the eye must cover the receiver's terms that the
+   model leaves out on each side of the threshold (10 mV residual offset,
+   5 mV kickback at the pad, 2 mV at vref, half a 4 mV vref step and the
+   2 mV input of the clock-to-output row, 21 mV a side) and still leave
+   the 25 mV that the drift rows ask for. That is 67 mV at ss, or 95 mV
+   at tt, rounded up to 100 mV. The fault was not run through the
+   emphasis bench, and the model bench was not run with the patch at ss
+   or ff.
