@@ -688,13 +688,13 @@ says.
    calibrated / trained swing code      113 / 112   113 / 112
    trained vref codes, even / odd       46 / 46     48 / 47
    trained delay code                   35          32
-   bench CPU                            241.6 s     193.4 s
+   bench CPU                            239.8 s     231.3 s
    ===================================  ==========  ==========
 
    The row model_eye_typical holds the tt eye height to at least 100 mV,
    so the fault misses it by 62 mV and the unpatched tree meets it with
    27 mV to spare. The bound comes from the slow corner, where the same
-   bench on the same revision read 89.75 mV (0.562 UI, 188.2 CPU s)
+   bench with the same cells read 89.75 mV (0.562 UI, 188.2 CPU s)
    against 169.5 mV at ff (0.703 UI, 247.1 CPU s), so ss keeps 0.705 of
    the tt eye. At ss the eye must cover the receiver's terms that the
    model leaves out on each side of the threshold (10 mV residual offset,
