@@ -655,7 +655,6 @@ says.
    24.5 CPU minutes saved came from the machine's load, not from the
    change, and the margin under 180 is smaller than the run shows.
 
-<<<<<<< HEAD
 13. Lane on the logic's codes
 -----------------------------
 
@@ -703,11 +702,11 @@ says.
    corner. The lane bench then took 11.6 CPU minutes at tt (nine strobe
    codes) and 12.2 at ss (five codes) under signoff sim, its transistor
    lane 8.1 and 9.0 of them.
-=======
-13. Planted faults
+
+14. Planted faults
 ------------------
 
-13.1 Emphasis legs on each other's tap
+14.1 Emphasis legs on each other's tap
    The planted fault drv_leg_taps_swapped connects the falling leg to
    t_up (0.940 VDDQ) and the rising leg to t_dn (0.718 VDDQ) in drv. The
    slip is easy to make because the two leg instances are written alike,
@@ -753,4 +752,3 @@ says.
    at tt, rounded up to 100 mV. The fault was not run through the
    emphasis bench, and the model bench was not run with the patch at ss
    or ff.
->>>>>>> modelfault
