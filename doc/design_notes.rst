@@ -687,9 +687,12 @@ says.
    The ladder's sections ring near 340 GHz, far above what a 2 ps step
    resolves, and trap does not damp them. On the first 2.6 ns of that deck
    gear at 2 ps stopped at 2.5 ns and trap at 1.5 ps ran through (179 CPU s).
-   The lane at ff now runs trap at 1.5 ps. The bench falls back to gear at
-   1 ps after any stop; that fallback took about 93 CPU s a simulated ns at
-   ff, so it would cost the whole lane about 20 CPU minutes.
+   The lane at ff now runs trap at 1.5 ps. Against the gear run at 1 ps
+   that the bench fell back to (lane bench under signoff sim at ff,
+   schematic, the same bits), it gave an eye 0.06 mV higher, the same
+   width and sample offsets 0.19 ps later, and took 17.2 CPU minutes for the
+   whole bench against 23.4 with the failed trap run and the fallback. It
+   stays over the lane's 15 CPU minutes (signoff/pending, lane_cpu_ff).
 
 13.4 Characterisation trimmed for the lane bench
    The lane bench repeats the model's characterisation and training, so
