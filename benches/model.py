@@ -655,12 +655,13 @@ def main(argv=None):
     path = lanemodel.write_parameters(parameters, corner.folder / "lane_model.json")
     model = lanemodel.LaneModel.load(path)
 
-    # Codes from the logic on the model, which trains ideal slicers; where its
-    # bench is missing, a plain search with the slicer bench's worst offset on
-    # each slicer, of opposite signs as in the lane. The eye is read with the
-    # offsets that the training saw.
-    codes = train_codes(path, corner.folder)
-    offsets = (0.0, 0.0)
+    # Codes from the logic on the model with the corner's slicer offsets on
+    # every lane, in the drift case's run; where its bench is missing, a plain
+    # search with the slicer bench's worst offset on each slicer, of opposite
+    # signs as in the lane. The eye is read with the offsets that the training saw.
+    import drift
+    codes, drift_figures, _ = drift.run(corner, parameters, corner.folder)
+    offsets = tuple(parameters["slicer"]["offsets"])
     if codes is None:
         log("benches/train.py is not present: the codes below come from a plain Python search on the model")
         offsets = (parameters["slicer"]["worst_offset"], -parameters["slicer"]["worst_offset"])
@@ -698,6 +699,8 @@ def main(argv=None):
     print(f"model_tail_adjust_mv = {parameters['checks']['settle_adjust_mv']:.3f}")
     print(f"slicer_worst_offset_mv = {parameters['slicer']['worst_offset'] * 1e3:.2f}")
     print(f"model_eye_offset_mv = {offsets[0] * 1e3:.2f}")
+    for name, value in drift_figures.items():
+        print(f"{name} = {value}")
     cpu["training"] = child_cpu() - sum(cpu.values())
     total = time.process_time() + child_cpu()
     print(f"model_bench_cpu_s = {total:.1f}")
