@@ -226,23 +226,19 @@ def slicer_eyes(parameters, delay, vrefs, offsets):
     return eyes
 
 
-def checkpoint_parameters(point, corner_parameters, stepped):
-    if point["kind"] == "trained":
-        return corner_parameters
-    return drift.at_temperature(stepped, point["temp"])
-
-
-def eyes_of(trace, corner_parameters, stepped, offsets):
-    """Eyes of every checkpoint, EYE_JOBS processes side by side. Checkpoints
-    with the same model, temperature and codes share one evaluation."""
-    checkpoints = trace["checkpoints"]
+def eyes_of(trace, stepped, offsets):
+    """Eyes of every checkpoint on the stepped supply, EYE_JOBS processes side
+    by side. Checkpoints at the same temperature with the same codes share
+    one evaluation. The trained point's eyes are the model bench's own
+    (model_eye_width_ui and model_eye_height_mv), so they are not repeated."""
+    checkpoints = [point for point in trace["checkpoints"] if point["kind"] != "trained"]
     futures = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=EYE_JOBS) as pool:
         for point in checkpoints:
             delay, vrefs = int(point["delay_code"]), [int(code) for code in point["vref_codes"]]
-            key = (point["kind"] == "trained", round(point["temp"], 6), delay, tuple(vrefs))
+            key = (round(point["temp"], 6), delay, tuple(vrefs))
             if key not in futures:
-                futures[key] = pool.submit(slicer_eyes, checkpoint_parameters(point, corner_parameters, stepped),
+                futures[key] = pool.submit(slicer_eyes, drift.at_temperature(stepped, point["temp"]),
                                            delay, vrefs, offsets)
             point["eyes"] = key
         for point in checkpoints:
@@ -283,7 +279,7 @@ def run(corner, parameters, folder):
 
     started = child_cpu()
     offsets = plan["offsets"]
-    evaluated = eyes_of(trace, parameters, stepped, offsets)
+    evaluated = eyes_of(trace, stepped, offsets)
     cpu["checkpoint eyes"] = child_cpu() - started
     trace.update({"about": (f"drift case at {corner.name}: the logic trained from reset on the corner's model, "
                             f"then the supply stepped and the temperature ramped with retracks (benches/drift.py "

@@ -165,7 +165,9 @@ def test_retrain_time_from_a_made_up_trace():
 def good_trace():
     return {"corner": "tt", "step_time": 10.0,
             "samples": [{"time": 0.1, "temp": 25.0, "vdd": 0.7, "delay_code": 0, "vref_codes": [46, 46]}],
-            "checkpoints": [checkpoint("retrack", 13.0, (0.5, 0.5), (90.0, 90.0))]}
+            "checkpoints": [{"kind": "trained", "time": 9.0, "temp": 25.0, "vdd": 0.7, "delay_code": 35,
+                             "vref_codes": [46, 46]},
+                            checkpoint("retrack", 13.0, (0.5, 0.5), (90.0, 90.0))]}
 
 
 def test_trace_reads_back(tmp_path):
@@ -182,9 +184,9 @@ def test_missing_or_garbled_trace_fails(tmp_path, spoil):
     if spoil == "no checkpoints":
         trace["checkpoints"] = []
     elif spoil == "nan height":
-        trace["checkpoints"][0]["eyes"][1]["height_mv"] = math.nan
+        trace["checkpoints"][1]["eyes"][1]["height_mv"] = math.nan
     elif spoil == "no eyes":
-        del trace["checkpoints"][0]["eyes"]
+        del trace["checkpoints"][1]["eyes"]
     elif spoil == "garbled code":
         trace["samples"][0]["vref_codes"] = [46, "x"]
     elif spoil == "no step time":

@@ -212,7 +212,8 @@ CHECKPOINT_KEYS = ("kind", "time", "temp", "vdd", "delay_code", "vref_codes")
 
 def check_trace(trace, eyes=True):
     """The trace as read, or DriftError when a key is missing or a value is
-    not a finite number."""
+    not a finite number. With eyes set, every checkpoint after the supply
+    step must hold its eyes."""
     if not isinstance(trace, dict):
         raise DriftError("the trace is not a table")
     missing = [key for key in TRACE_KEYS if key not in trace]
@@ -228,7 +229,7 @@ def check_trace(trace, eyes=True):
                 raise DriftError(f"{name} {index} lacks one of {', '.join(keys)}")
             for key in keys[1 if name == "checkpoint" else 0:]:
                 _finite(row[key], f"{name} {index} {key}")
-            if eyes and name == "checkpoint":
+            if eyes and name == "checkpoint" and row["kind"] != "trained":
                 if not row.get("eyes"):
                     raise DriftError(f"checkpoint {index} holds no eyes")
                 for eye in row["eyes"]:

@@ -52,7 +52,7 @@ class Drive:
         self.retracks    = 0
         self.finished    = False
         self.lost        = False
-        self.folder      = os.path.dirname(os.path.abspath(plan["trace"]))
+        self.sequencer   = bench.dut.controller.sequencer
 
     def now_us(self):
         return get_sim_time("ns") * 1e-3
@@ -88,16 +88,16 @@ class Drive:
             delay, vrefs = self.codes()
             self.samples.append({"time": self.now_us(), "temp": self.temp, "vdd": self.vdd,
                                  "delay_code": delay, "vref_codes": vrefs,
-                                 "active": int(bench.dut.controller.sequencer.active.value)})
+                                 "active": int(self.sequencer.active.value)})
         if self.step_time is None or self.finished:
             return
-        active = int(bench.dut.controller.sequencer.active.value)
+        active = int(self.sequencer.active.value)
         ended = self.active and not active
         self.active = active
         if not ended:
             return
         self.retracks += 1
-        if not int(bench.dut.controller.sequencer.locked.value):
+        if not int(self.sequencer.locked.value):
             self.lost = True
             self.finished = True
             self.record("lost")
