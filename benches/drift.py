@@ -264,7 +264,7 @@ def run(corner, parameters, folder):
     cpu, python = {}, time.process_time()
     started = child_cpu()
     corner_path = lanemodel.write_parameters(parameters, folder / "drift_corner_model.json")
-    loaded = [(temp, path) for temp, path in characterise_points(corner, parameters, folder / "drift_points")]
+    loaded = characterise_points(corner, parameters, folder / "drift_points")
     cpu["drift points"] = child_cpu() - started
     stepped = [(temp, json.loads(Path(path).read_text())) for temp, path in loaded]
     for temp, found in stepped:
@@ -293,35 +293,38 @@ def run(corner, parameters, folder):
     trace_path = folder / "drift_trace.json"
     trace_path.write_text(json.dumps(trace, indent=0))
 
+    # An incomplete or unlocked ramp prints no drift eye, so its rows fail as
+    # not measured rather than on a stand-in value.
     figures = OrderedDict()
     ramped = trace["finished"] and not trace["lost"] and codes["locked"]
     retracks = [point for point in trace["checkpoints"] if point["kind"] == "retrack"]
     if ramped and retracks:
         (width, at_width), (height, at_height) = drift.worst_eye(trace["checkpoints"])
+        figures["drift_eye_width_ui"] = round(width, 4)
+        figures["drift_eye_height_mv"] = round(height, 2)
+        retrain = drift.retrain_time(trace["checkpoints"], trace["step_time"])
+        if retrain is not None:
+            figures["retrain_us"] = round(retrain, 3)
+        else:
+            log("no retrack after the supply step restored the eye: retrain_us is not printed")
     else:
-        width = height = 0.0
-        at_width = at_height = len(trace["checkpoints"]) - 1
-        log("the drift case did not complete its ramp locked: its eye figures are written as 0")
-    figures["drift_eye_width_ui"] = round(width, 4)
-    figures["drift_eye_height_mv"] = round(height, 2)
-    retrain = drift.retrain_time(trace["checkpoints"], trace["step_time"]) if ramped else None
-    if retrain is not None:
-        figures["retrain_us"] = round(retrain, 3)
-    else:
-        log("no retrack after the supply step restored the eye: retrain_us is not printed")
+        log(f"the drift case ended after {len(retracks)} retracks (locked {int(codes['locked'])}, lost "
+            f"{int(trace['lost'])}, finished {int(trace['finished'])}): no drift eye is printed")
     figures["drift_noise_mv_assumed"] = stateye.NOISE_MV
     figures["drift_jitter_ps_assumed"] = stateye.JITTER_PS
     figures["drift_checkpoints"] = len(retracks)
     figures["drift_eye_evaluations"] = evaluated
     figures["drift_completed"] = int(ramped)
-    figures["drift_worst_width_temp_c"] = round(trace["checkpoints"][at_width]["temp"], 2)
-    figures["drift_worst_height_temp_c"] = round(trace["checkpoints"][at_height]["temp"], 2)
+    if ramped and retracks:
+        figures["drift_worst_width_temp_c"] = round(trace["checkpoints"][at_width]["temp"], 2)
+        figures["drift_worst_height_temp_c"] = round(trace["checkpoints"][at_height]["temp"], 2)
     for point in trace["checkpoints"]:
         if point["kind"] == "step":
             figures["drift_step_eye_width_ui"] = min(eye["width_ui"] for eye in point["eyes"])
             figures["drift_step_eye_height_mv"] = min(eye["height_mv"] for eye in point["eyes"])
     figures["drift_stepped_vdd"] = drift.stepped_supply(corner.vdd)
-    figures["drift_ramp_model_us"] = round(trace["checkpoints"][-1]["time"] - trace["step_time"], 3)
+    if trace["step_time"] > 0:
+        figures["drift_ramp_model_us"] = round(trace["checkpoints"][-1]["time"] - trace["step_time"], 3)
     figures["drift_cpu_s"] = round(sum(cpu.values()) + time.process_time() - python, 1)
     cpu["drift Python"] = time.process_time() - python
     log("drift CPU s: " + ", ".join(f"{name} {value:.1f}" for name, value in cpu.items()))

@@ -53,7 +53,7 @@ def main(argv=None):
     codes.text(step, 130, " supply step, then retracks", fontsize=7, color="grey")
     codes.text(time[0], 130, " training from reset", fontsize=7, color="grey")
     figure.suptitle(f"Training, supply step and temperature ramp on the {trace['corner']} lane model "
-                    f"(model bench)", fontsize=9)
+                    f"(model bench, parameters from schematic block runs)", fontsize=9)
     figure.legend(*codes.get_legend_handles_labels(), loc="upper center", ncol=4, fontsize=7, frameon=False,
                   bbox_to_anchor=(0.5, 0.95))
     figure.tight_layout(rect=(0, 0, 1, 0.92))

@@ -654,3 +654,86 @@ says.
    run before and took from 14% less to half as long, so about 20 of the
    24.5 CPU minutes saved came from the machine's load, not from the
    change, and the margin under 180 is smaller than the run shows.
+
+13. Drift case
+--------------
+
+The model bench's drift case trains the logic from reset on the corner's
+model, with the corner's two slicer offsets on every lane. It then steps
+VDD and VDDQ together by 5% toward 0.70 V (tt down to 0.665 V, ss up and
+ff down to 0.70 V), and ramps the temperature to the nearer end of -20 to
+105 C and across to the other: tt goes 25 to -20 to 105 C, ss 105 to
+-20 C and ff -20 to 105 C. Retracks run every 256 ctl_clk800 cycles. The
+first retrack after the step is at the corner's temperature, and each
+later one follows one temperature step of at most 25 C. The stepped supply
+is simulated at the corner's temperature and at both ends of the range,
+and the model between these points is linear in temperature. The points
+keep the corner's swing code, since a retrack moves only the vref and delay
+codes, and they carry the corner's slicer offsets and calibration table,
+because the slicer offset search reads the corner's header from the
+environment. Each point measures delay codes 0 and 127 and scales the
+corner's delay table by the measured change. The eyes are read at 1e-12
+for both slicers of lane 0, each at its own threshold and sampling
+instant, with 3 mV rms noise and 0.8 ps rms jitter assumed. The retrain
+time runs from the supply step to the end of the first retrack after which
+both slicers' eyes are at least 0.20 UI wide and 25 mV high.
+
+A retrack takes 3.3 to 6.3 us of model time, so the ramp of 29 to 35 us
+stands for a thermal ramp of seconds or more, compressed by four orders
+of magnitude or more. The loop sees steps, not time. At tt a 25 C step
+moves the sampling point against the data by about 3.5 ps and the swing by
+about 4 mV, from the points' parameters. The supply step moved them by
+10 ps and 24 mV, and the trained codes still left a 0.578 UI, 125 mV eye
+before any retrack (model bench, tt, schematic).
+
+13.1 Drift points over the model bench's CPU budget
+   The first tt run, with 10 C steps and three retracks at 25 C, took
+   872.7 CPU s against 780: 403.8 for the three points, 134.9 for the logic
+   and 132.5 for 23 checkpoints' eyes (model bench, tt, schematic). Its
+   points already left out the calibration searches, which cost about
+   28 CPU s a point, and measured two delay codes instead of nine. Steps of
+   25 C, two retracks at 25 C and one eye evaluation for checkpoints with
+   the same temperature and codes brought the run to 645.6 CPU s (345.0
+   points, 82.3 logic, 41.1 eyes) with the same worst eye, 0.531 UI and
+   104.5 mV at 105 C. The last tt run, with one retrack at 25 C and the
+   trained point's eyes left to the model bench's own figures, took
+   708.0 CPU s (373.8 points, 95.2 logic, 49.5 eyes). It did less work than
+   the run before, so the machine's load moved the figure by about 10%.
+
+   The reduced point was checked once against model.characterise with all
+   its runs at 0.665 V and 105 C (python3 benches/drift.py --check in the tt
+   corner's settings, schematic, 316.8 CPU s). The sampling origin t0
+   differed by 0.002 ps, the delay table by 0.37 ps at most, the odd clock's
+   skew by 0.49 ps at most and the swing by 0.0003 mV. Both gave 0.531 UI
+   and 104.5 mV at the codes of the 105 C checkpoint.
+
+13.2 Retrack bursts longer than the retrain row
+   The retrain time was 5.64 us at tt, 6.33 at ss and 5.71 at ff against the
+   2.0 us stretch row (model bench, schematic). No eye closed: the first
+   retrack after the step already restores it, so the figure is one burst,
+   which began as soon as retracks were enabled because the retrack timer
+   had run out while the trained codes were read. A step at any other time
+   can wait up to one period (0.32 us) more. A burst walks each delay edge code by
+   code from its last position and then both vref edges of every slicer,
+   each point one count window of 0.1 to 0.16 us. At tt the step moved the
+   upper delay edge in by 13 codes and the lower edge lies below code 0, so
+   the first burst took about 5.6 us against 3.3 to 4.6 us for the later
+   ones.
+   A period of 16 cycles gave 5.84 us (logic and eyes only, on the same tt
+   points), since the burst itself is longer than the row. A shorter count
+   window or a coarser edge walk in the retrack would be needed, both in
+   eye_train, and neither has been tried.
+
+13.3 The model bench at ff over its CPU budget
+   The ff run took 694.5 CPU s against 660 (model bench, ff, schematic):
+   206.0 for the corner's own blocks, 340.5 for the two stepped-supply
+   points, 99.5 for the logic and 40.4 for seven eye evaluations. An ff
+   point costs about 170 CPU s against about 125 at tt, because the ff
+   corner's step transient alone takes 78.3 CPU s against 65.6 at tt. The
+   points already run the fewest runs that model.characterise accepts (two
+   delay codes, as its delay table must rise over every code, and no
+   calibration search), and fewer temperature steps would save about 10 CPU s
+   a retrack. The fix needs a cheaper part outside the drift case, such as a
+   shorter strobe schedule for a two-code table or a statistical eye that
+   builds each phase's histograms in fewer array operations. It stays open.
+

@@ -11,7 +11,7 @@ from cocotb.utils import get_sim_time
 import env
 import link
 from aldep import drift
-from aldep.lanemodel import LaneModel, write_parameters
+from aldep.lanemodel import LaneModel
 
 SAMPLE_WORDS = 64             # words between two samples of the codes
 
@@ -21,7 +21,7 @@ def load_plan(path):
     stepped-supply points, offsets, temperatures and retrack settings."""
     with open(path) as handle:
         plan = json.load(handle)
-    needed = ("corner", "corner_temp", "corner_vdd", "stepped_vdd", "points", "offsets", "ramp",
+    needed = ("corner", "corner_name", "corner_temp", "corner_vdd", "stepped_vdd", "points", "offsets", "ramp",
               "retrack_period", "hold_retracks", "seed", "trace", "codes", "word_limit")
     missing = [key for key in needed if key not in plan]
     if missing:
