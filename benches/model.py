@@ -394,7 +394,7 @@ def calibration_table(corner):
 # -----------------------------------------------------------------------------
 # parameters
 # -----------------------------------------------------------------------------
-def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=True):
+def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=True, calibration=None):
     """Every block's parameters at the corner; returns them and the CPU
     seconds of each part's runs.
 
@@ -404,6 +404,8 @@ def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=Tru
                   interpolated
     offsets       False leaves the slicer offset search out and writes
                   zero offsets, saying so in the parameters
+    calibration   function of the corner that returns what
+                  calibration_table() returns, in its place
     """
     folder = corner.folder
     cpu = {}
@@ -411,7 +413,7 @@ def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=Tru
 
     # calibration table and references
     cpu_before = child_cpu()
-    code, swings, zq, rcal, cal_tap, cal_offset, zq_source = calibration_table(corner)
+    code, swings, zq, rcal, cal_tap, cal_offset, zq_source = (calibration or calibration_table)(corner)
     calibrated = code
     if swing_code is not None:
         code = int(swing_code)
@@ -683,10 +685,16 @@ def main(argv=None):
     path = lanemodel.write_parameters(parameters, corner.folder / "lane_model.json")
     model = lanemodel.LaneModel.load(path)
 
-    # codes from the logic on the model, each slicer with its own offset
+    # Codes from the logic on the model, each slicer with its own offset: the
+    # lane bench trains once, the model bench in its drift case's run.
     offsets = tuple(parameters["slicer"]["offsets"])
-    codes = train_codes(path, corner.folder, offsets)
-    cpu["training"] = child_cpu() - sum(cpu.values())
+    drift_figures = {}
+    if options.lane:
+        codes = train_codes(path, corner.folder, offsets)
+    else:
+        import drift
+        codes, drift_figures, _ = drift.run(corner, parameters, corner.folder)
+    cpu["training" if options.lane else "training and drift"] = child_cpu() - sum(cpu.values())
     vref_e, vref_o = codes["vref_codes"]
     delay = codes["delay_code"]
     print(f"training_locked = {int(codes['locked'])}")
@@ -724,6 +732,8 @@ def main(argv=None):
     print(f"model_swing_mv = {parameters['data']['swing'] * 1e3:.2f}")
     print(f"model_repeat_error_mv = {parameters['checks']['repeat_mv']:.3f}")
     print(f"model_tail_adjust_mv = {parameters['checks']['settle_adjust_mv']:.3f}")
+    for name, value in drift_figures.items():
+        print(f"{name} = {value}")
     total = time.process_time() + child_cpu()
     print(f"model_bench_cpu_s = {total:.1f}")
     log(f"codes from {codes['status']}; eye at 1e-12 is a model estimate with {EYE_NOISE_MV:g} mV rms noise and "
