@@ -53,3 +53,8 @@ model-params:
 
 clean:
 	rm -rf build
+
+# block benches at the crossed corners, one at a time, outside CI
+.PHONY: crossed
+crossed:
+	$(PYTHON) benches/crossed.py
