@@ -654,3 +654,172 @@ says.
    run before and took from 14% less to half as long, so about 20 of the
    24.5 CPU minutes saved came from the machine's load, not from the
    change, and the margin under 180 is smaller than the run shows.
+
+13. Crossed corners
+-------------------
+
+13.1 Runs at the crossings
+   The locked corners pair the slow process with a hot chip and the fast
+   process with a cold one, and the passives follow the process. Four
+   crossings inside the specification's ranges were run once outside CI,
+   each block's shortest bench at each, to find a block that stops working
+   between the locked corners. They are the corners of the table below.
+
+   ==========  =======  =======  ====  ===========  =======
+   crossing    process  VDD, V   C     rfac, cfac   rcalfac
+   ==========  =======  =======  ====  ===========  =======
+   ss_cold     ss       0.665    -20   1.15         1.01
+   ff_hot_low  ff       0.665    105   0.85         0.99
+   ff_rc_high  ff       0.735    -20   1.15         0.99
+   ss_rc_low   ss       0.665    105   0.85         1.01
+   ==========  =======  =======  ====  ===========  =======
+
+   VDDQ equals VDD in every crossing. `make crossed` writes
+   build/crossed/aldep_crossed.toml from signoff/aldep.toml (benches/crossed.py),
+   so the locked corners come from the included limits and the crossings
+   are added, and runs `signoff sim` on it one bench and one crossing at a
+   time. The emphasis bench keys its serialiser edge and slicer sample
+   instant by corner name, so at a crossing it takes the entries of the
+   locked corner with the same process. A run of its legs-on lane deck
+   alone at ff_hot_low with the ser bench's own edge there (7.04 ps, qb
+   0.12 ps ahead) gave the same 5 partial trips and a falling tap margin
+   1.2 mV lower. `signoff sim` judges every row of a bench at the corner it
+   runs, including rows that the configuration holds at fewer corners.
+   Those rows are reported as printed: the channel rows (held at tt) do not
+   move, emphasis_gain (held at tt) is met at every crossing, and
+   strobe_range_ff (held at ff) is met at every crossing, where the range
+   is no shorter than ff's 123.9 ps.
+
+   The figures below are the worst that `signoff sim` printed for each row
+   (schematic, except the channel rows, which come from the bench's own bus
+   model). They come from one `make crossed` run on the revision whose
+   commit begins "Crossed-corner configuration and runs". A row marked
+   "pend." is already listed in signoff/pending for its miss at the locked
+   corners, and one marked "miss" is met at every locked corner.
+
+   The rows of each bench are given in the table below.
+
+   ===================  ===========  ===========  ===========  ===========  ===========
+   row                  limit        ss_cold      ff_hot_low   ff_rc_high   ss_rc_low
+   ===================  ===========  ===========  ===========  ===========  ===========
+   channel_loss         -6.3..-5.7   -6.00 dB     -6.00 dB     -6.00 dB     -6.00 dB
+   channel_flight       38..40       39.1 ps      39.1 ps      39.1 ps      39.1 ps
+   channel_crosstalk    -31..-29     -29.97 dB    -29.97 dB    -29.97 dB    -29.97 dB
+   ser_bits             0            no run       0            0            0
+   ser_dcd              2 ps         no run       0.35 ps      0.06 ps      0.05 ps
+   ser_skew_c (both)    39 ps min    no run       39 ps        39 ps        39 ps
+   ser_skew_b (both)    78 ps min    no run       78 ps        78 ps        78 ps
+   swing                230..270     234.6 mV     239.6 mV     265.9 mV     235.2 mV
+   driver_rout          200 min      582.8 ohm    301.0 ohm    335.4 ohm    396.5 ohm
+   driver_pad_cap       170 fF       150.2 fF     115.9 fF     151.9 fF     114.2 fF
+   driver_code_step     0.9%         0.342%       0.450%       0.554%       0.308%
+   driver_pd_edge       15..25       20.6 ps      18.5 ps      17.8 ps      22.7 ps
+   emphasis_gain        25% min      78.7%        81.8%        103.2%       66.2%
+   leg_static           10 uA        1.16 uA      4.66 uA      1.61 uA      2.69 uA
+   leg_tap_margin_dn    30 mV min    24.6 pend.   12.5 pend.   12.8 pend.   20.1 pend.
+   leg_tap_margin_up    30 mV min    26.6 pend.   29.5 pend.   29.7 pend.   28.5 pend.
+   leg_switch_off_dn    15 ps        26.0 pend.   16.5 pend.   16.7 pend.   23.3 pend.
+   leg_switch_off_up    15 ps        31.2 pend.   10.8 ps      18.4 pend.   20.3 pend.
+   leg_partial_trips    0            0            5 miss       0            0
+   slicer_tcq           45 ps        29.1 ps      23.0 ps      19.3 ps      30.9 ps
+   slicer_kick_pad      5 mV         0.06 mV      0.14 mV      0.20 mV      0.08 mV
+   slicer_kick_vref     2 mV         0.63 mV      1.04 mV      0.95 mV      0.80 mV
+   vref_inl             1 LSB        0.0003       0.072        0.0008       0.073
+   vref_ladder_current  100 uA       55.1 uA      74.5 uA      60.9 uA      74.5 uA
+   vref_settling        20 ns        12.0 ns      6.1 ns       8.1 ns       8.6 ns
+   des_bits             0            0            0            0            0
+   des_margin           39 ps min    60.7 ps      65.3 ps      61.6 ps      60.6 ps
+   delay_step           4 ps         1.73 ps      1.60 ps      1.53 ps      1.71 ps
+   delay_monotonic      0 min        0.41 ps      0.52 ps      0.39 ps      0.39 ps
+   delay_range          78 ps min    127.1 ps     135.1 ps     124.1 ps     138.0 ps
+   strobe_range_ff      117 ps min   127.1 ps     135.1 ps     124.1 ps     138.0 ps
+   strobe_skew          3 ps         0.33 ps      0.20 ps      0.22 ps      0.40 ps
+   strobe_glitches      0            0            0            0            0
+   strobe_lane_load     1.48 fF      1.155 fF     1.459 fF     1.526 miss   1.137 fF
+   ===================  ===========  ===========  ===========  ===========  ===========
+
+   A limit with one number is a maximum unless it says min. Each bench's
+   CPU minutes at each crossing in the same run, taken from the user and
+   system time of its `signoff sim` process and children, are given in the
+   next table.
+
+   ==========  =======  ==========  ==========  =========
+   bench       ss_cold  ff_hot_low  ff_rc_high  ss_rc_low
+   ==========  =======  ==========  ==========  =========
+   channel     0.15     0.15        0.11        0.11
+   ser         0.65     1.39        1.40        1.08
+   driver      1.36     1.10        1.13        1.12
+   emphasis    1.77     2.09        2.18        2.31
+   slicer_tcq  1.28     1.40        1.59        1.44
+   vref        1.21     1.12        1.22        1.10
+   des         3.27     2.86        3.52        3.77
+   strobe      12.05    12.54       12.42       11.59
+   ==========  =======  ==========  ==========  =========
+
+   The run took 90.5 CPU minutes. The ser bench at ss_cold stopped after
+   its first skew deck (13.2).
+
+13.2 Serialiser operating point at ss_cold
+   The ser bench stopped at ss_cold in its first skew deck (ck3g2 78 ps
+   early on ck1g6, ck6g4 a further 39 ps early): the transient's operating
+   point failed with timestep too small at ck1g6 and a singular matrix
+   inside stage C, with and without KLU. In that deck the ck6g4 source
+   starts at 38% of VDD at t = 0, so the operating point is solved with
+   stage C's clock at mid-rail, and at ss and -20 C it finds none. The same
+   deck runs at the locked corners and at the other crossings. With that
+   source starting at 0 V and stepping to 38% of VDD in 1 fs, the deck ran
+   and its bits were correct. The whole bench, with every clock source so
+   started by a probe script under build/ (not committed), met every row at
+   ss_cold: 0 bit errors, 0.19 ps duty-cycle distortion, 39 and 78 ps skew
+   carried early and late, 49.6 ps clock to q (1.5 CPU minutes). The fix
+   belongs in the bench's clock sources, which should start at a rail, and
+   is open.
+
+13.3 Falling leg gate held part-way at ff_hot_low
+   At ff_hot_low the falling leg's gate stayed between 20% and 80% of VDDQ
+   for over 10 ps five times (leg_partial_trips 5, against 0 at the locked
+   corners). Each is a plateau after a single bit on which the pad comes
+   within 2 to 8 mV of t_dn without crossing it. There the sense stage
+   sits only 9 to 23 mV above mir, so trip rises to 0.26 to 0.31 V (0.43 to
+   0.45 V on a full trip), and the 24-fin kill device, conducting against
+   the 8-fin gate driver pull-up, pulls the leg gate below 0.532 V (80% of
+   VDDQ) for 16 to 42 ps. The same deck at ff (code 53) keeps sense 63 to
+   135 mV above mir on plateaus that come within 5 mV of t_dn or cross it
+   by up to 2.6 mV, and trip below 0.19 V. The first stage's balance point
+   thus lies well past the tap at -20 C and 0.735 V (6.14) and moves close
+   to it at 105 C and 0.665 V. Both runs are the legs-on lane deck run
+   alone with trip, sense and mir kept (schematic). The cause is the
+   single-bit tap margin of 6.8 and 6.13 (12.5 mV at this crossing). No
+   size was changed, because neither candidate is a small fix. A stronger
+   trip pull-down (Nrun) delays every real trip, and the falling
+   switch-off row already misses. A trip inverter that switches lower
+   turns these near misses into full trips that end the emphasis early.
+   Open.
+
+13.4 One lane's clock load above the spine's figure at ff_rc_high
+   The strobe bench's lane_load deck gave 1.526 fF at ff_rc_high against
+   the 1.48 fF that the spine carries for each lane. The figure was taken
+   as the largest of the three locked corners (1.30, 1.18 and 1.48 fF at
+   tt, ss and ff). Fast devices at -20 C and 0.735 V have the largest gate
+   charge, and the clock net's wire load then grows with cfac at 1.15
+   instead of 0.85. The strobe sweep at that crossing met every delay row
+   with the spine's 1.48 fF a lane, so it carries about 0.37 fF a phase
+   less than eight such lanes would. The spine's per-lane figure would
+   have to be at least 1.53 fF, with the strobe sweep rerun at every corner
+   on it. Open.
+
+13.5 Rows already open
+   The emphasis rows listed as unmet at the locked corners miss by more at
+   some crossings. At ss_cold the rising and falling switch-off are 31.2
+   and 26.0 ps (21.3 and 23.9 ps at ss) and the rising tap margin is
+   26.6 mV (28.2 mV at ss). The falling tap margin at the two ff
+   crossings (12.5 and 12.8 mV) stays above ff's 10.7 mV. The rising
+   switch-off is met at ff_hot_low (10.8 ps). The strobe bench's first
+   pulse after an idle (7.7) is lost at ss_rc_low as at ss
+   (idle_lost_pulses 1), and not at ss_cold.
+
+13.6 Not run
+   Only each block's shortest bench was run at the crossings. The slicer
+   offset and slicer noise benches, the lane, the model and the logic bench
+   were not, and no crossing was run on an extracted layout. No cell was
+   changed, so no bench was rerun at the locked corners.
