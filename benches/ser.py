@@ -204,9 +204,14 @@ def ser_deck(corner, words, skew_b, skew_c, wave_file):
              f".include {ROOT / 'cells' / 'ser8.sp'}", f".include {ROOT / 'cells' / 'drv.sp'}", "",
              "Vdd   vdd   0  {vdd}", "Vddq  vddq  0  {vddq}", ""]
 
-    # clocks
+    # Clocks. A clock whose first edge would straddle t = 0 starts a period
+    # later from its low rail: at ss and -20 C the operating point with stage
+    # C's clock at mid-rail has no solution.
     for name, freq in (("ck1g6", 1.6e9), ("ck3g2", 3.2e9), ("ck6g4", 6.4e9)):
-        lines.append(source(name, name, stimulus.pwl_clock(freq, T0 + shifts[name], stop, 0, "vdd", EDGE)))
+        first = T0 + shifts[name]
+        while first < EDGE / 0.6 / 2:
+            first += 1 / freq
+        lines.append(source(name, name, stimulus.pwl_clock(freq, first, stop, 0, "vdd", EDGE)))
 
     # words, d<i> carrying bit i
     for i in range(8):
