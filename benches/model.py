@@ -391,6 +391,24 @@ def calibration_table(corner):
     return int(code), swings, zq, rcal, tap, offset, source
 
 
+def step_run(corner, bits, swing_pins, t_stop):
+    """The step pattern's transient; one that stops on its step runs again
+    at the reference step. Returns its time and columns."""
+    try:
+        done = spice.run([spice.Job("data", data_deck(corner, bits, swing_pins, t_stop), ("data.dat",))],
+                         corner.folder)
+    except spice.BenchFailure as error:
+        if "Timestep too small" not in str(error):
+            raise
+        log(f"the step responses stopped on their step ({error}); they run again at 1 ps with gear")
+        deck = data_deck(corner, bits, swing_pins, t_stop, REFERENCE)
+        done = spice.run([spice.Job("data", deck, ("data.dat",))], corner.folder)
+    t, columns = waveform.read_wrdata(done["data"][1] / "data.dat")
+    if t[-1] < 0.999 * t_stop:
+        raise spice.BenchFailure(f"the step response run stopped at {t[-1]:g} s of {t_stop:g} s")
+    return t, columns
+
+
 # -----------------------------------------------------------------------------
 # parameters
 # -----------------------------------------------------------------------------
@@ -427,7 +445,8 @@ def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=Tru
     log(f"calibrated code {code}; replica levels from {zq_source}")
     cpu["calibration and references"] = child_cpu() - cpu_before
 
-    # strobe table and slicer offsets, side by side
+    # strobe table, slicer offsets and step responses, side by side
+    bits, edges, t_stop = step_pattern()
     results, failures = {}, []
 
     def keep(name, function):
@@ -436,7 +455,8 @@ def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=Tru
         except BaseException as error:          # re-raised below, in the main thread
             failures.append((name, error))
 
-    threads = [threading.Thread(target=keep, args=("strobe", lambda point: strobe_timing(point, strobe_codes)))]
+    threads = [threading.Thread(target=keep, args=("strobe", lambda point: strobe_timing(point, strobe_codes))),
+               threading.Thread(target=keep, args=("steps", lambda point: step_run(point, bits, swing_pins, t_stop)))]
     if offsets:
         threads.append(threading.Thread(target=keep, args=("offset", slicer_offset)))
     for thread in threads:
@@ -453,25 +473,13 @@ def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=Tru
     else:
         pair, offset_seed, shifts = (0.0, 0.0), 0, (0.0, 0.0)
         offset_source = "not searched at this point: zero"
-    cpu["strobe table and slicer offset"] = child_cpu() - cpu_before - sum(cpu.values())
+    cpu["strobe table, slicer offset and step runs"] = child_cpu() - cpu_before - sum(cpu.values())
 
-    # step responses and crosstalk in one transient
-    bits, edges, t_stop = step_pattern()
-    try:
-        done = spice.run([spice.Job("data", data_deck(corner, bits, swing_pins, t_stop), ("data.dat",))], folder)
-    except spice.BenchFailure as error:
-        if "Timestep too small" not in str(error):
-            raise
-        log(f"the step responses stopped on their step ({error}); they run again at 1 ps with gear")
-        deck = data_deck(corner, bits, swing_pins, t_stop, REFERENCE)
-        done = spice.run([spice.Job("data", deck, ("data.dat",))], folder)
-    t, columns = waveform.read_wrdata(done["data"][1] / "data.dat")
-    if t[-1] < 0.999 * t_stop:
-        raise spice.BenchFailure(f"the step response run stopped at {t[-1]:g} s of {t_stop:g} s")
+    # step responses and crosstalk from the one transient
+    t, columns = results["steps"]
     crosstalk = crosstalk_responses(t, columns["v(dq_rx)"])
     victim = columns["v(dq_rx)"] - aggressor_part(t, crosstalk)
     start, rows, swing, repeats, level_high = step_responses(t, victim, corner.vddq, bits, edges)
-    cpu["step responses"] = child_cpu() - cpu_before - sum(cpu.values())
 
     # Every response runs on along its tail to MEMORY UI and ends at the DC
     # swing of the calibrated code; the aggressors end at no offset.
