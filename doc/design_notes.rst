@@ -955,9 +955,14 @@ before any retrack (model bench, tt, schematic).
    and its bits were correct. The whole bench, with every clock source so
    started by a probe script under build/ (not committed), met every row at
    ss_cold: 0 bit errors, 0.19 ps duty-cycle distortion, 39 and 78 ps skew
-   carried early and late, 49.6 ps clock to q (1.5 CPU minutes). The fix
-   belongs in the bench's clock sources, which should start at a rail, and
-   is open.
+   carried early and late, 49.6 ps clock to q (1.5 CPU minutes). The
+   bench now starts a clock whose first edge would straddle t = 0 one
+   period later, from its low rail. With that change the ser bench under
+   signoff sim gave at tt, ss and ff the same figures as the CI run of
+   3ca1607 (clock to q 41.74, 54.53 and 33.65 ps, duty-cycle distortion
+   0.016, 0.045 and 0.102 ps, every skew window carried), and at ss_cold
+   (benches/crossed.py --bench ser --corner ss_cold) it met every row with
+   0.19 ps of duty-cycle distortion.
 
 16.3 Falling leg gate held part-way at ff_hot_low
    At ff_hot_low the falling leg's gate stayed between 20% and 80% of VDDQ
