@@ -98,15 +98,19 @@ means that all that failed stands in `signoff/pending`.
 
     make lane          # the typical lane on transistors, printed
     make logic         # the logic bench around the lane model
+    make crossed       # each block's shortest bench at four crossed corners, outside CI
     make test          # every test: unit tests, then the whole sign-off run
 
-`make lane` takes about 12 minutes on one core (728 s wall and 12.2 CPU
-minutes in one run at tt while the bench was written; 12.9 CPU minutes at
-tt in the CI sign-off run, with seven other benches beside it). Its progress, a line a step and one per tenth of the lane's
-simulated time, can be followed with `tail -f
-build/signoff/aldep.sim.lane/spec/lane/tt/command.log`. It ends with a make
-error while the lane prints no model_agreement figure, which stands in
-`signoff/pending`. `make bench BENCH=driver CORNER=ss` runs one bench at one
+`make lane` runs the lane bench at tt: the model bench's characterisation
+and training at that corner, then the whole lane on transistors on the
+codes that the logic found, about 12 CPU minutes in one process (11.6 in
+one run under signoff sim while the bench was written). Its progress, a line
+a step and one per tenth of the lane's simulated time, can be followed with
+`tail -f build/signoff/aldep.sim.lane/spec/lane/tt/command.log`. `make
+crossed` runs each block's shortest bench once at four crossings of
+process, supply, temperature and passives that the locked corners leave
+out (about 90 CPU minutes, one bench at a time; design notes, section 16).
+`make bench BENCH=driver CORNER=ss` runs one bench at one
 corner, `make model-params` remakes the lane model's tt parameter file that
 the logic bench reads, and `make rtl-lint` compiles and synthesises the
 logic. CI runs `.ci/run`, which installs what the project uses and calls
