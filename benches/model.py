@@ -57,11 +57,11 @@ XT_WINDOW  = 8
 
 R_CAL      = 80.0             # swing calibration bench resistor, times rcalfac
 REPLICA    = 0.5              # replica current over drv_main's at the same code
-# The delay line is straight enough to take five codes: in the strobe bench's
-# sweep of every code in the CI sign-off run of 3ca1607, a line through codes
-# 0, 32, 64, 96 and 127 missed no code by more than 0.64 ps at tt, ss or ff
-# (codes 0, 16 ... 127 missed by up to 0.80 ps, the same edge noise).
-STROBE_CODES = (0, 32, 64, 96, 127)
+# The delay line is straight enough to take three codes: in the strobe
+# bench's sweep of every code in the CI sign-off run of 3ca1607, a line
+# through codes 0, 64 and 127 missed no code by more than 0.84 ps at tt, ss
+# or ff (codes 0, 16 ... 127 missed by up to 0.80 ps, the same edge noise).
+STROBE_CODES = (0, 64, 127)
 VREF_START = 46
 
 # stated values where no bench figure is read

@@ -20,6 +20,12 @@ UI          = PERIOD / 2
 EDGE        = 15e-12         # 20-80% edge of every bench source
 SOURCE_OHM  = 100
 STEP        = 2e-12          # largest time step
+# The sweep of every code runs at 3 ps: against 2 ps (strobe bench under
+# signoff sim, schematic) its largest step moved by +0.10, +0.01 and
+# +0.18 ps at tt, ss and ff, its smallest by +0.01, -0.03 and -0.03 ps, its
+# range by -0.23, -0.22 and -0.30 ps and its insertion by about +0.6 ps,
+# with 16% fewer time points.
+SWEEP_STEP  = 3e-12
 T_LAUNCH    = 100e-12        # first bit boundary of the strobe at its source
 
 REST_BITS    = 14            # strobe at rest while the bus and latches power up
@@ -502,7 +508,7 @@ def controls():
     return [f"v(xdly.row{i}b)" for i in range(ROWS)] + [f"v(xdly.col{j}b)" for j in range(COLUMNS)]
 
 
-def code_deck(corner, loads, title, load_lines, pins, name, extra=()):
+def code_deck(corner, loads, title, load_lines, pins, name, extra=(), step=STEP):
     """Strobe path stepping through loads; returns the deck and its stop time."""
     cycles = strobe_cycles(loads)
     bits = [0] * REST_BITS + [1, 0] * cycles + [0] * (2 * FLUSH_CYCLES)
@@ -514,7 +520,7 @@ def code_deck(corner, loads, title, load_lines, pins, name, extra=()):
     lines += path_lines() + list(load_lines)
     vectors = (["v(dqs_rx)", "v(dqsb_rx)", "v(sclk)", "v(sclkb)", "v(ie)", "v(io)"]
                + [f"v({pin})" for pin in pins] + list(extra) + controls())
-    lines += tran(t_stop, STEP, list(dict.fromkeys(vectors)), name)
+    lines += tran(t_stop, step, list(dict.fromkeys(vectors)), name)
     return "\n".join(lines), t_stop
 
 
@@ -525,7 +531,7 @@ def sweep_deck(corner, loads):
                    f"xdiv_m div_qb {far_o} {far_e} div_m div_mb vdd_div 0 dly_latch",
                    f"xdiv_s div_m {far_e} {far_o} div_q div_qb vdd_div 0 dly_latch", ""]
     text, t_stop = code_deck(corner, loads, "strobe path through every code", load_lines, (far_e, far_o),
-                             "sweep.dat", ("v(div_q)", "i(vdd)", "i(vsense_e)", "i(vsense_o)"))
+                             "sweep.dat", ("v(div_q)", "i(vdd)", "i(vsense_e)", "i(vsense_o)"), step=SWEEP_STEP)
     return text, t_stop, far_e, far_o
 
 

@@ -655,6 +655,20 @@ says.
    24.5 CPU minutes saved came from the machine's load, not from the
    change, and the margin under 180 is smaller than the run shows.
 
+12.3 The strobe sweep at 3 ps
+   The lane bench and the model bench's drift case added about 22 CPU
+   minutes at the three corners, and the model fault reruns the model
+   bench at tt, so the strobe bench's sweep was moved from a 2 ps to a 3 ps
+   ceiling, a smaller change than the 4 ps of 12.1. Against the CI run of
+   3ca1607 at 2 ps (strobe bench under signoff sim, schematic, one run a
+   corner): the largest step 1.763, 1.695 and 1.718 ps against 1.660,
+   1.684 and 1.542 ps at tt, ss and ff, the smallest 0.384, 0.235 and
+   0.389 against 0.375, 0.268 and 0.420 ps, the range 126.28, 137.69 and
+   123.62 against 126.51, 137.91 and 123.92 ps, the insertion delay about
+   0.6 ps longer, with 22,190 time points against 26,444. The comparator
+   fault's row moved to a typical own row (swing_typical), so that fault
+   reruns one driver run instead of three.
+
 13. Lane on the logic's codes
 -----------------------------
 
@@ -699,12 +713,16 @@ says.
    both were made cheaper. The step responses run trap at a 2 ps ceiling
    (dq_rx within 1.45 mV of gear at 1 ps at fixed times, 71 against 120
    CPU s in runs of the tt deck side by side with one other bench), and the
-   strobe table takes five codes instead of nine: in the strobe bench's
-   sweep of every code in the CI run of 3ca1607, a straight line through
-   codes 0, 32, 64, 96 and 127 missed no code by more than 0.64 ps at any
-   corner. The lane bench then took 11.6 CPU minutes at tt (nine strobe
-   codes) and 12.2 at ss (five codes) under signoff sim, its transistor
-   lane 8.1 and 9.0 of them.
+   strobe table takes fewer codes: in the strobe bench's sweep of every code
+   in the CI run of 3ca1607, a straight line through codes 0, 32, 64, 96
+   and 127 missed no code by more than 0.64 ps at any corner, and one
+   through 0, 64 and 127 by no more than 0.84 ps. The lane bench took 11.6
+   CPU minutes at tt (nine strobe codes) and 12.2 at ss (five codes) under
+   signoff sim, its transistor lane 8.1 and 9.0 of them. To keep the whole
+   run near its CPU line the table then went to three codes, the step
+   transient runs beside the strobe table, and the strobe bench's sweep
+   went to a 3 ps ceiling (12.3); the lane bench was not rerun on three
+   codes before the CI run of section 12.3.
 
 14. Planted faults
 ------------------
