@@ -722,7 +722,7 @@ says.
    run near its CPU line the table then went to three codes, the step
    transient runs beside the strobe table, and the strobe bench's sweep
    went to a 3 ps ceiling (12.3); the lane bench was not rerun on three
-   codes before the CI run of section 12.3.
+   codes before the CI run of 12.4.
 
 14. Planted faults
 ------------------
