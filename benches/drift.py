@@ -6,7 +6,6 @@ import argparse
 import concurrent.futures
 import json
 import sys
-import threading
 import time
 from collections import OrderedDict
 from pathlib import Path
@@ -151,26 +150,18 @@ def characterise_point(corner, parameters, vdd, temp, folder):
 
 def characterise_points(corner, parameters, folder):
     """Every point on the stepped supply, side by side; returns [(temp, path)]."""
+    import model
     wanted = [(v, t) for v, t in drift.drift_points(corner.vdd, corner.temp)[1:]]
-    results, failures = {}, []
-
-    def one(vdd, temp):
-        try:
-            results[(vdd, temp)] = characterise_point(corner, parameters, vdd, temp,
-                                                      folder / point_name(vdd, temp))
-        except BaseException as error:          # re-raised below, in the main thread
-            failures.append((point_name(vdd, temp), error))
-
+    results = {}
     for first in range(0, len(wanted), POINT_JOBS):
-        threads = [threading.Thread(target=one, args=point) for point in wanted[first:first + POINT_JOBS]]
-        for thread in threads:
-            thread.start()
-        for thread in threads:
-            thread.join()
-    if failures:
-        name, error = failures[0]
-        raise spice.BenchFailure(f"drift point {name}: {error}")
-    return [(temp, results[(vdd, temp)]) for vdd, temp in wanted]
+        batch = {point_name(vdd, temp): (lambda vdd=vdd, temp=temp: characterise_point(
+                     corner, parameters, vdd, temp, folder / point_name(vdd, temp)))
+                 for vdd, temp in wanted[first:first + POINT_JOBS]}
+        try:
+            results.update(model.side_by_side(batch))
+        except spice.BenchFailure as error:
+            raise spice.BenchFailure(f"drift point {error}") from error
+    return [(temp, results[point_name(vdd, temp)]) for vdd, temp in wanted]
 
 
 # -----------------------------------------------------------------------------

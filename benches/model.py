@@ -391,6 +391,28 @@ def calibration_table(corner):
     return int(code), swings, zq, rcal, tap, offset, source
 
 
+def side_by_side(tasks):
+    """Run every function of tasks {name: function} in its own thread;
+    returns {name: result}, or raises the first failure."""
+    results, failures = {}, []
+
+    def keep(name, function):
+        try:
+            results[name] = function()
+        except BaseException as error:          # re-raised below, in the main thread
+            failures.append((name, error))
+
+    threads = [threading.Thread(target=keep, args=task) for task in tasks.items()]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failures:
+        name, error = failures[0]
+        raise spice.BenchFailure(f"{name}: {error}")
+    return results
+
+
 def step_run(corner, bits, swing_pins, t_stop):
     """The step pattern's transient; one that stops on its step runs again
     at the reference step. Returns its time and columns."""
@@ -447,25 +469,11 @@ def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=Tru
 
     # strobe table, slicer offsets and step responses, side by side
     bits, edges, t_stop = step_pattern()
-    results, failures = {}, []
-
-    def keep(name, function):
-        try:
-            results[name] = function(corner)
-        except BaseException as error:          # re-raised below, in the main thread
-            failures.append((name, error))
-
-    threads = [threading.Thread(target=keep, args=("strobe", lambda point: strobe_timing(point, strobe_codes))),
-               threading.Thread(target=keep, args=("steps", lambda point: step_run(point, bits, swing_pins, t_stop)))]
+    tasks = {"strobe": lambda: strobe_timing(corner, strobe_codes),
+             "steps": lambda: step_run(corner, bits, swing_pins, t_stop)}
     if offsets:
-        threads.append(threading.Thread(target=keep, args=("offset", slicer_offset)))
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if failures:
-        name, error = failures[0]
-        raise spice.BenchFailure(f"{name}: {error}")
+        tasks["offset"] = lambda: slicer_offset(corner)
+    results = side_by_side(tasks)
     even, odd = results["strobe"]
     if offsets:
         pair, offset_seed, shifts = results["offset"]

@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # plot_training.py    Training and retrack trace of the drift case
 # -----------------------------------------------------------------------------
-# Generates doc/training_trace.png from the drift trace that the model bench
+# Generates doc/figures/training_trace.png from the drift trace that the model bench
 # leaves in its tt folder (drift_trace.json).
 import sys
 from pathlib import Path
@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from aldep import drift  # noqa: E402
 
 TRACE = ROOT / "build/signoff/aldep.sim.model/spec/model/tt/drift_trace.json"
-OUT   = ROOT / "doc/training_trace.png"
+OUT   = ROOT / "doc/figures/training_trace.png"
 
 
 def main(argv=None):

@@ -380,3 +380,12 @@ def test_strobe_table_is_filled_between_its_codes(monkeypatch):
     del table[64]
     with pytest.raises(Exception):
         model_bench.strobe_timing(corner)
+
+
+def test_side_by_side_returns_every_result_and_raises_a_failure():
+    import time
+    model_bench = bench()
+    assert model_bench.side_by_side({"slow": lambda: (time.sleep(0.1), 1)[1], "fast": lambda: 2}) == \
+        {"slow": 1, "fast": 2}
+    with pytest.raises(model_bench.spice.BenchFailure, match="broken"):
+        model_bench.side_by_side({"fine": lambda: 1, "broken": lambda: 1 / 0})
