@@ -32,7 +32,7 @@ RETRACK_PERIOD = 256          # ctl_clk800 cycles in run mode between retracks
 HOLD_RETRACKS  = 1            # retracks at the corner's temperature after the supply step
 SEED           = 1
 WORD_LIMIT     = 400000       # words allowed from the supply step to the last retrack
-POINT_JOBS     = 3            # drift points simulated side by side, one ngspice each
+POINT_JOBS     = 3            # drift points side by side at most, on idle cores
 EYE_JOBS       = 3
 R_BUS          = 40.0         # off-chip bus termination of the swing's operating point
 
@@ -152,15 +152,13 @@ def characterise_points(corner, parameters, folder):
     """Every point on the stepped supply, side by side; returns [(temp, path)]."""
     import model
     wanted = [(v, t) for v, t in drift.drift_points(corner.vdd, corner.temp)[1:]]
-    results = {}
-    for first in range(0, len(wanted), POINT_JOBS):
-        batch = {point_name(vdd, temp): (lambda vdd=vdd, temp=temp: characterise_point(
-                     corner, parameters, vdd, temp, folder / point_name(vdd, temp)))
-                 for vdd, temp in wanted[first:first + POINT_JOBS]}
-        try:
-            results.update(model.side_by_side(batch))
-        except spice.BenchFailure as error:
-            raise spice.BenchFailure(f"drift point {error}") from error
+    tasks = {point_name(vdd, temp): (lambda vdd=vdd, temp=temp: characterise_point(
+                 corner, parameters, vdd, temp, folder / point_name(vdd, temp)))
+             for vdd, temp in wanted}
+    try:
+        results = model.side_by_side(tasks, min(POINT_JOBS, model.idle_cores()))
+    except spice.BenchFailure as error:
+        raise spice.BenchFailure(f"drift point {error}") from error
     return [(temp, results[point_name(vdd, temp)]) for vdd, temp in wanted]
 
 
@@ -215,13 +213,14 @@ def slicer_eyes(parameters, delay, vrefs, offsets):
 
 
 def eyes_of(trace, stepped, offsets):
-    """Eyes of every checkpoint on the stepped supply, EYE_JOBS processes side
-    by side. Checkpoints at the same temperature with the same codes share
+    """Eyes of every checkpoint on the stepped supply, up to EYE_JOBS
+    processes side by side on idle cores. Checkpoints at the same temperature with the same codes share
     one evaluation. The trained point's eyes are the model bench's own
     (model_eye_width_ui and model_eye_height_mv), so they are not repeated."""
+    import model
     checkpoints = [point for point in trace["checkpoints"] if point["kind"] != "trained"]
     futures = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=EYE_JOBS) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(EYE_JOBS, model.idle_cores())) as pool:
         for point in checkpoints:
             delay, vrefs = int(point["delay_code"]), [int(code) for code in point["vref_codes"]]
             key = (round(point["temp"], 6), delay, tuple(vrefs))

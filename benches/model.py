@@ -5,6 +5,7 @@
 import argparse
 import json
 import math
+import os
 import resource
 import subprocess
 import sys
@@ -35,6 +36,10 @@ SOURCE_OHM = 100
 # bench. A run that stops on its step goes again at 1 ps gear.
 SOLVER     = {"step": 2e-12, "options": "method=trap klu"}
 REFERENCE  = {"step": 1e-12, "options": "method=gear klu"}
+# A circuit whose operating point fails (at -20 C and 0.665 V the planted
+# leg-tap fault gives NaN node voltages) runs from zero instead; its start
+# then carries the bus's slow charging, which the repeat error shows.
+FROM_ZERO  = {"step": 1e-12, "options": "method=gear klu", "uic": True}
 GRID       = 1e-12            # response sample spacing
 DATA_START = 0.05             # serialiser inputs take word m 0.05 WORD after its first clock edge
 
@@ -144,7 +149,8 @@ def tran(t_stop, vectors, name, settings=SOLVER):
     # branches would otherwise charge over several ns and move dq_rx through
     # the whole characterisation.
     step = settings["step"]
-    return ["", f".options {settings['options']}", f".tran {step:g} {t_stop:g} 0 {step:g}", ".control",
+    start = " uic" if settings.get("uic") else ""
+    return ["", f".options {settings['options']}", f".tran {step:g} {t_stop:g} 0 {step:g}{start}", ".control",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "run",
             f"wrdata {name} {' '.join(vectors)}", ".endc", ".end", ""]
 
@@ -391,9 +397,17 @@ def calibration_table(corner):
     return int(code), swings, zq, rcal, tap, offset, source
 
 
-def side_by_side(tasks):
-    """Run every function of tasks {name: function} in its own thread;
-    returns {name: result}, or raises the first failure."""
+def idle_cores():
+    """Cores that the machine's other work leaves idle, at least one. Under
+    the whole sign-off run every core is busy, and more processes than
+    cores only slow each other, so a bench's own runs then go one by one."""
+    return max(1, (os.cpu_count() or 1) - math.ceil(os.getloadavg()[0]))
+
+
+def side_by_side(tasks, jobs=None):
+    """Run the functions of tasks {name: function}, as many at once as
+    jobs (the idle cores if None); returns {name: result}, or raises the
+    first failure."""
     results, failures = {}, []
 
     def keep(name, function):
@@ -402,11 +416,17 @@ def side_by_side(tasks):
         except BaseException as error:          # re-raised below, in the main thread
             failures.append((name, error))
 
-    threads = [threading.Thread(target=keep, args=task) for task in tasks.items()]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
+    waiting = list(tasks.items())
+    while waiting:
+        count = max(1, jobs or idle_cores())
+        batch, waiting = waiting[:count], waiting[count:]
+        threads = [threading.Thread(target=keep, args=task) for task in batch]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        if failures:
+            break
     if failures:
         name, error = failures[0]
         raise spice.BenchFailure(f"{name}: {error}")
@@ -415,15 +435,18 @@ def side_by_side(tasks):
 
 def step_run(corner, bits, swing_pins, t_stop):
     """The step pattern's transient; one that stops on its step runs again
-    at the reference step. Returns its time and columns."""
+    at the reference step, and one whose operating point fails runs from
+    zero. Returns its time and columns."""
     try:
         done = spice.run([spice.Job("data", data_deck(corner, bits, swing_pins, t_stop), ("data.dat",))],
                          corner.folder)
     except spice.BenchFailure as error:
         if "Timestep too small" not in str(error):
             raise
-        log(f"the step responses stopped on their step ({error}); they run again at 1 ps with gear")
-        deck = data_deck(corner, bits, swing_pins, t_stop, REFERENCE)
+        settings = FROM_ZERO if "operating point could not be simulated" in str(error) else REFERENCE
+        log(f"the step responses stopped ({error}); they run again at 1 ps with gear"
+            + (", from zero" if settings is FROM_ZERO else ""))
+        deck = data_deck(corner, bits, swing_pins, t_stop, settings)
         done = spice.run([spice.Job("data", deck, ("data.dat",))], corner.folder)
     t, columns = waveform.read_wrdata(done["data"][1] / "data.dat")
     if t[-1] < 0.999 * t_stop:

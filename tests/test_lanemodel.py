@@ -389,3 +389,20 @@ def test_side_by_side_returns_every_result_and_raises_a_failure():
         {"slow": 1, "fast": 2}
     with pytest.raises(model_bench.spice.BenchFailure, match="broken"):
         model_bench.side_by_side({"fine": lambda: 1, "broken": lambda: 1 / 0})
+
+
+def test_idle_cores_follow_the_load(monkeypatch):
+    model_bench = bench()
+    monkeypatch.setattr(model_bench.os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(model_bench.os, "getloadavg", lambda: (12.3, 0.0, 0.0))
+    assert model_bench.idle_cores() == 1
+    monkeypatch.setattr(model_bench.os, "getloadavg", lambda: (2.2, 0.0, 0.0))
+    assert model_bench.idle_cores() == 5
+    assert model_bench.side_by_side({"a": lambda: 1, "b": lambda: 2, "c": lambda: 3}, jobs=1) == \
+        {"a": 1, "b": 2, "c": 3}
+
+
+def test_a_run_from_zero_says_uic_and_others_do_not():
+    model_bench = bench()
+    assert model_bench.tran(1e-9, ["v(x)"], "x.dat", model_bench.FROM_ZERO)[2].endswith(" uic")
+    assert not model_bench.tran(1e-9, ["v(x)"], "x.dat", model_bench.SOLVER)[2].endswith("uic")
