@@ -774,6 +774,18 @@ says.
    emphasis bench, and the model bench was not run with the patch at ss
    or ff.
 
+14.2 The planted fault's drift point had no operating point
+   In the first CI run with the drift case (revision whose commit begins
+   "One side-by-side runner"), the fault phase reran the model bench at tt
+   with drv_leg_taps_swapped applied, and the step transient of the drift
+   point at 0.665 V and -20 C failed at its operating point (NaN node
+   voltages, singular matrix at the legs' sense nodes) at the 2 ps and the
+   1 ps settings alike. The bench stopped, so the row gave no value and the
+   fault counted as not caught. That deck ran from zero initial conditions
+   (uic) without trouble, so a step transient whose operating point fails
+   now runs from zero at 1 ps with gear, and says so in its log. The
+   unpatched design's operating points converged at every point.
+
 15. Drift case
 --------------
 
