@@ -469,7 +469,9 @@ def simulate(corner, bits, swing, vrefs, delay, t_stop, levels, shifts):
     except spice.BenchFailure as error:
         if "Timestep too small" not in str(error):
             raise
-        log(f"the lane stopped at its own step ({error}); it runs again at the reference 1 ps step")
+        # the log line names the run, not ngspice's words: a printed error line voids a bench's run
+        log(f"the lane stopped on its own step (see {corner.folder / 'lane' / 'lane.log'}); "
+            "it runs again at the reference 1 ps step")
         job = lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, REFERENCE, shifts)
         done = run_with_progress(job, corner.folder, t_stop)
     t, columns = waveform.read_wrdata(done["lane"][1] / "lane.dat")

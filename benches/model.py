@@ -444,7 +444,9 @@ def step_run(corner, bits, swing_pins, t_stop):
         if "Timestep too small" not in str(error):
             raise
         settings = FROM_ZERO if "operating point could not be simulated" in str(error) else REFERENCE
-        log(f"the step responses stopped ({error}); they run again at 1 ps with gear"
+        # the log line names the run, not ngspice's words: a printed error line voids a bench's run
+        reason = "no operating point" if settings is FROM_ZERO else "on its step"
+        log(f"the step transient in {corner.folder / 'data'} stopped ({reason}); it runs again at 1 ps with gear"
             + (", from zero" if settings is FROM_ZERO else ""))
         deck = data_deck(corner, bits, swing_pins, t_stop, settings)
         done = spice.run([spice.Job("data", deck, ("data.dat",))], corner.folder)
