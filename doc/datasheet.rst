@@ -86,8 +86,8 @@ applied swing code has a half-LSB bit.
 ----------------
 
 Every figure below comes from one run, the CI sign-off run: `.ci/run` on a
-clean clone of the revision whose commit begins "Emphasis bench's lane
-decks at a 2 ps ceiling", which ended SIGNOFF OPEN. All are from the schematic except the model's
+clean clone of the revision whose commit begins "Fallback log lines name
+the run", which ended SIGNOFF OPEN. All are from the schematic except the model's
 rows, which say so. The table gives each figure at the three corners, from
 the bench named in the first column.
 
@@ -120,10 +120,10 @@ raw offset, worst of 20 seeds (slicer)          59.1 mV      59.1 mV      59.1 m
 vref INL (vref)                                 0.001        0.075        0.001        1 LSB
 ladder current (vref)                           66.7 uA      55.1 uA      82.4 uA      100 uA
 vref settling, full scale (vref)                8.1 ns       12.5 ns      5.2 ns       20 ns
-strobe delay, largest step (strobe)             1.66 ps      1.68 ps      1.54 ps      4 ps
-strobe delay, smallest step (strobe)            0.38 ps      0.27 ps      0.42 ps      0
-strobe delay range (strobe)                     126.5 ps     137.9 ps     123.9 ps     78 ps, 117 at ff
-strobe even/odd skew (strobe)                   0.26 ps      0.55 ps      0.19 ps      3 ps
+strobe delay, largest step (strobe)             1.76 ps      1.70 ps      1.72 ps      4 ps
+strobe delay, smallest step (strobe)            0.38 ps      0.24 ps      0.39 ps      0
+strobe delay range (strobe)                     126.3 ps     137.7 ps     123.6 ps     78 ps, 117 at ff
+strobe even/odd skew (strobe)                   0.28 ps      0.58 ps      0.42 ps      3 ps
 lost or added divided edges (strobe)            0            0            0            0
 one lane's clock load a phase (strobe)          1.30 fF      1.18 fF      1.48 fF      1.48 fF
 deserialiser bit errors, 4 states (des)         0            0            0            0
@@ -135,38 +135,68 @@ The slicer's raw offset misses its 53 mV stretch row at every corner
 range at ss. The emphasis legs meet the gain row and the partial-trip row,
 and miss the tap-margin and switch-off rows listed in section 9.
 
-The lane's figures are given below. The lane carries PRBS7 through ngspice
-with every data-path block as transistors, and compares the bits after
-start-up; a short run proves no low error rate. Its vref and delay codes
-come from its own searches at its corner, not yet from the logic. The
-model's figures are estimates of the lane model at the codes that the logic
-found on it (Icarus under cocotb), at 1e-12 with 3 mV rms noise and 0.8 ps
-rms jitter assumed.
+The lane's figures are given below. The lane bench is the model bench's
+script run as a second bench: at its corner it repeats the model's block
+characterisation and the logic's training on the model (Icarus under
+cocotb), then carries PRBS7 through ngspice with every data-path block as
+transistors on the codes that the logic found, and compares the bits after
+start-up; a short run proves no low error rate. Its even slicer carries the
+slicer bench's worst mismatch seed (seed 13, raw offset -59.07 mV) and its
+odd slicer the same threshold shifts with opposite signs, and each slicer
+takes its own vref code. Each slicer's sample margin is read against its
+vref plus its offset. The model's figures are estimates of the lane model
+at the codes that the logic found on it, at 1e-12 with 3 mV rms noise and
+0.8 ps rms jitter assumed. The model's sampling offset and eye for the
+lane's own bits are read with the lane's own eye measurement.
 
-=========================================  =========  =========  =========  ================
-figure (bench)                             tt         ss         ff         row
-=========================================  =========  =========  =========  ================
-bit errors / bits compared (lane)          0 / 139    0 / 131    0 / 140    0 / 127
-slicer-input eye height (lane)             215.1 mV   171.4 mV   245.6 mV   75 mV at ss
-slicer-input eye width (lane)              0.859 UI   0.797 UI   0.906 UI   0.40 UI at ss
-sample offset, even / odd (lane)           1.96/1.94  1.71/1.67  2.12/2.08  +/-6 ps
-sample margin, worst slicer (lane)         96.7 mV    73.0 mV    111.3 mV   37.5 mV
-codes swing / vref / delay (lane)          113/46/38  206/46/53  53/46/79
-energy per bit (lane)                      0.272 pJ   0.236 pJ   0.318 pJ   1.0 pJ (stretch)
-codes swing / vref / delay (model, logic)  112/46/34  206/47/51  52/46/76
-eye height at 1e-12 (model)                125.5 mV   89.8 mV    169.5 mV
-eye width at 1e-12 (model)                 0.641 UI   0.562 UI   0.703 UI
-repeated step against the first (model)    1.95 mV    1.77 mV    2.53 mV    5 mV
-model cost                                 8.6 us     9.8 us     9.9 us     a bit
-=========================================  =========  =========  =========  ================
+================================================  ==============  ==============  ==============  ================
+figure (bench)                                    tt              ss              ff              row
+================================================  ==============  ==============  ==============  ================
+bit errors / bits compared (lane)                 0 / 140         0 / 131         0 / 141         0 / 127
+slicer-input eye height (lane)                    214.4 mV        171.3 mV        244.5 mV        75 mV at ss
+slicer-input eye width (lane)                     0.859 UI        0.797 UI        0.906 UI        0.40 UI at ss
+sample offset, even / odd (lane)                  -0.84/-0.87     -0.48/-0.52     -1.04/-1.07     +/-6 ps
+sample margin, even / odd (lane)                  93.4/97.3       70.5/71.3       112.9/105.5     37.5 mV
+model's sampling offset less the lane's (lane)    0.95/0.93       0.66/0.64       0.83/0.82       +/-3 ps
+model's eye, same bits (lane, model)              200.6 mV        162.9 mV        232.3 mV
+model against lane eye height (lane)              6.4%            4.9%            5.0%            20%
+energy per bit (lane)                             0.272 pJ        0.236 pJ        0.316 pJ        1.0 pJ (stretch)
+codes swing / vref e, o / delay (logic)           112/63,29/35    206/63,28/51    52/62,30/76
+eye height at 1e-12 (model)                       127.0 mV        89.3 mV         169.5 mV        100 mV at tt
+eye width at 1e-12 (model)                        0.625 UI        0.500 UI        0.703 UI
+eye width after drift, 1e-12 (model)              0.531 UI        0.453 UI        0.594 UI        0.20 UI
+eye height after drift, 1e-12 (model)             104.5 mV        105.0 mV        109.5 mV        25 mV
+retrain time (model)                              5.76 us         6.48 us         5.60 us         2.0 us (stretch)
+repeated step against the first (model)           1.98 mV         1.76 mV         2.29 mV         5 mV
+================================================  ==============  ==============  ==============  ================
+
+The swing code is the logic's from the model; the model's responses are
+taken at the driver bench's calibrated code, one half step higher at tt and
+ff (113 and 53). The even slicer's vref sits at or near the top of the
+ladder (code 63 at tt and ss), where the logic's range rule places it from
+the static low level (design notes, 13.2). The model predicts each
+slicer's sampling point about 0.6 to 1.0 ps later than the lane measures it.
 
 Energy per bit is the lane's VDD and VDDQ supply power, its termination
 current, one eighth of the strobe pair's terminations and of the strobe
 path's supply (receiver, delay line and clock drivers), and the bench clock
 sources' drive, over 127 bits after start-up. At tt the parts are 0.019
-(VDD), 0.032 (VDDQ), 0.169 (termination), 0.009 (strobe path) and 0.043 pJ
+(VDD), 0.035 (VDDQ), 0.166 (termination), 0.009 (strobe path) and 0.043 pJ
 (strobe terminations), with the clock sources' drive under 0.001 pJ (lane
-bench, tt, run before the legs' last resizing).
+bench, tt, CI sign-off run of this section).
+
+Each block's shortest bench was also run once, outside CI, at four
+crossings of the specification's ranges that the locked corners leave out:
+ss at -20 C, ff at 105 C and 0.665 V, passives +15% at ff and -15% at ss
+(`make crossed`, schematic, design notes, section 16). Three cases failed
+there. The serialiser bench's first skew deck found no operating point at
+ss and -20 C, because a clock source started mid-ramp; the bench's clocks
+now start from a rail, and it meets every row there. The falling emphasis
+leg's gate was held part-way 5 times at ff, 105 C and 0.665 V, on
+single-bit plateaus that come within 2 to 8 mV of its tap, and one lane's
+clock load reached 1.526 fF at ff with passives +15%, against the 1.48 fF
+that the strobe bench's spine assumes. The last two stand in
+signoff/pending.
 
 4. Timing
 ---------
@@ -176,10 +206,11 @@ is centred at the serialiser output at k * 625 + 585.9 + i * 78.125 ps plus
 its clock to q. The inputs may change from 309 ps before to 311 ps after
 that edge. The deserialiser's outputs change 9 to 17 ps after rck falls, so
 the logic samples them on rck's rising edge with about 300 ps either side.
-In the lane, bit 0 reaches its eye centre at dq_rx 692.4 ps after the
-bench clocks' first rising edge at tt (710.8 ps at ss, 680.8 ps at ff), and
-the lane's delay code puts each slicer's clock crossing within 2.2 ps of
-the eye centre (lane bench, CI sign-off run of section 3).
+In the lane, bit 0 reaches its eye centre at dq_rx 692.6 ps after the
+bench clocks' first rising edge at tt (710.8 ps at ss, 680.4 ps at ff), and
+the model puts it within 0.9 ps of that. The delay code that the logic
+found on the model puts each slicer's clock crossing within 1.1 ps of the
+eye centre (lane bench, CI sign-off run of section 3).
 
 5. Logic
 --------
@@ -312,8 +343,50 @@ a slicer's vref is set to the nominal eye centre plus its offset measured
 against the static low level, and retracks then move that vref with the
 slicer's lower window edge. On the tt lane model one training takes about
 25,000 words (about 39 us with the default settle and dwell), and one
-retrack burst about 3.9 us (link test on a stand-in eye); the retrain row
-is not assessed yet.
+retrack burst about 3.9 us (link test on a stand-in eye).
+
+The model bench checks that the trained eye survives drift. The logic
+trains from reset on the corner's model, with the lane's two slicer
+offsets on every lane of the byte. VDD and VDDQ then step together by 5%
+toward 0.70 V (tt down to 0.665 V, ss and ff to 0.70 V), and the
+temperature ramps to the nearer end of -20 to 105 C and across to the
+other, with a retrack every 256 ctl_clk800 cycles and one temperature step
+of at most 25 C between retracks. The stepped supply is simulated on
+transistors at the corner's temperature and at both ends of the range, and
+the model is linear in temperature between these points. The drift points
+keep the corner's swing code, because a retrack moves only the vref and
+delay codes. The figures below are the worst, over every checkpoint after a
+retrack, of both slicers' statistical eyes at 1e-12 with 3 mV rms noise
+and 0.8 ps rms jitter assumed (model bench, CI sign-off run of section 3).
+
+=========================================  =========  =========  =========  ============
+figure (model bench)                       tt         ss         ff         row
+=========================================  =========  =========  =========  ============
+eye width after drift                      0.531 UI   0.453 UI   0.594 UI   0.20 UI
+eye height after drift                     104.5 mV   105.0 mV   109.5 mV   25 mV
+eye after the step, before a retrack       0.578 UI,  0.578 UI,  0.656 UI,
+                                           124.8 mV   69.8 mV    154.0 mV
+retracks after the step                    8          6          6
+model time of the ramp                     34.8 us    31.3 us    29.2 us
+retrain time                               5.76 us    6.48 us    5.60 us    2.0 us (stretch)
+=========================================  =========  =========  =========  ============
+
+The ramp's model time stands for seconds or more of real thermal drift,
+because the loop sees steps, not time. No eye closes after the supply
+step, so the retrain time is the length of the first retrack burst, which
+walks each delay edge code by code at one 0.1 to 0.16 us count window a
+point. It misses the 2.0 us stretch row (design notes, 15.2).
+
+.. figure:: figures/training_trace.png
+
+   Training and retrack trace of lane 0 on the tt lane model (model
+   bench's drift case, CI sign-off run of section 3; model, with
+   parameters from schematic block simulations). The logic trains from
+   reset at 0.70 V and 25 C; VDD and VDDQ then step to 0.665 V, and a
+   retrack follows each temperature step from 25 to -20 C and then to
+   105 C. Top, the delay code and both vref codes as applied (the
+   excursions are the retracks' edge searches), dots where a retrack
+   completed. Bottom, temperature and supply.
 
 7. Run time
 -----------
@@ -369,9 +442,11 @@ bench (39 CPU minutes against 9 planned) and the lane at ff (15.5 against
 
 Every row not met, and every part not built, stands in signoff/pending,
 which CI prints. In the CI sign-off run of section 3 these rows were
-missed or not measured: model_agreement, drift_width and drift_height (the
-lane prints no model eye and the drift case is not built), the three flow
-rows (the flow is not built), slicer_noise, leg_tap_margin_dn,
-leg_tap_margin_up, leg_switch_off_dn and leg_switch_off_up, and the stretch
-rows slicer_raw (59.1 mV against 53 mV) and retrain_time (not measured).
-The energy stretch row is met (0.318 pJ at ff, the worst corner).
+missed or not measured: the three flow rows (the flow is not built),
+slicer_noise, leg_tap_margin_dn, leg_tap_margin_up, leg_switch_off_dn and
+leg_switch_off_up, and the stretch rows slicer_raw (59.1 mV against 53 mV)
+and retrain_time (5.60 to 6.48 us against 2.0 us). The energy stretch row
+is met (0.316 pJ at ff, the worst corner). Two cases found at crossed
+corners outside CI (section 3) and the budgets that were not met (the lane
+at ff, the strobe and logic benches, and the whole run's CPU where section
+7 says so) are listed there too.

@@ -33,49 +33,57 @@ the bus, the bench clocks and the data and strobe sources are the bench's.
 ## 2. Results
 
 Every figure below comes from one `signoff run signoff/aldep.toml`, made by
-`.ci/run` on a clean clone of the revision whose commit begins "Emphasis
-bench's lane decks at a 2 ps ceiling"; it ended SIGNOFF OPEN. Figures marked schematic come from
-pre-layout transistors with estimated wire loads; figures marked model come
-from the lane model with the codes that the real logic found on it, at
-1e-12 with 3 mV rms noise and 0.8 ps rms jitter assumed. The lane carried
-166 bits of PRBS7 through ngspice at each corner and compared 131 to 140
-of them after start-up; a short run proves no low error rate. Its vref and
-delay codes still come from its own searches, not from the logic.
+`.ci/run` on a clean clone of the revision whose commit begins "Fallback log
+lines name the run"; it ended SIGNOFF OPEN. Figures marked schematic come
+from pre-layout transistors with estimated wire loads; figures marked model
+come from the lane model, whose parameters the model and lane benches take
+from block simulations at the same corner, at 1e-12 with 3 mV rms noise and
+0.8 ps rms jitter assumed. At each corner the lane bench repeats the model's
+characterisation and the logic's training on it, then carries 166 bits of
+PRBS7 through ngspice on the codes that the logic found and compares 131 to
+141 of them after start-up; a short run proves no low error rate. Its even
+slicer carries the slicer bench's worst mismatch seed (raw offset
+-59.07 mV) and its odd slicer the same shifts with opposite signs, each on
+its own trained vref code.
 
 | row (limit)                                      | bench, source       | tt        | ss        | ff        |
 |--------------------------------------------------|---------------------|-----------|-----------|-----------|
 | PRBS7 bit errors (0)                             | lane, schematic     | 0         | 0         | 0         |
-| bits compared (>= 127)                           | lane, schematic     | 139       | 131       | 140       |
-| slicer-input eye height (>= 75 mV at ss)         | lane, schematic     | 215.1 mV  | 171.4 mV  | 245.6 mV  |
+| bits compared (>= 127)                           | lane, schematic     | 140       | 131       | 141       |
+| slicer-input eye height (>= 75 mV at ss)         | lane, schematic     | 214.4 mV  | 171.3 mV  | 244.5 mV  |
 | slicer-input eye width (>= 0.40 UI at ss)        | lane, schematic     | 0.859 UI  | 0.797 UI  | 0.906 UI  |
-| sample offset, worst slicer (+/-6 ps)            | lane, schematic     | 1.96 ps   | 1.71 ps   | 2.12 ps   |
-| sample margin, worst slicer (>= 37.5 mV)         | lane, schematic     | 96.7 mV   | 73.0 mV   | 111.3 mV  |
-| energy per bit (stretch, <= 1.0 pJ)              | lane, schematic     | 0.272 pJ  | 0.236 pJ  | 0.318 pJ  |
-| model against lane eye height (<= 20%)           | lane                | not measured | not measured | not measured |
-| eye height at 1e-12, trained point               | model, model        | 125.5 mV  | 89.8 mV   | 169.5 mV  |
-| eye width at 1e-12, trained point                | model, model        | 0.641 UI  | 0.562 UI  | 0.703 UI  |
-| codes found by the logic: swing / vref / delay   | model, model        | 112/46/34 | 206/47/51 | 52/46/76  |
+| sample offset, even / odd (+/-6 ps)              | lane, schematic     | -0.84/-0.87 ps | -0.48/-0.52 ps | -1.04/-1.07 ps |
+| sample margin, worst slicer (>= 37.5 mV)         | lane, schematic     | 93.4 mV   | 70.5 mV   | 105.5 mV  |
+| model's sampling offset less the lane's (+/-3 ps)| lane, model and schematic | 0.95 ps | 0.66 ps | 0.83 ps |
+| model against lane eye height, same bits (<= 20%)| lane, model and schematic | 6.4%  | 4.9%      | 5.0%      |
+| energy per bit (stretch, <= 1.0 pJ)              | lane, schematic     | 0.272 pJ  | 0.236 pJ  | 0.316 pJ  |
+| codes found by the logic: swing / vref e, o / delay | model, model     | 112/63,29/35 | 206/63,28/51 | 52/62,30/76 |
+| eye at 1e-12, trained point (>= 100 mV at tt)    | model, model        | 127.0 mV, 0.625 UI | 89.3 mV, 0.500 UI | 169.5 mV, 0.703 UI |
+| eye width after drift, 1e-12 (>= 0.20 UI)        | model, model        | 0.531 UI  | 0.453 UI  | 0.594 UI  |
+| eye height after drift, 1e-12 (>= 25 mV)         | model, model        | 104.5 mV  | 105.0 mV  | 109.5 mV  |
+| retrain time (stretch, <= 2.0 us, missed)        | model, model        | 5.76 us   | 6.48 us   | 5.60 us   |
 | logic bench failures (0), lanes checked (>= 8)   | logic, model        | 0, 8      |           |           |
 | unknown outputs after reset (0)                  | logic, Icarus       | 0         |           |           |
-| emphasis gain, legs on over off (>= 25%, tt)     | emphasis, schematic | 91.6%     | 67.4%     | 100.3%    |
+| emphasis gain, legs on over off (>= 25%, tt)     | emphasis, schematic | 91.6%     |           |           |
 | swing after calibration, 10 seeds (230 to 270 mV)| driver, schematic   | 249.2-250.1 mV | 235.2-235.8 mV | 264.6-265.9 mV |
-| largest strobe delay step (<= 4 ps)              | strobe, schematic   | 1.66 ps   | 1.68 ps   | 1.54 ps   |
-| smallest strobe delay step (>= 0)                | strobe, schematic   | 0.38 ps   | 0.27 ps   | 0.42 ps   |
-| strobe delay range (>= 78 ps)                    | strobe, schematic   | 126.5 ps  | 137.9 ps  | 123.9 ps  |
+| largest strobe delay step (<= 4 ps)              | strobe, schematic   | 1.76 ps   | 1.70 ps   | 1.72 ps   |
+| smallest strobe delay step (>= 0)                | strobe, schematic   | 0.38 ps   | 0.24 ps   | 0.39 ps   |
+| strobe delay range (>= 78 ps)                    | strobe, schematic   | 126.3 ps  | 137.7 ps  | 123.6 ps  |
 | residual slicer offset, worst of 20 seeds (<= 10 mV) | slicer, schematic | 2.4 mV  | 5.2 mV    | 2.2 mV    |
 | raw slicer offset, worst of 20 seeds (stretch, <= 53 mV, missed) | slicer, schematic | 59.1 mV | 59.1 mV | 59.1 mV |
-| model drift eye and retrain time                 | model               | not built |           |           |
 | logic flow violations and slack                  | flow                | not built |           |           |
 
-The bus meets its own rows (-6.00 dB at 6.4 GHz, 39.1 ps loaded flight,
--29.97 dB crosstalk). The whole `.ci/run` took 23.3 minutes on 8 cores and
-156.1 CPU minutes, within the 30 minutes and 180 CPU minutes that CI must
-stay within; the lane's ff run (15.5 CPU minutes against 15) stands in
-`signoff/pending`.
-Rows not met (among them the slicer's noise and the emphasis legs' tap
-margins and switch-off), parts not built and budgets not met are listed in
-`signoff/pending`, which CI prints. doc/datasheet.rst holds the block
-figures, the logic's pins and registers, and each bench's run time.
+The model's eye at the trained point, its drift eyes and its retrain time
+are estimates. The drift case trains at the corner, steps VDD and VDDQ by
+5% toward 0.70 V and ramps the temperature over -20 to 105 C with a retrack
+after each step of at most 25 C; its figures are the worst over every
+checkpoint after a retrack. The bus meets its own rows (-6.00 dB at
+6.4 GHz, 39.1 ps loaded flight, -29.97 dB crosstalk). The run's time and
+CPU are given in the datasheet, section 7. Rows not met (among them the
+slicer's noise and the emphasis legs' tap margins and switch-off), parts
+not built and budgets not met are listed in `signoff/pending`, which CI
+prints. The datasheet holds the block figures, the logic's pins and
+registers, and each bench's run time.
 
 ![Eye at dq_rx, tt, emphasis legs on and off](doc/figures/eye_legs_tt.png)
 
@@ -83,6 +91,14 @@ The eye plot is made by benches/plot_eye.py from the emphasis bench's tt
 waveforms of the CI run above (schematic).
 
 ![Bus insertion loss](doc/figures/channel_loss.png)
+
+![Training and retrack trace, tt lane model](doc/figures/training_trace.png)
+
+The training trace is made by benches/plot_training.py from the model
+bench's tt drift trace of the CI run above (model, with parameters from
+schematic block simulations): the logic trains from reset at 0.70 V and
+25 C, VDD and VDDQ step to 0.665 V, and a retrack follows each temperature
+step on the way to -20 C and then to 105 C.
 
 ## 3. Tools
 
