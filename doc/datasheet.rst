@@ -393,49 +393,49 @@ point. It misses the 2.0 us stretch row (design notes, 15.2).
 
 The table gives each bench's time at every corner that its rows name, in
 the CI sign-off run of section 3. Benches run one ngspice thread each, eight
-side by side, and the figures are each run's time under that load: for a
+side by side; the model and lane benches run their own decks side by side
+only on cores that the machine leaves idle, so under the whole run they run
+them one by one. The figures are each run's time under that load: for a
 bench of one process, the time from its command file to its log, which is
-its CPU time or more where the lane, model and logic benches' extra
-processes left more runnable processes than cores; the CPU that the lane
-and the model count themselves (each runs two searches side by side); and
-the CPU that the logic bench counts (three Icarus processes side by side,
-2.3 minutes on the clock).
+its CPU time or more; the CPU that the lane and the model count themselves;
+and the CPU that the logic bench counts (three Icarus processes side by
+side, 2.8 minutes on the clock).
 
 ============  ========  ========  ========  ===============================
 bench         tt        ss        ff        plan (CPU minutes a corner)
 ============  ========  ========  ========  ===============================
-lane          12.9      12.7      15.5      15
-strobe        13.4      12.3      13.0      3
-model         5.0       4.9       4.5       8
-emphasis      3.4       1.6       1.8       5
-slicer_noise  2.8       2.9       2.7
-des           3.3       3.3       3.7
-slicer        2.2       1.8       1.9       4
-ser           1.0       0.9       1.4       2
-driver        1.6       1.9       1.8       2
-vref          1.0       1.1       1.5
-slicer_tcq    0.9       1.0       1.0
-logic         5.1                           3 (no corners)
-channel       0.1                           1
+lane          13.7      13.8      19.6      15
+model         12.2      9.8       10.4      8
+strobe        11.4      10.0      12.1      3
+des           3.6       3.3       3.6
+slicer_noise  3.6       3.5       3.3
+emphasis      3.2       2.4       2.3       5
+slicer        2.0       2.0       2.0       4
+ser           1.7       1.8       2.1       2
+driver        1.7       1.8       1.9       2
+vref          1.3       1.7       2.1
+slicer_tcq    1.2       1.4       1.1
+logic         6.1                           3 (no corners)
+channel       0.2                           1
 ============  ========  ========  ========  ===============================
 
-The whole `.ci/run` took 23.3 minutes on 8 cores and 156.1 CPU minutes
-(/usr/bin/time over the run): the unit tests about 1.2 minutes, the
-sign-off's main phase 19.8 minutes and its fault phase 2.2 minutes. Both
-are within CI's 30 minutes and 180 CPU minutes, and a 2-core machine would
-need about 80 minutes, inside CI's two hours. The CI run of the revision
-before, whose commit begins "Slicer offset runs at a 2 ps step", took 180.6
-CPU minutes and 27.0 minutes with the emphasis bench's lane decks at 1 ps
-(3.5 to 4.3 CPU minutes a corner); its other benches ran the same decks
-and took from 14% less to twice as long, mostly 8 to 40% longer, so a
-run's times vary with the machine's load by that much. Against the run
-before those (203 CPU minutes, 32.3 minutes), the slicer bench's offset
-runs at a 2 ps step (same offsets at every corner, design notes 7.11)
-saved about 12 CPU minutes, the emphasis bench's lane decks at 2 ps (6.16)
-about 5, and the logic bench's tests in three processes cut the fault
-phase from 4.9 to 2.2 minutes. The strobe
-bench (39 CPU minutes against 9 planned) and the lane at ff (15.5 against
-15, design notes 9.12) are over their plan; both stand in signoff/pending.
+The whole `.ci/run` took 29.5 minutes on 8 cores and 191.2 CPU minutes
+(/usr/bin/time over the run): the sign-off's main phase 23.3 minutes and
+its fault phase 4.5 minutes (the model bench at tt with the leg-tap fault
+4.4 minutes, the logic bench 2.1 and the driver bench at tt 1.2, side by
+side), and the unit tests and set-up the rest. The wall time is within
+CI's 30 minutes; the CPU is 11.2 minutes over its 180, and a 2-core machine
+would need about 100 minutes, inside CI's two hours. The lane bench at its
+three corners (47.1 CPU minutes), the model bench with its drift case
+(32.4, and about 12 more in the fault phase) and the strobe bench (33.5)
+are the largest parts. The CI run before it, on the revision whose commit
+begins "One side-by-side runner", took 201.5 CPU minutes and 29.2 minutes
+with every bench's own decks side by side (up to 13 runnable processes on
+8 cores) and a fault phase that stopped early; running them one by one
+under load brought the main phase's CPU down by an estimated 15 to 20
+minutes, from the benches' own times (design notes, 12.4). The CPU over 180, and the lane at ff, the model
+bench, the strobe bench and the logic bench over their plans, stand in
+signoff/pending.
 
 8. Not met
 ----------

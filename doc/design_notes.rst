@@ -669,6 +669,30 @@ says.
    fault's row moved to a typical own row (swing_typical), so that fault
    reruns one driver run instead of three.
 
+12.4 Whole run with the lane on the logic's codes and the drift case
+   The first CI run with the lane bench on the model's script, the drift
+   case and the model fault (revision whose commit begins "One side-by-side
+   runner") took 201.5 CPU minutes and 29.2 minutes, although its fault
+   phase stopped early (14.2). The model and lane benches then ran their
+   own decks side by side (the strobe table, the offset search and the step
+   transient, and up to three drift points of two decks each), so up to 13
+   processes ran on 8 cores, and the small benches took up to twice their
+   CPU of the run of 3ca1607 (ser 6.6 against 3.3 CPU minutes over the three
+   corners). The benches now run their own decks side by side only on
+   cores that the machine leaves idle (os.getloadavg against the core
+   count), which changes no figure: the next CI run (revision whose commit
+   begins "Fallback log lines name the run") gave the same values.csv and
+   took 191.2 CPU minutes and 29.5 minutes, main phase 23.3 and fault phase
+   4.5, with the model fault's run complete. Recorded attempts against the
+   180 CPU minutes: the strobe sweep at 3 ps (12.3), the model's strobe table
+   at three codes with the step transient beside it (13.4), the comparator
+   fault on a typical row (12.3) and the idle-core rule above. The lane
+   bench (47.1 CPU minutes over three corners, the ff lane at a 1.5 ps
+   ceiling 15.2 of its 19.6), the model bench with its drift case (32.4, and
+   about 12 again in the fault phase) and the strobe bench (33.5) are the
+   largest parts, and the run stays 11.2 CPU minutes over 180
+   (signoff/pending, ci_cpu).
+
 13. Lane on the logic's codes
 -----------------------------
 

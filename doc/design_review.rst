@@ -37,8 +37,11 @@ the table says so, and the item stands in signoff/pending.
      - Each retrack re-measures the window edges from their last positions
        and re-centres.
      - The logic bench's supply_step case (codes back within two codes or
-       an eighth of the eye height of the centre after two retracks). The
-       model's drift rows are not built yet and stand in signoff/pending.
+       an eighth of the eye height of the centre after two retracks), and
+       the model bench's drift case at every corner: after a 5% supply step
+       and a -20 to 105 C ramp with retracks, the worst checkpoint eye at
+       1e-12 was 0.453 UI and 104.5 mV (drift_width and drift_height rows,
+       CI sign-off run of the datasheet, section 3).
    * - 3
      - Swing budget did not close (truncating search, half-step mean,
        unflagged clipping by a 51 mV comparator offset).

@@ -78,8 +78,10 @@ are estimates. The drift case trains at the corner, steps VDD and VDDQ by
 5% toward 0.70 V and ramps the temperature over -20 to 105 C with a retrack
 after each step of at most 25 C; its figures are the worst over every
 checkpoint after a retrack. The bus meets its own rows (-6.00 dB at
-6.4 GHz, 39.1 ps loaded flight, -29.97 dB crosstalk). The run's time and
-CPU are given in the datasheet, section 7. Rows not met (among them the
+6.4 GHz, 39.1 ps loaded flight, -29.97 dB crosstalk). The whole `.ci/run`
+took 29.5 minutes on 8 cores, within CI's 30, and 191.2 CPU minutes, 11.2
+over the 180 that it must stay within; that overrun stands in
+`signoff/pending`, and the datasheet, section 7, gives each bench's time. Rows not met (among them the
 slicer's noise and the emphasis legs' tap margins and switch-off), parts
 not built and budgets not met are listed in `signoff/pending`, which CI
 prints. The datasheet holds the block figures, the logic's pins and
