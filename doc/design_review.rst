@@ -257,19 +257,25 @@ test or run that covers it.
        the emphasis bench runs at every corner, and signoff runs faults last
        with the cores split among them.
      - Serious
-     - The lane stops once 127 bits can be checked (166 bits), one strobe
-       run steps its codes through ld in place of separate runs, the eye
-       search is shorter, and the lane runs trap with KLU at 2.5 ps (tt,
-       ss) and 2 ps (ff), each shown to give the same bits and an eye within
-       1 mV of the gear 1 ps run at its corner (design notes 9.9 and 9.10).
+     - The lane stops once 127 bits can be checked (166 bits) and runs on
+       the codes that the logic found on the model, with no searches of its
+       own; it runs trap with KLU at 2.5 ps (tt, ss) and 1.5 ps (ff), each
+       shown to give the same bits and an eye within 1 mV of the gear 1 ps
+       run at its corner (design notes 9.9, 9.10 and 13.3). The model's
+       characterisation takes a three-code strobe table beside its step
+       transient, the strobe sweep a 3 ps step, and the benches run their
+       own decks side by side only on idle cores (design notes 12.3, 12.4
+       and 13.4).
        The slicer bench's offset runs take a 2 ps step (the same offsets at
        each corner, design notes 7.11), the logic bench runs its tests in
        three processes, and the lane and strobe decks keep only the vectors
        that they write, and the emphasis bench's lane decks take a 2 ps
        step (design notes 6.16, 9.12 and 12.2).
-     - The CPU of every bench at every corner, recorded in doc/datasheet.rst
+     - The CPU of every bench at every corner, recorded in the datasheet
        from the CI sign-off run, with the main and fault phases' wall
-       time.
+       time. With the lane on the logic's codes, the drift case and the
+       model fault, that run took 29.5 minutes, within 30, and 191.2 CPU
+       minutes, over 180; the overrun stands in signoff/pending (ci_cpu).
    * - 17
      - A signed row's measurement could not fail: a strobe glitch count
        that always returns 0 passed every test, and the lane bench's own
@@ -314,20 +320,26 @@ followed it. Each names its test or run.
      - As finding 15.
      - The channel rows and tests/test_channel.py.
    * - CI cost
-     - The lane stops once 127 bits can be checked (166 bits), one strobe
-       run steps its codes through ld in place of separate runs, the eye
-       search is shorter, and the lane runs trap with KLU at 2.5 ps (tt,
-       ss) and 2 ps (ff), each shown to give the same bits and an eye within
-       1 mV of the gear 1 ps run at its corner (design notes 9.9 and 9.10).
+     - The lane stops once 127 bits can be checked (166 bits) and runs on
+       the codes that the logic found on the model, with no searches of its
+       own; it runs trap with KLU at 2.5 ps (tt, ss) and 1.5 ps (ff), each
+       shown to give the same bits and an eye within 1 mV of the gear 1 ps
+       run at its corner (design notes 9.9, 9.10 and 13.3). The model's
+       characterisation takes a three-code strobe table beside its step
+       transient, the strobe sweep a 3 ps step, and the benches run their
+       own decks side by side only on idle cores (design notes 12.3, 12.4
+       and 13.4).
        The slicer bench's offset runs take a 2 ps step (the same offsets at
        each corner, design notes 7.11), the logic bench runs its tests in
        three processes, and the lane and strobe decks keep only the vectors
        that they write, and the emphasis bench's lane decks take a 2 ps
        step (design notes 6.16, 9.12 and 12.2).
-     - The CPU of every bench at every corner in doc/datasheet.rst, section
-       7, from the CI sign-off run (23.3 minutes and 156.1 CPU minutes in
-       all; the lane 12.9, 12.7 and 15.5 CPU minutes at tt, ss and ff, the
-       ff run over its 15, design notes 9.12).
+     - The CPU of every bench at every corner in the datasheet, section 7,
+       from the CI sign-off run (29.5 minutes, main phase 23.3 and fault
+       phase 4.5, and 191.2 CPU minutes in all, 11.2 over 180; the lane
+       bench 13.7, 13.8 and 19.6 CPU minutes at tt, ss and ff, the ff run
+       over its 15). Both overruns stand in signoff/pending (ci_cpu,
+       lane_cpu_ff).
    * - Serialiser clock skew
      - The ser bench runs nominal, all-early and all-late clocks (ck3g2
        78 ps and ck6g4 39 ps against the slower clock), repeating a failing
