@@ -5,7 +5,6 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/aldep.toml
 CORNER  ?= tt
-MODEL   := build/signoff/aldep.sim.model/spec/model/tt/lane_model.json
 
 export PYTHONPATH := $(CURDIR)/model:$(PYTHONPATH)
 
@@ -43,13 +42,21 @@ rtl-lint:
 	iverilog -g2012 -Wall -o /dev/null -c rtl/files.f
 	yosys -q -p "read_slang -D SYNTHESIS -f rtl/files.f --top ctl_top --top dev_top; hierarchy -check; proc; opt_clean; check -assert; select -assert-none t:\$$dlatch"
 
-# lane model parameters at tt for the logic bench, made by the model bench;
-# signoff sim ends non-zero while the drift rows stay unprinted, so only the
-# copied file is checked
-model-params:
-	rm -f $(MODEL)
-	-$(SIGNOFF) sim $(CONFIG) model --corner tt
-	cp $(MODEL) tests/cases/lane_model_tt.json
+# lane model parameters at tt, ss and ff for the logic bench, made by the
+# model bench; signoff sim ends non-zero while the drift rows stay unprinted,
+# so only the copied file is checked. make -j3 model-params runs the corners
+# side by side.
+# Each corner runs in its own folder, since signoff holds one folder a run.
+PARAMS := tt ss ff
+
+.PHONY: $(PARAMS:%=model-params-%)
+
+model-params: $(PARAMS:%=model-params-%)
+
+$(PARAMS:%=model-params-%): model-params-%:
+	rm -f build/model-params/$*/spec/model/$*/lane_model.json
+	-$(SIGNOFF) sim $(CONFIG) model --corner $* --out build/model-params/$*
+	cp build/model-params/$*/spec/model/$*/lane_model.json tests/cases/lane_model_$*.json
 
 clean:
 	rm -rf build

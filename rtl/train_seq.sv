@@ -165,6 +165,9 @@ module train_seq
         done         <= 1'b0;
         state        <= STOP;
       end else case (state)
+        // A time-out can leave the receive side framing user words, where
+        // its checkers do not count, so every start first switches it back
+        // to training words.
         IDLE:
           if (start) begin
             done         <= 1'b0;
@@ -175,7 +178,8 @@ module train_seq
             stopped_step <= '0;
             step         <= 3'd1;
             step_timer   <= '0;
-            state        <= SEND_CONFIG;
+            burst_after  <= SEND_CONFIG;
+            state        <= TRAIN_AT;
           end else if (scan_pending) begin
             scan_pending <= 1'b0;
             step         <= 3'd6;

@@ -196,6 +196,88 @@ def test_slicer_errors_keep_even_and_odd_apart():
     assert reference.slicer_errors(hit) == (0, 3)
 
 
+def lane_bytes(flip=None):
+    """Bytes of a clean lane, even and odd PRBS7 interleaved, with one bit flipped."""
+    lane = np.empty(304, np.uint8)
+    lane[0::2], lane[1::2] = prbs7(152, seed=0x45), prbs7(152, seed=0x1C)
+    if flip is not None:
+        lane[flip] ^= 1
+    return np.packbits(lane.reshape(-1, 8), axis=1, bitorder="little").ravel()
+
+
+def test_byte_errors_at_known_bytes():
+    assert reference.byte_errors(lane_bytes()).sum() == 0
+    # even bit 60 misses itself and predicts bits 66 and 67: serial bits 120, 132, 134
+    rows = reference.byte_errors(lane_bytes(flip=2 * 60))
+    assert rows[15].tolist() == [1, 0] and rows[16].tolist() == [2, 0] and rows.sum() == 3
+    rows = reference.byte_errors(lane_bytes(flip=2 * 60 + 1))
+    assert rows[15].tolist() == [0, 1] and rows[16].tolist() == [0, 2] and rows.sum() == 3
+
+
+def window(values, counted, clears=()):
+    """Receive cycles of the lane's bytes beside a clean second lane."""
+    return [([int(v), int(c)], k in counted, k in clears) for k, (v, c) in enumerate(zip(values, lane_bytes()))]
+
+
+def test_window_counts_edges_and_clear():
+    values = lane_bytes(flip=2 * 60)
+    # first and last counted bytes both carry errors
+    counts, counted, _ = reference.window_counts(window(values, range(15, 17), clears=(3,)))
+    assert counts == [3, 0, 0, 0] and counted.sum() == 2
+    # a window one byte short at either end loses that byte's errors
+    assert reference.window_counts(window(values, range(16, 30)))[0][0] == 2
+    assert reference.window_counts(window(values, range(5, 16)))[0][0] == 1
+    # a clear at or after a counted byte empties the count
+    assert reference.window_counts(window(values, range(10, 30), clears=(15,)))[0][0] == 2
+    assert reference.window_counts(window(values, range(10, 30), clears=(16,)))[0][0] == 0
+    # the odd slicer of the second lane counts on its own
+    samples = [([int(c), int(v)], k >= 10, False) for k, (v, c) in enumerate(zip(lane_bytes(flip=2 * 60 + 1),
+                                                                                  lane_bytes()))]
+    assert reference.window_counts(samples)[0] == [0, 0, 0, 3]
+
+
+@pytest.mark.parametrize("bad", [
+    lambda: reference.byte_errors([]),
+    lambda: reference.byte_errors([1, 256]),
+    lambda: reference.byte_errors([[1, 2]]),
+    lambda: reference.window_counts([]),
+    lambda: reference.window_counts([([1, 2], True, False), ([1], True, False)]),
+])
+def test_window_counts_reject_garbled_input(bad):
+    with pytest.raises(ValueError):
+        bad()
+
+
+def test_code_moves_known_answer():
+    # user words, a burst whose window moves slicer 1 by four, re-centring
+    # steps of slicer 0 after the window, then user words again
+    codes = [[10, 20], [10, 20], [10, 24], [10, 24], [11, 24], [12, 24], [12, 24], [12, 24]]
+    counting = [0, 1, 1, 0, 0, 0, 0, 0]
+    ready = [1, 0, 0, 0, 0, 0, 1, 1]
+    assert reference.code_moves(codes, counting, ready) == (2, [], 0)
+    # a jump of two after the last window is found, in either slicer
+    late = [row[:] for row in codes]
+    late[5] = [13, 24]
+    late[6] = late[7] = [13, 24]
+    assert reference.code_moves(late, counting, ready) == (1, [(5, 0, 2)], 0)
+    swapped = [row[::-1] for row in late]
+    assert reference.code_moves(swapped, counting, ready) == (1, [(5, 1, 2)], 0)
+    # a move while user words flow
+    moved = [row[:] for row in codes]
+    moved[7] = [12, 23]
+    assert reference.code_moves(moved, counting, ready)[2] == 1
+
+
+@pytest.mark.parametrize("bad", [
+    lambda: reference.code_moves([[1, 2]], [0], [1]),
+    lambda: reference.code_moves([[1, 2], [1, 2]], [0], [1, 1]),
+    lambda: reference.code_moves([1, 2], [0, 0], [1, 1]),
+])
+def test_code_moves_reject_garbled_input(bad):
+    with pytest.raises(ValueError):
+        bad()
+
+
 def test_checker_rejects_garbled_stream():
     with pytest.raises(ValueError):
         reference.checker_misses(np.array([0, 1, 2, 0, 1, 0, 1, 1, 0]))

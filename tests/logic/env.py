@@ -51,6 +51,10 @@ def params_path():
     return Path(os.environ.get("LOGIC_PARAMS", ROOT / plan.PARAMS))
 
 
+def ss_params_path():
+    return Path(os.environ.get("LOGIC_PARAMS_SS", ROOT / plan.SS_PARAMS))
+
+
 _models = {}
 
 

@@ -6,6 +6,7 @@ import traceback
 
 import cocotb
 import numpy as np
+from cocotb.triggers import FallingEdge
 
 import env
 import link
@@ -122,14 +123,15 @@ def check_centres(case, model, offsets, codes, drift=None, lanes=range(LANES)):
     return good
 
 
-def user_lanes(case, bench, words, late=False):
+def user_lanes(case, bench, words, late=False, since=(0, 0)):
     """Lanes whose delivered user words are the sent ones, none lost or repeated.
 
     With late set, a lane may be framed one word behind the rest (its first
     slot then holds a training word), as a lane whose slip wraps past 15 is.
+    since holds the counts of words sent and delivered before the ones checked.
     """
-    sent = [link.lane_words(word) for word in bench.sent]
-    taken = [link.lane_words(word) for word in bench.taken]
+    sent = [link.lane_words(word) for word in bench.sent[since[0]:]]
+    taken = [link.lane_words(word) for word in bench.taken[since[1]:]]
     good = set()
     if not case.check(len(taken) >= words, f"{len(taken)} user words delivered, {words} wanted"):
         return good
@@ -216,9 +218,11 @@ def jumps(case, bench):
     case.check(count == 0, f"{count} delay loads moved the code by more than one step")
 
 
-async def train_and_check(case, bench, offsets, late=False):
-    """Training from reset, codes against the model, user words error-free."""
-    status = await bench.train()
+async def train_and_check(case, bench, offsets, late=False, since=(0, 0), status=None):
+    """Training from reset, or the STATUS of one already run; codes against
+    the model, user words error-free."""
+    if status is None:
+        status = await bench.train()
     trained = case.check(status is not None and status & env.LOCKED and not status & (env.TIMED_OUT | 0x70),
                          f"training ended with {status_text(status)}")
     if not trained:
@@ -228,10 +232,10 @@ async def train_and_check(case, bench, offsets, late=False):
                f"DELAY_CODE {codes['delay']} but the line holds {codes['applied_delay']}")
     centred = check_centres(case, bench.model, offsets, codes, bench.byte.drift)
     await user_traffic(bench, USER_WORDS)
-    clean = user_lanes(case, bench, USER_WORDS, late)
+    clean = user_lanes(case, bench, USER_WORDS, late, since)
     jumps(case, bench)
     lanes = centred & clean
-    case.note(f"{len(lanes)} lanes centred and error-free over {16 * len(bench.taken)} bits each")
+    case.note(f"{len(lanes)} lanes centred and error-free over {16 * (len(bench.taken) - since[1])} bits each")
     return lanes, codes
 
 
@@ -296,6 +300,75 @@ async def error_bursts(case, bench):
     case.note(f"window of {window['closed'] - window['open']} words, counts {expected}")
 
 
+EDGE_BAND  = 8               # words of errors at each end of a count window
+WINDOW_END = 60              # words from the window's request to its closing band
+
+
+async def record_checker(bench, samples, watching):
+    """Every lane's byte into its checker, with count and clear, each receive cycle."""
+    controller = bench.dut.controller
+    lanes = [controller.lanes[lane].byte_q for lane in range(LANES)]
+    framing = controller.framing
+    while watching["on"]:
+        await FallingEdge(bench.dut.rx_clk1g6)
+        samples.append(([int(byte.value) for byte in lanes], int(framing.check_count.value),
+                        int(framing.check_clear.value)))
+
+
+async def window_edges(case, bench):
+    codes = shared.get("nominal_codes")
+    if codes is None:
+        raise RuntimeError("the byte did not train")
+    training = bench.dut.controller.training
+    window = {"open": None, "closed": None}
+
+    def watch(b):
+        running = int(training.meas_run.value)
+        if running and window["open"] is None:
+            window["open"] = b.words
+            # one even and one odd bit of every word, from before the window
+            # opens and across its close; clean words between
+            for lane in range(LANES):
+                mask = np.zeros(16, np.uint8)
+                mask[[2 * lane, (2 * lane + 7) % 16]] = 1
+                b.byte.lanes[lane].flips = ([mask] * EDGE_BAND + [np.zeros(16, np.uint8)] * (WINDOW_END - EDGE_BAND)
+                                            + [mask] * (2 * EDGE_BAND))
+        elif not running and window["open"] is not None and window["closed"] is None:
+            window["closed"] = b.words
+
+    samples, watching = [], {"on": True}
+    cocotb.start_soon(record_checker(bench, samples, watching))
+    await bench.write(env.SCAN_DELAY, codes["delay"])
+    await bench.write(env.SCAN_VREF, codes["vref"][0])
+    bench.hooks.append(watch)
+    await bench.write(env.CTRL, env.SCAN)
+    waited = 0
+    while window["closed"] is None and waited < 8000:
+        await bench.cycles(64)
+        waited += 64
+    bench.hooks.remove(watch)
+    await bench.cycles(16)
+    watching["on"] = False
+    if not case.check(window["closed"] is not None, "no count window seen after the scan request"):
+        return
+    status = await bench.wait_status(lambda s: s & env.LOCKED, 8000, 64)
+    case.check(status is not None, "the byte did not return to run mode after the scan")
+    counts = await bench.error_counts()
+    expected, counted, errors = reference.window_counts(samples)
+    case.check(counts == expected, f"ERR_COUNT {counts} against {expected} counted from the checkers' bytes")
+    where = np.flatnonzero(counted)
+    if case.check(where.size >= 4, f"{where.size} receive cycles counted"):
+        # a word is two bytes
+        first = sum(int(rows[where[:2]].sum()) for rows in errors)
+        last = sum(int(rows[where[-2:]].sum()) for rows in errors)
+        case.check(first > 0 and last > 0, f"errors in the first word {first}, in the last {last}: "
+                                           f"the bursts missed an end of the window")
+        case.note(f"{where.size // 2} words counted, {first} errors in the first word and {last} in the last")
+    scan = await bench.read(env.SCAN_COUNT)
+    case.check(scan == min(sum(expected), 0xFFFF), f"SCAN_COUNT {scan} against {sum(expected)}")
+    case.note(f"counts {expected}")
+
+
 async def retrack_traffic(case, bench, period=256, retracks=1):
     if shared.get("nominal_codes") is None:
         raise RuntimeError("the byte did not train")
@@ -321,7 +394,17 @@ async def supply_step(case, bench, period=256, retracks=2):
         raise RuntimeError("the byte did not train")
     drift = Drift(time_ps=10.0, level_mv=-10.0)
     before = await settled_codes(bench)
+    jumps_before = int(bench.dut.delay_jumps.value)
+    training = bench.dut.controller.training
+    trace = []
+
+    def follow(b):
+        trace.append((link.vref_fields(int(b.dut.vref_code.value)), int(training.meas_run.value),
+                      int(b.dut.tx_ready.value)))
+
+    bench.hooks.append(follow)
     bench.byte.drift = drift
+    taken = len(bench.taken)
     pauses = bench.pauses
     await bench.write(env.RETRACK_PERIOD, period)
     await bench.write(env.CTRL, env.RETRACK)
@@ -329,6 +412,8 @@ async def supply_step(case, bench, period=256, retracks=2):
     while bench.pauses - pauses < retracks and bench.words - start < 40000:
         await bench.cycles(128)
     await stop_retracks(bench)
+    await user_traffic(bench, 64)
+    bench.hooks.remove(follow)
     status = await bench.read(env.STATUS)
     case.check(status & env.LOCKED, f"not locked after the supply step, {status_text(status)}")
     after = await settled_codes(bench)
@@ -338,6 +423,21 @@ async def supply_step(case, bench, period=256, retracks=2):
     centred = check_centres(case, bench.model, [(0.0, 0.0)] * LANES, after, drift)
     case.check(len(centred) == LANES, f"only lanes {sorted(centred)} back at the centre")
 
+    # every load of the delay line one step, every re-centring move of a vref one step
+    loads = int(bench.dut.delay_jumps.value)
+    case.check(loads == jumps_before == 0, f"delay loads of more than one step: {jumps_before} before the step, "
+                                           f"{loads} after")
+    steps, far, moving = reference.code_moves([codes for codes, _, _ in trace], [c for _, c, _ in trace],
+                                              [r for _, _, r in trace])
+    case.check(steps > 0, "no vref code was re-centred after the step")
+    case.check(not far, f"vref codes re-centred by more than one step (word, slicer, steps): {far[:4]}")
+    case.check(moving == 0, f"{moving} vref moves while user words flowed")
+
+    # user words across the step and the retracks
+    good = user_lanes(case, bench, len(bench.taken))
+    case.check(len(good) == LANES, "user words lost or repeated after the step")
+    case.note(f"{steps} one-step vref moves, {len(bench.taken) - taken} user words after the step intact")
+
 
 @cocotb.test(timeout_time=150, timeout_unit="us")
 async def run_nominal(dut):
@@ -345,6 +445,7 @@ async def run_nominal(dut):
     await bench.start()
     await guarded("nominal_byte", nominal_byte, bench)
     await guarded("error_bursts", error_bursts, bench)
+    await guarded("window_edges", window_edges, bench)
     await guarded("retrack_traffic", retrack_traffic, bench)
     await guarded("supply_step", supply_step, bench)
 
@@ -367,18 +468,71 @@ async def opposite_offsets(case, bench, offsets):
     shared["slips_low"] = [int(bench.dut.controller.training.slip.value) >> (4 * lane) & 15 for lane in range(LANES)]
 
 
+STALL_TIMEOUT = 1024          # TIMEOUT while the sideband is held in a retrack
+
+
+async def timeout_step6(case, bench):
+    status = await bench.read(env.STATUS)
+    if not status & env.LOCKED:
+        raise RuntimeError(f"the byte is not running, {status_text(status)}")
+    held = await settled_codes(bench)
+    await bench.write(env.TIMEOUT, STALL_TIMEOUT)
+    await bench.write(env.RETRACK_PERIOD, 64)
+    bench.dut.sb_hold.value = 1
+    await bench.write(env.CTRL, env.RETRACK)
+    status = await bench.wait_status(lambda s: env.status_step(s), 8000, 64)
+    await check_stopped(case, bench, status, 6)
+    now = await settled_codes(bench)
+    for name in ("swing", "delay", "applied_delay", "vref"):
+        case.check(now[name] == held[name], f"{name} code {now[name]} after the time-out, {held[name]} before")
+
+    # the held transfer ends once the sideband runs again
+    bench.dut.sb_hold.value = 0
+    sequencer = bench.dut.controller.sequencer
+    waited = 0
+    while int(sequencer.sb_phase.value) != 0 and waited < 2048:
+        await bench.cycles(16)
+        waited += 16
+    case.check(int(sequencer.sb_phase.value) == 0, "the held sideband transfer did not end")
+    shared["step6_stopped"] = status is not None and env.status_step(status) == 6
+
+
+async def restart_after_timeout(case, bench, offsets):
+    if not shared.get("step6_stopped"):
+        raise RuntimeError("no time-out in step 6 to restart from")
+    await bench.write(env.TIMEOUT, 0xFFFF)
+    await bench.write(env.RETRACK_PERIOD, 0)
+    await bench.write(env.CTRL, env.START)
+    await bench.cycles(4)
+
+    # user words already sent are delivered or lost before training settles
+    reached = await wait_step(bench, 2)
+    await bench.cycles(2 * IN_FLIGHT)
+    case.check(reached and not bench.dut.tx_ready.value, "the restart did not reach step 2 with the device training")
+    since = (len(bench.sent), len(bench.taken))
+    status = await bench.wait_status(lambda s: s & env.DONE or env.status_step(s), 60000, 256)
+    lanes, codes = await train_and_check(case, bench, offsets, late=True, since=since, status=status)
+    case.check(lanes == set(range(LANES)), f"only lanes {sorted(lanes)} trained and error-free after the restart")
+    if codes is not None:
+        case.note(f"lane 0 vref even {codes['vref'][0]}, odd {codes['vref'][1]}")
+
+
 @cocotb.test(timeout_time=150, timeout_unit="us")
 async def run_offsets(dut):
     offsets = [(OFFSET_3SIGMA, -OFFSET_3SIGMA)] + [(0.0, 0.0)] * (LANES - 1)
     bench = env.Bench(dut, seed=12, offsets=offsets, skews=list(range(LANES)))
     await bench.start()
     await guarded("opposite_offsets", opposite_offsets, bench, offsets)
+    await guarded("timeout_step6", timeout_step6, bench)
+    await guarded("restart_after_timeout", restart_after_timeout, bench, offsets)
 
 
 # ---------------------------------------------------------------------------
-# run 3: seeded offsets on an eye scaled to the ss height; the other slips
+# run 3: the ss characterisation at the ss eye height, seeded offsets and the
+# worst seed; the other slips
 # ---------------------------------------------------------------------------
-TAIL_UI = 4                   # delay of the slow part of every step
+TAIL_UI    = 4                # delay of the slow part of every step
+WORST_LANE = 0                # lane whose slicers carry the worst seed's offset
 
 
 def tailed_model(path, share):
@@ -428,12 +582,29 @@ def ss_model(path, tolerance=3.5):
     raise RuntimeError(f"no tail gives a {SS_HEIGHT_MV} mV eye; last {points[-1]}")
 
 
-async def byte_offsets_ss(case, bench, offsets, height):
+def worst_offsets(path):
+    """Even and odd offsets of the slicer bench's worst seed, as the lane
+    places it: the offset on the even slicer and its negative on the odd."""
+    parameters = json.loads(open(path).read())
+    if parameters.get("corner") != "ss":
+        raise RuntimeError(f"{path} holds the {parameters.get('corner')} characterisation, not ss")
+    slicer = parameters["slicer"]
+    worst = float(slicer["worst_offset"])
+    if worst == 0.0:
+        raise RuntimeError(f"{path} holds no searched slicer offset")
+    return (worst, -worst), slicer.get("offset_seed")
+
+
+async def byte_offsets_ss(case, bench, offsets, height, full):
     case.check(abs(height - SS_HEIGHT_MV) <= 3.5, f"scaled eye {height:.1f} mV, not {SS_HEIGHT_MV} mV")
-    case.note(f"eye {height:.1f} mV")
+    case.note(f"ss eye {full:.1f} mV closed to {height:.1f} mV")
     bench.user = True
     lanes, codes = await train_and_check(case, bench, offsets, late=True)
     case.check(lanes == set(range(LANES)), f"only lanes {sorted(lanes)} trained and error-free")
+    if codes is not None:
+        case.note(f"lane {WORST_LANE} offsets {1e3 * offsets[WORST_LANE][0]:.1f} and "
+                  f"{1e3 * offsets[WORST_LANE][1]:.1f} mV at vref {codes['vref'][2 * WORST_LANE]} and "
+                  f"{codes['vref'][2 * WORST_LANE + 1]}")
 
 
 async def bit_slips(case, bench):
@@ -454,14 +625,18 @@ async def bit_slips(case, bench):
 
 @cocotb.test(timeout_time=150, timeout_unit="us")
 async def run_ss_byte(dut):
-    model, height, full = ss_model(env.params_path())
+    path = env.ss_params_path()
+    worst, seed = worst_offsets(path)
+    model, height, full = ss_model(path)
     rng = np.random.default_rng(2026)
     devices = rng.normal(0.0, PAIR_SIGMA, (LANES, 2, 2))
     offsets = [tuple(float(pair[0] - pair[1]) for pair in lane) for lane in devices]
-    print(f"ss eye {height:.1f} mV (full {full:.1f} mV), offsets mV {np.round(1e3 * np.array(offsets), 1).tolist()}")
+    offsets[WORST_LANE] = worst
+    print(f"ss eye {height:.1f} mV (full {full:.1f} mV), worst seed {seed} on lane {WORST_LANE}, "
+          f"offsets mV {np.round(1e3 * np.array(offsets), 1).tolist()}")
     bench = env.Bench(dut, seed=13, offsets=offsets, model=model, skews=list(range(LANES, 2 * LANES)))
     await bench.start()
-    passed = await guarded("byte_offsets_ss", byte_offsets_ss, bench, offsets, height)
+    passed = await guarded("byte_offsets_ss", byte_offsets_ss, bench, offsets, height, full)
     if passed or int(bench.dut.controller.sequencer.status.value) & env.LOCKED:
         await guarded("bit_slips", bit_slips, bench)
     else:

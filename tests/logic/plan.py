@@ -2,13 +2,14 @@
 # plan.py            Cases of the logic bench and the runs that hold them
 # ---------------------------------------------------------------------------
 
-# lane model parameters at tt, relative to the project's root
-PARAMS = "tests/cases/lane_model_tt.json"
+# lane model parameters at tt and ss, relative to the project's root
+PARAMS    = "tests/cases/lane_model_tt.json"
+SS_PARAMS = "tests/cases/lane_model_ss.json"
 
 # cocotb test: the cases it gives a verdict on, in order
 TESTS = {
-    "run_nominal":     ["nominal_byte", "error_bursts", "retrack_traffic", "supply_step"],
-    "run_offsets":     ["opposite_offsets"],
+    "run_nominal":     ["nominal_byte", "error_bursts", "window_edges", "retrack_traffic", "supply_step"],
+    "run_offsets":     ["opposite_offsets", "timeout_step6", "restart_after_timeout"],
     "run_ss_byte":     ["byte_offsets_ss", "bit_slips"],
     "run_eye_edge":    ["eye_near_zero", "timeout_step5"],
     "run_stuck":       ["stuck_slicers"],

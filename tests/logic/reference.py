@@ -48,6 +48,76 @@ def slicer_errors(bits, prbs=7):
     return tuple(len(checker_misses(stream, prbs)) for stream in slicer_streams(bits))
 
 
+def byte_errors(values, prbs=7):
+    """Errors that one lane's checker finds in each byte it takes, as rows
+    (even, odd); byte bit 0 is the earliest bit."""
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size == 0 or ((values < 0) | (values > 255)).any():
+        raise ValueError("a lane's bytes are a 1-D run of values 0 to 255")
+    bits = np.unpackbits(values.astype(np.uint8)[:, None], axis=1, bitorder="little").ravel()
+    rows = np.zeros((values.size, 2), dtype=int)
+    for parity, stream in enumerate(slicer_streams(bits)):
+        for j in checker_misses(stream, prbs):
+            rows[(2 * j + parity) // 8, parity] += 1
+    return rows
+
+
+def window_counts(samples, prbs=7, limit=0xFFFF):
+    """Each slicer's count over the window in a run of receive cycles.
+
+    samples holds (bytes of every lane, count, clear) of each cycle, as the
+    checker takes them at its clock edge. A clear empties the counts, so only
+    the counted bytes after the last clear add up. Returns the counts, slicer
+    0 first, the counted flags, and each lane's byte errors.
+    """
+    if not samples:
+        raise ValueError("no receive cycles recorded")
+    lanes = len(samples[0][0])
+    if lanes == 0 or any(len(bytes_) != lanes for bytes_, _, _ in samples):
+        raise ValueError("every cycle must hold one byte of each lane")
+    count = np.array([bool(c) for _, c, _ in samples])
+    clear = np.flatnonzero([bool(c) for _, _, c in samples])
+    counted = count.copy()
+    if clear.size:
+        counted[:clear[-1] + 1] = False
+    errors = [byte_errors([bytes_[lane] for bytes_, _, _ in samples], prbs) for lane in range(lanes)]
+    counts = [min(int(rows[counted, parity].sum()), limit) for rows in errors for parity in (0, 1)]
+    return counts, counted, errors
+
+
+def code_moves(codes, counting, ready):
+    """Moves of per-slicer codes sampled once a word, sorted by when they come.
+
+    codes holds one row of codes a word, counting whether a count window was
+    open and ready whether user words were flowing. A move after a burst's
+    last count window re-centres a code. Returns the re-centring moves of one
+    step, those of more than one step as (word, slicer, size), and the moves
+    made while user words flowed.
+    """
+    codes = np.asarray(codes, dtype=int)
+    counting = np.asarray(counting, dtype=bool)
+    ready = np.asarray(ready, dtype=bool)
+    if codes.ndim != 2 or codes.shape[0] < 2 or not counting.shape == ready.shape == (codes.shape[0],):
+        raise ValueError("codes need one row a word, beside one count and one ready flag a word")
+    ahead = np.zeros(codes.shape[0], dtype=bool)
+    window = False
+    for k in reversed(range(codes.shape[0])):
+        window = (window and not ready[k]) or counting[k]
+        ahead[k] = window
+    steps, jumps, user = 0, [], 0
+    for k in range(1, codes.shape[0]):
+        for slicer in np.flatnonzero(codes[k] != codes[k - 1]):
+            size = abs(int(codes[k, slicer]) - int(codes[k - 1, slicer]))
+            if ready[k - 1] and ready[k]:
+                user += 1
+            elif not ahead[k - 1]:
+                if size == 1:
+                    steps += 1
+                else:
+                    jumps.append((k, int(slicer), size))
+    return steps, jumps, user
+
+
 # ---------------------------------------------------------------------------
 # eye centres from the model alone
 # ---------------------------------------------------------------------------

@@ -82,8 +82,10 @@ def xunit_verdicts(xml):
     return verdicts
 
 
-def environment(results_path, params, **more):
+def environment(results_path, params, ss_params=None, **more):
     """Variables the cases read; the simulator's Python path is this one's."""
     env = dict(LOGIC_RESULTS=str(results_path), LOGIC_PARAMS=str(params))
+    if ss_params is not None:
+        env["LOGIC_PARAMS_SS"] = str(ss_params)
     env.update({key: str(value) for key, value in more.items()})
     return env
