@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import results  # noqa: E402
 import runner   # noqa: E402
 from aldep.lanemodel import LaneModel  # noqa: E402
-from plan import CASES, GROUPS, TESTS, PARAMS  # noqa: E402
+from plan import CASES, GROUPS, TESTS, PARAMS, SS_PARAMS  # noqa: E402
 
 
 def summary(verdicts, figures, xunit):
@@ -80,7 +80,7 @@ def check_groups(groups, tests):
         raise ValueError(f"the groups {groups} do not hold each of the tests {sorted(tests)} once")
 
 
-def run_groups(work, groups, params):
+def run_groups(work, groups, params, ss_params):
     """Run each group of tests in its own folder and simulator process, side
     by side. Returns the joined xUnit verdicts and the joined results text."""
     check_groups(groups, TESTS)
@@ -90,7 +90,7 @@ def run_groups(work, groups, params):
         path = folder / "cases.txt"
         folder.mkdir(parents=True, exist_ok=True)
         path.unlink(missing_ok=True)
-        xml = runner.simulate(folder, groups[index], runner.environment(path, params))
+        xml = runner.simulate(folder, groups[index], runner.environment(path, params, ss_params))
         text = path.read_text() if path.is_file() else ""
         return runner.xunit_verdicts(xml), text
 
@@ -108,8 +108,9 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     start = time.process_time()
 
-    LaneModel.load(ROOT / PARAMS)
-    xunit, text = run_groups(work, GROUPS, ROOT / PARAMS)
+    for path in (PARAMS, SS_PARAMS):
+        LaneModel.load(ROOT / path)
+    xunit, text = run_groups(work, GROUPS, ROOT / PARAMS, ROOT / SS_PARAMS)
     verdicts, figures = results.parse(text)
     failures, lanes, lines = summary(verdicts, figures, xunit)
 
