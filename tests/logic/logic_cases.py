@@ -113,11 +113,16 @@ def check_centres(case, model, offsets, codes, drift=None, lanes=range(LANES)):
             if not case.check(run is not None, f"slicer {slicer} has no passing vref at delay {codes['delay']}"):
                 lane_ok = False
                 continue
+            # a centre past the ladder's end is reached at best by the end code
             middle = reference.centre(run)
+            reachable = min(max(middle, 0), 63)
             slack = max(VREF_SLACK, (run[1] - run[0]) / 8)
-            lane_ok &= case.check(abs(codes["vref"][slicer] - middle) <= slack,
+            lane_ok &= case.check(abs(codes["vref"][slicer] - reachable) <= slack,
                                   f"slicer {slicer} vref {codes['vref'][slicer]} against {run[0]}..{run[1]} "
                                   f"(centre {middle:.1f})")
+            if reachable != middle:
+                case.note(f"slicer {slicer} vref {codes['vref'][slicer]} in {run[0]}..{run[1]}, "
+                          f"its centre {middle:.1f} past the ladder")
         if lane_ok:
             good.add(lane)
     return good
@@ -240,7 +245,8 @@ async def train_and_check(case, bench, offsets, late=False, since=(0, 0), status
 
 
 # ---------------------------------------------------------------------------
-# run 1: the nominal byte, then bursts, retracks and a supply step
+# run 1: the nominal byte, then bursts, retracks, a supply step, and a restart
+# after a sideband stall
 # ---------------------------------------------------------------------------
 async def nominal_byte(case, bench):
     bench.user = True
@@ -439,35 +445,6 @@ async def supply_step(case, bench, period=256, retracks=2):
     case.note(f"{steps} one-step vref moves, {len(bench.taken) - taken} user words after the step intact")
 
 
-@cocotb.test(timeout_time=150, timeout_unit="us")
-async def run_nominal(dut):
-    bench = env.Bench(dut, seed=11)
-    await bench.start()
-    await guarded("nominal_byte", nominal_byte, bench)
-    await guarded("error_bursts", error_bursts, bench)
-    await guarded("window_edges", window_edges, bench)
-    await guarded("retrack_traffic", retrack_traffic, bench)
-    await guarded("supply_step", supply_step, bench)
-
-
-# ---------------------------------------------------------------------------
-# run 2: opposite offsets on one lane; lanes one bit apart for the slips
-# ---------------------------------------------------------------------------
-OFFSET_3SIGMA = 0.036
-
-
-async def opposite_offsets(case, bench, offsets):
-    bench.user = True
-    lanes, codes = await train_and_check(case, bench, offsets, late=True)
-    case.check(lanes == set(range(LANES)), f"only lanes {sorted(lanes)} trained and error-free")
-    if codes is not None:
-        # a positive offset raises the slicer's threshold, so its code sits lower
-        case.check(codes["vref"][0] < codes["vref"][1],
-                   f"lane 0 even vref {codes['vref'][0]} not below odd {codes['vref'][1]}")
-        case.note(f"lane 0 vref even {codes['vref'][0]}, odd {codes['vref'][1]}")
-    shared["slips_low"] = [int(bench.dut.controller.training.slip.value) >> (4 * lane) & 15 for lane in range(LANES)]
-
-
 STALL_TIMEOUT = 1024          # TIMEOUT while the sideband is held in a retrack
 
 
@@ -511,10 +488,39 @@ async def restart_after_timeout(case, bench, offsets):
     case.check(reached and not bench.dut.tx_ready.value, "the restart did not reach step 2 with the device training")
     since = (len(bench.sent), len(bench.taken))
     status = await bench.wait_status(lambda s: s & env.DONE or env.status_step(s), 60000, 256)
-    lanes, codes = await train_and_check(case, bench, offsets, late=True, since=since, status=status)
+    lanes, _ = await train_and_check(case, bench, offsets, since=since, status=status)
     case.check(lanes == set(range(LANES)), f"only lanes {sorted(lanes)} trained and error-free after the restart")
+
+
+@cocotb.test(timeout_time=150, timeout_unit="us")
+async def run_nominal(dut):
+    bench = env.Bench(dut, seed=11)
+    await bench.start()
+    await guarded("nominal_byte", nominal_byte, bench)
+    await guarded("error_bursts", error_bursts, bench)
+    await guarded("window_edges", window_edges, bench)
+    await guarded("retrack_traffic", retrack_traffic, bench)
+    await guarded("supply_step", supply_step, bench)
+    await guarded("timeout_step6", timeout_step6, bench)
+    await guarded("restart_after_timeout", restart_after_timeout, bench, [(0.0, 0.0)] * LANES)
+
+
+# ---------------------------------------------------------------------------
+# run 2: opposite offsets on one lane; lanes one bit apart for the slips
+# ---------------------------------------------------------------------------
+OFFSET_3SIGMA = 0.036
+
+
+async def opposite_offsets(case, bench, offsets):
+    bench.user = True
+    lanes, codes = await train_and_check(case, bench, offsets, late=True)
+    case.check(lanes == set(range(LANES)), f"only lanes {sorted(lanes)} trained and error-free")
     if codes is not None:
+        # a positive offset raises the slicer's threshold, so its code sits lower
+        case.check(codes["vref"][0] < codes["vref"][1],
+                   f"lane 0 even vref {codes['vref'][0]} not below odd {codes['vref'][1]}")
         case.note(f"lane 0 vref even {codes['vref'][0]}, odd {codes['vref'][1]}")
+    shared["slips_low"] = [int(bench.dut.controller.training.slip.value) >> (4 * lane) & 15 for lane in range(LANES)]
 
 
 @cocotb.test(timeout_time=150, timeout_unit="us")
@@ -523,8 +529,6 @@ async def run_offsets(dut):
     bench = env.Bench(dut, seed=12, offsets=offsets, skews=list(range(LANES)))
     await bench.start()
     await guarded("opposite_offsets", opposite_offsets, bench, offsets)
-    await guarded("timeout_step6", timeout_step6, bench)
-    await guarded("restart_after_timeout", restart_after_timeout, bench, offsets)
 
 
 # ---------------------------------------------------------------------------

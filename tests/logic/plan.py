@@ -8,8 +8,9 @@ SS_PARAMS = "tests/cases/lane_model_ss.json"
 
 # cocotb test: the cases it gives a verdict on, in order
 TESTS = {
-    "run_nominal":     ["nominal_byte", "error_bursts", "window_edges", "retrack_traffic", "supply_step"],
-    "run_offsets":     ["opposite_offsets", "timeout_step6", "restart_after_timeout"],
+    "run_nominal":     ["nominal_byte", "error_bursts", "window_edges", "retrack_traffic", "supply_step",
+                        "timeout_step6", "restart_after_timeout"],
+    "run_offsets":     ["opposite_offsets"],
     "run_ss_byte":     ["byte_offsets_ss", "bit_slips"],
     "run_eye_edge":    ["eye_near_zero", "timeout_step5"],
     "run_stuck":       ["stuck_slicers"],
@@ -21,12 +22,13 @@ TESTS = {
 CASES = [name for names in TESTS.values() for name in names]
 
 # The tests run in three Icarus processes side by side, each test in one of
-# them. The groups balance the tests' run times, as cocotb's results file of
-# one logic bench run gave them (nominal 69 s, offsets 55, ss byte 48, eye
-# edge 39, stuck 38, timeout4 36, timeout3 27, calibration 9), so the bench
-# takes about a third of its CPU time on the clock.
+# them. The groups balance the tests' run times, as cocotb's results files of
+# single runs gave them (nominal with the restart 140 s, offsets 64, ss byte
+# 50, eye edge 49, stuck 38, timeout4 33, timeout3 26, calibration 10), so
+# the bench takes about a third of its CPU time on the clock. The ss byte
+# reads the slips that the offsets run found, so both share a process.
 GROUPS = [
-    ["run_nominal", "run_timeout4"],
-    ["run_offsets", "run_ss_byte"],
-    ["run_eye_edge", "run_stuck", "run_timeout3", "run_calibration"],
+    ["run_nominal"],
+    ["run_offsets", "run_ss_byte", "run_timeout3"],
+    ["run_eye_edge", "run_stuck", "run_timeout4", "run_calibration"],
 ]
