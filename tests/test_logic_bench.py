@@ -469,3 +469,18 @@ def test_groups_hold_every_test_once():
 def test_groups_reject_missing_repeated_or_unknown_tests(groups):
     with pytest.raises(ValueError):
         load_bench().check_groups(groups, plan.TESTS)
+
+
+# ---------------------------------------------------------------------------
+# parameter files the cases read
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_parameter_files_say_how_they_were_made(corner):
+    from aldep.lanemodel import LaneModel
+    path = ROOT / f"tests/cases/lane_model_{corner}.json"
+    first = path.read_text().splitlines()[0]
+    assert f"lane model parameters at {corner}," in first and "benches/model.py" in first
+    assert f"--corner {corner}" in first
+    model = LaneModel.load(path)
+    assert model.worst_offset != 0.0
+
