@@ -617,6 +617,56 @@ says.
    against centres of 39 to 40, within the case's tolerance of two codes
    or an eighth of the eye height (logic bench, 16 of 16 cases).
 
+10.12 A restart after a step-6 time-out trained on no words
+   A retrack burst whose sideband transfer timed out (STATUS 0xe0) left
+   the receive side framing user words, where its checkers do not count.
+   START from IDLE went straight to step 1, so steps 2 to 4 measured
+   windows of 0 words, every slicer passed every point, and the codes
+   came out as delay 63 and vref 38 whatever the lane did. The logic bench
+   case restart_after_timeout, run once on the unchanged RTL after a
+   byte trained with opposite offsets, ended with STATUS 0x50 (alignment
+   failed in step 5) and no lane trained. Every START now first switches
+   the receive side to training words at an index agreed with the device,
+   as a START from RUN already did. A count window that saw no word
+   passes no slicer, stops the vref range rule with a failure, and reads
+   0xFFFF in SCAN_COUNT. The change adds one flip-flop and about 20 gates
+   to eye_train. The case now trains every lane to the model's centres
+   with error-free user words (logic bench, tt model, at this revision).
+
+10.13 Mutants of the count crossing and of the step-6 time-out
+   Two mutants of the RTL were each applied to a copy and run once
+   against the nominal run of the logic bench (tt model). The one that
+   takes the error counts in the cycle after meas_run falls, while the
+   receive side still counts, passed error_bursts and is caught by
+   window_edges, whose errors fill the first and the last words of a
+   window: ERR_COUNT summed to 752 against 776 counted from the bytes that
+   entered the checkers. The one without a step-6 time-out is caught by
+   timeout_step6, where training never stopped while the sideband was
+   held, and restart_after_timeout then had nothing to restart from.
+
+10.14 The worst slicer seed past the top of the ladder at ss
+   The ss byte case runs on the ss characterisation (its eye of 152.0 mV
+   closed by a slow tail to 72.8 mV, the ss row's height) with seeded
+   offsets and the slicer bench's worst seed on lane 0 (-59.07 mV on the
+   even slicer, +59.07 mV on the odd). The even slicer's passing interval
+   runs from code 56 to a virtual 75, so its centre (65.5) lies past code
+   63. The range rule set code 63, the nearest code there is, and the
+   case missed on a tolerance of 2.4 codes from the centre. The case now
+   measures a vref against its centre limited to codes 0 to 63 and prints
+   the slicers whose centre lies past the ladder. Lane 0 ran error-free
+   over 8,368 bits at codes 63 and 28 (logic bench, ss model, at this
+   revision). A wider vref range or a coarse trim in the slicer would
+   centre such a slicer.
+
+10.15 Slips left out by the ss byte
+   The bit-slip case takes lanes 0 to 7 bits late from the tt byte and
+   lanes 8 to 15 bits late from the ss byte. On the ss characterisation
+   the trained delay window has a bit lag of 1 where the tt window has 2,
+   so the two runs found slips 2 to 9 and 9 to 15 and 0, and slip 1 was
+   never taken. The ss byte's lane skews now add the difference of the
+   two models' bit lags at the middle of their widest delay windows (9 to
+   16 bits on these files).
+
 12. Run time
 ------------
 

@@ -283,6 +283,13 @@ def test_checker_rejects_garbled_stream():
         reference.checker_misses(np.array([0, 1, 2, 0, 1, 0, 1, 1, 0]))
 
 
+@pytest.mark.parametrize("lead", [0, 2, 5])
+def test_bit_lag_known_answer(lead):
+    sent = np.concatenate([np.ones(reference.LEAD, np.uint8), prbs7(200, seed=0x5A)])
+    assert reference.bit_lag(Ahead(lead), sent, 10, seed=1) == -lead
+    assert reference.bit_lag(Parity(), sent, 10, seed=1) is None
+
+
 def test_widest_run_both_orders():
     flags = [0, 1, 1, 0, 1, 1, 1, 0]
     assert reference.widest_run(flags) == (4, 6)

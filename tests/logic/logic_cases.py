@@ -611,15 +611,35 @@ async def byte_offsets_ss(case, bench, offsets, height, full):
                   f"{codes['vref'][2 * WORST_LANE + 1]}")
 
 
-async def bit_slips(case, bench):
+def slip_skews(tt_model, ss_model):
+    """Lane skews of the ss byte that take the slips the tt byte with lanes
+    0 to 7 bits late leaves out.
+
+    A lane's slip is its bit lag plus its skew, so the skews make up for the
+    two models' lags at the middle of their widest delay windows.
+    """
+    lags = []
+    for model in (tt_model, ss_model):
+        window = reference.widest_run(reference.delay_flags(model, SENT, 46, 46, (0.0, 0.0), seed=7))
+        lag = None if window is None else reference.bit_lag(model, SENT, int(reference.centre(window)), seed=7)
+        if lag is None:
+            raise RuntimeError("a model gives no single bit lag in its widest delay window")
+        lags.append(lag)
+    shift = lags[0] - lags[1]
+    if LANES + shift < 0:
+        raise RuntimeError(f"the models' lags {lags} need a negative skew")
+    return [LANES + lane + shift for lane in range(LANES)]
+
+
+async def bit_slips(case, bench, skews):
     low = shared.get("slips_low")
     high = [int(bench.dut.controller.training.slip.value) >> (4 * lane) & 15 for lane in range(LANES)]
     case.check(low is not None, "the run with lanes 0 to 7 bits late gave no slips")
-    for name, slips, skews in (("0..7", low, range(LANES)), ("8..15", high, range(LANES, 2 * LANES))):
+    for name, slips, late in (("0..7", low, list(range(LANES))), (f"{skews[0]}..{skews[-1]}", high, skews)):
         if slips is None:
             continue
-        base = (slips[0] - skews[0]) % 16
-        case.check(all((slip - skew) % 16 == base for slip, skew in zip(slips, skews)),
+        base = (slips[0] - late[0]) % 16
+        case.check(all((slip - skew) % 16 == base for slip, skew in zip(slips, late)),
                    f"lanes {name} bits late took slips {slips}")
     if low is not None:
         found = set(low) | set(high)
@@ -638,13 +658,14 @@ async def run_ss_byte(dut):
     offsets[WORST_LANE] = worst
     print(f"ss eye {height:.1f} mV (full {full:.1f} mV), worst seed {seed} on lane {WORST_LANE}, "
           f"offsets mV {np.round(1e3 * np.array(offsets), 1).tolist()}")
-    bench = env.Bench(dut, seed=13, offsets=offsets, model=model, skews=list(range(LANES, 2 * LANES)))
+    skews = slip_skews(env.load_model(), model)
+    bench = env.Bench(dut, seed=13, offsets=offsets, model=model, skews=skews)
     await bench.start()
     passed = await guarded("byte_offsets_ss", byte_offsets_ss, bench, offsets, height, full)
     if passed or int(bench.dut.controller.sequencer.status.value) & env.LOCKED:
-        await guarded("bit_slips", bit_slips, bench)
+        await guarded("bit_slips", bit_slips, bench, skews)
     else:
-        not_run("bit_slips", "the byte with lanes 8 to 15 bits late did not train")
+        not_run("bit_slips", f"the byte with lanes {skews[0]} to {skews[-1]} bits late did not train")
 
 
 # ---------------------------------------------------------------------------

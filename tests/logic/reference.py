@@ -149,6 +149,18 @@ def pass_map(model, sent, points, offsets, seed, drift=None):
     return np.array(flags, dtype=bool).reshape(len(points), 2)
 
 
+def bit_lag(model, sent, delay, seed, vref=46, lags=LAGS):
+    """The one lag at which both slicers decide every slot right at a delay
+    code, or None; a lane with a larger lag takes a larger bit slip."""
+    start = LEAD + LEAD % 2
+    decided = np.asarray(model.decisions(sent, vref, vref, delay, np.random.default_rng(seed)))
+    slots = np.arange(start, len(decided) - TAIL)
+    found = [lag for lag in lags
+             if slots[0] - lag >= 0 and slots[-1] - lag < len(sent)
+             and np.array_equal(decided[slots], np.asarray(sent)[slots - lag])]
+    return found[0] if len(found) == 1 else None
+
+
 def widest_run(flags, around=None):
     """(first, last) of the widest run of True, or of the one holding around."""
     flags = list(np.asarray(flags, dtype=bool)) + [False]
