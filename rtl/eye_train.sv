@@ -81,7 +81,7 @@ module eye_train
   logic        meas_go, meas_seed, meas_done, meas_pat_req;
   logic [15:0] words_q;
   logic [7:0]  align_q;
-  logic        pass_all, words_seen;
+  logic        pass_all;
 
   // delay mover
   logic        move_go, move_done, move_stop;
@@ -127,7 +127,6 @@ module eye_train
       timer        <= '0;
       err_count    <= '0;
       words_q      <= '0;
-      words_seen   <= 1'b0;
       align_q      <= '0;
     end else begin
       meas_done    <= 1'b0;
@@ -173,20 +172,18 @@ module eye_train
           if (!busy_sync) begin
             meas      <= MEAS_IDLE;
             meas_done <= 1'b1;
-            err_count  <= rx_counts;
-            words_q    <= rx_words;
-            words_seen <= (rx_words != '0);
-            align_q    <= rx_align;
+            err_count <= rx_counts;
+            words_q   <= rx_words;
+            align_q   <= rx_align;
           end
         default: meas <= MEAS_IDLE;
       endcase
     end
 
-  // a window that counted no word passes no slicer
   always_comb begin
     pass_all = 1'b1;
     for (int s = 0; s < SLICERS; s++) begin
-      track_pass[s] = words_seen && (err_count[16 * s +: 16] == 16'd0);
+      track_pass[s] = (err_count[16 * s +: 16] == 16'd0);
       pass_all      = pass_all && track_pass[s];
     end
   end
@@ -394,7 +391,12 @@ module eye_train
 
         // calls
         MOVE_WAIT: if (move_done) state <= ret;
-        MEAS_WAIT: if (meas_done) state <= ret;
+        // a count window that saw no word fails the operation
+        MEAS_WAIT:
+          if (meas_done) begin
+            if (words_q == '0 && !meas_align) state <= FAILED;
+            else                              state <= ret;
+          end
         PAT_WAIT:  if (pat_done)  state <= ret;
 
         // slicer tracks take a pulse at the end of the cycle that sends it
@@ -509,9 +511,7 @@ module eye_train
           for (int s = 0; s < SLICERS; s++)
             if (20'(err_count[16 * s +: 16]) <= 20'(words_q) * 20'd4)
               rule_code[s][bit_index] <= 1'b0;
-          if (!words_seen) begin
-            state <= FAILED;
-          end else if (bit_index == 3'd0) begin
+          if (bit_index == 3'd0) begin
             state <= RULE_APPLY;
           end else begin
             bit_index <= bit_index - 3'd1;
@@ -710,7 +710,7 @@ module eye_train
           total     <= total_next;
           sum_index <= sum_index + 4'd1;
           if (sum_index == 4'(SLICERS - 1)) begin
-            scan_count <= words_seen ? total_next[15:0] : 16'hFFFF;
+            scan_count <= total_next[15:0];
             restore    <= 1'b1;
             edge_code <= delay_home;
             move_go   <= 1'b1;
