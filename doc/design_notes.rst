@@ -627,11 +627,16 @@ says.
    byte trained with opposite offsets, ended with STATUS 0x50 (alignment
    failed in step 5) and no lane trained. Every START now first switches
    the receive side to training words at an index agreed with the device,
-   as a START from RUN already did. A count window that saw no word
-   passes no slicer, stops the vref range rule with a failure, and reads
-   0xFFFF in SCAN_COUNT. The change adds one flip-flop and about 20 gates
-   to eye_train. The case now trains every lane to the model's centres
-   with error-free user words (logic bench, tt model, at this revision).
+   as a START from RUN already did, and a count window that saw no word
+   fails the operation that asked for it, so the step stops with its
+   number in STATUS. A first version failed each slicer's pass instead;
+   in a generic Yosys synthesis of ctl_top (synth -flatten) it took 25,418
+   cells against 25,064 before, where the check at the one call that
+   waits for a window takes 25,090, with no added flip-flop. With the
+   window check alone on a copy (START unchanged) the restart stopped in
+   step 2 with STATUS 0x20 instead of training on nothing. The case now
+   trains every lane to the model's centres with error-free user words
+   (logic bench, tt model, at this revision).
 
 10.13 Mutants of the count crossing and of the step-6 time-out
    Two mutants of the RTL were each applied to a copy and run once
