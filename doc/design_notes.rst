@@ -636,7 +636,10 @@ says.
    window check alone on a copy (START unchanged) the restart stopped in
    step 2 with STATUS 0x20 instead of training on nothing. The case now
    trains every lane to the model's centres with error-free user words
-   (logic bench, tt model, at this revision).
+   (logic bench, tt model, at this revision). The case lets the held
+   sideband transfer end before it writes START. A START while a transfer
+   is still held has its own request dropped and takes the held reply,
+   which this change does not address.
 
 10.13 Mutants of the count crossing and of the step-6 time-out
    Two mutants of the RTL were each applied to a copy and run once
@@ -659,7 +662,7 @@ says.
    case missed on a tolerance of 2.4 codes from the centre. The case now
    measures a vref against its centre limited to codes 0 to 63 and prints
    the slicers whose centre lies past the ladder. Lane 0 ran error-free
-   over 8,368 bits at codes 63 and 28 (logic bench, ss model, at this
+   over 8,608 bits at codes 63 and 28 (logic bench, ss model, at this
    revision). A wider vref range or a coarse trim in the slicer would
    centre such a slicer.
 
