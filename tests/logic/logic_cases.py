@@ -344,17 +344,19 @@ async def window_edges(case, bench):
 
     samples, watching = [], {"on": True}
     cocotb.start_soon(record_checker(bench, samples, watching))
-    await bench.write(env.SCAN_DELAY, codes["delay"])
-    await bench.write(env.SCAN_VREF, codes["vref"][0])
     bench.hooks.append(watch)
-    await bench.write(env.CTRL, env.SCAN)
-    waited = 0
-    while window["closed"] is None and waited < 8000:
-        await bench.cycles(64)
-        waited += 64
-    bench.hooks.remove(watch)
-    await bench.cycles(16)
-    watching["on"] = False
+    try:
+        await bench.write(env.SCAN_DELAY, codes["delay"])
+        await bench.write(env.SCAN_VREF, codes["vref"][0])
+        await bench.write(env.CTRL, env.SCAN)
+        waited = 0
+        while window["closed"] is None and waited < 8000:
+            await bench.cycles(64)
+            waited += 64
+        await bench.cycles(16)
+    finally:
+        bench.hooks.remove(watch)
+        watching["on"] = False
     if not case.check(window["closed"] is not None, "no count window seen after the scan request"):
         return
     status = await bench.wait_status(lambda s: s & env.LOCKED, 8000, 64)
@@ -408,18 +410,20 @@ async def supply_step(case, bench, period=256, retracks=2):
         trace.append((link.vref_fields(int(b.dut.vref_code.value)), int(training.meas_run.value),
                       int(b.dut.tx_ready.value)))
 
-    bench.hooks.append(follow)
     bench.byte.drift = drift
     taken = len(bench.taken)
     pauses = bench.pauses
-    await bench.write(env.RETRACK_PERIOD, period)
-    await bench.write(env.CTRL, env.RETRACK)
-    start = bench.words
-    while bench.pauses - pauses < retracks and bench.words - start < 40000:
-        await bench.cycles(128)
-    await stop_retracks(bench)
-    await user_traffic(bench, 64)
-    bench.hooks.remove(follow)
+    bench.hooks.append(follow)
+    try:
+        await bench.write(env.RETRACK_PERIOD, period)
+        await bench.write(env.CTRL, env.RETRACK)
+        start = bench.words
+        while bench.pauses - pauses < retracks and bench.words - start < 40000:
+            await bench.cycles(128)
+        await stop_retracks(bench)
+        await user_traffic(bench, 64)
+    finally:
+        bench.hooks.remove(follow)
     status = await bench.read(env.STATUS)
     case.check(status & env.LOCKED, f"not locked after the supply step, {status_text(status)}")
     after = await settled_codes(bench)
