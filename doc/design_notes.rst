@@ -663,8 +663,10 @@ says.
    measures a vref against its centre limited to codes 0 to 63 and prints
    the slicers whose centre lies past the ladder. Lane 0 ran error-free
    over 8,608 bits at codes 63 and 28 (logic bench, ss model, at this
-   revision). A wider vref range or a coarse trim in the slicer would
-   centre such a slicer.
+   revision). A copy of the case run once on the ss characterisation
+   without the tail (152.0 mV) also trained every lane error-free, with
+   delay 51 in 27..76 and the even slicer at code 63 in 44..87. A wider
+   vref range or a coarse trim in the slicer would centre such a slicer.
 
 10.15 Slips left out by the ss byte
    The bit-slip case takes lanes 0 to 7 bits late from the tt byte and
