@@ -391,7 +391,12 @@ module eye_train
 
         // calls
         MOVE_WAIT: if (move_done) state <= ret;
-        MEAS_WAIT: if (meas_done) state <= ret;
+        // a count window that saw no word fails the operation
+        MEAS_WAIT:
+          if (meas_done) begin
+            if (words_q == '0 && !meas_align) state <= FAILED;
+            else                              state <= ret;
+          end
         PAT_WAIT:  if (pat_done)  state <= ret;
 
         // slicer tracks take a pulse at the end of the cycle that sends it
