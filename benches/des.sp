@@ -1,13 +1,16 @@
-des bench: PRBS7 slicer streams to 1.6 GHz words in every divider start state
+des bench: PRBS7 data through both slicers to 1.6 GHz words at every divider phase
 * ---------------------------------------------------------------------------
 * des.sp             Deserialiser bit order and stage margins
 * ---------------------------------------------------------------------------
 
 .include cells/des.sp
+.include cells/vref_dac.sp
 
-.param slicer_ps  = 30
-.param fast_state = 0
-.param slow_state = 0
+.param v0         = {vddq * (126 + 46) / 210}
+.param amp        = 125m
+.param hi         = {v0 + amp}
+.param lo         = {v0 - amp}
+.param delay_ui   = 0
 
 * ---------------------------------------------------------------------------
 * Supply and clocks
@@ -16,6 +19,7 @@ des bench: PRBS7 slicer streams to 1.6 GHz words in every divider start state
 * clk_o is its complement. The 25 ps ramps give 15 ps from 20 to 80%.
 
 Vvdd    vdd        0      {vdd}
+Vvddq   vddq       0      {vddq}
 
 Vclk_e  clk_e_src  0      PWL(0 0  87.5p 0  112.5p {vdd}  165.625p {vdd}  190.625p 0  243.75p 0) r=87.5p
 Rclk_e  clk_e_src  clk_e  100
@@ -23,35 +27,51 @@ Vclk_o  clk_o_src  0      PWL(0 {vdd}  87.5p {vdd}  112.5p 0  165.625p 0  190.62
 Rclk_o  clk_o_src  clk_o  100
 
 * ---------------------------------------------------------------------------
-* Slicer outputs
+* Pad and slicers
 * ---------------------------------------------------------------------------
-* Serial bit n of a PRBS7 sequence is sampled at 100 ps + n UI, even bits by
-* the clk_e slicer and odd bits by the clk_o slicer. Each output crosses half
-* supply slicer_ps after its clock edge and holds for one clock period.
+* Serial bit n of a PRBS7 sequence is centred on 100 ps + (n + delay_ui)
+* UI, where the clk_e slicer samples one stream and the clk_o slicer the other. Each bit
+* change is a 25 ps ramp centred on the bit boundary, amp either side of
+* vref. The loaded bus drives dq_rx as about 25 ohm into the 200 fF pad.
 
-Vse     se_src     0      PWL(
-+ 0p {vdd}  712.5p {vdd}  737.5p 0  1650p 0  1675p {vdd}  1806.25p {vdd}
-+ 1831.25p 0  2587.5p 0  2612.5p {vdd}  2900p {vdd}  2925p 0  3525p 0
-+ 3550p {vdd}  3681.25p {vdd}  3706.25p 0  3837.5p 0  3862.5p {vdd}  3993.75p {vdd}
-+ 4018.75p 0  4462.5p 0  4487.5p {vdd}  5087.5p {vdd}  5112.5p 0  5400p 0
-+ 5425p {vdd}  5556.25p {vdd}  5581.25p 0  6025p 0  6050p {vdd}  6181.25p {vdd}
-+ 6206.25p 0  6337.5p 0  6362.5p {vdd}  6650p {vdd}  6675p 0  6962.5p 0
-+ 6987.5p {vdd}  7431.25p {vdd}  7456.25p 0
-+ ) td={slicer_ps*1e-12}
-Rse     se_src     se     100
+Vpad    pad_src    0      PWL(
++ 0p {hi}  595.3125p {hi}  620.3125p {lo}  1064.0625p {lo}  1089.0625p {hi}
++ 1142.1875p {hi}  1167.1875p {lo}  1532.8125p {lo}  1557.8125p {hi}
++ 1689.0625p {hi}  1714.0625p {lo}  2001.5625p {lo}  2026.5625p {hi}
++ 2079.6875p {hi}  2104.6875p {lo}  2157.8125p {lo}  2182.8125p {hi}
++ 2235.9375p {hi}  2260.9375p {lo}  2470.3125p {lo}  2495.3125p {hi}
++ 2782.8125p {hi}  2807.8125p {lo}  2939.0625p {lo}  2964.0625p {hi}
++ 3017.1875p {hi}  3042.1875p {lo}  3251.5625p {lo}  3276.5625p {hi}
++ 3329.6875p {hi}  3354.6875p {lo}  3407.8125p {lo}  3432.8125p {hi}
++ 3564.0625p {hi}  3589.0625p {lo}  3720.3125p {lo}  3745.3125p {hi}
++ 3954.6875p {hi}  3979.6875p {lo}  4032.8125p {lo}  4057.8125p {hi}
++ 4110.9375p {hi}  4135.9375p {lo}  4189.0625p {lo}  4214.0625p {hi}
++ 4267.1875p {hi}  4292.1875p {lo}  4423.4375p {lo}  4448.4375p {hi}
++ 4814.0625p {hi}  4839.0625p {lo}  4892.1875p {lo}  4917.1875p {hi}
++ 4970.3125p {hi}  4995.3125p {lo}  5282.8125p {lo}  5307.8125p {hi}
++ 5517.1875p {hi}  5542.1875p {lo}  5751.5625p {lo}  5776.5625p {hi}
++ 5829.6875p {hi}  5854.6875p {lo}  5985.9375p {lo}  6010.9375p {hi}
++ 6064.0625p {hi}  6089.0625p {lo}  6220.3125p {lo}  6245.3125p {hi}
++ 6376.5625p {hi}  6401.5625p {lo}  6454.6875p {lo}  6479.6875p {hi}
++ 6610.9375p {hi}  6635.9375p {lo}  6689.0625p {lo}  6714.0625p {hi}
++ 6767.1875p {hi}  6792.1875p {lo}  6845.3125p {lo}  6870.3125p {hi}
++ 7001.5625p {hi}  7026.5625p {lo}  7079.6875p {lo}  7104.6875p {hi}
++ 7392.1875p {hi}  7417.1875p {lo}  7470.3125p {lo}  7495.3125p {hi}
++ ) td={delay_ui*78.125p}
+Rpad    pad_src    dq_rx  25
+Cpad    dq_rx      0      200f
 
-Vso     so_src     0      PWL(
-+ 0p {vdd}  634.375p {vdd}  659.375p 0  1103.125p 0  1128.125p {vdd}  1259.375p {vdd}
-+ 1284.375p 0  1571.875p 0  1596.875p {vdd}  1728.125p {vdd}  1753.125p 0  2040.625p 0
-+ 2065.625p {vdd}  2353.125p {vdd}  2378.125p 0  2509.375p 0  2534.375p {vdd}  2821.875p {vdd}
-+ 2846.875p 0  2978.125p 0  3003.125p {vdd}  3134.375p {vdd}  3159.375p 0  3290.625p 0
-+ 3315.625p {vdd}  3603.125p {vdd}  3628.125p 0  3759.375p 0  3784.375p {vdd}  4384.375p {vdd}
-+ 4409.375p 0  4540.625p 0  4565.625p {vdd}  4853.125p {vdd}  4878.125p 0  5321.875p 0
-+ 5346.875p {vdd}  5634.375p {vdd}  5659.375p 0  5790.625p 0  5815.625p {vdd}  5946.875p {vdd}
-+ 5971.875p 0  6259.375p 0  6284.375p {vdd}  6415.625p {vdd}  6440.625p 0  6571.875p 0
-+ 6596.875p {vdd}  7040.625p {vdd}  7065.625p 0  7196.875p 0  7221.875p {vdd}
-+ ) td={slicer_ps*1e-12}
-Rso     so_src     so     100
+* both slicers' vref at code 46, the tap that v0 names
+Xvref   0 vdd vdd vdd 0 vdd 0 vdd vdd vdd 0 vdd vref_e vref_o vddq vdd 0  vref_dac
+
+Xse     dq_rx      vref_e  clk_e  se  seb  vdd 0  slicer
+Xso     dq_rx      vref_o  clk_o  so  sob  vdd 0  slicer
+
+* wire loads of the slicer outputs
+Cw_se   se         0      {0.15f*cfac}
+Cw_seb  seb        0      {0.15f*cfac}
+Cw_so   so         0      {0.15f*cfac}
+Cw_sob  sob        0      {0.15f*cfac}
 
 * ---------------------------------------------------------------------------
 * Deserialiser and its loads
@@ -73,54 +93,42 @@ Cq7     q7         0      {1.06f*cfac}
 Crck    rck        0      {5.76f*cfac}
 
 * ---------------------------------------------------------------------------
-* Divider start state
+* Divider phase
 * ---------------------------------------------------------------------------
-* The dividers have no reset. Each state sets the storage nodes of both
-* latches of a divider to agree with whichever latch is transparent at t = 0
-* (clk_e is low, and ck3_m follows the fast divider's master). The run starts
-* from these values with no operating point (uic), because the operating
-* point with the divider nodes held fails to converge at ff in some states.
-* The clock pins and the fast divider's master outputs are set as well, so
-* nothing that clocks a divider moves at t = 0.
-
-.ic v(clk_e)                    = 0
-.ic v(clk_o)                    = {vdd}
-.ic v(xdes.xdiv_fast.slave_n)   = {vdd*fast_state}
-.ic v(xdes.xdiv_fast.slave)     = {vdd*(1-fast_state)}
-.ic v(xdes.xdiv_fast.master_n)  = {vdd*(1-fast_state)}
-.ic v(xdes.xdiv_fast.master)    = {vdd*fast_state}
-.ic v(xdes.xdiv_fast.master_b1) = {vdd*fast_state}
-.ic v(xdes.xdiv_fast.master_b2) = {vdd*(1-fast_state)}
-.ic v(xdes.xdiv_fast.master_b3) = {vdd*fast_state}
-.ic v(xdes.ck3_m)               = {vdd*fast_state}
-.ic v(xdes.ck3_mb)              = {vdd*(1-fast_state)}
-.ic v(xdes.xdiv_slow.slave_n)   = {vdd*slow_state}
-.ic v(xdes.xdiv_slow.slave)     = {vdd*(1-slow_state)}
-.ic v(xdes.xdiv_slow.master_n)  = {vdd*(fast_state*slow_state+(1-fast_state)*(1-slow_state))}
-.ic v(xdes.xdiv_slow.master)    = {vdd*(1-fast_state*slow_state-(1-fast_state)*(1-slow_state))}
+* The dividers have no reset, and each run starts from the deck's operating
+* point, where they hold one state. Each run delays the data by 0, 2, 4 or 6
+* UI, which puts the data at each of the four phases of the two dividers, as
+* their four start states would. Holding the divider nodes at the operating
+* point does not converge at ff, and a start without an operating point
+* (uic) leaves vref up to 29 mV low for several ns behind its 240 fF.
 
 * ---------------------------------------------------------------------------
 * Runs and figures
 * ---------------------------------------------------------------------------
-* Two start states run with the slicer's 30 ps clock to output and two with
-* 45 ps, its limit at ss, so each divider state meets both. Words are read
-* at eight rising edges of rck from 1.5 ns. Stage margins are read from
-* 2.5 ns, where the data edges repeat on their own bit grid, so the distance
-* from a capture edge to the window ends is taken modulo the width.
+* Two divider phases run with the data 125 mV either side of vref, half the
+* calibrated swing and the slicer's fastest decisions, and two with 2 mV, its
+* slowest, so the divider states meet both ends of the slicer's clock to
+* output. A run fails unless both vrefs hold their mean within half an LSB
+* of v0 from 1.5 ns. Words are read at eight rising edges of rck from 1.5 ns.
+* Stage margins are read from 2.5 ns, where the data edges repeat on their
+* own bit grid, so the distance from a capture edge to the window ends is
+* taken modulo the width.
+
+* The operating point falls back to gmin stepping, so it starts there. With
+* KLU as well, one run at ss gave the same figures in 7% less time.
+.options klu noopiter
 
 .control
-set fasts    = ( 0 0 1 1 )
-set slows    = ( 0 1 0 1 )
-set delays   = ( 30 45 45 30 )
+set delays   = ( 0 4 2 6 )
+set amps     = ( 0.125 0.002 0.002 0.125 )
 set clocks   = ( xdes.xeven.ck xdes.xodd.ck xdes.xeven0.ck xdes.xodd0.ck xdes.xeven1.ck xdes.xodd1.ck )
 set inputs   = ( se so xdes.even0 xdes.odd0 xdes.even1 xdes.odd1 )
 
 let run = 0
 while run lt 4
   let run = run + 1
-  alterparam fast_state = $fasts[$&run]
-  alterparam slow_state = $slows[$&run]
-  alterparam slicer_ps  = $delays[$&run]
+  alterparam delay_ui   = $delays[$&run]
+  alterparam amp        = $amps[$&run]
   reset
   let complete = 0
   let errors   = 64
@@ -128,7 +136,8 @@ while run lt 4
   let cin_e_ff = 0
   let cin_o_ff = 0
   let energy_fj = 0
-  tran 2p 6.7n 0 2p uic
+  let tcq_ps    = 0
+  tran 2p 6.7n 0 2p
 
   * expected serial bits
   compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1
@@ -206,6 +215,51 @@ while run lt 4
     echo "capture at $clock is $&local_ps ps from the nearer end of its window"
   end
 
+  * slicer clock to output, each output edge against the last clock edge
+  let tcq = 0
+  meas tran tfirst_o when v(clk_o)=$&vth rise=5 > /dev/null
+  let origins = vector(2)
+  let origins[0] = tfirst
+  let origins[1] = tfirst_o
+  let side = 0
+  foreach out se so
+    let origin = origins[side]
+    let side = side + 1
+    foreach n 1 2 3
+      meas tran tout when v($out)=$&vth rise=$n td=2.5n > /dev/null
+      let lag = tout - origin
+      let lag = lag - 2*ui*floor(lag/(2*ui))
+      if lag gt tcq
+        let tcq = lag
+      end
+      meas tran tout when v($out)=$&vth fall=$n td=2.5n > /dev/null
+      let lag = tout - origin
+      let lag = lag - 2*ui*floor(lag/(2*ui))
+      if lag gt tcq
+        let tcq = lag
+      end
+    end
+  end
+  let tcq_ps = tcq*1e12
+
+  * both thresholds settled within half an LSB in each half of the checked time
+  meas tran vddq_level avg v(vddq) from=1.5n to=6.7n > /dev/null
+  let v0_level = vddq_level*172/210
+  meas tran vref_e_early avg v(vref_e) from=1.5n to=4.1n > /dev/null
+  meas tran vref_e_late  avg v(vref_e) from=4.1n to=6.7n > /dev/null
+  meas tran vref_o_early avg v(vref_o) from=1.5n to=4.1n > /dev/null
+  meas tran vref_o_late  avg v(vref_o) from=4.1n to=6.7n > /dev/null
+  let deviations = vector(4)
+  let deviations[0] = vref_e_early - v0_level
+  let deviations[1] = vref_e_late - v0_level
+  let deviations[2] = vref_o_early - v0_level
+  let deviations[3] = vref_o_late - v0_level
+  let vref_error = vecmax(abs(deviations))
+  let vref_error_mv = vref_error*1e3
+  if vref_error gt vddq_level/420
+    let complete = 0
+  end
+
   * clock pin charge over two rising edges, supply current
   meas tran charge_e1 integ i(vclk_e) from=3207.5p to=3257.5p > /dev/null
   meas tran charge_e2 integ i(vclk_e) from=3363.75p to=3413.75p > /dev/null
@@ -225,9 +279,12 @@ while run lt 4
     let cin_e_ff = 0
     let cin_o_ff = 0
     let energy_fj = 0
+    let tcq_ps    = 0
   end
   let margin_ps = margin*1e12
-  echo "divider states $fasts[$&run] $slows[$&run], slicer delay $delays[$&run] ps, word starts at serial bit $&boundary"
+  echo "data delayed $delays[$&run] UI, $amps[$&run] V either side of vref, word starts at serial bit $&boundary"
+  echo "vref_error_des_mv = $&vref_error_mv"
+  echo "tcq_des_ps = $&tcq_ps"
   echo "bit_errors_des = $&errors"
   echo "bits_checked_des = 64"
   echo "margin_min_ps = $&margin_ps"

@@ -31,7 +31,6 @@ EDGE       = 25e-12           # 0-100% ramp of a 15 ps 20-80% source edge
 SOURCE_OHM = 100
 STEP       = 0.25e-12         # output step
 STEP_MAX   = 0.5e-12          # a 0.25 ps ceiling stalls ngspice at a late data edge
-LEG_INPUT  = 1e-15            # each leg enable input until the leg cells exist
 ROUT_STEP  = 0.02             # pad step either side of the low level
 AC_FREQ    = 1e9
 BITS       = [1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1,
@@ -538,8 +537,17 @@ Rd      d_src    d   {SOURCE_OHM}
 Rdb     db_src   db  {SOURCE_OHM}
 
 Xpre    d  db  vdd  pd  en_dn  en_up_b  vdd_pre  0  predriver
-Cen_dn  en_dn    0  {LEG_INPUT:g}
-Cen_up  en_up_b  0  {LEG_INPUT:g}
+
+* The legs load the enables as in drv, with their pads held at VDDQ, the idle
+* bus level, so they draw on VDDQ alone and leave the measured pad to drv_main.
+Xref    vddq  0  t_cal  t_dn  t_up  dev_ref
+Xdn     vddq  en_dn    t_dn  vddq  0  emph_leg_dn
+Xup     vddq  en_up_b  t_up  vddq  0  emph_leg_up
+
+* wire loads of drv's own nets
+Cw_pd       pd       0  {{0.15f*cfac}}
+Cw_en_dn    en_dn    0  {{0.15f*cfac}}
+Cw_en_up_b  en_up_b  0  {{0.15f*cfac}}
 
 * 40 ohm to vddq stands in for the bus; its larger pad swing loads pd harder
 Xmain   pad  pd  {pins}  0  drv_main

@@ -37,4 +37,22 @@ Xodd0      odd0    ck1_s    ck1_sb  q1     q5     vdd vss  des_1to2
 Xeven1     even1   ck1_s    ck1_sb  q2     q6     vdd vss  des_1to2
 Xodd1      odd1    ck1_s    ck1_sb  q3     q7     vdd vss  des_1to2
 
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+
+Cw_ck3_s   ck3_s   vss  {0.15f*cfac}
+Cw_ck3_sb  ck3_sb  vss  {0.15f*cfac}
+Cw_ck3_m   ck3_m   vss  {0.15f*cfac}
+Cw_ck3_mb  ck3_mb  vss  {0.15f*cfac}
+Cw_ck3_out ck3_out vss  {0.15f*cfac}
+Cw_ck1_s   ck1_s   vss  {0.15f*cfac}
+Cw_ck1_sb  ck1_sb  vss  {0.15f*cfac}
+Cw_ck1_m   ck1_m   vss  {0.15f*cfac}
+Cw_ck1_mb  ck1_mb  vss  {0.15f*cfac}
+Cw_even0   even0   vss  {0.15f*cfac}
+Cw_even1   even1   vss  {0.15f*cfac}
+Cw_odd0    odd0    vss  {0.15f*cfac}
+Cw_odd1    odd1    vss  {0.15f*cfac}
+
 .ends des

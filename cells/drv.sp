@@ -9,4 +9,15 @@ Xdn    pad en_dn t_dn vddq vss                 emph_leg_dn
 Xup    pad en_up_b t_up vddq vss               emph_leg_up
 Xref   vddq vss t_cal t_dn t_up                dev_ref
 Xesd   pad vddq vss                            pad_esd
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+Cw_pd       pd       vss  {0.15f*cfac}
+Cw_en_dn    en_dn    vss  {0.15f*cfac}
+Cw_en_up_b  en_up_b  vss  {0.15f*cfac}
+Cw_t_cal    t_cal    vss  {0.15f*cfac}
+Cw_t_dn     t_dn     vss  {0.15f*cfac}
+Cw_t_up     t_up     vss  {0.15f*cfac}
+
 .ends drv

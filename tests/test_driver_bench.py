@@ -407,3 +407,15 @@ def test_waves_read_and_reject_garbage(tmp_path):
     empty.write_text("time v(d) v(pd)\n")
     with pytest.raises(BenchError):
         driver.read_waves(empty, ["d", "pd"])
+
+
+def test_transient_loads_the_enables_with_both_legs():
+    paths = {"header": "header.spice", "netlist": "cells.spice"}
+    text = driver.transient_deck(paths, 112, "waves.txt")
+    lines = [line.split() for line in text.splitlines()]
+    legs = {line[-1]: line for line in lines if line and line[0].startswith("X") and line[-1].startswith("emph_leg")}
+    assert legs["emph_leg_dn"][2:4] == ["en_dn", "t_dn"]
+    assert legs["emph_leg_up"][2:4] == ["en_up_b", "t_up"]
+    assert any(line[-1] == "dev_ref" for line in lines if line)
+    fixed = [line for line in lines if line and line[0].startswith("C") and line[1] in ("en_dn", "en_up_b")]
+    assert all("cfac" in line[-1] for line in fixed)
