@@ -30,9 +30,10 @@ Rclk_o  clk_o_src  clk_o  100
 * Pad and slicers
 * ---------------------------------------------------------------------------
 * Serial bit n of a PRBS7 sequence is centred on 100 ps + (n + delay_ui)
-* UI, where the clk_e slicer samples one stream and the clk_o slicer the other. Each bit
-* change is a 25 ps ramp centred on the bit boundary, amp either side of
-* vref. The loaded bus drives dq_rx as about 25 ohm into the 200 fF pad.
+* UI, where the clk_e slicer samples one stream and the clk_o slicer the
+* other. Each bit change is a 25 ps ramp centred on the bit boundary, amp
+* either side of vref. The loaded bus drives dq_rx as about 25 ohm into the
+* 200 fF pad.
 
 Vpad    pad_src    0      PWL(
 + 0p {hi}  595.3125p {hi}  620.3125p {lo}  1064.0625p {lo}  1089.0625p {hi}
@@ -113,10 +114,6 @@ Crck    rck        0      {5.76f*cfac}
 * Stage margins are read from 2.5 ns, where the data edges repeat on their
 * own bit grid, so the distance from a capture edge to the window ends is
 * taken modulo the width.
-
-* The operating point falls back to gmin stepping, so it starts there. With
-* KLU as well, one run at ss gave the same figures in 7% less time.
-.options klu noopiter
 
 .control
 set delays   = ( 0 4 2 6 )

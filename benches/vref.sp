@@ -68,6 +68,9 @@ Xdac ce0 ce1 ce2 ce3 ce4 ce5 co0 co1 co2 co3 co4 co5 vref_e vref_o
 Cle     vref_e  0  {0.8f*cfac}
 Clo     vref_o  0  {0.8f*cfac}
 
+* KLU gave the same figures in a third less time.
+.options klu
+
 .control
 * ---------------------------------------------------------------------------
 * Code sweep

@@ -128,6 +128,17 @@ says.
    The offset search now reads which way q flips from the window's ends,
    widens to 30 mV when needed, and the loop uses the direction measured.
 
+3.10 Leg cells on the enables
+   The driver bench loaded each leg enable with 1 fF. Both leg cells now
+   load them, with their dev_ref taps, and their pads held at VDDQ, the idle
+   bus level, so that they leave the measured pad to drv_main. With 0.15 fF
+   of wire on pd, en_dn and en_up_b as well, the slowest pd edge went from
+   18.92 to 19.02 ps at tt, and from 24.4 and 16.1 ps in the last CI run to
+   24.49 and 16.18 ps at ss and ff, against 25 ps. The enable skew went from
+   2.5 to 4.3 ps at tt (driver bench under signoff sim, schematic). Every other figure of
+   the bench stayed the same. The bench took 79, 125 and 116 CPU s at tt,
+   ss and ff (102 CPU s at tt before the change, on a busier machine).
+
 4. Lane bench
 -------------
 
@@ -400,6 +411,32 @@ says.
 8.4 A failed run that printed a pass
    An early bench printed a passing margin on a failed run. A failed or
    incomplete run now prints 64 errors and a zero margin.
+
+8.5 Slicer cells in the deserialiser bench
+   The deserialiser bench took its inputs from two ideal sources that
+   crossed half supply 30 or 45 ps after each clock edge. Both slicer cells
+   now sample one PRBS7 stream through the pad's 25 ohm and 200 fF, with
+   references from vref_dac at code 46, on the bench's clk_e and clk_o. A
+   start without an operating point (uic), which set the dividers' states,
+   left vref 8 to 29 mV low for several ns, because the mux devices' own
+   nodes start at 0 V and the 240 fF decoupling recovers behind six series
+   gates. Holding the divider nodes at the operating point still did not
+   converge at ff in one state (8.3). Each run now starts from the free
+   operating point and delays the data by 0, 2, 4 or 6 UI, which puts the
+   data at each phase of both dividers. A run fails unless both vrefs hold
+   their mean within half an LSB of their tap (0.16 mV or less at tt, ss
+   and ff).
+
+8.6 Fast slicer decisions set the stage margin
+   The stage-1 capture sits near the end of its window, so an earlier
+   slicer output leaves less margin. The 30 ps stand-in was slower than the
+   slicer with 125 mV of input (21.9 ps at ss, 12.8 ps at ff), and the
+   worst margin fell from 56.6 ps in the last CI run to 43.4 ps at ss and
+   from 60.1 to 57.2 ps at ff. With 2 mV of input the slicer took 29.9 ps at ss and 16.6 ps at
+   ff, and the margin was 51.2 and 61.1 ps. At tt the worst margin is
+   52.0 ps against 66.7 ps before, with 16.5 and 21.5 ps of clock to
+   output (des bench under signoff sim, schematic, the revision that adds
+   these notes).
 
 9. Lane
 -------
@@ -692,6 +729,115 @@ says.
    about 12 again in the fault phase) and the strobe bench (33.5) are the
    largest parts, and the run stays 11.2 CPU minutes over 180
    (signoff/pending, ci_cpu).
+
+12.5 Price of each bench and of the work that follows
+   The first table gives each bench's CPU minutes a corner in the CI run of
+   the revision whose commit begins "Fallback log lines name the run"
+   (191.2 CPU minutes, 29.5 minutes on 8 cores), as the datasheet's run-time
+   table gives them. The benches' own figures add to 173.9 CPU minutes in
+   the main phase, and the fault phase took about 12 (model bench at tt),
+   up to 6.3 (logic bench, three processes for 2.1 minutes) and 1.2 (driver
+   bench at tt).
+
+   ============  =====  =====  =====  =====
+   bench         tt     ss     ff     all
+   ============  =====  =====  =====  =====
+   lane          13.7   13.8   19.6   47.1
+   model         12.2   9.8    10.4   32.4
+   strobe        11.4   10.0   12.1   33.5
+   des           3.6    3.3    3.6    10.5
+   slicer_noise  3.6    3.5    3.3    10.4
+   emphasis      3.2    2.4    2.3    7.9
+   slicer        2.0    2.0    2.0    6.0
+   ser           1.7    1.8    2.1    5.6
+   driver        1.7    1.8    1.9    5.4
+   vref          1.3    1.7    2.1    5.1
+   slicer_tcq    1.2    1.4    1.1    3.7
+   logic         6.1                  6.1
+   channel       0.2                  0.2
+   ============  =====  =====  =====  =====
+
+   The second table prices each change that is made or planned. Measured
+   figures are user plus system time of `signoff sim` under /usr/bin/time,
+   one corner a run, on a machine shared by about nine runnable processes
+   on 8 cores. The des bench as it stood took 4.5 CPU minutes at tt there
+   against 3.6 in the CI run, so measured figures may read up to a quarter
+   high. Rows marked estimate are to be replaced by their benches' measured
+   figures.
+
+   ==================================  ================================  =======
+   change                              basis                             CPU min
+   ==================================  ================================  =======
+   des on slicer cells and vref_dac    measured, 11.1, 9.1 to 11.7 and   +22
+                                       11.8 to 12.9 a corner against
+                                       3.6, 3.3 and 3.6
+   driver with both leg cells          measured, 1.3, 2.1 and 1.9 a      0
+                                       corner against 1.7, 1.8 and 1.9
+   vref deck under KLU                 measured side by side, 31% less   -1.6
+                                       at tt (12.7)
+   leg trip-level bench                estimate, about 2 a corner        +6
+   model's own slicer noise            estimate, one 3.5-minute          +14
+                                       transient a corner, and the
+                                       model fault at tt
+   new logic cases                     estimate, four more trainings     +6
+                                       at 0.76 each, bench and fault
+   doubled-wire lane at ss             estimate, one more lane run       +14
+   logic stock flow                    estimate                          +20
+   ==================================  ================================  =======
+
+   With these the run comes to about 270 CPU minutes against 180, and on
+   8 cores it cannot finish within 30 minutes, since a fully packed run
+   needs its CPU over 8. Scaled by the des bench's own before-run, its rise
+   would be about 16 CPU minutes in the CI run. It is the price of the
+   slicer cells and the vref_dac (528 more devices, more than half of the
+   deck) and of an operating point at each of its four runs (8.5). KLU with
+   the operating point started at gmin stepping (noopiter) gave the same
+   figures in that deck but no saving: one run at ss took 156.2 CPU s
+   against 156.0 s without, side by side, so the deck keeps the defaults.
+
+12.6 The strobe sweep, device by device and step by step
+   The strobe bench at tt took 9.8 CPU minutes under signoff sim on the
+   revision that adds these notes, with the CI run's figures (largest step
+   1.763 ps, smallest 0.384 ps, range 126.28 ps, skew 0.275 ps, no lost or
+   added edge, lane load 1.295 fF). Its sweep deck took 518 of the 586 CPU
+   s, the tail deck 43, and the lane_load and receiver decks 10 and 11. The
+   sweep holds about 640 devices: 320 in the 32 delay stages, 132 in the
+   decoder, 64 in the code synchroniser, 56 in the seven code latches, 30
+   in the receiver, 16 in the clock drivers and 16 in the divider that the
+   glitch row counts. Each either sets a delay or loads the codes as the
+   logic does, which the glitch row needs on the way up and down, so none
+   can leave the deck without a source in its place. Of the sweep's 22,191
+   time steps 12,620 sit at the 3 ps ceiling and 9,572 are shorter, and
+   7,562 of those start within 10 ps after a corner of a source's ramp
+   (1,205 on each strobe source, 948 on the code pins and ld together). The
+   way down (32 codes at one cycle, about a tenth of the run) serves the
+   glitch row, which counts edges while the code steps either way. No
+   change was made.
+
+12.7 The vref deck under KLU
+   The vref deck ran at tt in 60.6 CPU s with KLU against 87.6 s without,
+   the two side by side (55.1 against 87.7 s in an earlier pair), and every
+   figure stayed within 2e-6 LSB (INL 0.001468 against 0.001470 LSB, ladder
+   66.670 uA, settling 8.1245 ns). At ss and ff it gave the CI run's
+   figures as the datasheet rounds them (INL 0.075 and 0.001 LSB, 55.1 and
+   82.4 uA, 12.5 and 5.2 ns) in 67.6 and 92.1 CPU s against 1.7 and 2.1 CPU
+   minutes in that run. The deck now runs under KLU.
+
+12.8 Order of the benches and the wall time
+   signoff's help gives no order and no worker count for `signoff run`, and
+   `minutes` is only a run's time-out, so the configuration sets neither,
+   and the order could not be read without a whole run, which was not made.
+   In the CI run the main phase took 23.3 minutes for 173.9 CPU minutes of
+   benches, so its 8 cores were busy about 93% of the time. A perfect
+   packing needs 21.7 minutes, and the longest run (the lane at ff, 19.6
+   minutes) fits inside it only if it starts within the first 2 minutes.
+   The fault phase followed with three benches side by side (five processes
+   at most) for 4.5 minutes, about 24 core-minutes left idle. Any order of
+   the benches can therefore save at most about 1.6 minutes, and only
+   signoff could put the faults beside the main phase. With the work priced
+   in 12.5 the run needs about 34 minutes on 8 cores even when fully
+   packed, so its CPU, not its order, sets the wall time. The bench entries
+   keep their order.
 
 13. Lane on the logic's codes
 -----------------------------
