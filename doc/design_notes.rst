@@ -130,14 +130,16 @@ says.
 
 3.10 Leg cells on the enables
    The driver bench loaded each leg enable with 1 fF. Both leg cells now
-   load them, with their dev_ref taps, and their pads held at VDDQ, the idle
-   bus level, so that they leave the measured pad to drv_main. With 0.15 fF
-   of wire on pd, en_dn and en_up_b as well, the slowest pd edge went from
-   18.92 to 19.02 ps at tt, and from 24.4 and 16.1 ps in the last CI run to
-   24.49 and 16.18 ps at ss and ff, against 25 ps. The enable skew went from
-   2.5 to 4.3 ps at tt (driver bench under signoff sim, schematic). Every other figure of
-   the bench stayed the same. The bench took 79, 125 and 116 CPU s at tt,
-   ss and ff (102 CPU s at tt before the change, on a busier machine).
+   load them, with their dev_ref taps, and their pads held at VDDQ, the
+   idle bus level, so that they leave the measured pad to drv_main. With
+   0.15 fF of wire on pd, en_dn and en_up_b as well, the slowest pd edge
+   went from 18.92 to 19.02 ps at tt, and from 24.4 and 16.1 ps in the last
+   CI run to 24.49 and 16.18 ps at ss and ff, against 25 ps. At tt the
+   enable skew went from 2.5 to 4.3 ps and the predriver's energy from 9.13
+   to 9.35 fJ an edge, and the calibration, swing, output resistance, pad
+   capacitance and code-step figures stayed the same (driver bench under
+   signoff sim, schematic). The bench took 79, 125 and 116 CPU s at tt, ss
+   and ff, and 102 CPU s at tt before the change under a different load.
 
 4. Lane bench
 -------------
