@@ -796,6 +796,11 @@ says.
    the operating point started at gmin stepping (noopiter) gave the same
    figures in that deck but no saving: one run at ss took 156.2 CPU s
    against 156.0 s without, side by side, so the deck keeps the defaults.
+   Both slicers on one vref_ladder tap without the muxes took 55% less CPU
+   in one run at ss (77.8 against 171.8 s, side by side) and gave the same
+   figures with 125 mV of input (margin 43.42 against 43.39 ps), but with
+   2 mV it made 29 bit errors and an 8.2 ps margin, since each slicer's
+   kick lands on a tap without decoupling. It was not kept.
 
 12.6 The strobe sweep, device by device and step by step
    The strobe bench at tt took 9.8 CPU minutes under signoff sim on the
