@@ -792,7 +792,8 @@ says.
    needs its CPU over 8. Scaled by the des bench's own before-run, its rise
    would be about 16 CPU minutes in the CI run. It is the price of the
    slicer cells and the vref_dac (528 more devices, more than half of the
-   deck) and of an operating point at each of its four runs (8.5). KLU with
+   deck), and to a small part of an operating point at each of its four
+   runs (8.5), about 10 of each run's 135 to 172 CPU s at ss. KLU with
    the operating point started at gmin stepping (noopiter) gave the same
    figures in that deck but no saving: one run at ss took 156.2 CPU s
    against 156.0 s without, side by side, so the deck keeps the defaults.
