@@ -17,6 +17,7 @@ from aldep.prbs import prbs7  # noqa: E402
 from aldep.waveform import crossings, read_wrdata  # noqa: E402
 
 import driver  # noqa: E402
+import leg  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # bench constants
@@ -33,7 +34,7 @@ STEP       = 1e-12            # output step, and the leg decks' (their ceiling i
 LANE_STEP  = 2e-12            # largest step of the lane decks (design notes 6.16)
 TAP_RATIO  = 0.643            # dev_ref calibration tap, fraction of vddq
 PAD_LOAD   = 200e-15          # an idle aggressor's driving position
-VREF_CODE  = 46               # slicer reference, the trained eye centre's starting code
+VREF_CODE  = 46               # both slicers' vref_dac code, the trained eye centre's starting code
 HOLD       = 1e-9             # leg bench time at each steady state
 
 # The serialiser's q and qb edges into this driver, from the ser bench: mean
@@ -142,21 +143,22 @@ def window_extreme(time, wave, start, stop, lowest):
 # -----------------------------------------------------------------------------
 # tap margins
 # -----------------------------------------------------------------------------
-def tap_margins(time, pad, tap_dn, tap_up, bits, ui, t_first, run=RUN, skip=SKIP):
-    """Smallest distance of each tap from its plateau and its final level.
+def tap_margins(time, pad, level_dn, level_up, bits, ui, t_first, run=RUN, skip=SKIP):
+    """Smallest distance of each leg's trip level from its plateau and its
+    final level.
 
     The plateau of every edge, whatever the run before it, is the middle
     half of the UI after the pad's edge, placed by the mean latency of the
     settled edges of its direction. Its margin is the pad's distance from
-    the tap on the side where the leg stays on. The final level is the middle
+    the trip level on the side where the leg stays on. The final level is the middle
     half of the last bit of a run of run or more equal bits. Returns (dn, up)
-    in volts, negative where a level lies on the wrong side of its tap, and
-    the worst plateau margin of each direction after a short run, as
-    {(falling, run length): margin}.
+    in volts, negative where a level lies on the wrong side of its trip level, and
+    the worst margin of each direction by the run before its edge, as
+    {(falling, run length): margin}, with run length 0 for the final level.
     """
     time = np.asarray(time, dtype=float)
     pad = np.asarray(pad, dtype=float)
-    latency = pad_latency(time, pad, {"dn": tap_dn, "up": tap_up}, bits, ui, t_first, run, skip)
+    latency = pad_latency(time, pad, {"dn": level_dn, "up": level_up}, bits, ui, t_first, run, skip)
 
     # plateaus
     dn = []
@@ -169,10 +171,10 @@ def tap_margins(time, pad, tap_dn, tap_up, bits, ui, t_first, run=RUN, skip=SKIP
         if stop > time[-1]:
             continue
         if falling:
-            margin = window_extreme(time, pad - tap_dn, start, stop, True)
+            margin = window_extreme(time, pad - level_dn, start, stop, True)
             dn.append(margin)
         else:
-            margin = window_extreme(time, tap_up - pad, start, stop, True)
+            margin = window_extreme(time, level_up - pad, start, stop, True)
             up.append(margin)
         key = (bool(falling), min(length, run))
         by_run[key] = min(by_run.get(key, margin), margin)
@@ -187,9 +189,13 @@ def tap_margins(time, pad, tap_dn, tap_up, bits, ui, t_first, run=RUN, skip=SKIP
             continue
         finals[level] += 1
         if level == 0:
-            dn.append(window_extreme(time, tap_dn - pad, start, stop, True))
+            margin = window_extreme(time, level_dn - pad, start, stop, True)
+            dn.append(margin)
         else:
-            up.append(window_extreme(time, pad - tap_up, start, stop, True))
+            margin = window_extreme(time, pad - level_up, start, stop, True)
+            up.append(margin)
+        key = (level == 0, 0)
+        by_run[key] = min(by_run.get(key, margin), margin)
     if not all(finals.values()):
         raise BenchError("tap margins need a settled run of each level inside the waveform")
     return min(dn), min(up), by_run
@@ -198,44 +204,59 @@ def tap_margins(time, pad, tap_dn, tap_up, bits, ui, t_first, run=RUN, skip=SKIP
 # -----------------------------------------------------------------------------
 # leg gate timing
 # -----------------------------------------------------------------------------
-def switch_off_times(time, pad, tap, gate, vddq, falling):
-    """Delay to each switch-off of a leg from the tap crossing that precedes it.
+def switch_off_times(time, pad, level, gate, enable, vddq, falling):
+    """Delay to each switch-off of a leg from the trip-level crossing that
+    precedes it, and which switch-offs came early.
 
-    falling selects the down leg (pad falls through its tap, NMOS gate on
-    high); otherwise the up leg (pad rises, PMOS gate on low). A switch-off
-    is the gate crossing half of vddq towards off. Its pulse starts where the
-    gate last left its off rail, 20% of vddq towards on. The delay runs from
-    the last tap crossing inside the pulse, or from the pulse's start when
-    the pad was already past the tap then. A pulse with the pad still short
-    of the tap at its switch-off was ended by the data, and is not counted.
+    falling selects the down leg (pad falls through its trip level, NMOS gate
+    on high, enable asserted high); otherwise the up leg (pad rises, PMOS
+    gate on low, enable asserted low). A switch-off is the gate crossing half
+    of vddq towards off. Its pulse starts where the gate last left its off
+    rail, 20% of vddq towards on. The delay runs from the last crossing
+    inside the pulse, or from the pulse's start when the pad was already
+    past the level then. A leg that switches off with its enable still
+    asserted and the pad short of its trip level tripped early, and its
+    delay runs from the pulse's start. A pulse with the pad short of the
+    level and the enable released was ended by the data, and is not counted.
+    Returns (delays, early), early marking the early trips.
     """
     time = np.asarray(time, dtype=float)
     pad = np.asarray(pad, dtype=float)
-    tap = np.asarray(tap, dtype=float)
+    level = np.asarray(level, dtype=float)
     gate = np.asarray(gate, dtype=float)
+    enable = np.asarray(enable, dtype=float)
+    if not (time.size == pad.size == level.size == gate.size == enable.size) or time.size < 2:
+        raise BenchError("switch-off needs matching time, pad, level, gate and enable waveforms")
     on, off = ("rise", "fall") if falling else ("fall", "rise")
-    beyond = (lambda level: level < 0) if falling else (lambda level: level > 0)
-    difference = pad - tap
+    beyond = (lambda value: value < 0) if falling else (lambda value: value > 0)
+    asserted = (lambda value: value > 0.5 * vddq) if falling else (lambda value: value < 0.5 * vddq)
+    difference = pad - level
     passes = crossings(time, difference, 0.0, "fall" if falling else "rise")
     rail = (0.2 if falling else 0.8) * vddq
     starts = crossings(time, gate, rail, on)
     ends = crossings(time, gate, 0.5 * vddq, off)
     delays = []
+    early = []
     for t_off in ends:
         earlier = starts[starts < t_off]
         if earlier.size == 0:
             continue
         t_on = earlier[-1]
         if not beyond(np.interp(t_off, time, difference)):
+            if asserted(np.interp(t_off, time, enable)):
+                delays.append(t_off - t_on)
+                early.append(True)
             continue
         inside = passes[(passes >= t_on) & (passes <= t_off)]
         if inside.size:
             delays.append(t_off - inside[-1])
+            early.append(False)
         elif beyond(np.interp(t_on, time, difference)):
             delays.append(t_off - t_on)
+            early.append(False)
     if not delays:
-        raise BenchError("no leg switch-off after a tap crossing")
-    return np.array(delays)
+        raise BenchError("no leg switch-off after a trip-level crossing")
+    return np.array(delays), np.array(early, dtype=bool)
 
 
 def partial_trips(time, gate, vddq, low=PARTIAL_LOW, high=PARTIAL_HIGH, limit=PARTIAL_LIMIT):
@@ -269,6 +290,18 @@ def band_crossing(time, gate, index, low, high):
         if (v0 - level) * (v1 - level) <= 0 and v0 != v1:
             return time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
     return time[index + 1]
+
+
+def reference_error(time, wave, nominal, start):
+    """Largest distance of a slicer reference from its nominal level after start."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size != wave.size or not np.all(np.isfinite(wave)):
+        raise BenchError("a reference waveform needs finite values at every time")
+    inside = time >= start
+    if not np.any(inside):
+        raise BenchError(f"no reference samples after {start:g} s")
+    return float(np.max(np.abs(wave[inside] - nominal)))
 
 
 def steady_current(rows):
@@ -312,10 +345,11 @@ def lane_deck(corner, bits, code, emphasis, wave_file):
     edges and loaded by the receiver's two slicers."""
     bits = np.asarray(bits, dtype=int)
     stop = T_FIRST + (len(bits) + 2) * UI
-    vref = codes.vref_level(VREF_CODE, corner.vddq)
+    code_pins = " ".join("vdd" if bit else "0" for bit in codes.code_bits(VREF_CODE, codes.VREF_BITS))
     sample = T_FIRST + corner_value(SAMPLE_AT, corner)
     lines = [f"emphasis lane, legs {'on' if emphasis else 'off'}", header(corner),
-             f".include {ROOT / 'cells' / 'drv.sp'}", f".include {ROOT / 'benches' / 'channel.sp'}", "",
+             f".include {ROOT / 'cells' / 'drv.sp'}", f".include {ROOT / 'cells' / 'vref_dac.sp'}",
+             f".include {ROOT / 'benches' / 'channel.sp'}", "",
              "Vdd     vdd     0  {vdd}", "Vddq    vddq    0  {vddq}", ""]
 
     # serialiser output edges
@@ -331,19 +365,19 @@ def lane_deck(corner, bits, code, emphasis, wave_file):
               f"Cag1    ag1_tx  0  {PAD_LOAD:g}", f"Cag2    ag2_tx  0  {PAD_LOAD:g}", ""]
 
     # receiver slicers, even on the rising half of the strobe and odd on the falling
-    lines += ["* the two slicers, clocked at the eye centre, their references at a vref tap level",
-              f"Vref    vref    0  {vref:.6f}",
+    lines += ["* the two slicers, clocked at the eye centre, their references from vref_dac at static codes",
+              f"Xdac    {code_pins} {code_pins} vref_e vref_o vddq vdd 0  vref_dac",
               source("clk_e", "clk_e", stimulus.pwl_clock(1 / PERIOD, sample, stop, 0, "vdd", EDGE_2080)),
               source("clk_o", "clk_o", stimulus.pwl_clock(1 / PERIOD, sample + UI, stop, 0, "vdd", EDGE_2080))]
-    lines += [f"Cw_{node}  {node}  0  {{0.15f*cfac}}" for node in ("clk_e", "clk_o", "se", "seb", "so", "sob")]
-    lines += ["Xse     rx vref clk_e se seb vdd 0  slicer",
-              "Xso     rx vref clk_o so sob vdd 0  slicer", "",
+    lines += [f"Cw_{node}  {node}  0  {{0.15f*cfac}}" for node in ("clk_e", "clk_o", "se", "seb", "so", "sob", "vref_e", "vref_o")]
+    lines += ["Xse     rx vref_e clk_e se seb vdd 0  slicer",
+              "Xso     rx vref_o clk_o so sob vdd 0  slicer", "",
               "* KLU gives the same waveforms within 0.01 mV and runs 2.3 to 2.8 times faster at ss and ff",
               ".options klu",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
               f"tran {STEP:g} {stop:g} 0 {LANE_STEP:g}",
               f"wrdata {wave_file} v(pad) v(rx) v(d) v(xdrv.t_dn) v(xdrv.t_up) v(xdrv.xdn.gate) "
-              "v(xdrv.xup.gp) v(vddq) v(se) v(so)",
+              "v(xdrv.xup.gp) v(xdrv.en_dn) v(xdrv.en_up_b) v(vddq) v(vref_e) v(vref_o) v(se) v(so)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -414,11 +448,12 @@ def main():
     except DRIVER_ERRORS as error:
         raise BenchError(f"swing calibration: {error}") from error
     static = leg_static(corner)
+    trip_dn, trip_up = leg.trip_levels(corner)["nominal"]
 
     # lane with legs on, then off
     bits = prbs7(BITS)
-    names = ["v(pad)", "v(rx)", "v(d)", "v(xdrv.t_dn)", "v(xdrv.t_up)",
-             "v(xdrv.xdn.gate)", "v(xdrv.xup.gp)", "v(vddq)"]
+    names = ["v(pad)", "v(rx)", "v(d)", "v(xdrv.t_dn)", "v(xdrv.t_up)", "v(xdrv.xdn.gate)",
+             "v(xdrv.xup.gp)", "v(xdrv.en_dn)", "v(xdrv.en_up_b)", "v(vddq)", "v(vref_e)", "v(vref_o)"]
     jobs = [spice.Job(name, lane_deck(corner, bits, code, emphasis, f"{name}.txt"), (f"{name}.txt",))
             for name, emphasis in (("lane_on", True), ("lane_off", False))]
     done = spice.run(jobs, corner.folder)
@@ -432,20 +467,28 @@ def main():
         if name != "lane_on":
             continue
         vddq = float(np.median(waves["v(vddq)"]))
-        pad, tap_dn, tap_up = waves["v(pad)"], waves["v(xdrv.t_dn)"], waves["v(xdrv.t_up)"]
-        margin_dn, margin_up, by_run = tap_margins(time, pad, tap_dn, tap_up, bits, UI, T_FIRST)
+        vref = {side: float(np.median(waves[f"v(vref_{side})"])) for side in ("e", "o")}
+        nominal = codes.vref_level(VREF_CODE, vddq)
+        for side in ("e", "o"):
+            error = reference_error(time, waves[f"v(vref_{side})"], nominal, T_FIRST + SKIP * UI)
+            if error > 0.5 * codes.VREF_SPAN * vddq / 63:
+                raise BenchError(f"vref_{side} strays {1e3 * error:.2f} mV from code {VREF_CODE}'s level")
+        pad = waves["v(pad)"]
+        level_dn, level_up = waves["v(xdrv.t_dn)"] + trip_dn, waves["v(xdrv.t_up)"] + trip_up
+        margin_dn, margin_up, by_run = tap_margins(time, pad, level_dn, level_up, bits, UI, T_FIRST)
         gate_dn, gate_up = waves["v(xdrv.xdn.gate)"], waves["v(xdrv.xup.gp)"]
-        off_dn = switch_off_times(time, pad, tap_dn, gate_dn, vddq, True)
-        off_up = switch_off_times(time, pad, tap_up, gate_up, vddq, False)
+        off_dn, early_dn = switch_off_times(time, pad, level_dn, gate_dn, waves["v(xdrv.en_dn)"], vddq, True)
+        off_up, early_up = switch_off_times(time, pad, level_up, gate_up, waves["v(xdrv.en_up_b)"], vddq, False)
         partial = {"dn": partial_trips(time, gate_dn, vddq), "up": partial_trips(time, gate_up, vddq)}
         sample_offset = eyes[name].latency_ui * UI + eyes[name].phase - corner_value(SAMPLE_AT, corner)
 
     on, off = eyes["lane_on"], eyes["lane_off"]
     if not (on.height > 0 and off.height > 0):
         raise BenchError(f"eye closed: {on.height:g} V with legs on, {off.height:g} V off")
+    print(f"vref_e {1e3 * vref['e']:.1f} mV, vref_o {1e3 * vref['o']:.1f} mV at code {VREF_CODE}")
     for (falling, length), margin in sorted(by_run.items()):
-        print(f"emphasis {'falling' if falling else 'rising'} plateau after a run of "
-              f"{length}{'+' if length == RUN else ''}: {1e3 * margin:.1f} mV from its tap")
+        where = f"plateau after a run of {length}{'+' if length == RUN else ''}" if length else "final level"
+        print(f"emphasis {'falling' if falling else 'rising'} {where}: {1e3 * margin:.1f} mV from its trip level")
     figures = [
         ("cal_code", code),
         ("eye_bits", off.n_bits),
@@ -456,11 +499,15 @@ def main():
         ("gain_pct", 100 * (on.height / off.height - 1)),
         ("sample_offset_ps", 1e12 * sample_offset),
         ("leg_static_ua", 1e6 * static),
+        ("trip_dn_mv", 1e3 * trip_dn),
+        ("trip_up_mv", 1e3 * trip_up),
         ("tap_margin_dn_mv", 1e3 * margin_dn),
         ("tap_margin_up_mv", 1e3 * margin_up),
         ("leg_off_dn_ps", 1e12 * off_dn.max()),
         ("leg_off_up_ps", 1e12 * off_up.max()),
         ("leg_off_count", off_dn.size + off_up.size),
+        ("leg_early_dn", int(early_dn.sum())),
+        ("leg_early_up", int(early_up.sum())),
         ("partial_trips", partial["dn"] + partial["up"]),
         ("partial_trips_dn", partial["dn"]),
         ("partial_trips_up", partial["up"]),

@@ -2,7 +2,9 @@
 * emph_leg_dn.sp     Self-timed falling-edge emphasis leg
 * ---------------------------------------------------------------------------
 
-.subckt emph_leg_dn pad en tap vddq vss
+* dvt_pad and dvt_tap are threshold shifts (V) of the pad and tap input
+* devices, passed to delvtrand. A positive value lowers that device's threshold.
+.subckt emph_leg_dn pad en tap vddq vss dvt_pad=0 dvt_tap=0
 
 * enable inverse
 Nenb_p   enb    en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: drives the 2-fin clear only
@@ -14,8 +16,8 @@ Nenb_n   enb    en     vss    vss    nmos_slvt  l=20n  nfin=1
 * The tail runs only while the leg conducts, so an idle or tripped leg draws
 * leakage alone. sense is clamped high, never low, while en is low, because
 * a low clamp would conduct from the diode through both inputs.
-Nin_pad  mir    pad    tail   vss    nmos_slvt  l=20n  nfin=12  $ 12 fins: about 5 uA a fin, gain-bandwidth over area
-Nin_tap  sense  tap    tail   vss    nmos_slvt  l=20n  nfin=12  $ matches Nin_pad
+Nin_pad  mir    pad    tail   vss    nmos_slvt  l=20n  nfin=12 delvtrand={dvt_pad}  $ 12 fins: about 5 uA a fin, gain-bandwidth over area
+Nin_tap  sense  tap    tail   vss    nmos_slvt  l=20n  nfin=12 delvtrand={dvt_tap}  $ matches Nin_pad
 Ntail    tail   gate   vss    vss    nmos_slvt  l=20n  nfin=3   $ 3 fins: 0.26 V tail, about 120 uA for both stages
 Nld_dio  mir    mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ 12 fins: 0.32 V gate drive leaves the pair 0.11 V of drain
 Nld_out  sense  mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ matches Nld_dio
@@ -25,7 +27,7 @@ Nclamp   sense  en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: holds a
 Nset     trip   sense  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: charges the 24-fin kill gate in a few ps
 Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: reference at an eighth of Nset's width
 Nref_d   nb     nb     vss    vss    nmos_slvt  l=20n  nfin=2
-Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: mirrors the reference 1:1 into trip
+Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=14  $ 14 fins: trips within 1.4 mV of the tap at tt, ss and ff; 16 trips up to 1.6 mV past it
 
 * ---------------------------------------------------------------------------
 * Trip latch

@@ -2,7 +2,9 @@
 * emph_leg_up.sp     Self-timed rising-edge emphasis leg
 * ---------------------------------------------------------------------------
 
-.subckt emph_leg_up pad en_b tap vddq vss
+* dvt_pad and dvt_tap are threshold shifts (V) of the pad and tap input
+* devices, passed to delvtrand. A positive value lowers that device's threshold.
+.subckt emph_leg_up pad en_b tap vddq vss dvt_pad=0 dvt_tap=0
 
 * enable
 Nen_p    en     en_b   vddq   vddq   pmos_slvt  l=20n  nfin=10  $ 10 fins: drives the NAND's 52-fin en input
@@ -14,8 +16,8 @@ Nen_n    en     en_b   vss    vss    nmos_slvt  l=20n  nfin=10
 * The tap sits near 0.91 VDDQ, so the pair runs at a high gate drive to keep
 * its tail clear of the loads. sense falls once the pad rises above tap, and
 * is clamped high while the leg is idle.
-Nin_pad  sense  pad    tail   vss    nmos_slvt  l=20n  nfin=4   $ 4 fins: 0.37 V of gate drive, tail at 0.27 V
-Nin_tap  mir    tap    tail   vss    nmos_slvt  l=20n  nfin=4   $ matches Nin_pad
+Nin_pad  sense  pad    tail   vss    nmos_slvt  l=20n  nfin=4 delvtrand={dvt_pad}   $ 4 fins: 0.37 V of gate drive, tail at 0.27 V
+Nin_tap  mir    tap    tail   vss    nmos_slvt  l=20n  nfin=4 delvtrand={dvt_tap}   $ matches Nin_pad
 Ntail    tail   on     vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: about 80 uA for both stages
 Nld_dio  mir    mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ 12 fins: 0.28 V gate drive leaves the pair 0.15 V of drain
 Nld_out  sense  mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ matches Nld_dio
@@ -25,7 +27,7 @@ Nclamp   sense  en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: holds a
 Nset     trip   sense  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: sense swings only to 0.4 V here
 Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: reference at an eighth of Nset's width
 Nref_d   nb     nb     vss    vss    nmos_slvt  l=20n  nfin=2
-Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: mirrors the reference 1:1 into trip
+Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=16  $ 16 fins: 1:8, as Nset is to Nref, so trip turns with the pad at its tap
 
 * ---------------------------------------------------------------------------
 * Trip latch
