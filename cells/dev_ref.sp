@@ -7,12 +7,13 @@
 * ---------------------------------------------------------------------------
 * Ladder
 * ---------------------------------------------------------------------------
-* 20 kohm in all, 35 uA at tt. Each leg tap sits between the plateau after
-* a single bit, which starts from the opposite plateau rather than the rail,
-* and the settled final level, balanced over the tt, ss and ff corners.
-Rtop     vddq   t_up   {1.20k*rfac}   $ t_up  = 0.940 VDDQ
-Rup_dn   t_up   t_dn   {4.44k*rfac}   $ t_dn  = 0.718 VDDQ
-Rdn_cal  t_dn   t_cal  {1.50k*rfac}   $ t_cal = 0.643 VDDQ
+* 20 kohm in all, 35 uA at tt. Each leg trips within 5 mV of its tap, and
+* the tap sits between the plateau after a single bit, which starts from the
+* opposite plateau rather than the rail, and the settled final level,
+* balanced over the tt, ss and ff corners of the emphasis lane.
+Rtop     vddq   t_up   {1.17k*rfac}   $ t_up  = 0.9415 VDDQ
+Rup_dn   t_up   t_dn   {4.92k*rfac}   $ t_dn  = 0.6955 VDDQ
+Rdn_cal  t_dn   t_cal  {1.05k*rfac}   $ t_cal = 0.643 VDDQ
 Rcal     t_cal  vss    {12.86k*rfac}
 
 * ---------------------------------------------------------------------------

@@ -18,16 +18,16 @@ Nen_n    en     en_b   vss    vss    nmos_slvt  l=20n  nfin=10
 * is clamped high while the leg is idle.
 Nin_pad  sense  pad    tail   vss    nmos_slvt  l=20n  nfin=4 delvtrand={dvt_pad}   $ 4 fins: 0.37 V of gate drive, tail at 0.27 V
 Nin_tap  mir    tap    tail   vss    nmos_slvt  l=20n  nfin=4 delvtrand={dvt_tap}   $ matches Nin_pad
-Ntail    tail   on     vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: about 80 uA for both stages
+Ntail    tail   on     vss    vss    nmos_slvt  l=20n  nfin=4   $ 4 fins: twice the 2-fin current, so trip rises sooner
 Nld_dio  mir    mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ 12 fins: 0.28 V gate drive leaves the pair 0.15 V of drain
 Nld_out  sense  mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ matches Nld_dio
 Nclamp   sense  en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: holds an idle node
 
 * second stage: trip rises once sense falls below the balance level mir
 Nset     trip   sense  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: sense swings only to 0.4 V here
-Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: reference at an eighth of Nset's width
-Nref_d   nb     nb     vss    vss    nmos_slvt  l=20n  nfin=2
-Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=16  $ 16 fins: 1:8, as Nset is to Nref, so trip turns with the pad at its tap
+Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=4   $ 4 fins: a quarter of Nset, and a wider diode moves nb sooner
+Nref_d   nb     nb     vss    vss    nmos_slvt  l=20n  nfin=4   $ matches Nref
+Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=17  $ 17 fins: trips within 1.4 mV past the tap at tt, ss and ff; 16 trips 3 to 4 mV short
 
 * ---------------------------------------------------------------------------
 * Trip latch

@@ -117,7 +117,19 @@ def test_short_run_plateau_sets_the_margin():
     assert dn == pytest.approx(-0.020, abs=1e-4)
     assert by_run[(True, 1)] == pytest.approx(-0.020, abs=1e-4)
     assert by_run[(True, 4)] == pytest.approx(0.035, abs=1e-4)
+    assert by_run[(True, 0)] == pytest.approx(0.090, abs=1e-4)
+    assert by_run[(False, 0)] == pytest.approx(0.040, abs=1e-4)
     assert up == pytest.approx(0.040, abs=1e-4)
+
+
+def test_margins_follow_the_trip_level_not_the_tap():
+    """A down leg tripping 10 mV above its 0.530 V tap: plateau margin 35 mV, not 45."""
+    time, pad = synthetic_pad(BITS, 0.575, 0.450, 0.575)
+    tap = np.full(time.size, 0.530)
+    dn, _, by_run = emphasis.tap_margins(time, pad, tap + 0.010, np.full(time.size, 0.660),
+                                         BITS, UI, T_FIRST, run=4, skip=0)
+    assert dn == pytest.approx(0.035, abs=1e-4)
+    assert by_run[(True, 0)] == pytest.approx(0.090, abs=1e-4)
 
 
 # -----------------------------------------------------------------------------
@@ -125,6 +137,14 @@ def test_short_run_plateau_sets_the_margin():
 # -----------------------------------------------------------------------------
 def ramp(time, start, stop, v0, v1):
     return np.interp(time, [start, stop], [v0, v1])
+
+
+def enabled(time, spans=((0, 1.0),)):
+    """Down leg enable, high over each (start, stop) span."""
+    enable = np.zeros(time.size)
+    for start, stop in spans:
+        enable[(time >= start) & (time < stop)] = VDDQ
+    return enable
 
 
 def pulse(time, up_at, down_at, width=8e-12, low=0.0, high=VDDQ):
@@ -136,7 +156,7 @@ def test_switch_off_of_down_leg():
     time = np.arange(0, 400e-12, 0.25e-12)
     pad = ramp(time, 100e-12, 140e-12, 0.58, 0.45)        # crosses 0.515 at 120 ps
     gate = pulse(time, 60e-12, 128e-12)                   # half supply at 132 ps
-    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, enabled(time), VDDQ, True)[0]
     assert delays == pytest.approx([12e-12], abs=0.1e-12)
 
 
@@ -144,7 +164,7 @@ def test_switch_off_of_up_leg():
     time = np.arange(0, 400e-12, 0.25e-12)
     pad = ramp(time, 100e-12, 150e-12, 0.575, 0.70)       # crosses 0.6375 at 125 ps
     gate = VDDQ - pulse(time, 60e-12, 140e-12, width=10e-12)   # half supply at 145 ps
-    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.6375), gate, VDDQ, False)
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.6375), gate, VDDQ - enabled(time), VDDQ, False)[0]
     assert delays == pytest.approx([20e-12], abs=0.1e-12)
 
 
@@ -154,7 +174,7 @@ def test_switch_off_counts_from_the_last_crossing_before_it():
     pad = np.interp(time, [0, 100e-12, 110e-12, 120e-12, 130e-12, 200e-12],
                     [0.58, 0.58, 0.50, 0.56, 0.45, 0.45])  # crosses 0.515 at ~108 and ~123 ps
     gate = pulse(time, 60e-12, 125e-12)                   # half supply at 129 ps
-    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, enabled(time), VDDQ, True)[0]
     second = 120e-12 + (0.56 - 0.515) / (0.56 - 0.45) * 10e-12
     assert delays == pytest.approx([129e-12 - second], abs=0.1e-12)
 
@@ -164,7 +184,7 @@ def test_crossing_during_turn_on_is_timed():
     time = np.arange(0, 400e-12, 0.25e-12)
     pad = ramp(time, 100e-12, 110e-12, 0.58, 0.45)        # crosses 0.515 at 105 ps
     gate = pulse(time, 102e-12, 120e-12, width=10e-12)    # 20% at 104 ps, half off at 125 ps
-    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, enabled(time), VDDQ, True)[0]
     assert delays == pytest.approx([20e-12], abs=0.1e-12)
 
 
@@ -172,7 +192,7 @@ def test_leg_armed_past_its_tap_is_timed_from_its_start():
     time = np.arange(0, 400e-12, 0.25e-12)
     pad = np.full(time.size, 0.45)
     gate = pulse(time, 100e-12, 110e-12)                  # 20% at 101.6 ps, half off at 114 ps
-    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, enabled(time), VDDQ, True)[0]
     assert delays == pytest.approx([12.4e-12], abs=0.1e-12)
 
 
@@ -182,7 +202,7 @@ def test_switch_off_worst_in_either_order(first, second):
     pad = (ramp(time, 100e-12, 140e-12, 0.58, 0.45) + ramp(time, 250e-12, 260e-12, 0, 0.13)
            - ramp(time, 400e-12, 440e-12, 0, 0.13))      # crossings at 120 and 420 ps
     gate = pulse(time, 60e-12, 116e-12 + first) + pulse(time, 360e-12, 416e-12 + second)
-    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
+    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, enabled(time), VDDQ, True)[0]
     assert delays == pytest.approx([first, second], abs=0.1e-12)
     assert delays.max() == pytest.approx(20e-12, abs=0.1e-12)
 
@@ -192,17 +212,67 @@ def test_switch_off_by_the_data_is_not_counted():
     pad = ramp(time, 100e-12, 140e-12, 0.58, 0.45)
     gate = pulse(time, 60e-12, 128e-12) + pulse(time, 200e-12, 300e-12)
     pad = np.where(time > 180e-12, 0.60, pad)            # the second pulse ends with the pad high
-    delays = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, VDDQ, True)
+    enable = enabled(time, ((0, 150e-12), (190e-12, 295e-12)))   # released before the second switch-off
+    delays, early = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, enable, VDDQ, True)
     assert delays == pytest.approx([12e-12], abs=0.1e-12)
+    assert not early.any()
+
+
+def test_early_trip_is_timed_from_the_pulse_start():
+    """The leg switches off with its enable held and the pad 20 mV short of its trip level."""
+    time = np.arange(0, 400e-12, 0.25e-12)
+    pad = ramp(time, 100e-12, 140e-12, 0.58, 0.535)       # never reaches 0.515
+    gate = pulse(time, 100e-12, 150e-12)                  # 20% at 101.6 ps, half off at 154 ps
+    delays, early = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, enabled(time), VDDQ, True)
+    assert delays == pytest.approx([52.4e-12], abs=0.1e-12)
+    assert early.tolist() == [True]
+
+
+def test_early_trip_of_the_up_leg():
+    """The up leg's enable is asserted low; its gate is on low."""
+    time = np.arange(0, 400e-12, 0.25e-12)
+    pad = ramp(time, 100e-12, 140e-12, 0.575, 0.62)       # never reaches 0.6375
+    gate = VDDQ - pulse(time, 100e-12, 130e-12)           # 80% at 101.6 ps, half off at 134 ps
+    delays, early = emphasis.switch_off_times(time, pad, np.full(time.size, 0.6375), gate, VDDQ - enabled(time),
+                                              VDDQ, False)
+    assert delays == pytest.approx([32.4e-12], abs=0.1e-12)
+    assert early.tolist() == [True]
+    _, none = emphasis.switch_off_times(time, np.full(time.size, 0.70), np.full(time.size, 0.6375), gate,
+                                        VDDQ - enabled(time), VDDQ, False)
+    assert none.tolist() == [False]
+
+
+@pytest.mark.parametrize("early_first", [True, False])
+def test_early_trip_sets_the_worst_in_either_order(early_first):
+    """An early trip 40 ps into its pulse and a plain 12 ps switch-off, in either order."""
+    time = np.arange(0, 800e-12, 0.25e-12)
+    pad = np.full(time.size, 0.58)
+    plain, early_at = (400e-12, 100e-12) if early_first else (100e-12, 400e-12)
+    pad = pad + ramp(time, plain, plain + 40e-12, 0, -0.13) - ramp(time, plain + 200e-12, plain + 210e-12, 0, -0.13)
+    gate = pulse(time, plain - 40e-12, plain + 28e-12) + pulse(time, early_at, early_at + 40e-12)
+    delays, early = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, enabled(time), VDDQ, True)
+    order = [True, False] if early_first else [False, True]
+    assert early.tolist() == order
+    assert delays[early] == pytest.approx([42.4e-12], abs=0.1e-12)
+    assert delays[~early] == pytest.approx([12e-12], abs=0.1e-12)
+    assert delays.max() == pytest.approx(42.4e-12, abs=0.1e-12)
+
+
+def test_switch_off_needs_matching_waveforms():
+    time = np.arange(0, 400e-12, 0.25e-12)
+    pad = ramp(time, 100e-12, 140e-12, 0.58, 0.45)
+    gate = pulse(time, 60e-12, 128e-12)
+    with pytest.raises(BenchError):
+        emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, enabled(time)[:-1], VDDQ, True)
 
 
 def test_switch_off_fails_without_a_switch_off():
     time = np.arange(0, 400e-12, 0.25e-12)
     pad = ramp(time, 100e-12, 140e-12, 0.58, 0.45)
     with pytest.raises(BenchError):
-        emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), np.zeros(time.size), VDDQ, True)
+        emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), np.zeros(time.size), enabled(time), VDDQ, True)
     with pytest.raises(BenchError):
-        emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), np.full(time.size, VDDQ), VDDQ, True)
+        emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), np.full(time.size, VDDQ), enabled(time), VDDQ, True)
 
 
 # -----------------------------------------------------------------------------
@@ -230,6 +300,27 @@ def test_each_partial_trip_counts_and_an_open_one_too():
     assert emphasis.partial_trips(time, gate, VDDQ) == 3
     with pytest.raises(BenchError):
         emphasis.partial_trips(time[:1], gate[:1], VDDQ)
+
+
+# -----------------------------------------------------------------------------
+# slicer references
+# -----------------------------------------------------------------------------
+def test_reference_error_after_the_start():
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = np.where(time < 0.5e-9, 0.50, 0.5739)
+    wave[1500] = 0.5719                                   # a 2 mV kick
+    assert emphasis.reference_error(time, wave, 0.574, 0.6e-9) == pytest.approx(0.0021, abs=1e-6)
+    assert emphasis.reference_error(time, wave, 0.574, 0.0) == pytest.approx(0.074, abs=1e-6)
+
+
+def test_reference_error_needs_samples():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(BenchError):
+        emphasis.reference_error(time, np.full(time.size, 0.57), 0.574, 2e-9)
+    with pytest.raises(BenchError):
+        emphasis.reference_error(time, np.full(time.size - 1, 0.57), 0.574, 0.0)
+    with pytest.raises(BenchError):
+        emphasis.reference_error(time, np.full(time.size, np.nan), 0.574, 0.0)
 
 
 # -----------------------------------------------------------------------------
@@ -301,6 +392,18 @@ def test_lane_deck_loads_rx_with_two_clocked_slicers():
     assert len(drv.split()) == 1 + 3 + 8 + 5
     off = emphasis.lane_deck(Corner(), bits, 112, False, "w.txt")
     assert next(line for line in off.splitlines() if line.startswith("Xdrv")).split()[3] == "0"
+
+
+def test_lane_deck_takes_references_from_vref_dac():
+    deck = emphasis.lane_deck(Corner(), emphasis.prbs7(40), 112, True, "w.txt")
+    assert not [line for line in deck.splitlines() if line.startswith("Vref")]
+    dac = [line.split() for line in deck.splitlines() if line.endswith(" vref_dac")]
+    assert len(dac) == 1
+    # code 46 = 101110, least significant bit first, for each slicer
+    assert dac[0][1:13] == ["0", "vdd", "vdd", "vdd", "0", "vdd"] * 2
+    assert dac[0][13:18] == ["vref_e", "vref_o", "vddq", "vdd", "0"]
+    refs = {line.split()[3]: line.split()[2] for line in deck.splitlines() if line.endswith(" slicer")}
+    assert refs == {"clk_e": "vref_e", "clk_o": "vref_o"}
 
 
 def test_lane_deck_needs_a_known_corner():
