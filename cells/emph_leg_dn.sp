@@ -23,18 +23,21 @@ Nld_dio  mir    mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ 12 fins: 0.32 
 Nld_out  sense  mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ matches Nld_dio
 Nclamp   sense  en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: holds an idle node
 
-* second stage: trip rises once sense falls below the balance level mir
+* second stage: trip rises once sense falls below the balance level mir.
+* Nrun is sized for the trip level and fights Nset at the crossing, so
+* Ncut lets go of it once tripb starts to fall.
 Nset     trip   sense  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: charges the 24-fin kill gate in a few ps
 Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: reference at an eighth of Nset's width
 Nref_d   nb     nb     vss    vss    nmos_slvt  l=20n  nfin=2
-Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=14  $ 14 fins: trips within 1.4 mV of the tap at tt, ss and ff; 16 trips up to 1.6 mV past it
+Nrun     trip   nb     run_s  vss    nmos_slvt  l=20n  nfin=20  $ 20 fins: trips 1.6 to 3.1 mV short of the tap at tt, ss and ff
+Ncut     run_s  tripb  vss    vss    nmos_slvt  l=20n  nfin=12  $ 12 fins: lets go of Nrun once trip starts, so trip snaps
 
 * ---------------------------------------------------------------------------
 * Trip latch
 * ---------------------------------------------------------------------------
 Nclear   trip   enb    vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: overrides the hold while en is low
 Ntb_p    tripb  trip   vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: drives the NAND's trip input
-Ntb_n    tripb  trip   vss    vss    nmos_slvt  l=20n  nfin=4   $ 4 fins: ends Nkill's fight with Ndrv_p sooner
+Ntb_n    tripb  trip   vss    vss    nmos_slvt  l=20n  nfin=8   $ 8 fins: starts the snap low on trip, with Nkill
 Nhold    trip   tripb  vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin SLVT: snaps a rising trip, and the clear still wins
 
 * ---------------------------------------------------------------------------
@@ -60,6 +63,7 @@ Cw_sense  sense  vss  {0.15f*cfac}
 Cw_tail   tail   vss  {0.15f*cfac}
 Cw_nb     nb     vss  {0.15f*cfac}
 Cw_trip   trip   vss  {0.15f*cfac}
+Cw_run_s  run_s  vss  {0.15f*cfac}
 Cw_tripb  tripb  vss  {0.15f*cfac}
 Cw_nd     nd     vss  {0.15f*cfac}
 Cw_gateb  gateb  vss  {0.15f*cfac}

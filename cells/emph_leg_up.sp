@@ -23,11 +23,14 @@ Nld_dio  mir    mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ 12 fins: 0.28 
 Nld_out  sense  mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ matches Nld_dio
 Nclamp   sense  en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: holds an idle node
 
-* second stage: trip rises once sense falls below the balance level mir
+* second stage: trip rises once sense falls below the balance level mir.
+* Nrun is sized for the trip level and fights Nset at the crossing, so
+* Ncut lets go of it once tripb starts to fall.
 Nset     trip   sense  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: sense swings only to 0.4 V here
 Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=4   $ 4 fins: a quarter of Nset, and a wider diode moves nb sooner
 Nref_d   nb     nb     vss    vss    nmos_slvt  l=20n  nfin=4   $ matches Nref
-Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=17  $ 17 fins: trips within 1.4 mV past the tap at tt, ss and ff; 16 trips 3 to 4 mV short
+Nrun     trip   nb     run_s  vss    nmos_slvt  l=20n  nfin=34  $ 34 fins: trips within 3.5 mV of the tap at tt, ss and ff
+Ncut     run_s  tripb  vss    vss    nmos_slvt  l=20n  nfin=12  $ 12 fins: lets go of Nrun once trip starts, so trip snaps
 
 * ---------------------------------------------------------------------------
 * Trip latch
@@ -61,6 +64,7 @@ Cw_mir    mir    vss  {0.15f*cfac}
 Cw_tail   tail   vss  {0.15f*cfac}
 Cw_nb     nb     vss  {0.15f*cfac}
 Cw_trip   trip   vss  {0.15f*cfac}
+Cw_run_s  run_s  vss  {0.15f*cfac}
 Cw_tripb  tripb  vss  {0.15f*cfac}
 Cw_on_m   on_m   vss  {0.15f*cfac}
 Cw_on     on     vss  {0.15f*cfac}
