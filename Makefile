@@ -58,3 +58,13 @@ clean:
 .PHONY: crossed
 crossed:
 	$(PYTHON) benches/crossed.py
+
+# emphasis leg trip levels over 20 seeded sense-pair mismatch samples at tt,
+# ss and ff, outside CI; each corner's seeds are kept in build/leg_mismatch
+.PHONY: leg-mismatch
+leg-mismatch:
+	mkdir -p build/leg_mismatch
+	for corner in tt ss ff; do \
+	  LEG_SEEDS=20 $(SIGNOFF) sim $(CONFIG) leg --corner $$corner | tee build/leg_mismatch/$$corner.txt; \
+	  cp build/signoff/aldep.sim.leg/spec/leg/$$corner/command.log build/leg_mismatch/$$corner.log || exit 1; \
+	done

@@ -39,7 +39,7 @@ SEEDS      = range(1, 21)
 SLICER_SIGMA, SLICER_FINS = 12e-3, 8
 PAIR_FINS  = {"dn": 12, "up": 4}
 SEEDS_ENV  = "LEG_SEEDS"
-PARALLEL   = 2
+PARALLEL   = 1
 
 WAVES = ["v(pad)", "v(t_dn)", "v(t_up)", "v(en_dn)", "v(en_up_b)", "v(xdn.trip)", "v(xup.trip)", "v(vddq)"]
 
