@@ -48,6 +48,10 @@ class BenchError(spice.BenchFailure):
     pass
 
 
+class NoTrip(BenchError):
+    pass
+
+
 # -----------------------------------------------------------------------------
 # measurement
 # -----------------------------------------------------------------------------
@@ -75,7 +79,7 @@ def trip_level(time, pad, tap, trip, vddq, armed_at, falling, rate=RATE):
         raise BenchError(f"the {name} leg is not armed and clear at {armed_at:g} s")
     rises = rises[rises > armed_at]
     if rises.size == 0:
-        raise BenchError(f"the {name} leg never trips after {armed_at:g} s")
+        raise NoTrip(f"the {name} leg never trips after {armed_at:g} s")
     at = float(rises[0])
     if at - armed_at < LEAD + SLOPE_SPAN:
         raise BenchError(f"the {name} leg trips {1e12 * (at - armed_at):.0f} ps after arming, before its ramp")
@@ -193,8 +197,13 @@ def read_run(path):
     return time, columns
 
 
-def levels_of_run(time, waves):
-    """(dn, up) trip levels less their taps, in volts, from one ramp run."""
+def levels_of_run(time, waves, missing_trip=False):
+    """(dn, up) trip levels less their taps, in volts, from one ramp run.
+
+    With missing_trip, a leg that never trips on its ramp gives None, and
+    its ramp's farthest pad less its tap is the bound it lies beyond.
+    Returns ((dn, up), (dn bound, up bound)).
+    """
     vddq = float(np.median(waves["v(vddq)"]))
     try:
         arm_dn = crossings(time, waves["v(en_dn)"], 0.5 * vddq, "rise")
@@ -203,13 +212,25 @@ def levels_of_run(time, waves):
         raise BenchError(str(error)) from error
     if arm_dn.size != 1 or arm_up.size != 1:
         raise BenchError("each leg must be armed exactly once")
-    dn = trip_level(time, waves["v(pad)"], waves["v(t_dn)"], waves["v(xdn.trip)"], vddq, arm_dn[0], True)
-    up = trip_level(time, waves["v(pad)"], waves["v(t_up)"], waves["v(xup.trip)"], vddq, arm_up[0], False)
-    return dn, up
+    levels = []
+    bounds = []
+    for armed_at, tap, trip, falling in ((arm_dn[0], "v(t_dn)", "v(xdn.trip)", True),
+                                         (arm_up[0], "v(t_up)", "v(xup.trip)", False)):
+        difference = waves["v(pad)"] - waves[tap]
+        after = time > armed_at
+        bounds.append(float(difference[after].min() if falling else difference[after].max()))
+        try:
+            levels.append(trip_level(time, waves["v(pad)"], waves[tap], waves[trip], vddq, armed_at, falling))
+        except NoTrip:
+            if not missing_trip:
+                raise
+            levels.append(None)
+    return tuple(levels), tuple(bounds)
 
 
 def trip_levels(corner, seeds=(), parallel=PARALLEL):
-    """Nominal (dn, up) trip levels less their taps, then those of each seed."""
+    """Nominal and seeded trip levels less their taps, each as in levels_of_run.
+    A seed whose leg never trips on its ramp gives None for that leg."""
     runs = [("nominal", (0.0, 0.0, 0.0, 0.0))] + [(f"seed{seed}", shifts(seed)) for seed in seeds]
     jobs = [spice.Job(f"leg_{name}", leg_deck(corner, f"leg_{name}.txt", shift), (f"leg_{name}.txt",))
             for name, shift in runs]
@@ -217,7 +238,7 @@ def trip_levels(corner, seeds=(), parallel=PARALLEL):
     levels = {}
     for name, _ in runs:
         time, waves = read_run(done[f"leg_{name}"][1] / f"leg_{name}.txt")
-        levels[name] = levels_of_run(time, waves)
+        levels[name] = levels_of_run(time, waves, missing_trip=name != "nominal")
     return levels
 
 
@@ -237,7 +258,7 @@ def main():
     corner = spice.corner_from_environment()
     seeds = list(SEEDS)[:seed_count()]
     levels = trip_levels(corner, seeds)
-    dn, up = levels["nominal"]
+    dn, up = levels["nominal"][0]
     print(f"trip_dn_mv = {1e3 * dn:.4g}")
     print(f"trip_up_mv = {1e3 * up:.4g}")
     if not seeds:
@@ -249,14 +270,19 @@ def main():
         print(f"{leg} pair: {PAIR_FINS[leg]} fins a device, {1e3 * sigma:.1f} mV a device, "
               f"{1e3 * sigma * np.sqrt(2):.1f} mV a pair")
     for seed in seeds:
-        seed_dn, seed_up = levels[f"seed{seed}"]
-        print(f"seed {seed:2d}: mismatch_trip_dn_mv = {1e3 * seed_dn:.4g}, mismatch_trip_up_mv = {1e3 * seed_up:.4g}")
+        found, bounds = levels[f"seed{seed}"]
+        text = [f"mismatch_trip_{leg}_mv = {1e3 * level:.4g}" if level is not None
+                else f"{leg} leg no trip on its ramp (beyond {1e3 * bound:+.1f} mV)"
+                for leg, level, bound in zip(("dn", "up"), found, bounds)]
+        print(f"seed {seed:2d}: {', '.join(text)}")
     for index, leg in enumerate(("dn", "up")):
-        mean, sigma, worst, at = spread([levels[f"seed{seed}"][index] for seed in seeds])
+        tripped = [seed for seed in seeds if levels[f"seed{seed}"][0][index] is not None]
+        mean, sigma, worst, at = spread([levels[f"seed{seed}"][0][index] for seed in tripped])
         print(f"mismatch_{leg}_mean_mv = {1e3 * mean:.4g}")
         print(f"mismatch_{leg}_sigma_mv = {1e3 * sigma:.4g}")
         print(f"mismatch_{leg}_worst_mv = {1e3 * worst:.4g}")
-        print(f"mismatch_{leg}_worst_seed = {seeds[at]}")
+        print(f"mismatch_{leg}_worst_seed = {tripped[at]}")
+        print(f"mismatch_{leg}_no_trip = {len(seeds) - len(tripped)}")
 
 
 if __name__ == "__main__":

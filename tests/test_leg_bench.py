@@ -176,3 +176,38 @@ def test_levels_of_run_need_one_arming_each():
     waves["v(vddq)"][:] = VDDQ
     with pytest.raises(BenchError):
         leg.levels_of_run(time, waves)
+
+
+def both_legs(up_offset=0.003, dn_offset=-0.004):
+    """A run with the down leg armed at 0.5 ns over a falling ramp, then the
+    up leg armed at 17 ns over a rising one; up_offset None never trips it."""
+    time = np.arange(0, 32e-9, 5e-12)
+    tap_dn, tap_up = 0.49, 0.66
+    pad = np.interp(time, [0, 1e-9, 15e-9, 16e-9, 17.5e-9, 31.5e-9, 32e-9],
+                    [0.58, 0.58, 0.44, 0.60, 0.60, 0.74, 0.74])
+    en_dn = np.where((time > 0.5e-9) & (time < 15e-9), VDDQ, 0.0)
+    en_up_b = np.where(time > 17e-9, 0.0, VDDQ)
+    trip_dn = np.where((time > 1e-9) & (time < 15e-9) & (pad <= tap_dn + dn_offset), VDDQ, 0.0)
+    trip_up = np.zeros(time.size)
+    if up_offset is not None:
+        trip_up = np.where((time > 17.5e-9) & (pad >= tap_up + up_offset), VDDQ, 0.0)
+    return time, {"v(pad)": pad, "v(t_dn)": np.full(time.size, tap_dn), "v(t_up)": np.full(time.size, tap_up),
+                  "v(en_dn)": en_dn, "v(en_up_b)": en_up_b, "v(xdn.trip)": trip_dn, "v(xup.trip)": trip_up,
+                  "v(vddq)": np.full(time.size, VDDQ)}
+
+
+def test_levels_of_run_known_answer():
+    time, waves = both_legs()
+    (dn, up), _ = leg.levels_of_run(time, waves)
+    assert dn == pytest.approx(-0.004, abs=0.1e-3)
+    assert up == pytest.approx(0.003, abs=0.1e-3)
+
+
+def test_a_seed_that_never_trips_gives_its_bound():
+    time, waves = both_legs(up_offset=None)
+    with pytest.raises(leg.NoTrip):
+        leg.levels_of_run(time, waves)
+    (dn, up), (_, bound) = leg.levels_of_run(time, waves, missing_trip=True)
+    assert dn == pytest.approx(-0.004, abs=0.1e-3)
+    assert up is None
+    assert bound == pytest.approx(0.74 - 0.66, abs=1e-6)
