@@ -419,6 +419,14 @@ wrdata {wave_file} i(vq) i(vp) i(vs)
 # -----------------------------------------------------------------------------
 # run
 # -----------------------------------------------------------------------------
+def trip_offsets(corner):
+    """Each leg's nominal trip level less its tap (dn, up), from the leg bench's ramp."""
+    (dn, up), _ = leg.trip_levels(corner)["nominal"]
+    if dn is None or up is None:
+        raise BenchError("a leg never trips on the leg bench's ramp")
+    return dn, up
+
+
 def leg_static(corner):
     """Largest terminal current of either leg over its steady states."""
     low = f"{TAP_RATIO}*vddq"
@@ -448,7 +456,7 @@ def main():
     except DRIVER_ERRORS as error:
         raise BenchError(f"swing calibration: {error}") from error
     static = leg_static(corner)
-    trip_dn, trip_up = leg.trip_levels(corner)["nominal"]
+    trip_dn, trip_up = trip_offsets(corner)
 
     # lane with legs on, then off
     bits = prbs7(BITS)

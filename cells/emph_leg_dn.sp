@@ -29,6 +29,7 @@ Nclamp   sense  en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: holds a
 Nset     trip   sense  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: charges the 24-fin kill gate in a few ps
 Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: reference at an eighth of Nset's width
 Nref_d   nb     nb     vss    vss    nmos_slvt  l=20n  nfin=2
+Nnb_clr  nb     enb    vss    vss    nmos_slvt  l=20n  nfin=1   $ 1 fin: holds nb at vss while idle, so Nrun is ready at arming
 Nrun     trip   nb     run_s  vss    nmos_slvt  l=20n  nfin=20  $ 20 fins: trips 1.6 to 3.1 mV short of the tap at tt, ss and ff
 Ncut     run_s  tripb  vss    vss    nmos_slvt  l=20n  nfin=12  $ 12 fins: lets go of Nrun once trip starts, so trip snaps
 

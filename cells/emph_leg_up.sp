@@ -29,6 +29,7 @@ Nclamp   sense  en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: holds a
 Nset     trip   sense  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: sense swings only to 0.4 V here
 Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=4   $ 4 fins: a quarter of Nset, and a wider diode moves nb sooner
 Nref_d   nb     nb     vss    vss    nmos_slvt  l=20n  nfin=4   $ matches Nref
+Nnb_clr  nb     en_b   vss    vss    nmos_slvt  l=20n  nfin=1   $ 1 fin: holds nb at vss while idle, so Nrun is ready at arming
 Nrun     trip   nb     run_s  vss    nmos_slvt  l=20n  nfin=34  $ 34 fins: trips within 3.5 mV of the tap at tt, ss and ff
 Ncut     run_s  tripb  vss    vss    nmos_slvt  l=20n  nfin=12  $ 12 fins: lets go of Nrun once trip starts, so trip snaps
 

@@ -284,6 +284,99 @@ says.
    falling at ff 12.19 to 10.74 mV, rising at ss 27.41 to 28.22 mV, both
    rows staying missed against 30 mV. The lane decks now run at 2 ps.
 
+6.17 Legs tripped short of their taps
+   Each leg's second stage set Nset (16 fins) against a 1:1 mirror (Nrun)
+   of a 2-fin reference, so at balance it sourced eight times what Nrun
+   sank, and trip rose before the pad reached its tap. On the leg bench
+   (slow ramp, schematic, the cells before this change) the falling leg
+   tripped 11.5 mV above t_dn and the rising leg 32.9 mV below t_up at tt
+   (ss and ff in the datasheet). The tap margins were read against the tap
+   voltage, and a switch-off with the pad short of the tap counted as ended
+   by the data, so no row saw it. The margins and switch-off are now read
+   against each leg's trip level, an early trip is timed from the start of
+   its pulse, and the leg bench holds the trip level within 5 mV of the tap
+   at tt, ss and ff. With Nrun the only change, 14 fins put the falling leg
+   within 1.4 mV (12 fins: +1.5 to +2.2 mV, 16 fins: -1.6 to +0.6 mV) and
+   16 fins the rising leg within 0.6 mV (14 fins: -3.1 to -5.0 mV, 20 fins:
+   +12 to +14 mV). Notes 6.19 and 6.20 changed these sizes again.
+
+6.18 A leg's own current on a slow ramp
+   With the pad driven through 15 ohm, the loaded bus's driving point, an
+   armed leg that starts to turn off moves the pad back by up to 30 mV. The
+   pad then holds near the threshold while trip climbs over about 1.5 ns,
+   and jumps once the latch snaps, so the pad at trip's crossing is no
+   value of the ramp (at tt the falling leg read +33 mV at the crossing
+   against +11 mV where the pad held). The leg bench drives the pad through
+   1 ohm, so a leg's 2 mA moves it 2 mV at most, and reads the pad where trip
+   crosses half of VDDQ.
+
+6.19 Switch-off read against the trip level
+   Timed from the trip-level crossing, the balanced second stages switched
+   off late: 26.2 ps (falling) and 61.2 ps (rising) at tt, 35.2 and 76.6 ps
+   at ss with one partial trip of the rising leg (emphasis bench, the
+   mirrors of 6.17, taps unchanged). The rising leg's sense node falls only
+   to 0.41 V, 25 mV under mir, so Nset gains about twice its balance current
+   while Nrun keeps its own, and trip charges slowly whatever the overdrive:
+   38 to 41 ps from the crossing to trip for 30 to 100 mV past the tap
+   (single leg with a 4-fin tail, pad stepped at the lane's 1.3 mV/ps, tt,
+   1 ohm drive, schematic). From the crossing to the leg gate's half level
+   on that run, 30 mV past: 53.6 ps as built, 43.7 ps with a 4-fin tail,
+   49.0 and 46.6 ps with 4- and 8-fin references, and 40.4 ps with both. The 4-fin tail and reference were kept, with Nrun at 17 fins.
+   In the emphasis lane with the taps of 6.22 this gave 28.4 and 52.6 ps at
+   tt, but 39.3 and 65.6 ps at ss with 14 partial trips (3 falling, 11
+   rising), each a switch-off edge of 10.0 to 12.0 ps through the 20 to 80%
+   band.
+
+6.20 A release device on the trip mirror
+   Ncut (12 fins), in series with Nrun and driven by tripb, lets go of Nrun
+   once trip starts, so trip snaps. The falling leg's tripb pull-down went
+   from 4 to 8 fins so that the release starts low on trip, with Nkill. The
+   release moves the trip level earlier, so Nrun went to 20 fins (falling)
+   and 34 fins (rising) to bring it back within 3.5 mV of the tap. On the
+   single-leg run at ss, 25 mV past the tap, the gate's 20 to 80% time went
+   from 9.8 to 8.5 ps (rising) and from 9.6 to 9.0 ps (falling). Dropped: a
+   2-fin hold device alone (8.6 and 9.4 ps), a 32-fin kill device (9.3 ps),
+   and a 12-fin tripb pull-down with a 24-fin Ncut (9.6 ps). The switch-off
+   is still 22.9 to 41.9 ps (falling) and 47.9 to 80.2 ps (rising) against
+   15 ps (emphasis bench, tt, ss and ff), because the pad settles only
+   about 30 mV past the trip level and the stage needs more overdrive than
+   that. A sense stage whose output swings to the rail below balance (a
+   folded stage, or a PMOS pair for the rising leg) is the next attempt.
+
+6.21 Partial trip at arming
+   At ss the rising leg's gate rose to 0.30 V for about 28 ps at bit 55 (a
+   single one after a single zero) with the pad 54 to 60 mV below its trip
+   level, the one partial trip left (emphasis bench, ss). The same deck cut
+   to 4.6 ns with the leg's nodes written shows the cause. The idle leg
+   leaves nb at -0.19 V, and after arming the 4-fin reference needs about
+   30 ps to bring Nrun's 34-fin gate up while Nset already conducts, so trip
+   rose to 0.31 V before Nrun caught up. Two fixes are candidates and were
+   not run: hold trip clear for about 30 ps after arming (the first trip
+   that the data needs comes near one UI after the edge), or keep nb near
+   its level while idle within the 10 uA static budget.
+
+6.22 Taps placed against the trip levels
+   With each trip level at its tap, the margin of the plateau after a
+   single bit and that of the final level add up to 63.8, 61.5 and 62.8 mV
+   for the falling leg and 63.1, 58.9 and 65.7 mV for the rising leg at tt,
+   ss and ff (emphasis bench, mirrors of 6.17, t_dn at 0.718 and t_up at
+   0.940 VDDQ). The falling leg's midpoint sits 12 mV lower at ff than at ss,
+   so one VDDQ ratio leaves about 26 mV on its worse side, and the rising
+   leg's sum at ss allows at most 29.5 mV. t_dn moved to 0.6955 VDDQ and
+   t_up to 0.9415 VDDQ, with t_cal kept at 0.643 VDDQ and 20 kohm in all.
+   With the legs of 6.20 the margins are 31.2 and 31.5 mV at tt (both met),
+   28.9 and 26.1 mV at ss, and 28.3 and 28.3 mV at ff (emphasis bench,
+   schematic).
+
+6.23 The emphasis bench's slicer references from vref_dac
+   The slicers' references now come from vref_dac at code 46 on both taps,
+   tied by the bench, in place of an ideal source. Its two muxes add 528
+   devices to each lane deck, so at tt a legs-on deck took about 200 CPU s
+   against 49 s with an ideal reference over the same 8,277 time points,
+   and the bench went from 2.3 to 2.7 CPU minutes a corner to 7.1 to 8.1.
+   The two references stayed within 0.2 mV of each other at every corner,
+   and the bench fails if either strays half an LSB from its code's level.
+
 7. Receiver
 -----------
 

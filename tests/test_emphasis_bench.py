@@ -411,3 +411,11 @@ def test_lane_deck_needs_a_known_corner():
     other.name = "sf"
     with pytest.raises(BenchError):
         emphasis.lane_deck(other, emphasis.prbs7(40), 112, True, "w.txt")
+
+
+def test_trip_offsets_come_from_the_leg_ramp(monkeypatch):
+    monkeypatch.setattr(emphasis.leg, "trip_levels", lambda corner: {"nominal": ((0.002, -0.003), (-0.06, 0.05))})
+    assert emphasis.trip_offsets(Corner()) == (0.002, -0.003)
+    monkeypatch.setattr(emphasis.leg, "trip_levels", lambda corner: {"nominal": ((0.002, None), (-0.06, 0.05))})
+    with pytest.raises(BenchError):
+        emphasis.trip_offsets(Corner())
