@@ -289,8 +289,8 @@ says.
    of a 2-fin reference, so at balance it sourced eight times what Nrun
    sank, and trip rose before the pad reached its tap. On the leg bench
    (slow ramp, schematic, the cells before this change) the falling leg
-   tripped 11.5 mV above t_dn and the rising leg 32.9 mV below t_up at tt
-   (ss and ff in the datasheet). The tap margins were read against the tap
+   tripped 11.5, 21.0 and 10.3 mV above t_dn and the rising leg 32.9, 44.4
+   and 34.1 mV below t_up at tt, ss and ff. The tap margins were read against the tap
    voltage, and a switch-off with the pad short of the tap counted as ended
    by the data, so no row saw it. The margins and switch-off are now read
    against each leg's trip level, an early trip is timed from the start of
@@ -346,14 +346,15 @@ says.
 6.21 Partial trip at arming
    At ss the rising leg's gate rose to 0.30 V for about 28 ps at bit 55 (a
    single one after a single zero) with the pad 54 to 60 mV below its trip
-   level, the one partial trip left (emphasis bench, ss). The same deck cut
-   to 4.6 ns with the leg's nodes written shows the cause. The idle leg
-   leaves nb at -0.19 V, and after arming the 4-fin reference needs about
-   30 ps to bring Nrun's 34-fin gate up while Nset already conducts, so trip
-   rose to 0.31 V before Nrun caught up. Two fixes are candidates and were
-   not run: hold trip clear for about 30 ps after arming (the first trip
-   that the data needs comes near one UI after the edge), or keep nb near
-   its level while idle within the 10 uA static budget.
+   level, the one partial trip left after 6.20 (emphasis bench, ss). The
+   same deck cut to 4.6 ns with the leg's nodes written showed the cause.
+   The idle leg had left nb at -0.19 V, and after arming the 4-fin
+   reference needed about 30 ps to bring Nrun's 34-fin gate up
+   while Nset already conducted, so trip rose to 0.31 V before Nrun caught
+   up. A 1-fin device now holds nb at vss while the leg is idle. On the cut
+   deck trip then peaks at 0.21 V and the gate stays on, the trip levels
+   move by 0.02 mV at most (leg bench), and the emphasis bench counts no
+   partial trip at tt, ss or ff.
 
 6.22 Taps placed against the trip levels
    With each trip level at its tap, the margin of the plateau after a
@@ -376,6 +377,41 @@ says.
    and the bench went from 2.3 to 2.7 CPU minutes a corner to 7.1 to 8.1.
    The two references stayed within 0.2 mV of each other at every corner,
    and the bench fails if either strays half an LSB from its code's level.
+
+6.24 Seeded mismatch of the sense pairs
+   `make leg-mismatch` runs the leg bench with 20 seeds at tt, ss and ff.
+   Each input device's threshold is shifted through delvtrand by the
+   slicer's 12 mV at 8 fins scaled by the square root of its fins: 9.8 mV a
+   device (13.9 mV a pair) for the falling leg's 12-fin pair, and 17.0 mV
+   (24.0 mV a pair) for the rising leg's 4-fin pair. The trip level follows
+   the pair's offset one for one. The spread of the trip level less its tap
+   is given below (leg bench, schematic, the cells before the nb clamp of
+   6.21, which is off while a leg is armed).
+
+   ======  ==============  =====================  ==============  ================================
+   corner  falling sigma   falling worst (seed)   rising sigma    rising worst (seed)
+   ======  ==============  =====================  ==============  ================================
+   tt      17.7 mV         -46.4 mV (13)          21.7 mV         +41.1 mV (6)
+   ss      17.7 mV         -46.9 mV (13)          18.9 mV         seed 6 never trips (above VDDQ)
+   ff      17.7 mV         -45.4 mV (13)          21.5 mV         +38.0 mV (6)
+   ======  ==============  =====================  ==============  ================================
+
+   At ss the rising sigma is over the 19 seeds that trip; seed 6's trip
+   level lies above VDDQ, more than 38.9 mV past t_up, so that leg never
+   switches itself off. The falling sigma is above 13.9 mV because seeds 3
+   and 13 drew pair offsets of 45 and 48 mV. Against the worst seeds at tt
+   the margins of 6.22 become -15.6 mV on the falling leg's final side (seed 13 never trips
+   at the settled low level, so the leg stays on until the data changes)
+   and +15.6 mV on its plateau side (seed 20), -9.4 mV on the rising leg's
+   final side (seed 6) and -1.8 mV on its plateau side (seed 2, which trips
+   on the plateau after a single bit). Holding the worst of 20 seeds within
+   5 mV of the tap would take a pair sigma near 2 mV, about 580 fins a
+   device, so about 23 fF of gate on the pad a leg at 0.040 fF a fin (an
+   SLVT device at the falling leg's bias, tt), 46 fF for both legs. A trim
+   of each leg's tap over three pair sigmas (+/-42 mV falling, +/-72 mV
+   rising) in 2.5 mV steps needs 6 bits a leg (12 a lane), a 64-tap
+   selector beside dev_ref for each leg, and a calibration step that reads
+   each leg's trip with the pad held at known levels.
 
 7. Receiver
 -----------
