@@ -337,7 +337,7 @@ says.
    from 9.8 to 8.5 ps (rising) and from 9.6 to 9.0 ps (falling). Dropped: a
    2-fin hold device alone (8.6 and 9.4 ps), a 32-fin kill device (9.3 ps),
    and a 12-fin tripb pull-down with a 24-fin Ncut (9.6 ps). The switch-off
-   is still 22.9 to 41.9 ps (falling) and 47.9 to 80.2 ps (rising) against
+   is still 22.9 to 41.9 ps (falling) and 47.9 to 80.1 ps (rising) against
    15 ps (emphasis bench, tt, ss and ff), because the pad settles only
    about 30 mV past the trip level and the stage needs more overdrive than
    that. A sense stage whose output swings to the rail below balance (a
@@ -365,16 +365,17 @@ says.
    so one VDDQ ratio leaves about 26 mV on its worse side, and the rising
    leg's sum at ss allows at most 29.5 mV. t_dn moved to 0.6955 VDDQ and
    t_up to 0.9415 VDDQ, with t_cal kept at 0.643 VDDQ and 20 kohm in all.
-   With the legs of 6.20 the margins are 31.2 and 31.5 mV at tt (both met),
-   28.9 and 26.1 mV at ss, and 28.3 and 28.3 mV at ff (emphasis bench,
-   schematic).
+   With the legs of 6.21 the falling and rising margins are 30.7 and
+   31.5 mV at tt (both met), 29.0 and 26.0 mV at ss, and 28.0 and 28.5 mV at
+   ff (emphasis bench under signoff sim, schematic).
 
 6.23 The emphasis bench's slicer references from vref_dac
    The slicers' references now come from vref_dac at code 46 on both taps,
    tied by the bench, in place of an ideal source. Its two muxes add 528
    devices to each lane deck, so at tt a legs-on deck took about 200 CPU s
    against 49 s with an ideal reference over the same 8,277 time points,
-   and the bench went from 2.3 to 2.7 CPU minutes a corner to 7.1 to 8.1.
+   and the bench went from 2.3 to 2.7 CPU minutes a corner to 7.5 to 8.6
+   (signoff sim under /usr/bin/time, with other runs on the machine).
    The two references stayed within 0.2 mV of each other at every corner,
    and the bench fails if either strays half an LSB from its code's level.
 
@@ -402,8 +403,8 @@ says.
    and 13 drew pair offsets of 45 and 48 mV. Against the worst seeds at tt
    the margins of 6.22 become -15.6 mV on the falling leg's final side (seed 13 never trips
    at the settled low level, so the leg stays on until the data changes)
-   and +15.6 mV on its plateau side (seed 20), -9.4 mV on the rising leg's
-   final side (seed 6) and -1.8 mV on its plateau side (seed 2, which trips
+   and +15.1 mV on its plateau side (seed 20), -9.4 mV on the rising leg's
+   final side (seed 6) and -1.0 mV on its plateau side (seed 2, which trips
    on the plateau after a single bit). Holding the worst of 20 seeds within
    5 mV of the tap would take a pair sigma near 2 mV, about 580 fins a
    device, so about 23 fF of gate on the pad a leg at 0.040 fF a fin (an
