@@ -7,7 +7,7 @@
 .subckt emph_leg_dn pad en tap vddq vss dvt_pad=0 dvt_tap=0
 
 * enable inverse
-Nenb_p   enb    en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: drives the 2-fin clear only
+Nenb_p   enb    en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: drives the 2-fin clear and the 1-fin nb clamp only
 Nenb_n   enb    en     vss    vss    nmos_slvt  l=20n  nfin=1
 
 * ---------------------------------------------------------------------------
