@@ -27,7 +27,7 @@ SETTLE     = 0.5e-9           # between an enable edge and the ramp's start
 LEAD       = 1e-9             # least time from arming to a trip
 SLOPE_SPAN = 1e-9             # window before a trip over which the pad's slope is read
 STEP       = 1e-12
-STEP_MAX   = 4e-12            # a 10 ps ceiling stalls at the down leg's arming
+STEP_MAX   = 4e-12            # the emphasis bench's leg decks' ceiling
 
 # source levels, fraction of vddq
 RAMP_DN    = (0.84, 0.62)
