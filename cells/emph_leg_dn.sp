@@ -2,10 +2,12 @@
 * emph_leg_dn.sp     Self-timed falling-edge emphasis leg
 * ---------------------------------------------------------------------------
 
-.subckt emph_leg_dn pad en tap vddq vss
+* dvt_pad and dvt_tap are threshold shifts (V) of the pad and tap input
+* devices, passed to delvtrand. A positive value lowers that device's threshold.
+.subckt emph_leg_dn pad en tap vddq vss dvt_pad=0 dvt_tap=0
 
 * enable inverse
-Nenb_p   enb    en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: drives the 2-fin clear only
+Nenb_p   enb    en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: drives the 2-fin clear and the 1-fin nb clamp only
 Nenb_n   enb    en     vss    vss    nmos_slvt  l=20n  nfin=1
 
 * ---------------------------------------------------------------------------
@@ -14,25 +16,29 @@ Nenb_n   enb    en     vss    vss    nmos_slvt  l=20n  nfin=1
 * The tail runs only while the leg conducts, so an idle or tripped leg draws
 * leakage alone. sense is clamped high, never low, while en is low, because
 * a low clamp would conduct from the diode through both inputs.
-Nin_pad  mir    pad    tail   vss    nmos_slvt  l=20n  nfin=12  $ 12 fins: about 5 uA a fin, gain-bandwidth over area
-Nin_tap  sense  tap    tail   vss    nmos_slvt  l=20n  nfin=12  $ matches Nin_pad
+Nin_pad  mir    pad    tail   vss    nmos_slvt  l=20n  nfin=12 delvtrand={dvt_pad}  $ 12 fins: about 5 uA a fin, gain-bandwidth over area
+Nin_tap  sense  tap    tail   vss    nmos_slvt  l=20n  nfin=12 delvtrand={dvt_tap}  $ matches Nin_pad
 Ntail    tail   gate   vss    vss    nmos_slvt  l=20n  nfin=3   $ 3 fins: 0.26 V tail, about 120 uA for both stages
 Nld_dio  mir    mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ 12 fins: 0.32 V gate drive leaves the pair 0.11 V of drain
 Nld_out  sense  mir    vddq   vddq   pmos_slvt  l=20n  nfin=12  $ matches Nld_dio
 Nclamp   sense  en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: holds an idle node
 
-* second stage: trip rises once sense falls below the balance level mir
+* second stage: trip rises once sense falls below the balance level mir.
+* Nrun is sized for the trip level and fights Nset at the crossing, so
+* Ncut lets go of it once tripb starts to fall.
 Nset     trip   sense  vddq   vddq   pmos_slvt  l=20n  nfin=16  $ 16 fins: charges the 24-fin kill gate in a few ps
 Nref     nb     mir    vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: reference at an eighth of Nset's width
 Nref_d   nb     nb     vss    vss    nmos_slvt  l=20n  nfin=2
-Nrun     trip   nb     vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: mirrors the reference 1:1 into trip
+Nnb_clr  nb     enb    vss    vss    nmos_slvt  l=20n  nfin=1   $ 1 fin: holds nb at vss while idle, so Nrun is ready at arming
+Nrun     trip   nb     run_s  vss    nmos_slvt  l=20n  nfin=20  $ 20 fins: trips 1.6 to 3.1 mV short of the tap at tt, ss and ff
+Ncut     run_s  tripb  vss    vss    nmos_slvt  l=20n  nfin=12  $ 12 fins: lets go of Nrun once trip starts, so trip snaps
 
 * ---------------------------------------------------------------------------
 * Trip latch
 * ---------------------------------------------------------------------------
 Nclear   trip   enb    vss    vss    nmos_slvt  l=20n  nfin=2   $ 2 fins: overrides the hold while en is low
 Ntb_p    tripb  trip   vddq   vddq   pmos_slvt  l=20n  nfin=2   $ 2 fins: drives the NAND's trip input
-Ntb_n    tripb  trip   vss    vss    nmos_slvt  l=20n  nfin=4   $ 4 fins: ends Nkill's fight with Ndrv_p sooner
+Ntb_n    tripb  trip   vss    vss    nmos_slvt  l=20n  nfin=8   $ 8 fins: starts the snap low on trip, with Nkill
 Nhold    trip   tripb  vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin SLVT: snaps a rising trip, and the clear still wins
 
 * ---------------------------------------------------------------------------
@@ -58,6 +64,7 @@ Cw_sense  sense  vss  {0.15f*cfac}
 Cw_tail   tail   vss  {0.15f*cfac}
 Cw_nb     nb     vss  {0.15f*cfac}
 Cw_trip   trip   vss  {0.15f*cfac}
+Cw_run_s  run_s  vss  {0.15f*cfac}
 Cw_tripb  tripb  vss  {0.15f*cfac}
 Cw_nd     nd     vss  {0.15f*cfac}
 Cw_gateb  gateb  vss  {0.15f*cfac}
