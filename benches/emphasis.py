@@ -45,6 +45,9 @@ SER_EDGE = {"tt": (6.8e-12, -0.06e-12), "ss": (9.3e-12, -0.11e-12), "ff": (5.6e-
 # Bit opening at d to the eye centre at dq_rx, where the slicers are clocked.
 SAMPLE_AT = {"tt": 117e-12, "ss": 120e-12, "ff": 112e-12}
 
+# The gain row is held at tt alone, so the legs-off lane deck runs there only.
+GAIN_CORNERS = {"tt"}
+
 PARTIAL_LOW   = 0.2           # leg gate band, fraction of vddq, that a partial trip stays inside
 PARTIAL_HIGH  = 0.8
 PARTIAL_LIMIT = 10e-12        # longest stay inside the band that is a plain edge
@@ -462,11 +465,12 @@ def main():
     bits = prbs7(BITS)
     names = ["v(pad)", "v(rx)", "v(d)", "v(xdrv.t_dn)", "v(xdrv.t_up)", "v(xdrv.xdn.gate)",
              "v(xdrv.xup.gp)", "v(xdrv.en_dn)", "v(xdrv.en_up_b)", "v(vddq)", "v(vref_e)", "v(vref_o)"]
+    decks = (("lane_on", True), ("lane_off", False)) if corner.name in GAIN_CORNERS else (("lane_on", True),)
     jobs = [spice.Job(name, lane_deck(corner, bits, code, emphasis, f"{name}.txt"), (f"{name}.txt",))
-            for name, emphasis in (("lane_on", True), ("lane_off", False))]
+            for name, emphasis in decks]
     done = spice.run(jobs, corner.folder)
     eyes = {}
-    for name in ("lane_on", "lane_off"):
+    for name, _ in decks:
         time, waves = read_waves(done[name][1] / f"{name}.txt", names)
         try:
             eyes[name] = measure_eye(time, waves["v(rx)"], bits, UI, T_FIRST, skip=SKIP)
@@ -490,21 +494,28 @@ def main():
         partial = {"dn": partial_trips(time, gate_dn, vddq), "up": partial_trips(time, gate_up, vddq)}
         sample_offset = eyes[name].latency_ui * UI + eyes[name].phase - corner_value(SAMPLE_AT, corner)
 
-    on, off = eyes["lane_on"], eyes["lane_off"]
-    if not (on.height > 0 and off.height > 0):
-        raise BenchError(f"eye closed: {on.height:g} V with legs on, {off.height:g} V off")
+    on, off = eyes["lane_on"], eyes.get("lane_off")
+    if not on.height > 0:
+        raise BenchError(f"eye closed: {on.height:g} V with legs on")
+    if off is not None and not off.height > 0:
+        raise BenchError(f"eye closed: {off.height:g} V with legs off")
     print(f"vref_e {1e3 * vref['e']:.1f} mV, vref_o {1e3 * vref['o']:.1f} mV at code {VREF_CODE}")
     for (falling, length), margin in sorted(by_run.items()):
         where = f"plateau after a run of {length}{'+' if length == RUN else ''}" if length else "final level"
         print(f"emphasis {'falling' if falling else 'rising'} {where}: {1e3 * margin:.1f} mV from its trip level")
     figures = [
         ("cal_code", code),
-        ("eye_bits", off.n_bits),
+        ("eye_bits", on.n_bits),
         ("eye_on_mv", 1e3 * on.height),
-        ("eye_off_mv", 1e3 * off.height),
         ("width_on_ui", on.width_ui),
-        ("width_off_ui", off.width_ui),
-        ("gain_pct", 100 * (on.height / off.height - 1)),
+    ]
+    if off is not None:
+        figures += [
+            ("eye_off_mv", 1e3 * off.height),
+            ("width_off_ui", off.width_ui),
+            ("gain_pct", 100 * (on.height / off.height - 1)),
+        ]
+    figures += [
         ("sample_offset_ps", 1e12 * sample_offset),
         ("leg_static_ua", 1e6 * static),
         ("trip_dn_mv", 1e3 * trip_dn),
