@@ -383,3 +383,169 @@ followed it. Each names its test or run.
      - make lane at tt. The lane bench is the model bench's script run as a
        second bench, so it prints every step of the characterisation and
        training before the lane.
+
+5. Review of the logic, the model and the corners
+--------------------------------------------------
+
+The landed tree was run whole on a clean clone, its cells and benches were
+read again, single legs and the vref DAC were rerun alone at tt, ss and ff,
+the ss lane's waveforms were read with independent code, mutants of the
+RTL were run against the logic bench, and ctl_top was synthesised to the
+kit's cells. A last reading of the work plan found findings 33 to 35. The
+table gives each finding with the repair made and the test or run that
+covers it. Findings 27, 32 and 35 belong to work that has not been built
+yet, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The emphasis legs tripped before their taps (the rising leg 26 to
+       36 mV short of t_up), because the sense stage's 16-fin set device
+       faced a 1:1 mirror of a 2-fin reference, and no row read where a leg
+       really trips.
+     - Serious
+     - Trip mirrors sized for balance at the tap (falling Nrun 20 fins,
+       rising Nrun 34 fins with a 4-fin tail and reference), a series
+       release device (Ncut) that lets trip snap once it starts, and an
+       idle clamp on nb so that the mirror is ready at arming; the taps
+       re-placed at 0.6955 and 0.9415 VDDQ; the emphasis bench reads the
+       tap margins and switch-off against each leg's trip level and counts
+       a leg that stops short of it as an early trip (design notes 6.17 to
+       6.23).
+     - The leg bench's own rows leg_trip_dn and leg_trip_up (trip level
+       within 5 mV of the tap on a 1 mV per 100 ps ramp) at tt, ss and ff,
+       met with 2.0 and 0.3, 1.6 and 1.9, 3.1 and -3.4 mV (leg bench under
+       signoff sim, schematic); tests/test_leg_bench.py. Read against the
+       trip level, the tap margins are met at tt and missed at ss and ff,
+       and the switch-off rows are missed at every corner; both stay in
+       signoff/pending.
+   * - 23
+     - The lane's thresholds settled during the checked bits: vref_dac's
+       inner nodes started at 0 V, and vref_o was 17.6 mV low at the first
+       checked crossing at ss.
+     - Serious
+     - The lane's transient starts from the deck's own operating point
+       (design notes 9.13).
+     - The lane bench's own row lane_vref_start (each vref at the first
+       checked bit within 1.58 mV, half an LSB at 0.665 V, of its level at
+       the end of the run, each a clock period's mean) at every corner, and
+       tests/test_lane_bench.py. FF_STATUS_23
+   * - 24
+     - A START after a step-6 time-out trained on no words, and every
+       slicer, a stuck one too, passed every point.
+     - Serious
+     - Every START first sends the receive side back to training at a word
+       index agreed with the device, and a count window that saw no word
+       fails the operation that asked for it (design notes 10.12).
+     - The logic bench's restart_after_timeout case, which failed on the
+       earlier RTL with STATUS 0x50 and no lane trained, and passes now.
+   * - 25
+     - A mutant that read the error counts one cycle after meas_run fell,
+       while the receive side still counted, passed every case.
+     - Serious
+     - Error bursts in the first and the last words of a count window,
+       counted exactly.
+     - The logic bench's window_edges case, which caught that mutant
+       (ERR_COUNT 752 against 776) when it was run once on a copy (design
+       notes 10.13).
+   * - 26
+     - A mutant with no step-6 time-out passed every case.
+     - Serious
+     - A case that holds the sideband during a retrack.
+     - The logic bench's timeout_step6 case (STATUS 0xe0, the codes held
+       for 1,024 cycles, the sequencer idle, then a restart that trains on
+       real counts), which caught that mutant when it was run once on a
+       copy (design notes 10.13).
+   * - 27
+     - ctl_top (about 23,000 of the kit's cells) failed setup by up to
+       801 ps in the stock flow, and the whole run had no room for it.
+     - Serious
+     - Pipelining of the receive-domain checker and the slow paths, and a
+       flow bench of dev_top alone for the layout fault.
+     - Not built yet: the logic's flow, its rows and the layout fault stand
+       in signoff/pending (flow, fault_layout). The cost of the whole run
+       is priced bench by bench in design notes 12.5 and recorded in the
+       datasheet, section 7.
+   * - 28
+     - The lane ran on codes from a training that did not finish.
+     - Serious
+     - The lane bench holds its training_locked and prints the step where a
+       sequence stopped (design notes 9.15).
+     - The lane bench's own row lane_training_locked at every corner, and
+       training_stop_step in its figures. SS_STATUS_28
+   * - 29
+     - The logic bench's slow byte was the typical model with a tail.
+     - Serious
+     - Committed ss and ff parameter files made by `make model-params`, and
+       the ss byte case on the ss file with the slicer bench's worst seed
+       (design notes 10.14 and 10.15).
+     - The logic bench's byte_offsets_ss and bit_slips cases, and a test
+       that every committed parameter file loads and says what made it.
+       The supply_step case now reads the delay line's jump counter after
+       the step, checks that every vref move is one step and that no vref
+       moves while user words flow, and checks the user words across the
+       step.
+   * - 30
+     - Stand-ins were left in benches: ideal slicer references in the
+       emphasis bench, ideal slicer outputs in the deserialiser bench, 1 fF
+       on the leg enables in the driver bench, and parent nets without wire
+       loads.
+     - Minor
+     - The emphasis bench's slicers take their references from vref_dac;
+       des.sp is driven by two slicer cells on vref_dac at 125 mV and 2 mV
+       of input; the driver bench's enables drive both leg cells; every net
+       of des.sp, drv.sp and the lane's top level carries 0.15 fF x cfac
+       (design notes 3.10, 8.5, 8.6 and 9.14).
+     - The emphasis, des and driver benches' rows at every corner; each
+       bench fails when a vref strays half an LSB from its code's level.
+       The strobe bench's lane_load deck still feeds its slicers' reference
+       from a bench source (signoff/pending, strobe_lane_load_vref).
+   * - 31
+     - The model trained with the 1.5 mV noise budget typed in, while the
+       slicer measures 2.6 to 4.0 mV.
+     - Minor
+     - Each characterisation takes the slicer's noise from a short seeded
+       run of the slicer_noise bench's deck (48 decisions at six levels),
+       with its standard error printed (design notes 11.8 and 11.9).
+     - The model and lane benches' printed slicer_noise_mv and
+       slicer_noise_error_mv, held against the slicer_noise bench in the
+       datasheet, section 3, and tests/test_slicer_noise.py (the stated
+       error, the collapse rate of the fit).
+   * - 32
+     - Doubled wire loads moved the slicer's clock to output at ss from
+       33.8 to 40.3 ps and gave the legs a partial trip.
+     - Minor
+     - The doubled-wire study.
+     - Not built yet (signoff/pending, wire_study).
+   * - 33
+     - The CPU target could not be met by the work it ordered.
+     - Serious
+     - Each addition priced first, bench by bench, and the whole run
+       measured against 180 CPU minutes and 30 minutes on 8 cores.
+     - Design notes 12.5 to 12.8 and the datasheet, section 7, from the CI
+       sign-off run. CPU_STATUS_33
+   * - 34
+     - A 5 mV bound on every mismatch seed of a leg's sense pair would need
+       about 410 fins a side on the pad.
+     - Serious
+     - The 5 mV bound holds the nominal trip level; the seeded spread is
+       measured and reported, with the tap margins against the worst seed
+       and the cost of a larger pair or a per-leg trim.
+     - `make leg-mismatch` (20 seeds of each pair at tt, ss and ff, outside
+       CI, gating nothing), recorded in design notes 6.24 and the
+       datasheet, section 3.
+   * - 35
+     - Asynchronous clock groups in OpenSTA void the crossing constraints,
+       so slack rows would pass with the freeze-and-read buses untimed.
+     - Serious
+     - No clock groups; each crossing bus gets a maximum and a minimum
+       delay, and the flow prints its unconstrained endpoints.
+     - Not built yet: it belongs to the logic's flow (signoff/pending,
+       flow).
