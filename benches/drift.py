@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests/logic"))
 
 from aldep import drift, lanemodel, spice, stateye  # noqa: E402
+import blocks  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # case settings
@@ -84,14 +85,13 @@ def swing_deck(point, code):
 
 def swing_at_code(point, code):
     """DC swing of drv_main at one applied code into the bus termination."""
-    import model
     done = spice.run([spice.Job("swing", swing_deck(point, code), ("swing.dat",))], point.folder)
-    _, levels = model.read_point(done["swing"][1] / "swing.dat")
+    _, levels = blocks.read_point(done["swing"][1] / "swing.dat")
     return levels["v(vddq)"] - levels["v(pad)"]
 
 
 def carried_calibration(parameters, code):
-    """Stands in for model.calibration_table at a drift point. The swing code
+    """Stands in for blocks.calibration_table at a drift point. The swing code
     stays the corner's, since a retrack moves only vref and delay codes, so
     the calibration searches are not rerun: the replica table is the
     corner's, and only the swing at that code is simulated at the point."""
@@ -130,10 +130,9 @@ def characterise_point(corner, parameters, vdd, temp, folder):
     """Block parameters at one drift point; the slicer offsets, noise and
     calibration are the corner's (the offset search reads the corner's
     header from the environment)."""
-    import model
     point = point_corner(corner, vdd, temp, folder)
     code = int(parameters["calibration"]["responses_code"])
-    found, _ = model.characterise(point, swing_code=code, strobe_codes=STROBE_CODES, offsets=False,
+    found, _ = blocks.characterise(point, swing_code=code, strobe_codes=STROBE_CODES, offsets=False,
                                   calibration=carried_calibration(parameters, code))
     found["strobe"] = scaled_strobe(parameters["strobe"], found["strobe"])
     found["slicer"] = dict(parameters["slicer"])
@@ -150,13 +149,12 @@ def characterise_point(corner, parameters, vdd, temp, folder):
 
 def characterise_points(corner, parameters, folder):
     """Every point on the stepped supply, side by side; returns [(temp, path)]."""
-    import model
     wanted = [(v, t) for v, t in drift.drift_points(corner.vdd, corner.temp)[1:]]
     tasks = {point_name(vdd, temp): (lambda vdd=vdd, temp=temp: characterise_point(
                  corner, parameters, vdd, temp, folder / point_name(vdd, temp)))
              for vdd, temp in wanted}
     try:
-        results = model.side_by_side(tasks, min(POINT_JOBS, model.idle_cores()))
+        results = blocks.side_by_side(tasks, min(POINT_JOBS, blocks.idle_cores()))
     except spice.BenchFailure as error:
         raise spice.BenchFailure(f"drift point {error}") from error
     return [(temp, results[point_name(vdd, temp)]) for vdd, temp in wanted]
@@ -217,10 +215,9 @@ def eyes_of(trace, stepped, offsets):
     processes side by side on idle cores. Checkpoints at the same temperature with the same codes share
     one evaluation. The trained point's eyes are the model bench's own
     (model_eye_width_ui and model_eye_height_mv), so they are not repeated."""
-    import model
     checkpoints = [point for point in trace["checkpoints"] if point["kind"] != "trained"]
     futures = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=min(EYE_JOBS, model.idle_cores())) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(EYE_JOBS, blocks.idle_cores())) as pool:
         for point in checkpoints:
             delay, vrefs = int(point["delay_code"]), [int(code) for code in point["vref_codes"]]
             key = (round(point["temp"], 6), delay, tuple(vrefs))
@@ -236,12 +233,6 @@ def eyes_of(trace, stepped, offsets):
 # -----------------------------------------------------------------------------
 # the case
 # -----------------------------------------------------------------------------
-def child_cpu():
-    import resource
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(corner, parameters, folder):
     """Training, supply step and temperature ramp at the corner.
 
@@ -249,25 +240,25 @@ def run(corner, parameters, folder):
     train_codes gives them, figures an ordered table of name and number."""
     folder = Path(folder)
     cpu, python = {}, time.process_time()
-    started = child_cpu()
+    started = blocks.child_cpu()
     corner_path = lanemodel.write_parameters(parameters, folder / "drift_corner_model.json")
     loaded = characterise_points(corner, parameters, folder / "drift_points")
-    cpu["drift points"] = child_cpu() - started
+    cpu["drift points"] = blocks.child_cpu() - started
     stepped = [(temp, json.loads(Path(path).read_text())) for temp, path in loaded]
     for temp, found in stepped:
         lanemodel.LaneModel(found)
 
-    started = child_cpu()
+    started = blocks.child_cpu()
     found, trace, plan = run_logic(corner, corner_path, parameters, loaded, folder)
-    cpu["training and drift logic"] = child_cpu() - started
+    cpu["training and drift logic"] = blocks.child_cpu() - started
     codes = {"swing_code": int(found["swing_code"]), "vref_codes": [int(code) for code in found["vref_codes"]],
              "delay_code": int(found["delay_code"]), "status": f"the logic on the model, status {found['status']}",
              "locked": bool(found["locked"])}
 
-    started = child_cpu()
+    started = blocks.child_cpu()
     offsets = plan["offsets"]
     evaluated = eyes_of(trace, stepped, offsets)
-    cpu["checkpoint eyes"] = child_cpu() - started
+    cpu["checkpoint eyes"] = blocks.child_cpu() - started
     trace.update({"about": (f"drift case at {corner.name}: the logic trained from reset on the corner's model, "
                             f"then the supply stepped and the temperature ramped with retracks (benches/drift.py "
                             f"under the model bench); eyes are statistical estimates at 1e-12"),
@@ -325,14 +316,13 @@ def run(corner, parameters, folder):
 # -----------------------------------------------------------------------------
 def check_point(corner, parameters, temp, folder, delay, vrefs):
     """Parameters of the stepped supply at temp from the drift case's reduced
-    runs and from model.characterise with every one of its own runs (the
+    runs and from blocks.characterise with every one of its own runs (the
     calibration searches and the model bench's strobe codes), their
     differences, and the eyes of both at the given codes."""
-    import model
     vdd = drift.stepped_supply(corner.vdd)
     code = int(parameters["calibration"]["responses_code"])
     small = json.loads(characterise_point(corner, parameters, vdd, temp, folder / "reduced").read_text())
-    whole, _ = model.characterise(point_corner(corner, vdd, temp, folder / "full"), swing_code=code, offsets=False)
+    whole, _ = blocks.characterise(point_corner(corner, vdd, temp, folder / "full"), swing_code=code, offsets=False)
     whole["slicer"] = small["slicer"]
     figures = OrderedDict()
     figures["check_temp_c"] = temp
@@ -365,7 +355,7 @@ def main(argv=None):
                           options.delay, options.vref)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    log(f"CPU s {child_cpu() + time.process_time():.1f}, wall s {time.time() - started:.1f}")
+    log(f"CPU s {blocks.child_cpu() + time.process_time():.1f}, wall s {time.time() - started:.1f}")
     return 0
 
 

@@ -229,11 +229,11 @@ def test_bad_calls_fail():
 # characterisation bench
 
 
-def bench():
+def bench(name="blocks"):
     import importlib
     import sys
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-    return importlib.import_module("model")
+    return importlib.import_module(name)
 
 
 def superposed(model, bits, t0, step=0.5e-12):
@@ -343,7 +343,7 @@ def test_generated_tt_file_loads_and_says_how_it_was_made():
 
 
 def test_training_codes_are_read_or_refused(tmp_path, monkeypatch):
-    model_bench = bench()
+    model_bench = bench("model")
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
     with pytest.raises(Exception):
         model_bench.train_codes(tmp_path / "params.json", tmp_path)
