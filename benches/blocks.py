@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from aldep import lanemodel, spice, stateye, stimulus, waveform  # noqa: E402
+import lane  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # timing and bench
@@ -64,8 +65,7 @@ REPLICA    = 0.5              # replica current over drv_main's at the same code
 # or ff (codes 0, 16 ... 127 missed by up to 0.80 ps, the same edge noise).
 STROBE_CODES = (0, 64, 127)
 
-# stated values where no bench figure is read
-SLICER_NOISE_STANDIN = 1.5e-3 # the slicer's input noise budget
+# stated value where no bench figure is read
 CAL_OFFSET_STANDIN   = 0.0
 
 
@@ -192,6 +192,7 @@ def data_deck(corner, bits, swing_pins, t_stop, settings=SOLVER):
         lines += source(name, f"{name}_tx", stimulus.pwl_current_bits(pattern, UI, T0, I_LINE, EDGE), volts=False)
         lines.append(f"C{name} {name}_tx 0 {C_TX_BENCH:g}")
     lines += [""] + receiver_load()
+    lines += ["* wire loads"] + lane.wire_loads(lines)
     return "\n".join(lines + tran(t_stop, ["v(dq_rx)", "v(dq_tx)"], "data.dat", settings))
 
 
@@ -345,11 +346,14 @@ def slicer_offset(corner):
     return (float(raw[0]), float(raw[1])), worst, tuple(float(value) for value in shifts[worst])
 
 
-def slicer_noise():
-    """Input-referred noise sigma of a slicer, and where it came from. The
-    slicer noise bench's own run would cost this bench more CPU than its
-    budget leaves, so the .noise budget stands in for it."""
-    return SLICER_NOISE_STANDIN, "stand-in: the 1.5 mV rms budget of the slicer's input noise"
+def slicer_noise(corner):
+    """Input-referred noise sigma of a slicer at the corner, its standard
+    error and where it came from, from the slicer noise bench's short run."""
+    import slicer_noise as bench
+    sigma, error, mean, count = bench.short_run(corner, corner.folder / "slicer_noise")
+    source = (f"slicer_noise bench's short run: {count} seeded decisions, fitted mean {mean * 1e3:+.2f} mV, "
+              f"standard error of the sigma {error * 1e3:.2f} mV")
+    return sigma, error, source
 
 
 def calibration_table(corner):
@@ -449,7 +453,8 @@ def step_run(corner, bits, swing_pins, t_stop):
 # -----------------------------------------------------------------------------
 # parameters
 # -----------------------------------------------------------------------------
-def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=True, calibration=None):
+def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=True, calibration=None,
+                 noise=True):
     """Every block's parameters at the corner; returns them and the CPU
     seconds of each part's runs.
 
@@ -459,6 +464,8 @@ def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=Tru
                   interpolated
     offsets       False leaves the slicer offset search out and writes
                   zero offsets, saying so in the parameters
+    noise         False leaves the slicer noise run out and writes no
+                  noise, saying so; the caller must put a measured one in
     calibration   function of the corner that returns what
                   calibration_table() returns, in its place
     """
@@ -482,12 +489,14 @@ def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=Tru
     log(f"calibrated code {code}; replica levels from {zq_source}")
     cpu["calibration and references"] = child_cpu() - cpu_before
 
-    # strobe table, slicer offsets and step responses, side by side
+    # strobe table, slicer offsets and noise, and step responses, side by side
     bits, edges, t_stop = step_pattern()
     tasks = {"strobe": lambda: strobe_timing(corner, strobe_codes),
              "steps": lambda: step_run(corner, bits, swing_pins, t_stop)}
     if offsets:
         tasks["offset"] = lambda: slicer_offset(corner)
+    if noise:
+        tasks["noise"] = lambda: slicer_noise(corner)
     results = side_by_side(tasks)
     even, odd = results["strobe"]
     if offsets:
@@ -496,7 +505,7 @@ def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=Tru
     else:
         pair, offset_seed, shifts = (0.0, 0.0), 0, (0.0, 0.0)
         offset_source = "not searched at this point: zero"
-    cpu["strobe table, slicer offset and step runs"] = child_cpu() - cpu_before - sum(cpu.values())
+    cpu["strobe table, slicer offset and noise, and step runs"] = child_cpu() - cpu_before - sum(cpu.values())
 
     # step responses and crosstalk from the one transient
     t, columns = results["steps"]
@@ -515,7 +524,10 @@ def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=Tru
     crosstalk_rows = [settle_to(response, 0.0, int(round(2 * UI / GRID)))[0] for response in crosstalk]
     swing = dc_swing
 
-    noise, noise_source = slicer_noise()
+    if noise:
+        noise_sigma, noise_error, noise_source = results["noise"]
+    else:
+        noise_sigma, noise_error, noise_source = None, None, "not run at this point"
     # Runs of two and three take the response after four: a tt run on the
     # earlier bus model that measured all four put them within 3 mV of it.
     data = {"start": start, "step": GRID, "swing": float(swing), "high": level_high, "rise": {}, "fall": {},
@@ -534,7 +546,8 @@ def characterise(corner, swing_code=None, strobe_codes=STROBE_CODES, offsets=Tru
         "crosstalk": {"start": 0.0, "step": GRID, "shifts": [40, 80],
                       "rise": [[round(float(value), 8) for value in row] for row in crosstalk_rows]},
         "vref_taps": [round(float(value), 7) for value in taps],
-        "slicer": {"noise_sigma": noise, "noise_source": noise_source, "worst_offset": pair[0],
+        "slicer": {"noise_sigma": noise_sigma, "noise_error": noise_error, "noise_source": noise_source,
+                   "worst_offset": pair[0],
                    "offsets": list(pair), "offset_seed": offset_seed, "shifts": list(shifts),
                    "offset_source": offset_source},
         "strobe": {"t0": float(STROBE_RISE_BIT * UI + even[0]),

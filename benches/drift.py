@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests/logic"))
 
 from aldep import drift, lanemodel, spice, stateye  # noqa: E402
+from aldep.codes import stop_step  # noqa: E402
 import blocks  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -129,11 +130,11 @@ def scaled_strobe(corner_strobe, point_strobe):
 def characterise_point(corner, parameters, vdd, temp, folder):
     """Block parameters at one drift point; the slicer offsets, noise and
     calibration are the corner's (the offset search reads the corner's
-    header from the environment)."""
+    header from the environment), so neither slicer run is repeated here."""
     point = point_corner(corner, vdd, temp, folder)
     code = int(parameters["calibration"]["responses_code"])
     found, _ = blocks.characterise(point, swing_code=code, strobe_codes=STROBE_CODES, offsets=False,
-                                  calibration=carried_calibration(parameters, code))
+                                   calibration=carried_calibration(parameters, code), noise=False)
     found["strobe"] = scaled_strobe(parameters["strobe"], found["strobe"])
     found["slicer"] = dict(parameters["slicer"])
     found["slicer"]["offset_source"] = (f"carried from the {parameters['corner']} characterisation: "
@@ -253,7 +254,7 @@ def run(corner, parameters, folder):
     cpu["training and drift logic"] = blocks.child_cpu() - started
     codes = {"swing_code": int(found["swing_code"]), "vref_codes": [int(code) for code in found["vref_codes"]],
              "delay_code": int(found["delay_code"]), "status": f"the logic on the model, status {found['status']}",
-             "locked": bool(found["locked"])}
+             "locked": bool(found["locked"]), "stop_step": stop_step(found["status"])}
 
     started = blocks.child_cpu()
     offsets = plan["offsets"]
@@ -322,7 +323,8 @@ def check_point(corner, parameters, temp, folder, delay, vrefs):
     vdd = drift.stepped_supply(corner.vdd)
     code = int(parameters["calibration"]["responses_code"])
     small = json.loads(characterise_point(corner, parameters, vdd, temp, folder / "reduced").read_text())
-    whole, _ = blocks.characterise(point_corner(corner, vdd, temp, folder / "full"), swing_code=code, offsets=False)
+    whole, _ = blocks.characterise(point_corner(corner, vdd, temp, folder / "full"), swing_code=code, offsets=False,
+                                   noise=False)
     whole["slicer"] = small["slicer"]
     figures = OrderedDict()
     figures["check_temp_c"] = temp

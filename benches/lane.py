@@ -77,6 +77,10 @@ OTHER_LANES_CLOCK_FF = 7 * strobe_bench.LANE_CLOCK_FF
 SPINE_FF             = strobe_bench.SPINE_UM * strobe_bench.SPINE_FF_PER_UM
 RTL_INPUT_FF         = 1.0    # deserialiser outputs into the controller's flip-flops
 
+WIRE_FF          = 0.15       # wire load of every net between the lane's blocks, times cfac
+BENCH_MODELS     = ("bus", "strobe_bus")
+SUPPLIES         = ("0", "vdd", "vddq", "vdd_strobe", "vterm", "vterm_strobe")
+
 TERMINATION_NODE = "xbus.dq_t"   # victim side of the bus's 40 ohm termination
 TERMINATION_OHM  = 40.0
 LANES_PER_STROBE = 8
@@ -112,28 +116,6 @@ def circuit_text(netlist):
             if name not in leaves:
                 parts.append(text)
     return "\n\n".join(parts) + "\n"
-
-
-def read_references(path):
-    """Node name in the lane: DC level, from the reference networks' operating point."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise LaneFailure(f"the reference operating point cannot be read ({error})") from error
-    rows = [line.split() for line in lines if line.strip()]
-    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
-        raise LaneFailure(f"the reference operating point in {path} is garbled")
-    try:
-        values = [float(word) for word in rows[1]]
-    except ValueError as error:
-        raise LaneFailure(f"the reference operating point in {path} is garbled ({error})") from error
-    levels = dict(zip(rows[0], values))
-    names = {"xdrv.t_cal": "v(t_cal)", "xdrv.t_dn": "v(t_dn)", "xdrv.t_up": "v(t_up)",
-             "vref_e": "v(vref_e)", "vref_o": "v(vref_o)"}
-    missing = [column for column in names.values() if column not in levels]
-    if missing or not all(math.isfinite(value) for value in values):
-        raise LaneFailure(f"the reference operating point in {path} lacks {missing or 'finite values'}")
-    return {node: levels[column] for node, column in names.items()}
 
 
 # -----------------------------------------------------------------------------
@@ -172,9 +154,11 @@ class Deck:
         self.lines += list(lines)
 
     def transient(self, t_stop, vectors, name, progress=False):
-        """Transient from uic; with progress, it stops every tenth of t_stop so that the log shows the simulated time."""
+        """Transient from the deck's operating point at its sources' values at time zero, so that
+        every node (the references' inner nodes and the bus's dielectric branches too) starts
+        settled; with progress, it stops every tenth of t_stop so that the log shows the simulated time."""
         step = self.settings["step"]
-        lines = ["", f".options {self.settings['options']}", f".tran {step:g} {t_stop:g} 0 {step:g} uic",
+        lines = ["", f".options {self.settings['options']}", f".tran {step:g} {t_stop:g} 0 {step:g}",
                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                  # only the vectors written are kept: a third of the memory,
                  # and 4% less CPU in a 2.5 ns ff lane
@@ -258,24 +242,26 @@ def slicer_lines(data, ref_e, ref_o, shifts=(0.0, 0.0)):
         [f"Crck rck 0 {2 * RTL_INPUT_FF * 1e-15:g}", ""]
 
 
-def initial_lines(levels, nodes):
-    """Slow reference nodes start at their DC levels: the lane starts from uic, and the
-    taps' decoupling behind their ladders would take several ns to charge."""
-    return [f".ic v({node})={levels[node]:.6f}" for node in nodes]
+def wire_loads(lines):
+    """0.15 fF x cfac on every top-level net that reaches one of the lane's blocks; the
+    supplies, the bench's channels and its source nodes carry none."""
+    nets = []
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        pins = [word for word in words[1:] if "=" not in word]
+        if len(pins) < 2:
+            raise LaneFailure(f"an instance line without pins: {line}")
+        if pins[-1].lower() in BENCH_MODELS:
+            continue
+        for net in pins[:-1]:
+            if net.lower() not in SUPPLIES and net not in nets:
+                nets.append(net)
+    return [f"Cw_{net} {net} 0 {{{WIRE_FF:g}f*cfac}}" for net in nets]
 
 
-def reference_job(corner, vref_e, vref_o):
-    """Operating point of the reference networks alone, to start the lane settled."""
-    vref_pins = " ".join(tie(vref_e, 6) + tie(vref_o, 6))
-    deck = Deck(corner, "ALDEP reference levels", REFERENCE)
-    deck.add(["xref vddq 0 t_cal t_dn t_up dev_ref",
-              f"xvref {vref_pins} vref_e vref_o vddq vdd 0 vref_dac",
-              ".op", ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata references.dat v(t_cal) v(t_dn) v(t_up) v(vref_e) v(vref_o)", ".endc", ".end", ""])
-    return spice.Job("references", "\n".join(deck.lines), ("references.dat",))
-
-
-def lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts=(0.0, 0.0), name="lane"):
+def lane_job(corner, bits, swing, vrefs, delay, t_stop, settings, shifts=(0.0, 0.0), name="lane"):
     """The whole lane: vrefs holds the even and odd slicers' codes, shifts the
     even slicer's input threshold shifts (the odd one takes their negatives)."""
     t_launch = T0
@@ -285,8 +271,7 @@ def lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts
     deck.add(strobe_path(" ".join(tie(delay, 7))))
     deck.add([source("ld", "ld", f"0 0 {LOAD_AT:g} 0 {LOAD_AT + EDGE / 0.6:g} {{vdd}}")])
     deck.add(receiver_lines(*vrefs, shifts))
-    if levels:
-        deck.add(initial_lines(levels, ["xdrv.t_cal", "xdrv.t_dn", "xdrv.t_up", "vref_e", "vref_o"]))
+    deck.add(["", "* wire loads"] + wire_loads(deck.lines) + [""])
     vectors = ["v(dq_tx)", "v(dq_rx)", "v(clk_e)", "v(clk_o)", "v(rck)", "v(vref_e)", "v(vref_o)",
                "v(dqs_rx)", "v(dqsb_rx)", f"v({TERMINATION_NODE})"] + [f"v(q{k})" for k in range(8)]
     vectors += ["i(vdd)", "i(vddq)", "i(vdd_strobe)", "i(vterm_strobe)"]
@@ -385,6 +370,33 @@ def slicer_sampling(t, data, threshold, crossings, bits, centre, ui, checked):
     return offset, margin, int(keep.sum())
 
 
+def period_mean(t, v, t_from, period):
+    """Mean of v over one period from t_from, by the trapezoid rule on the run's own time points."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise LaneFailure("a waveform's time and values do not match")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise LaneFailure("a waveform holds non-finite values or time that does not rise")
+    t_to = t_from + period
+    if not period > 0 or t_from < t[0] or t_to > t[-1]:
+        raise LaneFailure(f"the span {t_from * 1e9:.3f} to {t_to * 1e9:.3f} ns is outside the run "
+                          f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate([[t_from], t[inside], [t_to]])
+    values = np.interp(times, t, v)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / (2 * period))
+
+
+def vref_start(t, v, t_first, period):
+    """A vref's level at the first checked bit less its level at the end of the run, each
+    averaged over one clock period so that the slicer's kickback does not count: the
+    first period is centred on the first checked bit, the last one ends with the run."""
+    t = np.asarray(t, dtype=float)
+    if t.size < 2:
+        raise LaneFailure("a vref waveform has fewer than two points")
+    return period_mean(t, v, t_first - period / 2, period) - period_mean(t, v, t[-1] - period, period)
+
+
 def energy_parts(t, columns, vdd, vddq, t0, t1):
     """Energy per bit of each part, in pJ: the lane's supplies, the victim's termination,
     an eighth of the strobe path's supply and of the strobe pair's terminations, and the bench clocks."""
@@ -457,13 +469,13 @@ def stop_children(command):
                 pass
 
 
-def simulate(corner, bits, swing, vrefs, delay, t_stop, levels, shifts):
+def simulate(corner, bits, swing, vrefs, delay, t_stop, shifts):
     """The lane at the corner's own step; a run that stops on its step goes
     again at the reference step. Returns the time and the written columns."""
     settings = FAST.get(corner.name, FAST["ff"])
     log(f"the lane, {bits.size} bits to {t_stop * 1e9:.2f} ns, largest step {settings['step'] * 1e12:g} ps, "
         f"options {settings['options']}")
-    job = lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts)
+    job = lane_job(corner, bits, swing, vrefs, delay, t_stop, settings, shifts)
     try:
         done = run_with_progress(job, corner.folder, t_stop)
     except spice.BenchFailure as error:
@@ -472,7 +484,7 @@ def simulate(corner, bits, swing, vrefs, delay, t_stop, levels, shifts):
         # the log line names the run, not ngspice's words: a printed error line voids a bench's run
         log(f"the lane stopped on its own step (see {corner.folder / 'lane' / 'lane.log'}); "
             "it runs again at the reference 1 ps step")
-        job = lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, REFERENCE, shifts)
+        job = lane_job(corner, bits, swing, vrefs, delay, t_stop, REFERENCE, shifts)
         done = run_with_progress(job, corner.folder, t_stop)
     t, columns = waveform.read_wrdata(done["lane"][1] / "lane.dat")
     if t[-1] < t_stop * 0.999:
@@ -499,17 +511,19 @@ def results(t, columns, bits, corner, offsets=(0.0, 0.0)):
     match = align.align_bits(bits[first:], serial, MAX_SLIP, min_slip=-PRE_DATA_BITS - first)
     checked = range(first + max(match.slip, 0), first + max(match.slip, 0) + match.checked)
 
-    sampling = {}
+    sampling, start = {}, {}
     for phase, offset in zip(("e", "o"), offsets):
         threshold = columns[f"v(vref_{phase})"] + float(offset)
         sampling[phase] = slicer_sampling(t, columns["v(dq_rx)"], threshold, crossings[phase],
                                           bits, middle, UI, checked)
+        start[phase] = vref_start(t, columns[f"v(vref_{phase})"], middle + checked.start * UI, 2 * UI)
 
     # energy over whole bits after start-up
     t_from = T0 + SKIP_BITS * UI
     t_to = t_from + UI * min(127, int((t[-1] - t_from) / UI))
     parts = energy_parts(t, columns, corner.vdd, corner.vddq, t_from, t_to)
     return {"eye": final, "middle": middle, "best": T0 + final.latency_ui * UI + final.phase,
-            "serial": serial, "match": match, "sampling": sampling, "parts": parts, "words": len(edges),
+            "serial": serial, "match": match, "sampling": sampling, "vref_start": start, "parts": parts,
+            "words": len(edges),
             "first_word": edges[0], "steady": steady, "first": first, "checked": checked,
             "decided": serial[max(0, -match.slip):max(0, -match.slip) + match.checked]}

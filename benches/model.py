@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from aldep import eye, lanemodel, prbs, spice, stateye  # noqa: E402
+from aldep.codes import stop_step  # noqa: E402
 import blocks  # noqa: E402
 import drift  # noqa: E402
 import lane  # noqa: E402
@@ -54,7 +55,7 @@ def train_codes(params, folder, offsets=(0.0, 0.0)):
         found = json.loads(out.read_text())
         codes = {"swing_code": int(found["swing_code"]), "vref_codes": [int(code) for code in found["vref_codes"]],
                  "delay_code": int(found["delay_code"]), "status": f"the logic on the model, status {found['status']}",
-                 "locked": bool(found["locked"])}
+                 "locked": bool(found["locked"]), "stop_step": stop_step(found["status"])}
     except (KeyError, TypeError, ValueError, json.JSONDecodeError) as error:
         raise spice.BenchFailure(f"benches/train.py wrote unusable codes: {error}") from error
     if len(codes["vref_codes"]) != 2:
@@ -122,15 +123,11 @@ def transistor_lane(corner, parameters, model, codes):
     folder = corner.folder
     (folder / "circuit.sp").write_text(lane.circuit_text(corner.netlist))
 
-    # references settled at the trained codes
-    done = spice.run([lane.reference_job(corner, vref_e, vref_o)], folder)
-    levels = lane.read_references(done["references"][1] / "references.dat")
-
     # the model's eye centre of bit 0 sets where the checked bits end
     _, middle, _ = model_eye_at(model, prbs.prbs7(LANE_BITS), delay)
     t_stop = T0 + middle + (lane.SETTLE_BITS + lane.CHECK_BITS + 8) * UI + lane.DES_LATENCY
     bits = prbs.prbs7(int(math.ceil((t_stop - T0) / UI)) + 8)
-    t, columns = lane.simulate(corner, bits, swing, (vref_e, vref_o), delay, t_stop, levels, shifts)
+    t, columns = lane.simulate(corner, bits, swing, (vref_e, vref_o), delay, t_stop, shifts)
     found = lane.results(t, columns, bits, corner, offsets)
 
     # the model over the same bits and the same span
@@ -158,6 +155,10 @@ def transistor_lane(corner, parameters, model, codes):
         print(f"sample_margin_mv = {margin * 1e3:.2f}")
         print(f"model_sample_offset_ps = {guess * 1e12:.2f}")
         print(f"model_offset_error_ps = {(guess - offset) * 1e12:.2f}")
+    for phase, label in (("e", "even"), ("o", "odd")):
+        log(f"vref_{phase} ({label}) at the first checked bit less its level at the end of the run, each "
+            f"averaged over one clock period")
+        print(f"vref_start_mv = {found['vref_start'][phase] * 1e3:.3f}")
     log("energy per bit: VDD, VDDQ, the victim's termination, an eighth of the strobe path's supply and of "
         "the strobe pair's terminations, and the bench clock sources' drive")
     for key, value in found["parts"].items():
@@ -204,6 +205,7 @@ def main(argv=None):
     vref_e, vref_o = codes["vref_codes"]
     delay = codes["delay_code"]
     print(f"training_locked = {int(codes['locked'])}")
+    print(f"training_stop_step = {codes['stop_step']}")
     print(f"swing_code = {codes['swing_code']}")
     print(f"characterised_swing_code = {parameters['calibration']['code']}")
     print(f"vref_code_e = {vref_e}")
@@ -211,6 +213,11 @@ def main(argv=None):
     print(f"delay_code = {delay}")
     print(f"slicer_offset_e_mv = {offsets[0] * 1e3:.2f}")
     print(f"slicer_offset_o_mv = {offsets[1] * 1e3:.2f}")
+    slicer = parameters["slicer"]
+    log(f"slicer noise from {slicer['noise_source']}; it is n in each model decision "
+        f"d = [v(ts) + n > vref + vos], while the eye at 1e-12 assumes {EYE_NOISE_MV:g} mV rms")
+    print(f"slicer_noise_mv = {slicer['noise_sigma'] * 1e3:.3f}")
+    print(f"slicer_noise_error_mv = {slicer['noise_error'] * 1e3:.3f}")
 
     if options.lane:
         transistor_lane(corner, parameters, model, codes)

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize
-from scipy.special import log_ndtr
+from scipy.special import log_ndtr, ndtr
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from aldep import spice  # noqa: E402
@@ -44,6 +44,13 @@ NOISE_LEAD  = 30e-12      # noise on this long before the slicer clock's crossin
 NOISE_TAIL  = 20e-12      # and off this long after it
 TABLE_FREQ  = 10e9
 TABLE_STEP  = 0.05        # V of |vgs| between table points
+
+# The lane model's short run: one seeded run of SHORT decisions at inputs
+# SHORT_LEVELS times SHORT_PRIOR about zero, without the coarse run. Its
+# statistical error is printed with it.
+SHORT        = 48
+SHORT_PRIOR  = 3.0e-3
+SHORT_LEVELS = (-2.0, -1.0, 1.0, 2.0)
 
 # vref_dac seen from a slicer at code 46, as on the slicer bench
 DAC_RES     = 10e3
@@ -332,6 +339,25 @@ def fit_gaussian(inputs, decisions):
     return float(result.x[0] * scale), float(np.exp(result.x[1]) * scale)
 
 
+def sigma_error(inputs, mean, sigma):
+    """Standard error (V) of a fitted sigma, from the Fisher information of the
+    probit likelihood at the fitted mean and sigma for the inputs decided."""
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.ndim != 1 or inputs.size < 2 or not np.all(np.isfinite(inputs)):
+        raise ValueError("the inputs are not a row of finite values")
+    if not (np.isfinite(mean) and np.isfinite(sigma) and sigma > 0):
+        raise ValueError(f"no fit to take an error from (mean {mean}, sigma {sigma})")
+    z = (inputs - mean) / sigma
+    p = np.clip(ndtr(z), 1e-300, 1.0)
+    q = np.clip(ndtr(-z), 1e-300, 1.0)
+    weight = np.exp(-z ** 2) / (2 * np.pi) / (p * q)
+    gradient = np.stack([np.ones_like(z), z]) / sigma
+    information = (weight * gradient) @ gradient.T
+    if np.linalg.cond(information) > 1e12:
+        raise ValueError("the inputs do not pin the sigma down")
+    return float(np.sqrt(np.linalg.inv(information)[1, 1]))
+
+
 def coarse_estimate(inputs, decisions):
     """Mean and sigma to centre the fine run on. Where a short run's decisions
     do not overlap, the gap between them stands for both."""
@@ -347,48 +373,72 @@ def coarse_estimate(inputs, decisions):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def decide(corner, label, inputs, ports, devices, tables, phase, seed):
+def decide(corner, folder, label, inputs, ports, devices, tables, phase, seed):
     crossings = FIRST_EDGE + np.arange(inputs.size) * PERIOD + phase
     lines = noise_lines(ports, devices, tables, crossings, seed)
     spice.run([spice.Job(label, bench_deck(corner, inputs, f"{label}, seeded device noise", lines),
-                         ("wave.txt",))], corner.folder)
-    t, (clk, q, qb) = read_wave(corner.folder / label / "wave.txt", 3)
+                         ("wave.txt",))], folder)
+    t, (clk, q, qb) = read_wave(Path(folder) / label / "wave.txt", 3)
     decisions, _ = read_decisions(t, clk, q, qb, corner.vdd, inputs.size)
     return decisions[WARM_UP:]
 
 
-def main():
-    corner = spice.corner_from_environment()
-    ports, devices = slicer_devices(corner.netlist.read_text())
+def prepare(corner, folder):
+    """The slicer's core devices, their noise tables, and the clock's phase in
+    the cycle from a pilot run without noise."""
+    ports, devices = slicer_devices(Path(corner.netlist).read_text())
     devices = core_devices(ports, devices)
     models = sorted({device[4] for device in devices})
-    rng = np.random.default_rng(SEED)
 
     # device noise tables
-    done = spice.run([spice.Job("noise_tables", table_deck(corner, models))], corner.folder)
+    done = spice.run([spice.Job("noise_tables", table_deck(corner, models))], folder)
     tables = read_tables(done["noise_tables"][0], models, corner.vdd)
 
     # pilot without noise for the slicer clock's phase within the cycle
     pilot = np.array([-10e-3, 10e-3, -10e-3, 10e-3])
-    spice.run([spice.Job("noise_pilot", bench_deck(corner, pilot, "pilot"), ("wave.txt",))],
-              corner.folder)
-    t, (clk, q, qb) = read_wave(corner.folder / "noise_pilot" / "wave.txt", 3)
+    spice.run([spice.Job("noise_pilot", bench_deck(corner, pilot, "pilot"), ("wave.txt",))], folder)
+    t, (clk, q, qb) = read_wave(Path(folder) / "noise_pilot" / "wave.txt", 3)
     decided, edges = read_decisions(t, clk, q, qb, corner.vdd, 4)
     if list(decided) != [0, 1, 0, 1]:
         raise ValueError(f"the pilot decided {list(decided)} for -10, +10, -10, +10 mV")
     phase = float(np.median(edges - FIRST_EDGE - np.arange(4) * PERIOD))
+    return ports, devices, tables, phase
+
+
+def short_run(corner, folder, count=SHORT, seed=SEED):
+    """Input-referred noise for the lane model from one short seeded run.
+
+    Returns (sigma, its standard error, mean, decisions), all in volts but
+    the count. The bench's own figure takes a coarse and a fine run; this
+    one places its inputs on a stated prior instead, which costs accuracy
+    only where the prior is far off, and the error says how far."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ports, devices, tables, phase = prepare(corner, folder)
+    rng = np.random.default_rng(seed)
+    inputs = SHORT_PRIOR * rng.permutation(np.resize(SHORT_LEVELS, WARM_UP + count))
+    decided = decide(corner, folder, "noise_short", inputs, ports, devices, tables, phase, seed)
+    mean, sigma = fit_gaussian(inputs[WARM_UP:], decided)
+    return sigma, sigma_error(inputs[WARM_UP:], mean, sigma), mean, int(decided.size)
+
+
+def main():
+    corner = spice.corner_from_environment()
+    rng = np.random.default_rng(SEED)
+    ports, devices, tables, phase = prepare(corner, corner.folder)
 
     # coarse run over a wide span, then a fine run about its threshold
     coarse = rng.uniform(-COARSE_SPAN, COARSE_SPAN, WARM_UP + COARSE)
-    decided = decide(corner, "noise_coarse", coarse, ports, devices, tables, phase, SEED)
+    decided = decide(corner, corner.folder, "noise_coarse", coarse, ports, devices, tables, phase, SEED)
     mean, sigma = coarse_estimate(coarse[WARM_UP:], decided)
     fine = mean + sigma * rng.permutation(np.resize(FINE_LEVELS, WARM_UP + FINE))
-    decided_fine = decide(corner, "noise_fine", fine, ports, devices, tables, phase, SEED + 1)
+    decided_fine = decide(corner, corner.folder, "noise_fine", fine, ports, devices, tables, phase, SEED + 1)
 
     inputs = np.concatenate([coarse[WARM_UP:], fine[WARM_UP:]])
     decisions = np.concatenate([decided, decided_fine])
     mean, sigma = fit_gaussian(inputs, decisions)
     print(f"noise_decisions = {decisions.size}")
+    print(f"noise_error_mv = {sigma_error(inputs, mean, sigma) * 1e3:.3f}")
     print(f"noise_offset_mv = {mean * 1e3:.3f}")
     print(f"noise_mv = {sigma * 1e3:.3f}")
 

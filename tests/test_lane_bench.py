@@ -154,36 +154,102 @@ def test_no_crossing_on_the_checked_bits_fails():
 
 
 # -----------------------------------------------------------------------------
-# reference levels
+# vref at the first checked bit
 # -----------------------------------------------------------------------------
-HEADER = " v(t_cal) v(t_dn) v(t_up) v(vref_e) v(vref_o)"
+PERIOD = 2 * UI
 
 
-def test_reference_levels_are_read(tmp_path):
-    path = tmp_path / "references.dat"
-    path.write_text(f"{HEADER}\n 0.45 0.52 0.61 0.574 0.577\n")
-    levels = lane.read_references(path)
-    assert levels == {"xdrv.t_cal": 0.45, "xdrv.t_dn": 0.52, "xdrv.t_up": 0.61, "vref_e": 0.574, "vref_o": 0.577}
+def vref_wave(settled, start_error, tau, kick=0.0, t_end=12e-9, step=0.5 * PS):
+    """A vref settling exponentially from settled + start_error, with kickback
+    at the slicer clock's period on top."""
+    t = np.arange(0.0, t_end, step)
+    return t, settled + start_error * np.exp(-t / tau) + kick * np.sin(2 * np.pi * t / PERIOD)
 
 
-@pytest.mark.parametrize("text", [
-    f"{HEADER}\n 0.45 0.52 0.61 0.574\n",                      # a value short
-    f"{HEADER}\n 0.45 0.52 0.61 0.574 x\n",                    # not a number
-    f"{HEADER}\n 0.45 0.52 0.61 0.574 nan\n",                  # not finite
-    " v(t_cal) v(t_dn) v(t_up) v(vref_e) v(other)\n 0.45 0.52 0.61 0.574 0.5\n",
-    f"{HEADER}\n",
-    "",
-])
-def test_garbled_reference_levels_fail(tmp_path, text):
-    path = tmp_path / "references.dat"
-    path.write_text(text)
+def test_period_mean_known_answer():
+    t = np.linspace(0.0, 1e-9, 401)
+    assert lane.period_mean(t, 0.5 + 0.1 * t / 1e-9, 0.2e-9, 0.4e-9) == pytest.approx(0.54, abs=1e-9)
+    # points off the grid are interpolated
+    assert lane.period_mean(t, t / 1e-9, 0.1234e-9, 0.3e-9) == pytest.approx(0.2734, abs=1e-9)
+
+
+def test_vref_start_known_answer_and_kickback_left_out():
+    t, v = vref_wave(0.57, -4e-3, 1e-9, kick=3e-3)
+    t_first = 2e-9
+    # mean of an exponential over one period centred on t_first
+    expected = -4e-3 * 1e-9 / PERIOD * (np.exp(-(t_first - PERIOD / 2) / 1e-9) - np.exp(-(t_first + PERIOD / 2) / 1e-9))
+    assert lane.vref_start(t, v, t_first, PERIOD) == pytest.approx(expected, abs=2e-6)
+    # 3 mV of kickback alone moves neither mean
+    t, v = vref_wave(0.57, 0.0, 1e-9, kick=3e-3)
+    assert abs(lane.vref_start(t, v, t_first, PERIOD)) < 1e-6
+
+
+def test_vref_start_sign_in_both_orders():
+    for error in (-2e-3, 2e-3):
+        t, v = vref_wave(0.6, error, 50e-9)
+        found = lane.vref_start(t, v, 1e-9, PERIOD)
+        assert np.sign(found) == np.sign(error) and 0.15 * abs(error) < abs(found) < 0.25 * abs(error)
+
+
+def test_a_vref_that_starts_settled_reads_zero():
+    t, v = vref_wave(0.6, 0.0, 1e-9)
+    assert lane.vref_start(t, v, 1e-9, PERIOD) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("spoil", ["early", "late", "nan", "short", "backwards", "empty"])
+def test_vref_start_fails_on_missing_or_garbled_input(spoil):
+    t, v = vref_wave(0.6, -2e-3, 1e-9, t_end=4e-9)
+    t_first = 2e-9
+    if spoil == "early":
+        t_first = 0.05e-9                    # its period begins before the run
+    elif spoil == "late":
+        t_first = 3.95e-9 + PERIOD           # its period ends after the run
+    elif spoil == "nan":
+        v = v.copy()
+        v[100] = np.nan
+    elif spoil == "short":
+        v = v[:-1]
+    elif spoil == "backwards":
+        t = t.copy()
+        t[50], t[51] = t[51], t[50]
+    else:
+        t, v = t[:1], v[:1]
     with pytest.raises(lane.LaneFailure):
-        lane.read_references(path)
+        lane.vref_start(t, v, t_first, PERIOD)
 
 
-def test_missing_reference_file_fails(tmp_path):
+# -----------------------------------------------------------------------------
+# wire loads
+# -----------------------------------------------------------------------------
+def test_every_block_net_gets_a_wire_load():
+    lines = ["Vdd vdd 0 {vdd}", "Rd0 d0_src d0 100",
+             "xser d0 ck ser_q ser_qb vdd 0 ser8",
+             "xbus dq_tx dq_rx ag1_tx ag1_rx vterm 0 bus",
+             "xse dq_rx vref_e clk_e se seb vdd 0 slicer dvtp=1.0e-03 dvtn=-2.0e-03",
+             "xdly sclk sclkb 0 vdd ld ie io vdd_strobe 0 strobe_dly"]
+    loads = lane.wire_loads(lines)
+    nets = [load.split()[1] for load in loads]
+    assert nets == ["d0", "ck", "ser_q", "ser_qb", "dq_rx", "vref_e", "clk_e", "se", "seb",
+                    "sclk", "sclkb", "ld", "ie", "io"]
+    assert all(load.endswith(" 0 {0.15f*cfac}") for load in loads)
+
+
+def test_a_lane_deck_loads_the_slicer_outputs_and_the_strobe_pair():
+    import types
+    corner = types.SimpleNamespace(name="tt", header=Path("h.spice"), folder=Path("."), netlist=Path("n"))
+    bits = np.tile([1, 0, 0, 1], 20).astype(np.uint8)
+    deck = lane.lane_job(corner, bits, 112, (40, 41), 35, 3e-9, lane.FAST["tt"]).deck
+    loaded = {line.split()[1] for line in deck.splitlines() if line.startswith("Cw_")}
+    assert {"se", "seb", "so", "sob", "sclk", "sclkb", "clk_e", "clk_o", "vref_e", "vref_o", "rck"} <= loaded
+    assert not loaded & {"vdd", "vddq", "0", "ag1_tx", "dqs_tx"}
+    # the transient starts from the deck's operating point
+    assert not any(line.startswith(".ic") for line in deck.splitlines())
+    assert [line for line in deck.splitlines() if line.startswith(".tran")][0].split()[-1] != "uic"
+
+
+def test_an_instance_without_pins_fails():
     with pytest.raises(lane.LaneFailure):
-        lane.read_references(tmp_path / "references.dat")
+        lane.wire_loads(["xlonely slicer"])
 
 
 # -----------------------------------------------------------------------------

@@ -56,3 +56,11 @@ def nearest_code(delays, target):
     if not delays.min() - step <= target <= delays.max() + step:
         raise ValueError(f"target {target:.4g} lies outside the delay table {delays.min():.4g}..{delays.max():.4g}")
     return int(np.argmin(np.abs(delays - target)))
+
+
+def stop_step(status):
+    """Step at which a training sequence stopped, from STATUS bits 6:4 (0 when none
+    stopped it); -1 when the logic gave no STATUS before its poll limit."""
+    if isinstance(status, bool) or not isinstance(status, int) or not -1 <= status <= 0xFF:
+        raise ValueError(f"STATUS {status!r} is not a register value")
+    return -1 if status < 0 else (status >> 4) & 7
