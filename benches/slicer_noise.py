@@ -46,11 +46,12 @@ TABLE_FREQ  = 10e9
 TABLE_STEP  = 0.05        # V of |vgs| between table points
 
 # The lane model's short run: one seeded run of SHORT decisions at inputs
-# SHORT_LEVELS times SHORT_PRIOR about zero, without the coarse run. Its
-# statistical error is printed with it.
+# SHORT_LEVELS times SHORT_PRIOR about zero, without the coarse run. Levels
+# no further out than 1.5 times the prior keep both outcomes at every level,
+# since a short run whose decisions nearly separate fits a sigma far too small.
 SHORT        = 48
 SHORT_PRIOR  = 3.0e-3
-SHORT_LEVELS = (-2.0, -1.0, 1.0, 2.0)
+SHORT_LEVELS = (-1.5, -1.0, -0.5, 0.5, 1.0, 1.5)
 
 # vref_dac seen from a slicer at code 46, as on the slicer bench
 DAC_RES     = 10e3

@@ -329,3 +329,80 @@ def test_stop_children_ends_only_the_named_child():
             if process.poll() is None:
                 process.kill()
             process.wait()
+
+
+# -----------------------------------------------------------------------------
+# training stop step
+# -----------------------------------------------------------------------------
+def test_stop_step_reads_status_bits_6_to_4():
+    from aldep.codes import stop_step
+    assert stop_step(0x03) == 0                 # trained and running
+    assert stop_step(0xE0) == 6                 # step 6 timed out
+    assert stop_step(0xA0) == 2                 # step 2 timed out
+    assert stop_step(0x14) == 1                 # calibration stopped on flag_low
+    assert stop_step(-1) == -1                  # no STATUS before the poll limit
+
+
+@pytest.mark.parametrize("status", [256, -2, 3.0, "0xe0", None, True])
+def test_stop_step_refuses_what_is_not_a_status(status):
+    from aldep.codes import stop_step
+    with pytest.raises(ValueError):
+        stop_step(status)
+
+
+# -----------------------------------------------------------------------------
+# bench scripts' imports
+# -----------------------------------------------------------------------------
+def bench_imports(folder):
+    """{script: sibling scripts it imports anywhere in its text} of a folder of scripts."""
+    import ast
+    names = {path.stem for path in folder.glob("*.py")}
+    graph = {}
+    for path in folder.glob("*.py"):
+        found = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                found |= {alias.name.split(".")[0] for alias in node.names}
+            elif isinstance(node, ast.ImportFrom) and node.module and not node.level:
+                found.add(node.module.split(".")[0])
+        graph[path.stem] = sorted(found & names - {path.stem})
+    return graph
+
+
+def import_cycle(graph):
+    """A cycle of the import graph as a list of names, or None."""
+    state = {}
+
+    def visit(name, trail):
+        state[name] = "open"
+        for other in graph.get(name, ()):
+            if state.get(other) == "open":
+                return trail[trail.index(other):] + [other]
+            if other not in state:
+                cycle = visit(other, trail + [other])
+                if cycle:
+                    return cycle
+        state[name] = "done"
+        return None
+
+    for name in sorted(graph):
+        if name not in state:
+            cycle = visit(name, [name])
+            if cycle:
+                return cycle
+    return None
+
+
+def test_a_planted_import_cycle_is_found(tmp_path):
+    (tmp_path / "a.py").write_text("import b\n")
+    (tmp_path / "b.py").write_text("def f():\n    from c import g\n")
+    (tmp_path / "c.py").write_text("import os\nimport a\n")
+    assert import_cycle(bench_imports(tmp_path)) == ["a", "b", "c", "a"]
+    (tmp_path / "c.py").write_text("import os\n")
+    assert import_cycle(bench_imports(tmp_path)) is None
+
+
+def test_bench_scripts_import_as_a_tree():
+    graph = bench_imports(BENCH.parent)
+    assert "blocks" in graph["model"] and "blocks" in graph["drift"] and "drift" in graph["model"]
+    assert import_cycle(graph) is None

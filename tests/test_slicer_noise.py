@@ -171,6 +171,74 @@ def test_tables_need_every_point():
 
 
 # ---------------------------------------------------------------------------
+# statistical error and the lane model's short run
+# ---------------------------------------------------------------------------
+def test_sigma_error_known_answer():
+    # every input one sigma from the mean: information per decision phi(1)^2 / (Phi(1) Phi(-1)) / sigma^2
+    sigma, count = 3e-3, 100
+    inputs = np.resize([-sigma, sigma], count)
+    expected = sigma / np.sqrt(count * 0.24197 ** 2 / (0.84134 * 0.15866))
+    assert noise.sigma_error(inputs, 0.0, sigma) == pytest.approx(expected, rel=1e-3)
+    assert noise.sigma_error(np.resize(inputs, 4 * count), 0.0, sigma) == pytest.approx(expected / 2, rel=1e-3)
+    assert noise.sigma_error(2 * inputs, 0.0, 2 * sigma) == pytest.approx(2 * expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("sigma", [2.5e-3, 4e-3])
+def test_short_runs_spread_as_their_stated_error(sigma):
+    levels = noise.SHORT_PRIOR * np.resize(noise.SHORT_LEVELS, noise.SHORT)
+    fits = []
+    rng = np.random.default_rng(11)
+    for _ in range(400):
+        decisions = (levels + rng.normal(0.0, sigma, levels.size) > -1e-3).astype(int)
+        try:
+            fits.append(noise.fit_gaussian(levels, decisions)[1])
+        except ValueError:
+            fits.append(0.0)
+    # the spread is read between percentiles, since a few runs nearly separate and fit a small sigma
+    stated = noise.sigma_error(levels, -1e-3, sigma)
+    low, middle, high = np.percentile(fits, [15.87, 50, 84.13])
+    assert 0.8 * stated < (high - low) / 2 < 1.3 * stated
+    assert abs(middle - sigma) < 0.5 * stated
+    assert np.mean(np.array(fits) < sigma / 2) < 0.03
+
+
+@pytest.mark.parametrize("inputs, mean, sigma", [
+    (np.array([1e-3, -1e-3, np.nan]), 0.0, 1e-3),
+    (np.array([1e-3]), 0.0, 1e-3),
+    (np.array([1e-3, -1e-3]), 0.0, 0.0),
+    (np.array([1e-3, -1e-3]), np.nan, 1e-3),
+    (np.full(50, 2e-3), 0.0, 1e-3),                  # one level cannot tell mean from sigma
+])
+def test_sigma_error_refuses_bad_input(inputs, mean, sigma):
+    with pytest.raises(ValueError):
+        noise.sigma_error(inputs, mean, sigma)
+
+
+def test_short_run_fits_a_known_slicer(monkeypatch, tmp_path):
+    seen = {}
+
+    def decide(corner, folder, label, inputs, ports, devices, tables, phase, seed):
+        seen["inputs"] = inputs
+        rng = np.random.default_rng(seed)
+        return (inputs + rng.normal(0.0, 2.5e-3, inputs.size) > -1e-3).astype(int)[noise.WARM_UP:]
+
+    monkeypatch.setattr(noise, "prepare", lambda corner, folder: ([], [], {}, 0.0))
+    monkeypatch.setattr(noise, "decide", decide)
+    sigma, error, mean, count = noise.short_run(None, tmp_path, count=4002)
+    assert count == 4002
+    assert sorted(set(np.round(seen["inputs"] / noise.SHORT_PRIOR, 6))) == sorted(noise.SHORT_LEVELS)
+    assert abs(sigma - 2.5e-3) < 3 * error and error < 0.1e-3
+    assert mean == pytest.approx(-1e-3, abs=0.2e-3)
+
+
+def test_short_run_fails_when_every_decision_is_the_same(monkeypatch, tmp_path):
+    monkeypatch.setattr(noise, "prepare", lambda corner, folder: ([], [], {}, 0.0))
+    monkeypatch.setattr(noise, "decide", lambda *args: np.ones(noise.SHORT, dtype=int))
+    with pytest.raises(ValueError):
+        noise.short_run(None, tmp_path)
+
+
+# ---------------------------------------------------------------------------
 # the kit's device noise, through ngspice
 # ---------------------------------------------------------------------------
 @pytest.fixture()
