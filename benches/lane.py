@@ -60,10 +60,18 @@ DATA_START = 0.05
 # slicers, trap at 2 ps stopped at ff 1.3 ns in (timestep too small in the
 # bus ladder, whose sections ring near 340 GHz), and gear at 2 ps stopped
 # 2.5 ns in; trap at 1.5 ps ran through, so ff takes 1.5 ps.
-REFERENCE = {"step": 1e-12, "options": "method=gear klu"}
-FAST      = {"tt": {"step": 2.5e-12, "options": "method=trap klu"},
-             "ss": {"step": 2.5e-12, "options": "method=trap klu"},
-             "ff": {"step": 1.5e-12, "options": "method=trap klu"}}
+#
+# The lane starts from its own operating point at its sources' values at
+# time zero, so that every node starts settled. At ff that operating point
+# found no solution (KLU, the default solver, and KLU with rshunt and
+# noopiter all failed after gmin and source stepping), so ff starts from uic
+# with every named node of the reference networks at its own operating
+# point, and any run whose operating point fails does the same.
+REFERENCE = {"step": 1e-12, "options": "method=gear klu", "start": "op"}
+FAST      = {"tt": {"step": 2.5e-12, "options": "method=trap klu", "start": "op"},
+             "ss": {"step": 2.5e-12, "options": "method=trap klu", "start": "op"},
+             "ff": {"step": 1.5e-12, "options": "method=trap klu", "start": "uic"}}
+NO_START  = ("Transient op failed", "operating point could not be simulated")
 
 # -----------------------------------------------------------------------------
 # loads and bus
@@ -154,11 +162,11 @@ class Deck:
         self.lines += list(lines)
 
     def transient(self, t_stop, vectors, name, progress=False):
-        """Transient from the deck's operating point at its sources' values at time zero, so that
-        every node (the references' inner nodes and the bus's dielectric branches too) starts
-        settled; with progress, it stops every tenth of t_stop so that the log shows the simulated time."""
+        """Transient from the deck's operating point, or from uic where the settings say so;
+        with progress, it stops every tenth of t_stop so that the log shows the simulated time."""
         step = self.settings["step"]
-        lines = ["", f".options {self.settings['options']}", f".tran {step:g} {t_stop:g} 0 {step:g}",
+        start = " uic" if self.settings.get("start") == "uic" else ""
+        lines = ["", f".options {self.settings['options']}", f".tran {step:g} {t_stop:g} 0 {step:g}{start}",
                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                  # only the vectors written are kept: a third of the memory,
                  # and 4% less CPU in a 2.5 ns ff lane
@@ -261,7 +269,62 @@ def wire_loads(lines):
     return [f"Cw_{net} {net} 0 {{{WIRE_FF:g}f*cfac}}" for net in nets]
 
 
-def lane_job(corner, bits, swing, vrefs, delay, t_stop, settings, shifts=(0.0, 0.0), name="lane"):
+# From uic, every named node of the reference networks (vref_dac's ladder,
+# mux trees and code complements included) starts at its level in their own
+# operating point; the networks meet the rest of the lane only at gates. The
+# devices' internal nodes cannot be set, so the vrefs still fall by tens of
+# mV over the first ns and recover slowly; the vref_start figure shows it.
+REFERENCE_TAPS = {"t_cal": "xdrv.t_cal", "t_dn": "xdrv.t_dn", "t_up": "xdrv.t_up"}
+REFERENCE_NODES = ("xdrv.t_cal", "xdrv.t_dn", "xdrv.t_up", "vref_e", "vref_o")
+
+
+def reference_job(corner, vref_e, vref_o):
+    """Operating point of the reference networks alone, named as in the lane,
+    with every node written to an ASCII raw file."""
+    vref_pins = " ".join(tie(vref_e, 6) + tie(vref_o, 6))
+    deck = Deck(corner, "ALDEP reference levels", REFERENCE)
+    deck.add([".subckt drv_references vddq vss t_cal t_dn t_up", "Xref vddq vss t_cal t_dn t_up dev_ref",
+              ".ends drv_references", "xdrv vddq 0 t_cal t_dn t_up drv_references",
+              f"xvref {vref_pins} vref_e vref_o vddq vdd 0 vref_dac",
+              ".control", "set filetype=ascii", "op", "write references.raw all", ".endc", ".end", ""])
+    return spice.Job("references", "\n".join(deck.lines), ("references.raw",))
+
+
+def read_references(path):
+    """{lane node: DC level} of every node of the reference networks' operating
+    point (an ASCII raw file), device-internal nodes and the supplies left out."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LaneFailure(f"the reference operating point cannot be read ({error})") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at, values_at = lines.index("Variables:") + 1, lines.index("Values:") + 1
+        names = [line.split()[1] for line in lines[names_at:names_at + count]]
+        words = " ".join(lines[values_at:]).split()
+        values = [float(word) for word in words[1:]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise LaneFailure(f"the reference operating point in {path} is garbled ({error})") from error
+    if len(values) != count or len(names) != count or words[0] != "0":
+        raise LaneFailure(f"the reference operating point in {path} holds {len(values)} values for {count} names")
+    if not all(math.isfinite(value) for value in values):
+        raise LaneFailure(f"the reference operating point in {path} holds a non-finite value")
+    levels = {}
+    for name, value in zip(names, values):
+        match = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if match and match[1] not in ("vdd", "vddq"):
+            levels[REFERENCE_TAPS.get(match[1], match[1])] = value
+    missing = [node for node in REFERENCE_NODES if node not in levels]
+    if missing or not any(node.startswith("xvref.") for node in levels):
+        raise LaneFailure(f"the reference operating point in {path} lacks {missing or 'vref_dac inner nodes'}")
+    return levels
+
+
+def initial_lines(levels):
+    return [f".ic v({node})={value:.9f}" for node, value in levels.items()]
+
+
+def lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts=(0.0, 0.0), name="lane"):
     """The whole lane: vrefs holds the even and odd slicers' codes, shifts the
     even slicer's input threshold shifts (the odd one takes their negatives)."""
     t_launch = T0
@@ -272,6 +335,8 @@ def lane_job(corner, bits, swing, vrefs, delay, t_stop, settings, shifts=(0.0, 0
     deck.add([source("ld", "ld", f"0 0 {LOAD_AT:g} 0 {LOAD_AT + EDGE / 0.6:g} {{vdd}}")])
     deck.add(receiver_lines(*vrefs, shifts))
     deck.add(["", "* wire loads"] + wire_loads(deck.lines) + [""])
+    if settings.get("start") == "uic":
+        deck.add(initial_lines(levels))
     vectors = ["v(dq_tx)", "v(dq_rx)", "v(clk_e)", "v(clk_o)", "v(rck)", "v(vref_e)", "v(vref_o)",
                "v(dqs_rx)", "v(dqsb_rx)", f"v({TERMINATION_NODE})"] + [f"v(q{k})" for k in range(8)]
     vectors += ["i(vdd)", "i(vddq)", "i(vdd_strobe)", "i(vterm_strobe)"]
@@ -469,23 +534,32 @@ def stop_children(command):
                 pass
 
 
-def simulate(corner, bits, swing, vrefs, delay, t_stop, shifts):
+def simulate(corner, bits, swing, vrefs, delay, t_stop, levels, shifts):
     """The lane at the corner's own step; a run that stops on its step goes
     again at the reference step. Returns the time and the written columns."""
-    settings = FAST.get(corner.name, FAST["ff"])
-    log(f"the lane, {bits.size} bits to {t_stop * 1e9:.2f} ns, largest step {settings['step'] * 1e12:g} ps, "
-        f"options {settings['options']}")
-    job = lane_job(corner, bits, swing, vrefs, delay, t_stop, settings, shifts)
-    try:
-        done = run_with_progress(job, corner.folder, t_stop)
-    except spice.BenchFailure as error:
-        if "Timestep too small" not in str(error):
-            raise
-        # the log line names the run, not ngspice's words: a printed error line voids a bench's run
-        log(f"the lane stopped on its own step (see {corner.folder / 'lane' / 'lane.log'}); "
-            "it runs again at the reference 1 ps step")
-        job = lane_job(corner, bits, swing, vrefs, delay, t_stop, REFERENCE, shifts)
-        done = run_with_progress(job, corner.folder, t_stop)
+    settings = dict(FAST.get(corner.name, FAST["ff"]))
+    done = None
+    for _ in range(3):
+        log(f"the lane, {bits.size} bits to {t_stop * 1e9:.2f} ns, largest step {settings['step'] * 1e12:g} ps, "
+            f"options {settings['options']}, from {'uic' if settings['start'] == 'uic' else 'its operating point'}")
+        job = lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts)
+        try:
+            done = run_with_progress(job, corner.folder, t_stop)
+            break
+        except spice.BenchFailure as error:
+            # the log lines name the run, not ngspice's words: a printed error line voids a bench's run
+            if settings["start"] != "uic" and any(text in str(error) for text in NO_START):
+                log(f"the lane's operating point was not found (see {corner.folder / 'lane' / 'lane.log'}); "
+                    "it runs again from uic with the reference networks' levels")
+                settings["start"] = "uic"
+            elif "Timestep too small" in str(error) and settings["step"] != REFERENCE["step"]:
+                log(f"the lane stopped on its own step (see {corner.folder / 'lane' / 'lane.log'}); "
+                    "it runs again at the reference 1 ps step")
+                settings = dict(REFERENCE, start=settings["start"])
+            else:
+                raise
+    if done is None:
+        raise LaneFailure("the lane did not run through in three attempts")
     t, columns = waveform.read_wrdata(done["lane"][1] / "lane.dat")
     if t[-1] < t_stop * 0.999:
         raise LaneFailure(f"the lane stopped at {t[-1] * 1e9:.3f} ns of {t_stop * 1e9:.3f} ns")

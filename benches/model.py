@@ -123,11 +123,15 @@ def transistor_lane(corner, parameters, model, codes):
     folder = corner.folder
     (folder / "circuit.sp").write_text(lane.circuit_text(corner.netlist))
 
+    # every node of the reference networks settled at the trained codes
+    done = spice.run([lane.reference_job(corner, vref_e, vref_o)], folder)
+    levels = lane.read_references(done["references"][1] / "references.raw")
+
     # the model's eye centre of bit 0 sets where the checked bits end
     _, middle, _ = model_eye_at(model, prbs.prbs7(LANE_BITS), delay)
     t_stop = T0 + middle + (lane.SETTLE_BITS + lane.CHECK_BITS + 8) * UI + lane.DES_LATENCY
     bits = prbs.prbs7(int(math.ceil((t_stop - T0) / UI)) + 8)
-    t, columns = lane.simulate(corner, bits, swing, (vref_e, vref_o), delay, t_stop, shifts)
+    t, columns = lane.simulate(corner, bits, swing, (vref_e, vref_o), delay, t_stop, levels, shifts)
     found = lane.results(t, columns, bits, corner, offsets)
 
     # the model over the same bits and the same span

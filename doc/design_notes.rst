@@ -501,6 +501,54 @@ says.
    12.7); it stays over its budget and is listed in signoff/pending
    (lane_cpu_ff).
 
+9.13 Thresholds still settling during the checked bits
+   The lane started from uic with only vref_e, vref_o and the three dev_ref
+   taps set to their DC levels, so every node inside vref_dac (the ladder's
+   taps, the mux trees and the code complements) started at 0 V and took
+   charge from the taps' decoupling. In the lane bench at tt on the
+   revision before this change (signoff sim, schematic), vref_e was
+   12.7 mV and vref_o 22.8 mV below their levels at the end of the run at
+   the first checked bit, each averaged over one clock period, and in the
+   ss lane of the CI sign-off run vref_o was 17.6 mV low at the first
+   checked crossing and settled only at 12 ns. The lane's transient now
+   starts from the deck's own operating point at its sources' values at
+   time zero (no uic, no .ic), so every node starts settled, the
+   references' inner nodes and the bus's dielectric branches included, and
+   the separate run of the reference networks is gone. The bench prints
+   each vref's distance as vref_start_mv, and the own row lane_vref_start
+   holds it within 1.58 mV, half an LSB at 0.665 V. On the tt lane deck
+   the operating point converges by dynamic gmin stepping after
+   singular-matrix warnings at unbiased internal drain nodes, in 1164
+   iterations and about 25 CPU s (the deck alone, one run).
+
+9.14 The lane's top-level nets carried no wire load
+   The nets that the lane bench builds between its blocks (the slicer
+   outputs, the strobe pair after the receiver, the delay line's outputs,
+   the clocks, the vrefs, the deserialiser's outputs and the serialiser's
+   inputs and outputs) had no wire load. Every net of the deck that reaches
+   a block of the lane now carries 0.15 fF x cfac (39 nets), found from the
+   deck's instance lines so that a new net cannot be missed, and the model's
+   step deck does the same. The supplies, the bench's channels and its
+   source nodes carry none.
+
+9.15 The lane ran on codes from a stopped training
+   The lane bench printed training_locked and went on to the transistor
+   lane whatever the sequence left. The own row lane_training_locked now
+   holds it at 1 at every corner, and training_stop_step prints the step in
+   STATUS bits 6:4 (0 when no step stopped it, -1 when the logic gave no
+   STATUS). In the ss run of the revision that adds the slicer's measured
+   noise to the model (11.8), the logic stopped at step 2 (STATUS 0x20,
+   no time-out), and the transistor lane on the codes it left (vref 54 and
+   29, delay 70) sampled 20.9 and 21.0 ps late with a smallest margin of
+   29.25 mV, against 6 ps and 37.5 mV, with no bit error in 137 bits (lane
+   bench, ss, schematic). On that run's ss model the logic alone (benches/
+   train.py) locked with 1.5 and 3.0 mV of slicer noise (codes 63, 29, 52
+   and 63, 27, 52) and stopped at step 2 with 4.03 mV (the slicer_noise
+   bench's ss figure) and 4.10 mV. The even slicer there carries the worst
+   offset (-59.07 mV) and needs a vref above the top tap. The cause inside
+   eye_train's coarse search was not traced. The rows stay open
+   (signoff/pending).
+
 10. Logic
 ---------
 
@@ -588,6 +636,59 @@ says.
    The slicer bench's 20-seed search cost 262 CPU s. The model simulates
    only the seed with the largest threshold difference (about 15 s), which
    gives the same -59.1 mV.
+
+11.8 The model's slicer noise was a typed budget
+   The model trained with the 1.5 mV budget as the slicer's input noise,
+   while the slicer_noise bench measures 2.6 to 4.0 mV, because that
+   bench's run (a coarse and a fine seeded transient, 264 decisions, about
+   3.5 CPU minutes) would repeat in seven characterisations of a CI run. The
+   characterisation now takes the noise from a short run of the same bench
+   at its corner: the same device noise tables, pilot, deck and seeded
+   noise sources, but one transient of 48 decisions (and two warm-up
+   cycles) at 0.5, 1.0 and 1.5 times a 3 mV prior either side of zero, and
+   the same maximum-likelihood fit. Its standard error comes from the fit's
+   Fisher information and is printed with it (slicer_noise_error_mv). The
+   noise enters the model only as n in each decision
+   d = [v(ts) + n > vref + vos]. The printed eyes at 1e-12 keep the assumed
+   3 mV rms and 0.8 ps rms. The drift points carry the corner's figure.
+   The short run took 25 to 38 CPU s in trial runs of 48 decisions on
+   this machine, against about 3.5 CPU minutes for the bench (at tt the lane
+   bench's block runs grew from 160.4 to 184.4 CPU s), and its figures
+   stand against the bench's as follows (short run: lane bench runs of this revision under
+   signoff sim; bench: the CI sign-off run; both schematic).
+
+   ======  ===========================  ====================
+   corner  short run, 48 decisions      slicer_noise bench
+   ======  ===========================  ====================
+   tt      4.11 mV, error 1.11 mV       3.05 mV (264)
+   ss      4.10 mV, error 1.12 mV       4.03 mV (264)
+   ff      4.04 mV, error 1.07 mV       2.61 mV (264)
+   ======  ===========================  ====================
+
+   The three short runs use the same seed, so their noise sequences are
+   alike and their errors are not independent. The tt and ff figures lie
+   0.95 and 1.3 of their standard errors above the bench's.
+
+11.9 A short run that nearly separates fits a small sigma
+   The short run first placed its inputs at 1 and 2 times the prior either
+   side of zero, and gave 2.13, 4.01 and 3.05 mV at tt, ss and ff (one run
+   each, same seed). Fits of simulated decisions showed the cause of a
+   wide spread: at 2 times the prior nearly every decision is right, so a
+   48-decision run often almost separates and its fitted sigma collapses.
+   Of 400 simulated runs with a true sigma of 3 mV, 13% fitted less than
+   half of it, and 35% at 2.5 mV. Six levels no further out than 1.5 times
+   the prior bring this to 1.2% and 2.2% (400 runs each), with the median
+   within 4% of the true sigma and the spread between the 16th and 84th
+   percentiles within 3% of the stated error at 3 mV. A unit test holds
+   these at 2.5 and 4 mV.
+
+11.10 The model and drift scripts imported each other
+   benches/model.py imported benches/drift.py for the drift case, and
+   drift.py imported model.py back for the characterisation, its readers
+   and the side-by-side runner. The characterisation and those helpers
+   moved to benches/blocks.py, which both import, so the bench scripts form
+   a tree (model imports blocks, drift and lane; drift imports blocks). A
+   unit test reads every bench script's imports and fails on a cycle.
 
 10.9 Slip wrap leaves a lane a word behind
    Each lane picks its lowest passing bit slip on its own while the word

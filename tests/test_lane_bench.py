@@ -234,17 +234,73 @@ def test_every_block_net_gets_a_wire_load():
     assert all(load.endswith(" 0 {0.15f*cfac}") for load in loads)
 
 
-def test_a_lane_deck_loads_the_slicer_outputs_and_the_strobe_pair():
+def lane_deck(settings):
     import types
     corner = types.SimpleNamespace(name="tt", header=Path("h.spice"), folder=Path("."), netlist=Path("n"))
     bits = np.tile([1, 0, 0, 1], 20).astype(np.uint8)
-    deck = lane.lane_job(corner, bits, 112, (40, 41), 35, 3e-9, lane.FAST["tt"]).deck
-    loaded = {line.split()[1] for line in deck.splitlines() if line.startswith("Cw_")}
+    levels = {"vref_e": 0.57, "vref_o": 0.58, "xvref.t5": 0.43}
+    return lane.lane_job(corner, bits, 112, (40, 41), 35, 3e-9, levels, settings).deck.splitlines()
+
+
+def test_a_lane_deck_loads_the_slicer_outputs_and_the_strobe_pair():
+    deck = lane_deck(lane.FAST["tt"])
+    loaded = {line.split()[1] for line in deck if line.startswith("Cw_")}
     assert {"se", "seb", "so", "sob", "sclk", "sclkb", "clk_e", "clk_o", "vref_e", "vref_o", "rck"} <= loaded
     assert not loaded & {"vdd", "vddq", "0", "ag1_tx", "dqs_tx"}
-    # the transient starts from the deck's operating point
-    assert not any(line.startswith(".ic") for line in deck.splitlines())
-    assert [line for line in deck.splitlines() if line.startswith(".tran")][0].split()[-1] != "uic"
+
+
+def test_a_lane_starts_from_its_operating_point_or_from_the_references_levels():
+    deck = lane_deck(lane.FAST["tt"])
+    assert not any(line.startswith(".ic") for line in deck)
+    assert not [line for line in deck if line.startswith(".tran")][0].endswith("uic")
+    deck = lane_deck(dict(lane.FAST["tt"], start="uic"))
+    assert [line for line in deck if line.startswith(".tran")][0].endswith(" uic")
+    assert ".ic v(xvref.t5)=0.430000000" in deck and ".ic v(vref_o)=0.580000000" in deck
+
+
+# -----------------------------------------------------------------------------
+# reference levels
+# -----------------------------------------------------------------------------
+RAW_NAMES = ["v(vdd)", "v(n.xvref.xmux_e.n1_0en#di)", "v(t_cal)", "v(t_dn)", "v(t_up)", "v(vddq)",
+             "v(vref_e)", "v(vref_o)", "v(xvref.t5)", "i(vdd)"]
+RAW_VALUES = [0.7, 0.44, 0.45, 0.52, 0.61, 0.7, 0.574, 0.577, 0.43, -1e-5]
+
+
+def raw_text(names=RAW_NAMES, values=RAW_VALUES, count=None):
+    lines = ["Title: * ALDEP reference levels at tt", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(names) if count is None else count}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'current' if name.startswith('i') else 'voltage'}" for k, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[0]:.15e}"] + [f"\t{value:.15e}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_reference_levels_are_read(tmp_path):
+    path = tmp_path / "references.raw"
+    path.write_text(raw_text())
+    assert lane.read_references(path) == {"xdrv.t_cal": 0.45, "xdrv.t_dn": 0.52, "xdrv.t_up": 0.61,
+                                          "vref_e": 0.574, "vref_o": 0.577, "xvref.t5": 0.43}
+
+
+@pytest.mark.parametrize("text", [
+    raw_text(values=RAW_VALUES[:-1]),                                   # a value short
+    raw_text(values=RAW_VALUES[:-1] + [float("nan")]),                  # not finite
+    raw_text(count=12),                                                 # names short
+    raw_text(names=[name.replace("vref_o", "other") for name in RAW_NAMES]),
+    raw_text(names=[name.replace("xvref.t5", "other") for name in RAW_NAMES]),
+    raw_text().replace("Values:", "Points:"),
+    raw_text().replace("-1.000000000000000e-05", "x"),
+    "",
+])
+def test_garbled_reference_levels_fail(tmp_path, text):
+    path = tmp_path / "references.raw"
+    path.write_text(text)
+    with pytest.raises(lane.LaneFailure):
+        lane.read_references(path)
+
+
+def test_missing_reference_file_fails(tmp_path):
+    with pytest.raises(lane.LaneFailure):
+        lane.read_references(tmp_path / "references.raw")
 
 
 def test_an_instance_without_pins_fails():
@@ -406,3 +462,29 @@ def test_bench_scripts_import_as_a_tree():
     graph = bench_imports(BENCH.parent)
     assert "blocks" in graph["model"] and "blocks" in graph["drift"] and "drift" in graph["model"]
     assert import_cycle(graph) is None
+
+
+def test_a_lane_without_an_operating_point_runs_again_from_uic(monkeypatch, tmp_path):
+    import types
+    from aldep import spice
+    corner = types.SimpleNamespace(name="tt", header=Path("h.spice"), folder=tmp_path, netlist=Path("n"))
+    starts, failures = [], ["Error: Transient op failed, timestep too small"]
+
+    def run(job, folder, t_stop):
+        starts.append([line for line in job.deck.splitlines() if line.startswith(".tran")][0].endswith("uic"))
+        if failures:
+            raise spice.BenchFailure(f"ngspice failed in lane (exit -15): ['{failures.pop()}']")
+        return {"lane": (None, tmp_path)}
+
+    monkeypatch.setattr(lane, "run_with_progress", run)
+    monkeypatch.setattr(lane.waveform, "read_wrdata", lambda path: (np.array([0.0, 3e-9]), {}))
+    bits = np.tile([1, 0, 0, 1], 20).astype(np.uint8)
+    lane.simulate(corner, bits, 112, (40, 41), 35, 3e-9, {"vref_e": 0.57}, (0.0, 0.0))
+    assert starts == [False, True]
+
+    # any other failure is the bench's
+    starts.clear()
+    failures.append("Error: something else")
+    with pytest.raises(spice.BenchFailure):
+        lane.simulate(corner, bits, 112, (40, 41), 35, 3e-9, {"vref_e": 0.57}, (0.0, 0.0))
+    assert starts == [False]
