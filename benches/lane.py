@@ -60,10 +60,18 @@ DATA_START = 0.05
 # slicers, trap at 2 ps stopped at ff 1.3 ns in (timestep too small in the
 # bus ladder, whose sections ring near 340 GHz), and gear at 2 ps stopped
 # 2.5 ns in; trap at 1.5 ps ran through, so ff takes 1.5 ps.
-REFERENCE = {"step": 1e-12, "options": "method=gear klu"}
-FAST      = {"tt": {"step": 2.5e-12, "options": "method=trap klu"},
-             "ss": {"step": 2.5e-12, "options": "method=trap klu"},
-             "ff": {"step": 1.5e-12, "options": "method=trap klu"}}
+#
+# The lane starts from its own operating point at its sources' values at
+# time zero, so that every node starts settled. At ff that operating point
+# found no solution (KLU, the default solver, and KLU with rshunt and
+# noopiter all failed after gmin and source stepping), so ff starts from uic
+# with every named node of the reference networks at its own operating
+# point, and any run whose operating point fails does the same.
+REFERENCE = {"step": 1e-12, "options": "method=gear klu", "start": "op"}
+FAST      = {"tt": {"step": 2.5e-12, "options": "method=trap klu", "start": "op"},
+             "ss": {"step": 2.5e-12, "options": "method=trap klu", "start": "op"},
+             "ff": {"step": 1.5e-12, "options": "method=trap klu", "start": "uic"}}
+NO_START  = ("Transient op failed", "operating point could not be simulated")
 
 # -----------------------------------------------------------------------------
 # loads and bus
@@ -76,6 +84,10 @@ C_TX_BENCH = 200e-15          # bench pad capacitance at the aggressors' and str
 OTHER_LANES_CLOCK_FF = 7 * strobe_bench.LANE_CLOCK_FF
 SPINE_FF             = strobe_bench.SPINE_UM * strobe_bench.SPINE_FF_PER_UM
 RTL_INPUT_FF         = 1.0    # deserialiser outputs into the controller's flip-flops
+
+WIRE_FF          = 0.15       # wire load of every net between the lane's blocks, times cfac
+BENCH_MODELS     = ("bus", "strobe_bus")
+SUPPLIES         = ("0", "vdd", "vddq", "vdd_strobe", "vterm", "vterm_strobe")
 
 TERMINATION_NODE = "xbus.dq_t"   # victim side of the bus's 40 ohm termination
 TERMINATION_OHM  = 40.0
@@ -114,28 +126,6 @@ def circuit_text(netlist):
     return "\n\n".join(parts) + "\n"
 
 
-def read_references(path):
-    """Node name in the lane: DC level, from the reference networks' operating point."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise LaneFailure(f"the reference operating point cannot be read ({error})") from error
-    rows = [line.split() for line in lines if line.strip()]
-    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
-        raise LaneFailure(f"the reference operating point in {path} is garbled")
-    try:
-        values = [float(word) for word in rows[1]]
-    except ValueError as error:
-        raise LaneFailure(f"the reference operating point in {path} is garbled ({error})") from error
-    levels = dict(zip(rows[0], values))
-    names = {"xdrv.t_cal": "v(t_cal)", "xdrv.t_dn": "v(t_dn)", "xdrv.t_up": "v(t_up)",
-             "vref_e": "v(vref_e)", "vref_o": "v(vref_o)"}
-    missing = [column for column in names.values() if column not in levels]
-    if missing or not all(math.isfinite(value) for value in values):
-        raise LaneFailure(f"the reference operating point in {path} lacks {missing or 'finite values'}")
-    return {node: levels[column] for node, column in names.items()}
-
-
 # -----------------------------------------------------------------------------
 # deck
 # -----------------------------------------------------------------------------
@@ -172,9 +162,11 @@ class Deck:
         self.lines += list(lines)
 
     def transient(self, t_stop, vectors, name, progress=False):
-        """Transient from uic; with progress, it stops every tenth of t_stop so that the log shows the simulated time."""
+        """Transient from the deck's operating point, or from uic where the settings say so;
+        with progress, it stops every tenth of t_stop so that the log shows the simulated time."""
         step = self.settings["step"]
-        lines = ["", f".options {self.settings['options']}", f".tran {step:g} {t_stop:g} 0 {step:g} uic",
+        start = " uic" if self.settings.get("start") == "uic" else ""
+        lines = ["", f".options {self.settings['options']}", f".tran {step:g} {t_stop:g} 0 {step:g}{start}",
                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                  # only the vectors written are kept: a third of the memory,
                  # and 4% less CPU in a 2.5 ns ff lane
@@ -258,21 +250,78 @@ def slicer_lines(data, ref_e, ref_o, shifts=(0.0, 0.0)):
         [f"Crck rck 0 {2 * RTL_INPUT_FF * 1e-15:g}", ""]
 
 
-def initial_lines(levels, nodes):
-    """Slow reference nodes start at their DC levels: the lane starts from uic, and the
-    taps' decoupling behind their ladders would take several ns to charge."""
-    return [f".ic v({node})={levels[node]:.6f}" for node in nodes]
+def wire_loads(lines):
+    """0.15 fF x cfac on every top-level net that reaches one of the lane's blocks; the
+    supplies, the bench's channels and its source nodes carry none."""
+    nets = []
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        pins = [word for word in words[1:] if "=" not in word]
+        if len(pins) < 2:
+            raise LaneFailure(f"an instance line without pins: {line}")
+        if pins[-1].lower() in BENCH_MODELS:
+            continue
+        for net in pins[:-1]:
+            if net.lower() not in SUPPLIES and net not in nets:
+                nets.append(net)
+    return [f"Cw_{net} {net} 0 {{{WIRE_FF:g}f*cfac}}" for net in nets]
+
+
+# From uic, every named node of the reference networks (vref_dac's ladder,
+# mux trees and code complements included) starts at its level in their own
+# operating point; the networks meet the rest of the lane only at gates. The
+# devices' internal nodes cannot be set, so the vrefs still fall by tens of
+# mV over the first ns and recover slowly; the vref_start figure shows it.
+REFERENCE_TAPS = {"t_cal": "xdrv.t_cal", "t_dn": "xdrv.t_dn", "t_up": "xdrv.t_up"}
+REFERENCE_NODES = ("xdrv.t_cal", "xdrv.t_dn", "xdrv.t_up", "vref_e", "vref_o")
 
 
 def reference_job(corner, vref_e, vref_o):
-    """Operating point of the reference networks alone, to start the lane settled."""
+    """Operating point of the reference networks alone, named as in the lane,
+    with every node written to an ASCII raw file."""
     vref_pins = " ".join(tie(vref_e, 6) + tie(vref_o, 6))
     deck = Deck(corner, "ALDEP reference levels", REFERENCE)
-    deck.add(["xref vddq 0 t_cal t_dn t_up dev_ref",
+    deck.add([".subckt drv_references vddq vss t_cal t_dn t_up", "Xref vddq vss t_cal t_dn t_up dev_ref",
+              ".ends drv_references", "xdrv vddq 0 t_cal t_dn t_up drv_references",
               f"xvref {vref_pins} vref_e vref_o vddq vdd 0 vref_dac",
-              ".op", ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata references.dat v(t_cal) v(t_dn) v(t_up) v(vref_e) v(vref_o)", ".endc", ".end", ""])
-    return spice.Job("references", "\n".join(deck.lines), ("references.dat",))
+              ".control", "set filetype=ascii", "op", "write references.raw all", ".endc", ".end", ""])
+    return spice.Job("references", "\n".join(deck.lines), ("references.raw",))
+
+
+def read_references(path):
+    """{lane node: DC level} of every node of the reference networks' operating
+    point (an ASCII raw file), device-internal nodes and the supplies left out."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LaneFailure(f"the reference operating point cannot be read ({error})") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at, values_at = lines.index("Variables:") + 1, lines.index("Values:") + 1
+        names = [line.split()[1] for line in lines[names_at:names_at + count]]
+        words = " ".join(lines[values_at:]).split()
+        values = [float(word) for word in words[1:]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise LaneFailure(f"the reference operating point in {path} is garbled ({error})") from error
+    if len(values) != count or len(names) != count or words[0] != "0":
+        raise LaneFailure(f"the reference operating point in {path} holds {len(values)} values for {count} names")
+    if not all(math.isfinite(value) for value in values):
+        raise LaneFailure(f"the reference operating point in {path} holds a non-finite value")
+    levels = {}
+    for name, value in zip(names, values):
+        match = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if match and match[1] not in ("vdd", "vddq"):
+            levels[REFERENCE_TAPS.get(match[1], match[1])] = value
+    missing = [node for node in REFERENCE_NODES if node not in levels]
+    if missing or not any(node.startswith("xvref.") for node in levels):
+        raise LaneFailure(f"the reference operating point in {path} lacks {missing or 'vref_dac inner nodes'}")
+    return levels
+
+
+def initial_lines(levels):
+    return [f".ic v({node})={value:.9f}" for node, value in levels.items()]
 
 
 def lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts=(0.0, 0.0), name="lane"):
@@ -285,8 +334,9 @@ def lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts
     deck.add(strobe_path(" ".join(tie(delay, 7))))
     deck.add([source("ld", "ld", f"0 0 {LOAD_AT:g} 0 {LOAD_AT + EDGE / 0.6:g} {{vdd}}")])
     deck.add(receiver_lines(*vrefs, shifts))
-    if levels:
-        deck.add(initial_lines(levels, ["xdrv.t_cal", "xdrv.t_dn", "xdrv.t_up", "vref_e", "vref_o"]))
+    deck.add(["", "* wire loads"] + wire_loads(deck.lines) + [""])
+    if settings.get("start") == "uic":
+        deck.add(initial_lines(levels))
     vectors = ["v(dq_tx)", "v(dq_rx)", "v(clk_e)", "v(clk_o)", "v(rck)", "v(vref_e)", "v(vref_o)",
                "v(dqs_rx)", "v(dqsb_rx)", f"v({TERMINATION_NODE})"] + [f"v(q{k})" for k in range(8)]
     vectors += ["i(vdd)", "i(vddq)", "i(vdd_strobe)", "i(vterm_strobe)"]
@@ -385,6 +435,33 @@ def slicer_sampling(t, data, threshold, crossings, bits, centre, ui, checked):
     return offset, margin, int(keep.sum())
 
 
+def period_mean(t, v, t_from, period):
+    """Mean of v over one period from t_from, by the trapezoid rule on the run's own time points."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise LaneFailure("a waveform's time and values do not match")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise LaneFailure("a waveform holds non-finite values or time that does not rise")
+    t_to = t_from + period
+    if not period > 0 or t_from < t[0] or t_to > t[-1]:
+        raise LaneFailure(f"the span {t_from * 1e9:.3f} to {t_to * 1e9:.3f} ns is outside the run "
+                          f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate([[t_from], t[inside], [t_to]])
+    values = np.interp(times, t, v)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / (2 * period))
+
+
+def vref_start(t, v, t_first, period):
+    """A vref's level at the first checked bit less its level at the end of the run, each
+    averaged over one clock period so that the slicer's kickback does not count: the
+    first period is centred on the first checked bit, the last one ends with the run."""
+    t = np.asarray(t, dtype=float)
+    if t.size < 2:
+        raise LaneFailure("a vref waveform has fewer than two points")
+    return period_mean(t, v, t_first - period / 2, period) - period_mean(t, v, t[-1] - period, period)
+
+
 def energy_parts(t, columns, vdd, vddq, t0, t1):
     """Energy per bit of each part, in pJ: the lane's supplies, the victim's termination,
     an eighth of the strobe path's supply and of the strobe pair's terminations, and the bench clocks."""
@@ -460,20 +537,29 @@ def stop_children(command):
 def simulate(corner, bits, swing, vrefs, delay, t_stop, levels, shifts):
     """The lane at the corner's own step; a run that stops on its step goes
     again at the reference step. Returns the time and the written columns."""
-    settings = FAST.get(corner.name, FAST["ff"])
-    log(f"the lane, {bits.size} bits to {t_stop * 1e9:.2f} ns, largest step {settings['step'] * 1e12:g} ps, "
-        f"options {settings['options']}")
-    job = lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts)
-    try:
-        done = run_with_progress(job, corner.folder, t_stop)
-    except spice.BenchFailure as error:
-        if "Timestep too small" not in str(error):
-            raise
-        # the log line names the run, not ngspice's words: a printed error line voids a bench's run
-        log(f"the lane stopped on its own step (see {corner.folder / 'lane' / 'lane.log'}); "
-            "it runs again at the reference 1 ps step")
-        job = lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, REFERENCE, shifts)
-        done = run_with_progress(job, corner.folder, t_stop)
+    settings = dict(FAST.get(corner.name, FAST["ff"]))
+    done = None
+    for _ in range(3):
+        log(f"the lane, {bits.size} bits to {t_stop * 1e9:.2f} ns, largest step {settings['step'] * 1e12:g} ps, "
+            f"options {settings['options']}, from {'uic' if settings['start'] == 'uic' else 'its operating point'}")
+        job = lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts)
+        try:
+            done = run_with_progress(job, corner.folder, t_stop)
+            break
+        except spice.BenchFailure as error:
+            # the log lines name the run, not ngspice's words: a printed error line voids a bench's run
+            if settings["start"] != "uic" and any(text in str(error) for text in NO_START):
+                log(f"the lane's operating point was not found (see {corner.folder / 'lane' / 'lane.log'}); "
+                    "it runs again from uic with the reference networks' levels")
+                settings["start"] = "uic"
+            elif "Timestep too small" in str(error) and settings["step"] != REFERENCE["step"]:
+                log(f"the lane stopped on its own step (see {corner.folder / 'lane' / 'lane.log'}); "
+                    "it runs again at the reference 1 ps step")
+                settings = dict(REFERENCE, start=settings["start"])
+            else:
+                raise
+    if done is None:
+        raise LaneFailure("the lane did not run through in three attempts")
     t, columns = waveform.read_wrdata(done["lane"][1] / "lane.dat")
     if t[-1] < t_stop * 0.999:
         raise LaneFailure(f"the lane stopped at {t[-1] * 1e9:.3f} ns of {t_stop * 1e9:.3f} ns")
@@ -499,17 +585,19 @@ def results(t, columns, bits, corner, offsets=(0.0, 0.0)):
     match = align.align_bits(bits[first:], serial, MAX_SLIP, min_slip=-PRE_DATA_BITS - first)
     checked = range(first + max(match.slip, 0), first + max(match.slip, 0) + match.checked)
 
-    sampling = {}
+    sampling, start = {}, {}
     for phase, offset in zip(("e", "o"), offsets):
         threshold = columns[f"v(vref_{phase})"] + float(offset)
         sampling[phase] = slicer_sampling(t, columns["v(dq_rx)"], threshold, crossings[phase],
                                           bits, middle, UI, checked)
+        start[phase] = vref_start(t, columns[f"v(vref_{phase})"], middle + checked.start * UI, 2 * UI)
 
     # energy over whole bits after start-up
     t_from = T0 + SKIP_BITS * UI
     t_to = t_from + UI * min(127, int((t[-1] - t_from) / UI))
     parts = energy_parts(t, columns, corner.vdd, corner.vddq, t_from, t_to)
     return {"eye": final, "middle": middle, "best": T0 + final.latency_ui * UI + final.phase,
-            "serial": serial, "match": match, "sampling": sampling, "parts": parts, "words": len(edges),
+            "serial": serial, "match": match, "sampling": sampling, "vref_start": start, "parts": parts,
+            "words": len(edges),
             "first_word": edges[0], "steady": steady, "first": first, "checked": checked,
             "decided": serial[max(0, -match.slip):max(0, -match.slip) + match.checked]}
