@@ -34,6 +34,7 @@ module vref_track (
   logic        first, outward, outward_now;
   logic [5:0]  up_next, down_next;     // next seek codes either side
   logic        up_open, down_open, try_up;
+  logic        seeded, next_seek;
   logic [5:0]  middle, home, width;
   logic [5:0]  best_lo, best_hi, best_width;
   logic        best_valid, best_top;
@@ -45,6 +46,12 @@ module vref_track (
   assign width       = hi - lo;
   assign done        = (state == TRACK_DONE);
   assign outward_now = first ? pass : outward;
+
+  // A seek meets a noisy interval at its edge, where a second count at the
+  // code it found can fail. That code is then dropped and the seek goes on
+  // to its next code, instead of ending the search with no interval.
+  assign next_seek = !pass && (state == TRACK_SEEK ||
+                     (seeded && first && lo == hi && (state == TRACK_LO || state == TRACK_HI)));
 
   // A followed code outside its own passing interval falls back to the
   // centre to avoid parking the slicer beyond the top edge of a shrinking eye.
@@ -63,6 +70,7 @@ module vref_track (
       up_open    <= 1'b0;
       down_open  <= 1'b0;
       try_up     <= 1'b0;
+      seeded     <= 1'b0;
       code       <= 6'd46;
       lo         <= 6'd46;
       hi         <= 6'd46;
@@ -85,38 +93,44 @@ module vref_track (
         up_open   <= (start != 6'd63);
         down_open <= (start != 6'd0);
         try_up    <= 1'b1;
+        seeded    <= 1'b1;
         valid     <= 1'b0;
         top_open  <= 1'b0;
       end else if (retrack) begin
         state    <= TRACK_LO;
         code     <= lo;
         first    <= 1'b1;
+        seeded   <= 1'b0;
         top_open <= 1'b0;
+      end
+
+      // seek order: start, start + 1, start - 1, start + 2 ...
+      else if (step && next_seek) begin
+        state <= TRACK_SEEK;
+        if (up_open && (try_up || !down_open)) begin
+          code    <= up_next;
+          up_next <= up_next + 6'd1;
+          up_open <= (up_next != 6'd63);
+          try_up  <= 1'b0;
+        end else if (down_open) begin
+          code      <= down_next;
+          down_next <= down_next - 6'd1;
+          down_open <= (down_next != 6'd0);
+          try_up    <= 1'b1;
+        end else begin
+          state <= TRACK_DONE;
+        end
       end
 
       // one result
       else if (step) begin
         case (state)
-          TRACK_SEEK:
-            if (pass) begin
-              state <= TRACK_LO;
-              lo    <= code;
-              hi    <= code;
-              first <= 1'b1;
-            end else if (up_open && (try_up || !down_open)) begin
-              // seek order: start, start + 1, start - 1, start + 2 ...
-              code    <= up_next;
-              up_next <= up_next + 6'd1;
-              up_open <= (up_next != 6'd63);
-              try_up  <= 1'b0;
-            end else if (down_open) begin
-              code      <= down_next;
-              down_next <= down_next - 6'd1;
-              down_open <= (down_next != 6'd0);
-              try_up    <= 1'b1;
-            end else begin
-              state <= TRACK_DONE;
-            end
+          TRACK_SEEK: begin
+            state <= TRACK_LO;
+            lo    <= code;
+            hi    <= code;
+            first <= 1'b1;
+          end
 
           TRACK_LO: begin
             first   <= 1'b0;
