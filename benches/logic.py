@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import results  # noqa: E402
 import runner   # noqa: E402
 from aldep.lanemodel import LaneModel  # noqa: E402
-from plan import CASES, GROUPS, TESTS, PARAMS, SS_PARAMS  # noqa: E402
+from plan import CASES, GROUPS, TESTS, PARAMS, SS_PARAMS, NOISE_PARAMS  # noqa: E402
 
 
 def summary(verdicts, figures, xunit):
@@ -108,7 +108,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     start = time.process_time()
 
-    for path in (PARAMS, SS_PARAMS):
+    for path in (PARAMS, SS_PARAMS, NOISE_PARAMS):
         LaneModel.load(ROOT / path)
     xunit, text = run_groups(work, GROUPS, ROOT / PARAMS, ROOT / SS_PARAMS)
     verdicts, figures = results.parse(text)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import importlib.util
+import json
 import sys
 from pathlib import Path
 
@@ -491,3 +492,15 @@ def test_parameter_files_say_how_they_were_made(corner):
     model = LaneModel.load(path)
     assert model.worst_offset != 0.0
 
+
+
+def test_noise_case_file_says_how_it_was_made():
+    from aldep.lanemodel import LaneModel
+    path = ROOT / plan.NOISE_PARAMS
+    first = path.read_text().splitlines()[0]
+    assert first.startswith('{"about": "lane model parameters at ss ') and "benches/model.py" in first
+    assert "lane --corner ss" in first
+    assert json.loads(path.read_text())["corner"] == "ss"
+    model = LaneModel.load(path)
+    assert model.noise > 2 * 1.5e-3
+    assert model.worst_offset != 0.0

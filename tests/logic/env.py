@@ -55,6 +55,10 @@ def ss_params_path():
     return Path(os.environ.get("LOGIC_PARAMS_SS", ROOT / plan.SS_PARAMS))
 
 
+def noise_params_path():
+    return Path(os.environ.get("LOGIC_PARAMS_NOISE", ROOT / plan.NOISE_PARAMS))
+
+
 _models = {}
 
 

@@ -908,3 +908,33 @@ async def run_timeout4(dut):
     bench = env.Bench(dut, seed=18)
     await bench.start()
     await guarded("timeout_step4", timeout_from_start, bench, 4)
+
+
+# ---------------------------------------------------------------------------
+# run 9: the lane bench's ss model with the slicer's simulated noise, every
+# lane carrying the worst seed as that bench's training places it
+# ---------------------------------------------------------------------------
+STAND_IN_NOISE = 1.5e-3       # the budget figure the model carried before its noise was simulated
+NOISE_SEED     = 16
+
+
+async def noise_ss_byte(case, bench, offsets):
+    noise = bench.model.noise
+    case.check(noise > STAND_IN_NOISE, f"the model's slicer noise {1e3 * noise:.2f} mV is the stand-in's")
+    case.note(f"slicer noise {1e3 * noise:.2f} mV rms")
+    bench.user = True
+    lanes, codes = await train_and_check(case, bench, offsets, late=True)
+    case.check(lanes == set(range(LANES)), f"only lanes {sorted(lanes)} trained and error-free")
+    if codes is not None:
+        case.note(f"offsets {1e3 * offsets[0][0]:.1f} and {1e3 * offsets[0][1]:.1f} mV, lane 0 at vref "
+                  f"{codes['vref'][0]} and {codes['vref'][1]}, delay {codes['delay']}")
+
+
+@cocotb.test(timeout_time=150, timeout_unit="us")
+async def run_noise_ss(dut):
+    path = env.noise_params_path()
+    worst, _ = worst_offsets(path)
+    offsets = [worst] * LANES
+    bench = env.Bench(dut, seed=NOISE_SEED, offsets=offsets, model=env.load_model(path))
+    await bench.start()
+    await guarded("noise_ss_byte", noise_ss_byte, bench, offsets)

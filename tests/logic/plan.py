@@ -2,9 +2,11 @@
 # plan.py            Cases of the logic bench and the runs that hold them
 # ---------------------------------------------------------------------------
 
-# lane model parameters at tt and ss, relative to the project's root
-PARAMS    = "tests/cases/lane_model_tt.json"
-SS_PARAMS = "tests/cases/lane_model_ss.json"
+# lane model parameters at tt and ss, and the lane bench's ss model with the
+# slicer's simulated noise, relative to the project's root
+PARAMS       = "tests/cases/lane_model_tt.json"
+SS_PARAMS    = "tests/cases/lane_model_ss.json"
+NOISE_PARAMS = "tests/cases/lane_model_ss_noise.json"
 
 # cocotb test: the cases it gives a verdict on, in order
 TESTS = {
@@ -17,6 +19,7 @@ TESTS = {
     "run_calibration": ["cal_out_of_range", "cal_crossings", "timeout_step1", "timeout_step2"],
     "run_timeout3":    ["timeout_step3"],
     "run_timeout4":    ["timeout_step4"],
+    "run_noise_ss":    ["noise_ss_byte"],
 }
 
 CASES = [name for names in TESTS.values() for name in names]
@@ -30,5 +33,5 @@ CASES = [name for names in TESTS.values() for name in names]
 GROUPS = [
     ["run_nominal"],
     ["run_offsets", "run_ss_byte", "run_timeout3"],
-    ["run_eye_edge", "run_stuck", "run_timeout4", "run_calibration"],
+    ["run_eye_edge", "run_stuck", "run_timeout4", "run_calibration", "run_noise_ss"],
 ]
