@@ -778,6 +778,37 @@ says.
    two models' bit lags at the middle of their widest delay windows (9 to
    16 bits on these files).
 
+10.16 A noisy interval edge ended the coarse vref search
+   On the lane bench's ss model with the slicer's simulated noise
+   (4.10 mV rms, 11.8) and the worst seed on every lane (-59.07 mV on the
+   even slicer, +59.07 mV on the odd), step 2 stopped when one even slicer
+   had no interval at any of the four coarse delays. Code 46 lies outside
+   that slicer's interval, so its seek meets the interval at the lower
+   edge. With 4.1 mV of noise against a 3.17 mV vref step, a code near the
+   edge passes a 64-word count window only part of the time, and the
+   search counts the code it found again at the start of each edge search.
+   A failed second count there, with the interval still one code wide,
+   ended the search with no interval. A trace of benches/train.py on the
+   RTL before the restart change (seed 1, STATUS 0x20) showed the even
+   slicer of lane 4 find codes 56, 46 and 49 at delays 34, 52 and 70 and
+   lose each of them to one failed count, while no code passed at delay
+   16. On the RTL with the restart change the stop depends on the noise
+   draws: 10 of 30 bench seeds stopped in step 2, each on an even slicer,
+   and seed 1 locked (coarse step alone, this model, Icarus). With 1.5 mV
+   the edge is about one code wide and the search rarely met it.
+   A failed second count at the code the seek found, while the interval
+   holds that code alone, now drops the code and continues the seek with
+   its next code. A code still enters an interval only through the same
+   counts as before, every seek ends within the 64 codes plus one count
+   for each dropped code, and a retrack, which re-measures known edges,
+   still fails when its first count fails. On the fixed RTL no seed of the
+   sweep stopped, and the logic bench case noise_ss_byte (seed 16, which
+   stopped before) locks with every lane centred and error-free over 5,712
+   bits (delay 52 in 31..76, the even slicers at code 63 with centres 65
+   to 66.5 past the ladder), where a copy of the RTL before the change
+   stopped with STATUS 0x20. The direct test of vref_track (test_track.py)
+   fails three of its six cases on that copy.
+
 12. Run time
 ------------
 

@@ -26,10 +26,11 @@ CASES = [name for names in TESTS.values() for name in names]
 
 # The tests run in three Icarus processes side by side, each test in one of
 # them. The groups balance the tests' run times, as cocotb's results files of
-# one logic bench run gave them (nominal with the restart 149 s, offsets 70,
-# eye edge 59, ss byte 55, timeout4 39, stuck 30, timeout3 24, calibration
-# 13), so the bench takes about a third of its CPU time on the clock. The ss
-# byte reads the slips that the offsets run found, so both share a process.
+# one logic bench run gave them (nominal with the restart 106 s, offsets 48,
+# ss byte 47, noise ss 43, eye edge 40, stuck 30, timeout4 26, timeout3 20,
+# calibration 10), so the bench takes about a third of its CPU time on the
+# clock. The ss byte reads the slips that the offsets run found, so both
+# share a process.
 GROUPS = [
     ["run_nominal"],
     ["run_offsets", "run_ss_byte", "run_timeout3"],
