@@ -789,25 +789,39 @@ says.
    search counts the code it found again at the start of each edge search.
    A failed second count there, with the interval still one code wide,
    ended the search with no interval. A trace of benches/train.py on the
-   RTL before the restart change (seed 1, STATUS 0x20) showed the even
-   slicer of lane 4 find codes 56, 46 and 49 at delays 34, 52 and 70 and
-   lose each of them to one failed count, while no code passed at delay
-   16. On the RTL with the restart change the stop depends on the noise
-   draws: 10 of 30 bench seeds stopped in step 2, each on an even slicer,
-   and seed 1 locked (coarse step alone, this model, Icarus). With 1.5 mV
+   RTL before the restart change of 10.12 (seed 1, STATUS 0x20) showed the
+   even slicer of lane 4 find codes 56, 46 and 49 at delays 34, 52 and 70
+   and lose each of them to one failed count, while no code passed at
+   delay 16. On the RTL with the restart change the stop depends on the
+   noise draws: in the coarse step alone, 10 of 30 bench seeds stopped, each
+   on an even slicer, and seed 1 passed (Icarus, this model). With 1.5 mV
    the edge is about one code wide and the search rarely met it.
+
    A failed second count at the code the seek found, while the interval
    holds that code alone, now drops the code and continues the seek with
    its next code. A code still enters an interval only through the same
    counts as before, every seek ends within the 64 codes plus one count
    for each dropped code, and a retrack, which re-measures known edges,
-   still fails when its first count fails. On the fixed RTL no seed of the
-   sweep stopped, and the logic bench case noise_ss_byte (seed 16, which
-   stopped before) locks with every lane centred and error-free over 5,712
-   bits (delay 52 in 31..76, the even slicers at code 63 with centres 65
-   to 66.5 past the ladder), where a copy of the RTL before the change
-   stopped with STATUS 0x20. The direct test of vref_track (test_track.py)
-   fails three of its six cases on that copy.
+   still fails when its first count fails. With this change none of the
+   same 30 seeds stopped in the coarse step. The logic bench case
+   noise_ss_byte (seed 16, one of the ten) locks with every lane centred
+   and error-free over 5,712 bits (delay 52 in 31..76, the even slicers at
+   code 63 with centres 65 to 66.5 past the ladder), where a copy of the
+   RTL before the change stopped with STATUS 0x20. The direct test of
+   vref_track (test_track.py) fails three of its six cases on that copy.
+
+10.17 The ss lane on the codes of a training that locks
+   With the search of 10.16, the lane bench at ss (schematic, this
+   revision) trained on its own model to STATUS 0x03 (training_stop_step
+   0) with swing 206, vref 63 and 28 and delay 52. The transistor lane on
+   these codes made no bit error in 137 bits, with an eye of 171.1 mV and
+   0.797 UI. The even slicer sampled 1.22 ps late with a smallest margin
+   of 74.34 mV, the odd slicer 1.11 ps late with 78.44 mV, against 6 ps
+   and 37.5 mV, and the vrefs at the first checked bit were -0.277 and
+   +0.226 mV from their settled levels. The model's sampling offset was
+   within 1.16 ps of the lane's. The run took 15.8 CPU minutes (training
+   1.0, lane 10.3). The tt and ff lanes were not run again at this
+   revision.
 
 12. Run time
 ------------
