@@ -33,9 +33,13 @@ SOURCE_OHM = 100
 # bench. A run that stops on its step goes again at 1 ps gear.
 SOLVER     = {"step": 2e-12, "options": "method=trap klu"}
 REFERENCE  = {"step": 1e-12, "options": "method=gear klu"}
-# A circuit whose operating point fails (at -20 C and 0.665 V the planted
-# leg-tap fault gives NaN node voltages) runs from zero instead; its start
-# then carries the bus's slow charging, which the repeat error shows.
+# A circuit whose operating point fails first tries again with a 10 Gohm
+# shunt on every node: cold devices leave near-floating internal nodes (the
+# ss drift point at 0.70 V and -20 C), and the shunt moved dq_tx by 1.6 uV
+# there. One that still fails (at -20 C and 0.665 V the planted leg-tap
+# fault gives NaN node voltages) runs from zero; its start then carries the
+# bus's slow charging, which the repeat error shows.
+SHUNTED    = {"step": 2e-12, "options": "method=trap klu rshunt=1e10"}
 FROM_ZERO  = {"step": 1e-12, "options": "method=gear klu", "uic": True}
 GRID       = 1e-12            # response sample spacing
 DATA_START = 0.05             # serialiser inputs take word m 0.05 WORD after its first clock edge
@@ -429,21 +433,32 @@ def side_by_side(tasks, jobs=None):
 
 def step_run(corner, bits, swing_pins, t_stop):
     """The step pattern's transient; one that stops on its step runs again
-    at the reference step, and one whose operating point fails runs from
-    zero. Returns its time and columns."""
+    at the reference step, and one whose operating point fails runs with
+    every node shunted, then from zero. Returns its time and columns."""
+    def attempt(settings):
+        deck = data_deck(corner, bits, swing_pins, t_stop, settings)
+        return spice.run([spice.Job("data", deck, ("data.dat",))], corner.folder)
+
     try:
-        done = spice.run([spice.Job("data", data_deck(corner, bits, swing_pins, t_stop), ("data.dat",))],
-                         corner.folder)
+        done = attempt(SOLVER)
     except spice.BenchFailure as error:
         if "Timestep too small" not in str(error):
             raise
-        settings = FROM_ZERO if "operating point could not be simulated" in str(error) else REFERENCE
-        # the log line names the run, not ngspice's words: a printed error line voids a bench's run
-        reason = "no operating point" if settings is FROM_ZERO else "on its step"
-        log(f"the step transient in {corner.folder / 'data'} stopped ({reason}); it runs again at 1 ps with gear"
-            + (", from zero" if settings is FROM_ZERO else ""))
-        deck = data_deck(corner, bits, swing_pins, t_stop, settings)
-        done = spice.run([spice.Job("data", deck, ("data.dat",))], corner.folder)
+        # the log lines name the run, not ngspice's words: a printed error line voids a bench's run
+        if "operating point could not be simulated" not in str(error):
+            log(f"the step transient in {corner.folder / 'data'} stopped (on its step); it runs again at 1 ps with gear")
+            done = attempt(REFERENCE)
+        else:
+            log(f"the step transient in {corner.folder / 'data'} stopped (no operating point); "
+                "it runs again with a 10 Gohm shunt on every node")
+            try:
+                done = attempt(SHUNTED)
+            except spice.BenchFailure as shunted:
+                if "Timestep too small" not in str(shunted):
+                    raise
+                log(f"the shunted step transient in {corner.folder / 'data'} stopped too; "
+                    "it runs again at 1 ps with gear, from zero")
+                done = attempt(FROM_ZERO)
     t, columns = waveform.read_wrdata(done["data"][1] / "data.dat")
     if t[-1] < 0.999 * t_stop:
         raise spice.BenchFailure(f"the step response run stopped at {t[-1]:g} s of {t_stop:g} s")

@@ -406,3 +406,53 @@ def test_a_run_from_zero_says_uic_and_others_do_not():
     model_bench = bench()
     assert model_bench.tran(1e-9, ["v(x)"], "x.dat", model_bench.FROM_ZERO)[2].endswith(" uic")
     assert not model_bench.tran(1e-9, ["v(x)"], "x.dat", model_bench.SOLVER)[2].endswith("uic")
+
+
+def step_run_attempts(monkeypatch, errors):
+    """The settings that step_run tries when each run raises the next error."""
+    model_bench = bench()
+    tried = []
+
+    def run(jobs, folder):
+        tried.append(jobs[0].deck)
+        error = errors[len(tried) - 1]
+        if error:
+            raise model_bench.spice.BenchFailure(error)
+        return {"data": (None, Path(folder))}
+
+    monkeypatch.setattr(model_bench, "data_deck", lambda corner, bits, pins, t_stop, settings=None:
+                        settings or model_bench.SOLVER)
+    monkeypatch.setattr(model_bench.spice, "run", run)
+    monkeypatch.setattr(model_bench.waveform, "read_wrdata", lambda path: (np.array([0.0, 2e-9]), {}))
+    monkeypatch.setattr(model_bench, "log", lambda text: None)
+
+    class Corner:
+        folder = Path("/nonexistent")
+
+    model_bench.step_run(Corner(), [], [], 2e-9)
+    return tried, model_bench
+
+
+NO_OP = "data: Timestep too small; the operating point could not be simulated"
+ON_STEP = "data: Timestep too small at 1.2 ns"
+
+
+def test_a_step_run_without_an_operating_point_tries_the_shunt_first(monkeypatch):
+    tried, model_bench = step_run_attempts(monkeypatch, [NO_OP, None])
+    assert tried == [model_bench.SOLVER, model_bench.SHUNTED]
+    assert "rshunt" in model_bench.SHUNTED["options"] and not model_bench.SHUNTED.get("uic")
+
+
+def test_a_step_run_whose_shunted_operating_point_fails_runs_from_zero(monkeypatch):
+    tried, model_bench = step_run_attempts(monkeypatch, [NO_OP, NO_OP, None])
+    assert tried == [model_bench.SOLVER, model_bench.SHUNTED, model_bench.FROM_ZERO]
+
+
+def test_a_step_run_that_stops_on_its_step_goes_to_the_reference_step(monkeypatch):
+    tried, model_bench = step_run_attempts(monkeypatch, [ON_STEP, None])
+    assert tried == [model_bench.SOLVER, model_bench.REFERENCE]
+
+
+def test_a_step_run_with_another_error_fails(monkeypatch):
+    with pytest.raises(RuntimeError):
+        step_run_attempts(monkeypatch, ["data: no such file", None])
