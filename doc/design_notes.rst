@@ -714,9 +714,9 @@ says.
    train.py) locked with 1.5 and 3.0 mV of slicer noise (codes 63, 29, 52
    and 63, 27, 52) and stopped at step 2 with 4.03 mV (the slicer_noise
    bench's ss figure) and 4.10 mV. The even slicer there carries the worst
-   offset (-59.07 mV) and needs a vref above the top tap. The cause inside
-   eye_train's coarse search was not traced. The rows stay open
-   (signoff/pending).
+   offset (-59.07 mV) and needs a vref above the top tap. The cause lay in
+   vref_track's seek at a noisy interval edge and is mended (10.16); the
+   lane at ss then locked and met its rows (10.17).
 
 10. Logic
 ---------

@@ -308,6 +308,7 @@ async def error_bursts(case, bench):
 
 EDGE_BAND  = 8               # words of errors at each end of a count window
 WINDOW_END = 60              # words from the window's request to its closing band
+REQUEST_BAND = 4000          # at most the words from the scan request to the window's opening
 
 
 async def record_checker(bench, samples, watching):
@@ -328,17 +329,23 @@ async def window_edges(case, bench):
     training = bench.dut.controller.training
     window = {"open": None, "closed": None}
 
+    def mask(lane):
+        flip = np.zeros(16, np.uint8)
+        flip[[2 * lane, (2 * lane + 7) % 16]] = 1
+        return flip
+
     def watch(b):
         running = int(training.meas_run.value)
         if running and window["open"] is None:
             window["open"] = b.words
-            # one even and one odd bit of every word, from before the window
-            # opens and across its close; clean words between
+            # one even and one odd bit of every word, from the scan request
+            # until after the window opens and across its close; clean words
+            # between. Words sent before meas_run can still be in flight when
+            # the count starts, so the first band begins at the request.
             for lane in range(LANES):
-                mask = np.zeros(16, np.uint8)
-                mask[[2 * lane, (2 * lane + 7) % 16]] = 1
-                b.byte.lanes[lane].flips = ([mask] * EDGE_BAND + [np.zeros(16, np.uint8)] * (WINDOW_END - EDGE_BAND)
-                                            + [mask] * (2 * EDGE_BAND))
+                b.byte.lanes[lane].flips = ([mask(lane)] * EDGE_BAND
+                                            + [np.zeros(16, np.uint8)] * (WINDOW_END - EDGE_BAND)
+                                            + [mask(lane)] * (2 * EDGE_BAND))
         elif not running and window["open"] is not None and window["closed"] is None:
             window["closed"] = b.words
 
@@ -348,6 +355,8 @@ async def window_edges(case, bench):
     try:
         await bench.write(env.SCAN_DELAY, codes["delay"])
         await bench.write(env.SCAN_VREF, codes["vref"][0])
+        for lane in range(LANES):
+            bench.byte.lanes[lane].flips = [mask(lane)] * REQUEST_BAND
         await bench.write(env.CTRL, env.SCAN)
         waited = 0
         while window["closed"] is None and waited < 8000:
