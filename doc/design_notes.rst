@@ -513,13 +513,27 @@ says.
    checked crossing and settled only at 12 ns. The lane's transient now
    starts from the deck's own operating point at its sources' values at
    time zero (no uic, no .ic), so every node starts settled, the
-   references' inner nodes and the bus's dielectric branches included, and
-   the separate run of the reference networks is gone. The bench prints
-   each vref's distance as vref_start_mv, and the own row lane_vref_start
-   holds it within 1.58 mV, half an LSB at 0.665 V. On the tt lane deck
-   the operating point converges by dynamic gmin stepping after
-   singular-matrix warnings at unbiased internal drain nodes, in 1164
+   references' inner nodes and the bus's dielectric branches included. The
+   bench prints each vref's distance as vref_start_mv, and the own row
+   lane_vref_start holds it within 1.58 mV, half an LSB at 0.665 V. On the
+   tt lane deck the operating point converges by dynamic gmin stepping
+   after singular-matrix warnings at unbiased internal drain nodes, in 1164
    iterations and about 25 CPU s (the deck alone, one run).
+
+   At ff the lane's operating point found no solution, on the trained
+   codes of the ff run: with KLU (dynamic gmin, true gmin and source
+   stepping all failed, "trouble with node ck1g6"), with the default
+   solver (173 CPU s), with KLU, rshunt = 1e12 and noopiter (83 CPU s), and
+   with KLU, itl1 = 500, gminsteps = 100 and srcsteps = 100 (1 CPU s).
+   Starting from uic with every named node of the reference networks set
+   from their own operating point (205 nodes) did not help: on vref_dac
+   alone, so started, vref_e fell 25 mV and vref_o 47 mV within 0.3 ns at
+   ff, the same as in the whole lane. The likely cause is the devices'
+   internal drain and source nodes, which start at 0 V because ngspice
+   ignores .ic on them, and take charge from the taps through the mux
+   trees (not traced further). The ff lane
+   therefore starts from uic with those 205 nodes set, and so does any lane
+   whose operating point fails; its vref_start figure shows what is left.
 
 9.14 The lane's top-level nets carried no wire load
    The nets that the lane bench builds between its blocks (the slicer
@@ -545,8 +559,11 @@ says.
    train.py) locked with 1.5 and 3.0 mV of slicer noise (codes 63, 29, 52
    and 63, 27, 52) and stopped at step 2 with 4.03 mV (the slicer_noise
    bench's ss figure) and 4.10 mV. The even slicer there carries the worst
-   offset (-59.07 mV) and needs a vref above the top tap. The cause inside
-   eye_train's coarse search was not traced. The rows stay open
+   offset (-59.07 mV) and needs a vref above the top tap. The model bench
+   at ss on the same revision stopped its drift case's training at step 2
+   too, so it printed model_training_locked 0 and no drift eye (the
+   drift_width and drift_height rows were not measured there). The cause
+   inside eye_train's coarse search was not traced. The rows stay open
    (signoff/pending).
 
 10. Logic
