@@ -535,6 +535,17 @@ says.
    therefore starts from uic with those 205 nodes set, and so does any lane
    whose operating point fails; its vref_start figure shows what is left.
 
+   In the lane bench runs of this revision (signoff sim, schematic, two
+   benches side by side on two cores) vref_start_mv was -0.36 and +0.24 mV
+   (even, odd) at tt, -0.27 and +0.24 mV at ss and -18.6 and -35.2 mV at
+   ff, so the row is met at tt and ss and missed at ff (signoff/pending).
+   The bench took 13.5, 12.9 and 18.5 CPU minutes at tt, ss and ff
+   (/usr/bin/time over signoff sim), against 13.5 at tt for the revision
+   before this change on the same machine and 13.8 and 19.6 at ss and ff
+   in the CI sign-off run. The operating point and the slicer noise's short
+   run each add about 25 CPU s at tt, within the run-to-run spread of the
+   lane's own transient.
+
 9.14 The lane's top-level nets carried no wire load
    The nets that the lane bench builds between its blocks (the slicer
    outputs, the strobe pair after the receiver, the delay line's outputs,
