@@ -62,15 +62,17 @@ DATA_START = 0.05
 # 2.5 ns in; trap at 1.5 ps ran through, so ff takes 1.5 ps.
 #
 # The lane starts from its own operating point at its sources' values at
-# time zero, so that every node starts settled. At ff that operating point
-# found no solution (KLU, the default solver, and KLU with rshunt and
-# noopiter all failed after gmin and source stepping), so ff starts from uic
-# with every named node of the reference networks at its own operating
-# point, and any run whose operating point fails does the same.
+# time zero, so that every node starts settled. At ff (-20 C) the strobe
+# path's operating point has no solution by itself, even with every named
+# node held: the cold devices leave near-floating internal nodes. A 10 Gohm
+# shunt on every node lets it converge and moves vref_e and vref_o by 0.05
+# and 0.09 mV from the reference networks' own operating point; 100 Gohm
+# does not converge. Any run whose operating point still fails starts from
+# uic with every named node of the reference networks at its own level.
 REFERENCE = {"step": 1e-12, "options": "method=gear klu", "start": "op"}
 FAST      = {"tt": {"step": 2.5e-12, "options": "method=trap klu", "start": "op"},
              "ss": {"step": 2.5e-12, "options": "method=trap klu", "start": "op"},
-             "ff": {"step": 1.5e-12, "options": "method=trap klu", "start": "uic"}}
+             "ff": {"step": 1.5e-12, "options": "method=trap klu", "start": "op", "shunt": 1e10}}
 NO_START  = ("Transient op failed", "operating point could not be simulated")
 
 # -----------------------------------------------------------------------------
@@ -166,7 +168,10 @@ class Deck:
         with progress, it stops every tenth of t_stop so that the log shows the simulated time."""
         step = self.settings["step"]
         start = " uic" if self.settings.get("start") == "uic" else ""
-        lines = ["", f".options {self.settings['options']}", f".tran {step:g} {t_stop:g} 0 {step:g}{start}",
+        options = self.settings["options"]
+        if self.settings.get("shunt"):
+            options += f" rshunt={self.settings['shunt']:g}"
+        lines = ["", f".options {options}", f".tran {step:g} {t_stop:g} 0 {step:g}{start}",
                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                  # only the vectors written are kept: a third of the memory,
                  # and 4% less CPU in a 2.5 ns ff lane
@@ -541,7 +546,8 @@ def simulate(corner, bits, swing, vrefs, delay, t_stop, levels, shifts):
     done = None
     for _ in range(3):
         log(f"the lane, {bits.size} bits to {t_stop * 1e9:.2f} ns, largest step {settings['step'] * 1e12:g} ps, "
-            f"options {settings['options']}, from {'uic' if settings['start'] == 'uic' else 'its operating point'}")
+            f"options {settings['options']}{', shunt %g ohm' % settings['shunt'] if settings.get('shunt') else ''}, "
+            f"from {'uic' if settings['start'] == 'uic' else 'its operating point'}")
         job = lane_job(corner, bits, swing, vrefs, delay, t_stop, levels, settings, shifts)
         try:
             done = run_with_progress(job, corner.folder, t_stop)
@@ -555,7 +561,7 @@ def simulate(corner, bits, swing, vrefs, delay, t_stop, levels, shifts):
             elif "Timestep too small" in str(error) and settings["step"] != REFERENCE["step"]:
                 log(f"the lane stopped on its own step (see {corner.folder / 'lane' / 'lane.log'}); "
                     "it runs again at the reference 1 ps step")
-                settings = dict(REFERENCE, start=settings["start"])
+                settings = dict(REFERENCE, start=settings["start"], shunt=settings.get("shunt"))
             else:
                 raise
     if done is None:

@@ -258,6 +258,18 @@ def test_a_lane_starts_from_its_operating_point_or_from_the_references_levels():
     assert ".ic v(xvref.t5)=0.430000000" in deck and ".ic v(vref_o)=0.580000000" in deck
 
 
+def test_only_the_fast_corner_shunts_its_nodes_for_its_operating_point():
+    options = {corner: [line for line in lane_deck(lane.FAST[corner]) if line.startswith(".options")]
+               for corner in ("tt", "ss", "ff")}
+    assert options["tt"] == options["ss"] == [".options method=trap klu"]
+    assert options["ff"] == [".options method=trap klu rshunt=1e+10"]
+    ff = lane_deck(lane.FAST["ff"])
+    assert not any(line.startswith(".ic") for line in ff)
+    assert not [line for line in ff if line.startswith(".tran")][0].endswith("uic")
+    deck = lane_deck(dict(lane.REFERENCE, shunt=lane.FAST["ff"]["shunt"]))
+    assert [line for line in deck if line.startswith(".options")] == [".options method=gear klu rshunt=1e+10"]
+
+
 # -----------------------------------------------------------------------------
 # reference levels
 # -----------------------------------------------------------------------------
