@@ -520,31 +520,32 @@ says.
    after singular-matrix warnings at unbiased internal drain nodes, in 1164
    iterations and about 25 CPU s (the deck alone, one run).
 
-   At ff the lane's operating point found no solution, on the trained
-   codes of the ff run: with KLU (dynamic gmin, true gmin and source
-   stepping all failed, "trouble with node ck1g6"), with the default
-   solver (173 CPU s), with KLU, rshunt = 1e12 and noopiter (83 CPU s), and
-   with KLU, itl1 = 500, gminsteps = 100 and srcsteps = 100 (1 CPU s).
-   Starting from uic with every named node of the reference networks set
-   from their own operating point (205 nodes) did not help: on vref_dac
-   alone, so started, vref_e fell 25 mV and vref_o 47 mV within 0.3 ns at
-   ff, the same as in the whole lane. The likely cause is the devices'
-   internal drain and source nodes, which start at 0 V because ngspice
-   ignores .ic on them, and take charge from the taps through the mux
-   trees (not traced further). The ff lane
-   therefore starts from uic with those 205 nodes set, and so does any lane
-   whose operating point fails; its vref_start figure shows what is left.
+   At ff the lane's operating point found no solution at first, on the
+   trained codes of the ff run: with KLU (dynamic gmin, true gmin and source
+   stepping all failed, "trouble with node ck1g6"), with the default solver
+   (173 CPU s), with KLU, rshunt = 1e12 and noopiter (83 CPU s), and with
+   KLU, itl1 = 500, gminsteps = 100 and srcsteps = 100 (1 CPU s). Starting
+   from uic with every named node of the reference networks set from their
+   own operating point (205 nodes) did not help: on vref_dac alone, so
+   started, vref_e fell 25 mV and vref_o 47 mV within 0.3 ns at ff, the same
+   as in the whole lane, because the devices' internal drain and source
+   nodes start at 0 V (ngspice ignores .ic on them) and take charge from the
+   taps through the mux trees. In the lane bench at ff so started,
+   vref_start_mv was -18.6 and -35.2 mV. The ff lane now starts from its
+   own operating point too, with a 10 Gohm shunt on every node (9.16). A
+   lane whose operating point still fails starts from uic with those 205
+   nodes set, and its vref_start figure shows what is left.
 
-   In the lane bench runs of this revision (signoff sim, schematic, two
-   benches side by side on two cores) vref_start_mv was -0.36 and +0.24 mV
-   (even, odd) at tt, -0.27 and +0.24 mV at ss and -18.6 and -35.2 mV at
-   ff, so the row is met at tt and ss and missed at ff (signoff/pending).
-   The bench took 13.5, 12.9 and 18.5 CPU minutes at tt, ss and ff
-   (/usr/bin/time over signoff sim), against 13.5 at tt for the revision
-   before this change on the same machine and 13.8 and 19.6 at ss and ff
-   in the CI sign-off run. The operating point and the slicer noise's short
-   run each add about 25 CPU s at tt, within the run-to-run spread of the
-   lane's own transient.
+   In the lane bench runs of the revision that made the lane start from its
+   operating point (signoff sim, schematic, two benches side by side on two
+   cores) vref_start_mv was -0.36 and +0.24 mV (even, odd) at tt and -0.27
+   and +0.24 mV at ss. The bench took 13.5, 12.9 and 18.5 CPU minutes at tt,
+   ss and ff (/usr/bin/time over signoff sim), against 13.5 at tt for the
+   revision before that change on the same machine and 13.8 and 19.6 at ss
+   and ff in the CI sign-off run. The operating point and the slicer noise's
+   short run each add about 25 CPU s at tt, within the run-to-run spread of
+   the lane's own transient. The ff figures from its own operating point are
+   in 9.16.
 
 9.14 The lane's top-level nets carried no wire load
    The nets that the lane bench builds between its blocks (the slicer
@@ -576,6 +577,63 @@ says.
    drift_width and drift_height rows were not measured there). The cause
    inside eye_train's coarse search was not traced. The rows stay open
    (signoff/pending).
+
+9.16 The lane's operating point at ff
+   At ff every PWL source of the lane deck is at a rail at t = 0. The bench
+   clocks are low until their first edge at 187.5 ps, each data word and the
+   ld pin are at a rail, and the aggressor and strobe currents are 0 or
+   6.25 mA. So no clock sits at mid-rail as in the ser deck of 16.2. The
+   solver's last solution held NaN at every node, so the node it named
+   (ck1g6) says nothing of the cause. The operating point of the
+   strobe path alone (the strobe pair on its bus, strobe_rx, strobe_dly and
+   clk_dist) failed in the same way at ff, also with all its 172 named
+   nodes held by .ic, and converged with the ff corner at 25 C instead of
+   -20 C. The cause is the cold devices, whose leakage leaves internal nodes
+   close to floating. ngspice reported singular matrices at the internal
+   drains of the delay stages' load devices and at chain nodes such as
+   xdly.e6. These further attempts, all with KLU, did not converge. The
+   first three ran on an ff lane deck built with nearby codes (vref 62 and
+   30, delay 70, no slicer mismatch), the rest on the ff run's own deck:
+
+   - ngspice's transient operating point after the failed gmin and source
+     steps (100 ns step to 10 us): timestep too small (803 CPU s);
+   - that transient alone from 0 V with the supplies ramped over 1 ns
+     (10 ns step to 1 us): no result after 352 CPU s, stopped;
+   - the same without the ramp: timestep too small at once (8 CPU s);
+   - a .nodeset of all 2580 named nodes, taken from a 150 ps uic run with
+     the reference networks at their own operating point: gmin and source
+     stepping failed;
+   - all those nodes held by .ic (no uic): dynamic gmin stepping failed,
+     stopped;
+   - rshunt = 1e11 and 3e11: no convergence (86 and 90 CPU s).
+
+   rshunt = 1e9 converged (38 CPU s) and put vref_e and vref_o 0.53 and
+   0.92 mV below the reference networks' own operating point. rshunt = 1e10
+   converged in 28 CPU s with vref_e and vref_o 0.05 and 0.09 mV below it,
+   so the ff lane runs with a 10 Gohm shunt on every node. On the first
+   2.5 ns of the ff lane from uic the shunt moved dq_rx by at most 1.7 uV,
+   the clock crossings by 0.0003 ps and the vrefs by at most 0.04 and
+   0.07 mV (243 against 229 CPU s, one run each). The tt and ss decks are
+   unchanged.
+
+   In the lane bench at ff on this revision (signoff sim, schematic, beside
+   other benches) the lane started from its operating point, and
+   vref_start_mv was -0.485 and +0.403 mV (even, odd), so lane_vref_start
+   is met at every corner. The codes were those of the run from uic just
+   before this change (swing 52, vref 62 and 29, delay 76). Against that
+   run it checked 139 bits with no error (141, no error), with the same eye
+   of 244.57 mV and 0.906 UI, sample offsets of -0.67 and -0.76 ps (-0.70
+   and -0.73), an eye_height_error_pct of 5.05 (5.05), model_offset_error_ps
+   of 0.15 and 0.21 (0.18 and 0.17) and 0.3161 pJ a bit (0.3166). The
+   smallest sample margins rose to 119.86 and 119.11 mV (109.73 and
+   92.51), because the thresholds no longer start tens of mV low. The bench
+   took 25.2 CPU minutes (lane 19.3) against 20.7 (lane 15.8) for the run
+   from uic (/usr/bin/time over signoff sim). The machine was busier for
+   the second run: its unchanged parts, the characterisation and the
+   training, took 1.21 times as long, and the lane 1.22 times. The change's
+   own cost is the operating point, about 0.5 CPU minutes on the deck
+   alone, and the shunt's transient cost is not resolved by these runs.
+   lane_cpu_ff stays open.
 
 10. Logic
 ---------
