@@ -319,11 +319,17 @@ steps 1 (calibration) to 6 (run, retrack or scan).
 
 Training starts when CTRL bit 0 is written and runs the steps below, each
 under its own TIMEOUT counter that sets STATUS bit 7 and the step number
-and stops training.
+and stops training. Every start, from idle, after a time-out or while
+running, first switches the receive side back to training words at a word
+index agreed with the device. A count window that saw no word fails the
+operation that asked for it, so training stops with its step number in
+STATUS rather than training on counts that were not made.
 
 1. Swing calibration on the device (two searches, the second swapped).
 2. Coarse vref of each slicer from code 46, its passing interval found at
-   four delay codes over one UI.
+   four delay codes over one UI. A seek that meets a noisy interval edge
+   drops a code whose second count fails and goes on to the next code, so
+   a slicer whose interval lies away from code 46 still finds it.
 3. Strobe delay scan with every slicer at its own vref, every fourth code
    and then code by code at the edges, keeping the widest window common to
    all 16 slicers and taking its centre.
