@@ -307,8 +307,8 @@ async def error_bursts(case, bench):
 
 
 EDGE_BAND  = 8               # words of errors at each end of a count window
-WINDOW_END = 60              # words from the window's request to its closing band
-REQUEST_BAND = 4000          # at most the words from the scan request to the window's opening
+WINDOW_END = 60              # words from the window's opening to its closing band
+MEAS_SETTLING = (1, 2)       # eye_train's MEAS_SETTLE and MEAS_QUIET states
 
 
 async def record_checker(bench, samples, watching):
@@ -327,7 +327,7 @@ async def window_edges(case, bench):
     if codes is None:
         raise RuntimeError("the byte did not train")
     training = bench.dut.controller.training
-    window = {"open": None, "closed": None}
+    window = {"open": None, "closed": None, "armed": False, "was_running": True}
 
     def mask(lane):
         flip = np.zeros(16, np.uint8)
@@ -335,17 +335,24 @@ async def window_edges(case, bench):
         return flip
 
     def watch(b):
+        # only a window that opens after the scan request counts: one still
+        # running from an earlier measurement would miss the request band
         running = int(training.meas_run.value)
-        if running and window["open"] is None:
+        rising = running and not window["was_running"]
+        window["was_running"] = bool(running)
+        if rising and window["armed"] and window["open"] is None:
             window["open"] = b.words
-            # one even and one odd bit of every word, from the scan request
-            # until after the window opens and across its close; clean words
-            # between. Words sent before meas_run can still be in flight when
-            # the count starts, so the first band begins at the request.
+            # one even and one odd bit of every word, from before the window
+            # opens and across its close; clean words between
             for lane in range(LANES):
                 b.byte.lanes[lane].flips = ([mask(lane)] * EDGE_BAND
                                             + [np.zeros(16, np.uint8)] * (WINDOW_END - EDGE_BAND)
                                             + [mask(lane)] * (2 * EDGE_BAND))
+        elif window["armed"] and window["open"] is None and int(training.meas.value) in MEAS_SETTLING:
+            # words sent before meas_run rises can still be in flight when the
+            # count opens, so the band starts while the measurement settles
+            for lane in range(LANES):
+                b.byte.lanes[lane].flips = [mask(lane)]
         elif not running and window["open"] is not None and window["closed"] is None:
             window["closed"] = b.words
 
@@ -355,8 +362,7 @@ async def window_edges(case, bench):
     try:
         await bench.write(env.SCAN_DELAY, codes["delay"])
         await bench.write(env.SCAN_VREF, codes["vref"][0])
-        for lane in range(LANES):
-            bench.byte.lanes[lane].flips = [mask(lane)] * REQUEST_BAND
+        window["armed"] = True
         await bench.write(env.CTRL, env.SCAN)
         waited = 0
         while window["closed"] is None and waited < 8000:
@@ -366,6 +372,9 @@ async def window_edges(case, bench):
     finally:
         bench.hooks.remove(watch)
         watching["on"] = False
+        # no flip outlives the case, whatever it saw
+        for lane in range(LANES):
+            bench.byte.lanes[lane].flips = []
     if not case.check(window["closed"] is not None, "no count window seen after the scan request"):
         return
     status = await bench.wait_status(lambda s: s & env.LOCKED, 8000, 64)
