@@ -427,6 +427,14 @@ says.
    selector beside dev_ref for each leg, and a calibration step that reads
    each leg's trip with the pad held at known levels.
 
+6.25 The legs-off lane deck at tt only
+   With its slicers on vref_dac the emphasis bench took 8.6, 7.5 and 8.1
+   CPU minutes at tt, ss and ff (6.23), most of it in its two lane decks.
+   The legs-off deck serves only the eye with the legs off and the gain,
+   and the gain row is held at tt alone, so that deck now runs at tt only;
+   at ss and ff the bench prints no gain. Every other row reads the
+   legs-on deck, which is unchanged.
+
 7. Receiver
 -----------
 
@@ -1078,6 +1086,29 @@ says.
    1.0, lane 10.3). The tt and ff lanes were not run again at this
    revision.
 
+10.18 A count-window case tied to one model's latency
+   After the parameter files were remade with the new legs, the wire
+   loads and the slicer's measured noise, the logic bench failed one case
+   (signoff sim logic at tt, model): window_edges saw no error in the
+   first counted word. Its first error band began when meas_run rose and
+   lasted 8 words, but on the new tt model the count opened one word
+   before the first flipped word reached the checker (counted cycles 994
+   to 1131, the band's errors at 996 to 1013). A first repair flipped
+   every word from the scan request on; the case then passed, but the
+   flips also reached words of the scan's entry, so the user words
+   delivered after it differed from those sent and retrack_traffic and
+   supply_step failed, which the CI sign-off run of this revision showed
+   (logic bench failures 2). A second repair flipped only the words sent
+   while user words were held, with the same result. The band now starts
+   while eye_train's measurement settles (its MEAS_SETTLE and MEAS_QUIET
+   states), only a window that opens after the request counts, and every
+   flip is cleared when the case ends. With it the nominal cases all
+   passed on the new tt file (window_edges with errors in the first and
+   the last counted words, retrack_traffic with 1,614 user words intact,
+   supply_step with 1,065). The mutant that reads the counts one cycle
+   late was not rerun after this change; the closing band that caught it
+   is unchanged.
+
 12. Run time
 ------------
 
@@ -1386,6 +1417,17 @@ says.
    now runs from zero at 1 ps with gear, and says so in its log. The
    unpatched design's operating points converged at every point.
 
+14.3 The leg-tap fault against the new driver
+   The driver's parent drv.sp gained wire loads on its nets, so the patch of
+   drv_leg_taps_swapped no longer applied (its context ended at .ends).
+   It was made again against the new file, and its first lines give the
+   taps' new ratios (t_up 0.9415 and t_dn 0.6955 VDDQ). The model bench
+   at tt with the patch applied, on the revision that adds the new legs
+   and before the slicer's measured noise (signoff sim, schematic blocks,
+   model eye), gave 37.25 mV at 1e-12 against the 100 mV of
+   model_eye_typical, so the fault is still caught; it took 13.7 CPU
+   minutes.
+
 15. Drift case
 --------------
 
@@ -1468,6 +1510,25 @@ before any retrack (model bench, tt, schematic).
    shorter strobe schedule for a two-code table or a statistical eye that
    builds each phase's histograms in fewer array operations. It stays open.
 
+
+15.4 A drift point at ss with no operating point
+   With the new legs, the wire loads and the slicer's measured noise, the
+   model bench at ss (make model-params, schematic) printed a drift eye of
+   0 UI and 0 mV against the 0.20 UI and 25 mV rows. The step transient
+   of its point at 0.70 V and -20 C found no operating point (NaN at
+   every node, about 4 CPU minutes), ran again from zero, and its pad's
+   high level came out at 0.640 V against 0.700 V, so the model
+   interpolated toward a wrong -20 C point and each retrack on the way
+   down lost more of the eye (102, 100, 85, 60 and 31 mV, then closed).
+   As at the ff lane (9.16), the cold devices leave near-floating internal
+   nodes. With a 10 Gohm shunt on every node the operating point of that
+   deck converged in 14 CPU s with dq_tx 1.6 uV below VDDQ. A step
+   transient whose operating point fails now runs again with that shunt,
+   and only one that still fails runs from zero. The model bench at ss
+   then gave a drift eye of 0.391 UI and 102.3 mV (signoff sim model at
+   ss, schematic blocks, model eye at 1e-12 with 3 mV rms and 0.8 ps rms
+   assumed), against 0.453 UI and 105.0 mV in the CI run before the new
+   legs. The first, failing operating point still costs its CPU.
 
 16. Crossed corners
 -------------------
