@@ -809,6 +809,20 @@ says.
    alone, and the shunt's transient cost is not resolved by these runs.
    lane_cpu_ff stays open.
 
+9.17 The ff operating point on the CI run's codes
+   In the first CI sign-off run of this revision the ff training found
+   delay 77 (76 in the run of 9.16), and the lane's operating point with
+   the 10 Gohm shunt failed on that deck, so the lane ran from uic with
+   the reference networks' levels and vref_e and vref_o started 18.56 and
+   35.09 mV low (lane_vref_start missed at ff; met at tt and ss). On that
+   deck, with the lane's .ic lines taken out and an .op in place of the
+   transient, a 1 Gohm shunt failed (DC solution failed, 74 CPU s), and a
+   3 Gohm shunt, a 10 Gohm shunt with gmin at 1e-10, and a 10 Gohm shunt
+   with itl1 = 1000 and 200 gmin and source steps each failed gmin and
+   source stepping; their transient operating points were stopped after a
+   few minutes. The shunted operating point thus converges on some ff
+   codes and not on others, and the row stays open (signoff/pending).
+
 10. Logic
 ---------
 
