@@ -86,8 +86,8 @@ applied swing code has a half-LSB bit.
 ----------------
 
 Every figure below comes from one run, the CI sign-off run: `.ci/run` on a
-clean clone of the revision whose commit begins "Fallback log lines name
-the run", which ended SIGNOFF OPEN. All are from the schematic except the model's
+clean clone of the revision whose commit begins "Pending and design note
+9.17", which ended SIGNOFF OPEN. All are from the schematic except the model's
 rows, which say so. The table gives each figure at the three corners, from
 the bench named in the first column.
 
@@ -104,14 +104,15 @@ swing over 10 comparator seeds (driver)         249.2-250.1  235.2-235.8  264.6-
 output resistance at the low level (driver)     395.8 ohm    396.5 ohm    335.4 ohm    200 ohm
 largest applied code step (driver)              0.424%       0.308%       0.554%       0.9%
 pad capacitance, pull-down and clamps (driver)  133.1 fF     150.2 fF     115.9 fF     170 fF
-pd 10-90% edge, slowest (driver)                18.9 ps      24.4 ps      16.1 ps      15 to 25 ps
-eye at dq_rx, legs on (emphasis)                218.2 mV     175.3 mV     248.5 mV
-eye at dq_rx, legs off (emphasis)               113.9 mV     104.7 mV     124.1 mV
-emphasis gain (emphasis)                        91.6%        67.4%        100.3%       25% at tt
-tap margin, falling / rising (emphasis)         17.8/30.4    20.6/28.2    10.7/30.7    30 mV
-leg switch-off, falling / rising (emphasis)     20.5/22.0    23.9/21.3    16.3/17.7    15 ps
-partial trips of the leg gates (emphasis)       0            0            0            0
-largest static leg current (emphasis)           0.54 uA      2.69 uA      1.35 uA      10 uA
+pd 10-90% edge, slowest (driver)                19.0 ps      24.5 ps      16.2 ps      15 to 25 ps
+eye at dq_rx, legs on (emphasis)                217.3 mV     174.0 mV     251.9 mV
+eye at dq_rx, legs off (emphasis)               113.8 mV     not run      not run
+emphasis gain (emphasis)                        90.9%        not run      not run      25% at tt
+trip level less tap, falling / rising (leg)     2.0/0.3      1.6/1.9      3.1/-3.4     +/-5 mV
+tap margin to trip level, fall / rise (emph.)   28.5/31.5    28.9/23.0    27.3/29.3    30 mV
+leg switch-off, falling / rising (emphasis)     30.2/60.8    42.0/79.9    22.8/47.8    15 ps
+partial and early trips of the legs (emphasis)  0            0            0            0
+largest static leg current (emphasis)           1.08 uA      2.76 uA      1.39 uA      10 uA
 slicer clock to q, 2 mV (slicer_tcq)            23.8 ps      33.8 ps      17.9 ps      45 ps
 slicer kickback, pad / vref (slicer_tcq)        0.11/0.87    0.07/0.59    0.21/1.25    5 / 2 mV
 slicer input-referred noise (slicer_noise)      3.05 mV      4.03 mV      2.61 mV      1.5 mV
@@ -127,13 +128,53 @@ strobe even/odd skew (strobe)                   0.28 ps      0.58 ps      0.42 p
 lost or added divided edges (strobe)            0            0            0            0
 one lane's clock load a phase (strobe)          1.30 fF      1.18 fF      1.48 fF      1.48 fF
 deserialiser bit errors, 4 states (des)         0            0            0            0
-deserialiser stage margin, worst (des)          66.7 ps      56.6 ps      60.1 ps      39 ps
+deserialiser stage margin, worst (des)          52.0 ps      43.4 ps      57.2 ps      39 ps
 ==============================================  ===========  ===========  ===========  ================
 
 The slicer's raw offset misses its 53 mV stretch row at every corner
 (59.1 mV for seed 13), so about 6% of 16-slicer bytes would run out of trim
-range at ss. The emphasis legs meet the gain row and the partial-trip row,
-and miss the tap-margin and switch-off rows listed in section 9.
+range at ss. The emphasis legs meet the gain row, the trip-level rows and
+the partial-trip row, and miss the tap-margin and switch-off rows listed in
+section 8.
+
+Each leg's trip level is the pad voltage at which its trip node crosses
+half of VDDQ while the leg's own bench (leg) ramps the pad past it at 1 mV
+per 100 ps, and the emphasis bench reads its tap margins and switch-off
+against that level. A leg that stops with its enable still asserted and
+the pad short of its level counts as an early trip. The emphasis bench
+runs its legs-off lane deck at tt only, where the gain row is held, so it
+prints no legs-off eye or gain at ss and ff. Over 20 seeds of sense-pair
+mismatch (`make leg-mismatch`, outside CI, schematic; design notes, 6.24)
+the falling leg's trip level spreads with 17.7 mV sigma at every corner
+(worst seed -46 mV) and the rising leg's with 19 to 22 mV (worst seed
++41 mV at tt, and above VDDQ at ss). Against the worst seeds the tap
+margins at tt fall to -15.6 and +15.1 mV on the falling leg and -9.4 and
+-1.0 mV on the rising leg. A pair large enough to hold every seed within
+5 mV would put about 46 fF on the pad, and a per-leg trim of 6 bits in
+2.5 mV steps would need a 64-tap selector for each leg and a calibration
+step.
+
+The deserialiser bench drives both slicer cells from one PRBS7 stream
+through the pad, their references from vref_dac at code 46, at 125 mV and
+at 2 mV of input, with the data delayed by 0, 2, 4 and 6 UI so that every
+divider phase is met. Its stage margin is therefore set by the slicer's
+own clock to output, fastest at 125 mV (design notes, 8.5 and 8.6).
+
+The lane model takes the slicer's input noise from a short seeded run of
+the slicer_noise bench's deck in each characterisation (48 decisions at
+six input levels), with the fit's standard error. The table below holds
+it against the slicer_noise bench's own figure (264 decisions), both from
+the CI sign-off run of this section on the schematic. The noise enters
+each model decision as n in d = [v(ts) + n > vref + vos]; the eye at
+1e-12 still assumes 3 mV rms noise and 0.8 ps rms jitter.
+
+======  =========================  ======================
+corner  short run (lane, model)    slicer_noise bench
+======  =========================  ======================
+tt      4.11 mV, error 1.11 mV     3.05 mV, error 0.32 mV
+ss      4.10 mV, error 1.12 mV     4.03 mV, error 0.47 mV
+ff      4.04 mV, error 1.07 mV     2.61 mV, error 0.28 mV
+======  =========================  ======================
 
 The lane's figures are given below. The lane bench is the model bench's
 script run as a second bench: at its corner it repeats the model's block
@@ -152,22 +193,24 @@ lane's own bits are read with the lane's own eye measurement.
 ================================================  ==============  ==============  ==============  ================
 figure (bench)                                    tt              ss              ff              row
 ================================================  ==============  ==============  ==============  ================
-bit errors / bits compared (lane)                 0 / 140         0 / 131         0 / 141         0 / 127
-slicer-input eye height (lane)                    214.4 mV        171.3 mV        244.5 mV        75 mV at ss
-slicer-input eye width (lane)                     0.859 UI        0.797 UI        0.906 UI        0.40 UI at ss
-sample offset, even / odd (lane)                  -0.84/-0.87     -0.48/-0.52     -1.04/-1.07     +/-6 ps
-sample margin, even / odd (lane)                  93.4/97.3       70.5/71.3       112.9/105.5     37.5 mV
-model's sampling offset less the lane's (lane)    0.95/0.93       0.66/0.64       0.83/0.82       +/-3 ps
-model's eye, same bits (lane, model)              200.6 mV        162.9 mV        232.3 mV
-model against lane eye height (lane)              6.4%            4.9%            5.0%            20%
-energy per bit (lane)                             0.272 pJ        0.236 pJ        0.316 pJ        1.0 pJ (stretch)
-codes swing / vref e, o / delay (logic)           112/63,29/35    206/63,28/51    52/62,30/76
-eye height at 1e-12 (model)                       127.0 mV        89.3 mV         169.5 mV        100 mV at tt
-eye width at 1e-12 (model)                        0.625 UI        0.500 UI        0.703 UI
-eye width after drift, 1e-12 (model)              0.531 UI        0.453 UI        0.594 UI        0.20 UI
-eye height after drift, 1e-12 (model)             104.5 mV        105.0 mV        109.5 mV        25 mV
-retrain time (model)                              5.76 us         6.48 us         5.60 us         2.0 us (stretch)
-repeated step against the first (model)           1.98 mV         1.76 mV         2.29 mV         5 mV
+bit errors / bits compared (lane)                 0 / 137         0 / 137         0 / 141         0 / 127
+slicer-input eye height (lane)                    213.4 mV        169.8 mV        247.7 mV        75 mV at ss
+slicer-input eye width (lane)                     0.859 UI        0.797 UI        0.922 UI        0.40 UI at ss
+sample offset, even / odd (lane)                  0.08/0.00       1.57/1.45       0.21/0.19       +/-6 ps
+sample margin, even / odd (lane)                  95.8/97.0       74.5/78.4       111.6/98.8      37.5 mV
+vref at first checked bit less final, e / o       -0.35/+0.29     -0.27/+0.23     -18.6/-35.1     +/-1.58 mV
+training locked / stop step (lane, model)         1 / 0           1 / 0           1 / 0           1
+model's sampling offset less the lane's (lane)    -0.04/-0.01     -1.17/-1.11     -0.36/-0.37     +/-3 ps
+model's eye, same bits (lane, model)              199.2 mV        158.4 mV        236.0 mV
+model against lane eye height (lane)              6.7%            6.7%            4.7%            20%
+energy per bit (lane)                             0.277 pJ        0.241 pJ        0.323 pJ        1.0 pJ (stretch)
+codes swing / vref e, o / delay (logic)           112/63,29/36    206/63,28/53    52/62,29/77
+eye height at 1e-12 (model)                       122.5 mV        85.5 mV         170.3 mV        100 mV at tt
+eye width at 1e-12 (model)                        0.625 UI        0.484 UI        0.703 UI
+eye width after drift, 1e-12 (model)              0.500 UI        0.391 UI        0.594 UI        0.20 UI
+eye height after drift, 1e-12 (model)             96.3 mV         102.3 mV        117.8 mV        25 mV
+retrain time (model)                              6.39 us         7.02 us         5.94 us         2.0 us (stretch)
+repeated step against the first (model)           2.20 mV         2.45 mV         2.26 mV         5 mV
 ================================================  ==============  ==============  ==============  ================
 
 The swing code is the logic's from the model; the model's responses are
@@ -175,13 +218,14 @@ taken at the driver bench's calibrated code, one half step higher at tt and
 ff (113 and 53). The even slicer's vref sits at or near the top of the
 ladder (code 63 at tt and ss), where the logic's range rule places it from
 the static low level (design notes, 13.2). The model predicts each
-slicer's sampling point about 0.6 to 1.0 ps later than the lane measures it.
+slicer's sampling point within 1.2 ps of where the lane measures it (1.2 ps
+earlier at ss).
 
 Energy per bit is the lane's VDD and VDDQ supply power, its termination
 current, one eighth of the strobe pair's terminations and of the strobe
 path's supply (receiver, delay line and clock drivers), and the bench clock
 sources' drive, over 127 bits after start-up. At tt the parts are 0.019
-(VDD), 0.035 (VDDQ), 0.166 (termination), 0.009 (strobe path) and 0.043 pJ
+(VDD), 0.039 (VDDQ), 0.167 (termination), 0.009 (strobe path) and 0.043 pJ
 (strobe terminations), with the clock sources' drive under 0.001 pJ (lane
 bench, tt, CI sign-off run of this section).
 
@@ -206,10 +250,10 @@ is centred at the serialiser output at k * 625 + 585.9 + i * 78.125 ps plus
 its clock to q. The inputs may change from 309 ps before to 311 ps after
 that edge. The deserialiser's outputs change 9 to 17 ps after rck falls, so
 the logic samples them on rck's rising edge with about 300 ps either side.
-In the lane, bit 0 reaches its eye centre at dq_rx 692.6 ps after the
-bench clocks' first rising edge at tt (710.8 ps at ss, 680.4 ps at ff), and
-the model puts it within 0.9 ps of that. The delay code that the logic
-found on the model puts each slicer's clock crossing within 1.1 ps of the
+In the lane, bit 0 reaches its eye centre at dq_rx 693.5 ps after the
+bench clocks' first rising edge at tt (712.9 ps at ss, 681.2 ps at ff), and
+the model puts it within 0.8 ps of that. The delay code that the logic
+found on the model puts each slicer's clock crossing within 1.6 ps of the
 eye centre (lane bench, CI sign-off run of section 3).
 
 5. Logic
@@ -368,13 +412,13 @@ and 0.8 ps rms jitter assumed (model bench, CI sign-off run of section 3).
 =========================================  =========  =========  =========  ============
 figure (model bench)                       tt         ss         ff         row
 =========================================  =========  =========  =========  ============
-eye width after drift                      0.531 UI   0.453 UI   0.594 UI   0.20 UI
-eye height after drift                     104.5 mV   105.0 mV   109.5 mV   25 mV
-eye after the step, before a retrack       0.578 UI,  0.578 UI,  0.656 UI,
-                                           124.8 mV   69.8 mV    154.0 mV
+eye width after drift                      0.500 UI   0.391 UI   0.594 UI   0.20 UI
+eye height after drift                     96.3 mV    102.3 mV   117.8 mV   25 mV
+eye after the step, before a retrack       0.563 UI,  0.578 UI,  0.656 UI,
+                                           120.0 mV   67.8 mV    154.5 mV
 retracks after the step                    8          6          6
-model time of the ramp                     34.8 us    31.3 us    29.2 us
-retrain time                               5.76 us    6.48 us    5.60 us    2.0 us (stretch)
+model time of the ramp                     37.4 us    32.0 us    28.9 us
+retrain time                               6.39 us    7.02 us    5.94 us    2.0 us (stretch)
 =========================================  =========  =========  =========  ============
 
 The ramp's model time stands for seconds or more of real thermal drift,
@@ -405,43 +449,44 @@ them one by one. The figures are each run's time under that load: for a
 bench of one process, the time from its command file to its log, which is
 its CPU time or more; the CPU that the lane and the model count themselves;
 and the CPU that the logic bench counts (three Icarus processes side by
-side, 2.8 minutes on the clock).
+side, 3.9 minutes on the clock).
 
 ============  ========  ========  ========  ===============================
 bench         tt        ss        ff        plan (CPU minutes a corner)
 ============  ========  ========  ========  ===============================
-lane          13.7      13.8      19.6      15
-model         12.2      9.8       10.4      8
-strobe        11.4      10.0      12.1      3
-des           3.6       3.3       3.6
-slicer_noise  3.6       3.5       3.3
-emphasis      3.2       2.4       2.3       5
-slicer        2.0       2.0       2.0       4
-ser           1.7       1.8       2.1       2
-driver        1.7       1.8       1.9       2
-vref          1.3       1.7       2.1
-slicer_tcq    1.2       1.4       1.1
-logic         6.1                           3 (no corners)
-channel       0.2                           1
+lane          15.8      15.1      22.6      15
+model         14.6      12.3      11.8      8
+des           13.2      13.4      15.5
+strobe        13.3      12.1      13.1      3
+emphasis      10.0      4.9       5.7       5
+slicer_noise  4.5       4.7       4.4
+slicer        2.4       2.4       2.4       4
+ser           1.6       1.6       2.2       2
+driver        1.7       1.6       1.8       2
+vref          1.9       1.7       1.8
+slicer_tcq    1.1       1.7       1.6
+leg           0.1       0.1       0.1
+logic         8.1                           3 (no corners)
+channel       0.1                           1
 ============  ========  ========  ========  ===============================
 
-The whole `.ci/run` took 29.5 minutes on 8 cores and 191.2 CPU minutes
-(/usr/bin/time over the run): the sign-off's main phase 23.3 minutes and
-its fault phase 4.5 minutes (the model bench at tt with the leg-tap fault
-4.4 minutes, the logic bench 2.1 and the driver bench at tt 1.2, side by
-side), and the unit tests and set-up the rest. The wall time is within
-CI's 30 minutes; the CPU is 11.2 minutes over its 180, and a 2-core machine
-would need about 100 minutes, inside CI's two hours. The lane bench at its
-three corners (47.1 CPU minutes), the model bench with its drift case
-(32.4, and about 12 more in the fault phase) and the strobe bench (33.5)
-are the largest parts. The CI run before it, on the revision whose commit
-begins "One side-by-side runner", took 201.5 CPU minutes and 29.2 minutes
-with every bench's own decks side by side (up to 13 runnable processes on
-8 cores) and a fault phase that stopped early; running them one by one
-under load brought the main phase's CPU down by an estimated 15 to 20
-minutes, from the benches' own times (design notes, 12.4). The CPU over 180, and the lane at ff, the model
-bench, the strobe bench and the logic bench over their plans, stand in
-signoff/pending.
+The whole `.ci/run` took 38.1 minutes on 8 cores and 257.9 CPU minutes
+(/usr/bin/time over the run): the sign-off's main phase 31.2 minutes and
+its fault phase 5.4 minutes (the model bench at tt with the leg-tap fault,
+the logic bench and the driver bench at tt, side by side, all three faults
+caught), and the unit tests and set-up the rest. The run is over both its
+30 minutes and its 180 CPU minutes, and a 2-core machine would need about
+130 minutes, more than CI's two hours. The repairs of design review
+findings 22 to 31 added about 40 CPU minutes to the run of 191.2 before
+them: the des bench on two slicer cells and vref_dac (about 11 CPU minutes
+a corner more), the emphasis bench's slicers on vref_dac, the slicer noise
+in every characterisation, and the lanes' operating points, of which the ff
+lane's fails and costs its CPU before the run from uic. The vref deck under
+KLU, the legs-off emphasis deck at tt only, and the des rows listed first
+so that its runs start early (the main phase fell from 39 to 31 minutes
+between the two CI runs of this revision) were the savings made; design
+notes 12.5 to 12.9 give the prices and attempts. The overrun stands in
+signoff/pending (ci_cpu).
 
 8. Not met
 ----------
@@ -449,10 +494,15 @@ signoff/pending.
 Every row not met, and every part not built, stands in signoff/pending,
 which CI prints. In the CI sign-off run of section 3 these rows were
 missed or not measured: the three flow rows (the flow is not built),
-slicer_noise, leg_tap_margin_dn, leg_tap_margin_up, leg_switch_off_dn and
-leg_switch_off_up, and the stretch rows slicer_raw (59.1 mV against 53 mV)
-and retrain_time (5.60 to 6.48 us against 2.0 us). The energy stretch row
-is met (0.316 pJ at ff, the worst corner). Two cases found at crossed
-corners outside CI (section 3) and the budgets that were not met (the lane
-at ff, the strobe and logic benches, and the whole run's CPU where section
-7 says so) are listed there too.
+lane_vref_start at ff (the lane's operating point was not found on the ff
+codes, design notes 9.17), slicer_noise, leg_tap_margin_dn,
+leg_tap_margin_up, leg_switch_off_dn and leg_switch_off_up, and the stretch
+rows slicer_raw (59.1 mV against 53 mV) and retrain_time (5.94 to 7.02 us
+against 2.0 us). The energy stretch row is met (0.323 pJ at ff, the worst
+corner). The doubled-wire study, the built-in PRBS check mode, the
+two-dimensional scan and the logic's flow and its layout fault are not
+built. Two cases found at crossed corners outside CI (section 3), a restart
+hazard in the sequencer, the worst slicer seed past the top of the vref
+ladder at ss, and the budgets that were not met (the lane at ff, the model,
+strobe, emphasis, des and logic benches, and the whole run's CPU and wall
+time, section 7) are listed there too.

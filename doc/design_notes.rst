@@ -1314,6 +1314,34 @@ says.
    packed, so its CPU, not its order, sets the wall time. The bench entries
    keep their order.
 
+12.9 Whole run with the third review's repairs
+   Two CI sign-off runs were made on clean clones of this work. The first
+   (revision whose commit begins "Datasheet: every start returns") ended
+   SIGNOFF FAIL on two logic cases (10.18) and the ff lane's vref start-up
+   (9.17); its main phase took 38.9 minutes, and the des bench's runs
+   started last of all, 25 minutes in, because the benches started in the
+   order of their first row in signoff/aldep.toml and the des rows came
+   last. The des rows were then listed first of the own rows. The second
+   (revision whose commit begins "Pending and design note 9.17") ended
+   SIGNOFF OPEN with all three faults caught, and took 38.1 minutes and
+   257.9 CPU minutes (/usr/bin/time over .ci/run): main phase 31.2 minutes,
+   fault phase 5.4. Against the run of 12.4 (191.2 CPU minutes) the lane
+   bench rose from 47.1 to 53.5 CPU minutes over its three corners (the
+   slicer noise's short run, the operating point, and at ff a failed
+   operating point before the run from uic), the model bench from 32.4 to
+   38.7, the des bench from 10.5 to about 42, the emphasis bench from 7.9
+   to about 21, the slicer_noise bench from 10.4 to about 14 and the logic
+   bench from 6.1 to 8.1; the leg bench added 0.3. Run-to-run load moves
+   the single-process benches' figures by up to a quarter (12.5). The
+   recorded attempts at room are the vref deck under KLU (12.7, kept), KLU
+   and a bare ladder tap in the des deck (12.5, not kept), the strobe
+   sweep's devices and steps (12.6, no change), the legs-off emphasis deck
+   at tt only (6.25, kept) and the des rows first (kept). The run stays
+   over its 180 CPU minutes and 30 minutes, and on a 2-core machine it
+   would need about 130 minutes, more than CI's two hours; the des bench
+   on vref_dac and the ff lane's failed operating point are the first
+   places to look (signoff/pending, ci_cpu).
+
 13. Lane on the logic's codes
 -----------------------------
 

@@ -436,7 +436,11 @@ yet, and the table says so.
      - The lane bench's own row lane_vref_start (each vref at the first
        checked bit within 1.58 mV, half an LSB at 0.665 V, of its level at
        the end of the run, each a clock period's mean) at every corner, and
-       tests/test_lane_bench.py. FF_STATUS_23
+       tests/test_lane_bench.py. Met at tt and ss; at ff the lane's
+       operating point converges only with a 10 Gohm shunt on every node and
+       not on every trained code, and on the CI run's codes the lane started
+       from uic with the vrefs up to 35 mV low, so the row stays open at ff
+       (design notes 9.16 and 9.17, signoff/pending).
    * - 24
      - A START after a step-6 time-out trained on no words, and every
        slicer, a stuck one too, passed every point.
@@ -479,7 +483,12 @@ yet, and the table says so.
      - The lane bench holds its training_locked and prints the step where a
        sequence stopped (design notes 9.15).
      - The lane bench's own row lane_training_locked at every corner, and
-       training_stop_step in its figures. SS_STATUS_28
+       training_stop_step in its figures, met at every corner in the CI
+       sign-off run. With the slicer's measured noise in the model the
+       training first stopped at step 2 at ss; vref_track's seek now drops a
+       code whose second count fails at a noisy edge and goes on (design
+       notes 10.16), covered by tests/logic/test_track.py and the logic
+       bench's noise_ss_byte case, which failed on the earlier RTL.
    * - 29
      - The logic bench's slow byte was the typical model with a tail.
      - Serious
@@ -530,7 +539,13 @@ yet, and the table says so.
      - Each addition priced first, bench by bench, and the whole run
        measured against 180 CPU minutes and 30 minutes on 8 cores.
      - Design notes 12.5 to 12.8 and the datasheet, section 7, from the CI
-       sign-off run. CPU_STATUS_33
+       sign-off run. The repairs added about 40 CPU minutes (the des
+       bench on slicer cells and vref_dac, the emphasis bench's slicers on
+       vref_dac, the slicer noise in each characterisation, the lane's
+       operating point), and the whole run stays over both its 180 CPU
+       minutes and its 30 minutes; the attempts are recorded in design notes
+       6.25, 12.5 to 12.9 and 15.4, and the overrun stands in signoff/pending
+       (ci_cpu).
    * - 34
      - A 5 mV bound on every mismatch seed of a leg's sense pair would need
        about 410 fins a side on the pad.

@@ -33,15 +33,16 @@ the bus, the bench clocks and the data and strobe sources are the bench's.
 ## 2. Results
 
 Every figure below comes from one `signoff run signoff/aldep.toml`, made by
-`.ci/run` on a clean clone of the revision whose commit begins "Fallback log
-lines name the run"; it ended SIGNOFF OPEN. Figures marked schematic come
+`.ci/run` on a clean clone of the revision whose commit begins "Pending and
+design note 9.17"; it ended SIGNOFF OPEN. Figures marked schematic come
 from pre-layout transistors with estimated wire loads; figures marked model
 come from the lane model, whose parameters the model and lane benches take
-from block simulations at the same corner, at 1e-12 with 3 mV rms noise and
-0.8 ps rms jitter assumed. At each corner the lane bench repeats the model's
-characterisation and the logic's training on it, then carries 166 bits of
-PRBS7 through ngspice on the codes that the logic found and compares 131 to
-141 of them after start-up; a short run proves no low error rate. Its even
+from block simulations at the same corner, the slicer's noise included, at
+1e-12 with 3 mV rms noise and 0.8 ps rms jitter assumed. At each corner the
+lane bench repeats the model's characterisation and the logic's training on
+it, then carries 166 bits of PRBS7 through ngspice from the lane's own
+operating point on the codes that the logic found and compares 137 to 141
+of them after start-up; a short run proves no low error rate. Its even
 slicer carries the slicer bench's worst mismatch seed (raw offset
 -59.07 mV) and its odd slicer the same shifts with opposite signs, each on
 its own trained vref code.
@@ -49,22 +50,25 @@ its own trained vref code.
 | row (limit)                                      | bench, source       | tt        | ss        | ff        |
 |--------------------------------------------------|---------------------|-----------|-----------|-----------|
 | PRBS7 bit errors (0)                             | lane, schematic     | 0         | 0         | 0         |
-| bits compared (>= 127)                           | lane, schematic     | 140       | 131       | 141       |
-| slicer-input eye height (>= 75 mV at ss)         | lane, schematic     | 214.4 mV  | 171.3 mV  | 244.5 mV  |
-| slicer-input eye width (>= 0.40 UI at ss)        | lane, schematic     | 0.859 UI  | 0.797 UI  | 0.906 UI  |
-| sample offset, even / odd (+/-6 ps)              | lane, schematic     | -0.84/-0.87 ps | -0.48/-0.52 ps | -1.04/-1.07 ps |
-| sample margin, worst slicer (>= 37.5 mV)         | lane, schematic     | 93.4 mV   | 70.5 mV   | 105.5 mV  |
-| model's sampling offset less the lane's (+/-3 ps)| lane, model and schematic | 0.95 ps | 0.66 ps | 0.83 ps |
-| model against lane eye height, same bits (<= 20%)| lane, model and schematic | 6.4%  | 4.9%      | 5.0%      |
-| energy per bit (stretch, <= 1.0 pJ)              | lane, schematic     | 0.272 pJ  | 0.236 pJ  | 0.316 pJ  |
-| codes found by the logic: swing / vref e, o / delay | model, model     | 112/63,29/35 | 206/63,28/51 | 52/62,30/76 |
-| eye at 1e-12, trained point (>= 100 mV at tt)    | model, model        | 127.0 mV, 0.625 UI | 89.3 mV, 0.500 UI | 169.5 mV, 0.703 UI |
-| eye width after drift, 1e-12 (>= 0.20 UI)        | model, model        | 0.531 UI  | 0.453 UI  | 0.594 UI  |
-| eye height after drift, 1e-12 (>= 25 mV)         | model, model        | 104.5 mV  | 105.0 mV  | 109.5 mV  |
-| retrain time (stretch, <= 2.0 us, missed)        | model, model        | 5.76 us   | 6.48 us   | 5.60 us   |
-| logic bench failures (0), lanes checked (>= 8)   | logic, model        | 0, 8      |           |           |
+| bits compared (>= 127)                           | lane, schematic     | 137       | 137       | 141       |
+| slicer-input eye height (>= 75 mV at ss)         | lane, schematic     | 213.4 mV  | 169.8 mV  | 247.7 mV  |
+| slicer-input eye width (>= 0.40 UI at ss)        | lane, schematic     | 0.859 UI  | 0.797 UI  | 0.922 UI  |
+| sample offset, even / odd (+/-6 ps)              | lane, schematic     | 0.08/0.00 ps | 1.57/1.45 ps | 0.21/0.19 ps |
+| sample margin, worst slicer (>= 37.5 mV)         | lane, schematic     | 95.8 mV   | 74.5 mV   | 98.8 mV   |
+| vref at the first checked bit less final (+/-1.58 mV) | lane, schematic | -0.35/+0.29 mV | -0.27/+0.23 mV | -18.6/-35.1 mV (missed) |
+| training locked (1)                              | lane, model         | 1         | 1         | 1         |
+| model's sampling offset less the lane's (+/-3 ps)| lane, model and schematic | -0.04 ps | -1.17 ps | -0.37 ps |
+| model against lane eye height, same bits (<= 20%)| lane, model and schematic | 6.7%  | 6.7%      | 4.7%      |
+| energy per bit (stretch, <= 1.0 pJ)              | lane, schematic     | 0.277 pJ  | 0.241 pJ  | 0.323 pJ  |
+| codes found by the logic: swing / vref e, o / delay | model, model     | 112/63,29/36 | 206/63,28/53 | 52/62,29/77 |
+| eye at 1e-12, trained point (>= 100 mV at tt)    | model, model        | 122.5 mV, 0.625 UI | 85.5 mV, 0.484 UI | 170.3 mV, 0.703 UI |
+| eye width after drift, 1e-12 (>= 0.20 UI)        | model, model        | 0.500 UI  | 0.391 UI  | 0.594 UI  |
+| eye height after drift, 1e-12 (>= 25 mV)         | model, model        | 96.3 mV   | 102.3 mV  | 117.8 mV  |
+| retrain time (stretch, <= 2.0 us, missed)        | model, model        | 6.39 us   | 7.02 us   | 5.94 us   |
+| logic bench failures (0), lanes checked (>= 8)   | logic, model        | 0, 8 |      |           |
 | unknown outputs after reset (0)                  | logic, Icarus       | 0         |           |           |
-| emphasis gain, legs on over off (>= 25%, tt)     | emphasis, schematic | 91.6%     |           |           |
+| emphasis gain, legs on over off (>= 25%, tt)     | emphasis, schematic | 90.9%     |           |           |
+| leg trip level less tap, falling / rising (+/-5 mV) | leg, schematic   | 2.0/0.3 mV | 1.6/1.9 mV | 3.1/-3.4 mV |
 | swing after calibration, 10 seeds (230 to 270 mV)| driver, schematic   | 249.2-250.1 mV | 235.2-235.8 mV | 264.6-265.9 mV |
 | largest strobe delay step (<= 4 ps)              | strobe, schematic   | 1.76 ps   | 1.70 ps   | 1.72 ps   |
 | smallest strobe delay step (>= 0)                | strobe, schematic   | 0.38 ps   | 0.24 ps   | 0.39 ps   |
@@ -77,15 +81,19 @@ The model's eye at the trained point, its drift eyes and its retrain time
 are estimates. The drift case trains at the corner, steps VDD and VDDQ by
 5% toward 0.70 V and ramps the temperature over -20 to 105 C with a retrack
 after each step of at most 25 C; its figures are the worst over every
-checkpoint after a retrack. The bus meets its own rows (-6.00 dB at
+checkpoint after a retrack. At ff the lane's operating point was not found
+on these codes, so the lane started from uic with the reference networks'
+levels and its vrefs started up to 35 mV low (design notes, 9.17); that
+row stands in `signoff/pending`. The bus meets its own rows (-6.00 dB at
 6.4 GHz, 39.1 ps loaded flight, -29.97 dB crosstalk). The whole `.ci/run`
-took 29.5 minutes on 8 cores, within CI's 30, and 191.2 CPU minutes, 11.2
-over the 180 that it must stay within; that overrun stands in
-`signoff/pending`, and the datasheet, section 7, gives each bench's time. Rows not met (among them the
-slicer's noise and the emphasis legs' tap margins and switch-off), parts
-not built and budgets not met are listed in `signoff/pending`, which CI
-prints. The datasheet holds the block figures, the logic's pins and
-registers, and each bench's run time.
+took 38.1 minutes on 8 cores and 257.9 CPU minutes, over the 30 minutes
+and 180 CPU minutes that it must stay within; that overrun stands in
+`signoff/pending`, and the datasheet, section 7, gives each bench's time.
+Rows not met (among them the slicer's noise, the emphasis legs' tap
+margins and switch-off, and the ff lane's vref start-up), parts not built
+and budgets not met are listed in `signoff/pending`, which CI prints. The
+datasheet holds the block figures, the logic's pins and registers, and
+each bench's run time.
 
 ![Eye at dq_rx, tt, emphasis legs on and off](doc/figures/eye_legs_tt.png)
 
@@ -121,16 +129,19 @@ means that all that failed stands in `signoff/pending`.
 
 `make lane` runs the lane bench at tt: the model bench's characterisation
 and training at that corner, then the whole lane on transistors on the
-codes that the logic found, about 12 CPU minutes in one process (11.6 in
-one run under signoff sim while the bench was written). Its progress, a line
+codes that the logic found, about 17 CPU minutes in one process (16.5 at
+tt in the CI sign-off run of section 2). Its progress, a line
 a step and one per tenth of the lane's simulated time, can be followed with
 `tail -f build/signoff/aldep.sim.lane/spec/lane/tt/command.log`. `make
 crossed` runs each block's shortest bench once at four crossings of
 process, supply, temperature and passives that the locked corners leave
 out (about 90 CPU minutes, one bench at a time; design notes, section 16).
 `make bench BENCH=driver CORNER=ss` runs one bench at one
-corner, `make model-params` remakes the lane model's tt parameter file that
-the logic bench reads, and `make rtl-lint` compiles and synthesises the
+corner, `make model-params` remakes the lane model's tt, ss and ff parameter
+files that the logic bench reads (the model bench at each corner, about 10
+CPU minutes each; `make -j3 model-params` runs them side by side),
+`make leg-mismatch` runs the leg bench over 20 sense-pair mismatch seeds at
+every corner (outside CI), and `make rtl-lint` compiles and synthesises the
 logic. CI runs `.ci/run`, which installs what the project uses and calls
 `make test`.
 
