@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from aldep import codes, spice, stimulus  # noqa: E402
 from aldep.eye import measure_eye  # noqa: E402
 from aldep.prbs import prbs7  # noqa: E402
-from aldep.waveform import crossings, read_wrdata  # noqa: E402
+from aldep.waveform import crossings  # noqa: E402
 
 import driver  # noqa: E402
 import leg  # noqa: E402
@@ -64,16 +64,10 @@ class BenchError(RuntimeError):
 # -----------------------------------------------------------------------------
 def read_waves(path, names):
     """Named columns of a wrdata file, each of which must be present."""
-    try:
-        time, columns = read_wrdata(path)
-    except ValueError as error:
-        raise BenchError(str(error)) from error
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    time, columns = leg.read_columns(path, names, BenchError)
     if time.size < 100:
         raise BenchError(f"{path} holds only {time.size} points")
-    return time, {name: columns[name] for name in names}
+    return time, columns
 
 
 # -----------------------------------------------------------------------------

@@ -186,15 +186,20 @@ wrdata {wave_file} {' '.join(WAVES)}
 # -----------------------------------------------------------------------------
 # run
 # -----------------------------------------------------------------------------
-def read_run(path):
+def read_columns(path, names, error=BenchError):
+    """Named columns of a wrdata file, each of which must be present."""
     try:
         time, columns = read_wrdata(path)
-    except ValueError as error:
-        raise BenchError(str(error)) from error
-    missing = [name for name in WAVES if name not in columns]
+    except ValueError as reason:
+        raise error(str(reason)) from reason
+    missing = [name for name in names if name not in columns]
     if missing:
-        raise BenchError(f"{path} lacks {', '.join(missing)}")
-    return time, columns
+        raise error(f"{path} lacks {', '.join(missing)}")
+    return time, {name: columns[name] for name in names}
+
+
+def read_run(path):
+    return read_columns(path, WAVES)
 
 
 def levels_of_run(time, waves, missing_trip=False):
