@@ -75,3 +75,29 @@ leg-mismatch:
 	  LEG_SEEDS=20 $(SIGNOFF) sim $(CONFIG) leg --corner $$corner | tee build/leg_mismatch/$$corner.txt; \
 	  cp build/signoff/aldep.sim.leg/spec/leg/$$corner/command.log build/leg_mismatch/$$corner.log || exit 1; \
 	done
+
+# doubled-wire study, outside CI: the benches of signoff/aldep_wires.toml with
+# the slicers' and emphasis legs' wire loads at 2x, at tt, ss and ff, then
+# doc/wires.rst and the ss eye plot against a sign-off run of the design
+# (WIRES_BASE: its spec folder, default that of make signoff; WIRES_BASE_RUN
+# and WIRES_RUN name the two runs in the table). signoff sim ends non-zero
+# when a doubled-wire row misses, so the table step checks that every run
+# left its log.
+WIRES_BENCHES  := lane_wire2 emphasis_wire2 leg_wire2 slicer_wire2 slicer_tcq_wire2 des_wire2
+WIRES_JOBS     ?= $(shell nproc)
+WIRES_BASE     ?= build/signoff/aldep/spec
+WIRES_BASE_RUN ?= sign-off run in $(WIRES_BASE)
+WIRES_RUN      ?= make wires run in build/wires/run
+
+.PHONY: wires wires-run wires-table
+wires: wires-run wires-table
+
+wires-run:
+	$(PYTHON) benches/wires.py decks
+	-$(SIGNOFF) sim signoff/aldep_wires.toml $(WIRES_BENCHES) --corner tt,ss,ff -j $(WIRES_JOBS) --out build/wires/run \
+	  | tee build/wires/run.txt
+
+wires-table:
+	$(PYTHON) benches/wires.py table --base $(WIRES_BASE) --base-run "$(WIRES_BASE_RUN)" \
+	  --doubled build/wires/run/spec --doubled-run "$(WIRES_RUN)"
+	$(PYTHON) benches/plot_wires_eye.py $(WIRES_BASE)/lane/ss build/wires/run/spec/lane_wire2/ss

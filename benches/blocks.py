@@ -152,8 +152,8 @@ def tran(t_stop, vectors, name, settings=SOLVER):
 def receiver_load():
     """The lane's two slicers at dq_rx, clocks low, as the pad's load."""
     return ["Vref_probe vref_probe 0 {0.82*vddq}",
-            "xse dq_rx vref_probe 0 se seb vdd 0 slicer",
-            "xso dq_rx vref_probe 0 so sob vdd 0 slicer", ""]
+            f"xse dq_rx vref_probe 0 se seb vdd 0 slicer {spice.wire_param()}",
+            f"xso dq_rx vref_probe 0 so sob vdd 0 slicer {spice.wire_param()}", ""]
 
 
 def reference_deck(corner):
@@ -190,7 +190,7 @@ def data_deck(corner, bits, swing_pins, t_stop, settings=SOLVER):
     for k in range(8):
         lines += source(f"d{k}", f"d{k}", stimulus.pwl_bits(bits[k::8], WORD, T0 + DATA_START * WORD, 0, "vdd", EDGE))
     lines += ["", "xser d0 d1 d2 d3 d4 d5 d6 d7 ck1g6 ck3g2 ck6g4 ser_q ser_qb vdd 0 ser8",
-              f"xdrv ser_q ser_qb vdd {swing_pins} dq_tx vdd vddq 0 drv",
+              f"xdrv ser_q ser_qb vdd {swing_pins} dq_tx vdd vddq 0 drv {spice.wire_param('wire_leg')}",
               "xbus dq_tx dq_rx ag1_tx ag1_rx ag2_tx ag2_rx vterm 0 bus"]
     for name, pattern in zip(("ag1", "ag2"), aggressor_patterns(len(bits))):
         lines += source(name, f"{name}_tx", stimulus.pwl_current_bits(pattern, UI, T0, I_LINE, EDGE), volts=False)

@@ -525,6 +525,7 @@ def transient_deck(paths, code, wave_file):
     """Predriver into drv_main at the calibrated code, PRBS7 data."""
     pins = code_pins(code)
     stop = (len(BITS) + 1) * UI
+    wire = spice.wire_param()
     return f"""driver predriver transient
 {header(paths)}
 .csparam vdd_level = {{vdd}}
@@ -541,8 +542,8 @@ Xpre    d  db  vdd  pd  en_dn  en_up_b  vdd_pre  0  predriver
 * The legs load the enables as in drv, with their pads held at VDDQ, the idle
 * bus level, so they draw on VDDQ alone and leave the measured pad to drv_main.
 Xref    vddq  0  t_cal  t_dn  t_up  dev_ref
-Xdn     vddq  en_dn    t_dn  vddq  0  emph_leg_dn
-Xup     vddq  en_up_b  t_up  vddq  0  emph_leg_up
+Xdn     vddq  en_dn    t_dn  vddq  0  emph_leg_dn {wire}
+Xup     vddq  en_up_b  t_up  vddq  0  emph_leg_up {wire}
 
 * wire loads of drv's own nets
 Cw_pd       pd       0  {{0.15f*cfac}}

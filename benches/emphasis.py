@@ -356,7 +356,7 @@ def lane_deck(corner, bits, code, emphasis, wave_file):
               source("db", "db", stimulus.pwl_bits(1 - bits, UI, T_FIRST + lag, 0, "vdd", edge)), ""]
 
     # driver and bus
-    lines += [f"Xdrv    d db {'vdd' if emphasis else '0'} {driver.code_pins(code)} pad vdd vddq 0  drv",
+    lines += [f"Xdrv    d db {'vdd' if emphasis else '0'} {driver.code_pins(code)} pad vdd vddq 0  drv {spice.wire_param('wire_leg')}",
               "Xbus    pad rx ag1_tx ag1_rx ag2_tx ag2_rx vddq 0  bus",
               "* quiet aggressors: their driving positions carry a pad's load and no current",
               f"Cag1    ag1_tx  0  {PAD_LOAD:g}", f"Cag2    ag2_tx  0  {PAD_LOAD:g}", ""]
@@ -367,8 +367,8 @@ def lane_deck(corner, bits, code, emphasis, wave_file):
               source("clk_e", "clk_e", stimulus.pwl_clock(1 / PERIOD, sample, stop, 0, "vdd", EDGE_2080)),
               source("clk_o", "clk_o", stimulus.pwl_clock(1 / PERIOD, sample + UI, stop, 0, "vdd", EDGE_2080))]
     lines += [f"Cw_{node}  {node}  0  {{0.15f*cfac}}" for node in ("clk_e", "clk_o", "se", "seb", "so", "sob", "vref_e", "vref_o")]
-    lines += ["Xse     rx vref_e clk_e se seb vdd 0  slicer",
-              "Xso     rx vref_o clk_o so sob vdd 0  slicer", "",
+    lines += [f"Xse     rx vref_e clk_e se seb vdd 0  slicer {spice.wire_param()}",
+              f"Xso     rx vref_o clk_o so sob vdd 0  slicer {spice.wire_param()}", "",
               "* KLU gives the same waveforms within 0.01 mV and runs 2.3 to 2.8 times faster at ss and ff",
               ".options klu",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
@@ -400,7 +400,7 @@ Ve      en_src  0  pwl({' '.join(enable)})
 Re      en_src  en  {SOURCE_OHM}
 Vp      pad     0  pwl({' '.join(pad)})
 Xref    vddq 0 t_cal t_dn t_up  dev_ref
-X1      pad en {tap} vddq_leg vss_leg  {cell}
+X1      pad en {tap} vddq_leg vss_leg  {cell} {spice.wire_param()}
 
 .control
 set wr_singlescale

@@ -203,7 +203,7 @@ def device_lines(bits, swing, t_stop, t_launch):
         lines.append(source(f"d{k}", f"d{k}", stimulus.pwl_bits(bits[k::8], WORD, t0, 0, "vdd", EDGE)))
 
     lines += ["", "xser d0 d1 d2 d3 d4 d5 d6 d7 ck1g6 ck3g2 ck6g4 ser_q ser_qb vdd 0 ser8",
-              f"xdrv ser_q ser_qb vdd {swing_pins(swing)} dq_tx vdd vddq 0 drv", "",
+              f"xdrv ser_q ser_qb vdd {swing_pins(swing)} dq_tx vdd vddq 0 drv {spice.wire_param('wire_leg')}", "",
               "Vterm vterm 0 {vddq}",
               "xbus dq_tx dq_rx ag1_tx ag1_rx ag2_tx ag2_rx vterm 0 bus"]
     for name, shift in (("ag1", 40), ("ag2", 80)):
@@ -248,8 +248,8 @@ def slicer_lines(data, ref_e, ref_o, shifts=(0.0, 0.0)):
     shifts are the threshold shifts (dvtp, dvtn) of the even slicer's input
     devices; the odd slicer carries them with opposite signs."""
     dvtp, dvtn = (float(value) for value in shifts)
-    lines = [f"xse {data} {ref_e} clk_e se seb vdd 0 slicer dvtp={dvtp:.6e} dvtn={dvtn:.6e}",
-             f"xso {data} {ref_o} clk_o so sob vdd 0 slicer dvtp={-dvtp:.6e} dvtn={-dvtn:.6e}",
+    lines = [f"xse {data} {ref_e} clk_e se seb vdd 0 slicer dvtp={dvtp:.6e} dvtn={dvtn:.6e} {spice.wire_param()}",
+             f"xso {data} {ref_o} clk_o so sob vdd 0 slicer dvtp={-dvtp:.6e} dvtn={-dvtn:.6e} {spice.wire_param()}",
              "xdes se so clk_e clk_o q0 q1 q2 q3 q4 q5 q6 q7 rck vdd 0 des"]
     return lines + [f"Cq{k} q{k} 0 {RTL_INPUT_FF * 1e-15:g}" for k in range(8)] + \
         [f"Crck rck 0 {2 * RTL_INPUT_FF * 1e-15:g}", ""]

@@ -149,6 +149,7 @@ def leg_deck(corner, wave_file, shift=(0.0, 0.0, 0.0, 0.0)):
              f"{plan['off_dn']:.6g} {{vdd}} {plan['off_dn'] + edge:.6g} 0")
     en_up_b = f"0 {{vdd}} {plan['arm_up']:.6g} {{vdd}} {plan['arm_up'] + edge:.6g} 0"
     dvt = [f"{value:.6g}" for value in shift]
+    wire = spice.wire_param()
     return f"""emphasis legs on a slow pad ramp
 .include {corner.header}
 .include {corner.netlist}
@@ -167,8 +168,8 @@ Venb    enb_src  0  pwl({en_up_b})
 Renb    enb_src  en_up_b  {SOURCE_OHM}
 
 * legs and their taps, as in drv
-Xdn     pad en_dn t_dn vddq 0     emph_leg_dn dvt_pad={dvt[0]} dvt_tap={dvt[1]}
-Xup     pad en_up_b t_up vddq 0   emph_leg_up dvt_pad={dvt[2]} dvt_tap={dvt[3]}
+Xdn     pad en_dn t_dn vddq 0     emph_leg_dn dvt_pad={dvt[0]} dvt_tap={dvt[1]} {wire}
+Xup     pad en_up_b t_up vddq 0   emph_leg_up dvt_pad={dvt[2]} dvt_tap={dvt[3]} {wire}
 Xref    vddq 0 t_cal t_dn t_up    dev_ref
 Xesd    pad vddq 0                pad_esd
 

@@ -223,7 +223,7 @@ def ser_deck(corner, words, skew_b, skew_c, wave_file):
 
     lines += ["",
               "Xser  d0 d1 d2 d3 d4 d5 d6 d7  ck1g6 ck3g2 ck6g4  q qb  vdd 0  ser8",
-              f"Xdrv  q qb vdd {drive_pins(SWING_CODE)} pad vdd vddq 0  drv",
+              f"Xdrv  q qb vdd {drive_pins(SWING_CODE)} pad vdd vddq 0  drv {spice.wire_param('wire_leg')}",
               f"Rbus  vddq  pad  {R_BUS:g}", "",
               "* KLU gives the same edges within 0.001 ps and takes 10 to 20% less CPU",
               ".options klu",

@@ -133,7 +133,7 @@ def deck(header, netlist, pads, codes, shifts):
             f"Ncb{i}p  clk{i} ck{i}_b vdd_c vdd_c pmos_lvt l=20n nfin=1",
             f"Ncb{i}n  clk{i} ck{i}_b 0 0 nmos_lvt l=20n nfin=1",
             f"X{i}     pad{i} ref{i} clk{i} q{i} qb{i} vdd 0 slicer"
-            f" dvtp={dvt_in:.6e} dvtn={dvt_ref:.6e}",
+            f" dvtp={dvt_in:.6e} dvtn={dvt_ref:.6e} {spice.wire_param()}",
             "* deserialiser input taken as 1 fF, plus 0.15 fF of wire",
             f"Cq{i}    q{i}  0  {{1.15f*cfac}}",
             f"Cqb{i}   qb{i} 0  {{1.15f*cfac}}",

@@ -254,7 +254,7 @@ def bench_deck(corner, inputs, title, extra=()):
         f"Rref    ref_s  ref   {DAC_RES:g}",
         f"Cref    ref    0     {{{DAC_CAP}*cfac}}",
         "",
-        "Xs      pad    ref   clk  q  qb  vdd  0  slicer",
+        f"Xs      pad    ref   clk  q  qb  vdd  0  slicer {spice.wire_param()}",
         "* deserialiser input taken as 1 fF, plus 0.15 fF of wire",
         "Cq      q      0     {1.15f*cfac}",
         "Cqb     qb     0     {1.15f*cfac}",

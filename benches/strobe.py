@@ -575,8 +575,8 @@ def lane_load_deck(corner):
     # data centred between the clock edges, and the reference
     lines += source("dq", "dq", stimulus.pwl_bits(data, UI, t0 - UI / 2, "vddq-0.25", "vddq", EDGE))
     lines += source("vref", "vref", "0 {0.82*vddq}")
-    lines += ["", "xse dq vref clk_e se seb vdd 0 slicer",
-              "xso dq vref clk_o so sob vdd 0 slicer",
+    lines += ["", f"xse dq vref clk_e se seb vdd 0 slicer {spice.wire_param()}",
+              f"xso dq vref clk_o so sob vdd 0 slicer {spice.wire_param()}",
               "xdes se so clk_e clk_o q0 q1 q2 q3 q4 q5 q6 q7 rck vdd 0 des"]
     lines += [f"Cq{k} q{k} 0 {RTL_INPUT_FF:g}f" for k in range(8)] + [f"Crck rck 0 {2 * RTL_INPUT_FF:g}f", ""]
     vectors = ["v(clk_e)", "v(clk_o)", "i(vsense_e)", "i(vsense_o)", "v(se)", "v(so)", "v(rck)"]

@@ -4,7 +4,9 @@
 
 * dvt_pad and dvt_tap are threshold shifts (V) of the pad and tap input
 * devices, passed to delvtrand. A positive value lowers that device's threshold.
-.subckt emph_leg_dn pad en tap vddq vss dvt_pad=0 dvt_tap=0
+* wire scales every wire load of the cell: 1 in the design, 2 in the
+* doubled-wire study.
+.subckt emph_leg_dn pad en tap vddq vss dvt_pad=0 dvt_tap=0 wire=1
 
 * enable inverse
 Nenb_p   enb    en     vddq   vddq   pmos_slvt  l=20n  nfin=1   $ 1 fin: drives the 2-fin clear and the 1-fin nb clamp only
@@ -58,16 +60,16 @@ Nleg     pad    gate   vss    vss    nmos_slvt  l=20n  nfin=44  $ 44 fins: 2.1 m
 * ---------------------------------------------------------------------------
 * Wire loads
 * ---------------------------------------------------------------------------
-Cw_enb    enb    vss  {0.15f*cfac}
-Cw_mir    mir    vss  {0.15f*cfac}
-Cw_sense  sense  vss  {0.15f*cfac}
-Cw_tail   tail   vss  {0.15f*cfac}
-Cw_nb     nb     vss  {0.15f*cfac}
-Cw_trip   trip   vss  {0.15f*cfac}
-Cw_run_s  run_s  vss  {0.15f*cfac}
-Cw_tripb  tripb  vss  {0.15f*cfac}
-Cw_nd     nd     vss  {0.15f*cfac}
-Cw_gateb  gateb  vss  {0.15f*cfac}
-Cw_gate   gate   vss  {0.15f*cfac}
+Cw_enb    enb    vss  {0.15f*cfac*wire}
+Cw_mir    mir    vss  {0.15f*cfac*wire}
+Cw_sense  sense  vss  {0.15f*cfac*wire}
+Cw_tail   tail   vss  {0.15f*cfac*wire}
+Cw_nb     nb     vss  {0.15f*cfac*wire}
+Cw_trip   trip   vss  {0.15f*cfac*wire}
+Cw_run_s  run_s  vss  {0.15f*cfac*wire}
+Cw_tripb  tripb  vss  {0.15f*cfac*wire}
+Cw_nd     nd     vss  {0.15f*cfac*wire}
+Cw_gateb  gateb  vss  {0.15f*cfac*wire}
+Cw_gate   gate   vss  {0.15f*cfac*wire}
 
 .ends emph_leg_dn

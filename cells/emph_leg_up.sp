@@ -4,7 +4,9 @@
 
 * dvt_pad and dvt_tap are threshold shifts (V) of the pad and tap input
 * devices, passed to delvtrand. A positive value lowers that device's threshold.
-.subckt emph_leg_up pad en_b tap vddq vss dvt_pad=0 dvt_tap=0
+* wire scales every wire load of the cell: 1 in the design, 2 in the
+* doubled-wire study.
+.subckt emph_leg_up pad en_b tap vddq vss dvt_pad=0 dvt_tap=0 wire=1
 
 * enable
 Nen_p    en     en_b   vddq   vddq   pmos_slvt  l=20n  nfin=10  $ 10 fins: drives the NAND's 52-fin en input
@@ -59,17 +61,17 @@ Nleg     pad    gp     vddq   vddq   pmos_slvt  l=20n  nfin=120 $ 120 fins: 2.1 
 * ---------------------------------------------------------------------------
 * Wire loads
 * ---------------------------------------------------------------------------
-Cw_en     en     vss  {0.15f*cfac}
-Cw_sense  sense  vss  {0.15f*cfac}
-Cw_mir    mir    vss  {0.15f*cfac}
-Cw_tail   tail   vss  {0.15f*cfac}
-Cw_nb     nb     vss  {0.15f*cfac}
-Cw_trip   trip   vss  {0.15f*cfac}
-Cw_run_s  run_s  vss  {0.15f*cfac}
-Cw_tripb  tripb  vss  {0.15f*cfac}
-Cw_on_m   on_m   vss  {0.15f*cfac}
-Cw_on     on     vss  {0.15f*cfac}
-Cw_nd     nd     vss  {0.15f*cfac}
-Cw_gp     gp     vss  {0.15f*cfac}
+Cw_en     en     vss  {0.15f*cfac*wire}
+Cw_sense  sense  vss  {0.15f*cfac*wire}
+Cw_mir    mir    vss  {0.15f*cfac*wire}
+Cw_tail   tail   vss  {0.15f*cfac*wire}
+Cw_nb     nb     vss  {0.15f*cfac*wire}
+Cw_trip   trip   vss  {0.15f*cfac*wire}
+Cw_run_s  run_s  vss  {0.15f*cfac*wire}
+Cw_tripb  tripb  vss  {0.15f*cfac*wire}
+Cw_on_m   on_m   vss  {0.15f*cfac*wire}
+Cw_on     on     vss  {0.15f*cfac*wire}
+Cw_nd     nd     vss  {0.15f*cfac*wire}
+Cw_gp     gp     vss  {0.15f*cfac*wire}
 
 .ends emph_leg_up

@@ -3,7 +3,9 @@
 * ---------------------------------------------------------------------------
 * dvtp and dvtn are threshold shifts (V) of the in and ref input devices,
 * passed to delvtrand. A positive value lowers that device's threshold.
-.subckt slicer in ref clk q qb vdd vss dvtp=0 dvtn=0
+* wire scales every wire load of the cell: 1 in the design, 2 in the
+* doubled-wire study.
+.subckt slicer in ref clk q qb vdd vss dvtp=0 dvtn=0 wire=1
 
 * ---------------------------------------------------------------------------
 * StrongARM
@@ -53,14 +55,14 @@ Nkbn    qb    q    vss   vss  nmos_slvt l=20n nfin=1
 * ---------------------------------------------------------------------------
 * Wire
 * ---------------------------------------------------------------------------
-Cw_tail tail  vss  {0.15f*cfac}
-Cw_xm   xm    vss  {0.15f*cfac}
-Cw_xp   xp    vss  {0.15f*cfac}
-Cw_om   om    vss  {0.15f*cfac}
-Cw_op   op    vss  {0.15f*cfac}
-Cw_omb  omb   vss  {0.15f*cfac}
-Cw_opb  opb   vss  {0.15f*cfac}
-Cw_omd  omd   vss  {0.15f*cfac}
-Cw_opd  opd   vss  {0.15f*cfac}
+Cw_tail tail  vss  {0.15f*cfac*wire}
+Cw_xm   xm    vss  {0.15f*cfac*wire}
+Cw_xp   xp    vss  {0.15f*cfac*wire}
+Cw_om   om    vss  {0.15f*cfac*wire}
+Cw_op   op    vss  {0.15f*cfac*wire}
+Cw_omb  omb   vss  {0.15f*cfac*wire}
+Cw_opb  opb   vss  {0.15f*cfac*wire}
+Cw_omd  omd   vss  {0.15f*cfac*wire}
+Cw_opd  opd   vss  {0.15f*cfac*wire}
 
 .ends slicer

@@ -413,7 +413,8 @@ def test_transient_loads_the_enables_with_both_legs():
     paths = {"header": "header.spice", "netlist": "cells.spice"}
     text = driver.transient_deck(paths, 112, "waves.txt")
     lines = [line.split() for line in text.splitlines()]
-    legs = {line[-1]: line for line in lines if line and line[0].startswith("X") and line[-1].startswith("emph_leg")}
+    legs = {line[-2]: line for line in lines if line and line[0].startswith("X") and line[-2].startswith("emph_leg")}
+    assert legs["emph_leg_dn"][-1] == legs["emph_leg_up"][-1] == "wire=1"
     assert legs["emph_leg_dn"][2:4] == ["en_dn", "t_dn"]
     assert legs["emph_leg_up"][2:4] == ["en_up_b", "t_up"]
     assert any(line[-1] == "dev_ref" for line in lines if line)

@@ -383,13 +383,13 @@ class Corner:
 def test_lane_deck_loads_rx_with_two_clocked_slicers():
     bits = emphasis.prbs7(40)
     deck = emphasis.lane_deck(Corner(), bits, 112, True, "w.txt")
-    slicers = [line for line in deck.splitlines() if line.endswith(" slicer")]
+    slicers = [line for line in deck.splitlines() if line.endswith(" slicer wire=1")]
     assert len(slicers) == 2
     assert {line.split()[1] for line in slicers} == {"rx"}
     assert {line.split()[3] for line in slicers} == {"clk_e", "clk_o"}
     drv = next(line for line in deck.splitlines() if line.startswith("Xdrv"))
     assert drv.split()[1:4] == ["d", "db", "vdd"]
-    assert len(drv.split()) == 1 + 3 + 8 + 5
+    assert len(drv.split()) == 1 + 3 + 8 + 6 and drv.split()[-1] == "wire_leg=1"
     off = emphasis.lane_deck(Corner(), bits, 112, False, "w.txt")
     assert next(line for line in off.splitlines() if line.startswith("Xdrv")).split()[3] == "0"
 
@@ -402,7 +402,7 @@ def test_lane_deck_takes_references_from_vref_dac():
     # code 46 = 101110, least significant bit first, for each slicer
     assert dac[0][1:13] == ["0", "vdd", "vdd", "vdd", "0", "vdd"] * 2
     assert dac[0][13:18] == ["vref_e", "vref_o", "vddq", "vdd", "0"]
-    refs = {line.split()[3]: line.split()[2] for line in deck.splitlines() if line.endswith(" slicer")}
+    refs = {line.split()[3]: line.split()[2] for line in deck.splitlines() if line.endswith(" slicer wire=1")}
     assert refs == {"clk_e": "vref_e", "clk_o": "vref_o"}
 
 
@@ -419,3 +419,11 @@ def test_trip_offsets_come_from_the_leg_ramp(monkeypatch):
     monkeypatch.setattr(emphasis.leg, "trip_levels", lambda corner: {"nominal": ((0.002, None), (-0.06, 0.05))})
     with pytest.raises(BenchError):
         emphasis.trip_offsets(Corner())
+
+
+def test_doubled_wire_reaches_both_slicers_and_the_legs(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_WIRE", "2")
+    deck = emphasis.lane_deck(Corner(), emphasis.prbs7(40), 112, True, "w.txt")
+    assert len([line for line in deck.splitlines() if line.endswith(" slicer wire=2")]) == 2
+    assert next(line for line in deck.splitlines() if line.startswith("Xdrv")).endswith(" drv wire_leg=2")
+    assert "wire=1" not in deck and "wire_leg=1" not in deck

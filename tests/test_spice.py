@@ -104,3 +104,19 @@ def test_read_measures_in_order_and_garbled():
             spice.read_measures(text, ["a"])
     with pytest.raises(KeyError):
         spice.read_measures("", ["a"], KeyError)
+
+
+# ---------------------------------------------------------------------------
+# wire-load scale of the slicers and emphasis legs
+# ---------------------------------------------------------------------------
+def test_wire_factor_is_one_unless_set():
+    assert spice.wire_factor({}) == 1.0
+    assert spice.wire_param(environ={}) == "wire=1"
+    assert spice.wire_factor({"SIGNOFF_WIRE": "2.0"}) == 2.0
+    assert spice.wire_param("wire_leg", {"SIGNOFF_WIRE": "2"}) == "wire_leg=2"
+
+
+@pytest.mark.parametrize("text", ["", "two", "0", "-2", "nan", "inf"])
+def test_wire_factor_refuses_a_garbled_or_empty_scale(text):
+    with pytest.raises(spice.BenchFailure):
+        spice.wire_factor({"SIGNOFF_WIRE": text})

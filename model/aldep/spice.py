@@ -122,6 +122,30 @@ class Corner:
 
 NEEDED = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 
+# Scale of the slicer's and the emphasis legs' wire loads, which their cells
+# take as wire (drv passes wire_leg to its legs): 1 in the design, 2 in the
+# doubled-wire study, where signoff sim ... --at wire=2 sets it.
+WIRE_ENV = "SIGNOFF_WIRE"
+
+
+def wire_factor(environ=None):
+    """The wire-load scale of the slicers and emphasis legs (default 1)."""
+    environ = os.environ if environ is None else environ
+    text = environ.get(WIRE_ENV, "1")
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise BenchFailure(f"garbled {WIRE_ENV}: {text!r}") from error
+    if not math.isfinite(value) or value <= 0:
+        raise BenchFailure(f"{WIRE_ENV} must be a positive number, not {text!r}")
+    return value
+
+
+def wire_param(name="wire", environ=None):
+    """The instance parameter that sets a slicer's or leg's wire-load scale
+    (name wire) or drv's legs' (name wire_leg)."""
+    return f"{name}={wire_factor(environ):g}"
+
 
 def corner_from_environment(environ=None):
     """The corner that signoff runs a command bench at."""
