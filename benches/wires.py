@@ -37,7 +37,8 @@ def doubled_deck(text, wire=WIRE):
         if words and words[0][0] in "Xx" and [word for word in words if "=" not in word][-1] == "slicer":
             if any(word.startswith("wire=") for word in words):
                 raise WireError(f"a slicer instance already sets its wire: {line}")
-            line = f"{line.rstrip()} wire={wire:g}"
+            code, mark, remark = line.partition("$")
+            line = f"{code.rstrip()} wire={wire:g}" + (f"  {mark}{remark}" if mark else "")
             found += 1
         lines.append(line)
     if found != SLICERS_PER_DECK:
