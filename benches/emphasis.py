@@ -211,10 +211,11 @@ def switch_off_times(time, pad, level, gate, enable, vddq, falling):
     of vddq towards off. Its pulse starts where the gate last left its off
     rail, 20% of vddq towards on. The delay runs from the last crossing
     inside the pulse, or from the pulse's start when the pad was already
-    past the level then. A leg that switches off with its enable still
-    asserted and the pad short of its trip level tripped early, and its
-    delay runs from the pulse's start. A pulse with the pad short of the
-    level and the enable released was ended by the data, and is not counted.
+    past the level then, even where the pad has come back short of the level
+    by the switch-off. A leg whose pad never passed its trip level in the
+    pulse and that switches off with its enable still asserted tripped
+    early, and its delay runs from the pulse's start. Such a pulse with the
+    enable released was ended by the data, and is not counted.
     Returns (delays, early), early marking the early trips.
     """
     time = np.asarray(time, dtype=float)
@@ -239,11 +240,6 @@ def switch_off_times(time, pad, level, gate, enable, vddq, falling):
         if earlier.size == 0:
             continue
         t_on = earlier[-1]
-        if not beyond(np.interp(t_off, time, difference)):
-            if asserted(np.interp(t_off, time, enable)):
-                delays.append(t_off - t_on)
-                early.append(True)
-            continue
         inside = passes[(passes >= t_on) & (passes <= t_off)]
         if inside.size:
             delays.append(t_off - inside[-1])
@@ -251,6 +247,9 @@ def switch_off_times(time, pad, level, gate, enable, vddq, falling):
         elif beyond(np.interp(t_on, time, difference)):
             delays.append(t_off - t_on)
             early.append(False)
+        elif asserted(np.interp(t_off, time, enable)):
+            delays.append(t_off - t_on)
+            early.append(True)
     if not delays:
         raise BenchError("no leg switch-off after a trip-level crossing")
     return np.array(delays), np.array(early, dtype=bool)

@@ -218,6 +218,21 @@ def test_switch_off_by_the_data_is_not_counted():
     assert not early.any()
 
 
+@pytest.mark.parametrize("released", [False, True])
+def test_late_switch_off_after_the_pad_came_back_is_timed_from_its_crossing(released):
+    """The pad passes the level at 120 ps and is back short of it at 142 ps;
+    the leg goes off at 150 ps, its enable held or just released, so the
+    switch-off was late, 30 ps after the crossing, not early."""
+    time = np.arange(0, 400e-12, 0.25e-12)
+    pad = np.interp(time, [0, 100e-12, 140e-12, 145e-12], [0.58, 0.58, 0.45, 0.60])
+    gate = pulse(time, 60e-12, 146e-12)                   # half supply at 150 ps
+    enable = enabled(time, ((0, 148e-12),)) if released else enabled(time)
+    assert np.interp(150e-12, time, pad) > 0.515
+    delays, early = emphasis.switch_off_times(time, pad, np.full(time.size, 0.515), gate, enable, VDDQ, True)
+    assert delays == pytest.approx([30e-12], abs=0.1e-12)
+    assert early.tolist() == [False]
+
+
 def test_early_trip_is_timed_from_the_pulse_start():
     """The leg switches off with its enable held and the pad 20 mV short of its trip level."""
     time = np.arange(0, 400e-12, 0.25e-12)
