@@ -57,13 +57,13 @@ predriver     d db emph_en pd en_dn en_up_b vdd vss                       pull-d
 drv_main      pad pd ch c0 ... c6 vss                                     segmented pull-down with half-LSB segment ch
 drv_replica   zq pd ch c0 ... c6 vss                                      1:2 replica, half-weight segment ch
 cal_cmp       inp inn swap clk q vdd vss (dvta, dvtb)                     calibration comparator with input swap
-emph_leg_dn   pad en tap vddq vss                                         pad-sensing falling-edge leg (SLVT)
-emph_leg_up   pad en_b tap vddq vss                                       pad-sensing rising-edge leg (SLVT)
+emph_leg_dn   pad en tap vddq vss (dvt_pad, dvt_tap, wire)                pad-sensing falling-edge leg (SLVT)
+emph_leg_up   pad en_b tap vddq vss (dvt_pad, dvt_tap, wire)              pad-sensing rising-edge leg (SLVT)
 dev_ref       vddq vss t_cal t_dn t_up                                    ratiometric taps with decoupling
 pad_esd       pad vddq vss                                                pad metal and clamps
 vref_ladder   vddq vss t0 ... t63                                         ratiometric ladder, 64 taps
 vref_mux      t0 ... t63 c0 ... c5 vref vdd vss                           64:1 tap selector with decoupling
-slicer        in ref clk q qb vdd vss (dvtp, dvtn)                        StrongARM with held outputs
+slicer        in ref clk q qb vdd vss (dvtp, dvtn, wire)                  StrongARM with held outputs
 strobe_rx     inp inn clk clkb vdd vss                                    differential strobe receiver
 dly_sync      clk clkb ld load loadb vdd vss                              ld synchroniser in the strobe domain
 dly_latch     d load loadb q qb vdd vss                                   code bit latch
@@ -80,7 +80,8 @@ the deserialiser takes both capture phases from one divider. strobe_dly
 gains ld, because the code is taken in the strobe domain after the logic
 toggles ld. drv_main, drv_replica and the parent drv gain ch ahead of
 c0..c6 (drv: d db emph_en ch c0 ... c6 pad vdd vddq vss), because the
-applied swing code has a half-LSB bit.
+applied swing code has a half-LSB bit. Parameters are given in parentheses;
+drv also takes wire_leg, which it passes to both legs as wire (section 8).
 
 3. Block figures
 ----------------
@@ -135,7 +136,7 @@ The slicer's raw offset misses its 53 mV stretch row at every corner
 (59.1 mV for seed 13), so about 6% of 16-slicer bytes would run out of trim
 range at ss. The emphasis legs meet the gain row, the trip-level rows and
 the partial-trip row, and miss the tap-margin and switch-off rows listed in
-section 8.
+section 9.
 
 Each leg's trip level is the pad voltage at which its trip node crosses
 half of VDDQ while the leg's own bench (leg) ramps the pad past it at 1 mV
@@ -488,7 +489,43 @@ between the two CI runs of this revision) were the savings made; design
 notes 12.5 to 12.9 give the prices and attempts. The overrun stands in
 signoff/pending (ci_cpu).
 
-8. Not met
+8. Doubled wire loads
+---------------------
+
+Nothing analog is drawn on ASAP7, so every schematic carries an estimated
+wire load of 0.15 fF x cfac on each net inside a cell or parent (clk_buf's
+outputs carry 0.6 fF), placed in the cell that drives the net.
+tests/test_wires.py reads every subcircuit in cells/ and fails on a net
+without one. The slicer and both emphasis legs, whose timing rests on the
+smallest nodes, take a parameter wire (default 1) that scales every wire
+load inside them, and drv passes its wire_leg to both legs. The command
+benches take the scale from SIGNOFF_WIRE, which `signoff sim ... --at
+wire=2` sets, and benches/wires.py writes copies of the des and slicer_tcq
+decks with wire=2 on each slicer. signoff/aldep_wires.toml holds these
+doubled-wire benches beside the design's: the lane (whose model is
+characterised from its own block runs at the same loads), emphasis, leg,
+slicer, slicer_tcq and des benches.
+
+`make wires` runs every doubled-wire bench at tt, ss and ff and writes the
+table below (benches/wires.py) against a sign-off run of the design, and
+benches/plot_wires_eye.py draws the ss eye of both lanes. It is not part of
+CI, because the CI run is already over its CPU budget (section 7): the
+doubled-wire benches took WIRES_CPU CPU minutes and WIRES_WALL minutes on 8
+cores, the doubled-wire lane alone WIRES_LANE_SS CPU minutes at ss. The
+doubled-wire lane at ss holds its own rows in signoff/aldep_wires.toml, at
+the locked ss limits: WIRES_ROWS.
+
+.. include:: wires.rst
+
+WIRES_PROSE
+
+.. figure:: figures/eye_wires_ss.png
+
+   Eye at dq_rx of the ss lane on its trained codes with the slicers' and
+   legs' wire loads at 1x and 2x (lane and lane_wire2 benches, the two runs
+   of the table, schematic).
+
+9. Not met
 ----------
 
 Every row not met, and every part not built, stands in signoff/pending,

@@ -1745,3 +1745,66 @@ before any retrack (model bench, tt, schematic).
    offset and slicer noise benches, the lane, the model and the logic bench
    were not, and no crossing was run on an extracted layout. No cell was
    changed, so no bench was rerun at the locked corners.
+
+17. Doubled wire loads
+----------------------
+
+17.1 Wire load on every net of every cell and parent
+   tests/test_wires.py reads every subcircuit in cells/ and fails on a net
+   inside one that carries no Cw capacitor of at least 0.15 fF x cfac to
+   the cell's ground, or on a Cw written otherwise. The cells wire the
+   nets that they drive, so a parent's net counts as wired when a child
+   carries a Cw on the port it meets (ser8's clocks inside clk_buf,
+   strobe_dly's line nodes inside dly_stage, vref_dac's 64 taps inside
+   vref_ladder). Every net of the 27 subcircuits met the rule as they
+   stood, so no net is left out and no cell changed. The lane's top level
+   is a bench netlist, and lane.wire_loads gives each of its block nets
+   a load there (tests/test_lane_bench.py).
+
+17.2 The wire parameter
+   The slicer and both emphasis legs take wire (default 1), which scales
+   every Cw inside them, and drv passes its wire_leg to both legs. The
+   benches pass the scale from SIGNOFF_WIRE on every slicer, leg and drv
+   instance that they write, the model's characterisation decks included,
+   so a lane at 2x takes its model from block runs at 2x. The des and
+   slicer_tcq decks are plain decks, which cannot read the environment, so
+   benches/wires.py writes copies of them with wire=2 on each slicer
+   (exactly two a deck, or it fails). signoff/aldep_wires.toml includes the
+   design's configuration and adds the six doubled-wire benches, and its
+   own rows hold the ss lane at 2x to the locked ss limits.
+
+17.3 First doubled-wire run
+   `make wires-run` on the revision whose commit begins "Wire-load scale on
+   the slicer" (schematic, every doubled-wire bench at tt, ss and ff)
+   took 105.4 CPU minutes and 19.0 minutes on 8 cores, beside two other
+   simulations. Against the CI run of the revision whose commit begins
+   "Emphasis bench reads its waveforms through the leg bench's column
+   reader", which had the same cells at 1x: the ss lane kept 0 bit errors
+   and its eye moved from 169.84 to 169.45 mV and from 0.797 to 0.781 UI,
+   with the same trained codes (63, 28, delay 53) and the model's eye
+   height error from 6.72 to 6.95%. The slicer's clock to output at ss
+   went from 33.77 to 40.29 ps against 45 ps, the deserialiser's stage
+   margin at ss from 43.39 to 47.24 ps, and no leg gate was held part-way
+   at any corner. The falling leg's switch-off at ss read 137.9 ps with one
+   early trip against 42.0 ps, which 17.4 traced to the measurement.
+
+17.4 A late switch-off read as an early trip
+   In the ss lane deck at 2x the falling leg's pad passed its trip level at
+   8.668 ns, bottomed 29 mV past it as the bit ended, and was back 9 mV
+   short when the leg's gate fell through half supply at 8.711 ns, with
+   the enable still above half supply on its way down. The switch-off
+   measure looked at the pad only at the switch-off, so it took that pulse
+   for an early trip and timed it from the pulse's start (137.9 ps). At 1x
+   the same event came 2 ps sooner, with the pad still 8 mV past the level,
+   and read 42.0 ps from the crossing, the row's worst at ss. The leg had
+   not tripped in the 32 ps that the pad spent past its level, and the
+   enable ended it in both cases. A pulse in which the pad passed the
+   level is now timed from the last such crossing, whatever the pad does
+   after it, and only a pulse in which the pad never passed the level can
+   be an early trip. Read again from the stored waveforms of the two runs
+   above, the ss falling switch-off at 2x is 44.69 ps with no early trip,
+   and at 1x every corner keeps its figure except the rising leg at tt,
+   60.83 to 62.18 ps, while the switch-offs counted rise from 26 to 30 a
+   corner to 35, since pulses ended by the data after the pad passed the
+   level were dropped before. Both switch-off rows were already open
+   (signoff/pending).

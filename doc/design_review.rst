@@ -393,7 +393,7 @@ the ss lane's waveforms were read with independent code, mutants of the
 RTL were run against the logic bench, and ctl_top was synthesised to the
 kit's cells. A last reading of the work plan found findings 33 to 35. The
 table gives each finding with the repair made and the test or run that
-covers it. Findings 27, 32 and 35 belong to work that has not been built
+covers it. Findings 27 and 35 belong to work that has not been built
 yet, and the table says so.
 
 .. list-table::
@@ -531,8 +531,15 @@ yet, and the table says so.
      - Doubled wire loads moved the slicer's clock to output at ss from
        33.8 to 40.3 ps and gave the legs a partial trip.
      - Minor
-     - The doubled-wire study.
-     - Not built yet (signoff/pending, wire_study).
+     - The doubled-wire study: a wire parameter on the slicer and both
+       legs, six doubled-wire benches in signoff/aldep_wires.toml and
+       `make wires` (design notes 17.1 to 17.4). At 2x the slicer's clock
+       to output at ss is 40.3 ps against 45, no leg gate is held
+       part-way, and the ss lane meets its rows. The partial trip of the
+       first look was not seen; a late falling switch-off at ss was read
+       as an early trip, and the measure was mended (17.4).
+     - tests/test_wires.py on every cell and parent, and the doubled-wire
+       table of the datasheet, section 8 (make wires, outside CI).
    * - 33
      - The CPU target could not be met by the work it ordered.
      - Serious

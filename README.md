@@ -125,6 +125,7 @@ means that all that failed stands in `signoff/pending`.
     make lane          # the typical lane on transistors, printed
     make logic         # the logic bench around the lane model
     make crossed       # each block's shortest bench at four crossed corners, outside CI
+    make wires         # the doubled-wire study and its datasheet table, outside CI
     make test          # every test: unit tests, then the whole sign-off run
 
 `make lane` runs the lane bench at tt: the model bench's characterisation
@@ -141,7 +142,10 @@ corner, `make model-params` remakes the lane model's tt, ss and ff parameter
 files that the logic bench reads (the model bench at each corner, about 10
 CPU minutes each; `make -j3 model-params` runs them side by side),
 `make leg-mismatch` runs the leg bench over 20 sense-pair mismatch seeds at
-every corner (outside CI), and `make rtl-lint` compiles and synthesises the
+every corner (outside CI), `make wires` runs the lane, emphasis, leg,
+slicer, slicer_tcq and des benches with the slicers' and emphasis legs' wire
+loads doubled at every corner and writes the datasheet's table against a
+sign-off run (about 105 CPU minutes, 19 on 8 cores; datasheet, section 8), and `make rtl-lint` compiles and synthesises the
 logic. CI runs `.ci/run`, which installs what the project uses and calls
 `make test`.
 
