@@ -536,9 +536,8 @@ codes, design notes 9.17), slicer_noise, leg_tap_margin_dn,
 leg_tap_margin_up, leg_switch_off_dn and leg_switch_off_up, and the stretch
 rows slicer_raw (59.1 mV against 53 mV) and retrain_time (5.94 to 7.02 us
 against 2.0 us). The energy stretch row is met (0.323 pJ at ff, the worst
-corner). The doubled-wire study, the built-in PRBS check mode, the
-two-dimensional scan and the logic's flow and its layout fault are not
-built. Two cases found at crossed corners outside CI (section 3), a restart
+corner). The built-in PRBS check mode, the two-dimensional scan and the
+logic's flow and its layout fault are not built. Two cases found at crossed corners outside CI (section 3), a restart
 hazard in the sequencer, the worst slicer seed past the top of the vref
 ladder at ss, and the budgets that were not met (the lane at ff, the model,
 strobe, emphasis, des and logic benches, and the whole run's CPU and wall
