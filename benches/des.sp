@@ -115,6 +115,17 @@ Crck    rck        0      {5.76f*cfac}
 * own bit grid, so the distance from a capture edge to the window ends is
 * taken modulo the width.
 
+* Only the vectors read below are stored. Storing every node gave the same
+* figures and took 3 to 8% more CPU. A vector read below must be listed
+* here, since a measure on a vector that was not stored fails.
+
+.save v(clk_e) v(clk_o) v(rck) v(vdd) v(vddq) v(vref_e) v(vref_o)
+.save v(se) v(so) v(xdes.even0) v(xdes.odd0) v(xdes.even1) v(xdes.odd1)
+.save v(xdes.xeven.ck) v(xdes.xodd.ck) v(xdes.xeven0.ck) v(xdes.xodd0.ck)
+.save v(xdes.xeven1.ck) v(xdes.xodd1.ck)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.save i(vclk_e) i(vclk_o) i(vvdd)
+
 .control
 set delays   = ( 0 4 2 6 )
 set amps     = ( 0.125 0.002 0.002 0.125 )

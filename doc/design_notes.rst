@@ -1342,6 +1342,67 @@ says.
    on vref_dac and the ff lane's failed operating point are the first
    places to look (signoff/pending, ci_cpu).
 
+12.10 Stored vectors in the deserialiser deck
+   The des deck stored every node at each of its 4,033 to 4,050 time points
+   a run, while its figures read 30 vectors. It now stores only those
+   (.save). The des bench at tt under signoff sim (schematic), before and
+   after side by side, took 648.0 against 626.1 CPU s. Two pairs of one run
+   of the deck (data delayed 0 UI, 125 mV), run side by side by ngspice on
+   the deck that signoff sim wrote, took 198.2 against 182.7 and 216.6
+   against 205.5 CPU s, so the saving is 3 to 8%. Every printed figure of
+   the four runs was the same to its last digit at tt against the run
+   before, and at tt, ss and ff against the CI run of the revision whose
+   commit begins "Emphasis bench reads its waveforms" (no bit error, worst
+   margins 51.999, 43.3851 and 57.19 ps). The ss and ff runs took 551.0 and
+   654.7 CPU s beside one other run of this work. The change was kept.
+
+12.11 The deserialiser deck at a 2.5 ps ceiling
+   One run of the tt deck (data delayed 0 UI, 125 mV) by ngspice on the
+   deck that signoff sim wrote gave a margin of 52.019 ps at a 2.5 ps
+   ceiling and 52.101 ps at 3 ps against 51.999 ps at 2 ps, in 130.3 and
+   112.7 CPU s. A run at 2 ps took 162 CPU s on average in the before run
+   of 12.10, on a busier machine. The 3 ps ceiling changes the datasheet's
+   52.0 ps. The des bench with stored vectors (12.10) and a 2.5 ps ceiling
+   then ran under signoff sim (schematic), with 3,414 to 3,439 time points
+   a run against 4,033 to 4,050. At tt it took 524.7 CPU s and gave no bit
+   error and margins of 52.019, 57.282, 57.104 and 52.442 ps against
+   51.999, 57.473, 57.237 and 52.503 ps. At ff it took 540.5 CPU s against
+   654.7 s at 2 ps, beside one other run, and gave no bit error, but the
+   worst margin fell from 57.19 to 57.109 ps (57.1 against the datasheet's
+   57.2), the 2 mV runs' margins from 61.280 and 61.054 to 60.834 and
+   60.611 ps, and their clock to output from 16.63 to 16.23 ps. The ss run
+   was not made. The ceiling stays at 2 ps.
+
+12.12 Fewer or shorter deserialiser runs
+   A 2.6 ns run of the tt deck (data delayed 0 UI, 125 mV, ngspice on the
+   deck that signoff sim wrote, 60.4 CPU s) was read to ask whether the
+   four divider phases could be reached in fewer runs or after less
+   settling. The dividers hold the operating point's state in every run, so
+   the phase is set only by the data's delay, and rck rises at 0.561, 1.186
+   and 1.811 ns. The eight words are read at the rck edges from 1.811 to
+   6.186 ns, and the vref and supply windows run to 6.7 and 6.5 ns. Reading
+   from the 1.186 ns edge would move every word one earlier, and at the 2,
+   4 and 6 UI delays the first word would then hold the level before the
+   stream starts, which the word search cannot place. The two vrefs' means,
+   taken over each clock period, still moved by about 0.1 mV between 1.4
+   and 2.0 ns (vref_e from -0.23 to -0.12 mV against v0), a twentieth of
+   the 2 mV runs' input, so an earlier read window can move their
+   decisions. A second phase in the same run needs a break in the stream
+   and about one word to refill the deserialiser, and it then follows
+   another history, so its margins are no longer those of a start from the
+   operating point. Such a run would save one operating point (about 4 CPU
+   s) and about 1 ns of the 13.4 ns that two runs take. No change was made.
+
+12.13 Stored vectors in the emphasis lane deck and the step transient
+   The emphasis bench's lane decks and the lane model's step transient
+   store every node as well. The CI run's tt lane_on deck of the emphasis
+   bench, run by ngspice with only its 14 written vectors stored, took
+   191.7 against 185.4 CPU s, one after the other, and wrote the same file
+   to the byte as the CI run. The model bench's tt step transient of that
+   run, twice each way in turn, took 53.1 and 59.8 against 51.4 and 59.1
+   CPU s with the same data.dat. Neither deck resolved a saving, so both
+   are unchanged.
+
 13. Lane on the logic's codes
 -----------------------------
 
