@@ -1403,6 +1403,22 @@ says.
    CPU s with the same data.dat. Neither deck resolved a saving, so both
    are unchanged.
 
+12.14 Failed first attempts before a fallback
+   In the CI run of the revision whose commit begins "Emphasis bench reads
+   its waveforms", the model bench's drift point at ss, 0.70 V and -20 C
+   ran its step transient twice, because the first attempt's operating
+   point failed and the bench ran it again with a 10 Gohm shunt on every
+   node (the fallback of blocks.py). That point's two decks were run by
+   ngspice side by side. The first failed its gmin and source stepping
+   after 42.5 CPU s, and the shunted deck took 70.9 CPU s and wrote the CI
+   run's data.dat to the byte. Starting that point shunted would save about
+   0.7 CPU minutes a CI run with the same figures, but it needs a list of
+   points whose operating point is known to fail, kept by hand, so it was
+   not made. The lane bench's ff lane also spent about 50 s (one process,
+   from the run's file times) on its shunted operating point before the run
+   from uic. That point converges on some ff codes (9.16 and 9.17), so the
+   attempt is not always lost, and it is unchanged.
+
 13. Lane on the logic's codes
 -----------------------------
 
