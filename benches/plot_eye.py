@@ -38,22 +38,30 @@ def folded(path, bits):
     return offsets / ui, np.array(traces), found
 
 
+def draw(panels, suptitle, out, xlabel="time from eye centre (UI)", centre_line=False):
+    """Side-by-side eyes; panels holds (title, x in UI, traces, eye) each."""
+    figure, axes = plt.subplots(1, len(panels), figsize=(8, 3.2), sharey=True, dpi=100)
+    for axis, (title, x, traces, found) in zip(axes, panels):
+        axis.plot(x, 1e3 * traces.T, color="tab:blue", linewidth=0.4, alpha=0.35)
+        if centre_line:
+            axis.axhline(1e3 * found.centre, color="tab:red", linewidth=0.6)
+        axis.set_title(f"{title}: {1e3 * found.height:.0f} mV, {found.width_ui:.2f} UI", fontsize=9)
+        axis.set_xlabel(xlabel)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("dq_rx (mV)")
+    figure.suptitle(suptitle, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/aldep.sim.emphasis/spec/emphasis/tt"
     out = ROOT / "doc/figures/eye_legs_tt.png"
     bits = prbs7(emphasis.BITS)
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True, dpi=100)
-    for axis, name, title in zip(axes, ("lane_on", "lane_off"), ("legs on", "legs off")):
-        x, traces, found = folded(folder / name / f"{name}.txt", bits)
-        axis.plot(x, 1e3 * traces.T, color="tab:blue", linewidth=0.4, alpha=0.35)
-        axis.set_title(f"{title}: {1e3 * found.height:.0f} mV, {found.width_ui:.2f} UI")
-        axis.set_xlabel("time from eye centre (UI)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("dq_rx (mV)")
-    figure.suptitle("Eye at dq_rx, tt, schematic (emphasis bench)", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"wrote {out}")
+    panels = [(title, *folded(folder / name / f"{name}.txt", bits))
+              for name, title in (("lane_on", "legs on"), ("lane_off", "legs off"))]
+    draw(panels, "Eye at dq_rx, tt, schematic (emphasis bench)", out)
 
 
 if __name__ == "__main__":

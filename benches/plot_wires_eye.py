@@ -10,11 +10,7 @@ import math
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -22,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from aldep import eye, prbs, waveform  # noqa: E402
 import lane  # noqa: E402
+import plot_eye  # noqa: E402
 
 OUT = ROOT / "doc/figures/eye_wires_ss.png"
 
@@ -51,19 +48,10 @@ def main(argv=None):
         print("usage: plot_wires_eye.py ONE_X_FOLDER TWO_X_FOLDER [OUT]", file=sys.stderr)
         return 2
     out = Path(argv[2]) if len(argv) == 3 else OUT
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True, dpi=100)
-    for axis, folder, title in zip(axes, argv[:2], ("wire loads 1x", "slicer and leg wire loads 2x")):
-        x, traces, found = folded(Path(folder) / "lane" / "lane.dat")
-        axis.plot(x, 1e3 * traces.T, color="tab:blue", linewidth=0.4, alpha=0.35)
-        axis.axhline(1e3 * found.centre, color="tab:red", linewidth=0.6)
-        axis.set_title(f"{title}: {1e3 * found.height:.0f} mV, {found.width_ui:.2f} UI", fontsize=9)
-        axis.set_xlabel("time from eye middle (UI)")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("dq_rx (mV)")
-    figure.suptitle("Eye at dq_rx, ss lane on trained codes, schematic (lane benches)", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"wrote {out}")
+    panels = [(title, *folded(Path(folder) / "lane" / "lane.dat"))
+              for folder, title in zip(argv[:2], ("wire loads 1x", "slicer and leg wire loads 2x"))]
+    plot_eye.draw(panels, "Eye at dq_rx, ss lane on trained codes, schematic (lane benches)", out,
+                  xlabel="time from eye middle (UI)", centre_line=True)
     return 0
 
 
