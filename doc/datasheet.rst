@@ -87,8 +87,8 @@ drv also takes wire_leg, which it passes to both legs as wire (section 8).
 ----------------
 
 Every figure below comes from one run, the CI sign-off run: `.ci/run` on a
-clean clone of the revision whose commit begins "Pending and design note
-9.17", which ended SIGNOFF OPEN. All are from the schematic except the model's
+clean clone of the revision whose commit begins "Leg-tap fault patch
+remade", which ended SIGNOFF OPEN. All are from the schematic except the model's
 rows, which say so. The table gives each figure at the three corners, from
 the bench named in the first column.
 
@@ -111,7 +111,7 @@ eye at dq_rx, legs off (emphasis)               113.8 mV     not run      not ru
 emphasis gain (emphasis)                        90.9%        not run      not run      25% at tt
 trip level less tap, falling / rising (leg)     2.0/0.3      1.6/1.9      3.1/-3.4     +/-5 mV
 tap margin to trip level, fall / rise (emph.)   28.5/31.5    28.9/23.0    27.3/29.3    30 mV
-leg switch-off, falling / rising (emphasis)     30.2/60.8    42.0/79.9    22.8/47.8    15 ps
+leg switch-off, falling / rising (emphasis)     30.2/62.2    42.0/79.9    22.8/47.8    15 ps
 partial and early trips of the legs (emphasis)  0            0            0            0
 largest static leg current (emphasis)           1.08 uA      2.76 uA      1.39 uA      10 uA
 slicer clock to q, 2 mV (slicer_tcq)            23.8 ps      33.8 ps      17.9 ps      45 ps
@@ -450,43 +450,46 @@ them one by one. The figures are each run's time under that load: for a
 bench of one process, the time from its command file to its log, which is
 its CPU time or more; the CPU that the lane and the model count themselves;
 and the CPU that the logic bench counts (three Icarus processes side by
-side, 3.9 minutes on the clock).
+side, 3.1 minutes on the clock).
 
 ============  ========  ========  ========  ===============================
 bench         tt        ss        ff        plan (CPU minutes a corner)
 ============  ========  ========  ========  ===============================
-lane          15.8      15.1      22.6      15
-model         14.6      12.3      11.8      8
-des           13.2      13.4      15.5
-strobe        13.3      12.1      13.1      3
-emphasis      10.0      4.9       5.7       5
-slicer_noise  4.5       4.7       4.4
-slicer        2.4       2.4       2.4       4
-ser           1.6       1.6       2.2       2
-driver        1.7       1.6       1.8       2
-vref          1.9       1.7       1.8
-slicer_tcq    1.1       1.7       1.6
-leg           0.1       0.1       0.1
-logic         8.1                           3 (no corners)
+lane          12.7      12.0      18.0      15
+model         11.2      9.6       10.0      8
+des           11.0      10.3      12.3
+strobe        10.2      9.7       9.9       3
+emphasis      8.1       4.0       4.3       5
+slicer_noise  3.1       3.2       2.9
+slicer        1.8       1.5       1.9       4
+ser           1.2       1.1       1.7       2
+driver        1.6       1.9       1.8       2
+vref          1.2       1.1       1.2
+slicer_tcq    1.3       1.3       1.3
+leg           0.1       0.2       0.1
+logic         6.6                           3 (no corners)
 channel       0.1                           1
 ============  ========  ========  ========  ===============================
 
-The whole `.ci/run` took 38.1 minutes on 8 cores and 257.9 CPU minutes
-(/usr/bin/time over the run): the sign-off's main phase 31.2 minutes and
-its fault phase 5.4 minutes (the model bench at tt with the leg-tap fault,
+The whole `.ci/run` took 31.1 minutes on 8 cores and 211.6 CPU minutes
+(/usr/bin/time over the run): the sign-off's main phase 24.5 minutes and
+its fault phase 5.0 minutes (the model bench at tt with the leg-tap fault,
 the logic bench and the driver bench at tt, side by side, all three faults
 caught), and the unit tests and set-up the rest. The run is over both its
-30 minutes and its 180 CPU minutes, and a 2-core machine would need about
-130 minutes, more than CI's two hours. The repairs of design review
-findings 22 to 31 added about 40 CPU minutes to the run of 191.2 before
-them: the des bench on two slicer cells and vref_dac (about 11 CPU minutes
-a corner more), the emphasis bench's slicers on vref_dac, the slicer noise
-in every characterisation, and the lanes' operating points, of which the ff
-lane's fails and costs its CPU before the run from uic. The vref deck under
-KLU, the legs-off emphasis deck at tt only, and the des rows listed first
-so that its runs start early (the main phase fell from 39 to 31 minutes
-between the two CI runs of this revision) were the savings made; design
-notes 12.5 to 12.9 give the prices and attempts. The overrun stands in
+30 minutes and its 180 CPU minutes, and a 2-core machine would need at
+least 106 minutes, near CI's two hours. A CI run of the same benches an
+hour earlier, whose leg-tap fault did not apply, took 34.0 minutes and
+232.6 CPU minutes with every figure the same, so the load of the machine
+moves these times by a tenth or more (design notes, 12.5 and 12.15). The
+repairs of design review findings 22 to 31 added about 40 CPU minutes to
+the run of 191.2 before them: the des bench on two slicer cells and
+vref_dac, the emphasis bench's slicers on vref_dac, the slicer noise in
+every characterisation, and the lanes' operating points, of which the ff
+lane's fails and costs its CPU before the run from uic. The vref deck
+under KLU, the legs-off emphasis deck at tt only, the des rows listed first
+so that its runs start early, and the des deck's stored vectors were the
+savings made; design notes 12.5 to 12.15 give the prices and attempts. The
+doubled-wire lane is not in the run (section 8). The overrun stands in
 signoff/pending (ci_cpu).
 
 8. Doubled wire loads
@@ -510,14 +513,25 @@ slicer, slicer_tcq and des benches.
 table below (benches/wires.py) against a sign-off run of the design, and
 benches/plot_wires_eye.py draws the ss eye of both lanes. It is not part of
 CI, because the CI run is already over its CPU budget (section 7): the
-doubled-wire benches took WIRES_CPU CPU minutes and WIRES_WALL minutes on 8
-cores, the doubled-wire lane alone WIRES_LANE_SS CPU minutes at ss. The
+doubled-wire benches took 119.9 CPU minutes and 20.9 minutes on 8 cores
+(design notes, 17.5), the doubled-wire lane alone 14.8 CPU minutes at ss. The
 doubled-wire lane at ss holds its own rows in signoff/aldep_wires.toml, at
-the locked ss limits: WIRES_ROWS.
+the locked ss limits, and in the run of the table it met them all: no
+bit error, an eye of 169.45 mV (75 mV) and 0.781 UI (0.40 UI), and the
+logic locked on the lane's own model.
 
 .. include:: wires.rst
 
-WIRES_PROSE
+No row that is met at 1x misses at 2x. The slicer's clock to output grows
+the most, by 14 to 19% (33.8 to 40.3 ps at ss against 45 ps), and the
+deserialiser's stage margin grows at every corner as the slicer's output
+comes later. The ss lane keeps its bits and its trained codes, its eye loses
+0.4 mV and 0.016 UI, and the model's eye-height error rises by at most
+0.23 points. The legs' trip levels move by less than 0.1 mV and their
+switch-off by 1 to 4 ps, the rising tap margin at ss falls by 0.9 mV, and
+the static current rises by 0.3 uA at tt. The switch-off and tap-margin
+rows were already missed at 1x (section 9). No leg gate is held part-way,
+and no leg trips early.
 
 .. figure:: figures/eye_wires_ss.png
 

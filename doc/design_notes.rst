@@ -1419,6 +1419,25 @@ says.
    from uic. That point converges on some ff codes (9.16 and 9.17), so the
    attempt is not always lost, and it is unchanged.
 
+12.15 Whole run with the doubled-wire study
+   Two CI sign-off runs were made on clean clones of this work, one after
+   the other with nothing else running. The first (revision whose commit
+   begins "Both eye plots draw through one function") ended SIGNOFF FAIL,
+   because the leg-tap fault's patch no longer applied to drv.sp (14.4);
+   it took 34.0 minutes and 232.6 CPU minutes, with no model run in its
+   fault phase. The second (revision whose commit begins "Leg-tap fault
+   patch remade") ended SIGNOFF OPEN with all three faults caught and
+   every bench figure and row value the same as the first, and took 31.1
+   minutes and 211.6 CPU minutes: main phase 24.5 minutes, fault phase
+   5.0. Its benches took 10 to 21% less CPU than in the first run with the
+   same decks (the lane 42.7 against 49.4 CPU minutes over three corners,
+   the des bench 33.6 against 39.6), so the machine, not the tree, made
+   most of the difference between the two. Against the CI run of 12.9
+   (257.9 CPU minutes) the des deck's stored vectors (12.10) save 3 to 8%
+   of that bench, and the rest is the machine. The doubled-wire lane
+   (about 15 CPU minutes at ss, 17.5) is not in the run, and the run stays
+   over 180 CPU minutes and 30 minutes (signoff/pending, ci_cpu).
+
 13. Lane on the logic's codes
 -----------------------------
 
@@ -1546,6 +1565,15 @@ says.
    model eye), gave 37.25 mV at 1e-12 against the 100 mV of
    model_eye_typical, so the fault is still caught; it took 13.7 CPU
    minutes.
+
+14.4 The leg-tap fault against drv's wire_leg
+   drv.sp's leg instances gained wire={wire_leg} (17.2), so the patch of
+   drv_leg_taps_swapped failed to apply in the fault phase of the first CI
+   run of 12.15, after the whole main phase. It was made again against
+   the new lines, and the second CI run caught the fault. The same patch
+   had broken on drv.sp once before (14.3), so tests/test_faults.py now
+   applies every fault's patch to a copy of its files (patch --dry-run)
+   among the unit tests, and checks that a moved context is found.
 
 15. Drift case
 --------------
@@ -1885,3 +1913,18 @@ before any retrack (model bench, tt, schematic).
    corner to 35, since pulses ended by the data after the pad passed the
    level were dropped before. Both switch-off rows were already open
    (signoff/pending).
+
+17.5 The doubled-wire run of the datasheet
+   `make wires-run` on the revision whose commit begins "Merge the run-time
+   attempts" (schematic, with the switch-off measure of 17.4 and the des
+   deck's stored vectors of 12.10) took 119.9 CPU minutes and 20.9 minutes
+   on 8 cores with nothing else running; its lane benches counted 15.6,
+   14.8 and 21.8 CPU minutes at tt, ss and ff, the des runs 12 to 14
+   minutes each and the emphasis benches 9.2, 5.3 and 5.7. Every figure
+   of the first run (17.3) was the same except the emphasis bench's
+   switch-offs, now 31.83 / 63.57, 44.69 / 83.86 and 23.84 / 49.17 ps
+   (falling / rising) at tt, ss and ff with no early trip. The rows of
+   signoff/aldep_wires.toml were met: no bit error at any corner, and at
+   ss an eye of 169.45 mV and 0.781 UI and the logic locked. The lane at 2x
+   would add about 15 CPU minutes to a CI run that is already over its
+   180, so it stays a make target (datasheet, section 8).

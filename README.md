@@ -33,8 +33,8 @@ the bus, the bench clocks and the data and strobe sources are the bench's.
 ## 2. Results
 
 Every figure below comes from one `signoff run signoff/aldep.toml`, made by
-`.ci/run` on a clean clone of the revision whose commit begins "Pending and
-design note 9.17"; it ended SIGNOFF OPEN. Figures marked schematic come
+`.ci/run` on a clean clone of the revision whose commit begins "Leg-tap
+fault patch remade"; it ended SIGNOFF OPEN. Figures marked schematic come
 from pre-layout transistors with estimated wire loads; figures marked model
 come from the lane model, whose parameters the model and lane benches take
 from block simulations at the same corner, the slicer's noise included, at
@@ -86,9 +86,12 @@ on these codes, so the lane started from uic with the reference networks'
 levels and its vrefs started up to 35 mV low (design notes, 9.17); that
 row stands in `signoff/pending`. The bus meets its own rows (-6.00 dB at
 6.4 GHz, 39.1 ps loaded flight, -29.97 dB crosstalk). The whole `.ci/run`
-took 38.1 minutes on 8 cores and 257.9 CPU minutes, over the 30 minutes
+took 31.1 minutes on 8 cores and 211.6 CPU minutes, over the 30 minutes
 and 180 CPU minutes that it must stay within; that overrun stands in
 `signoff/pending`, and the datasheet, section 7, gives each bench's time.
+With the wire loads of the slicers and emphasis legs doubled, the ss lane
+keeps its bits and an eye of 169.45 mV and 0.781 UI, and no row met at 1x
+misses (`make wires`, outside CI; datasheet, section 8).
 Rows not met (among them the slicer's noise, the emphasis legs' tap
 margins and switch-off, and the ff lane's vref start-up), parts not built
 and budgets not met are listed in `signoff/pending`, which CI prints. The
@@ -110,11 +113,17 @@ schematic block simulations): the logic trains from reset at 0.70 V and
 25 C, VDD and VDDQ step to 0.665 V, and a retrack follows each temperature
 step on the way to -20 C and then to 105 C.
 
+![Eye at dq_rx, ss lane, wire loads 1x and 2x](doc/figures/eye_wires_ss.png)
+
+The doubled-wire eye plot is made by benches/plot_wires_eye.py from the ss
+lane of the CI run above and the ss lane of the doubled-wire run of the
+datasheet, section 8 (schematic).
+
 ## 3. Tools
 
 The project needs ngspice 45 with OSDI, Icarus Verilog 13, Python 3.11 with
-numpy, scipy, matplotlib, pytest and cocotb 2.1, the ASAP7 kit under
-`$PDK_ROOT`, and `signoff`, the machine's sign-off command (`signoff
+numpy, scipy, matplotlib, pytest and cocotb 2.1, GNU patch, the ASAP7 kit
+under `$PDK_ROOT`, and `signoff`, the machine's sign-off command (`signoff
 help`). Yosys with read_slang checks that the logic synthesises (`make
 rtl-lint`). `signoff run signoff/aldep.toml` judges every row of the locked
 limits. Only `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN`
@@ -130,8 +139,8 @@ means that all that failed stands in `signoff/pending`.
 
 `make lane` runs the lane bench at tt: the model bench's characterisation
 and training at that corner, then the whole lane on transistors on the
-codes that the logic found, about 17 CPU minutes in one process (16.5 at
-tt in the CI sign-off run of section 2). Its progress, a line
+codes that the logic found, about 13 to 16 CPU minutes in one process
+(12.7 at tt in the CI sign-off run of section 2). Its progress, a line
 a step and one per tenth of the lane's simulated time, can be followed with
 `tail -f build/signoff/aldep.sim.lane/spec/lane/tt/command.log`. `make
 crossed` runs each block's shortest bench once at four crossings of
