@@ -1432,7 +1432,10 @@ says.
    5.0. Its benches took 10 to 21% less CPU than in the first run with the
    same decks (the lane 42.7 against 49.4 CPU minutes over three corners,
    the des bench 33.6 against 39.6), so the machine, not the tree, made
-   most of the difference between the two. Against the CI run of 12.9
+   most of the difference between the two. A third run, on the revision
+   whose commit begins "Doubled-wire table and ss eye plot" (the unit test
+   of 14.4 added), ended SIGNOFF OPEN with the same figures in 30.5
+   minutes and 208.3 CPU minutes. Against the CI run of 12.9
    (257.9 CPU minutes) the des deck's stored vectors (12.10) save 3 to 8%
    of that bench, and the rest is the machine. The doubled-wire lane
    (about 15 CPU minutes at ss, 17.5) is not in the run, and the run stays
