@@ -1420,7 +1420,7 @@ says.
    attempt is not always lost, and it is unchanged.
 
 12.15 Whole run with the doubled-wire study
-   Two CI sign-off runs were made on clean clones of this work, one after
+   Three CI sign-off runs were made on clean clones of this work, one after
    the other with nothing else running. The first (revision whose commit
    begins "Both eye plots draw through one function") ended SIGNOFF FAIL,
    because the leg-tap fault's patch no longer applied to drv.sp (14.4);
