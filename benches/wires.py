@@ -15,6 +15,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from aldep import spice  # noqa: E402
+
 DECKS = {"des": "benches/des.sp", "slicer_tcq": "benches/slicer_tcq.sp"}
 OUT = Path("build/wires")
 SLICERS_PER_DECK = 2
@@ -57,8 +61,6 @@ def write_decks(root=ROOT):
 # -----------------------------------------------------------------------------
 # figures
 # -----------------------------------------------------------------------------
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 # label, bench, figure, unit, corners, pick: "each" lists every value printed
 # (the even slicer first), "max" and "min" give the worst for a row with a
 # max or a min, "absmax" the largest magnitude.
@@ -94,7 +96,7 @@ def printed_values(text, name):
     for line in text.splitlines():
         match = re.match(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
         if match:
-            if not re.fullmatch(NUMBER, match.group(1)):
+            if not re.fullmatch(spice.NUMBER, match.group(1)):
                 raise WireError(f"{name} is printed as {match.group(1)!r}, not a number")
             value = float(match.group(1))
             if not math.isfinite(value):

@@ -1433,8 +1433,7 @@ says.
    same decks (the lane 42.7 against 49.4 CPU minutes over three corners,
    the des bench 33.6 against 39.6), so the machine, not the tree, made
    most of the difference between the two. A third run, on the revision
-   whose commit begins "Doubled-wire table and ss eye plot" (the unit test
-   of 14.4 added), ended SIGNOFF OPEN with the same figures in 30.5
+   whose commit begins "Doubled-wire table and ss eye plot", ended SIGNOFF OPEN with the same figures in 30.5
    minutes and 208.3 CPU minutes. Against the CI run of 12.9
    (257.9 CPU minutes) the des deck's stored vectors (12.10) save 3 to 8%
    of that bench, and the rest is the machine. The doubled-wire lane
@@ -1574,9 +1573,10 @@ says.
    drv_leg_taps_swapped failed to apply in the fault phase of the first CI
    run of 12.15, after the whole main phase. It was made again against
    the new lines, and the second CI run caught the fault. The same patch
-   had broken on drv.sp once before (14.3), so tests/test_faults.py now
-   applies every fault's patch to a copy of its files (patch --dry-run)
-   among the unit tests, and checks that a moved context is found.
+   had broken on drv.sp once before (14.3). Applying the patches is part
+   of the sign-off's own fault check, so the project has no test of its
+   own for it; after a change to a file that a fault patches, `signoff run
+   signoff/aldep.toml --only faults` shows whether the patch still applies.
 
 15. Drift case
 --------------

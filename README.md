@@ -91,7 +91,7 @@ and 180 CPU minutes that it must stay within; that overrun stands in
 `signoff/pending`, and the datasheet, section 7, gives each bench's time.
 With the wire loads of the slicers and emphasis legs doubled, the ss lane
 keeps its bits and an eye of 169.45 mV and 0.781 UI, and no row met at 1x
-misses (`make wires`, outside CI; datasheet, section 8).
+misses (`make wires`, outside CI, schematic; datasheet, section 8).
 Rows not met (among them the slicer's noise, the emphasis legs' tap
 margins and switch-off, and the ff lane's vref start-up), parts not built
 and budgets not met are listed in `signoff/pending`, which CI prints. The
@@ -122,8 +122,8 @@ datasheet, section 8 (schematic).
 ## 3. Tools
 
 The project needs ngspice 45 with OSDI, Icarus Verilog 13, Python 3.11 with
-numpy, scipy, matplotlib, pytest and cocotb 2.1, GNU patch, the ASAP7 kit
-under `$PDK_ROOT`, and `signoff`, the machine's sign-off command (`signoff
+numpy, scipy, matplotlib, pytest and cocotb 2.1, the ASAP7 kit under
+`$PDK_ROOT`, and `signoff`, the machine's sign-off command (`signoff
 help`). Yosys with read_slang checks that the logic synthesises (`make
 rtl-lint`). `signoff run signoff/aldep.toml` judges every row of the locked
 limits. Only `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN`
