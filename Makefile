@@ -101,3 +101,19 @@ wires-table:
 	$(PYTHON) benches/wires.py table --base $(WIRES_BASE) --base-run "$(WIRES_BASE_RUN)" \
 	  --doubled build/wires/run/spec --doubled-run "$(WIRES_RUN)"
 	$(PYTHON) benches/plot_wires_eye.py $(WIRES_BASE)/lane/ss build/wires/run/spec/lane_wire2/ss
+
+# transistor lane at tt on the logic's codes, outside CI: the device's
+# PRBS15 of lane 0 counted by prbs_check per slicer (PRBS_BITS serial bits,
+# default 1024), and four points of the 2-D scan with PRBS7 against the lane
+# model's counts (SCAN_BITS a point, default 256, SCAN_JOBS runs at a time,
+# default 1). Each holds one ngspice run at a time, so both can run at once.
+.PHONY: lane-prbs scan-points bathtub
+lane-prbs:
+	$(SIGNOFF) sim signoff/aldep_lanechecks.toml lane_prbs --corner tt --out build/lanechecks/prbs
+
+scan-points:
+	$(SIGNOFF) sim signoff/aldep_lanechecks.toml scan_points --corner tt --out build/lanechecks/scan
+
+# bathtub of the ss lane model at the logic's codes, doc/figures/bathtub_ss.png
+bathtub:
+	$(PYTHON) benches/plot_bathtub.py

@@ -209,11 +209,10 @@ def cursor_lag(model, instant):
     return best[1]
 
 
-def statistical_eye(model, instant, threshold, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
-                    ber=BER, phases=PHASES):
-    """Eye at the bit error ratio ber through a sampling point: instant is the
-    slot's sampling instant after its launch (model.sampling_instant), and
-    threshold the slicer's threshold at the pad (vref plus its offset).
+def error_map(model, instant, noise_mv=NOISE_MV, jitter_ps=JITTER_PS, phases=PHASES):
+    """Bit error ratio over phase and threshold around a sampling instant (the
+    slot's instant after its launch): phase offsets from the instant (s), the
+    threshold grid at the pad (V) and the ratio, one row a phase.
 
     The pad voltage of every pattern of the responses' memory is found per
     phase by a trellis over the last four bits, since a response depends on
@@ -222,8 +221,8 @@ def statistical_eye(model, instant, threshold, noise_mv=NOISE_MV, jitter_ps=JITT
     Gaussian jitter. Phases span one UI either side of the instant for the
     bit that the slot decides, and phases is their number per UI.
     """
-    if not (noise_mv >= 0 and jitter_ps >= 0 and 0 < ber < 0.5 and phases >= 8):
-        raise ModelError("the statistical eye needs noise and jitter >= 0, 0 < ber < 0.5 and 8 phases or more")
+    if not (noise_mv >= 0 and jitter_ps >= 0 and phases >= 8):
+        raise ModelError("the error map needs noise and jitter >= 0 and 8 phases or more")
     noise, jitter = noise_mv * 1e-3, jitter_ps * 1e-12
     lag = cursor_lag(model, instant)
     step = model.ui / phases
@@ -255,6 +254,31 @@ def statistical_eye(model, instant, threshold, noise_mv=NOISE_MV, jitter_ps=JITT
     padded = np.pad(errors, ((reach, reach), (0, 0)), mode="edge")
     errors = sum(weight * padded[k:k + ages.size] for k, weight in enumerate(weights))
 
+    return np.arange(-phases, phases + 1) * step, grid, errors
+
+
+def bathtub(model, instant, threshold, noise_mv=NOISE_MV, jitter_ps=JITTER_PS, phases=PHASES):
+    """Bit error ratio against sampling phase at one threshold (V at the pad):
+    phase offsets from the instant (s) and the ratio at each."""
+    offsets, grid, errors = error_map(model, instant, noise_mv, jitter_ps, phases)
+    if not grid[0] <= threshold <= grid[-1]:
+        raise ModelError(f"threshold {threshold:.4f} V is outside the pad's levels")
+    level = int(round((threshold - grid[0]) / BIN))
+    return offsets, errors[:, level]
+
+
+def statistical_eye(model, instant, threshold, noise_mv=NOISE_MV, jitter_ps=JITTER_PS,
+                    ber=BER, phases=PHASES):
+    """Eye at the bit error ratio ber through a sampling point: instant is the
+    slot's sampling instant after its launch (model.sampling_instant), and
+    threshold the slicer's threshold at the pad (vref plus its offset). The
+    ratio comes from error_map.
+    """
+    if not (noise_mv >= 0 and jitter_ps >= 0 and 0 < ber < 0.5 and phases >= 8):
+        raise ModelError("the statistical eye needs noise and jitter >= 0, 0 < ber < 0.5 and 8 phases or more")
+    step = model.ui / phases
+    _, grid, errors = error_map(model, instant, noise_mv, jitter_ps, phases)
+
     # contour through the sampling point
     centre_phase = phases
     level = int(np.clip(round((threshold - grid[0]) / BIN), 0, grid.size - 1))
@@ -270,3 +294,33 @@ def statistical_eye(model, instant, threshold, noise_mv=NOISE_MV, jitter_ps=JITT
         centre = float(grid[first] + height / 2 - BIN / 2)
     return StatEye(height=float(height), width_ui=float(width), ber=ber, noise_mv=noise_mv, jitter_ps=jitter_ps,
                    centre=centre, best_phase=float((best - centre_phase) * step))
+
+
+def opening(offsets, ratio, ber=BER):
+    """Early and late edges (s, from the sampling instant) of the opening at
+    ber through offset zero of a bathtub, each interpolated in log ratio
+    between the two phases either side of it."""
+    offsets = np.asarray(offsets, dtype=float)
+    ratio = np.asarray(ratio, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != ratio.shape or offsets.size < 3:
+        raise ModelError("a bathtub needs matching phase offsets and ratios, three or more")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(ratio))) or np.any(np.diff(offsets) <= 0):
+        raise ModelError("a bathtub holds non-finite values or phases that do not rise")
+    if np.any(ratio < 0) or not 0 < ber < 0.5:
+        raise ModelError("a bathtub's ratios must not be negative, and 0 < ber < 0.5")
+    centre = int(np.argmin(np.abs(offsets)))
+    if ratio[centre] > ber:
+        raise ModelError(f"the bathtub is above {ber:g} at the sampling instant")
+    level = math.log10(ber)
+    logs = np.log10(np.maximum(ratio, 1e-300))
+
+    def edge(indices):
+        inside = centre
+        for index in indices:
+            if ratio[index] > ber:
+                share = (level - logs[inside]) / (logs[index] - logs[inside])
+                return float(offsets[inside] + share * (offsets[index] - offsets[inside]))
+            inside = index
+        raise ModelError(f"the bathtub stays below {ber:g} to the end of its span")
+
+    return edge(range(centre - 1, -1, -1)), edge(range(centre + 1, offsets.size))
