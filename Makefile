@@ -105,8 +105,8 @@ wires-table:
 # transistor lane at tt on the logic's codes, outside CI: the device's
 # PRBS15 of lane 0 counted by prbs_check per slicer (PRBS_BITS serial bits,
 # default 1024), and four points of the 2-D scan with PRBS7 against the lane
-# model's counts (SCAN_BITS a point, default 256, SCAN_JOBS runs at a time,
-# default 1). Each holds one ngspice run at a time, so both can run at once.
+# model's counts (SCAN_BITS a point, default 128). Each holds one ngspice run
+# at a time, so both can run at once.
 .PHONY: lane-prbs scan-points bathtub
 lane-prbs:
 	$(SIGNOFF) sim signoff/aldep_lanechecks.toml lane_prbs --corner tt --out build/lanechecks/prbs

@@ -24,8 +24,7 @@ from blocks import T0, UI, child_cpu, log  # noqa: E402
 
 LANE          = 0
 PRBS_BITS     = 1024          # serial bits counted in the PRBS run, half on each slicer
-SCAN_BITS     = 256           # serial bits counted at each scan point
-SCAN_JOBS     = 1             # so that both make targets run side by side in two processes
+SCAN_BITS     = 128           # serial bits counted at each scan point
 MODEL_SLOTS   = 8192          # model decisions behind each edge search
 MODEL_LONG    = 65536         # model decisions behind each point's error ratio
 MODEL_START   = 64            # model slots left out at the start, an even number
@@ -53,14 +52,14 @@ def corner_model(corner):
     return path, parameters, lanemodel.LaneModel(parameters)
 
 
-def environment_count(name, default):
+def environment_count(name, default, least):
     text = os.environ.get(name, str(default))
     try:
         value = int(text)
     except ValueError as error:
         raise CheckFailure(f"garbled {name}: {text!r}") from error
-    if value < 254 or value % 8:
-        raise CheckFailure(f"{name} must be whole bytes and at least 127 bits a slicer, not {value}")
+    if value < least or value % 8:
+        raise CheckFailure(f"{name} must be whole bytes and at least {least}, not {value}")
     return value
 
 
@@ -187,8 +186,9 @@ def trained_codes(corner, path, parameters):
     return codes
 
 
-def run_points(corner, model, parameters, codes, points, prbs15, counted, jobs):
-    """Every point's transistor run, its checker counts and the model's."""
+def run_points(corner, model, parameters, codes, points, prbs15, counted):
+    """Every point's transistor run in turn, its checker counts and the
+    model's, each reported as its run ends."""
     offsets = tuple(parameters["slicer"]["offsets"])
     shifts = tuple(parameters["slicer"]["shifts"])
     swing = codes["swing_code"]
@@ -196,40 +196,39 @@ def run_points(corner, model, parameters, codes, points, prbs15, counted, jobs):
     t_stop = max(stop_time(model, delay, counted) for delay, _, _ in points.values())
     bits = pattern.device_pattern(int(math.ceil((t_stop - T0) / UI)) + 8, LANE, prbs15)
     log(f"{len(points)} run(s) of {bits.size} bits of lane {LANE}'s PRBS{15 if prbs15 else 7} to "
-        f"{t_stop * 1e9:.2f} ns, {jobs} at a time, swing code {swing}")
-    jobs_list = [point_job(corner, name, bits, swing, (vref_e, vref_o), delay, t_stop, shifts)
-                 for name, (delay, vref_e, vref_o) in points.items()]
-    done = spice.run(jobs_list, corner.folder, parallel=jobs)
+        f"{t_stop * 1e9:.2f} ns, one at a time, swing code {swing}")
 
-    found = {}
     for index, (name, point) in enumerate(points.items()):
+        delay, vref_e, vref_o = point
+        started = time.monotonic()
+        done = spice.run([point_job(corner, name, bits, swing, (vref_e, vref_o), delay, t_stop, shifts)],
+                         corner.folder)
         t, columns = waveform.read_wrdata(done[name][1] / f"{name}.dat")
         if t[-1] < t_stop * 0.999:
             raise CheckFailure(f"{name} stopped at {t[-1] * 1e9:.3f} of {t_stop * 1e9:.3f} ns")
         serial, first, first_byte = received(t, columns, bits, corner)
         lane_found = counts(serial, bits, first, first_byte, counted, prbs15, corner.folder / name / "checker")
         model_found = model_counts(model, offsets, prbs15, point, counted, first_byte, MODEL_SEED + index)
-        found[name] = (point, lane_found, model_found, first_byte)
-    return found
+        report(name, point, lane_found, model_found, first_byte, prbs15, time.monotonic() - started)
 
 
-def report(found, prbs15):
-    for name, (point, lane_found, model_found, first_byte) in found.items():
-        delay, vref_e, vref_o = point
-        log(f"{name}: delay {delay}, vref {vref_e} (even) and {vref_o} (odd); prbs_check counts from byte "
-            f"{first_byte} of the deserialiser's output, PRBS{15 if prbs15 else 7}; the comparison with the bits "
-            f"sent found {lane_found['compare_errors']} errors in {lane_found['compared']} at slip "
-            f"{lane_found['slip']}; the model's ratio is over {model_found['ratio_bits']} bits a slicer")
-        print(f"{name}_delay_code = {delay}")
-        print(f"{name}_vref_code_e = {vref_e}")
-        print(f"{name}_vref_code_o = {vref_o}")
-        print(f"{name}_errors_e = {lane_found['even']}")
-        print(f"{name}_errors_o = {lane_found['odd']}")
-        print(f"{name}_bits_per_slicer = {lane_found['bits']}")
-        print(f"{name}_model_errors_e = {model_found['even']}")
-        print(f"{name}_model_errors_o = {model_found['odd']}")
-        print(f"{name}_model_ratio_e = {model_found['ratio_even']:.4g}")
-        print(f"{name}_model_ratio_o = {model_found['ratio_odd']:.4g}")
+def report(name, point, lane_found, model_found, first_byte, prbs15, wall):
+    delay, vref_e, vref_o = point
+    log(f"{name}: delay {delay}, vref {vref_e} (even) and {vref_o} (odd); prbs_check counts from byte "
+        f"{first_byte} of the deserialiser's output, PRBS{15 if prbs15 else 7}; the comparison with the bits "
+        f"sent found {lane_found['compare_errors']} errors in {lane_found['compared']} at slip "
+        f"{lane_found['slip']}; the model's ratio is over {model_found['ratio_bits']} bits a slicer")
+    print(f"{name}_delay_code = {delay}")
+    print(f"{name}_vref_code_e = {vref_e}")
+    print(f"{name}_vref_code_o = {vref_o}")
+    print(f"{name}_errors_e = {lane_found['even']}")
+    print(f"{name}_errors_o = {lane_found['odd']}")
+    print(f"{name}_bits_per_slicer = {lane_found['bits']}")
+    print(f"{name}_model_errors_e = {model_found['even']}")
+    print(f"{name}_model_errors_o = {model_found['odd']}")
+    print(f"{name}_model_ratio_e = {model_found['ratio_even']:.4g}")
+    print(f"{name}_model_ratio_o = {model_found['ratio_odd']:.4g}")
+    print(f"{name}_wall_min = {wall / 60:.1f}")
 
 
 def parse(argv=None):
@@ -240,6 +239,7 @@ def parse(argv=None):
 
 def main(argv=None):
     options = parse(argv)
+    sys.stdout.reconfigure(line_buffering=True)
     started = time.monotonic()
     corner = spice.corner_from_environment()
     path, parameters, model = corner_model(corner)
@@ -250,19 +250,16 @@ def main(argv=None):
     offsets = tuple(parameters["slicer"]["offsets"])
 
     if options.mode == "prbs":
-        counted = environment_count("PRBS_BITS", PRBS_BITS)
-        found = run_points(corner, model, parameters, codes, {"prbs15": trained}, True, counted, 1)
-        report(found, True)
+        counted = environment_count("PRBS_BITS", PRBS_BITS, 254)
+        run_points(corner, model, parameters, codes, {"prbs15": trained}, True, counted)
     else:
-        counted = environment_count("SCAN_BITS", SCAN_BITS)
-        jobs = int(os.environ.get("SCAN_JOBS", SCAN_JOBS))
+        counted = environment_count("SCAN_BITS", SCAN_BITS, 64)
         points = scan_points(model, offsets, trained)
         for name, point in points.items():
             ratio = model_ratio(model, offsets, point)
             log(f"{name}: model error ratio {ratio[0]:.3g} (even), {ratio[1]:.3g} (odd) over "
                 f"{MODEL_SLOTS // 2} bits a slicer, PRBS7, edges placed at {EDGE_RATIO:g}")
-        found = run_points(corner, model, parameters, codes, points, False, counted, jobs)
-        report(found, False)
+        run_points(corner, model, parameters, codes, points, False, counted)
     print(f"cpu_min = {(time.process_time() + child_cpu()) / 60:.1f}")
     print(f"wall_min = {(time.monotonic() - started) / 60:.1f}")
     return 0

@@ -42,11 +42,11 @@ def test_counts_of_a_short_run_fail(tmp_path):
 
 def test_bit_counts_from_the_environment(monkeypatch):
     monkeypatch.setenv("SCAN_BITS", "256")
-    assert lanechecks.environment_count("SCAN_BITS", 512) == 256
-    for text in ("250", "8", "many"):
+    assert lanechecks.environment_count("SCAN_BITS", 512, 254) == 256
+    for text in ("250", "248", "many"):
         monkeypatch.setenv("SCAN_BITS", text)
         with pytest.raises(lanechecks.CheckFailure):
-            lanechecks.environment_count("SCAN_BITS", 512)
+            lanechecks.environment_count("SCAN_BITS", 512, 254)
 
 
 def test_scan_points_sit_just_outside_the_model_edges():
