@@ -3,6 +3,7 @@
 # lanechecks.py       PRBS mode and scan points on the transistor lane
 # -----------------------------------------------------------------------------
 import argparse
+import copy
 import json
 import math
 import os
@@ -89,7 +90,19 @@ def received(t, columns, bits, corner):
     first = max(0, int(math.ceil((steady - middle) / UI)))
     _, words = lane.received_words(t, columns, corner.vdd, middle)
     first_byte = int(math.ceil((lane.PRE_DATA_BITS + first + pattern.HISTORY) / 8))
-    return lane.serial_bits(words), first, first_byte
+    return lane.serial_bits(words), first, first_byte, middle, crossings
+
+
+def margins(t, columns, bits, middle, crossings, first, offsets):
+    """Each slicer's smallest margin (V) over the bits sampled with steady
+    clocks, read against its vref plus its offset; negative when a bit is on
+    the wrong side."""
+    found = []
+    for phase, times, offset in zip(("e", "o"), crossings, offsets):
+        threshold = columns[f"v(vref_{phase})"] + float(offset)
+        found.append(lane.slicer_sampling(t, columns["v(dq_rx)"], threshold, times, bits, middle, UI,
+                                          range(first, bits.size))[1])
+    return found
 
 
 def counts(serial, bits, first, first_byte, counted, prbs15, work):
@@ -109,18 +122,34 @@ def counts(serial, bits, first, first_byte, counted, prbs15, work):
             "compared": match.checked, "slip": match.slip}
 
 
-def model_counts(model, offsets, prbs15, point, counted, first_byte, seed):
-    """The model's checker counts at a point: over the same number of bits as
-    the transistor run, and its error ratio per slicer over a long run."""
+def quiet_model(parameters):
+    """The lane model without slicer noise or strobe jitter, as a transistor
+    run without noise sources sees the lane."""
+    quiet = copy.deepcopy(parameters)
+    quiet["slicer"]["noise_sigma"] = 0.0
+    quiet["strobe"]["jitter_sigma"] = 0.0
+    return lanemodel.LaneModel(quiet)
+
+
+def model_counts(model, quiet, offsets, prbs15, point, counted, first_byte, seed):
+    """The model's checker counts at a point over the same number of bits as
+    the transistor run, with and without its noise and jitter, and its error
+    ratio per slicer over a long run."""
     delay, vref_e, vref_o = point
     rng = np.random.default_rng(seed)
     short = MODEL_START + 8 * first_byte + counted
-    decided = model.decisions(pattern.device_pattern(short, LANE, prbs15), vref_e, vref_o, delay, rng, *offsets)
+    sent = pattern.device_pattern(short, LANE, prbs15)
+    decided = model.decisions(sent, vref_e, vref_o, delay, rng, *offsets)
     even, odd, bits = pattern.slicer_counts(decided[MODEL_START:], prbs15, first_byte)
     decided = model.decisions(pattern.device_pattern(MODEL_START + MODEL_LONG, LANE, prbs15), vref_e, vref_o,
                               delay, rng, *offsets)
     long_even, long_odd, long_bits = pattern.slicer_counts(decided[MODEL_START:], prbs15, 4)
-    return {"even": even, "odd": odd, "bits": bits, "ratio_even": long_even / long_bits,
+
+    # the same crosstalk draw as the first run
+    decided = quiet.decisions(sent, vref_e, vref_o, delay, np.random.default_rng(seed), *offsets)
+    quiet_even, quiet_odd, _ = pattern.slicer_counts(decided[MODEL_START:], prbs15, first_byte)
+    return {"even": even, "odd": odd, "bits": bits, "quiet_even": quiet_even, "quiet_odd": quiet_odd,
+            "ratio_even": long_even / long_bits,
             "ratio_odd": long_odd / long_bits, "ratio_bits": long_bits}
 
 
@@ -186,9 +215,11 @@ def trained_codes(corner, path, parameters):
     return codes
 
 
-def run_points(corner, model, parameters, codes, points, prbs15, counted):
+def run_points(corner, model, parameters, codes, points, prbs15, counted, stored=None):
     """Every point's transistor run in turn, its checker counts and the
-    model's, each reported as its run ends."""
+    model's, each reported as its run ends. With stored, each point's
+    waveforms are read from that earlier run's folder instead."""
+    quiet = quiet_model(parameters)
     offsets = tuple(parameters["slicer"]["offsets"])
     shifts = tuple(parameters["slicer"]["shifts"])
     swing = codes["swing_code"]
@@ -201,14 +232,20 @@ def run_points(corner, model, parameters, codes, points, prbs15, counted):
     for index, (name, point) in enumerate(points.items()):
         delay, vref_e, vref_o = point
         started = time.monotonic()
-        done = spice.run([point_job(corner, name, bits, swing, (vref_e, vref_o), delay, t_stop, shifts)],
-                         corner.folder)
-        t, columns = waveform.read_wrdata(done[name][1] / f"{name}.dat")
+        job = point_job(corner, name, bits, swing, (vref_e, vref_o), delay, t_stop, shifts)
+        if stored is None:
+            place = spice.run([job], corner.folder)[name][1]
+        else:
+            place = Path(stored) / name
+            if (place / f"{name}.sp").read_text() != job.deck.replace(str(corner.folder), str(stored)):
+                raise CheckFailure(f"the stored deck {place / name}.sp is not this point's")
+        t, columns = waveform.read_wrdata(place / f"{name}.dat")
         if t[-1] < t_stop * 0.999:
             raise CheckFailure(f"{name} stopped at {t[-1] * 1e9:.3f} of {t_stop * 1e9:.3f} ns")
-        serial, first, first_byte = received(t, columns, bits, corner)
+        serial, first, first_byte, middle, crossings = received(t, columns, bits, corner)
         lane_found = counts(serial, bits, first, first_byte, counted, prbs15, corner.folder / name / "checker")
-        model_found = model_counts(model, offsets, prbs15, point, counted, first_byte, MODEL_SEED + index)
+        lane_found["margins"] = margins(t, columns, bits, middle, crossings, first, offsets)
+        model_found = model_counts(model, quiet, offsets, prbs15, point, counted, first_byte, MODEL_SEED + index)
         report(name, point, lane_found, model_found, first_byte, prbs15, time.monotonic() - started)
 
 
@@ -226,6 +263,10 @@ def report(name, point, lane_found, model_found, first_byte, prbs15, wall):
     print(f"{name}_bits_per_slicer = {lane_found['bits']}")
     print(f"{name}_model_errors_e = {model_found['even']}")
     print(f"{name}_model_errors_o = {model_found['odd']}")
+    print(f"{name}_model_quiet_errors_e = {model_found['quiet_even']}")
+    print(f"{name}_model_quiet_errors_o = {model_found['quiet_odd']}")
+    print(f"{name}_sample_margin_e_mv = {lane_found['margins'][0] * 1e3:.2f}")
+    print(f"{name}_sample_margin_o_mv = {lane_found['margins'][1] * 1e3:.2f}")
     print(f"{name}_model_ratio_e = {model_found['ratio_even']:.4g}")
     print(f"{name}_model_ratio_o = {model_found['ratio_odd']:.4g}")
     print(f"{name}_wall_min = {wall / 60:.1f}")
@@ -248,10 +289,11 @@ def main(argv=None):
     log(f"codes from {codes['status']} on {path.name}: swing {codes['swing_code']}, vref "
         f"{trained[1]} and {trained[2]}, delay {trained[0]}")
     offsets = tuple(parameters["slicer"]["offsets"])
+    stored = os.environ.get("LANE_STORED") or None
 
     if options.mode == "prbs":
         counted = environment_count("PRBS_BITS", PRBS_BITS, 254)
-        run_points(corner, model, parameters, codes, {"prbs15": trained}, True, counted)
+        run_points(corner, model, parameters, codes, {"prbs15": trained}, True, counted, stored)
     else:
         counted = environment_count("SCAN_BITS", SCAN_BITS, 64)
         points = scan_points(model, offsets, trained)
@@ -259,7 +301,7 @@ def main(argv=None):
             ratio = model_ratio(model, offsets, point)
             log(f"{name}: model error ratio {ratio[0]:.3g} (even), {ratio[1]:.3g} (odd) over "
                 f"{MODEL_SLOTS // 2} bits a slicer, PRBS7, edges placed at {EDGE_RATIO:g}")
-        run_points(corner, model, parameters, codes, points, False, counted)
+        run_points(corner, model, parameters, codes, points, False, counted, stored)
     print(f"cpu_min = {(time.process_time() + child_cpu()) / 60:.1f}")
     print(f"wall_min = {(time.monotonic() - started) / 60:.1f}")
     return 0

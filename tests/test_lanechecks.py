@@ -72,3 +72,17 @@ def test_scan_points_sit_just_outside_the_model_edges():
 
     far = points["far"][0]
     assert abs(model.tdly_of(far) - model.tdly_of(36)) == pytest.approx(lanemodel.UI / 2, abs=1e-12)
+
+
+def test_model_counts_with_and_without_noise():
+    parameters = json.loads((ROOT / "tests" / "cases" / "lane_model_tt.json").read_text())
+    model = lanemodel.LaneModel(parameters)
+    quiet = lanechecks.quiet_model(parameters)
+    assert quiet.noise == 0 and quiet.jitter == 0 and model.noise > 0
+    offsets = tuple(parameters["slicer"]["offsets"])
+    trained = lanechecks.model_counts(model, quiet, offsets, False, (36, 63, 29), 128, 8, 3)
+    assert (trained["even"], trained["odd"], trained["quiet_even"], trained["quiet_odd"]) == (0, 0, 0, 0)
+    assert trained["bits"] == 64 and trained["ratio_bits"] == 32752
+    far = lanechecks.model_counts(model, quiet, offsets, False, (75, 63, 29), 128, 8, 3)
+    assert min(far["quiet_even"], far["quiet_odd"], far["even"], far["odd"]) > 10
+    assert 0.2 < far["ratio_even"] < 0.6 and 0.2 < far["ratio_odd"] < 0.6
