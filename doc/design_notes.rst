@@ -1931,3 +1931,92 @@ before any retrack (model bench, tt, schematic).
    ss an eye of 169.45 mV and 0.781 UI and the logic locked. The lane at 2x
    would add about 15 CPU minutes to a CI run that is already over its
    180, so it stays a make target (datasheet, section 8).
+
+22. PRBS mode and scan points on transistors
+--------------------------------------------
+
+Two make targets outside CI run the whole transistor lane at tt on the
+codes that the logic's training finds on the committed tt lane model (swing
+112, vref 63 and 29, delay 36, the CI lane bench's codes). The device's
+pattern is lane 0's generator after a restart (seed 0x4155 for PRBS15 and
+0x45 for PRBS7, whose first words match prbs_gen in Icarus). The
+deserialiser's bytes are counted by prbs_check itself in Icarus
+(benches/prbs_count_tb.sv), with count_en raised from the first byte whose
+30 earlier bits were all sampled with both clocks steady, and a Python copy
+of the checker's rule must give the same counts. Each figure below is from
+the schematic unless it says model.
+
+22.1 PRBS15 through the lane
+   `make lane-prbs` on the revision whose commit begins "Transistor lane
+   checks of the PRBS mode" carried 1,121 bits of PRBS15 to 87.14 ns. The
+   checker counted 0 errors on the even slicer and 0 on the odd one over
+   512 bits each (128 bytes), and the direct comparison with the bits sent
+   found 0 errors in 1,073. The run took 78.9 CPU minutes and 82.1 minutes
+   on the clock, at a load average of 9 to 10 on the 8 cores. Read again
+   from its stored waveforms on the revision whose commit begins "Scan and
+   PRBS points also print", the smallest sample margins were 94.74 mV
+   (even) and 94.22 mV (odd). A run of 1,024 bits proves no low error
+   rate.
+
+22.2 Scan points against the model
+   `make scan-points` on the revision whose commit begins "Scan points run
+   and report one at a time" ran four points of the 2-D scan with PRBS7,
+   128 bits counted at each (64 a slicer), to 17.14 ns a point. The model's
+   window edge at a point is where its error ratio over 4,096 bits a
+   slicer, with its own slicer noise (4.11 mV rms) and jitter (0.8 ps rms),
+   first reaches 1e-2. The vref point puts each slicer on the first code
+   below its trained code that reaches it (37 on the even slicer, whose
+   upper edge lies above code 63, and 2 on the odd one). The delay point is
+   the nearer delay edge (code 5, 31 codes early), and the far point is
+   half a UI late (code 75). The results are given below with the model's
+   counts over the same bits, with and without its noise and jitter, and
+   its ratio over 32,752 bits a slicer. The run took 65.7 CPU minutes and 68.0
+   on the clock. Its sample margins were read again from the stored
+   waveforms, as in 22.1.
+
+   ==========  ============  ===========  ==============  =============  =============  ============
+   point       delay / vref  lane errors  sample margin   model errors,  model errors,  model ratio
+   codes       e, o          e, o / bits  e, o (mV)       noise, e, o    none, e, o     e, o
+   ==========  ============  ===========  ==============  =============  =============  ============
+   trained     36 / 63, 29   0, 0 / 64    94.53, 95.85    0, 0           0, 0           0, 0
+   vref edge   36 / 37, 2    0, 0 / 64    7.84, 12.29     3, 0           0, 0           0.029, 0.023
+   delay edge  5 / 63, 29    0, 0 / 64    17.82, 15.70    0, 0           0, 0           0.017, 0.006
+   far         75 / 63, 29   23, 26 / 64  -45.68, -37.48  23, 24         22, 24         0.382, 0.383
+   ==========  ============  ===========  ==============  =============  =============  ============
+
+   The transistor lane has no noise source, so it counts no error at
+   either edge point, and neither does the model without its noise. The
+   model's edge errors come from its noise and jitter alone. A ratio r
+   over every pattern means a worst margin of at most about Q^-1(r) (the
+   inverse Gaussian tail) times
+   the model's 4.11 mV slicer noise. At the vref point the model's 0.029
+   and 0.023 give at most 7.8 and 8.2 mV against the lane's 7.84 and
+   12.29 mV, so the two agree on the even slicer's edge and the model
+   places the odd slicer's edge about 4 mV (one code) nearer the trained
+   code than the lane. At the delay point the model's 0.017 and 0.006 give
+   at most 8.7 and 10.3 mV against the lane's 17.82 and 15.70 mV, so at
+   that delay the lane's eye is taller than the model's. The lane's short
+   run also meets fewer crosstalk patterns than the model's random
+   neighbours. At the far point the lane and the model count within 2
+   errors of each other on each slicer.
+
+22.3 The scan's first run was too slow for its slot
+   The first `make scan-points` ran 256 bits a point beside the PRBS15 run
+   on a machine with a load average near 10, and its first point reached
+   8.1 of 27.14 ns in 10 minutes, which put the four points past two hours.
+   Its results were only printed after the last point. It was stopped, the
+   points now run and report one at a time, and the default is 128 bits a
+   point, so that both targets finish side by side in two processes.
+
+22.4 Bathtub at ss
+   `make bathtub` (benches/plot_bathtub.py) trains the logic on the
+   committed ss lane model, which gives vref 63 and 28 and delay 53, and
+   draws each slicer's bit error ratio against sampling phase at its own
+   threshold from the model's statistical eye, with 3 mV rms noise and
+   0.8 ps rms jitter assumed, at 256 phases a UI (doc/figures/bathtub_ss.png,
+   model). The opening at 1e-12 is 0.486 UI on the even slicer (-17.87 to
+   +20.13 ps about the trained phase) and 0.530 UI on the odd one (-19.99
+   to +21.40 ps), so the trained phase sits 1.1 ps early of the even
+   slicer's centre and 0.7 ps early of the odd one's. The model bench's
+   0.484 UI at ss on a 64-phase grid is the same opening. The ratio at the
+   trained phase is 1.4e-16 and 9.6e-17.
