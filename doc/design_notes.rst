@@ -1988,12 +1988,12 @@ the schematic unless it says model.
    either edge point, and neither does the model without its noise. The
    model's edge errors come from its noise and jitter alone. A ratio r
    over every pattern means a worst margin of at most about Q^-1(r) (the
-   inverse Gaussian tail) times
-   the model's 4.11 mV slicer noise. At the vref point the model's 0.029
-   and 0.023 give at most 7.8 and 8.2 mV against the lane's 7.84 and
-   12.29 mV, so the two agree on the even slicer's edge and the model
-   places the odd slicer's edge about 4 mV (one code) nearer the trained
-   code than the lane. At the delay point the model's 0.017 and 0.006 give
+   inverse Gaussian tail) times the model's 4.11 mV slicer noise. At the
+   vref point the model's 0.029 and 0.023 give at most 7.8 and 8.2 mV
+   against the lane's 7.84 and 12.29 mV, so the two agree on the even
+   slicer's edge and the model places the odd slicer's edge about 4 mV (one
+   code) nearer the trained code than the lane. At the delay point the
+   model's 0.017 and 0.006 give
    at most 8.7 and 10.3 mV against the lane's 17.82 and 15.70 mV, so at
    that delay the lane's eye is taller than the model's. The lane's short
    run also meets fewer crosstalk patterns than the model's random
