@@ -12,6 +12,11 @@ layout.
 1. Operation
 ------------
 
+.. figure:: figures/block_diagram.png
+
+   Blocks of one lane and the byte's strobe path (benches/plot_blocks.py).
+   The device and the bus are at the left, the controller at the right.
+
 The device takes eight 1.6 Gb/s inputs (d0 first) and serialises them 8:1
 in a latch-mux tree whose final half-rate stage alone sets the UI widths.
 The predriver drives the segmented pull-down (pd high for bit 0) and arms
@@ -40,8 +45,11 @@ its own vref tap. One divider per rate clocks the deserialiser, so in every
 divider start state q0..q7 carry eight consecutive bits with q0 the
 earliest, and only the word boundary differs (by 2, 4 or 6 bits).
 
-2. Cells and ports
-------------------
+2. Pins
+-------
+
+2.1 Cells
+~~~~~~~~~
 
 The leaf cells below are listed in signoff/aldep.toml. The parents ser8,
 drv, vref_dac, strobe_dly and des are made only of instances and are
@@ -83,8 +91,187 @@ c0..c6 (drv: d db emph_en ch c0 ... c6 pad vdd vddq vss), because the
 applied swing code has a half-LSB bit. Parameters are given in parentheses;
 drv also takes wire_leg, which it passes to both legs as wire (section 8).
 
-3. Block figures
-----------------
+2.2 Logic
+~~~~~~~~~
+
+The device top's pins are listed below. Lane l of a bus takes bits
+[16l+15:16l] of a word bus and [8l+7:8l] of a byte bus.
+
+==========  ===  ====  =========  ===================================================
+pin         dir  bits  clock      function
+==========  ===  ====  =========  ===================================================
+tx_clk800   in   1                800 MHz word clock
+tx_clk1g6   in   1                1.6 GHz byte clock, rising edges with tx_clk800's
+rst_n       in   1     async      active-low reset, released per clock domain
+tx_word     in   128   tx_clk800  user words, bit 0 sent first, taken while tx_ready
+tx_ready    out  1     tx_clk800  high while user words are sent
+tx_d        out  64    tx_clk1g6  serialiser inputs d0..d7, word[7:0] then word[15:8]
+swing_code  out  64    tx_clk800  applied code in half steps, equal on every lane
+emph_en     out  8     tx_clk800  emphasis leg enable per lane
+rep_code    out  7     tx_clk800  replica c0..c6
+rep_half    out  1     tx_clk800  replica ch
+cmp_swap    out  1     tx_clk800  comparator input swap
+cmp_clk     out  1     tx_clk800  comparator strobe, one pulse a decision
+cmp_q       in   1     tx_clk800  comparator output
+sb_req      in   1     async      sideband request, toggles once a command
+sb_addr     in   3     bundled    command, stable until sb_ack follows
+sb_wdata    in   16    bundled    command data, stable until sb_ack follows
+sb_ack      out  1     tx_clk800  acknowledge, toggles to equal sb_req
+sb_rdata    out  16    tx_clk800  reply, stable a cycle before sb_ack toggles
+==========  ===  ====  =========  ===================================================
+
+The controller top's pins are listed below. Its sideband pins are the
+device's with the directions reversed.
+
+===============  ===  =====  ==========  ===========================================================
+pin              dir  bits   clock       function
+===============  ===  =====  ==========  ===========================================================
+ctl_clk800       in   1                  training, sequencer and registers
+rx_clk1g6        in   1                  deserialiser rck, one byte per lane per rising edge
+rst_n            in   1      async       active-low reset
+rx_q             in   64     rx_clk1g6   q0..q7 per lane, q0 earliest, even slicer on q0, q2, q4, q6
+rx_word          out  128    rx_clk1g6   user words
+rx_valid         out  1      rx_clk1g6   high for one cycle per user word
+dly_code         out  7      ctl_clk800  strobe delay code, one step a move
+dly_ld           out  1      ctl_clk800  toggles once after each step
+vref_code        out  96     ctl_clk800  slicer s on [6s+5:6s], slicer 2l is lane l's even
+psel, penable    in   1, 1   ctl_clk800  register bus strobes
+pwrite           in   1      ctl_clk800  write on psel, penable and pwrite
+paddr, pwdata    in   8, 16  ctl_clk800  register address and data
+prdata           out  16     ctl_clk800  read data while psel
+pready, pslverr  out  1, 1   ctl_clk800  always ready; error on an unmapped address
+===============  ===  =====  ==========  ===========================================================
+
+3. Registers
+------------
+
+The controller writes the device's mode registers over the sideband. The
+commands are given below.
+
+=======  ==========  ============================================================  =====================================
+sb_addr  name        write data                                                    reply
+=======  ==========  ============================================================  =====================================
+0        CONFIG      [0] PRBS15, [1] emphasis enable; restarts the generator       echo
+1        PATTERN     0 training PRBS, 1 static low, 2 restart from the seed on     switch index for 3 and 4, else 0
+                     the next word, 3 training from index + 256, 4 user words
+                     from index + 256
+2        CAL_START   time-out in cycles; starts the swing calibration              0
+3        CAL_STATUS  none                                                          [12] timed_out, [11] flag_high,
+                                                                                   [10] flag_low, [9] done, [8] busy,
+                                                                                   [7:0] swing code
+4        SWING       [8] force, [7:0] code                                         echo
+=======  ==========  ============================================================  =====================================
+
+The registers are 16 bits wide, one an address, on ctl_clk800. They are
+listed below.
+
+=========  ==============  =====  ======  =======  ==============================================================
+address    register        bits   access  reset    meaning
+=========  ==============  =====  ======  =======  ==============================================================
+0x00       CTRL            8      RW      0x08     [0] start, [1] retrack enable, [2] PRBS15, [3] emphasis
+                                                   enable, [4] take a scan point, [5] keep the forced swing code
+0x01       STATUS          8      RO      0x00     [0] done, [1] locked, [2] flag_low, [3] flag_high, [6:4] step
+                                                   that stopped training, [7] time-out
+0x02       SWING_CODE      8      RW      0        calibrated code in half steps; a write forces it
+0x03       DELAY_CODE      7      RW      0        strobe delay; a write moves the line one step at a time
+0x04       RETRACK_PERIOD  16     RW      0xFFFF   ctl_clk800 cycles between retrack bursts
+0x05       TIMEOUT         16     RW      0xFFFF   cycles allowed a step, and for the device's calibration
+0x06       SCAN_DELAY      7      RW      0        scan point's delay code
+0x07       SCAN_VREF       6      RW      46       scan point's vref code, applied to every slicer
+0x08       SCAN_COUNT      16     RO      0        saturating sum of the 16 error counts at the scan point
+0x10+s     VREF_CODE[s]    6      RW      46       slicer s's vref code
+0x20+s     ERR_COUNT[s]    16     RO      0        slicer s's last error count, saturating
+=========  ==============  =====  ======  =======  ==============================================================
+
+STATUS reads 0x03 when the byte is trained and running, and 0x14 or 0x18
+when calibration stopped on flag_low or flag_high. The step field counts
+steps 1 (calibration) to 6 (run, retrack or scan).
+
+4. Training
+-----------
+
+Training starts when CTRL bit 0 is written and runs the steps below, each
+under its own TIMEOUT counter that sets STATUS bit 7 and the step number
+and stops training. Every start, from idle, after a time-out or while
+running, first switches the receive side back to training words at a word
+index agreed with the device. A count window that saw no word fails the
+operation that asked for it, so training stops with its step number in
+STATUS rather than training on counts that were not made.
+
+1. Swing calibration on the device (two searches, the second swapped).
+2. Coarse vref of each slicer from code 46, its passing interval found at
+   four delay codes over one UI. A seek that meets a noisy interval edge
+   drops a code whose second count fails and goes on to the next code, so
+   a slicer whose interval lies away from code 46 still finds it.
+3. Strobe delay scan with every slicer at its own vref, every fourth code
+   and then code by code at the edges, keeping the widest window common to
+   all 16 slicers and taking its centre.
+4. Fine vref scan of each slicer at that delay.
+5. Word alignment: the device restarts its PRBS from the agreed seed on a
+   word boundary and the controller compares its own seeded copy at each of
+   the 16 bit slips.
+6. Run, with a retrack burst every RETRACK_PERIOD cycles. A burst
+   re-measures each window edge from its last position and moves each code
+   one step toward its centre, while tx_ready and rx_valid keep user words
+   from being lost or repeated.
+
+The checker tests each slicer's own bits with the decimated recurrence
+(b(n) = b(n-12) xor b(n-14) for PRBS7), and counts a stream with no
+transition or with an over-long run as errors. Where code 63 still passes,
+a slicer's vref is set to the nominal eye centre plus its offset measured
+against the static low level, and retracks then move that vref with the
+slicer's lower window edge. On the tt lane model one training takes about
+25,000 words (about 39 us with the default settle and dwell), and one
+retrack burst about 3.9 us (link test on a stand-in eye).
+
+The model bench checks that the trained eye survives drift. The logic
+trains from reset on the corner's model, with the lane's two slicer
+offsets on every lane of the byte. VDD and VDDQ then step together by 5%
+toward 0.70 V (tt down to 0.665 V, ss and ff to 0.70 V), and the
+temperature ramps to the nearer end of -20 to 105 C and across to the
+other, with a retrack every 256 ctl_clk800 cycles and one temperature step
+of at most 25 C between retracks. The stepped supply is simulated on
+transistors at the corner's temperature and at both ends of the range, and
+the model is linear in temperature between these points. The drift points
+keep the corner's swing code, because a retrack moves only the vref and
+delay codes. The figures below are the worst, over every checkpoint after a
+retrack, of both slicers' statistical eyes at 1e-12 with 3 mV rms noise
+and 0.8 ps rms jitter assumed (model bench, CI sign-off run of section 6).
+
+=========================================  =========  =========  =========  ============
+figure (model bench)                       tt         ss         ff         row
+=========================================  =========  =========  =========  ============
+eye width after drift                      0.500 UI   0.391 UI   0.594 UI   0.20 UI
+eye height after drift                     96.3 mV    102.3 mV   117.8 mV   25 mV
+eye after the step, before a retrack       0.563 UI,  0.578 UI,  0.656 UI,
+                                           120.0 mV   67.8 mV    154.5 mV
+retracks after the step                    8          6          6
+model time of the ramp                     37.4 us    32.0 us    28.9 us
+retrain time                               6.39 us    7.02 us    5.94 us    2.0 us (stretch)
+=========================================  =========  =========  =========  ============
+
+The ramp's model time stands for seconds or more of real thermal drift,
+because the loop sees steps, not time. No eye closes after the supply
+step, so the retrain time is the length of the first retrack burst, which
+walks each delay edge code by code at one 0.1 to 0.16 us count window a
+point. It misses the 2.0 us stretch row (design notes, 15.2).
+
+5. Interface timing
+-------------------
+
+Bit i of the word that d0..d7 present at the rising ck1g6 edge k * 625 ps
+is centred at the serialiser output at k * 625 + 585.9 + i * 78.125 ps plus
+its clock to q. The inputs may change from 309 ps before to 311 ps after
+that edge. The deserialiser's outputs change 9 to 17 ps after rck falls, so
+the logic samples them on rck's rising edge with about 300 ps either side.
+In the lane, bit 0 reaches its eye centre at dq_rx 693.5 ps after the
+bench clocks' first rising edge at tt (712.9 ps at ss, 681.2 ps at ff), and
+the model puts it within 0.8 ps of that. The delay code that the logic
+found on the model puts each slicer's clock crossing within 1.6 ps of the
+eye centre (lane bench, CI sign-off run of section 6).
+
+6. Electrical figures
+---------------------
 
 Every figure below comes from one run, the CI sign-off run: `.ci/run` on a
 clean clone of the revision whose commit begins "Leg-tap fault patch
@@ -136,7 +323,7 @@ The slicer's raw offset misses its 53 mV stretch row at every corner
 (59.1 mV for seed 13), so about 6% of 16-slicer bytes would run out of trim
 range at ss. The emphasis legs meet the gain row, the trip-level rows and
 the partial-trip row, and miss the tap-margin and switch-off rows listed in
-section 9.
+section 12.
 
 Each leg's trip level is the pad voltage at which its trip node crosses
 half of VDDQ while the leg's own bench (leg) ramps the pad past it at 1 mV
@@ -222,14 +409,6 @@ the static low level (design notes, 13.2). The model predicts each
 slicer's sampling point within 1.2 ps of where the lane measures it (1.2 ps
 earlier at ss).
 
-Energy per bit is the lane's VDD and VDDQ supply power, its termination
-current, one eighth of the strobe pair's terminations and of the strobe
-path's supply (receiver, delay line and clock drivers), and the bench clock
-sources' drive, over 127 bits after start-up. At tt the parts are 0.019
-(VDD), 0.039 (VDDQ), 0.167 (termination), 0.009 (strobe path) and 0.043 pJ
-(strobe terminations), with the clock sources' drive under 0.001 pJ (lane
-bench, tt, CI sign-off run of this section).
-
 Each block's shortest bench was also run once, outside CI, at four
 crossings of the specification's ranges that the locked corners leave out:
 ss at -20 C, ff at 105 C and 0.665 V, passives +15% at ff and -15% at ss
@@ -243,22 +422,77 @@ clock load reached 1.526 fF at ff with passives +15%, against the 1.48 fF
 that the strobe bench's spine assumes. The last two stand in
 signoff/pending.
 
-4. Timing
+7. Energy
 ---------
 
-Bit i of the word that d0..d7 present at the rising ck1g6 edge k * 625 ps
-is centred at the serialiser output at k * 625 + 585.9 + i * 78.125 ps plus
-its clock to q. The inputs may change from 309 ps before to 311 ps after
-that edge. The deserialiser's outputs change 9 to 17 ps after rck falls, so
-the logic samples them on rck's rising edge with about 300 ps either side.
-In the lane, bit 0 reaches its eye centre at dq_rx 693.5 ps after the
-bench clocks' first rising edge at tt (712.9 ps at ss, 681.2 ps at ff), and
-the model puts it within 0.8 ps of that. The delay code that the logic
-found on the model puts each slicer's clock crossing within 1.6 ps of the
-eye centre (lane bench, CI sign-off run of section 3).
+Energy per bit is the lane's VDD and VDDQ supply power, its termination
+current, one eighth of the strobe pair's terminations and of the strobe
+path's supply (receiver, delay line and clock drivers), and the bench clock
+sources' drive, over 127 bits after start-up, on the transistor lane. The
+table below gives the parts at each corner (lane bench, schematic, CI
+sign-off run of the revision whose commit begins "Fault patches are left",
+whose figures equal those of the run of section 6). The stretch row is
+1.0 pJ a bit.
 
-5. Logic
---------
+==================================  ==========  ==========  ==========
+part (lane bench)                   tt          ss          ff
+==================================  ==========  ==========  ==========
+lane's VDD                          0.0195 pJ   0.0173 pJ   0.0232 pJ
+lane's VDDQ, termination apart      0.0386 pJ   0.0270 pJ   0.0538 pJ
+termination (40 ohm to VDDQ)        0.1674 pJ   0.1484 pJ   0.1899 pJ
+strobe path supply, one eighth      0.0086 pJ   0.0075 pJ   0.0108 pJ
+strobe terminations, one eighth     0.0427 pJ   0.0406 pJ   0.0450 pJ
+bench clock sources' drive          0.0001 pJ   0.0001 pJ   0.0001 pJ
+total                               0.2768 pJ   0.2408 pJ   0.3227 pJ
+==================================  ==========  ==========  ==========
+
+The termination carries the pull-down's calibrated current for every zero,
+so it is 59 to 62% of the total. The logic's energy is not
+included, since its layout has no power analysis here.
+
+8. Doubled wire loads
+---------------------
+
+Nothing analog is drawn on ASAP7, so every schematic carries an estimated
+wire load of 0.15 fF x cfac on each net inside a cell or parent (clk_buf's
+outputs carry 0.6 fF), placed in the cell that drives the net.
+tests/test_wires.py reads every subcircuit in cells/ and fails on a net
+without one. The slicer and both emphasis legs, whose timing rests on the
+smallest nodes, take a parameter wire (default 1) that scales every wire
+load inside them, and drv passes its wire_leg to both legs. The command
+benches take the scale from SIGNOFF_WIRE, which `signoff sim ... --at
+wire=2` sets, and benches/wires.py writes copies of the des and slicer_tcq
+decks with wire=2 on each slicer. signoff/aldep_wires.toml holds these
+doubled-wire benches beside the design's: the lane (whose model is
+characterised from its own block runs at the same loads), emphasis, leg,
+slicer, slicer_tcq and des benches.
+
+`make wires` runs every doubled-wire bench at tt, ss and ff and writes the
+table below (benches/wires.py) against a sign-off run of the design, and
+benches/plot_wires_eye.py draws the ss eye of both lanes. It is not part of
+CI, because the CI run is already over its CPU budget (section 11): the
+doubled-wire benches took 119.9 CPU minutes and 20.9 minutes on 8 cores
+(design notes, 17.5), the doubled-wire lane alone 14.8 CPU minutes at ss. The
+doubled-wire lane at ss holds its own rows in signoff/aldep_wires.toml, at
+the locked ss limits, and in the run of the table it met them all: no
+bit error, an eye of 169.45 mV (75 mV) and 0.781 UI (0.40 UI), and the
+logic locked on the lane's own model.
+
+.. include:: wires.rst
+
+No row that is met at 1x misses at 2x. The slicer's clock to output grows
+the most, by 14 to 19% (33.8 to 40.3 ps at ss against 45 ps), and the
+deserialiser's stage margin grows at every corner as the slicer's output
+comes later. The ss lane keeps its bits and its trained codes, its eye loses
+0.4 mV and 0.016 UI, and the model's eye-height error rises by at most
+0.23 points. The legs' trip levels move by less than 0.1 mV and their
+switch-off by 1 to 4 ps, the rising tap margin at ss falls by 0.9 mV, and
+the static current rises by 0.3 uA at tt. The switch-off and tap-margin
+rows were already missed at 1x (section 12). No leg gate is held part-way,
+and no leg trips early.
+
+9. Logic implementation
+-----------------------
 
 The logic is synthesisable SystemVerilog in rtl/, listed in order in
 rtl/files.f. The device top dev_top holds eight lanes of ser16to8 and
@@ -269,169 +503,13 @@ latch; ctl_top synthesises to about 25,000 generic cells and dev_top to
 about 2,100 (Yosys synth of each top, run while the logic was written and
 again after the range-rule retrack was added). The stock flow is not built yet.
 
-The device top's pins are listed below. Lane l of a bus takes bits
-[16l+15:16l] of a word bus and [8l+7:8l] of a byte bus.
-
-==========  ===  ====  =========  ===================================================
-pin         dir  bits  clock      function
-==========  ===  ====  =========  ===================================================
-tx_clk800   in   1                800 MHz word clock
-tx_clk1g6   in   1                1.6 GHz byte clock, rising edges with tx_clk800's
-rst_n       in   1     async      active-low reset, released per clock domain
-tx_word     in   128   tx_clk800  user words, bit 0 sent first, taken while tx_ready
-tx_ready    out  1     tx_clk800  high while user words are sent
-tx_d        out  64    tx_clk1g6  serialiser inputs d0..d7, word[7:0] then word[15:8]
-swing_code  out  64    tx_clk800  applied code in half steps, equal on every lane
-emph_en     out  8     tx_clk800  emphasis leg enable per lane
-rep_code    out  7     tx_clk800  replica c0..c6
-rep_half    out  1     tx_clk800  replica ch
-cmp_swap    out  1     tx_clk800  comparator input swap
-cmp_clk     out  1     tx_clk800  comparator strobe, one pulse a decision
-cmp_q       in   1     tx_clk800  comparator output
-sb_req      in   1     async      sideband request, toggles once a command
-sb_addr     in   3     bundled    command, stable until sb_ack follows
-sb_wdata    in   16    bundled    command data, stable until sb_ack follows
-sb_ack      out  1     tx_clk800  acknowledge, toggles to equal sb_req
-sb_rdata    out  16    tx_clk800  reply, stable a cycle before sb_ack toggles
-==========  ===  ====  =========  ===================================================
-
-The controller top's pins are listed below. Its sideband pins are the
-device's with the directions reversed.
-
-===============  ===  =====  ==========  ===========================================================
-pin              dir  bits   clock       function
-===============  ===  =====  ==========  ===========================================================
-ctl_clk800       in   1                  training, sequencer and registers
-rx_clk1g6        in   1                  deserialiser rck, one byte per lane per rising edge
-rst_n            in   1      async       active-low reset
-rx_q             in   64     rx_clk1g6   q0..q7 per lane, q0 earliest, even slicer on q0, q2, q4, q6
-rx_word          out  128    rx_clk1g6   user words
-rx_valid         out  1      rx_clk1g6   high for one cycle per user word
-dly_code         out  7      ctl_clk800  strobe delay code, one step a move
-dly_ld           out  1      ctl_clk800  toggles once after each step
-vref_code        out  96     ctl_clk800  slicer s on [6s+5:6s], slicer 2l is lane l's even
-psel, penable    in   1, 1   ctl_clk800  register bus strobes
-pwrite           in   1      ctl_clk800  write on psel, penable and pwrite
-paddr, pwdata    in   8, 16  ctl_clk800  register address and data
-prdata           out  16     ctl_clk800  read data while psel
-pready, pslverr  out  1, 1   ctl_clk800  always ready; error on an unmapped address
-===============  ===  =====  ==========  ===========================================================
-
-The controller writes the device's mode registers over the sideband. The
-commands are given below.
-
-=======  ==========  ============================================================  =====================================
-sb_addr  name        write data                                                    reply
-=======  ==========  ============================================================  =====================================
-0        CONFIG      [0] PRBS15, [1] emphasis enable; restarts the generator       echo
-1        PATTERN     0 training PRBS, 1 static low, 2 restart from the seed on     switch index for 3 and 4, else 0
-                     the next word, 3 training from index + 256, 4 user words
-                     from index + 256
-2        CAL_START   time-out in cycles; starts the swing calibration              0
-3        CAL_STATUS  none                                                          [12] timed_out, [11] flag_high,
-                                                                                   [10] flag_low, [9] done, [8] busy,
-                                                                                   [7:0] swing code
-4        SWING       [8] force, [7:0] code                                         echo
-=======  ==========  ============================================================  =====================================
-
-The registers are 16 bits wide, one an address, on ctl_clk800. They are
-listed below.
-
-=========  ==============  =====  ======  =======  ==============================================================
-address    register        bits   access  reset    meaning
-=========  ==============  =====  ======  =======  ==============================================================
-0x00       CTRL            8      RW      0x08     [0] start, [1] retrack enable, [2] PRBS15, [3] emphasis
-                                                   enable, [4] take a scan point, [5] keep the forced swing code
-0x01       STATUS          8      RO      0x00     [0] done, [1] locked, [2] flag_low, [3] flag_high, [6:4] step
-                                                   that stopped training, [7] time-out
-0x02       SWING_CODE      8      RW      0        calibrated code in half steps; a write forces it
-0x03       DELAY_CODE      7      RW      0        strobe delay; a write moves the line one step at a time
-0x04       RETRACK_PERIOD  16     RW      0xFFFF   ctl_clk800 cycles between retrack bursts
-0x05       TIMEOUT         16     RW      0xFFFF   cycles allowed a step, and for the device's calibration
-0x06       SCAN_DELAY      7      RW      0        scan point's delay code
-0x07       SCAN_VREF       6      RW      46       scan point's vref code, applied to every slicer
-0x08       SCAN_COUNT      16     RO      0        saturating sum of the 16 error counts at the scan point
-0x10+s     VREF_CODE[s]    6      RW      46       slicer s's vref code
-0x20+s     ERR_COUNT[s]    16     RO      0        slicer s's last error count, saturating
-=========  ==============  =====  ======  =======  ==============================================================
-
-STATUS reads 0x03 when the byte is trained and running, and 0x14 or 0x18
-when calibration stopped on flag_low or flag_high. The step field counts
-steps 1 (calibration) to 6 (run, retrack or scan).
-
-6. Training
------------
-
-Training starts when CTRL bit 0 is written and runs the steps below, each
-under its own TIMEOUT counter that sets STATUS bit 7 and the step number
-and stops training. Every start, from idle, after a time-out or while
-running, first switches the receive side back to training words at a word
-index agreed with the device. A count window that saw no word fails the
-operation that asked for it, so training stops with its step number in
-STATUS rather than training on counts that were not made.
-
-1. Swing calibration on the device (two searches, the second swapped).
-2. Coarse vref of each slicer from code 46, its passing interval found at
-   four delay codes over one UI. A seek that meets a noisy interval edge
-   drops a code whose second count fails and goes on to the next code, so
-   a slicer whose interval lies away from code 46 still finds it.
-3. Strobe delay scan with every slicer at its own vref, every fourth code
-   and then code by code at the edges, keeping the widest window common to
-   all 16 slicers and taking its centre.
-4. Fine vref scan of each slicer at that delay.
-5. Word alignment: the device restarts its PRBS from the agreed seed on a
-   word boundary and the controller compares its own seeded copy at each of
-   the 16 bit slips.
-6. Run, with a retrack burst every RETRACK_PERIOD cycles. A burst
-   re-measures each window edge from its last position and moves each code
-   one step toward its centre, while tx_ready and rx_valid keep user words
-   from being lost or repeated.
-
-The checker tests each slicer's own bits with the decimated recurrence
-(b(n) = b(n-12) xor b(n-14) for PRBS7), and counts a stream with no
-transition or with an over-long run as errors. Where code 63 still passes,
-a slicer's vref is set to the nominal eye centre plus its offset measured
-against the static low level, and retracks then move that vref with the
-slicer's lower window edge. On the tt lane model one training takes about
-25,000 words (about 39 us with the default settle and dwell), and one
-retrack burst about 3.9 us (link test on a stand-in eye).
-
-The model bench checks that the trained eye survives drift. The logic
-trains from reset on the corner's model, with the lane's two slicer
-offsets on every lane of the byte. VDD and VDDQ then step together by 5%
-toward 0.70 V (tt down to 0.665 V, ss and ff to 0.70 V), and the
-temperature ramps to the nearer end of -20 to 105 C and across to the
-other, with a retrack every 256 ctl_clk800 cycles and one temperature step
-of at most 25 C between retracks. The stepped supply is simulated on
-transistors at the corner's temperature and at both ends of the range, and
-the model is linear in temperature between these points. The drift points
-keep the corner's swing code, because a retrack moves only the vref and
-delay codes. The figures below are the worst, over every checkpoint after a
-retrack, of both slicers' statistical eyes at 1e-12 with 3 mV rms noise
-and 0.8 ps rms jitter assumed (model bench, CI sign-off run of section 3).
-
-=========================================  =========  =========  =========  ============
-figure (model bench)                       tt         ss         ff         row
-=========================================  =========  =========  =========  ============
-eye width after drift                      0.500 UI   0.391 UI   0.594 UI   0.20 UI
-eye height after drift                     96.3 mV    102.3 mV   117.8 mV   25 mV
-eye after the step, before a retrack       0.563 UI,  0.578 UI,  0.656 UI,
-                                           120.0 mV   67.8 mV    154.5 mV
-retracks after the step                    8          6          6
-model time of the ramp                     37.4 us    32.0 us    28.9 us
-retrain time                               6.39 us    7.02 us    5.94 us    2.0 us (stretch)
-=========================================  =========  =========  =========  ============
-
-The ramp's model time stands for seconds or more of real thermal drift,
-because the loop sees steps, not time. No eye closes after the supply
-step, so the retrain time is the length of the first retrack burst, which
-walks each delay edge code by code at one 0.1 to 0.16 us count window a
-point. It misses the 2.0 us stretch row (design notes, 15.2).
+10. Plots
+---------
 
 .. figure:: figures/training_trace.png
 
    Training and retrack trace of lane 0 on the tt lane model (model
-   bench's drift case, CI sign-off run of section 3; model, with
+   bench's drift case, CI sign-off run of section 6; model, with
    parameters from schematic block simulations). The logic trains from
    reset at 0.70 V and 25 C; VDD and VDDQ then step to 0.665 V, and a
    retrack follows each temperature step from 25 to -20 C and then to
@@ -439,11 +517,17 @@ point. It misses the 2.0 us stretch row (design notes, 15.2).
    excursions are the retracks' edge searches), dots where a retrack
    completed. Bottom, temperature and supply.
 
-7. Run time
------------
+.. figure:: figures/eye_wires_ss.png
+
+   Eye at dq_rx of the ss lane on its trained codes with the slicers' and
+   legs' wire loads at 1x and 2x (lane and lane_wire2 benches, the two runs
+   of the table, schematic).
+
+11. Run time
+------------
 
 The table gives each bench's time at every corner that its rows name, in
-the CI sign-off run of section 3. Benches run one ngspice thread each, eight
+the CI sign-off run of section 6. Benches run one ngspice thread each, eight
 side by side; the model and lane benches run their own decks side by side
 only on cores that the machine leaves idle, so under the whole run they run
 them one by one. The figures are each run's time under that load: for a
@@ -492,58 +576,11 @@ savings made; design notes 12.5 to 12.15 give the prices and attempts. The
 doubled-wire lane is not in the run (section 8). The overrun stands in
 signoff/pending (ci_cpu).
 
-8. Doubled wire loads
----------------------
-
-Nothing analog is drawn on ASAP7, so every schematic carries an estimated
-wire load of 0.15 fF x cfac on each net inside a cell or parent (clk_buf's
-outputs carry 0.6 fF), placed in the cell that drives the net.
-tests/test_wires.py reads every subcircuit in cells/ and fails on a net
-without one. The slicer and both emphasis legs, whose timing rests on the
-smallest nodes, take a parameter wire (default 1) that scales every wire
-load inside them, and drv passes its wire_leg to both legs. The command
-benches take the scale from SIGNOFF_WIRE, which `signoff sim ... --at
-wire=2` sets, and benches/wires.py writes copies of the des and slicer_tcq
-decks with wire=2 on each slicer. signoff/aldep_wires.toml holds these
-doubled-wire benches beside the design's: the lane (whose model is
-characterised from its own block runs at the same loads), emphasis, leg,
-slicer, slicer_tcq and des benches.
-
-`make wires` runs every doubled-wire bench at tt, ss and ff and writes the
-table below (benches/wires.py) against a sign-off run of the design, and
-benches/plot_wires_eye.py draws the ss eye of both lanes. It is not part of
-CI, because the CI run is already over its CPU budget (section 7): the
-doubled-wire benches took 119.9 CPU minutes and 20.9 minutes on 8 cores
-(design notes, 17.5), the doubled-wire lane alone 14.8 CPU minutes at ss. The
-doubled-wire lane at ss holds its own rows in signoff/aldep_wires.toml, at
-the locked ss limits, and in the run of the table it met them all: no
-bit error, an eye of 169.45 mV (75 mV) and 0.781 UI (0.40 UI), and the
-logic locked on the lane's own model.
-
-.. include:: wires.rst
-
-No row that is met at 1x misses at 2x. The slicer's clock to output grows
-the most, by 14 to 19% (33.8 to 40.3 ps at ss against 45 ps), and the
-deserialiser's stage margin grows at every corner as the slicer's output
-comes later. The ss lane keeps its bits and its trained codes, its eye loses
-0.4 mV and 0.016 UI, and the model's eye-height error rises by at most
-0.23 points. The legs' trip levels move by less than 0.1 mV and their
-switch-off by 1 to 4 ps, the rising tap margin at ss falls by 0.9 mV, and
-the static current rises by 0.3 uA at tt. The switch-off and tap-margin
-rows were already missed at 1x (section 9). No leg gate is held part-way,
-and no leg trips early.
-
-.. figure:: figures/eye_wires_ss.png
-
-   Eye at dq_rx of the ss lane on its trained codes with the slicers' and
-   legs' wire loads at 1x and 2x (lane and lane_wire2 benches, the two runs
-   of the table, schematic).
-
-9. Not met
-----------
+12. Not met
+-----------
 
 Every row not met, and every part not built, stands in signoff/pending,
-which CI prints. In the CI sign-off run of section 3 these rows were
+which CI prints. In the CI sign-off run of section 6 these rows were
 missed or not measured: the three flow rows (the flow is not built),
 lane_vref_start at ff (the lane's operating point was not found on the ff
 codes, design notes 9.17), slicer_noise, leg_tap_margin_dn,
@@ -551,8 +588,50 @@ leg_tap_margin_up, leg_switch_off_dn and leg_switch_off_up, and the stretch
 rows slicer_raw (59.1 mV against 53 mV) and retrain_time (5.94 to 7.02 us
 against 2.0 us). The energy stretch row is met (0.323 pJ at ff, the worst
 corner). The built-in PRBS check mode, the two-dimensional scan and the
-logic's flow and its layout fault are not built. Two cases found at crossed corners outside CI (section 3), a restart
+logic's flow and its layout fault are not built. Two cases found at crossed corners outside CI (section 6), a restart
 hazard in the sequencer, the worst slicer seed past the top of the vref
 ladder at ss, and the budgets that were not met (the lane at ff, the model,
 strobe, emphasis, des and logic benches, and the whole run's CPU and wall
-time, section 7) are listed there too.
+time, section 11) are listed there too.
+
+13. Prior work
+--------------
+
+Two published works are the starting points of the design. Both are in
+Korean with English abstracts, and their titles are given in translation.
+
+The emphasis driver follows J.-B. Kim and O.-K. Kwon, "A New Pre-Emphasis
+Driver Circuit for a Packet-Based DRAM" (Transactions of the Korean
+Institute of Electrical Engineers, 2001), section 2 with its two cases in
+2.1 and 2.2. On a bus terminated at its far end, a read step from a device
+in the middle first moves the pad by half the swing, holds that level for
+the round trip to the open end and back, and then settles. The paper's
+auxiliary drivers add current during that intermediate level and turn off
+by themselves once the pad has passed it, so the device needs no control
+signal faster than the data. It does this with threshold-stacked devices
+whose gate-source voltage follows the pad (a 0.4 V and a 0.7 V device in
+series for the falling edge, one device from the supply for the rising
+edge), at 1.32 Gb/s in a 0.18 um process with a 28 ohm bus.
+
+ALDEP keeps the principle and changes the sensing. At 0.7 V on ASAP7 a
+threshold stack has neither the headroom nor a trip level that holds over
+corners, so each leg compares the pad with its own ratiometric tap of
+dev_ref in a sense pair and latches itself off at the first crossing
+(section 1). The plateau lasts one UI (the loaded round trip at
+12.8 Gb/s), and the rising leg draws from VDDQ. The trip level, its spread
+over mismatch and the switch-off time are therefore design parameters of
+their own, measured by the leg and emphasis benches (section 6).
+
+The serialiser's last stage follows D.-H. Kim et al., "Design of a 2.7 Gb/s
+Transmitter for the DisplayPort 1.1a Standard" (17th Korean Conference on
+Semiconductors, 2010), section 2. There a multi-phase 5:1 serialiser's
+uneven phases would appear as output jitter, so a final 2:1 serialiser
+realigns the data on one clock and alone sets the output's bit widths.
+ALDEP's 8:1 tree of CMOS latch-muxes ends the same way: ser_mux2_hr at
+6.4 GHz retimes both half-rate streams. The serialiser bench carries 39 ps
+of skew on the 6.4 GHz clock and 78 ps on the 3.2 GHz clock with no bit
+error, and the output's duty-cycle distortion stays at 0.016 to 0.102 ps
+(section 6). The paper's stages are
+current-mode and its emphasis is a one-tap current difference after a
+delay, whereas ALDEP's stages are CMOS and its emphasis is the pad-sensing
+legs above.
