@@ -205,7 +205,7 @@ says.
    late. A reference-mirrored second stage with a kill device on the leg
    gate, and for the up leg a PMOS set stage with a 16-fin NAND, brought
    switch-off to 15 to 26 ps. It still misses the 15 ps budget (datasheet,
-   section 3), because the pad moves only 2 to 4 mV/ps at the
+   section 6), because the pad moves only 2 to 4 mV/ps at the
    crossing and the comparator needs about 30 mV of overdrive.
 
 6.4 Comparators that were dropped

@@ -41,7 +41,7 @@ the table says so, and the item stands in signoff/pending.
        the model bench's drift case at every corner: after a 5% supply step
        and a -20 to 105 C ramp with retracks, the worst checkpoint eye at
        1e-12 was 0.453 UI and 104.5 mV (drift_width and drift_height rows,
-       CI sign-off run of the datasheet, section 3).
+       CI sign-off run of the datasheet, section 6).
    * - 3
      - Swing budget did not close (truncating search, half-step mean,
        unflagged clipping by a 51 mV comparator offset).
@@ -334,7 +334,7 @@ followed it. Each names its test or run.
        three processes, and the lane and strobe decks keep only the vectors
        that they write, and the emphasis bench's lane decks take a 2 ps
        step (design notes 6.16, 9.12 and 12.2).
-     - The CPU of every bench at every corner in the datasheet, section 7,
+     - The CPU of every bench at every corner in the datasheet, section 11,
        from the CI sign-off run (29.5 minutes, main phase 23.3 and fault
        phase 4.5, and 191.2 CPU minutes in all, 11.2 over 180; the lane
        bench 13.7, 13.8 and 19.6 CPU minutes at tt, ss and ff, the ff run
@@ -476,7 +476,7 @@ yet, and the table says so.
      - Not built yet: the logic's flow, its rows and the layout fault stand
        in signoff/pending (flow, fault_layout). The cost of the whole run
        is priced bench by bench in design notes 12.5 and recorded in the
-       datasheet, section 7.
+       datasheet, section 11.
    * - 28
      - The lane ran on codes from a training that did not finish.
      - Serious
@@ -525,7 +525,7 @@ yet, and the table says so.
        with its standard error printed (design notes 11.8 and 11.9).
      - The model and lane benches' printed slicer_noise_mv and
        slicer_noise_error_mv, held against the slicer_noise bench in the
-       datasheet, section 3, and tests/test_slicer_noise.py (the stated
+       datasheet, section 6, and tests/test_slicer_noise.py (the stated
        error, the collapse rate of the fit).
    * - 32
      - Doubled wire loads moved the slicer's clock to output at ss from
@@ -545,7 +545,7 @@ yet, and the table says so.
      - Serious
      - Each addition priced first, bench by bench, and the whole run
        measured against 180 CPU minutes and 30 minutes on 8 cores.
-     - Design notes 12.5 to 12.8 and the datasheet, section 7, from the CI
+     - Design notes 12.5 to 12.8 and the datasheet, section 11, from the CI
        sign-off run. The repairs added about 40 CPU minutes (the des
        bench on slicer cells and vref_dac, the emphasis bench's slicers on
        vref_dac, the slicer noise in each characterisation, the lane's
@@ -562,7 +562,7 @@ yet, and the table says so.
        and the cost of a larger pair or a per-leg trim.
      - `make leg-mismatch` (20 seeds of each pair at tt, ss and ff, outside
        CI, gating nothing), recorded in design notes 6.24 and the
-       datasheet, section 3.
+       datasheet, section 6.
    * - 35
      - Asynchronous clock groups in OpenSTA void the crossing constraints,
        so slack rows would pass with the freeze-and-read buses untimed.

@@ -88,7 +88,7 @@ row stands in `signoff/pending`. The bus meets its own rows (-6.00 dB at
 6.4 GHz, 39.1 ps loaded flight, -29.97 dB crosstalk). The whole `.ci/run`
 took 31.1 minutes on 8 cores and 211.6 CPU minutes, over the 30 minutes
 and 180 CPU minutes that it must stay within; that overrun stands in
-`signoff/pending`, and the datasheet, section 7, gives each bench's time.
+`signoff/pending`, and the datasheet, section 11, gives each bench's time.
 With the wire loads of the slicers and emphasis legs doubled, the ss lane
 keeps its bits and an eye of 169.45 mV and 0.781 UI, and no row met at 1x
 misses (`make wires`, outside CI, schematic; datasheet, section 8).
