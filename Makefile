@@ -101,3 +101,14 @@ wires-table:
 	$(PYTHON) benches/wires.py table --base $(WIRES_BASE) --base-run "$(WIRES_BASE_RUN)" \
 	  --doubled build/wires/run/spec --doubled-run "$(WIRES_RUN)"
 	$(PYTHON) benches/plot_wires_eye.py $(WIRES_BASE)/lane/ss build/wires/run/spec/lane_wire2/ss
+
+# length of each training step and of one retrack burst on the lane model at
+# tt, ss and ff (the committed parameter files), outside CI
+.PHONY: train-timing
+train-timing:
+	mkdir -p build/train-timing
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/train.py --params tests/cases/lane_model_$$corner.json --timeline \
+	    --out build/train-timing/$$corner.json --work build/train-timing/$$corner \
+	    | tee build/train-timing/$$corner.txt || exit 1; \
+	done
