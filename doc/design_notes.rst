@@ -1931,3 +1931,135 @@ before any retrack (model bench, tt, schematic).
    ss an eye of 169.45 mV and 0.781 UI and the logic locked. The lane at 2x
    would add about 15 CPU minutes to a CI run that is already over its
    180, so it stays a make target (datasheet, section 8).
+
+21. Retrack time
+----------------
+
+The retrain time of the drift case is the length of the first retrack
+burst after the supply step (15.2). A burst re-measures the lower and the
+upper delay edge with every slicer at its own vref, moves the delay to
+their centre, re-measures both vref edges of every slicer there and then
+re-centres the vref codes. The sixteen vref tracks step together, so the
+slicer with the most counts sets the burst's count. Each point is one
+count window of about 0.12 us (16 ctl_clk800 cycles of settle and 64 of
+dwell, with the crossings), and the burst begins and ends with a pattern
+switch on the device, about 0.4 us each.
+
+21.1 How the figures of this section were made
+   The drift case's logic and eyes were rerun alone, through
+   benches/drift.py's run_logic and eyes_of, on the corner parameters and
+   stepped-supply points that the model bench wrote in the CI run of the
+   revision whose commit begins "Fault patches are left to the sign-off's
+   own fault check" (model, on drift points from schematic block runs).
+   The transistor drift points and the corner characterisations were not
+   rerun, and the model bench was not run under signoff sim. On that
+   revision's logic the rerun gave the CI run's retrain times to the
+   nanosecond (6.387, 7.015 and 5.938 us at tt, ss and ff). The drift
+   trace now records the count windows, the words and the length of each
+   burst. Each rerun took 140 to 170 CPU s.
+
+21.2 Bursts before the change
+   The first burst after the step took 31, 38 and 26 count windows, 6.18,
+   6.78 and 5.76 us and 4,942, 5,420 and 4,610 words at tt, ss and ff, and
+   the later bursts 11 to 24 windows and 3.3 to 5.2 us. An edge that had
+   not moved already cost two windows (its last passing code and the next
+   code out), so a burst on an unmoved eye takes eight windows, two for
+   each delay edge and four for the vref edges (link test, before and
+   after the change). The windows went on edges that had moved: the step
+   moved the delay edges by 8 to 16 codes (at ss the lower edge in by 9
+   and the upper edge out by 16), and each code cost one window. Besides
+   the windows, the delay line moved at six cycles a code, about 1 us in
+   the first burst with the edges an eye width apart, and the vref codes
+   were re-centred at 18 cycles a code, about 0.5 us in the first burst
+   at tt, where the odd slicer's code goes back 23 codes from its upper
+   edge.
+
+21.3 Delay edges in strides (kept)
+   A retrack still counts the last edge and then the next code out from a
+   pass or in from a fail, so an unmoved edge costs two windows. When the
+   second count agrees with the first, the edge has moved, and the search
+   goes on in strides of four codes, the stride of the training's delay
+   scan, until a count disagrees. It then halves the codes between the
+   last pass and the last fail until they are neighbours. Every edge still
+   ends on a counted passing code whose outward neighbour was counted
+   failing, with the same window and the same limits (code 0 or 127
+   outward, the other edge inward, where a failing count still fails the
+   burst). As in the training's scan, the codes that a stride passes over
+   are not counted, so a passing interval narrower than four codes (about
+   4 ps, against 16 ps for the eye row's 0.20 UI) lying wholly between two
+   counts would fail the burst where the walk found it. The training's own
+   edge walks keep one code a step. An edge moved by 8 codes costs six
+   windows against nine or ten, and the link test's eye moved by 8 codes
+   now takes 16 windows against 23.
+   The first burst took 18, 25 and 18 windows and the retrain time fell to
+   4.81, 5.44 and 5.01 us at tt, ss and ff. The later bursts took 11 to 20
+   windows, since a 25 C step moves an edge by a few codes, where a stride
+   saves little: an edge moved by one or two codes costs up to five
+   windows against three or four.
+
+21.4 Vref re-centring without a settle per code (kept)
+   The re-centring step now moves each code that is off its target by one
+   code every two cycles, instead of waiting 16 cycles after each code.
+   No window is open from the last vref count to the end of the burst, so
+   no count sees a code in motion, and in the model a code takes effect 12
+   words after it is set. On the lane a full-scale vref change settles in
+   8.1, 12.5 and 5.2 ns at tt, ss and ff (vref bench, CI run of the
+   datasheet), and the burst ends at least 0.24 us after the last
+   re-centring step (drift traces, sampled every 64 words), before user
+   words resume. The codes still move one code at a time: the logic bench's
+   supply-step case, which samples them once a word, counted 654 moves of
+   one code and none larger. The retrain time fell to 4.31, 4.98 and
+   4.41 us, with 18, 25 and 18 windows in the first burst.
+
+21.5 Vref edges in strides (not kept)
+   The same search in vref_track, for retracks only, gave 4.67 us at tt
+   (21 windows) and 4.86 us at ss (24 windows) against 4.31 and 4.98 with
+   the walk. The vref edges moved by one to five codes, where a stride
+   costs more counts than the walk, and the slicer with the most counts
+   sets the burst. It also took ctl_top from 24,942 to 30,984 generic
+   cells (Yosys synth), about 380 a track. The walk was kept.
+
+21.6 Delay moves at three cycles a code (kept)
+   ctl_top's DLY_SETTLE is now 0, so the mover changes the code, toggles
+   ld on the next cycle and changes the code again two cycles after the
+   toggle: one unit load every three ctl_clk800 cycles (3.8 ns) against
+   six. The strobe bench loads a new code every strobe cycle on the way
+   down with no lost or added divided edge at any corner, and the load
+   synchroniser takes a toggle on its second strobe edge, so each toggle
+   reaches the line alone and its code is held for 2.5 ns after the
+   toggle. The logic bench's delay model, which takes the code on the
+   third receive-clock edge after a toggle, counted no load of more than
+   one step. Training moves at the same rate, and the drift case's supply
+   step came at 45.39 us of model time at tt against 46.36, on the same
+   trained codes. The retrain time fell to 3.83, 4.14 and 3.80 us at tt,
+   ss and ff. The first burst took 20, 23 and 19 windows, 3.81, 4.06 and
+   3.75 us and 3,044, 3,246 and 2,996 words, and the later bursts 11 to 19
+   windows and 2.5 to 3.6 us. With 21.3, 21.4 and 21.6, ctl_top
+   synthesises to 24,993 generic cells against 24,874 before them (Yosys
+   synth). The logic bench passed under signoff sim at tt, its
+   cases' simulated times 7% shorter to 1% longer than in the CI run
+   above. It took 9.5 CPU minutes (5.5 on the clock) against 6.6 in that
+   CI run, on a machine shared with other runs at a load average near
+   9.5, where the simulator ran up to 54% fewer simulated nanoseconds a
+   second.
+
+21.7 Shorter count windows (not built)
+   A point passes only on a whole dwell with no error, so a shorter window
+   would pass codes that the full one fails, and no passing point can be
+   shortened. A fail is decided by one error, so only a window that has
+   already counted an error could close early and keep its decision. Its
+   result is unknown until it closes, and the counts cross to ctl_clk800
+   only after the window has closed, so an early close needs a flag from
+   every lane's checker across the count crossing. A window closed early
+   would also leave ERR_COUNT with a shorter window's counts. Each edge
+   holds at least one failing point, and an early close saves at most the
+   dwell's 64 cycles (0.08 us) on each, 0.3 us on the four failing points
+   of an unmoved eye. It was not built.
+
+21.8 What remains
+   A first burst still takes 19 to 23 windows (about 2.3 to 2.8 us),
+   about 0.5 us of delay moves and 0.8 us of pattern switches, so the
+   retrain time stays at 3.8 to 4.1 us against the 2.0 us stretch row. An
+   unmoved eye alone costs eight windows, the moves across the eye and the
+   two switches, about 2.2 us, so the row needs a shorter count window or
+   fewer pattern switches a burst.

@@ -8,7 +8,7 @@ module ctl_top
 #(
   parameter int SETTLE      = 16,    // ctl cycles after a code change
   parameter int DWELL       = 64,    // ctl cycles a measurement counts
-  parameter int DLY_SETTLE  = 3,     // ctl cycles after each delay step
+  parameter int DLY_SETTLE  = 0,     // ctl cycles added to each delay step
   parameter int ALIGN_WORDS = 16     // seeded words compared at each slip
 ) (
   input  logic         ctl_clk800, rx_clk1g6, rst_n,

@@ -58,7 +58,7 @@ module eye_train
     DELAY_BEGIN, DELAY_MOVE, DELAY_MEAS, DELAY_EVAL, DELAY_LO, DELAY_HI, DELAY_CENTRE,
     EDGE_MOVE, EDGE_MEAS, EDGE_EVAL,
     RETRACK_BEGIN, RETRACK_HI, RETRACK_CENTRE, RETRACK_VREF, RETRACK_VREF_END,
-    RETRACK_STEP, RETRACK_SETTLE,
+    RETRACK_STEP,
     SCAN_BEGIN, SCAN_MEAS, SCAN_SUM, SCAN_ADD,
     ALIGN_BEGIN, ALIGN_STATIC, ALIGN_MEAS, ALIGN_EVAL, ALIGN_CHOOSE, ALIGN_FINAL, ALIGN_CHECK
   } state_t;
@@ -75,7 +75,7 @@ module eye_train
   move_t       move;
 
   logic        busy_sync;
-  logic [15:0] timer, timer_main;
+  logic [15:0] timer;
 
   // measurement requests
   logic        meas_go, meas_seed, meas_done, meas_pat_req;
@@ -90,8 +90,9 @@ module eye_train
   // delay search
   logic [6:0]  position, run_lo, best_lo, best_hi, delay_lo, delay_hi, delay_home;
   logic        in_run, best_valid;
-  logic [6:0]  edge_code, edge_result, edge_out_limit, edge_in_limit;
-  logic        edge_hi, edge_first, edge_outward, edge_out_now;
+  logic [6:0]  edge_code, edge_result, edge_fail, edge_out_limit, edge_in_limit;
+  logic [6:0]  edge_step, edge_other, edge_middle, edge_next;
+  logic        edge_passed, edge_failed, edge_stride, edge_closed;
 
   // slicer tracks
   logic [SLICERS-1:0] track_done, track_valid, track_top, track_placed, track_pass;
@@ -274,8 +275,22 @@ module eye_train
   // sequence of each operation
   // ---------------------------------------------------------------------------
 
-  assign edge_out_now = edge_first ? pass_all : edge_outward;
-  assign busy         = (state != IDLE);
+  assign busy = (state != IDLE);
+
+  // next code of an edge search: halfway to the other side once a pass and
+  // a fail are known, else one step, or a stride in a retrack, outward from
+  // a pass or inward from a fail, stopping at the limit
+  assign edge_step   = (edge_stride && (edge_passed || edge_failed)) ? 7'(DELAY_STRIDE) : 7'd1;
+  assign edge_other  = pass_all ? edge_fail : edge_result;
+  assign edge_middle = 7'(({1'b0, edge_code} + {1'b0, edge_other}) >> 1);
+  assign edge_closed = (edge_middle == edge_code) || (edge_middle == edge_other);
+  assign edge_next   = pass_all ? toward(edge_code, edge_out_limit, edge_step)
+                                : toward(edge_code, edge_in_limit, edge_step);
+
+  function automatic logic [6:0] toward(input logic [6:0] from, limit, step);
+    if (limit >= from) return (limit - from > step) ? from + step : limit;
+    else               return (from - limit > step) ? from - step : limit;
+  endfunction
 
   assign total_next = (total + 17'(err_count[16 * sum_index +: 16]) > 17'hFFFF)
                       ? 17'hFFFF : total + 17'(err_count[16 * sum_index +: 16]);
@@ -329,15 +344,15 @@ module eye_train
       delay_home       <= '0;
       edge_code        <= '0;
       edge_result      <= '0;
+      edge_fail        <= '0;
       edge_out_limit   <= '0;
       edge_in_limit    <= '0;
-      edge_hi          <= 1'b0;
-      edge_first       <= 1'b0;
-      edge_outward     <= 1'b0;
+      edge_passed      <= 1'b0;
+      edge_failed      <= 1'b0;
+      edge_stride      <= 1'b0;
       total            <= '0;
       sum_index        <= '0;
       scan_count       <= '0;
-      timer_main       <= '0;
     end else begin
       done         <= 1'b0;
       meas_go      <= 1'b0;
@@ -574,10 +589,11 @@ module eye_train
             state <= FAILED;
           end else begin
             edge_code      <= best_lo;
-            edge_hi        <= 1'b0;
             edge_out_limit <= (best_lo < 7'(DELAY_STRIDE - 1)) ? 7'd0 : best_lo - 7'(DELAY_STRIDE - 1);
             edge_in_limit  <= best_hi;
-            edge_first     <= 1'b1;
+            edge_passed    <= 1'b0;
+            edge_failed    <= 1'b0;
+            edge_stride    <= 1'b0;
             edge_result    <= best_lo;
             edge_ret       <= DELAY_HI;
             state          <= EDGE_MOVE;
@@ -585,10 +601,10 @@ module eye_train
         DELAY_HI: begin
           delay_lo       <= edge_result;
           edge_code      <= best_hi;
-          edge_hi        <= 1'b1;
           edge_out_limit <= (best_hi > 7'(127 - DELAY_STRIDE + 1)) ? 7'd127 : best_hi + 7'(DELAY_STRIDE - 1);
           edge_in_limit  <= edge_result;
-          edge_first     <= 1'b1;
+          edge_passed    <= 1'b0;
+          edge_failed    <= 1'b0;
           edge_result    <= best_hi;
           edge_ret       <= DELAY_CENTRE;
           state          <= EDGE_MOVE;
@@ -601,7 +617,8 @@ module eye_train
           state     <= MOVE_WAIT;
         end
 
-        // one delay edge, outward while passing, inward while failing
+        // One delay edge, outward from a pass and inward from a fail, ending
+        // on a passing code whose outward neighbour failed.
         EDGE_MOVE: begin
           move_go <= 1'b1;
           ret     <= EDGE_MEAS;
@@ -613,35 +630,40 @@ module eye_train
           state   <= MEAS_WAIT;
         end
         EDGE_EVAL: begin
-          edge_first   <= 1'b0;
-          edge_outward <= edge_out_now;
-          if (edge_out_now && pass_all) begin
+          if (pass_all) begin
             edge_result <= edge_code;
-            if (edge_code == edge_out_limit) state <= edge_ret;
-            else begin
-              edge_code <= edge_hi ? edge_code + 7'd1 : edge_code - 7'd1;
+            edge_passed <= 1'b1;
+          end else begin
+            edge_fail   <= edge_code;
+            edge_failed <= 1'b1;
+          end
+          if (pass_all ? edge_failed : edge_passed) begin
+            if (edge_closed) begin
+              state <= edge_ret;
+            end else begin
+              edge_code <= edge_middle;
               state     <= EDGE_MOVE;
             end
-          end else if (edge_out_now) begin
+          end else if (pass_all && edge_code == edge_out_limit) begin
             state <= edge_ret;
-          end else if (pass_all) begin
-            edge_result <= edge_code;
-            state       <= edge_ret;
-          end else if (edge_code == edge_in_limit) begin
+          end else if (!pass_all && edge_code == edge_in_limit) begin
             state <= FAILED;
           end else begin
-            edge_code <= edge_hi ? edge_code - 7'd1 : edge_code + 7'd1;
+            edge_code <= edge_next;
             state     <= EDGE_MOVE;
           end
         end
 
-        // retrack from the last known edges
+        // Retrack from the last known edges. An edge that has not moved costs
+        // two counts, and one that has moved is found in strides of the
+        // training's delay scan and then halved down to one code.
         RETRACK_BEGIN: begin
           edge_code      <= delay_lo;
-          edge_hi        <= 1'b0;
           edge_out_limit <= 7'd0;
           edge_in_limit  <= delay_hi;
-          edge_first     <= 1'b1;
+          edge_passed    <= 1'b0;
+          edge_failed    <= 1'b0;
+          edge_stride    <= 1'b1;
           edge_result    <= delay_lo;
           edge_ret       <= RETRACK_HI;
           state          <= EDGE_MOVE;
@@ -649,10 +671,10 @@ module eye_train
         RETRACK_HI: begin
           delay_lo       <= edge_result;
           edge_code      <= delay_hi;
-          edge_hi        <= 1'b1;
           edge_out_limit <= 7'd127;
           edge_in_limit  <= edge_result;
-          edge_first     <= 1'b1;
+          edge_passed    <= 1'b0;
+          edge_failed    <= 1'b0;
           edge_result    <= delay_hi;
           edge_ret       <= RETRACK_CENTRE;
           state          <= EDGE_MOVE;
@@ -673,17 +695,17 @@ module eye_train
         RETRACK_VREF_END:
           if (!(&track_valid)) state <= FAILED;
           else                 state <= RETRACK_STEP;
+        // The codes step toward their targets one code every two cycles.
+        // Nothing is counted until the burst has ended, and the device's
+        // pattern switch back to user words outlasts the reference's settling.
         RETRACK_STEP:
           if (&track_placed) begin
             state <= FINISH;
           end else begin
             recentre <= 1'b1;
-            timer_main <= 16'(SETTLE);
-            state    <= RETRACK_SETTLE;
+            ret      <= RETRACK_STEP;
+            state    <= PULSE_WAIT;
           end
-        RETRACK_SETTLE:
-          if (timer_main == 0) state <= RETRACK_STEP;
-          else                 timer_main <= timer_main - 16'd1;
 
         // one point of the two-dimensional scan
         SCAN_BEGIN: begin

@@ -50,9 +50,13 @@ class Drive:
         self.step_time   = None
         self.active      = 0
         self.retracks    = 0
+        self.windows     = 0              # count windows opened in the burst
+        self.window_open = 0
+        self.burst_start = (0.0, 0)       # time and word of the burst's start
         self.finished    = False
         self.lost        = False
         self.sequencer   = bench.dut.controller.sequencer
+        self.training    = bench.dut.controller.training
 
     def now_us(self):
         return get_sim_time("ns") * 1e-3
@@ -66,6 +70,10 @@ class Drive:
         delay, vrefs = self.codes()
         self.checkpoints.append({"kind": kind, "time": self.now_us(), "temp": self.temp, "vdd": self.vdd,
                                  "delay_code": delay, "vref_codes": vrefs, "retrack": self.retracks})
+        if kind in ("retrack", "lost"):
+            started, word = self.burst_start
+            self.checkpoints[-1].update({"burst_us": self.now_us() - started, "burst_words": self.bench.words - word,
+                                         "windows": self.windows})
 
     def swap(self, temp):
         """Every lane runs on the model at temp on the stepped supply from now on."""
@@ -89,10 +97,16 @@ class Drive:
             self.samples.append({"time": self.now_us(), "temp": self.temp, "vdd": self.vdd,
                                  "delay_code": delay, "vref_codes": vrefs,
                                  "active": int(self.sequencer.active.value)})
+        window_open = int(self.training.meas_run.value)
+        self.windows += window_open and not self.window_open
+        self.window_open = window_open
         if self.step_time is None or self.finished:
             return
         active = int(self.sequencer.active.value)
         ended = self.active and not active
+        if active and not self.active:
+            self.burst_start = (self.now_us(), bench.words)
+            self.windows = window_open
         self.active = active
         if not ended:
             return

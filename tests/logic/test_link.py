@@ -279,6 +279,51 @@ if cocotb is not None:
         assert user.pauses == pauses + 1
 
 
+    async def count_burst(dut):
+        """Count windows and ctl cycles of the next retrack burst."""
+        windows, cycles, running = 0, 0, 0
+        while not int(dut.controller.sequencer.active.value):
+            await RisingEdge(dut.ctl_clk800)
+        while int(dut.controller.sequencer.active.value):
+            opened = int(dut.controller.training.meas_run.value)
+            windows += opened and not running
+            running = opened
+            cycles += 1
+            await RisingEdge(dut.ctl_clk800)
+        return windows, cycles
+
+    async def burst(dut, apb):
+        """One retrack burst: (count windows, ctl cycles)."""
+        counting = cocotb.start_soon(count_burst(dut))
+        await apb.write(0x04, 100)
+        await apb.write(0x00, 0x0A)
+        while not int(dut.controller.sequencer.active.value):
+            await RisingEdge(dut.ctl_clk800)
+        await apb.write(0x00, 0x08)
+        return await counting
+
+    @cocotb.test()
+    async def retrack_windows_of_unmoved_and_moved_edges(dut):
+        # Unmoved edges cost two counts each: both delay edges, then both vref
+        # edges of every slicer side by side. Edges moved by 8 codes take the
+        # last edge, its outward neighbour, strides of 4 and two halvings.
+        eye = Eye(OFFSETS)
+        apb = await start(dut, eye)
+        status = await train(dut, apb)
+        assert status & 0x03 == 0x03, f"status {status:#x}"
+        delay, vrefs = await codes(apb)
+        windows, cycles = await burst(dut, apb)
+        dut._log.info("unmoved eye: %d windows, %d cycles", windows, cycles)
+        assert windows == 2 + 2 + 4
+        assert await codes(apb) == (delay, vrefs)
+
+        eye.shift = 8
+        windows, cycles = await burst(dut, apb)
+        dut._log.info("eye moved by 8 codes: %d windows, %d cycles", windows, cycles)
+        assert windows == 6 + 6 + 4
+        assert await apb.read(0x01) & 0x03 == 0x03
+        assert await codes(apb) == (delay + 8, vrefs)
+
     @cocotb.test()
     async def trains_with_window_at_code_zero(dut):
         # part of the window lies below code 0, and another word slip

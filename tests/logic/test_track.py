@@ -106,6 +106,14 @@ if cocotb is not None:
         assert valid == 0
         assert counts == 1
 
+    @cocotb.test()
+    async def retrack_of_unmoved_edges_takes_two_counts_each(dut):
+        await start(dut)
+        await search(dut, counts_of(range(20, 41)))
+        valid, lo, hi, top, counts = await search(dut, counts_of(range(20, 41)), first_pulse="retrack")
+        assert (valid, lo, hi, top) == (1, 20, 40, 0)
+        assert counts == 2 + 2
+
 def test_counts_of_flaky_code():
     verdict = counts_of(range(5, 8), flaky=[4])
     assert [verdict(4), verdict(4), verdict(5), verdict(8)] == [True, False, True, False]
@@ -116,5 +124,5 @@ def test_vref_track():
         tests, failures = run("vref_track", "test_track", name="vref_track")
     except LogicSimError as error:
         pytest.fail(str(error))
-    assert tests == 6
+    assert tests == 7
     assert failures == 0
