@@ -76,7 +76,7 @@ leg-mismatch:
 	  cp build/signoff/aldep.sim.leg/spec/leg/$$corner/command.log build/leg_mismatch/$$corner.log || exit 1; \
 	done
 
-# doubled-wire study, outside CI: the benches of signoff/aldep_wires.toml with
+# doubled-wire study, outside CI: the benches of studies/aldep_wires.toml with
 # the slicers' and emphasis legs' wire loads at 2x, at tt, ss and ff, then
 # doc/wires.rst and the ss eye plot against a sign-off run of the design
 # (WIRES_BASE: its spec folder, default that of make signoff; WIRES_BASE_RUN
@@ -94,7 +94,7 @@ wires: wires-run wires-table
 
 wires-run:
 	$(PYTHON) benches/wires.py decks
-	-$(SIGNOFF) sim signoff/aldep_wires.toml $(WIRES_BENCHES) --corner tt,ss,ff -j $(WIRES_JOBS) --out build/wires/run \
+	-$(SIGNOFF) sim studies/aldep_wires.toml $(WIRES_BENCHES) --corner tt,ss,ff -j $(WIRES_JOBS) --out build/wires/run \
 	  | tee build/wires/run.txt
 
 wires-table:

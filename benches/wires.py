@@ -4,10 +4,10 @@
 # -----------------------------------------------------------------------------
 # decks   writes build/wires/des.sp and build/wires/slicer_tcq.sp, copies of
 #         the deck benches with wire=2 on every slicer instance, for the
-#         doubled-wire benches of signoff/aldep_wires.toml.
+#         doubled-wire benches of studies/aldep_wires.toml.
 # table   writes doc/wires.rst, the datasheet's doubled-wire table, from the
 #         bench logs of a sign-off run of the design (1x) and of a
-#         `signoff sim signoff/aldep_wires.toml` run of the doubled benches (2x).
+#         `signoff sim studies/aldep_wires.toml` run of the doubled benches (2x).
 import argparse
 import math
 import re

@@ -462,7 +462,7 @@ smallest nodes, take a parameter wire (default 1) that scales every wire
 load inside them, and drv passes its wire_leg to both legs. The command
 benches take the scale from SIGNOFF_WIRE, which `signoff sim ... --at
 wire=2` sets, and benches/wires.py writes copies of the des and slicer_tcq
-decks with wire=2 on each slicer. signoff/aldep_wires.toml holds these
+decks with wire=2 on each slicer. studies/aldep_wires.toml holds these
 doubled-wire benches beside the design's: the lane (whose model is
 characterised from its own block runs at the same loads), emphasis, leg,
 slicer, slicer_tcq and des benches.
@@ -473,7 +473,7 @@ benches/plot_wires_eye.py draws the ss eye of both lanes. It is not part of
 CI, because the CI run is already over its CPU budget (section 11): the
 doubled-wire benches took 119.9 CPU minutes and 20.9 minutes on 8 cores
 (design notes, 17.5), the doubled-wire lane alone 14.8 CPU minutes at ss. The
-doubled-wire lane at ss holds its own rows in signoff/aldep_wires.toml, at
+doubled-wire lane at ss holds its own rows in studies/aldep_wires.toml, at
 the locked ss limits, and in the run of the table it met them all: no
 bit error, an eye of 169.45 mV (75 mV) and 0.781 UI (0.40 UI), and the
 logic locked on the lane's own model.

@@ -1877,7 +1877,7 @@ before any retrack (model bench, tt, schematic).
    so a lane at 2x takes its model from block runs at 2x. The des and
    slicer_tcq decks are plain decks, which cannot read the environment, so
    benches/wires.py writes copies of them with wire=2 on each slicer
-   (exactly two a deck, or it fails). signoff/aldep_wires.toml includes the
+   (exactly two a deck, or it fails). studies/aldep_wires.toml includes the
    design's configuration and adds the six doubled-wire benches, and its
    own rows hold the ss lane at 2x to the locked ss limits.
 
@@ -1927,7 +1927,7 @@ before any retrack (model bench, tt, schematic).
    of the first run (17.3) was the same except the emphasis bench's
    switch-offs, now 31.83 / 63.57, 44.69 / 83.86 and 23.84 / 49.17 ps
    (falling / rising) at tt, ss and ff with no early trip. The rows of
-   signoff/aldep_wires.toml were met: no bit error at any corner, and at
+   studies/aldep_wires.toml were met: no bit error at any corner, and at
    ss an eye of 169.45 mV and 0.781 UI and the logic locked. The lane at 2x
    would add about 15 CPU minutes to a CI run that is already over its
    180, so it stays a make target (datasheet, section 8).

@@ -532,7 +532,7 @@ yet, and the table says so.
        33.8 to 40.3 ps and gave the legs a partial trip.
      - Minor
      - The doubled-wire study: a wire parameter on the slicer and both
-       legs, six doubled-wire benches in signoff/aldep_wires.toml and
+       legs, six doubled-wire benches in studies/aldep_wires.toml and
        `make wires` (design notes 17.1 to 17.4). At 2x the slicer's clock
        to output at ss is 40.3 ps against 45, no leg gate is held
        part-way, and the ss lane meets its rows. The partial trip of the
