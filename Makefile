@@ -101,3 +101,21 @@ wires-table:
 	$(PYTHON) benches/wires.py table --base $(WIRES_BASE) --base-run "$(WIRES_BASE_RUN)" \
 	  --doubled build/wires/run/spec --doubled-run "$(WIRES_RUN)"
 	$(PYTHON) benches/plot_wires_eye.py $(WIRES_BASE)/lane/ss build/wires/run/spec/lane_wire2/ss
+
+# full vref against delay scans of a trained byte through the logic on the
+# lane model at tt, ss and ff, about 100 words a point, outside CI; then the
+# worst slicer's scan at tt and ss as doc/figures/scan_tt.png and scan_ss.png.
+# make -j2 scan runs two corners side by side.
+SCAN_CORNERS := tt ss ff
+
+.PHONY: scan scan-plot $(SCAN_CORNERS:%=scan-%)
+scan: scan-plot
+
+$(SCAN_CORNERS:%=scan-%): scan-%:
+	mkdir -p build/scan
+	$(PYTHON) benches/scan.py --corner $* --out build/scan/$* > build/scan/$*.txt || { cat build/scan/$*.txt; exit 1; }
+	cat build/scan/$*.txt
+
+scan-plot: $(SCAN_CORNERS:%=scan-%)
+	$(PYTHON) benches/plot_scan.py build/scan/tt build/scan/ss
+	$(PYTHON) benches/plot_scan.py build/scan/ff --figures build/scan/ff

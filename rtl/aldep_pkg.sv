@@ -34,6 +34,8 @@ package aldep_pkg;
   localparam logic [2:0] OP_ALIGN   = 3'd3;
   localparam logic [2:0] OP_RETRACK = 3'd4;
   localparam logic [2:0] OP_SCAN    = 3'd5;
+  localparam logic [2:0] OP_CHECK   = 3'd6;
+  localparam logic [2:0] OP_SWEEP   = 3'd7;
 
   // register addresses
   localparam logic [7:0] REG_CTRL           = 8'h00;
@@ -45,8 +47,16 @@ package aldep_pkg;
   localparam logic [7:0] REG_SCAN_DELAY     = 8'h06;
   localparam logic [7:0] REG_SCAN_VREF      = 8'h07;
   localparam logic [7:0] REG_SCAN_COUNT     = 8'h08;
+  localparam logic [7:0] REG_MODE           = 8'h09;
+  localparam logic [7:0] REG_WINDOW         = 8'h0A;
+  localparam logic [7:0] REG_WORD_COUNT     = 8'h0B;
+  localparam logic [7:0] REG_WORD_COUNT_1   = 8'h0C;
+  localparam logic [7:0] REG_WORD_COUNT_2   = 8'h0D;
   localparam logic [7:0] REG_VREF_CODE      = 8'h10;
   localparam logic [7:0] REG_ERR_COUNT      = 8'h20;
+
+  // reset count window of the check mode and the scan, ctl cycles
+  localparam logic [15:0] WINDOW_RESET = 16'd64;
 
   // agreed per-lane seeds; the first bit sent after a restart is 1
   function automatic logic [6:0] seed7(input int lane);

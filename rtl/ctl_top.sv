@@ -50,7 +50,7 @@ module ctl_top
   logic [7:0]   rx_align;
 
   // controller side
-  logic         meas_run, meas_level, meas_align, meas_index_reset;
+  logic         meas_run, meas_level, meas_align, meas_index_reset, meas_keep, meas_prbs15;
   logic [31:0]  slip;
   logic         switch_req, switch_user;
   logic [15:0]  switch_index;
@@ -64,6 +64,10 @@ module ctl_top
   logic [7:0]   swing_wdata, swing_code, status;
   logic [3:0]   vref_sel;
   logic [255:0] err_count;
+  logic         check_on, check15, check_freeze, scan_hold;
+  logic [15:0]  window;
+  logic [47:0]  word_count;
+  logic [3:0]   mode_status;
 
   rst_sync rx_reset  (.clk(rx_clk1g6),  .rst_n, .rst_n_sync(rx_rst_n));
   rst_sync ctl_reset (.clk(ctl_clk800), .rst_n, .rst_n_sync(ctl_rst_n));
@@ -92,7 +96,7 @@ module ctl_top
 
   rx_ctrl #(.ALIGN_WORDS(ALIGN_WORDS)) framing (
     .clk(rx_clk1g6), .rst_n(rx_rst_n),
-    .meas_run, .meas_level, .meas_align, .meas_index_reset, .meas_prbs15(prbs15),
+    .meas_run, .meas_level, .meas_align, .meas_index_reset, .meas_prbs15, .meas_keep,
     .switch_req, .switch_index, .switch_user,
     .meas_busy, .window_words(rx_words), .align_pass(rx_align), .user(rx_user),
     .word_en, .words,
@@ -108,18 +112,21 @@ module ctl_top
     .clk(ctl_clk800), .rst_n(ctl_rst_n),
     .op, .go, .abort, .busy(train_busy), .done(train_done), .fail(train_fail),
     .pat_req, .pat_cmd, .pat_done,
-    .meas_run, .meas_level, .meas_align, .meas_index_reset,
+    .meas_run, .meas_level, .meas_align, .meas_index_reset, .meas_keep,
     .meas_busy, .rx_counts, .rx_words, .rx_align, .slip,
     .dly_code, .dly_ld, .vref_code,
     .delay_wr, .delay_wdata, .vref_wr, .vref_sel, .vref_wdata,
-    .scan_delay, .scan_vref, .err_count, .scan_count
+    .scan_delay, .scan_vref, .err_count, .scan_count,
+    .window, .check_stop(!check_on), .check_freeze, .scan_hold, .scan_next(scan_req),
+    .word_count, .mode_status
   );
 
   train_seq sequencer (
     .clk(ctl_clk800), .rst_n(ctl_rst_n),
     .start, .scan_req, .retrack_en, .prbs15, .emph_en, .keep_swing,
+    .check_on, .check15, .scan_hold,
     .retrack_period, .timeout, .swing_wr, .swing_wdata,
-    .status, .swing_code, .active(),
+    .status, .swing_code, .active(), .meas_prbs15,
     .sb_req, .sb_addr, .sb_wdata, .sb_ack, .sb_rdata,
     .op, .go, .abort, .train_busy, .train_done, .train_fail,
     .pat_req, .pat_cmd, .pat_done,
@@ -131,8 +138,10 @@ module ctl_top
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .start, .scan_req, .retrack_en, .prbs15, .emph_en, .keep_swing,
     .retrack_period, .timeout, .scan_delay, .scan_vref,
+    .check_on, .check15, .check_freeze, .scan_hold, .window,
     .swing_wr, .swing_wdata, .delay_wr, .delay_wdata,
     .vref_wr, .vref_sel, .vref_wdata,
-    .status, .swing_code, .delay_code(dly_code), .vref_code, .err_count, .scan_count
+    .status, .mode_status, .swing_code, .delay_code(dly_code), .vref_code, .err_count, .scan_count,
+    .word_count
   );
 endmodule

@@ -26,7 +26,7 @@ module eye_train
   input  logic         pat_done,
 
   // count window on the receive clock
-  output logic         meas_run, meas_level, meas_align, meas_index_reset,
+  output logic         meas_run, meas_level, meas_align, meas_index_reset, meas_keep,
   input  logic         meas_busy,
   input  logic [255:0] rx_counts,
   input  logic [15:0]  rx_words,
@@ -47,7 +47,13 @@ module eye_train
   input  logic [6:0]   scan_delay,
   input  logic [5:0]   scan_vref,
   output logic [255:0] err_count,
-  output logic [15:0]  scan_count
+  output logic [15:0]  scan_count,
+
+  // check mode and held scan
+  input  logic [15:0]  window,
+  input  logic         check_stop, check_freeze, scan_hold, scan_next,
+  output logic [47:0]  word_count,
+  output logic [3:0]   mode_status
 );
   typedef enum logic [5:0] {
     IDLE, MOVE_WAIT, MEAS_WAIT, PAT_WAIT, PULSE_WAIT, FINISH, FAILED,
@@ -60,6 +66,8 @@ module eye_train
     RETRACK_BEGIN, RETRACK_HI, RETRACK_CENTRE, RETRACK_VREF, RETRACK_VREF_END,
     RETRACK_STEP, RETRACK_SETTLE,
     SCAN_BEGIN, SCAN_MEAS, SCAN_SUM, SCAN_ADD,
+    SWEEP_BEGIN, SWEEP_POINT, SWEEP_HOLD, SWEEP_END,
+    CHECK_BEGIN, CHECK_MEAS, CHECK_EVAL, CHECK_HOLD,
     ALIGN_BEGIN, ALIGN_STATIC, ALIGN_MEAS, ALIGN_EVAL, ALIGN_CHOOSE, ALIGN_FINAL, ALIGN_CHECK
   } state_t;
 
@@ -111,6 +119,8 @@ module eye_train
   logic [2:0]  main_pat_cmd;
   logic [16:0] total, total_next;
   logic [3:0]  sum_index;
+  logic [48:0] words_next;
+  logic        paced;
 
   sync2 busy_synchroniser (.clk, .rst_n, .d(meas_busy), .q(busy_sync));
 
@@ -150,7 +160,7 @@ module eye_train
           end
         MEAS_OPEN:
           if (busy_sync) begin
-            timer <= 16'(DWELL);
+            timer <= paced ? window : 16'(DWELL);
             if (meas_seed) begin
               meas         <= MEAS_SEED;
               meas_pat_req <= 1'b1;
@@ -277,6 +287,14 @@ module eye_train
   assign edge_out_now = edge_first ? pass_all : edge_outward;
   assign busy         = (state != IDLE);
 
+  // the scan and the check mode count for WINDOW cycles
+  assign paced      = (op_q == OP_SCAN || op_q == OP_SWEEP || op_q == OP_CHECK);
+  assign words_next = {1'b0, word_count} + {33'd0, words_q};
+
+  // check mode running, counts frozen, scan point ready, scan held
+  assign mode_status = {busy && op_q == OP_SWEEP, state == SWEEP_HOLD,
+                        state == CHECK_HOLD, busy && op_q == OP_CHECK};
+
   assign total_next = (total + 17'(err_count[16 * sum_index +: 16]) > 17'hFFFF)
                       ? 17'hFFFF : total + 17'(err_count[16 * sum_index +: 16]);
 
@@ -294,6 +312,8 @@ module eye_train
       meas_level       <= 1'b0;
       meas_align       <= 1'b0;
       meas_index_reset <= 1'b0;
+      meas_keep        <= 1'b0;
+      word_count       <= '0;
       move_go          <= 1'b0;
       main_pat_req     <= 1'b0;
       main_pat_cmd     <= PAT_TRAIN;
@@ -362,6 +382,7 @@ module eye_train
         meas_align       <= 1'b0;
         meas_seed        <= 1'b0;
         meas_index_reset <= 1'b0;
+        meas_keep        <= 1'b0;
       end
 
       if (abort) begin
@@ -378,6 +399,8 @@ module eye_train
               OP_ALIGN:   state <= ALIGN_BEGIN;
               OP_RETRACK: state <= RETRACK_BEGIN;
               OP_SCAN:    state <= SCAN_BEGIN;
+              OP_CHECK:   state <= CHECK_BEGIN;
+              OP_SWEEP:   state <= SWEEP_BEGIN;
               default:    state <= FAILED;
             endcase
           end else if (delay_wr) begin
@@ -701,9 +724,10 @@ module eye_train
           state   <= MEAS_WAIT;
         end
         SCAN_SUM: begin
-          total     <= '0;
-          sum_index <= '0;
-          state     <= SCAN_ADD;
+          word_count <= {32'd0, words_q};
+          total      <= '0;
+          sum_index  <= '0;
+          state      <= SCAN_ADD;
         end
         SCAN_ADD: begin
           // saturating sum over the slicers, one a cycle
@@ -711,13 +735,64 @@ module eye_train
           sum_index <= sum_index + 4'd1;
           if (sum_index == 4'(SLICERS - 1)) begin
             scan_count <= total_next[15:0];
-            restore    <= 1'b1;
-            edge_code <= delay_home;
-            move_go   <= 1'b1;
-            ret       <= FINISH;
-            state     <= MOVE_WAIT;
+            if (op_q == OP_SWEEP) begin
+              state <= SWEEP_HOLD;
+            end else begin
+              restore   <= 1'b1;
+              edge_code <= delay_home;
+              move_go   <= 1'b1;
+              ret       <= FINISH;
+              state     <= MOVE_WAIT;
+            end
           end
         end
+
+        // held scan, one point a request, codes restored at its end
+        SWEEP_BEGIN: begin
+          delay_home <= dly_code;
+          state      <= SWEEP_POINT;
+        end
+        SWEEP_POINT: begin
+          load_all      <= 1'b1;
+          load_all_code <= scan_vref;
+          edge_code     <= scan_delay;
+          move_go       <= 1'b1;
+          ret           <= SCAN_MEAS;
+          state         <= MOVE_WAIT;
+        end
+        SWEEP_HOLD:
+          if (!scan_hold)     state <= SWEEP_END;
+          else if (scan_next) state <= SWEEP_POINT;
+        SWEEP_END: begin
+          restore   <= 1'b1;
+          edge_code <= delay_home;
+          move_go   <= 1'b1;
+          ret       <= FINISH;
+          state     <= MOVE_WAIT;
+        end
+
+        // PRBS check at the trained codes; each window adds to the counts
+        // of the one before, and ERR_COUNT takes them as each closes
+        CHECK_BEGIN: begin
+          word_count <= '0;
+          meas_keep  <= 1'b0;
+          state      <= CHECK_MEAS;
+        end
+        CHECK_MEAS: begin
+          meas_go <= 1'b1;
+          ret     <= CHECK_EVAL;
+          state   <= MEAS_WAIT;
+        end
+        CHECK_EVAL: begin
+          word_count <= words_next[48] ? '1 : words_next[47:0];
+          meas_keep  <= 1'b1;
+          if (check_stop)        state <= FINISH;
+          else if (check_freeze) state <= CHECK_HOLD;
+          else                   state <= CHECK_MEAS;
+        end
+        CHECK_HOLD:
+          if (check_stop)         state <= FINISH;
+          else if (!check_freeze) state <= CHECK_MEAS;
 
         // word alignment, one seeded restart at each slip
         ALIGN_BEGIN: begin

@@ -21,6 +21,8 @@ module regs
   output logic [15:0]  retrack_period, timeout,
   output logic [6:0]   scan_delay,
   output logic [5:0]   scan_vref,
+  output logic         check_on, check15, check_freeze, scan_hold,
+  output logic [15:0]  window,
   output logic         swing_wr,
   output logic [7:0]   swing_wdata,
   output logic         delay_wr,
@@ -31,19 +33,24 @@ module regs
 
   // read back
   input  logic [7:0]   status,
+  input  logic [3:0]   mode_status,
   input  logic [7:0]   swing_code,
   input  logic [6:0]   delay_code,
   input  logic [95:0]  vref_code,
   input  logic [255:0] err_count,
-  input  logic [15:0]  scan_count
+  input  logic [15:0]  scan_count,
+  input  logic [47:0]  word_count
 );
-  logic       write, mapped;
-  logic [3:0] page, slot;
+  logic        write, mapped;
+  logic [3:0]  page, slot;
+  logic [15:0] words_low, words_middle, words_high;
 
   assign write  = psel && penable && pwrite;
   assign pready = 1'b1;
   assign page   = paddr[7:4];
   assign slot   = paddr[3:0];
+
+  assign {words_high, words_middle, words_low} = word_count;
 
   // decode
   always_comb begin
@@ -51,7 +58,7 @@ module regs
     prdata = '0;
     case (paddr)
       REG_CTRL:           prdata = {10'd0, keep_swing, 1'b0, emph_en, prbs15, retrack_en, 1'b0};
-      REG_STATUS:         prdata = {8'd0, status};
+      REG_STATUS:         prdata = {4'd0, mode_status, status};
       REG_SWING_CODE:     prdata = {8'd0, swing_code};
       REG_DELAY_CODE:     prdata = {9'd0, delay_code};
       REG_RETRACK_PERIOD: prdata = retrack_period;
@@ -59,6 +66,11 @@ module regs
       REG_SCAN_DELAY:     prdata = {9'd0, scan_delay};
       REG_SCAN_VREF:      prdata = {10'd0, scan_vref};
       REG_SCAN_COUNT:     prdata = scan_count;
+      REG_MODE:           prdata = {12'd0, scan_hold, check_freeze, check15, check_on};
+      REG_WINDOW:         prdata = window;
+      REG_WORD_COUNT:     prdata = words_low;
+      REG_WORD_COUNT_1:   prdata = words_middle;
+      REG_WORD_COUNT_2:   prdata = words_high;
       default:
         if (page == REG_VREF_CODE[7:4])
           prdata = {10'd0, vref_code[6 * slot +: 6]};
@@ -84,6 +96,11 @@ module regs
       timeout        <= 16'hFFFF;
       scan_delay     <= '0;
       scan_vref      <= VREF_CENTRE;
+      check_on       <= 1'b0;
+      check15        <= 1'b0;
+      check_freeze   <= 1'b0;
+      scan_hold      <= 1'b0;
+      window         <= WINDOW_RESET;
       swing_wr       <= 1'b0;
       swing_wdata    <= '0;
       delay_wr       <= 1'b0;
@@ -119,6 +136,13 @@ module regs
           REG_TIMEOUT:        timeout        <= pwdata;
           REG_SCAN_DELAY:     scan_delay     <= pwdata[6:0];
           REG_SCAN_VREF:      scan_vref      <= pwdata[5:0];
+          REG_WINDOW:         window         <= pwdata;
+          REG_MODE: begin
+            check_on     <= pwdata[0];
+            check15      <= pwdata[1];
+            check_freeze <= pwdata[2];
+            scan_hold    <= pwdata[3];
+          end
           default:
             if (page == REG_VREF_CODE[7:4]) begin
               vref_wr    <= 1'b1;

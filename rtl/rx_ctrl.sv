@@ -13,6 +13,7 @@ module rx_ctrl
   // from ctl_clk800, levels and bundled data
   input  logic         meas_run,
   input  logic         meas_level, meas_align, meas_index_reset, meas_prbs15,
+  input  logic         meas_keep,
   input  logic         switch_req,
   input  logic [15:0]  switch_index,
   input  logic         switch_user,
@@ -47,7 +48,10 @@ module rx_ctrl
 
   // count window
   // Configuration is taken as the window opens; the controller changes it
-  // only while no window is open.
+  // only while no window is open. The count opens and closes on word
+  // boundaries, so a window counts whole words, and the window stays busy
+  // until the count has closed. A window with meas_keep adds to the counts
+  // of the one before it.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       meas_busy    <= 1'b0;
@@ -59,7 +63,7 @@ module rx_ctrl
       index_reset  <= 1'b0;
       window_words <= '0;
     end else begin
-      check_clear <= starting;
+      check_clear <= starting && !meas_keep;
       if (starting) begin
         meas_busy    <= 1'b1;
         check_level  <= meas_level;
@@ -67,10 +71,11 @@ module rx_ctrl
         align_mode   <= meas_align;
         index_reset  <= meas_index_reset;
         window_words <= '0;
-      end else if (!run_sync) begin
+      end else if (!run_sync && !check_count) begin
         meas_busy <= 1'b0;
       end
-      check_count <= meas_busy && run_sync && !user && !align_mode;
+      if (word_tick)
+        check_count <= meas_busy && run_sync && !user && !align_mode;
       if (check_count && word_tick && window_words != 16'hFFFF)
         window_words <= window_words + 16'd1;
     end

@@ -13,12 +13,14 @@ module train_seq
   // registers
   input  logic        start, scan_req,
   input  logic        retrack_en, prbs15, emph_en, keep_swing,
+  input  logic        check_on, check15, scan_hold,
   input  logic [15:0] retrack_period, timeout,
   input  logic        swing_wr,
   input  logic [7:0]  swing_wdata,
   output logic [7:0]  status,
   output logic [7:0]  swing_code,
   output logic        active,
+  output logic        meas_prbs15,
 
   // sideband to the device
   output logic        sb_req,
@@ -45,7 +47,8 @@ module train_seq
     IDLE, SIDEBAND, SEND_CONFIG, CAL_START, CAL_POLL, CAL_CHECK, KEEP_SWING,
     TRAIN_PATTERN, STEP_GO, STEP_WAIT, STEP_NEXT,
     USER_AT, USER_SWITCH, USER_WAIT, RUN, SWITCH_TOGGLE,
-    TRAIN_AT, TRAIN_SWITCH, TRAIN_WAIT, BURST_GO, BURST_WAIT, STOP
+    TRAIN_AT, TRAIN_SWITCH, TRAIN_WAIT, BURST_GO, BURST_WAIT, STOP,
+    CHECK_CONFIG, CHECK_GO, CHECK_WAIT, CHECK_END, SWEEP_GO, SWEEP_WAIT
   } state_t;
 
   state_t      state, after, burst_after;
@@ -59,6 +62,7 @@ module train_seq
   logic [15:0] step_timer, poll_timer, retrack_timer;
   logic [2:0]  step;
   logic        timing, scan_pending, burst_scan, pat_pending, pat_serving;
+  logic        checking, paced;
   logic        done, locked, flag_low, flag_high, timed_out;
   logic [2:0]  stopped_step, pat_cmd_q;
 
@@ -109,8 +113,14 @@ module train_seq
   // sequence
   // ---------------------------------------------------------------------------
 
-  assign timing = (state != IDLE) && (state != RUN) && (state != STOP);
+  assign timing = (state != IDLE) && (state != RUN) && (state != STOP) && !paced;
   assign active = (state != IDLE) && (state != RUN);
+
+  // The check mode and the held scan wait on the user, so they run without
+  // a time-out; a START leaves them. The checker takes the check mode's
+  // order while the device sends it.
+  assign paced       = (state == CHECK_WAIT) || (state == SWEEP_WAIT);
+  assign meas_prbs15 = checking ? check15 : prbs15;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -136,6 +146,7 @@ module train_seq
       retrack_timer <= '0;
       scan_pending  <= 1'b0;
       burst_scan    <= 1'b0;
+      checking      <= 1'b0;
       done          <= 1'b0;
       locked        <= 1'b0;
       flag_low      <= 1'b0;
@@ -190,6 +201,7 @@ module train_seq
             sb_go_data   <= {13'd0, PAT_TRAIN};
             after        <= BURST_GO;
             state        <= SIDEBAND;
+            if (scan_hold) after <= SWEEP_GO;
           end else if (swing_wr) begin
             swing_code   <= swing_wdata;
             step_timer   <= '0;
@@ -337,6 +349,14 @@ module train_seq
             step_timer   <= '0;
             burst_after  <= SEND_CONFIG;
             state        <= TRAIN_AT;
+          end else if (check_on) begin
+            step_timer <= '0;
+            state      <= CHECK_CONFIG;
+          end else if (scan_pending && scan_hold) begin
+            scan_pending <= 1'b0;
+            step_timer   <= '0;
+            burst_after  <= SWEEP_GO;
+            state        <= TRAIN_AT;
           end else if (scan_pending || (retrack_en && retrack_timer >= retrack_period)) begin
             burst_scan   <= scan_pending;
             scan_pending <= 1'b0;
@@ -392,6 +412,73 @@ module train_seq
               state         <= USER_AT;
             end
           end
+
+        // PRBS check mode: the device's order, then training words from an
+        // agreed index; the training order again before user words return
+        CHECK_CONFIG: begin
+          checking    <= 1'b1;
+          sb_go       <= 1'b1;
+          sb_go_addr  <= SB_CONFIG;
+          sb_go_data  <= {14'd0, emph_en, check15};
+          burst_after <= CHECK_GO;
+          after       <= TRAIN_AT;
+          state       <= SIDEBAND;
+        end
+        CHECK_GO: begin
+          op    <= OP_CHECK;
+          go    <= 1'b1;
+          state <= CHECK_WAIT;
+        end
+        CHECK_END: begin
+          checking   <= 1'b0;
+          step_timer <= '0;
+          sb_go      <= 1'b1;
+          sb_go_addr <= SB_CONFIG;
+          sb_go_data <= {14'd0, emph_en, prbs15};
+          after      <= USER_AT;
+          state      <= SIDEBAND;
+        end
+
+        // held scan, its points requested by CTRL bit 4
+        SWEEP_GO: begin
+          burst_scan <= 1'b0;
+          op         <= OP_SWEEP;
+          go         <= 1'b1;
+          state      <= SWEEP_WAIT;
+        end
+
+        CHECK_WAIT, SWEEP_WAIT: begin
+          if (state == SWEEP_WAIT) scan_pending <= 1'b0;
+          if (start) begin
+            abort        <= 1'b1;
+            checking     <= 1'b0;
+            done         <= 1'b0;
+            locked       <= 1'b0;
+            flag_low     <= 1'b0;
+            flag_high    <= 1'b0;
+            timed_out    <= 1'b0;
+            stopped_step <= '0;
+            step         <= 3'd1;
+            step_timer   <= '0;
+            burst_after  <= SEND_CONFIG;
+            state        <= TRAIN_AT;
+          end else if (train_done) begin
+            step_timer <= '0;
+            if (train_fail) begin
+              checking     <= 1'b0;
+              locked       <= 1'b0;
+              done         <= 1'b0;
+              stopped_step <= 3'd6;
+              state        <= STOP;
+            end else if (state == CHECK_WAIT) begin
+              state <= CHECK_END;
+            end else if (!locked) begin
+              state <= IDLE;
+            end else begin
+              state <= USER_AT;
+            end
+          end
+        end
 
         STOP:
           if (!train_busy) state <= IDLE;

@@ -37,10 +37,13 @@ BATCH      = 12
 CTRL, STATUS, SWING_CODE, DELAY_CODE = 0x00, 0x01, 0x02, 0x03
 RETRACK_PERIOD, TIMEOUT              = 0x04, 0x05
 SCAN_DELAY, SCAN_VREF, SCAN_COUNT    = 0x06, 0x07, 0x08
+MODE, WINDOW, WORD_COUNT             = 0x09, 0x0A, 0x0B
 VREF_CODE, ERR_COUNT                 = 0x10, 0x20
 
 START, RETRACK, PRBS15, EMPHASIS, SCAN, KEEP_SWING = 1, 2, 4, 8, 16, 32
 DONE, LOCKED, FLAG_LOW, FLAG_HIGH, TIMED_OUT       = 1, 2, 4, 8, 128
+CHECK, CHECK15, FREEZE, SCAN_HOLD                  = 1, 2, 4, 8
+CHECKING, FROZEN, POINT_READY, SCAN_HELD           = 0x100, 0x200, 0x400, 0x800
 
 
 def status_step(status):
@@ -240,3 +243,8 @@ class Bench:
 
     async def error_counts(self):
         return [await self.read(ERR_COUNT + s) for s in range(2 * len(self.byte.lanes))]
+
+    async def word_count(self):
+        """WORD_COUNT's three registers as one number."""
+        parts = [await self.read(WORD_COUNT + k) for k in range(3)]
+        return sum(part << (16 * k) for k, part in enumerate(parts))

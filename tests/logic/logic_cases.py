@@ -545,12 +545,228 @@ async def opposite_offsets(case, bench, offsets):
     shared["slips_low"] = [int(bench.dut.controller.training.slip.value) >> (4 * lane) & 15 for lane in range(LANES)]
 
 
+# ---------------------------------------------------------------------------
+# PRBS check mode and held scan on the byte with opposite offsets
+# ---------------------------------------------------------------------------
+CHECK_WINDOW  = 48            # ctl cycles a check window counts
+CHECK_WINDOWS = 3             # windows closed before the freeze
+CHECK_FLIPS   = {1: (0,), 4: (1,), 6: (0, 1)}   # lane: slicers whose bits are flipped
+SCAN_WINDOW   = 64            # ctl cycles a scan point counts
+
+
+async def wait_mode(bench, done, limit=20000, poll=16):
+    """Poll STATUS until done(status); raise after limit ctl cycles."""
+    status = await bench.wait_status(done, limit, poll)
+    if status is None:
+        raise RuntimeError(f"STATUS did not reach the state wanted within {limit} cycles")
+    return status
+
+
+async def back_to_user(bench, limit=20000):
+    """Wait until the sequencer runs with user words flowing again."""
+    sequencer = bench.dut.controller.sequencer
+    waited = 0
+    while sequencer.active.value or not bench.dut.tx_ready.value:
+        if waited > limit:
+            raise RuntimeError("user words did not return")
+        await bench.cycles(64)
+        waited += 64
+
+
+async def check_mode(case, bench, order):
+    status = await bench.read(env.STATUS)
+    if not status & env.LOCKED:
+        raise RuntimeError(f"the byte is not running, {status_text(status)}")
+    held = await settled_codes(bench)
+    training = bench.dut.controller.training
+    state = {"seen": False, "opened": False, "was_running": False, "freezing": False}
+
+    def mask(lane):
+        flip = np.zeros(16, np.uint8)
+        for parity in CHECK_FLIPS.get(lane, ()):
+            flip[[parity + 2, parity + 10]] = 1
+        return flip
+
+    def watch(b):
+        # bands over the first window's opening, one burst in its middle, and
+        # every word from the freeze request to the last window's close
+        checking = int(training.op_q.value) == 6 and int(training.busy.value)
+        running = int(training.meas_run.value)
+        rising = running and not state["was_running"]
+        state["was_running"] = bool(running)
+        if not checking:
+            return
+        if state["freezing"]:
+            for lane in CHECK_FLIPS:
+                b.byte.lanes[lane].flips = [mask(lane)]
+        elif rising and not state["opened"]:
+            state["opened"] = True
+            for lane in CHECK_FLIPS:
+                b.byte.lanes[lane].flips = ([mask(lane)] * EDGE_BAND + [np.zeros(16, np.uint8)] * 20
+                                            + [mask(lane)] * 3)
+        elif not state["opened"] and int(training.meas.value) in MEAS_SETTLING:
+            for lane in CHECK_FLIPS:
+                b.byte.lanes[lane].flips = [mask(lane)]
+
+    samples, watching = [], {"on": True}
+    cocotb.start_soon(record_checker(bench, samples, watching))
+    bench.hooks.append(watch)
+    try:
+        await bench.write(env.WINDOW, CHECK_WINDOW)
+        mode = env.CHECK | (env.CHECK15 if order == 15 else 0)
+        await bench.write(env.MODE, mode)
+        await wait_mode(bench, lambda s: s & env.CHECKING)
+        closed, was = 0, 0
+        while closed < CHECK_WINDOWS:
+            await bench.cycles(8)
+            running = int(training.meas_run.value)
+            closed += was and not running
+            was = running
+        # the freeze is asked for inside a window, so the window it ends counts
+        while not int(training.meas_run.value):
+            await bench.cycles(2)
+        await bench.cycles(8)
+        state["freezing"] = True
+        await bench.write(env.MODE, mode | env.FREEZE)
+        status = await wait_mode(bench, lambda s: s & env.FROZEN)
+        state["freezing"] = False
+        for lane in CHECK_FLIPS:
+            bench.byte.lanes[lane].flips = []
+        counts = await bench.error_counts()
+        words = await bench.word_count()
+        await bench.cycles(3 * CHECK_WINDOW)
+        still = await bench.error_counts()
+    finally:
+        bench.hooks.remove(watch)
+        watching["on"] = False
+        for lane in range(LANES):
+            bench.byte.lanes[lane].flips = []
+
+    # leave the mode and return to user words
+    await bench.write(env.MODE, 0)
+    await back_to_user(bench)
+    await user_traffic(bench, 64)
+    status = await bench.read(env.STATUS)
+    case.check(status & env.LOCKED and not status & (env.CHECKING | env.FROZEN),
+               f"after the mode {status_text(status & 0xFF)}, STATUS {status:#05x}")
+
+    expected, counted, errors = reference.window_counts(samples, prbs=order)
+    case.check(counts == expected, f"ERR_COUNT {counts} against {expected} counted from the checkers' bytes")
+    case.check(still == counts, f"ERR_COUNT moved from {counts} to {still} while frozen")
+    flipped = {2 * lane + parity for lane, parities in CHECK_FLIPS.items() for parity in parities}
+    clean = [counts[s] for s in range(2 * LANES) if s not in flipped]
+    case.check(not any(clean), f"slicers without flips counted {clean}")
+    case.check(all(counts[s] > 0 for s in flipped), f"a flipped slicer counted nothing, {counts}")
+    case.check(words == int(counted.sum()) // 2 and counted.sum() % 2 == 0,
+               f"WORD_COUNT {words} against {counted.sum()} bytes counted")
+    where = np.flatnonzero(counted)
+    if case.check(where.size >= 4, f"{where.size} receive cycles counted"):
+        first = sum(int(rows[where[:2]].sum()) for rows in errors)
+        last = sum(int(rows[where[-2:]].sum()) for rows in errors)
+        case.check(first > 0 and last > 0, f"errors in the first word {first}, in the last {last}: "
+                                           f"the bursts missed an end of the counts")
+        case.note(f"PRBS{order}, {words} words in {CHECK_WINDOWS}+ windows, {first} errors in the first word "
+                  f"and {last} in the last")
+    case.note(f"counts {expected}")
+    after = await settled_codes(bench)
+    for name in ("swing", "delay", "applied_delay", "vref"):
+        case.check(after[name] == held[name], f"{name} code {after[name]} after the mode, {held[name]} before")
+    good = user_lanes(case, bench, len(bench.taken), late=True)
+    case.check(len(good) == LANES, "user words lost or repeated across the check mode")
+    jumps(case, bench)
+
+
+def scan_expectation(model, offsets, delay, vref, seed):
+    """Each slicer's expected pass at a scan point, or None where the model
+    gives different answers one code either side of it."""
+    expected = {}
+    points = [(v, v, d) for d in (delay - 1, delay, delay + 1) for v in (vref - 1, vref, vref + 1)
+              if 0 <= d < 128 and 0 <= v < 64]
+    for lane in range(LANES):
+        flags = reference.pass_map(model, SENT, points, offsets[lane], seed=seed + lane)
+        for parity in (0, 1):
+            column = flags[:, parity]
+            expected[2 * lane + parity] = bool(column[0]) if column.all() or not column.any() else None
+    return expected
+
+
+def scan_plan(model, offsets, codes):
+    """Scan points around the trained codes: inside the eyes, above and below
+    them, and half a UI off the trained delay."""
+    delay = codes["delay"]
+    vrefs = codes["vref"]
+    middle = int(round(np.median(vrefs)))
+    off = delay + 36 if delay < 64 else delay - 36
+    return [(delay, vrefs[0]), (delay, vrefs[1]), (delay - 4, middle), (delay, 6), (off, middle),
+            (delay, 63)]
+
+
+async def scan_points(case, bench, offsets):
+    status = await bench.read(env.STATUS)
+    if not status & env.LOCKED:
+        raise RuntimeError(f"the byte is not running, {status_text(status)}")
+    held = await settled_codes(bench)
+    points = scan_plan(bench.model, offsets, held)
+    await bench.write(env.WINDOW, SCAN_WINDOW)
+    await bench.write(env.MODE, env.SCAN_HOLD)
+    seen = []
+    for delay, vref in points:
+        await bench.write(env.SCAN_DELAY, delay)
+        await bench.write(env.SCAN_VREF, vref)
+        await bench.write(env.CTRL, env.SCAN)
+        await wait_mode(bench, lambda s: s & env.POINT_READY)
+        counts = await bench.error_counts()
+        words = await bench.word_count()
+        applied = (int(bench.dut.delay_applied.value), link.vref_fields(int(bench.dut.vref_code.value)))
+        seen.append((delay, vref, counts, words, applied))
+    await bench.write(env.MODE, 0)
+    await back_to_user(bench)
+    await user_traffic(bench, 64)
+
+    inside = outside = 0
+    for number, (delay, vref, counts, words, (at_delay, at_vref)) in enumerate(seen):
+        case.check(at_delay == delay and all(code == vref for code in at_vref),
+                   f"point {number}: line at {at_delay}, vref codes {sorted(set(at_vref))}, not {delay} and {vref}")
+        # the window's open and close cross two synchronisers, so it counts a few words more
+        case.check(SCAN_WINDOW <= words <= SCAN_WINDOW + 8,
+                   f"point {number}: {words} words counted in a {SCAN_WINDOW}-cycle window")
+        expected = scan_expectation(bench.model, offsets, delay, vref, seed=300 + 10 * number)
+        for slicer, passes in expected.items():
+            if passes is None:
+                continue
+            inside += passes
+            outside += not passes
+            case.check((counts[slicer] == 0) == passes,
+                       f"point ({delay}, {vref}) slicer {slicer}: {counts[slicer]} errors where the model "
+                       f"{'passes' if passes else 'fails'}")
+        case.note(f"({delay}, {vref}) {sum(c == 0 for c in counts)} slicers clean")
+    case.check(inside >= 16 and outside >= 16,
+               f"only {inside} slicer points sure inside and {outside} sure outside the model's eyes")
+    after = await settled_codes(bench)
+    for name in ("swing", "delay", "applied_delay", "vref"):
+        case.check(after[name] == held[name], f"{name} code {after[name]} after the scan, {held[name]} before")
+    status = await bench.read(env.STATUS)
+    case.check(status & env.LOCKED and not status & (env.SCAN_HELD | env.POINT_READY),
+               f"after the scan STATUS {status:#05x}")
+    good = user_lanes(case, bench, len(bench.taken), late=True)
+    case.check(len(good) == LANES, "user words lost or repeated across the scan")
+    jumps(case, bench)
+    case.note(f"{inside} slicer points inside and {outside} outside as the model gives them")
+
+
 @cocotb.test(timeout_time=150, timeout_unit="us")
 async def run_offsets(dut):
     offsets = [(OFFSET_3SIGMA, -OFFSET_3SIGMA)] + [(0.0, 0.0)] * (LANES - 1)
     bench = env.Bench(dut, seed=12, offsets=offsets, skews=list(range(LANES)))
     await bench.start()
-    await guarded("opposite_offsets", opposite_offsets, bench, offsets)
+    passed = await guarded("opposite_offsets", opposite_offsets, bench, offsets)
+    if passed or int(bench.dut.controller.sequencer.status.value) & env.LOCKED:
+        await guarded("check_prbs7", check_mode, bench, 7)
+        await guarded("check_prbs15", check_mode, bench, 15)
+        await guarded("scan_points", scan_points, bench, offsets)
+    else:
+        for name in ("check_prbs7", "check_prbs15", "scan_points"):
+            not_run(name, "the byte with opposite offsets did not train")
 
 
 # ---------------------------------------------------------------------------

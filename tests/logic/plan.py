@@ -12,7 +12,7 @@ NOISE_PARAMS = "tests/cases/lane_model_ss_noise.json"
 TESTS = {
     "run_nominal":     ["nominal_byte", "error_bursts", "window_edges", "retrack_traffic", "supply_step",
                         "timeout_step6", "restart_after_timeout"],
-    "run_offsets":     ["opposite_offsets"],
+    "run_offsets":     ["opposite_offsets", "check_prbs7", "check_prbs15", "scan_points"],
     "run_ss_byte":     ["byte_offsets_ss", "bit_slips"],
     "run_eye_edge":    ["eye_near_zero", "timeout_step5"],
     "run_stuck":       ["stuck_slicers"],
