@@ -51,10 +51,14 @@ def report(scan, found):
              f"{len(scan['delays'])} delay codes by {len(scan['vrefs'])} vref codes"]
     for item in found:
         lines.append(f"slicer {item.slicer:2d}: trained vref {item.vref:2d}, delay {item.delay:3d}; "
-                     f"vref {item.vref_lo}..{item.vref_hi} ({item.height_codes} codes, {item.height_mv:.1f} mV), "
-                     f"delay {item.delay_lo}..{item.delay_hi} ({item.width_codes} codes, {item.width_ps:.1f} ps)")
+                     f"vref {item.vref_lo}..{item.vref_hi} ({item.height_codes} codes, {item.height_mv:.1f} mV"
+                     f"{', clipped' if item.vref_clipped else ''}; {item.below_mv:.1f} below, "
+                     f"{item.above_mv:.1f} above), delay {item.delay_lo}..{item.delay_hi} ({item.width_codes} codes, "
+                     f"{item.width_ps:.1f} ps{', clipped' if item.delay_clipped else ''})")
     least = scaneye.worst(found)
-    lines.append(f"worst slicer {least.slicer}: {least.height_codes} codes, {least.height_mv:.1f} mV; "
+    lines.append(f"worst slicer {least.slicer}: {least.height_codes} codes, {least.height_mv:.1f} mV "
+                 f"({least.below_mv:.1f} below and {least.above_mv:.1f} above the trained code"
+                 f"{', clipped by the ladder' if least.vref_clipped else ''}); "
                  f"{least.width_codes} codes, {least.width_ps:.1f} ps")
     return "\n".join(lines)
 

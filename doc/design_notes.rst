@@ -1931,3 +1931,151 @@ before any retrack (model bench, tt, schematic).
    ss an eye of 169.45 mV and 0.781 UI and the logic locked. The lane at 2x
    would add about 15 CPU minutes to a CI run that is already over its
    180, so it stays a make target (datasheet, section 8).
+
+20. PRBS check mode and two-dimensional scan
+--------------------------------------------
+
+Both modes run from step 6 (run) and use the training machinery as it
+stands: the sequencer switches the device to training words at an agreed
+word index, as for a retrack burst, eye_train opens count windows through
+the freeze-and-read handshake with rx_ctrl, and the sequencer returns to
+user words at an agreed index when the mode ends, so no user word is lost
+or repeated. MODE (0x09) holds the mode bits, WINDOW (0x0A) the length of
+each count window in ctl_clk800 cycles (reset 64), and WORD_COUNT (0x0B to
+0x0D, 48 bits) the words that the counts in ERR_COUNT cover. STATUS bits 8
+to 11 give the modes' state. Neither mode has a step time-out, because
+each waits on the user; a START leaves either mode and trains again.
+
+In the check mode (MODE bit 0) the sequencer first sends CONFIG with the
+mode's order (MODE bit 1, PRBS15 when set) while user words still flow, so
+the generator's restart falls on user words. eye_train then runs count
+windows back to back. rx_ctrl clears the checkers only as the first window
+opens, so each later window adds to the counts before it (saturating at
+16 bits), and ERR_COUNT takes the totals as each window closes, once the
+receive side has frozen them. WORD_COUNT adds each window's words. A
+slicer decides 8 bits of each 16-bit word, so its bit error ratio is
+ERR_COUNT[s] / (8 x WORD_COUNT). The checkers test the recurrence on each
+slicer's own bits, so the mode needs no seeded restart. MODE bit 2
+(freeze) ends the run of windows after the one in progress and holds both
+counts (STATUS bit 9) until it is cleared, when counting resumes on the
+same totals. Clearing bit 0 ends the mode after the window in progress;
+the sequencer then sends CONFIG with the training order (CTRL bit 2), so
+retracks keep running on the order that the checkers are set for, and
+returns to user words.
+
+The held scan (MODE bit 3) takes one point for each write of CTRL bit 4:
+every slicer's vref is loaded with SCAN_VREF and the delay line walks to
+SCAN_DELAY, one step a load, a window of WINDOW cycles counts, and ERR_COUNT
+holds each slicer's count until the next point (STATUS bit 10). WORD_COUNT
+holds the point's words. Clearing MODE bit 3 restores every slicer's vref
+and walks the line back to the trained code before user words return.
+CTRL bit 4 without MODE bit 3 still takes one point in its own burst, as
+before, now counting for WINDOW cycles.
+
+20.1 Retracks during the modes
+   No retrack runs during either mode, and the retrack timer restarts when
+   user words return, so the first retrack follows a whole RETRACK_PERIOD
+   after the mode. The check mode measures the lane at fixed codes, and a
+   retrack's edge searches would add the errors of failing codes to its
+   counts. A user who runs the check mode for long enough to drift can
+   leave it, let a retrack run and enter it again, since ERR_COUNT and
+   WORD_COUNT restart at each entry.
+
+20.2 A count window ending mid-word
+   rx_ctrl opened and closed its count on any receive cycle, so a window
+   could count an odd number of bytes, and the words counted would then
+   differ from the bits checked by half a word. The count now opens and
+   closes on word boundaries, and the window stays busy until its count
+   has closed, so the checkers' counts are final before the controller
+   reads them. Every existing logic case passed with the change.
+
+20.3 Register-driven points instead of hardware stepping
+   Every point's 16 counts must be read before the next point overwrites
+   them, so hardware stepping would save the user two register writes a
+   point against about 20 reads, while each axis's start, stop and step and
+   a point counter would add about 40 flip-flops and their comparators. The
+   held scan keeps the one-point mechanism driven by register writes and
+   only stays in training words between points, so a full scan pays the
+   switch to training words and back once (about 600 words) rather than
+   at every point. ctl_top synthesised to 25,539 generic cells with 3,429
+   flip-flops against 24,874 and 3,355 before the two modes (Yosys synth,
+   53 s each, run while the modes were written).
+
+20.4 Scan points counting more words than WINDOW
+   The first run of the held-scan case failed its word check: every point
+   counted 68 or 69 words in a 64-cycle window. The window's opening and
+   closing each cross two synchronisers and its count ends on a word
+   boundary, so it counts WINDOW plus about five words. The case now takes
+   WINDOW to WINDOW + 8 words. The check mode's cases compare WORD_COUNT
+   with the bytes that the checkers counted, exactly.
+
+20.5 Logic cases
+   The logic bench's opposite-offset run (run_offsets) goes on, once its
+   byte has trained, to three cases. check_prbs7 and check_prbs15 enter the
+   check mode with 48-cycle windows, flip bits of chosen slicers on three
+   lanes in bands across the first window's opening, in a burst inside it,
+   and in every word from the freeze request to the last window's close,
+   and compare ERR_COUNT with the counts of the checkers' own bytes
+   recorded at every receive cycle. Each found the counts exactly (324 or
+   326 on the flipped slicers at PRBS7, 318 at PRBS15, 0 on the other 12),
+   errors in the first and last counted words, WORD_COUNT equal to half the
+   bytes counted (211 and 210 words), ERR_COUNT held while frozen, the
+   codes unchanged and every user word delivered across the mode.
+   scan_points takes six points of a held scan around the trained codes
+   (both slicers' trained vrefs of lane 0, 4 codes earlier, vref code 6,
+   half a UI off and vref code 63) and compares each slicer's count with
+   the model's pass or fail at that point, where the model gives the same
+   answer one code either side (63 slicer points inside and 32 outside).
+   The three cases add 6.5 us to the 372 us that the bench simulates, about
+   5,000 words. Under signoff sim at tt the whole bench took 557.9 CPU s
+   (4 min 22 s on the clock) with every case passed, on a shared machine
+   at a load average near 10. The logic fault (the even and odd vref codes
+   swapped) still stops the opposite-offset run's training at step 2.
+
+20.6 Full scans
+   `make scan` trains a byte on the corner's lane model through the logic
+   (Icarus and cocotb, as the logic bench), with seeded offsets on every
+   slicer (12 mV sigma per device) and the slicer bench's worst seed on
+   lane 0 (-59.1 mV on the even slicer, +59.1 on the odd). It then takes a
+   held scan over every vref code and every second delay code (64 by 64
+   points, the trained delay among them) with a 100-cycle window, which
+   counted 104 or 105 words a point, and writes build/scan/CORNER/scan.json.
+   benches/plot_scan.py gives each slicer's error-free intervals through
+   its trained point and draws the slicer with the least height. The tt
+   and ss scans ran side by side on the revision whose commit begins "PRBS
+   check mode, held two-dimensional scan" and took 24.6 and 24.3 CPU
+   minutes (26.6 and 26.4 on the clock) at a load average near 10. The
+   openings below are from the model, with parameters from schematic block
+   simulations. They are free of errors over about 830 bits a slicer, so
+   they are far wider than an eye at 1e-12.
+
+   ====================================  ====================  ====================
+   figure (make scan, model)             tt                    ss
+   ====================================  ====================  ====================
+   trained delay code                    35                    52
+   worst slicer                          0 (lane 0 even)       0 (lane 0 even)
+   its trained vref code                 63                    63
+   its vref interval                     42..63, 70.0 mV       47..63, 50.7 mV
+   its delay interval                    7..65, 57.9 ps        30..76, 50.2 ps
+   least unclipped height                49 codes, 163.3 mV    37 codes, 117.2 mV
+   least width of any slicer             58 codes, 57.9 ps     46 codes, 50.2 ps
+   ====================================  ====================  ====================
+
+   The ladder's top code (630 mV at tt, 598.5 mV at ss) lies below the
+   eye's upper edge for 15 of 16 slicers at tt and 12 at ss, so their
+   heights end at code 63 and are lower bounds. Lane 0's even slicer,
+   with the worst seed, trains to code 63 at both corners and so sits on
+   its interval's top, with no margin above it that the ladder can show
+   (signoff/pending, vref_top_ss_worst_seed).
+
+.. figure:: figures/scan_tt.png
+
+   Error ratio of lane 0's even slicer over vref code against strobe delay
+   code at tt, the trained point marked (make scan on the revision whose
+   commit begins "PRBS check mode, held two-dimensional scan"; model, with
+   parameters from schematic block simulations). The line bounds the
+   points with no error.
+
+.. figure:: figures/scan_ss.png
+
+   The same at ss.

@@ -34,6 +34,14 @@ def test_opening_known_answer():
     assert (found.delay_lo, found.delay_hi) == (30, 70)
     assert found.height_codes == 12 and found.height_mv == pytest.approx(36.0)
     assert found.width_codes == 40 and found.width_ps == pytest.approx(60.0)
+    assert found.below_mv == pytest.approx(18.0) and found.above_mv == pytest.approx(18.0)
+    assert not found.vref_clipped and not found.delay_clipped
+
+
+def test_margins_either_side_and_clipping():
+    found = scaneye.opening(box_scan(vref_box=(40, 63), trained_vref=44, delay_box=(0, 70)), 2)
+    assert found.below_mv == pytest.approx(12.0) and found.above_mv == pytest.approx(57.0)
+    assert found.vref_clipped and found.delay_clipped
 
 
 def test_axes_not_swapped():

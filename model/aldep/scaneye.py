@@ -22,6 +22,8 @@ class Opening:
     Each interval runs over the scanned codes with no error that join the
     trained code; height and width are in codes and in mV and ps between
     the interval's end codes, zero where the trained point itself fails.
+    An interval that reaches the end of the scanned codes is clipped there,
+    so its figure is a lower bound.
     """
     slicer: int
     vref: int
@@ -32,6 +34,10 @@ class Opening:
     delay_hi: int
     height_mv: float
     width_ps: float
+    below_mv: float = 0.0
+    above_mv: float = 0.0
+    vref_clipped: bool = False
+    delay_clipped: bool = False
 
     @property
     def height_codes(self):
@@ -102,9 +108,13 @@ def opening(scan, slicer):
         return Opening(slicer, vref, delay, vref, vref, delay, delay, 0.0, 0.0)
     vref_lo, vref_hi = vrefs[vertical[0]], vrefs[vertical[1]]
     delay_lo, delay_hi = delays[horizontal[0]], delays[horizontal[1]]
+    mv = scan["vref_mv"]
     return Opening(slicer, vref, delay, vref_lo, vref_hi, delay_lo, delay_hi,
-                   float(scan["vref_mv"][vref_hi] - scan["vref_mv"][vref_lo]),
-                   float(scan["delay_ps"][delay_hi] - scan["delay_ps"][delay_lo]))
+                   float(mv[vref_hi] - mv[vref_lo]),
+                   float(scan["delay_ps"][delay_hi] - scan["delay_ps"][delay_lo]),
+                   below_mv=float(mv[vref] - mv[vref_lo]), above_mv=float(mv[vref_hi] - mv[vref]),
+                   vref_clipped=vref_lo == vrefs[0] or vref_hi == vrefs[-1],
+                   delay_clipped=delay_lo == delays[0] or delay_hi == delays[-1])
 
 
 def openings(scan):

@@ -135,6 +135,7 @@ means that all that failed stands in `signoff/pending`.
     make logic         # the logic bench around the lane model
     make crossed       # each block's shortest bench at four crossed corners, outside CI
     make wires         # the doubled-wire study and its datasheet table, outside CI
+    make scan          # full vref against delay scans through the logic, outside CI
     make test          # every test: unit tests, then the whole sign-off run
 
 `make lane` runs the lane bench at tt: the model bench's characterisation
