@@ -27,9 +27,9 @@ CASES = [name for names in TESTS.values() for name in names]
 # The tests run in three Icarus processes side by side, each test in one of
 # them. The groups balance the tests' run times, as cocotb's results files of
 # one logic bench run gave them (nominal with the restart 106 s, offsets 48,
-# ss byte 47, noise ss 43, eye edge 40, stuck 30, timeout4 26, timeout3 20,
-# calibration 10), so the bench takes about a third of its CPU time on the
-# clock. The ss byte reads the slips that the offsets run found, so both
+# about 55 with the check-mode and scan cases, ss byte 47, noise ss 43, eye
+# edge 40, stuck 30, timeout4 26, timeout3 20, calibration 10), so the bench
+# takes about a third of its CPU time on the clock. The ss byte reads the slips that the offsets run found, so both
 # share a process.
 GROUPS = [
     ["run_nominal"],

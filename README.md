@@ -151,6 +151,11 @@ out (about 90 CPU minutes, one bench at a time; design notes, section 16).
 corner, `make model-params` remakes the lane model's tt, ss and ff parameter
 files that the logic bench reads (the model bench at each corner, about 10
 CPU minutes each; `make -j3 model-params` runs them side by side),
+`make scan` trains a byte on each corner's lane model through the logic and
+scans every vref code against every second delay code at about 100 words a
+point (about 25 CPU minutes a corner; `make -j2 scan` runs two corners side
+by side), then draws the worst slicer's scans at tt and ss
+(doc/figures/scan_tt.png and scan_ss.png; design notes, 20.6),
 `make leg-mismatch` runs the leg bench over 20 sense-pair mismatch seeds at
 every corner (outside CI), `make wires` runs the lane, emphasis, leg,
 slicer, slicer_tcq and des benches with the slicers' and emphasis legs' wire
