@@ -2044,29 +2044,31 @@ before, now counting for WINDOW cycles.
    its trained point and draws the slicer with the least height. The tt
    and ss scans ran side by side on the revision whose commit begins "PRBS
    check mode, held two-dimensional scan" and took 24.6 and 24.3 CPU
-   minutes (26.6 and 26.4 on the clock) at a load average near 10. The
+   minutes (26.6 and 26.4 on the clock) at a load average near 10, and the
+   ff scan of the same revision took 24.1 (24.3) after them. The
    openings below are from the model, with parameters from schematic block
    simulations. They are free of errors over about 830 bits a slicer, so
    they are far wider than an eye at 1e-12.
 
-   ====================================  ====================  ====================
-   figure (make scan, model)             tt                    ss
-   ====================================  ====================  ====================
-   trained delay code                    35                    52
-   worst slicer                          0 (lane 0 even)       0 (lane 0 even)
-   its trained vref code                 63                    63
-   its vref interval                     42..63, 70.0 mV       47..63, 50.7 mV
-   its delay interval                    7..65, 57.9 ps        30..76, 50.2 ps
-   least unclipped height                49 codes, 163.3 mV    37 codes, 117.2 mV
-   least width of any slicer             58 codes, 57.9 ps     46 codes, 50.2 ps
-   ====================================  ====================  ====================
+   ====================================  ====================  ====================  ====================
+   figure (make scan, model)             tt                    ss                    ff
+   ====================================  ====================  ====================  ====================
+   trained delay code                    35                    52                    77
+   worst slicer                          0 (lane 0 even)       0 (lane 0 even)       0 (lane 0 even)
+   its trained vref code                 63                    63                    62
+   its vref interval                     42..63, 70.0 mV       47..63, 50.7 mV       32..63, 108.5 mV
+   its delay interval                    7..65, 57.9 ps        30..76, 50.2 ps       45..109, 62.5 ps
+   least unclipped height                49 codes, 163.3 mV    37 codes, 117.2 mV    none
+   least width of any slicer             58 codes, 57.9 ps     46 codes, 50.2 ps     64 codes, 62.5 ps
+   ====================================  ====================  ====================  ====================
 
-   The ladder's top code (630 mV at tt, 598.5 mV at ss) lies below the
-   eye's upper edge for 15 of 16 slicers at tt and 12 at ss, so their
-   heights end at code 63 and are lower bounds. Lane 0's even slicer,
-   with the worst seed, trains to code 63 at both corners and so sits on
-   its interval's top, with no margin above it that the ladder can show
-   (signoff/pending, vref_top_ss_worst_seed).
+   The ladder's top code (630 mV at tt, 598.5 mV at ss, 661.5 mV at ff)
+   lies below the eye's upper edge for 15 of 16 slicers at tt, 12 at ss
+   and 15 at ff, where the 16th reaches code 0, so their heights end at the
+   ladder and are lower bounds. Lane 0's even slicer, with the worst seed,
+   trains to code 63 at tt and ss and 62 at ff, and so sits at its
+   interval's top, with no margin above it that the ladder can show
+   (signoff/pending, vref_top_ss_worst_seed). The ff scan is not plotted.
 
 .. figure:: figures/scan_tt.png
 
