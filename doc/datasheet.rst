@@ -168,10 +168,12 @@ listed below.
 =========  ==============  =====  ======  =======  ==============================================================
 address    register        bits   access  reset    meaning
 =========  ==============  =====  ======  =======  ==============================================================
-0x00       CTRL            8      RW      0x08     [0] start, [1] retrack enable, [2] PRBS15, [3] emphasis
-                                                   enable, [4] take a scan point, [5] keep the forced swing code
-0x01       STATUS          8      RO      0x00     [0] done, [1] locked, [2] flag_low, [3] flag_high, [6:4] step
-                                                   that stopped training, [7] time-out
+0x00       CTRL            8      RW      0x08     [0] start, [1] retrack enable, [2] PRBS15 for training, [3]
+                                                   emphasis enable, [4] take a scan point (or the held scan's next
+                                                   point), [5] keep the forced swing code
+0x01       STATUS          12     RO      0x000    [0] done, [1] locked, [2] flag_low, [3] flag_high, [6:4] step
+                                                   that stopped training, [7] time-out, [8] check mode running,
+                                                   [9] check counts frozen, [10] scan point ready, [11] scan held
 0x02       SWING_CODE      8      RW      0        calibrated code in half steps; a write forces it
 0x03       DELAY_CODE      7      RW      0        strobe delay; a write moves the line one step at a time
 0x04       RETRACK_PERIOD  16     RW      0xFFFF   ctl_clk800 cycles between retrack bursts
@@ -179,13 +181,57 @@ address    register        bits   access  reset    meaning
 0x06       SCAN_DELAY      7      RW      0        scan point's delay code
 0x07       SCAN_VREF       6      RW      46       scan point's vref code, applied to every slicer
 0x08       SCAN_COUNT      16     RO      0        saturating sum of the 16 error counts at the scan point
+0x09       MODE            4      RW      0        [0] PRBS check mode, [1] PRBS15 in the check mode, [2] freeze
+                                                   the check counts, [3] hold the scan between points
+0x0A       WINDOW          16     RW      64       ctl_clk800 cycles of a count window in the check mode and at a
+                                                   scan point
+0x0B-0x0D  WORD_COUNT      48     RO      0        words that ERR_COUNT covers, bits [15:0] at 0x0B: the check
+                                                   mode's total since entry (saturating), or the last scan point's
 0x10+s     VREF_CODE[s]    6      RW      46       slicer s's vref code
-0x20+s     ERR_COUNT[s]    16     RO      0        slicer s's last error count, saturating
+0x20+s     ERR_COUNT[s]    16     RO      0        slicer s's last error count, saturating; in the check mode its
+                                                   total since entry
 =========  ==============  =====  ======  =======  ==============================================================
 
-STATUS reads 0x03 when the byte is trained and running, and 0x14 or 0x18
-when calibration stopped on flag_low or flag_high. The step field counts
-steps 1 (calibration) to 6 (run, retrack or scan).
+STATUS reads 0x003 when the byte is trained and running, and 0x014 or
+0x018 when calibration stopped on flag_low or flag_high. The step field
+counts steps 1 (calibration) to 6 (run, retrack, check mode or scan).
+
+3.1 PRBS check mode
+~~~~~~~~~~~~~~~~~~~
+
+With the byte running (step 6), setting MODE bit 0 switches the lane to the
+device's own generator at an agreed word index: PRBS7, or PRBS15 with MODE
+bit 1. The controller's per-slicer checkers then count errors in
+consecutive windows of WINDOW cycles, and ERR_COUNT[s] holds each slicer's
+total since entry (16 bits, saturating), while WORD_COUNT holds the words
+checked. Each slicer decides 8 bits of a word, so its bit error ratio is
+ERR_COUNT[s] / (8 x WORD_COUNT). The counts are handed across the clock
+crossing only while frozen. To read them, set MODE bit 2, wait for STATUS
+bit 9, read ERR_COUNT and WORD_COUNT, and clear bit 2; counting then goes on
+from the same totals. Clearing MODE bit 0 ends the mode after the window in
+progress, sends the training order (CTRL bit 2) to the device again, and
+returns to user words at an agreed index, with none lost or repeated. No
+retrack runs in the mode, because a retrack's edge searches would add
+errors to the counts, and the first retrack comes one RETRACK_PERIOD after
+the mode ends. The mode has no time-out, since it waits on the user; a
+window that sees no word fails it at step 6, and a START leaves it and
+trains again. A long window (up to 0xFFFF cycles) keeps the gaps between
+windows small.
+
+3.2 Two-dimensional scan
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With MODE bit 3 set, each write of CTRL bit 4 measures one point of vref
+code against strobe delay code. Every slicer's vref is set to SCAN_VREF,
+the strobe delay walks to SCAN_DELAY, and each slicer's errors over WINDOW
+cycles are held in ERR_COUNT[s] once STATUS bit 10 is set. WORD_COUNT
+holds the point's words (WINDOW plus about five). Each slicer therefore has
+its own map, and its trained point is its own vref code at the trained
+delay. The lane stays on training words between points, so the switch to
+training words and back (about 600 words) is paid once a scan. Clearing
+MODE bit 3 restores every vref code and walks the delay back to its
+trained code. Without bit 3, CTRL bit 4 takes one point in a burst of its
+own and returns to user words. The scan's results are in section 10.
 
 4. Training
 -----------
