@@ -130,3 +130,19 @@ $(SCAN_CORNERS:%=scan-%): scan-%:
 scan-plot: $(SCAN_CORNERS:%=scan-%)
 	$(PYTHON) benches/plot_scan.py build/scan/tt build/scan/ss
 	$(PYTHON) benches/plot_scan.py build/scan/ff --figures build/scan/ff
+
+# transistor lane at tt on the logic's codes, outside CI: the device's
+# PRBS15 of lane 0 counted by prbs_check per slicer (PRBS_BITS serial bits,
+# default 1024), and four points of the 2-D scan with PRBS7 against the lane
+# model's counts (SCAN_BITS a point, default 128). Each holds one ngspice run
+# at a time, so both can run at once.
+.PHONY: lane-prbs scan-points bathtub
+lane-prbs:
+	$(SIGNOFF) sim studies/aldep_lanechecks.toml lane_prbs --corner tt --out build/lanechecks/prbs
+
+scan-points:
+	$(SIGNOFF) sim studies/aldep_lanechecks.toml scan_points --corner tt --out build/lanechecks/scan
+
+# bathtub of the ss lane model at the logic's codes, doc/figures/bathtub_ss.png
+bathtub:
+	$(PYTHON) benches/plot_bathtub.py

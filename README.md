@@ -136,6 +136,9 @@ means that all that failed stands in `signoff/pending`.
     make crossed       # each block's shortest bench at four crossed corners, outside CI
     make wires         # the doubled-wire study and its datasheet table, outside CI
     make scan          # full vref against delay scans through the logic, outside CI
+    make lane-prbs     # the tt lane on transistors carrying PRBS15, counted by prbs_check, outside CI
+    make scan-points   # four scan points on the tt transistor lane against the model, outside CI
+    make bathtub       # the ss bathtub of the lane model, doc/figures/bathtub_ss.png
     make test          # every test: unit tests, then the whole sign-off run
 
 `make lane` runs the lane bench at tt: the model bench's characterisation
@@ -156,6 +159,12 @@ scans every vref code against every second delay code at about 100 words a
 point (about 25 CPU minutes a corner; `make -j2 scan` runs two corners side
 by side), then draws the worst slicer's scans at tt and ss
 (doc/figures/scan_tt.png and scan_ss.png; design notes, 20.6),
+`make lane-prbs` and `make scan-points` run the whole tt lane on
+transistors on the logic's codes, with lane 0's PRBS15 over 1,024 bits
+counted by prbs_check in Icarus and with PRBS7 at four points of the
+two-dimensional scan against the model's counts (about 80 and 66 CPU
+minutes, one ngspice run each, so they can run side by side; design notes,
+section 22),
 `make leg-mismatch` runs the leg bench over 20 sense-pair mismatch seeds at
 every corner (outside CI), `make wires` runs the lane, emphasis, leg,
 slicer, slicer_tcq and des benches with the slicers' and emphasis legs' wire
