@@ -468,6 +468,56 @@ clock load reached 1.526 fF at ff with passives +15%, against the 1.48 fF
 that the strobe bench's spine assumes. The last two stand in
 signoff/pending.
 
+6.1 Built-in checks
+~~~~~~~~~~~~~~~~~~~
+
+Two runs outside CI carry the tt lane on transistors on the codes that the
+logic trains on the tt lane model (swing 112, vref 63 and 29, delay 36),
+and count each slicer's errors with the controller's own checker
+(prbs_check in Icarus, fed with the deserialised bytes). Lane 0's PRBS15
+from the device's generator gave ERR_COUNT 0 on both slicers over 512 bits
+each (1,121 bits simulated, 1,073 compared with those sent, no error), with
+least sample margins of 94.7 and 94.2 mV (make lane-prbs on the revision
+whose commit begins "Transistor lane checks", schematic, 78.9 CPU minutes).
+A short run proves no low error rate.
+
+Four points of the two-dimensional scan were run the same way with 64
+PRBS7 bits a slicer at each point, against the lane model at the same
+codes (make scan-points, schematic and model). The edge points lie where
+the model's error ratio first reaches 1e-2. The transistor lane has no
+noise source, so it counts no error there, and neither does the model with
+its noise and jitter turned off. The table below gives the counts.
+
+=============  ================  ==================  =====================  ========================
+point          delay / vref e,o  lane errors e, o    lane margin e, o       model errors e, o
+=============  ================  ==================  =====================  ========================
+trained        36 / 63, 29       0, 0                94.5, 95.9 mV          0, 0
+vref edge      36 / 37, 2        0, 0                7.8, 12.3 mV           3, 0
+delay edge     5 / 63, 29        0, 0                17.8, 15.7 mV          0, 0
+half a UI off  75 / 63, 29       23, 26              -45.7, -37.5 mV        23, 24
+=============  ================  ==================  =====================  ========================
+
+The full scans run through the logic on the lane model at every corner
+(make scan, 64 vref codes by every second delay code, about 100 words or
+830 bits a slicer a point, about 24 CPU minutes a corner). The figures
+below are the worst slicer's, lane 0's even slicer with the worst mismatch
+seed; a clean point is error-free over those bits only, so these openings
+are far wider than an eye at 1e-12. The ladder's top code lies below the
+eye's upper edge for most slicers, so most heights are lower bounds (model,
+with parameters from schematic block simulations; revision whose commit
+begins "PRBS check mode, held two-dimensional scan").
+
+====================================  ====================  ====================  ====================
+figure (make scan, model)             tt                    ss                    ff
+====================================  ====================  ====================  ====================
+trained delay code                    35                    52                    77
+worst slicer's trained vref code      63                    63                    62
+its vref interval                     42..63, 70.0 mV       47..63, 50.7 mV       32..63, 108.5 mV
+its delay interval                    7..65, 57.9 ps        30..76, 50.2 ps       45..109, 62.5 ps
+least unclipped height                49 codes, 163.3 mV    37 codes, 117.2 mV    none
+least width of any slicer             58 codes, 57.9 ps     46 codes, 50.2 ps     64 codes, 62.5 ps
+====================================  ====================  ====================  ====================
+
 7. Energy
 ---------
 
@@ -552,6 +602,21 @@ again after the range-rule retrack was added). The stock flow is not built yet.
 10. Plots
 ---------
 
+Every plot is made by a committed script in benches/ from the run named in
+its caption.
+
+.. figure:: figures/channel_loss.png
+
+   Insertion loss and crosstalk of the bus from the victim's driving
+   position to dq_rx, with the four idle loads and the open end
+   (benches/plot_channel.py, the project's bus model).
+
+.. figure:: figures/eye_legs_tt.png
+
+   Eye at dq_rx of the tt lane with the emphasis legs on and off
+   (benches/plot_eye.py, emphasis bench's tt waveforms, CI sign-off run of
+   section 6, schematic).
+
 .. figure:: figures/training_trace.png
 
    Training and retrack trace of lane 0 on the tt lane model (model
@@ -568,6 +633,29 @@ again after the range-rule retrack was added). The stock flow is not built yet.
    Eye at dq_rx of the ss lane on its trained codes with the slicers' and
    legs' wire loads at 1x and 2x (lane and lane_wire2 benches, the two runs
    of the table, schematic).
+
+.. figure:: figures/bathtub_ss.png
+
+   Estimated bit error ratio against sampling phase at ss for lane 0's two
+   slicers at their trained codes, from the lane model's statistical eye
+   with 3 mV rms noise and 0.8 ps rms jitter assumed (make bathtub, model,
+   with parameters from schematic block simulations). The dashed line marks
+   the trained phase. The opening at 1e-12 is 0.486 UI on the even slicer
+   and 0.530 UI on the odd one, and the trained phase lies within 1.1 ps of
+   each opening's centre.
+
+.. figure:: figures/scan_tt.png
+
+   Error ratio of lane 0's even slicer, the one with the worst mismatch
+   seed, over vref code against strobe delay code at tt, its trained point
+   marked (make scan, 64 by 64 points at about 100 words a point; model,
+   with parameters from schematic block simulations). The line bounds the
+   points with no error. The slicer trains to code 63, the top of the
+   ladder, so its interval's upper edge lies beyond the scan.
+
+.. figure:: figures/scan_ss.png
+
+   The same at ss.
 
 11. Run time
 ------------
