@@ -43,7 +43,8 @@ module ctl_top
 
   // receive side
   logic         word_en, check_clear, check_count, check_level, check_prbs15;
-  logic         meas_busy, rx_user;
+  logic         meas_busy, window_busy, rx_user;
+  logic [2:0]   count_flush;
   logic [127:0] words;
   logic [255:0] rx_counts;
   logic [15:0]  rx_words;
@@ -94,11 +95,22 @@ module ctl_top
     .clk(rx_clk1g6), .rst_n(rx_rst_n),
     .meas_run, .meas_level, .meas_align, .meas_index_reset, .meas_prbs15(prbs15),
     .switch_req, .switch_index, .switch_user,
-    .meas_busy, .window_words(rx_words), .align_pass(rx_align), .user(rx_user),
+    .meas_busy(window_busy), .window_words(rx_words), .align_pass(rx_align), .user(rx_user),
     .word_en, .words,
     .check_clear, .check_count, .check_level, .check_prbs15,
     .rx_word, .rx_valid
   );
+
+  // The checkers' counts are final four cycles after the last counted
+  // byte, so the controller sees the window busy until then.
+  always_ff @(posedge rx_clk1g6 or negedge rx_rst_n)
+    if (!rx_rst_n) begin
+      count_flush <= '0;
+      meas_busy   <= 1'b0;
+    end else begin
+      count_flush <= {count_flush[1:0], check_count};
+      meas_busy   <= window_busy || (|count_flush);
+    end
 
   // ---------------------------------------------------------------------------
   // controller clock

@@ -111,6 +111,8 @@ module eye_train
   logic [2:0]  main_pat_cmd;
   logic [16:0] total, total_next;
   logic [3:0]  sum_index;
+  logic [15:0] sum_term;
+  logic [8:0]  sum_low, sum_high, sum_high_up;
 
   sync2 busy_synchroniser (.clk, .rst_n, .d(meas_busy), .q(busy_sync));
 
@@ -277,8 +279,19 @@ module eye_train
   assign edge_out_now = edge_first ? pass_all : edge_outward;
   assign busy         = (state != IDLE);
 
-  assign total_next = (total + 17'(err_count[16 * sum_index +: 16]) > 17'hFFFF)
-                      ? 17'hFFFF : total + 17'(err_count[16 * sum_index +: 16]);
+  // The sum takes its next slicer's count from a register loaded a cycle
+  // ahead, to keep the count selection out of the adder's cycle. The sum
+  // begins at slicer 0 and steps one slicer a cycle.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sum_term <= '0;
+    else        sum_term <= err_count[16 * ((state == SCAN_ADD) ? sum_index + 4'd1 : 4'd0) +: 16];
+
+  // carry-select sum; the total never exceeds 16 bits
+  assign sum_low     = {1'b0, total[7:0]}  + {1'b0, sum_term[7:0]};
+  assign sum_high    = {1'b0, total[15:8]} + {1'b0, sum_term[15:8]};
+  assign sum_high_up = {1'b0, total[15:8]} + {1'b0, sum_term[15:8]} + 9'd1;
+  assign total_next  = (sum_low[8] ? sum_high_up[8] : sum_high[8]) ? 17'hFFFF
+                     : {1'b0, sum_low[8] ? sum_high_up[7:0] : sum_high[7:0], sum_low[7:0]};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -19,7 +19,16 @@ module prbs_check (
   logic [29:0] past;                 // past[29] most recent
   logic [7:0]  wrong, counted;
   logic [2:0]  even_step, odd_step;
-  logic [16:0] even_sum, odd_sum;
+
+  // The count is pipelined so that no cycle holds more than one step of it:
+  // a byte's errors are registered, then each slicer's step, and the count
+  // adds a step into its low byte and the low byte's carry into its high
+  // byte a cycle later.
+  logic [7:0]  counted_q;
+  logic [2:0]  even_step_q, odd_step_q;
+  logic [1:0]  clear_q, count_q;     // clear and count_en, one and two cycles on
+  logic [8:0]  even_low, odd_low;
+  logic        even_carry, odd_carry, even_full, odd_full;
 
   // Errors of one byte: a mismatch, or the end of a slicer's run of more
   // than 8 (PRBS7) or 16 (PRBS15) equal bits. One function call a byte
@@ -38,24 +47,68 @@ module prbs_check (
 
   assign wrong     = errors({byte_q, past}, prbs15);
   assign counted   = level ? byte_q : wrong;
-  assign even_step = {2'd0, counted[0]} + {2'd0, counted[2]} + {2'd0, counted[4]} + {2'd0, counted[6]};
-  assign odd_step  = {2'd0, counted[1]} + {2'd0, counted[3]} + {2'd0, counted[5]} + {2'd0, counted[7]};
-  assign even_sum  = {1'b0, count_even} + {14'd0, even_step};
-  assign odd_sum   = {1'b0, count_odd}  + {14'd0, odd_step};
+  assign even_step = {2'd0, counted_q[0]} + {2'd0, counted_q[2]} + {2'd0, counted_q[4]} + {2'd0, counted_q[6]};
+  assign odd_step  = {2'd0, counted_q[1]} + {2'd0, counted_q[3]} + {2'd0, counted_q[5]} + {2'd0, counted_q[7]};
+  assign even_low  = {1'b0, count_even[7:0]} + {6'd0, even_step_q};
+  assign odd_low   = {1'b0, count_odd[7:0]}  + {6'd0, odd_step_q};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      past       <= '0;
+      past        <= '0;
+      counted_q   <= '0;
+      even_step_q <= '0;
+      odd_step_q  <= '0;
+      clear_q     <= '0;
+      count_q     <= '0;
+    end else begin
+      past        <= {byte_q, past[29:8]};
+      counted_q   <= counted;
+      even_step_q <= even_step;
+      odd_step_q  <= odd_step;
+      clear_q     <= {clear_q[0], clear};
+      count_q     <= {count_q[0], count_en};
+    end
+
+  // saturating counts
+  // A carry into a high byte of all ones marks the count full, and a full
+  // count is set to all ones on the next cycle, so the count is final four
+  // cycles after its last byte.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       count_even <= '0;
       count_odd  <= '0;
+      even_carry <= 1'b0;
+      odd_carry  <= 1'b0;
+      even_full  <= 1'b0;
+      odd_full   <= 1'b0;
+    end else if (clear_q[1]) begin
+      count_even <= '0;
+      count_odd  <= '0;
+      even_carry <= 1'b0;
+      odd_carry  <= 1'b0;
+      even_full  <= 1'b0;
+      odd_full   <= 1'b0;
     end else begin
-      past <= {byte_q, past[29:8]};
-      if (clear) begin
-        count_even <= '0;
-        count_odd  <= '0;
-      end else if (count_en) begin
-        count_even <= even_sum[16] ? 16'hFFFF : even_sum[15:0];
-        count_odd  <= odd_sum[16]  ? 16'hFFFF : odd_sum[15:0];
+      if (even_carry && &count_even[15:8]) even_full <= 1'b1;
+      else if (even_carry)                 count_even[15:8] <= count_even[15:8] + 8'd1;
+      if (even_full) begin
+        count_even[7:0] <= 8'hFF;
+        even_carry      <= 1'b0;
+      end else if (count_q[1]) begin
+        {even_carry, count_even[7:0]} <= even_low;
+      end else begin
+        even_carry <= 1'b0;
+      end
+
+      if (odd_carry && &count_odd[15:8]) odd_full <= 1'b1;
+      else if (odd_carry)                count_odd[15:8] <= count_odd[15:8] + 8'd1;
+      if (odd_full) begin
+        count_odd[7:0] <= 8'hFF;
+        odd_carry      <= 1'b0;
+      end else if (count_q[1]) begin
+        {odd_carry, count_odd[7:0]} <= odd_low;
+      end else begin
+        odd_carry <= 1'b0;
       end
     end
 endmodule

@@ -36,6 +36,7 @@ module rx_ctrl
   logic        word_tick, align_mode, index_reset, starting;
   logic        pending, pending_user;
   logic [15:0] index, target;
+  logic        index_carry, words_carry, words_full, words_step;
   logic        first_seeded;
   logic [LANES-1:0] seeded;
 
@@ -58,6 +59,9 @@ module rx_ctrl
       align_mode   <= 1'b0;
       index_reset  <= 1'b0;
       window_words <= '0;
+      words_carry  <= 1'b0;
+      words_full   <= 1'b0;
+      words_step   <= 1'b0;
     end else begin
       check_clear <= starting;
       if (starting) begin
@@ -71,8 +75,22 @@ module rx_ctrl
         meas_busy <= 1'b0;
       end
       check_count <= meas_busy && run_sync && !user && !align_mode;
-      if (check_count && word_tick && window_words != 16'hFFFF)
-        window_words <= window_words + 16'd1;
+
+      // Each counted word steps the low byte on the cycle after its tick,
+      // and the low byte's carry reaches the high byte on the next tick. A
+      // carry into a high byte of all ones marks the count full, and a full
+      // count is set to all ones.
+      words_step  <= check_count && word_tick;
+      words_carry <= 1'b0;
+      if (starting) begin
+        words_full <= 1'b0;
+      end else begin
+        if (words_carry && &window_words[15:8]) words_full <= 1'b1;
+        else if (words_carry)                   window_words[15:8] <= window_words[15:8] + 8'd1;
+        if (words_full) window_words[7:0] <= 8'hFF;
+        else if (words_step)
+          {words_carry, window_words[7:0]} <= {1'b0, window_words[7:0]} + 9'd1;
+      end
     end
 
   // word framing, index and user data
@@ -85,6 +103,7 @@ module rx_ctrl
       pending_user <= 1'b0;
       target       <= '0;
       index        <= '0;
+      index_carry  <= 1'b0;
       user         <= 1'b0;
       rx_word      <= '0;
       rx_valid     <= 1'b0;
@@ -100,8 +119,15 @@ module rx_ctrl
         pending_user <= switch_user;
       end
 
+      // The index counts as the window's word count does, exact at every
+      // tick. Lane 0 finds its first seeded word on the cycle after that
+      // word's tick, which sets the index to 1 before the next tick.
+      index_carry <= 1'b0;
+      if (index_carry) index[15:8] <= index[15:8] + 8'd1;
+      if (first_seeded && index_reset) index <= 16'd1;
+
       if (word_tick) begin
-        index <= (first_seeded && index_reset) ? 16'd1 : index + 16'd1;
+        {index_carry, index[7:0]} <= {1'b0, index[7:0]} + 9'd1;
         if (pending && index == target) begin
           user     <= pending_user;
           pending  <= 1'b0;
@@ -118,16 +144,31 @@ module rx_ctrl
     align_t      state;
     logic [15:0] expected, word;
     logic [7:0]  matched;
-    logic        match, active;
+    logic        match, active, nonzero, last;
+    logic [1:0]  half_match;
 
     assign word  = words[16 * lane +: 16];
-    assign match  = (word == expected);
-    assign active = word_tick && align_mode && meas_busy;
+    assign match = &half_match;
+
+    // A word is held for two cycles, so its comparison is registered on
+    // its tick and acted on in the cycle after it.
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        active     <= 1'b0;
+        half_match <= '0;
+        nonzero    <= 1'b0;
+        last       <= 1'b0;
+      end else begin
+        active     <= word_tick && align_mode && meas_busy && !check_clear;
+        half_match <= {word[15:8] == expected[15:8], word[7:0] == expected[7:0]};
+        nonzero    <= (word != '0);
+        last       <= (matched == 8'(ALIGN_WORDS - 1));
+      end
 
     prbs_gen #(.SEED7(seed7(lane)), .SEED15(seed15(lane))) copy (
       .clk, .rst_n, .prbs15(check_prbs15),
       .restart(check_clear),
-      .advance(active && match && (state == ALIGN_COMPARE || (state == ALIGN_WAIT && word != '0))),
+      .advance(active && match && (state == ALIGN_COMPARE || (state == ALIGN_WAIT && nonzero))),
       .word(expected)
     );
 
@@ -141,7 +182,7 @@ module rx_ctrl
       end else if (active) begin
         case (state)
           ALIGN_WAIT:
-            if (word != '0) begin
+            if (nonzero) begin
               matched <= 8'd1;
               if (!match)                state <= ALIGN_FAIL;
               else if (ALIGN_WORDS == 1) state <= ALIGN_PASS;
@@ -149,14 +190,14 @@ module rx_ctrl
             end
           ALIGN_COMPARE:
             if (!match)                              state <= ALIGN_FAIL;
-            else if (matched == 8'(ALIGN_WORDS - 1)) state <= ALIGN_PASS;
+            else if (last)                           state <= ALIGN_PASS;
             else                                     matched <= matched + 8'd1;
           default: ;
         endcase
       end
 
     assign align_pass[lane] = (state == ALIGN_PASS);
-    assign seeded[lane]     = active && state == ALIGN_WAIT && word != '0 && match;
+    assign seeded[lane]     = active && state == ALIGN_WAIT && nonzero && match;
   end
 
   // lane 0's first seeded word is index 0

@@ -40,7 +40,7 @@ module vref_track (
   logic        best_valid, best_top;
   logic signed [6:0] distance;         // anchored code less lo
   logic signed [7:0] above_lo;
-  logic [5:0]  followed, target;
+  logic [5:0]  followed, target, target_q;
 
   assign middle      = 6'(({1'b0, lo} + {1'b0, hi}) >> 1);
   assign width       = hi - lo;
@@ -58,7 +58,7 @@ module vref_track (
   assign above_lo  = $signed({2'b00, lo}) + $signed({distance[6], distance});
   assign followed  = (above_lo < 0) ? 6'd0 : (above_lo > 63) ? 6'd63 : 6'(above_lo);
   assign target    = (follow && followed > lo && (followed < hi || top_open)) ? followed : middle;
-  assign at_target = (code == target);
+  assign at_target = (code == target_q);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -83,7 +83,12 @@ module vref_track (
       best_width <= '0;
       best_valid <= 1'b0;
       best_top   <= 1'b0;
+      target_q   <= 6'd46;
     end else begin
+      // The target is registered to keep its adders out of the recentring
+      // step. Its inputs are settled a cycle before any recentring begins.
+      target_q <= target;
+
       // start of a search
       if (seek) begin
         state     <= TRACK_SEEK;
@@ -208,7 +213,7 @@ module vref_track (
       else if (centre) begin
         code <= middle;
       end else if (recentre && !at_target) begin
-        code <= (code < target) ? code + 6'd1 : code - 6'd1;
+        code <= (code < target_q) ? code + 6'd1 : code - 6'd1;
       end else if (load) begin
         code <= load_code;
         if (anchor) distance <= 7'({1'b0, load_code}) - 7'({1'b0, lo});

@@ -10,6 +10,7 @@ from logic_sim import LogicSimError, run
 WARM_BYTES = 8
 COUNT_BYTES = 64            # 256 bits a slicer
 TAPS = {0: (6, 7, 7), 1: (14, 15, 15)}   # recurrence taps and longest run
+LATENCY = 4                 # cycles from the last byte to its final count
 
 
 def slicer_bits(serial, parity):
@@ -93,7 +94,8 @@ if cocotb is not None:
             dut.count_en.value = int(index >= WARM_BYTES)
             await FallingEdge(dut.clk)
         dut.count_en.value = 0
-        await FallingEdge(dut.clk)
+        for _ in range(LATENCY):
+            await FallingEdge(dut.clk)
         return int(dut.count_even.value), int(dut.count_odd.value)
 
     def serial_prbs(prbs15_mode):
@@ -168,7 +170,8 @@ if cocotb is not None:
         for _ in range(65536 // 4 + 8):
             await FallingEdge(dut.clk)
         dut.count_en.value = 0
-        await FallingEdge(dut.clk)
+        for _ in range(LATENCY):
+            await FallingEdge(dut.clk)
         assert (int(dut.count_even.value), int(dut.count_odd.value)) == (0xFFFF, 0xFFFF)
 
 
