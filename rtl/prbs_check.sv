@@ -28,6 +28,7 @@ module prbs_check (
   logic [2:0]  even_step_q, odd_step_q;
   logic [1:0]  clear_q, count_q;     // clear and count_en, one and two cycles on
   logic [8:0]  even_low, odd_low;
+  logic [4:0]  even_nibble, odd_nibble, even_upper, odd_upper;
   logic        even_carry, odd_carry, even_full, odd_full;
 
   // Errors of one byte: a mismatch, or the end of a slicer's run of more
@@ -49,8 +50,14 @@ module prbs_check (
   assign counted   = level ? byte_q : wrong;
   assign even_step = {2'd0, counted_q[0]} + {2'd0, counted_q[2]} + {2'd0, counted_q[4]} + {2'd0, counted_q[6]};
   assign odd_step  = {2'd0, counted_q[1]} + {2'd0, counted_q[3]} + {2'd0, counted_q[5]} + {2'd0, counted_q[7]};
-  assign even_low  = {1'b0, count_even[7:0]} + {6'd0, even_step_q};
-  assign odd_low   = {1'b0, count_odd[7:0]}  + {6'd0, odd_step_q};
+
+  // low byte plus a step, its upper nibble incremented beside the lower
+  assign even_nibble = {1'b0, count_even[3:0]} + {2'd0, even_step_q};
+  assign odd_nibble  = {1'b0, count_odd[3:0]}  + {2'd0, odd_step_q};
+  assign even_upper  = {1'b0, count_even[7:4]} + 5'd1;
+  assign odd_upper   = {1'b0, count_odd[7:4]}  + 5'd1;
+  assign even_low    = even_nibble[4] ? {even_upper, even_nibble[3:0]} : {1'b0, count_even[7:4], even_nibble[3:0]};
+  assign odd_low     = odd_nibble[4]  ? {odd_upper, odd_nibble[3:0]}   : {1'b0, count_odd[7:4], odd_nibble[3:0]};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -37,6 +37,11 @@ module rx_ctrl
   logic        pending, pending_user;
   logic [15:0] index, target;
   logic        index_carry, words_carry, words_full, words_step;
+  logic        align_prbs15;
+  logic [7:0]  index_up;
+  logic        switching, switched, hit;
+  logic [1:0]  index_case;
+  logic [2:0]  near_target, near_switch;
   logic        first_seeded;
   logic [LANES-1:0] seeded;
 
@@ -93,7 +98,28 @@ module rx_ctrl
       end
     end
 
+  // The generators serve alignment windows alone, so they take the mode
+  // from their own register, which keeps them off check_prbs15's load.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                      align_prbs15 <= 1'b0;
+    else if (starting && meas_align) align_prbs15 <= meas_prbs15;
+
   // word framing, index and user data
+  assign switching = (switch_sync != switch_seen);
+
+  // The switch takes effect on the tick whose index equals the target.
+  // Each value that the index and the target can take at a tick is
+  // compared on the cycle before it, and the tick picks the comparison.
+  function automatic logic [2:0] near(input logic [15:0] value);
+    return {value == 16'd1, value == {index_up, index[7:0]}, value == index};
+  endfunction
+
+  function automatic logic pick(input logic [2:0] compared);
+    return index_case[1] ? compared[2] : (index_case[0] ? compared[1] : compared[0]);
+  endfunction
+
+  assign hit = pending && (switched ? pick(near_switch) : pick(near_target));
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       word_en      <= 1'b0;
@@ -104,6 +130,11 @@ module rx_ctrl
       target       <= '0;
       index        <= '0;
       index_carry  <= 1'b0;
+      index_up     <= '0;
+      index_case   <= '0;
+      switched     <= 1'b0;
+      near_target  <= '0;
+      near_switch  <= '0;
       user         <= 1'b0;
       rx_word      <= '0;
       rx_valid     <= 1'b0;
@@ -112,7 +143,7 @@ module rx_ctrl
       word_tick <= word_en;
       rx_valid  <= 1'b0;
 
-      if (switch_sync != switch_seen) begin
+      if (switching) begin
         switch_seen  <= switch_sync;
         pending      <= 1'b1;
         target       <= switch_index;
@@ -122,13 +153,19 @@ module rx_ctrl
       // The index counts as the window's word count does, exact at every
       // tick. Lane 0 finds its first seeded word on the cycle after that
       // word's tick, which sets the index to 1 before the next tick.
+      index_up    <= index[15:8] + 8'd1;
       index_carry <= 1'b0;
-      if (index_carry) index[15:8] <= index[15:8] + 8'd1;
+      if (index_carry) index[15:8] <= index_up;
       if (first_seeded && index_reset) index <= 16'd1;
+
+      index_case  <= {first_seeded && index_reset, index_carry};
+      switched    <= switching;
+      near_target <= near(target);
+      near_switch <= near(switch_index);
 
       if (word_tick) begin
         {index_carry, index[7:0]} <= {1'b0, index[7:0]} + 9'd1;
-        if (pending && index == target) begin
+        if (hit) begin
           user     <= pending_user;
           pending  <= 1'b0;
           rx_valid <= pending_user;
@@ -143,30 +180,33 @@ module rx_ctrl
   for (genvar lane = 0; lane < LANES; lane++) begin : lanes
     align_t      state;
     logic [15:0] expected, word;
-    logic [7:0]  matched;
+    logic [7:0]  matched, matched_up;
     logic        match, active, nonzero, last;
     logic [1:0]  half_match;
 
     assign word  = words[16 * lane +: 16];
     assign match = &half_match;
 
-    // A word is held for two cycles, so its comparison is registered on
-    // its tick and acted on in the cycle after it.
+    // A word is held for two cycles, so its comparison, and the match
+    // count's next value and end, are registered on its tick and acted on
+    // in the cycle after it.
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
         active     <= 1'b0;
         half_match <= '0;
         nonzero    <= 1'b0;
         last       <= 1'b0;
+        matched_up <= '0;
       end else begin
         active     <= word_tick && align_mode && meas_busy && !check_clear;
         half_match <= {word[15:8] == expected[15:8], word[7:0] == expected[7:0]};
         nonzero    <= (word != '0);
         last       <= (matched == 8'(ALIGN_WORDS - 1));
+        matched_up <= matched + 8'd1;
       end
 
     prbs_gen #(.SEED7(seed7(lane)), .SEED15(seed15(lane))) copy (
-      .clk, .rst_n, .prbs15(check_prbs15),
+      .clk, .rst_n, .prbs15(align_prbs15),
       .restart(check_clear),
       .advance(active && match && (state == ALIGN_COMPARE || (state == ALIGN_WAIT && nonzero))),
       .word(expected)
@@ -191,7 +231,7 @@ module rx_ctrl
           ALIGN_COMPARE:
             if (!match)                              state <= ALIGN_FAIL;
             else if (last)                           state <= ALIGN_PASS;
-            else                                     matched <= matched + 8'd1;
+            else                                     matched <= matched_up;
           default: ;
         endcase
       end
