@@ -1931,3 +1931,109 @@ before any retrack (model bench, tt, schematic).
    ss an eye of 169.45 mV and 0.781 UI and the logic locked. The lane at 2x
    would add about 15 CPU minutes to a CI run that is already over its
    180, so it stays a make target (datasheet, section 8).
+
+18. Logic timing closure
+------------------------
+
+18.1 How the logic's timing was measured
+   Each top was put through the stock flow's synthesis step alone
+   (SYNTH_HDL_FRONTEND = slang, CORNER = WC, the rtl/ files in their
+   compile order) and its netlist read by OpenSTA with the WC NLDM
+   libraries, `set_timing_derate -late 1.05 -early 0.95` and ideal clocks.
+   ctl_top had rx_clk1g6 at 625 ps and ctl_clk800 at 1250 ps in
+   asynchronous groups, since the real constraints bound the crossings by
+   set_max_delay. dev_top had tx_clk1g6 at 625 ps and tx_clk800 at
+   1250 ps as related clocks, so ser16to8's crossing was timed. No input
+   or output delay was set. The target was 120 ps of setup slack in every
+   clock group after synthesis, a margin for placement, wires and the
+   clock tree. The asynchronous group (reset recovery into unbuffered
+   reset nets, -14.8 ns in ctl_top and -1.5 ns in dev_top at synthesis)
+   is left to the flow's buffering and is not counted here. Synthesis
+   maps every adder to a ripple of the kit's full and half adders, which
+   its later logic optimisation cannot restructure, and small changes
+   elsewhere moved a given path by up to 50 ps from run to run.
+
+18.2 Paths that failed
+   The first synthesis of ctl_top missed by far in both clocks. The worst
+   path of each register group is listed below (slack in ps).
+
+   ==================================  ===========  ======  =================================
+   Register group                      Clock        Slack   Path
+   ==================================  ===========  ======  =================================
+   prbs_check counts                   rx_clk1g6    -984.4  run rule, step sum, 16-bit add
+   rx_ctrl window_words                rx_clk1g6    -315.2  16-bit saturating increment
+   rx_ctrl alignment match count       rx_clk1g6    -196.8  mode fan-out, word compare, count
+   rx_ctrl index                       rx_clk1g6    -191.2  16-bit increment
+   rx_ctrl alignment generators        rx_clk1g6    -187.1  mode fan-out, compare, advance
+   eye_train timer_main                ctl_clk800   -351.7  vref target adders, 16-way AND
+   eye_train scan_count and total      ctl_clk800   -344.0  slicer select, 17-bit add
+   vref_track distance, home, code     ctl_clk800   -306.5  vref target adders
+   ==================================  ===========  ======  =================================
+
+   dev_top met the target as it stood (353.3 ps on tx_clk1g6 and 336.6 ps
+   on tx_clk800), and no dev_top source was changed.
+
+18.3 Changes to the receive clock
+   prbs_check now registers each byte's mismatches and run ends, then
+   each slicer's step, and adds the step into the count's low byte, whose
+   carry reaches the high byte a cycle later. A carry into a high byte of
+   all ones marks the count full, and a full count is set to all ones on
+   the next cycle. The prediction and the PRBS15 run's older terms use
+   held bits alone, so they are formed a cycle ahead. clear and count_en
+   are delayed with the data, and a count is final four cycles after its
+   last byte. ctl_top holds meas_busy, as the controller sees it, until
+   then (three flush stages and a register after rx_ctrl's window busy),
+   so the freeze-and-read crossing still hands over final counts.
+   window_words and rx_ctrl's word index count in two bytes with the carry
+   taken on the cycle between two word ticks, so the index is exact at
+   every tick. A word is held for two cycles, so the seeded comparison,
+   the match count's next value and its end are registered on the word's
+   tick and acted on in the cycle after it, and lane 0's first seeded word
+   sets the index to 1 on that cycle, before the next tick. The switch
+   comparison of index and target is made on the cycle before each tick
+   for every value the index and the target can take at it. The
+   alignment generators take their mode from a register of their own,
+   loaded as an alignment window opens, which takes them off the
+   checkers' mode net.
+
+18.4 Changes to the controller clock
+   vref_track registers its target, so the recentring step and
+   at_target compare the code with a register. Its inputs are settled at
+   least a cycle before a retrack's recentring begins. The scan sum takes
+   each slicer's count from a register loaded a cycle ahead and adds it
+   in two bytes with a carry select.
+
+18.5 Result
+   The tables give each top's worst slack per clock in ps, and its cells,
+   area and flip-flops, from synthesis (not placed) with the loop of 18.1
+   on the revision whose commit begins "Timing closed".
+
+   ========  ===========  ============  ===========  ==========
+   Top       Clock        Setup before  Setup after  Hold after
+   ========  ===========  ============  ===========  ==========
+   ctl_top   rx_clk1g6    -984.4        121.7        62.9
+   ctl_top   ctl_clk800   -351.7        152.8        63.1
+   dev_top   tx_clk1g6    353.3         353.3        63.1
+   dev_top   tx_clk800    336.6         336.6        63.1
+   ========  ===========  ============  ===========  ==========
+
+   ========  ===============  =================  =============
+   Top       Cells            Area (um2)         Flip-flops
+   ========  ===============  =================  =============
+   ctl_top   27,147 / 28,173  3,553.6 / 3,820.8  3,355 / 3,896
+   dev_top   2,571 / 2,571    407.2 / 407.2      549 / 549
+   ========  ===============  =================  =============
+
+   Each pair is before / after. ctl_top's cells grew by 3.8% and its area
+   by 7.5%, nearly all of it in the added pipeline registers. The worst hold paths are direct register-to-register connections
+   (shift registers and synchronisers) at 63 ps. The receive clock's
+   margin of 121.7 ps is within the run-to-run spread of 18.1, so it is a
+   figure to check again after placement.
+
+18.6 Latency seen by the tests
+   prbs_check's unit test now reads the counts four cycles after the last
+   counted byte instead of one. A count is final three cycles after its
+   last byte, or four when that byte's carry saturates it, and a read
+   after two cycles fails the test. No reference model in tests/logic
+   changed otherwise, and the logic bench and the reset test passed
+   unchanged (logic bench, tt model, at this revision).
