@@ -2037,3 +2037,21 @@ before any retrack (model bench, tt, schematic).
    after two cycles fails the test. No reference model in tests/logic
    changed otherwise, and the logic bench and the reset test passed
    unchanged (logic bench, tt model, at this revision).
+
+18.7 Mutants of the count crossing and of the step-6 time-out, again
+   The two mutants of 10.13 were made again on copies of this revision
+   and each run once against the logic bench (tt model). The one that
+   takes the error counts in the cycle after meas_run falls is caught by
+   window_edges: ERR_COUNT read 45 to 50 a slicer against 51 to 56
+   counted from the checkers' bytes, and SCAN_COUNT 749 against 826. The
+   one without a step-6 time-out is caught by timeout_step6 (training
+   did not stop) and restart_after_timeout (no time-out to restart from).
+   Every other case passed in both runs.
+
+18.8 Left open
+   No cell was saved. The 256-bit copy of the error counts in eye_train
+   is what a register read returns while the next window counts, so it
+   cannot go without a change of behaviour. Placement, wires and the
+   clock tree are not in these figures, and the reset recovery paths are
+   left to the flow. Each synthesis of ctl_top took 2.1 to 3.4 minutes on
+   one thread and each of dev_top 20 to 45 s.
