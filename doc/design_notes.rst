@@ -205,7 +205,7 @@ says.
    late. A reference-mirrored second stage with a kill device on the leg
    gate, and for the up leg a PMOS set stage with a 16-fin NAND, brought
    switch-off to 15 to 26 ps. It still misses the 15 ps budget (datasheet,
-   section 3), because the pad moves only 2 to 4 mV/ps at the
+   section 6), because the pad moves only 2 to 4 mV/ps at the
    crossing and the comparator needs about 30 mV of overdrive.
 
 6.4 Comparators that were dropped
@@ -1877,7 +1877,7 @@ before any retrack (model bench, tt, schematic).
    so a lane at 2x takes its model from block runs at 2x. The des and
    slicer_tcq decks are plain decks, which cannot read the environment, so
    benches/wires.py writes copies of them with wire=2 on each slicer
-   (exactly two a deck, or it fails). signoff/aldep_wires.toml includes the
+   (exactly two a deck, or it fails). studies/aldep_wires.toml includes the
    design's configuration and adds the six doubled-wire benches, and its
    own rows hold the ss lane at 2x to the locked ss limits.
 
@@ -1927,7 +1927,7 @@ before any retrack (model bench, tt, schematic).
    of the first run (17.3) was the same except the emphasis bench's
    switch-offs, now 31.83 / 63.57, 44.69 / 83.86 and 23.84 / 49.17 ps
    (falling / rising) at tt, ss and ff with no early trip. The rows of
-   signoff/aldep_wires.toml were met: no bit error at any corner, and at
+   studies/aldep_wires.toml were met: no bit error at any corner, and at
    ss an eye of 169.45 mV and 0.781 UI and the logic locked. The lane at 2x
    would add about 15 CPU minutes to a CI run that is already over its
    180, so it stays a make target (datasheet, section 8).
@@ -2055,3 +2055,285 @@ before any retrack (model bench, tt, schematic).
    clock tree are not in these figures, and the reset recovery paths are
    left to the flow. Each synthesis of ctl_top took 2.1 to 3.4 minutes on
    one thread and each of dev_top 20 to 45 s.
+
+20. PRBS check mode and two-dimensional scan
+--------------------------------------------
+
+Both modes run from step 6 (run) and use the training machinery as it
+stands: the sequencer switches the device to training words at an agreed
+word index, as for a retrack burst, eye_train opens count windows through
+the freeze-and-read handshake with rx_ctrl, and the sequencer returns to
+user words at an agreed index when the mode ends, so no user word is lost
+or repeated. MODE (0x09) holds the mode bits, WINDOW (0x0A) the length of
+each count window in ctl_clk800 cycles (reset 64), and WORD_COUNT (0x0B to
+0x0D, 48 bits) the words that the counts in ERR_COUNT cover. STATUS bits 8
+to 11 give the modes' state. Neither mode has a step time-out, because
+each waits on the user; a START leaves either mode and trains again.
+
+In the check mode (MODE bit 0) the sequencer first sends CONFIG with the
+mode's order (MODE bit 1, PRBS15 when set) while user words still flow, so
+the generator's restart falls on user words. eye_train then runs count
+windows back to back. rx_ctrl clears the checkers only as the first window
+opens, so each later window adds to the counts before it (saturating at
+16 bits), and ERR_COUNT takes the totals as each window closes, once the
+receive side has frozen them. WORD_COUNT adds each window's words. A
+slicer decides 8 bits of each 16-bit word, so its bit error ratio is
+ERR_COUNT[s] / (8 x WORD_COUNT). The checkers test the recurrence on each
+slicer's own bits, so the mode needs no seeded restart. MODE bit 2
+(freeze) ends the run of windows after the one in progress and holds both
+counts (STATUS bit 9) until it is cleared, when counting resumes on the
+same totals. Clearing bit 0 ends the mode after the window in progress;
+the sequencer then sends CONFIG with the training order (CTRL bit 2), so
+retracks keep running on the order that the checkers are set for, and
+returns to user words.
+
+The held scan (MODE bit 3) takes one point for each write of CTRL bit 4:
+every slicer's vref is loaded with SCAN_VREF and the delay line walks to
+SCAN_DELAY, one step a load, a window of WINDOW cycles counts, and ERR_COUNT
+holds each slicer's count until the next point (STATUS bit 10). WORD_COUNT
+holds the point's words. Clearing MODE bit 3 restores every slicer's vref
+and walks the line back to the trained code before user words return.
+CTRL bit 4 without MODE bit 3 still takes one point in its own burst, as
+before, now counting for WINDOW cycles.
+
+20.1 Retracks during the modes
+   No retrack runs during either mode, and the retrack timer restarts when
+   user words return, so the first retrack follows a whole RETRACK_PERIOD
+   after the mode. The check mode measures the lane at fixed codes, and a
+   retrack's edge searches would add the errors of failing codes to its
+   counts. A user who runs the check mode for long enough to drift can
+   leave it, let a retrack run and enter it again, since ERR_COUNT and
+   WORD_COUNT restart at each entry.
+
+20.2 A count window ending mid-word
+   rx_ctrl opened and closed its count on any receive cycle, so a window
+   could count an odd number of bytes, and the words counted would then
+   differ from the bits checked by half a word. The count now opens and
+   closes on word boundaries, and the window stays busy until its count
+   has closed, so the checkers' counts are final before the controller
+   reads them. Every existing logic case passed with the change.
+
+20.3 Register-driven points instead of hardware stepping
+   Every point's 16 counts must be read before the next point overwrites
+   them, so hardware stepping would save the user two register writes a
+   point against about 20 reads, while each axis's start, stop and step and
+   a point counter would add about 40 flip-flops and their comparators. The
+   held scan keeps the one-point mechanism driven by register writes and
+   only stays in training words between points, so a full scan pays the
+   switch to training words and back once (about 600 words) rather than
+   at every point. ctl_top synthesised to 25,539 generic cells with 3,429
+   flip-flops against 24,874 and 3,355 before the two modes (Yosys synth,
+   53 s each, run while the modes were written).
+
+20.4 Scan points counting more words than WINDOW
+   The first run of the held-scan case failed its word check: every point
+   counted 68 or 69 words in a 64-cycle window. The window's opening and
+   closing each cross two synchronisers and its count ends on a word
+   boundary, so it counts WINDOW plus about five words. The case now takes
+   WINDOW to WINDOW + 8 words. The check mode's cases compare WORD_COUNT
+   with the bytes that the checkers counted, exactly.
+
+20.5 Logic cases
+   The logic bench's opposite-offset run (run_offsets) goes on, once its
+   byte has trained, to three cases. check_prbs7 and check_prbs15 enter the
+   check mode with 48-cycle windows, flip bits of chosen slicers on three
+   lanes in bands across the first window's opening, in a burst inside it,
+   and in every word from the freeze request to the last window's close,
+   and compare ERR_COUNT with the counts of the checkers' own bytes
+   recorded at every receive cycle. Each found the counts exactly (324 or
+   326 on the flipped slicers at PRBS7, 318 at PRBS15, 0 on the other 12),
+   errors in the first and last counted words, WORD_COUNT equal to half the
+   bytes counted (211 and 210 words), ERR_COUNT held while frozen, the
+   codes unchanged and every user word delivered across the mode.
+   scan_points takes six points of a held scan around the trained codes
+   (both slicers' trained vrefs of lane 0, 4 codes earlier, vref code 6,
+   half a UI off and vref code 63) and compares each slicer's count with
+   the model's pass or fail at that point, where the model gives the same
+   answer one code either side (63 slicer points inside and 32 outside).
+   The three cases add 6.5 us to the 372 us that the bench simulates, about
+   5,000 words. Under signoff sim at tt the whole bench took 557.9 CPU s
+   (4 min 22 s on the clock) with every case passed, on a shared machine
+   at a load average near 10. The logic fault (the even and odd vref codes
+   swapped) still stops the opposite-offset run's training at step 2.
+
+20.6 Full scans
+   `make scan` trains a byte on the corner's lane model through the logic
+   (Icarus and cocotb, as the logic bench), with seeded offsets on every
+   slicer (12 mV sigma per device) and the slicer bench's worst seed on
+   lane 0 (-59.1 mV on the even slicer, +59.1 on the odd). It then takes a
+   held scan over every vref code and every second delay code (64 by 64
+   points, the trained delay among them) with a 100-cycle window, which
+   counted 104 or 105 words a point, and writes build/scan/CORNER/scan.json.
+   benches/plot_scan.py gives each slicer's error-free intervals through
+   its trained point and draws the slicer with the least height. The tt
+   and ss scans ran side by side on the revision whose commit begins "PRBS
+   check mode, held two-dimensional scan" and took 24.6 and 24.3 CPU
+   minutes (26.6 and 26.4 on the clock) at a load average near 10, and the
+   ff scan of the same revision took 24.1 (24.3) after them. The
+   openings below are from the model, with parameters from schematic block
+   simulations. They are free of errors over about 830 bits a slicer, so
+   they are far wider than an eye at 1e-12.
+
+   ====================================  ====================  ====================  ====================
+   figure (make scan, model)             tt                    ss                    ff
+   ====================================  ====================  ====================  ====================
+   trained delay code                    35                    52                    77
+   worst slicer                          0 (lane 0 even)       0 (lane 0 even)       0 (lane 0 even)
+   its trained vref code                 63                    63                    62
+   its vref interval                     42..63, 70.0 mV       47..63, 50.7 mV       32..63, 108.5 mV
+   its delay interval                    7..65, 57.9 ps        30..76, 50.2 ps       45..109, 62.5 ps
+   least unclipped height                49 codes, 163.3 mV    37 codes, 117.2 mV    none
+   least width of any slicer             58 codes, 57.9 ps     46 codes, 50.2 ps     64 codes, 62.5 ps
+   ====================================  ====================  ====================  ====================
+
+   The ladder's top code (630 mV at tt, 598.5 mV at ss, 661.5 mV at ff)
+   lies below the eye's upper edge for 15 of 16 slicers at tt, 12 at ss
+   and 15 at ff, where the 16th reaches code 0, so their heights end at the
+   ladder and are lower bounds. Lane 0's even slicer, with the worst seed,
+   trains to code 63 at tt and ss and 62 at ff, and so sits at its
+   interval's top, with no margin above it that the ladder can show
+   (signoff/pending, vref_top_ss_worst_seed). The ff scan is not plotted.
+
+.. figure:: figures/scan_tt.png
+
+   Error ratio of lane 0's even slicer over vref code against strobe delay
+   code at tt, the trained point marked (make scan on the revision whose
+   commit begins "PRBS check mode, held two-dimensional scan"; model, with
+   parameters from schematic block simulations). The line bounds the
+   points with no error.
+
+.. figure:: figures/scan_ss.png
+
+   The same at ss.
+
+21. Retrack time
+----------------
+
+The retrain time of the drift case is the length of the first retrack
+burst after the supply step (15.2). A burst re-measures the lower and the
+upper delay edge with every slicer at its own vref, moves the delay to
+their centre, re-measures both vref edges of every slicer there and then
+re-centres the vref codes. The sixteen vref tracks step together, so the
+slicer with the most counts sets the burst's count. Each point is one
+count window of about 0.12 us (16 ctl_clk800 cycles of settle and 64 of
+dwell, with the crossings), and the burst begins and ends with a pattern
+switch on the device, about 0.4 us each.
+
+21.1 How the figures of this section were made
+   The drift case's logic and eyes were rerun alone, through
+   benches/drift.py's run_logic and eyes_of, on the corner parameters and
+   stepped-supply points that the model bench wrote in the CI run of the
+   revision whose commit begins "Fault patches are left to the sign-off's
+   own fault check" (model, on drift points from schematic block runs).
+   The transistor drift points and the corner characterisations were not
+   rerun, and the model bench was not run under signoff sim. On that
+   revision's logic the rerun gave the CI run's retrain times to the
+   nanosecond (6.387, 7.015 and 5.938 us at tt, ss and ff). The drift
+   trace now records the count windows, the words and the length of each
+   burst. Each rerun took 140 to 170 CPU s.
+
+21.2 Bursts before the change
+   The first burst after the step took 31, 38 and 26 count windows, 6.18,
+   6.78 and 5.76 us and 4,942, 5,420 and 4,610 words at tt, ss and ff, and
+   the later bursts 11 to 24 windows and 3.3 to 5.2 us. An edge that had
+   not moved already cost two windows (its last passing code and the next
+   code out), so a burst on an unmoved eye takes eight windows, two for
+   each delay edge and four for the vref edges (link test, before and
+   after the change). The windows went on edges that had moved: the step
+   moved the delay edges by 8 to 16 codes (at ss the lower edge in by 9
+   and the upper edge out by 16), and each code cost one window. Besides
+   the windows, the delay line moved at six cycles a code, about 1 us in
+   the first burst with the edges an eye width apart, and the vref codes
+   were re-centred at 18 cycles a code, about 0.5 us in the first burst
+   at tt, where the odd slicer's code goes back 23 codes from its upper
+   edge.
+
+21.3 Delay edges in strides (kept)
+   A retrack still counts the last edge and then the next code out from a
+   pass or in from a fail, so an unmoved edge costs two windows. When the
+   second count agrees with the first, the edge has moved, and the search
+   goes on in strides of four codes, the stride of the training's delay
+   scan, until a count disagrees. It then halves the codes between the
+   last pass and the last fail until they are neighbours. Every edge still
+   ends on a counted passing code whose outward neighbour was counted
+   failing, with the same window and the same limits (code 0 or 127
+   outward, the other edge inward, where a failing count still fails the
+   burst). As in the training's scan, the codes that a stride passes over
+   are not counted, so a passing interval narrower than four codes (about
+   4 ps, against 16 ps for the eye row's 0.20 UI) lying wholly between two
+   counts would fail the burst where the walk found it. The training's own
+   edge walks keep one code a step. An edge moved by 8 codes costs six
+   windows against nine or ten, and the link test's eye moved by 8 codes
+   now takes 16 windows against 23.
+   The first burst took 18, 25 and 18 windows and the retrain time fell to
+   4.81, 5.44 and 5.01 us at tt, ss and ff. The later bursts took 11 to 20
+   windows, since a 25 C step moves an edge by a few codes, where a stride
+   saves little: an edge moved by one or two codes costs up to five
+   windows against three or four.
+
+21.4 Vref re-centring without a settle per code (kept)
+   The re-centring step now moves each code that is off its target by one
+   code every two cycles, instead of waiting 16 cycles after each code.
+   No window is open from the last vref count to the end of the burst, so
+   no count sees a code in motion, and in the model a code takes effect 12
+   words after it is set. On the lane a full-scale vref change settles in
+   8.1, 12.5 and 5.2 ns at tt, ss and ff (vref bench, CI run of the
+   datasheet), and the burst ends at least 0.24 us after the last
+   re-centring step (drift traces, sampled every 64 words), before user
+   words resume. The codes still move one code at a time: the logic bench's
+   supply-step case, which samples them once a word, counted 654 moves of
+   one code and none larger. The retrain time fell to 4.31, 4.98 and
+   4.41 us, with 18, 25 and 18 windows in the first burst.
+
+21.5 Vref edges in strides (not kept)
+   The same search in vref_track, for retracks only, gave 4.67 us at tt
+   (21 windows) and 4.86 us at ss (24 windows) against 4.31 and 4.98 with
+   the walk. The vref edges moved by one to five codes, where a stride
+   costs more counts than the walk, and the slicer with the most counts
+   sets the burst. It also took ctl_top from 24,942 to 30,984 generic
+   cells (Yosys synth), about 380 a track. The walk was kept.
+
+21.6 Delay moves at three cycles a code (kept)
+   ctl_top's DLY_SETTLE is now 0, so the mover changes the code, toggles
+   ld on the next cycle and changes the code again two cycles after the
+   toggle: one unit load every three ctl_clk800 cycles (3.8 ns) against
+   six. The strobe bench loads a new code every strobe cycle on the way
+   down with no lost or added divided edge at any corner, and the load
+   synchroniser takes a toggle on its second strobe edge, so each toggle
+   reaches the line alone and its code is held for 2.5 ns after the
+   toggle. The logic bench's delay model, which takes the code on the
+   third receive-clock edge after a toggle, counted no load of more than
+   one step. Training moves at the same rate, and the drift case's supply
+   step came at 45.39 us of model time at tt against 46.36, on the same
+   trained codes. The retrain time fell to 3.83, 4.14 and 3.80 us at tt,
+   ss and ff. The first burst took 20, 23 and 19 windows, 3.81, 4.06 and
+   3.75 us and 3,044, 3,246 and 2,996 words, and the later bursts 11 to 19
+   windows and 2.5 to 3.6 us. With 21.3, 21.4 and 21.6, ctl_top
+   synthesises to 24,993 generic cells against 24,874 before them (Yosys
+   synth). The logic bench passed under signoff sim at tt, its
+   cases' simulated times 7% shorter to 1% longer than in the CI run
+   above. It took 9.5 CPU minutes (5.5 on the clock) against 6.6 in that
+   CI run, on a machine shared with other runs at a load average near
+   9.5, where the simulator ran up to 54% fewer simulated nanoseconds a
+   second.
+
+21.7 Shorter count windows (not built)
+   A point passes only on a whole dwell with no error, so a shorter window
+   would pass codes that the full one fails, and no passing point can be
+   shortened. A fail is decided by one error, so only a window that has
+   already counted an error could close early and keep its decision. Its
+   result is unknown until it closes, and the counts cross to ctl_clk800
+   only after the window has closed, so an early close needs a flag from
+   every lane's checker across the count crossing. A window closed early
+   would also leave ERR_COUNT with a shorter window's counts. Each edge
+   holds at least one failing point, and an early close saves at most the
+   dwell's 64 cycles (0.08 us) on each, 0.3 us on the four failing points
+   of an unmoved eye. It was not built.
+
+21.8 What remains
+   A first burst still takes 19 to 23 windows (about 2.3 to 2.8 us),
+   about 0.5 us of delay moves and 0.8 us of pattern switches, so the
+   retrain time stays at 3.8 to 4.1 us against the 2.0 us stretch row. An
+   unmoved eye alone costs eight windows, the moves across the eye and the
+   two switches, about 2.2 us, so the row needs a shorter count window or
+   fewer pattern switches a burst.

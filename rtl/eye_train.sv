@@ -26,7 +26,7 @@ module eye_train
   input  logic         pat_done,
 
   // count window on the receive clock
-  output logic         meas_run, meas_level, meas_align, meas_index_reset,
+  output logic         meas_run, meas_level, meas_align, meas_index_reset, meas_keep,
   input  logic         meas_busy,
   input  logic [255:0] rx_counts,
   input  logic [15:0]  rx_words,
@@ -47,7 +47,13 @@ module eye_train
   input  logic [6:0]   scan_delay,
   input  logic [5:0]   scan_vref,
   output logic [255:0] err_count,
-  output logic [15:0]  scan_count
+  output logic [15:0]  scan_count,
+
+  // check mode and held scan
+  input  logic [15:0]  window,
+  input  logic         check_stop, check_freeze, scan_hold, scan_next,
+  output logic [47:0]  word_count,
+  output logic [3:0]   mode_status
 );
   typedef enum logic [5:0] {
     IDLE, MOVE_WAIT, MEAS_WAIT, PAT_WAIT, PULSE_WAIT, FINISH, FAILED,
@@ -58,8 +64,10 @@ module eye_train
     DELAY_BEGIN, DELAY_MOVE, DELAY_MEAS, DELAY_EVAL, DELAY_LO, DELAY_HI, DELAY_CENTRE,
     EDGE_MOVE, EDGE_MEAS, EDGE_EVAL,
     RETRACK_BEGIN, RETRACK_HI, RETRACK_CENTRE, RETRACK_VREF, RETRACK_VREF_END,
-    RETRACK_STEP, RETRACK_SETTLE,
+    RETRACK_STEP,
     SCAN_BEGIN, SCAN_MEAS, SCAN_SUM, SCAN_ADD,
+    SWEEP_BEGIN, SWEEP_POINT, SWEEP_HOLD, SWEEP_END,
+    CHECK_BEGIN, CHECK_MEAS, CHECK_EVAL, CHECK_HOLD,
     ALIGN_BEGIN, ALIGN_STATIC, ALIGN_MEAS, ALIGN_EVAL, ALIGN_CHOOSE, ALIGN_FINAL, ALIGN_CHECK
   } state_t;
 
@@ -75,7 +83,7 @@ module eye_train
   move_t       move;
 
   logic        busy_sync;
-  logic [15:0] timer, timer_main;
+  logic [15:0] timer;
 
   // measurement requests
   logic        meas_go, meas_seed, meas_done, meas_pat_req;
@@ -90,8 +98,9 @@ module eye_train
   // delay search
   logic [6:0]  position, run_lo, best_lo, best_hi, delay_lo, delay_hi, delay_home;
   logic        in_run, best_valid;
-  logic [6:0]  edge_code, edge_result, edge_out_limit, edge_in_limit;
-  logic        edge_hi, edge_first, edge_outward, edge_out_now;
+  logic [6:0]  edge_code, edge_result, edge_fail, edge_out_limit, edge_in_limit;
+  logic [6:0]  edge_step, edge_other, edge_middle, edge_next;
+  logic        edge_passed, edge_failed, edge_stride, edge_closed;
 
   // slicer tracks
   logic [SLICERS-1:0] track_done, track_valid, track_top, track_placed, track_pass;
@@ -113,6 +122,8 @@ module eye_train
   logic [3:0]  sum_index;
   logic [15:0] sum_term;
   logic [8:0]  sum_low, sum_high, sum_high_up;
+  logic [48:0] words_next;
+  logic        paced;
 
   sync2 busy_synchroniser (.clk, .rst_n, .d(meas_busy), .q(busy_sync));
 
@@ -152,7 +163,7 @@ module eye_train
           end
         MEAS_OPEN:
           if (busy_sync) begin
-            timer <= 16'(DWELL);
+            timer <= paced ? window : 16'(DWELL);
             if (meas_seed) begin
               meas         <= MEAS_SEED;
               meas_pat_req <= 1'b1;
@@ -276,8 +287,30 @@ module eye_train
   // sequence of each operation
   // ---------------------------------------------------------------------------
 
-  assign edge_out_now = edge_first ? pass_all : edge_outward;
-  assign busy         = (state != IDLE);
+  assign busy = (state != IDLE);
+
+  // next code of an edge search: halfway to the other side once a pass and
+  // a fail are known, else one step, or a stride in a retrack, outward from
+  // a pass or inward from a fail, stopping at the limit
+  assign edge_step   = (edge_stride && (edge_passed || edge_failed)) ? 7'(DELAY_STRIDE) : 7'd1;
+  assign edge_other  = pass_all ? edge_fail : edge_result;
+  assign edge_middle = 7'(({1'b0, edge_code} + {1'b0, edge_other}) >> 1);
+  assign edge_closed = (edge_middle == edge_code) || (edge_middle == edge_other);
+  assign edge_next   = pass_all ? toward(edge_code, edge_out_limit, edge_step)
+                                : toward(edge_code, edge_in_limit, edge_step);
+
+  function automatic logic [6:0] toward(input logic [6:0] from, limit, step);
+    if (limit >= from) return (limit - from > step) ? from + step : limit;
+    else               return (from - limit > step) ? from - step : limit;
+  endfunction
+
+  // the scan and the check mode count for WINDOW cycles
+  assign paced      = (op_q == OP_SCAN || op_q == OP_SWEEP || op_q == OP_CHECK);
+  assign words_next = {1'b0, word_count} + {33'd0, words_q};
+
+  // check mode running, counts frozen, scan point ready, scan held
+  assign mode_status = {busy && op_q == OP_SWEEP, state == SWEEP_HOLD,
+                        state == CHECK_HOLD, busy && op_q == OP_CHECK};
 
   // The sum takes its next slicer's count from a register loaded a cycle
   // ahead, to keep the count selection out of the adder's cycle. The sum
@@ -307,6 +340,8 @@ module eye_train
       meas_level       <= 1'b0;
       meas_align       <= 1'b0;
       meas_index_reset <= 1'b0;
+      meas_keep        <= 1'b0;
+      word_count       <= '0;
       move_go          <= 1'b0;
       main_pat_req     <= 1'b0;
       main_pat_cmd     <= PAT_TRAIN;
@@ -342,15 +377,15 @@ module eye_train
       delay_home       <= '0;
       edge_code        <= '0;
       edge_result      <= '0;
+      edge_fail        <= '0;
       edge_out_limit   <= '0;
       edge_in_limit    <= '0;
-      edge_hi          <= 1'b0;
-      edge_first       <= 1'b0;
-      edge_outward     <= 1'b0;
+      edge_passed      <= 1'b0;
+      edge_failed      <= 1'b0;
+      edge_stride      <= 1'b0;
       total            <= '0;
       sum_index        <= '0;
       scan_count       <= '0;
-      timer_main       <= '0;
     end else begin
       done         <= 1'b0;
       meas_go      <= 1'b0;
@@ -375,6 +410,7 @@ module eye_train
         meas_align       <= 1'b0;
         meas_seed        <= 1'b0;
         meas_index_reset <= 1'b0;
+        meas_keep        <= 1'b0;
       end
 
       if (abort) begin
@@ -391,6 +427,8 @@ module eye_train
               OP_ALIGN:   state <= ALIGN_BEGIN;
               OP_RETRACK: state <= RETRACK_BEGIN;
               OP_SCAN:    state <= SCAN_BEGIN;
+              OP_CHECK:   state <= CHECK_BEGIN;
+              OP_SWEEP:   state <= SWEEP_BEGIN;
               default:    state <= FAILED;
             endcase
           end else if (delay_wr) begin
@@ -587,10 +625,11 @@ module eye_train
             state <= FAILED;
           end else begin
             edge_code      <= best_lo;
-            edge_hi        <= 1'b0;
             edge_out_limit <= (best_lo < 7'(DELAY_STRIDE - 1)) ? 7'd0 : best_lo - 7'(DELAY_STRIDE - 1);
             edge_in_limit  <= best_hi;
-            edge_first     <= 1'b1;
+            edge_passed    <= 1'b0;
+            edge_failed    <= 1'b0;
+            edge_stride    <= 1'b0;
             edge_result    <= best_lo;
             edge_ret       <= DELAY_HI;
             state          <= EDGE_MOVE;
@@ -598,10 +637,10 @@ module eye_train
         DELAY_HI: begin
           delay_lo       <= edge_result;
           edge_code      <= best_hi;
-          edge_hi        <= 1'b1;
           edge_out_limit <= (best_hi > 7'(127 - DELAY_STRIDE + 1)) ? 7'd127 : best_hi + 7'(DELAY_STRIDE - 1);
           edge_in_limit  <= edge_result;
-          edge_first     <= 1'b1;
+          edge_passed    <= 1'b0;
+          edge_failed    <= 1'b0;
           edge_result    <= best_hi;
           edge_ret       <= DELAY_CENTRE;
           state          <= EDGE_MOVE;
@@ -614,7 +653,8 @@ module eye_train
           state     <= MOVE_WAIT;
         end
 
-        // one delay edge, outward while passing, inward while failing
+        // One delay edge, outward from a pass and inward from a fail, ending
+        // on a passing code whose outward neighbour failed.
         EDGE_MOVE: begin
           move_go <= 1'b1;
           ret     <= EDGE_MEAS;
@@ -626,35 +666,40 @@ module eye_train
           state   <= MEAS_WAIT;
         end
         EDGE_EVAL: begin
-          edge_first   <= 1'b0;
-          edge_outward <= edge_out_now;
-          if (edge_out_now && pass_all) begin
+          if (pass_all) begin
             edge_result <= edge_code;
-            if (edge_code == edge_out_limit) state <= edge_ret;
-            else begin
-              edge_code <= edge_hi ? edge_code + 7'd1 : edge_code - 7'd1;
+            edge_passed <= 1'b1;
+          end else begin
+            edge_fail   <= edge_code;
+            edge_failed <= 1'b1;
+          end
+          if (pass_all ? edge_failed : edge_passed) begin
+            if (edge_closed) begin
+              state <= edge_ret;
+            end else begin
+              edge_code <= edge_middle;
               state     <= EDGE_MOVE;
             end
-          end else if (edge_out_now) begin
+          end else if (pass_all && edge_code == edge_out_limit) begin
             state <= edge_ret;
-          end else if (pass_all) begin
-            edge_result <= edge_code;
-            state       <= edge_ret;
-          end else if (edge_code == edge_in_limit) begin
+          end else if (!pass_all && edge_code == edge_in_limit) begin
             state <= FAILED;
           end else begin
-            edge_code <= edge_hi ? edge_code - 7'd1 : edge_code + 7'd1;
+            edge_code <= edge_next;
             state     <= EDGE_MOVE;
           end
         end
 
-        // retrack from the last known edges
+        // Retrack from the last known edges. An edge that has not moved costs
+        // two counts, and one that has moved is found in strides of the
+        // training's delay scan and then halved down to one code.
         RETRACK_BEGIN: begin
           edge_code      <= delay_lo;
-          edge_hi        <= 1'b0;
           edge_out_limit <= 7'd0;
           edge_in_limit  <= delay_hi;
-          edge_first     <= 1'b1;
+          edge_passed    <= 1'b0;
+          edge_failed    <= 1'b0;
+          edge_stride    <= 1'b1;
           edge_result    <= delay_lo;
           edge_ret       <= RETRACK_HI;
           state          <= EDGE_MOVE;
@@ -662,10 +707,10 @@ module eye_train
         RETRACK_HI: begin
           delay_lo       <= edge_result;
           edge_code      <= delay_hi;
-          edge_hi        <= 1'b1;
           edge_out_limit <= 7'd127;
           edge_in_limit  <= edge_result;
-          edge_first     <= 1'b1;
+          edge_passed    <= 1'b0;
+          edge_failed    <= 1'b0;
           edge_result    <= delay_hi;
           edge_ret       <= RETRACK_CENTRE;
           state          <= EDGE_MOVE;
@@ -686,17 +731,17 @@ module eye_train
         RETRACK_VREF_END:
           if (!(&track_valid)) state <= FAILED;
           else                 state <= RETRACK_STEP;
+        // The codes step toward their targets one code every two cycles.
+        // Nothing is counted until the burst has ended, and the device's
+        // pattern switch back to user words outlasts the reference's settling.
         RETRACK_STEP:
           if (&track_placed) begin
             state <= FINISH;
           end else begin
             recentre <= 1'b1;
-            timer_main <= 16'(SETTLE);
-            state    <= RETRACK_SETTLE;
+            ret      <= RETRACK_STEP;
+            state    <= PULSE_WAIT;
           end
-        RETRACK_SETTLE:
-          if (timer_main == 0) state <= RETRACK_STEP;
-          else                 timer_main <= timer_main - 16'd1;
 
         // one point of the two-dimensional scan
         SCAN_BEGIN: begin
@@ -714,9 +759,10 @@ module eye_train
           state   <= MEAS_WAIT;
         end
         SCAN_SUM: begin
-          total     <= '0;
-          sum_index <= '0;
-          state     <= SCAN_ADD;
+          word_count <= {32'd0, words_q};
+          total      <= '0;
+          sum_index  <= '0;
+          state      <= SCAN_ADD;
         end
         SCAN_ADD: begin
           // saturating sum over the slicers, one a cycle
@@ -724,13 +770,64 @@ module eye_train
           sum_index <= sum_index + 4'd1;
           if (sum_index == 4'(SLICERS - 1)) begin
             scan_count <= total_next[15:0];
-            restore    <= 1'b1;
-            edge_code <= delay_home;
-            move_go   <= 1'b1;
-            ret       <= FINISH;
-            state     <= MOVE_WAIT;
+            if (op_q == OP_SWEEP) begin
+              state <= SWEEP_HOLD;
+            end else begin
+              restore   <= 1'b1;
+              edge_code <= delay_home;
+              move_go   <= 1'b1;
+              ret       <= FINISH;
+              state     <= MOVE_WAIT;
+            end
           end
         end
+
+        // held scan, one point a request, codes restored at its end
+        SWEEP_BEGIN: begin
+          delay_home <= dly_code;
+          state      <= SWEEP_POINT;
+        end
+        SWEEP_POINT: begin
+          load_all      <= 1'b1;
+          load_all_code <= scan_vref;
+          edge_code     <= scan_delay;
+          move_go       <= 1'b1;
+          ret           <= SCAN_MEAS;
+          state         <= MOVE_WAIT;
+        end
+        SWEEP_HOLD:
+          if (!scan_hold)     state <= SWEEP_END;
+          else if (scan_next) state <= SWEEP_POINT;
+        SWEEP_END: begin
+          restore   <= 1'b1;
+          edge_code <= delay_home;
+          move_go   <= 1'b1;
+          ret       <= FINISH;
+          state     <= MOVE_WAIT;
+        end
+
+        // PRBS check at the trained codes; each window adds to the counts
+        // of the one before, and ERR_COUNT takes them as each closes
+        CHECK_BEGIN: begin
+          word_count <= '0;
+          meas_keep  <= 1'b0;
+          state      <= CHECK_MEAS;
+        end
+        CHECK_MEAS: begin
+          meas_go <= 1'b1;
+          ret     <= CHECK_EVAL;
+          state   <= MEAS_WAIT;
+        end
+        CHECK_EVAL: begin
+          word_count <= words_next[48] ? '1 : words_next[47:0];
+          meas_keep  <= 1'b1;
+          if (check_stop)        state <= FINISH;
+          else if (check_freeze) state <= CHECK_HOLD;
+          else                   state <= CHECK_MEAS;
+        end
+        CHECK_HOLD:
+          if (check_stop)         state <= FINISH;
+          else if (!check_freeze) state <= CHECK_MEAS;
 
         // word alignment, one seeded restart at each slip
         ALIGN_BEGIN: begin

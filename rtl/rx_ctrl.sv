@@ -13,6 +13,7 @@ module rx_ctrl
   // from ctl_clk800, levels and bundled data
   input  logic         meas_run,
   input  logic         meas_level, meas_align, meas_index_reset, meas_prbs15,
+  input  logic         meas_keep,
   input  logic         switch_req,
   input  logic [15:0]  switch_index,
   input  logic         switch_user,
@@ -53,7 +54,10 @@ module rx_ctrl
 
   // count window
   // Configuration is taken as the window opens; the controller changes it
-  // only while no window is open.
+  // only while no window is open. The count opens and closes on word
+  // boundaries, so a window counts whole words, and the window stays busy
+  // until the count has closed. A window with meas_keep adds to the counts
+  // of the one before it.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       meas_busy    <= 1'b0;
@@ -68,7 +72,7 @@ module rx_ctrl
       words_full   <= 1'b0;
       words_step   <= 1'b0;
     end else begin
-      check_clear <= starting;
+      check_clear <= starting && !meas_keep;
       if (starting) begin
         meas_busy    <= 1'b1;
         check_level  <= meas_level;
@@ -76,10 +80,11 @@ module rx_ctrl
         align_mode   <= meas_align;
         index_reset  <= meas_index_reset;
         window_words <= '0;
-      end else if (!run_sync) begin
+      end else if (!run_sync && !check_count) begin
         meas_busy <= 1'b0;
       end
-      check_count <= meas_busy && run_sync && !user && !align_mode;
+      if (word_tick)
+        check_count <= meas_busy && run_sync && !user && !align_mode;
 
       // Each counted word steps the low byte on the cycle after its tick,
       // and the low byte's carry reaches the high byte on the next tick. A
