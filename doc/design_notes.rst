@@ -2006,7 +2006,8 @@ before any retrack (model bench, tt, schematic).
 18.5 Result
    The tables give each top's worst slack per clock in ps, and its cells,
    area and flip-flops, from synthesis (not placed) with the loop of 18.1
-   on the revision whose commit begins "Timing closed".
+   on the revision whose commit begins "Timing closed: ctl_top and
+   dev_top meet".
 
    ========  ===========  ============  ===========  ==========
    Top       Clock        Setup before  Setup after  Hold after
@@ -2055,6 +2056,35 @@ before any retrack (model bench, tt, schematic).
    clock tree are not in these figures, and the reset recovery paths are
    left to the flow. Each synthesis of ctl_top took 2.1 to 3.4 minutes on
    one thread and each of dev_top 20 to 45 s.
+
+18.9 Closure again with the check mode and the retrack in strides
+   With the PRBS check mode, the held scan and the retrack in strides
+   merged in, ctl_clk800 failed again (loop of 18.1): the 48-bit word
+   count added a window's words in one cycle (-564.8 ps), and the edge
+   search went from the counts' pass of all slicers through its halfway
+   adder and limit steps into edge_code and the state (-372.0 ps). The
+   word count now takes a registered sum of its low 16 bits and
+   registered increments of its two upper parts, and picks among them by
+   the carries. The pass of all slicers is registered, since every state
+   that reads it follows MEAS_WAIT, and the edge search's halfway codes,
+   their closed tests and its next codes are formed a cycle ahead for
+   either result of the count. rx_ctrl's window count takes whether its
+   high byte is all ones from a register, as the checkers' counts do. The
+   merged revision whose commit begins "Timing closed: merged" gave the
+   figures below, from synthesis (not placed).
+
+   ========  ===========  ===========  ==========
+   Top       Clock        Setup (ps)   Hold (ps)
+   ========  ===========  ===========  ==========
+   ctl_top   rx_clk1g6    136.4        62.9
+   ctl_top   ctl_clk800   134.1        63.1
+   dev_top   tx_clk1g6    353.3        63.1
+   dev_top   tx_clk800    336.6        63.1
+   ========  ===========  ===========  ==========
+
+   ctl_top then had 28,752 cells, 3,909.5 um2 and 4,044 flip-flops;
+   dev_top was unchanged. The logic bench passed every case (logic bench,
+   tt model, at that revision).
 
 20. PRBS check mode and two-dimensional scan
 --------------------------------------------

@@ -89,7 +89,7 @@ module eye_train
   logic        meas_go, meas_seed, meas_done, meas_pat_req;
   logic [15:0] words_q;
   logic [7:0]  align_q;
-  logic        pass_all;
+  logic        pass_all, pass_now;
 
   // delay mover
   logic        move_go, move_done, move_stop;
@@ -123,6 +123,9 @@ module eye_train
   logic [15:0] sum_term;
   logic [8:0]  sum_low, sum_high, sum_high_up;
   logic [48:0] words_next;
+  logic [16:0] words_low, words_mid_up, words_top_up;
+  logic [6:0]  middle_pass, middle_fail, next_out, next_in;
+  logic        closed_pass, closed_fail;
   logic        paced;
 
   sync2 busy_synchroniser (.clk, .rst_n, .d(meas_busy), .q(busy_sync));
@@ -194,12 +197,18 @@ module eye_train
     end
 
   always_comb begin
-    pass_all = 1'b1;
+    pass_now = 1'b1;
     for (int s = 0; s < SLICERS; s++) begin
       track_pass[s] = (err_count[16 * s +: 16] == 16'd0);
-      pass_all      = pass_all && track_pass[s];
+      pass_now      = pass_now && track_pass[s];
     end
   end
+
+  // Every state that reads the pass of all slicers follows MEAS_WAIT, a
+  // cycle after the counts are taken, so the pass is registered.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) pass_all <= 1'b1;
+    else        pass_all <= pass_now;
 
   assign pat_req = main_pat_req || meas_pat_req;
   assign pat_cmd = meas_pat_req ? PAT_SEED : main_pat_cmd;
@@ -294,10 +303,33 @@ module eye_train
   // a pass or inward from a fail, stopping at the limit
   assign edge_step   = (edge_stride && (edge_passed || edge_failed)) ? 7'(DELAY_STRIDE) : 7'd1;
   assign edge_other  = pass_all ? edge_fail : edge_result;
-  assign edge_middle = 7'(({1'b0, edge_code} + {1'b0, edge_other}) >> 1);
-  assign edge_closed = (edge_middle == edge_code) || (edge_middle == edge_other);
-  assign edge_next   = pass_all ? toward(edge_code, edge_out_limit, edge_step)
-                                : toward(edge_code, edge_in_limit, edge_step);
+  assign edge_middle = pass_all ? middle_pass : middle_fail;
+  assign edge_closed = pass_all ? closed_pass : closed_fail;
+  assign edge_next   = pass_all ? next_out : next_in;
+
+  // The candidates for either result of a count are formed a cycle ahead.
+  // Their inputs change only in the states that start an edge or take a
+  // count, at least two cycles before the next count is taken.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      middle_pass <= '0;
+      middle_fail <= '0;
+      closed_pass <= 1'b0;
+      closed_fail <= 1'b0;
+      next_out    <= '0;
+      next_in     <= '0;
+    end else begin
+      middle_pass <= halfway(edge_code, edge_fail);
+      middle_fail <= halfway(edge_code, edge_result);
+      closed_pass <= halfway(edge_code, edge_fail) == edge_code || halfway(edge_code, edge_fail) == edge_fail;
+      closed_fail <= halfway(edge_code, edge_result) == edge_code || halfway(edge_code, edge_result) == edge_result;
+      next_out    <= toward(edge_code, edge_out_limit, edge_step);
+      next_in     <= toward(edge_code, edge_in_limit, edge_step);
+    end
+
+  function automatic logic [6:0] halfway(input logic [6:0] from, other);
+    return 7'(({1'b0, from} + {1'b0, other}) >> 1);
+  endfunction
 
   function automatic logic [6:0] toward(input logic [6:0] from, limit, step);
     if (limit >= from) return (limit - from > step) ? from + step : limit;
@@ -306,7 +338,25 @@ module eye_train
 
   // the scan and the check mode count for WINDOW cycles
   assign paced      = (op_q == OP_SCAN || op_q == OP_SWEEP || op_q == OP_CHECK);
-  assign words_next = {1'b0, word_count} + {33'd0, words_q};
+
+  // The word count's low 16 bits with a window's words, and increments of
+  // its two upper parts, are registered a cycle ahead. The count changes
+  // at most once in a window, and a window's words are taken a cycle
+  // before any state reads them, so these are always fresh.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      words_low    <= '0;
+      words_mid_up <= 17'd1;
+      words_top_up <= 17'd1;
+    end else begin
+      words_low    <= {1'b0, word_count[15:0]} + {1'b0, words_q};
+      words_mid_up <= {1'b0, word_count[31:16]} + 17'd1;
+      words_top_up <= {1'b0, word_count[47:32]} + 17'd1;
+    end
+
+  assign words_next = !words_low[16]    ? {1'b0, word_count[47:16], words_low[15:0]}
+                    : !words_mid_up[16] ? {1'b0, word_count[47:32], words_mid_up[15:0], words_low[15:0]}
+                    :                     {words_top_up, words_mid_up[15:0], words_low[15:0]};
 
   // check mode running, counts frozen, scan point ready, scan held
   assign mode_status = {busy && op_q == OP_SWEEP, state == SWEEP_HOLD,

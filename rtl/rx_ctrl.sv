@@ -37,7 +37,7 @@ module rx_ctrl
   logic        word_tick, align_mode, index_reset, starting;
   logic        pending, pending_user;
   logic [15:0] index, target;
-  logic        index_carry, words_carry, words_full, words_step;
+  logic        index_carry, words_carry, words_full, words_step, words_top;
   logic        align_prbs15;
   logic [7:0]  index_up;
   logic        switching, switched, hit;
@@ -71,6 +71,7 @@ module rx_ctrl
       words_carry  <= 1'b0;
       words_full   <= 1'b0;
       words_step   <= 1'b0;
+      words_top    <= 1'b0;
     end else begin
       check_clear <= starting && !meas_keep;
       if (starting) begin
@@ -89,13 +90,15 @@ module rx_ctrl
       // Each counted word steps the low byte on the cycle after its tick,
       // and the low byte's carry reaches the high byte on the next tick. A
       // carry into a high byte of all ones marks the count full, and a full
-      // count is set to all ones.
+      // count is set to all ones. Carries come at most once in 256 words,
+      // so whether the high byte is all ones is taken from a register.
       words_step  <= check_count && word_tick;
+      words_top   <= &window_words[15:8];
       words_carry <= 1'b0;
       if (starting) begin
         words_full <= 1'b0;
       end else begin
-        if (words_carry && &window_words[15:8]) words_full <= 1'b1;
+        if (words_carry && words_top)           words_full <= 1'b1;
         else if (words_carry)                   window_words[15:8] <= window_words[15:8] + 8'd1;
         if (words_full) window_words[7:0] <= 8'hFF;
         else if (words_step)
