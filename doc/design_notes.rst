@@ -2040,14 +2040,19 @@ before any retrack (model bench, tt, schematic).
    unchanged (logic bench, tt model, at this revision).
 
 18.7 Mutants of the count crossing and of the step-6 time-out, again
-   The two mutants of 10.13 were made again on copies of this revision
-   and each run once against the logic bench (tt model). The one that
+   The two mutants of 10.13 were made again on copies of the revision of
+   18.5 and each run once against the logic bench (tt model). The one that
    takes the error counts in the cycle after meas_run falls is caught by
    window_edges: ERR_COUNT read 45 to 50 a slicer against 51 to 56
    counted from the checkers' bytes, and SCAN_COUNT 749 against 826. The
    one without a step-6 time-out is caught by timeout_step6 (training
    did not stop) and restart_after_timeout (no time-out to restart from).
-   Every other case passed in both runs.
+   Every other case passed in both runs. Both were run once more on the
+   merged revision of 18.9. The first is then also caught by check_prbs7
+   and check_prbs15 (ERR_COUNT about 12 short on each failing slicer,
+   WORD_COUNT 205 and 204 against 422 and 420 bytes counted), with
+   window_edges at 45 to 53 against 51 to 56 and SCAN_COUNT 749 against
+   821. The second is caught by the same two cases as before.
 
 18.8 Left open
    No cell was saved. The 256-bit copy of the error counts in eye_train
