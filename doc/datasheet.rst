@@ -256,19 +256,44 @@ STATUS rather than training on counts that were not made.
 5. Word alignment: the device restarts its PRBS from the agreed seed on a
    word boundary and the controller compares its own seeded copy at each of
    the 16 bit slips.
-6. Run, with a retrack burst every RETRACK_PERIOD cycles. A burst
-   re-measures each window edge from its last position and moves each code
-   one step toward its centre, while tx_ready and rx_valid keep user words
-   from being lost or repeated.
+6. Run, with a retrack burst every RETRACK_PERIOD cycles, while tx_ready
+   and rx_valid keep user words from being lost or repeated. A burst
+   re-measures each window edge from its last position. An edge that has
+   not moved costs two count windows (its last passing code and the next
+   code out), and a delay edge that has moved is followed in strides of
+   four codes and then halved to one code. The delay line takes one load
+   every three ctl_clk800 cycles, and each vref code steps toward its
+   centre one code every two cycles.
 
 The checker tests each slicer's own bits with the decimated recurrence
 (b(n) = b(n-12) xor b(n-14) for PRBS7), and counts a stream with no
 transition or with an over-long run as errors. Where code 63 still passes,
 a slicer's vref is set to the nominal eye centre plus its offset measured
 against the static low level, and retracks then move that vref with the
-slicer's lower window edge. On the tt lane model one training takes about
-25,000 words (about 39 us with the default settle and dwell), and one
-retrack burst about 3.9 us (link test on a stand-in eye).
+slicer's lower window edge.
+
+The table below gives the length of each step from reset on the committed
+lane model of each corner, one lane's offsets on all eight, with the
+default settle and dwell, and of the first retrack burst after the lock on
+an eye that has not moved (make train-timing, model; one word is one
+tx_clk800 cycle of 1.25 ns). Step 5 includes the switch to user words 256
+words ahead. Step 2 is the longest, because each slicer's passing interval
+is sought at four delay codes.
+
+=========================================  ==========  ==========  ==========
+step (make train-timing, model)            tt          ss          ff
+=========================================  ==========  ==========  ==========
+1, swing calibration                       0.31 us     0.31 us     0.31 us
+2, coarse vref                             21.36 us    21.98 us    26.69 us
+3, strobe delay scan                       6.34 us     6.18 us     6.10 us
+4, fine vref                               6.63 us     5.89 us     7.38 us
+5, word alignment and switch to user       3.18 us     3.18 us     3.18 us
+training in all                            37.82 us    37.53 us    43.66 us
+                                           30,253      30,028      34,930
+                                           words       words       words
+retrack burst, eye not moved               2.23 us     2.68 us     2.69 us
+=========================================  ==========  ==========  ==========
+
 
 The model bench checks that the trained eye survives drift. The logic
 trains from reset on the corner's model, with the lane's two slicer
