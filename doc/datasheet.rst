@@ -275,8 +275,9 @@ slicer's lower window edge.
 The table below gives the length of each step from reset on the committed
 lane model of each corner, one lane's offsets on all eight, with the
 default settle and dwell, and of the first retrack burst after the lock on
-an eye that has not moved (make train-timing, model; one word is one
-tx_clk800 cycle of 1.25 ns). Step 5 includes the switch to user words 256
+an eye that has not moved (make train-timing on the revision whose commit
+begins "Merge branch 'timing'", model; one word is one tx_clk800 cycle of
+1.25 ns). Step 5 includes the switch to user words 256
 words ahead. Step 2 is the longest, because each slicer's passing interval
 is sought at four delay codes.
 
