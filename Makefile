@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 export PYTHONPATH := $(CURDIR)/model:$(PYTHONPATH)
 
-.PHONY: all test unit signoff lane bench logic rtl-lint logic-reset model-params clean
+.PHONY: all test unit signoff lane bench logic flow rtl-lint logic-reset model-params clean
 
 all: test
 
@@ -34,6 +34,15 @@ bench:
 # the logic bench around the lane model, and its reset test alone
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+# both tops through the stock flow side by side, then their layout pictures
+PYTHON_EXE ?= python3
+FLOW_WORK  := build/flow
+
+flow:
+	SIGNOFF_DIR=$(CURDIR)/$(FLOW_WORK) $(PYTHON) benches/flow.py
+	$(PYTHON_EXE) flow/layout_png.py $(FLOW_WORK)/dev_top/results/asap7/dev_top/base/6_final.gds doc/figures/layout_dev_top.png
+	$(PYTHON_EXE) flow/layout_png.py $(FLOW_WORK)/ctl_top/results/asap7/ctl_top/base/6_final.gds doc/figures/layout_ctl_top.png
 
 logic-reset:
 	$(PYTHON) tests/logic/reset.py

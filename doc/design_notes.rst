@@ -1931,3 +1931,84 @@ before any retrack (model bench, tt, schematic).
    ss an eye of 169.45 mV and 0.781 UI and the logic locked. The lane at 2x
    would add about 15 CPU minutes to a CI run that is already over its
    180, so it stays a make target (datasheet, section 8).
+
+19. Logic flow
+--------------
+
+19.1 Flow and settings
+   Each top goes through the stock OpenROAD flow scripts on asap7 by
+   flow/flow.sh, with flow/dev_top.mk or flow/ctl_top.mk (both include
+   flow/common.mk) and the top's SDC. The flow reads the SystemVerilog
+   itself (SYNTH_HDL_FRONTEND = slang, VERILOG_FILES in the order of
+   rtl/files.f), maps at the slow corner (CORNER = WC) and repairs at slow
+   and fast (CORNERS = slow fast with the kit's WC and BC NLDM libraries).
+   The tree's own repair is replaced by flow/post_cts.tcl, which reads the
+   SDC again with the tree built, so that each port's budget counts from
+   its clock's mean arrival at the registers, and then repairs setup and
+   hold. Repair works to a margin of 20 ps on setup and 15 ps on hold, and
+   the per-stage timing reports are skipped (SKIP_REPORT_METRICS). After
+   the flow, flow/sta.tcl times the final database at each corner in its
+   own openroad run, with the flow's extracted parasitics (6_final.spef),
+   the committed SDC and a 5% derate (late 1.05, early 0.95), and counts
+   the unconstrained endpoints (OpenSTA's check_setup). The flow bench
+   (benches/flow.py) runs both tops side by side at 2 threads each; the
+   flow_dev bench runs dev_top alone for the layout fault. Build folders
+   go under build/ or the bench's run folder.
+
+   The floorplans are given below.
+
+   =======  ================  =============  ==================================
+   top      CORE_UTILIZATION  PLACE_DENSITY  other
+   =======  ================  =============  ==================================
+   dev_top  35                0.50           CORE_MARGIN 2
+   ctl_top  45                0.60           CORE_MARGIN 2
+   =======  ================  =============  ==================================
+
+19.2 Constraints
+   Both SDCs are in ps and fF and declare no clock groups, since OpenSTA
+   keeps a maximum delay between two clocks only within one group.
+   tx_clk1g6 and tx_clk800 rise together. Synchronous ports keep 40% of
+   their clock's period outside, and inputs hold 10% of it. tx_d must
+   settle within 311 ps of the rising tx_clk1g6 edge and may change from
+   309 ps before it (output delay 314 ps maximum, 309 ps minimum), and rx_q
+   changes 9 to 17 ps after rx_clk1g6 falls. Every path between ctl_clk800
+   and rx_clk1g6 (the measurement settings, switch index and slip one way,
+   the error counts, window words and alignment flags the other) has a
+   maximum delay of one rx_clk1g6 period with -ignore_clock_latency and a
+   minimum delay of 0. The sideband bundles (sb_addr, sb_wdata and the
+   request, sb_rdata and the acknowledge) have half a tx_clk800 period on
+   each side of the pins, and rst_n one rx_clk1g6 or tx_clk1g6 period to
+   its synchronisers.
+
+19.3 A false path left the synchronisers' first stages unconstrained
+   With false paths into the first stages of sync2 and rst_sync, and the
+   asynchronous inputs without a clock, check_setup counted the first
+   stage of dev_top's request synchroniser as unconstrained, so the
+   unconstrained-endpoint rows could never read 0. OpenSTA counts an
+   endpoint that only unclocked inputs reach as unconstrained, even under
+   a maximum delay. The false paths were replaced by the crossing's own
+   bound, and the asynchronous inputs (sb_req, sb_addr, sb_wdata, rst_n on
+   the device, sb_ack, sb_rdata, rst_n on the controller) carry a zero
+   input delay on the clock that takes them, which the maximum delays
+   replace. The only false path left is rst_n's hold (removal) check into
+   the reset synchronisers, where a minimum delay of 0 failed by 6.6 ps
+   against the flops' removal time and the second stage already covers
+   the release.
+
+19.4 Port budgets from the ideal clock
+   In the first dev_top run the port budgets counted from the ideal clock
+   edge at the pins. The tree's 140 to 180 ps of insertion delay then came
+   out of every output's budget (tx_d failed by 14 ps after the tree) and
+   added to every input's hold requirement, so the flow inserted 412 hold
+   buffers (6.5% of the area) on tx_word. With the budgets counted from
+   the mean arrival at the registers (the sign-off's own sdc.tcl,
+   at_mean_arrival, after the tree), the same repair inserted 21.
+
+19.5 The comparator input read as a one-cycle path
+   The next two dev_top runs failed setup at slow by 0.8 ps and then 17.0
+   ps (with a 20 ps repair margin) on the path from cmp_q through
+   swing_cal's adder into swing_code, with 500 ps of the tx_clk800 period
+   outside. swing_cal reads cmp_q only in its DECIDE state, two cycles
+   after the edge that raises cmp_clk, and the comparator holds q from
+   that strobe to the next. The SDC now gives the path from cmp_q two
+   cycles for setup, with the hold check left at the strobe's edge.
