@@ -85,7 +85,7 @@ leg-mismatch:
 	  cp build/signoff/aldep.sim.leg/spec/leg/$$corner/command.log build/leg_mismatch/$$corner.log || exit 1; \
 	done
 
-# doubled-wire study, outside CI: the benches of signoff/aldep_wires.toml with
+# doubled-wire study, outside CI: the benches of studies/aldep_wires.toml with
 # the slicers' and emphasis legs' wire loads at 2x, at tt, ss and ff, then
 # doc/wires.rst and the ss eye plot against a sign-off run of the design
 # (WIRES_BASE: its spec folder, default that of make signoff; WIRES_BASE_RUN
@@ -103,10 +103,39 @@ wires: wires-run wires-table
 
 wires-run:
 	$(PYTHON) benches/wires.py decks
-	-$(SIGNOFF) sim signoff/aldep_wires.toml $(WIRES_BENCHES) --corner tt,ss,ff -j $(WIRES_JOBS) --out build/wires/run \
+	-$(SIGNOFF) sim studies/aldep_wires.toml $(WIRES_BENCHES) --corner tt,ss,ff -j $(WIRES_JOBS) --out build/wires/run \
 	  | tee build/wires/run.txt
 
 wires-table:
 	$(PYTHON) benches/wires.py table --base $(WIRES_BASE) --base-run "$(WIRES_BASE_RUN)" \
 	  --doubled build/wires/run/spec --doubled-run "$(WIRES_RUN)"
 	$(PYTHON) benches/plot_wires_eye.py $(WIRES_BASE)/lane/ss build/wires/run/spec/lane_wire2/ss
+
+# length of each training step and of one retrack burst on the lane model at
+# tt, ss and ff (the committed parameter files), outside CI
+.PHONY: train-timing
+train-timing:
+	mkdir -p build/train-timing
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/train.py --params tests/cases/lane_model_$$corner.json --timeline \
+	    --out build/train-timing/$$corner.json --work build/train-timing/$$corner \
+	    | tee build/train-timing/$$corner.txt || exit 1; \
+	done
+
+# full vref against delay scans of a trained byte through the logic on the
+# lane model at tt, ss and ff, about 100 words a point, outside CI; then the
+# worst slicer's scan at tt and ss as doc/figures/scan_tt.png and scan_ss.png.
+# make -j2 scan runs two corners side by side.
+SCAN_CORNERS := tt ss ff
+
+.PHONY: scan scan-plot $(SCAN_CORNERS:%=scan-%)
+scan: scan-plot
+
+$(SCAN_CORNERS:%=scan-%): scan-%:
+	mkdir -p build/scan
+	$(PYTHON) benches/scan.py --corner $* --out build/scan/$* > build/scan/$*.txt || { cat build/scan/$*.txt; exit 1; }
+	cat build/scan/$*.txt
+
+scan-plot: $(SCAN_CORNERS:%=scan-%)
+	$(PYTHON) benches/plot_scan.py build/scan/tt build/scan/ss
+	$(PYTHON) benches/plot_scan.py build/scan/ff --figures build/scan/ff

@@ -26,7 +26,7 @@ module eye_train
   input  logic         pat_done,
 
   // count window on the receive clock
-  output logic         meas_run, meas_level, meas_align, meas_index_reset,
+  output logic         meas_run, meas_level, meas_align, meas_index_reset, meas_keep,
   input  logic         meas_busy,
   input  logic [255:0] rx_counts,
   input  logic [15:0]  rx_words,
@@ -47,7 +47,13 @@ module eye_train
   input  logic [6:0]   scan_delay,
   input  logic [5:0]   scan_vref,
   output logic [255:0] err_count,
-  output logic [15:0]  scan_count
+  output logic [15:0]  scan_count,
+
+  // check mode and held scan
+  input  logic [15:0]  window,
+  input  logic         check_stop, check_freeze, scan_hold, scan_next,
+  output logic [47:0]  word_count,
+  output logic [3:0]   mode_status
 );
   typedef enum logic [5:0] {
     IDLE, MOVE_WAIT, MEAS_WAIT, PAT_WAIT, PULSE_WAIT, FINISH, FAILED,
@@ -58,8 +64,10 @@ module eye_train
     DELAY_BEGIN, DELAY_MOVE, DELAY_MEAS, DELAY_EVAL, DELAY_LO, DELAY_HI, DELAY_CENTRE,
     EDGE_MOVE, EDGE_MEAS, EDGE_EVAL,
     RETRACK_BEGIN, RETRACK_HI, RETRACK_CENTRE, RETRACK_VREF, RETRACK_VREF_END,
-    RETRACK_STEP, RETRACK_SETTLE,
+    RETRACK_STEP,
     SCAN_BEGIN, SCAN_MEAS, SCAN_SUM, SCAN_ADD,
+    SWEEP_BEGIN, SWEEP_POINT, SWEEP_HOLD, SWEEP_END,
+    CHECK_BEGIN, CHECK_MEAS, CHECK_EVAL, CHECK_HOLD,
     ALIGN_BEGIN, ALIGN_STATIC, ALIGN_MEAS, ALIGN_EVAL, ALIGN_CHOOSE, ALIGN_FINAL, ALIGN_CHECK
   } state_t;
 
@@ -75,13 +83,13 @@ module eye_train
   move_t       move;
 
   logic        busy_sync;
-  logic [15:0] timer, timer_main;
+  logic [15:0] timer;
 
   // measurement requests
   logic        meas_go, meas_seed, meas_done, meas_pat_req;
   logic [15:0] words_q;
   logic [7:0]  align_q;
-  logic        pass_all;
+  logic        pass_all, pass_now;
 
   // delay mover
   logic        move_go, move_done, move_stop;
@@ -90,8 +98,9 @@ module eye_train
   // delay search
   logic [6:0]  position, run_lo, best_lo, best_hi, delay_lo, delay_hi, delay_home;
   logic        in_run, best_valid;
-  logic [6:0]  edge_code, edge_result, edge_out_limit, edge_in_limit;
-  logic        edge_hi, edge_first, edge_outward, edge_out_now;
+  logic [6:0]  edge_code, edge_result, edge_fail, edge_out_limit, edge_in_limit;
+  logic [6:0]  edge_step, edge_other, edge_middle, edge_next;
+  logic        edge_passed, edge_failed, edge_stride, edge_closed;
 
   // slicer tracks
   logic [SLICERS-1:0] track_done, track_valid, track_top, track_placed, track_pass;
@@ -111,6 +120,13 @@ module eye_train
   logic [2:0]  main_pat_cmd;
   logic [16:0] total, total_next;
   logic [3:0]  sum_index;
+  logic [15:0] sum_term;
+  logic [8:0]  sum_low, sum_high, sum_high_up;
+  logic [48:0] words_next;
+  logic [16:0] words_low, words_mid_up, words_top_up;
+  logic [6:0]  middle_pass, middle_fail, next_out, next_in;
+  logic        closed_pass, closed_fail;
+  logic        paced;
 
   sync2 busy_synchroniser (.clk, .rst_n, .d(meas_busy), .q(busy_sync));
 
@@ -150,7 +166,7 @@ module eye_train
           end
         MEAS_OPEN:
           if (busy_sync) begin
-            timer <= 16'(DWELL);
+            timer <= paced ? window : 16'(DWELL);
             if (meas_seed) begin
               meas         <= MEAS_SEED;
               meas_pat_req <= 1'b1;
@@ -181,12 +197,18 @@ module eye_train
     end
 
   always_comb begin
-    pass_all = 1'b1;
+    pass_now = 1'b1;
     for (int s = 0; s < SLICERS; s++) begin
       track_pass[s] = (err_count[16 * s +: 16] == 16'd0);
-      pass_all      = pass_all && track_pass[s];
+      pass_now      = pass_now && track_pass[s];
     end
   end
+
+  // Every state that reads the pass of all slicers follows MEAS_WAIT, a
+  // cycle after the counts are taken, so the pass is registered.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) pass_all <= 1'b1;
+    else        pass_all <= pass_now;
 
   assign pat_req = main_pat_req || meas_pat_req;
   assign pat_cmd = meas_pat_req ? PAT_SEED : main_pat_cmd;
@@ -274,11 +296,85 @@ module eye_train
   // sequence of each operation
   // ---------------------------------------------------------------------------
 
-  assign edge_out_now = edge_first ? pass_all : edge_outward;
-  assign busy         = (state != IDLE);
+  assign busy = (state != IDLE);
 
-  assign total_next = (total + 17'(err_count[16 * sum_index +: 16]) > 17'hFFFF)
-                      ? 17'hFFFF : total + 17'(err_count[16 * sum_index +: 16]);
+  // next code of an edge search: halfway to the other side once a pass and
+  // a fail are known, else one step, or a stride in a retrack, outward from
+  // a pass or inward from a fail, stopping at the limit
+  assign edge_step   = (edge_stride && (edge_passed || edge_failed)) ? 7'(DELAY_STRIDE) : 7'd1;
+  assign edge_other  = pass_all ? edge_fail : edge_result;
+  assign edge_middle = pass_all ? middle_pass : middle_fail;
+  assign edge_closed = pass_all ? closed_pass : closed_fail;
+  assign edge_next   = pass_all ? next_out : next_in;
+
+  // The candidates for either result of a count are formed a cycle ahead.
+  // Their inputs change only in the states that start an edge or take a
+  // count, at least two cycles before the next count is taken.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      middle_pass <= '0;
+      middle_fail <= '0;
+      closed_pass <= 1'b0;
+      closed_fail <= 1'b0;
+      next_out    <= '0;
+      next_in     <= '0;
+    end else begin
+      middle_pass <= halfway(edge_code, edge_fail);
+      middle_fail <= halfway(edge_code, edge_result);
+      closed_pass <= halfway(edge_code, edge_fail) == edge_code || halfway(edge_code, edge_fail) == edge_fail;
+      closed_fail <= halfway(edge_code, edge_result) == edge_code || halfway(edge_code, edge_result) == edge_result;
+      next_out    <= toward(edge_code, edge_out_limit, edge_step);
+      next_in     <= toward(edge_code, edge_in_limit, edge_step);
+    end
+
+  function automatic logic [6:0] halfway(input logic [6:0] from, other);
+    return 7'(({1'b0, from} + {1'b0, other}) >> 1);
+  endfunction
+
+  function automatic logic [6:0] toward(input logic [6:0] from, limit, step);
+    if (limit >= from) return (limit - from > step) ? from + step : limit;
+    else               return (from - limit > step) ? from - step : limit;
+  endfunction
+
+  // the scan and the check mode count for WINDOW cycles
+  assign paced      = (op_q == OP_SCAN || op_q == OP_SWEEP || op_q == OP_CHECK);
+
+  // The word count's low 16 bits with a window's words, and increments of
+  // its two upper parts, are registered a cycle ahead. The count changes
+  // at most once in a window, and a window's words are taken a cycle
+  // before any state reads them, so these are always fresh.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      words_low    <= '0;
+      words_mid_up <= 17'd1;
+      words_top_up <= 17'd1;
+    end else begin
+      words_low    <= {1'b0, word_count[15:0]} + {1'b0, words_q};
+      words_mid_up <= {1'b0, word_count[31:16]} + 17'd1;
+      words_top_up <= {1'b0, word_count[47:32]} + 17'd1;
+    end
+
+  assign words_next = !words_low[16]    ? {1'b0, word_count[47:16], words_low[15:0]}
+                    : !words_mid_up[16] ? {1'b0, word_count[47:32], words_mid_up[15:0], words_low[15:0]}
+                    :                     {words_top_up, words_mid_up[15:0], words_low[15:0]};
+
+  // check mode running, counts frozen, scan point ready, scan held
+  assign mode_status = {busy && op_q == OP_SWEEP, state == SWEEP_HOLD,
+                        state == CHECK_HOLD, busy && op_q == OP_CHECK};
+
+  // The sum takes its next slicer's count from a register loaded a cycle
+  // ahead, to keep the count selection out of the adder's cycle. The sum
+  // begins at slicer 0 and steps one slicer a cycle.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sum_term <= '0;
+    else        sum_term <= err_count[16 * ((state == SCAN_ADD) ? sum_index + 4'd1 : 4'd0) +: 16];
+
+  // carry-select sum; the total never exceeds 16 bits
+  assign sum_low     = {1'b0, total[7:0]}  + {1'b0, sum_term[7:0]};
+  assign sum_high    = {1'b0, total[15:8]} + {1'b0, sum_term[15:8]};
+  assign sum_high_up = {1'b0, total[15:8]} + {1'b0, sum_term[15:8]} + 9'd1;
+  assign total_next  = (sum_low[8] ? sum_high_up[8] : sum_high[8]) ? 17'hFFFF
+                     : {1'b0, sum_low[8] ? sum_high_up[7:0] : sum_high[7:0], sum_low[7:0]};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -294,6 +390,8 @@ module eye_train
       meas_level       <= 1'b0;
       meas_align       <= 1'b0;
       meas_index_reset <= 1'b0;
+      meas_keep        <= 1'b0;
+      word_count       <= '0;
       move_go          <= 1'b0;
       main_pat_req     <= 1'b0;
       main_pat_cmd     <= PAT_TRAIN;
@@ -329,15 +427,15 @@ module eye_train
       delay_home       <= '0;
       edge_code        <= '0;
       edge_result      <= '0;
+      edge_fail        <= '0;
       edge_out_limit   <= '0;
       edge_in_limit    <= '0;
-      edge_hi          <= 1'b0;
-      edge_first       <= 1'b0;
-      edge_outward     <= 1'b0;
+      edge_passed      <= 1'b0;
+      edge_failed      <= 1'b0;
+      edge_stride      <= 1'b0;
       total            <= '0;
       sum_index        <= '0;
       scan_count       <= '0;
-      timer_main       <= '0;
     end else begin
       done         <= 1'b0;
       meas_go      <= 1'b0;
@@ -362,6 +460,7 @@ module eye_train
         meas_align       <= 1'b0;
         meas_seed        <= 1'b0;
         meas_index_reset <= 1'b0;
+        meas_keep        <= 1'b0;
       end
 
       if (abort) begin
@@ -378,6 +477,8 @@ module eye_train
               OP_ALIGN:   state <= ALIGN_BEGIN;
               OP_RETRACK: state <= RETRACK_BEGIN;
               OP_SCAN:    state <= SCAN_BEGIN;
+              OP_CHECK:   state <= CHECK_BEGIN;
+              OP_SWEEP:   state <= SWEEP_BEGIN;
               default:    state <= FAILED;
             endcase
           end else if (delay_wr) begin
@@ -574,10 +675,11 @@ module eye_train
             state <= FAILED;
           end else begin
             edge_code      <= best_lo;
-            edge_hi        <= 1'b0;
             edge_out_limit <= (best_lo < 7'(DELAY_STRIDE - 1)) ? 7'd0 : best_lo - 7'(DELAY_STRIDE - 1);
             edge_in_limit  <= best_hi;
-            edge_first     <= 1'b1;
+            edge_passed    <= 1'b0;
+            edge_failed    <= 1'b0;
+            edge_stride    <= 1'b0;
             edge_result    <= best_lo;
             edge_ret       <= DELAY_HI;
             state          <= EDGE_MOVE;
@@ -585,10 +687,10 @@ module eye_train
         DELAY_HI: begin
           delay_lo       <= edge_result;
           edge_code      <= best_hi;
-          edge_hi        <= 1'b1;
           edge_out_limit <= (best_hi > 7'(127 - DELAY_STRIDE + 1)) ? 7'd127 : best_hi + 7'(DELAY_STRIDE - 1);
           edge_in_limit  <= edge_result;
-          edge_first     <= 1'b1;
+          edge_passed    <= 1'b0;
+          edge_failed    <= 1'b0;
           edge_result    <= best_hi;
           edge_ret       <= DELAY_CENTRE;
           state          <= EDGE_MOVE;
@@ -601,7 +703,8 @@ module eye_train
           state     <= MOVE_WAIT;
         end
 
-        // one delay edge, outward while passing, inward while failing
+        // One delay edge, outward from a pass and inward from a fail, ending
+        // on a passing code whose outward neighbour failed.
         EDGE_MOVE: begin
           move_go <= 1'b1;
           ret     <= EDGE_MEAS;
@@ -613,35 +716,40 @@ module eye_train
           state   <= MEAS_WAIT;
         end
         EDGE_EVAL: begin
-          edge_first   <= 1'b0;
-          edge_outward <= edge_out_now;
-          if (edge_out_now && pass_all) begin
+          if (pass_all) begin
             edge_result <= edge_code;
-            if (edge_code == edge_out_limit) state <= edge_ret;
-            else begin
-              edge_code <= edge_hi ? edge_code + 7'd1 : edge_code - 7'd1;
+            edge_passed <= 1'b1;
+          end else begin
+            edge_fail   <= edge_code;
+            edge_failed <= 1'b1;
+          end
+          if (pass_all ? edge_failed : edge_passed) begin
+            if (edge_closed) begin
+              state <= edge_ret;
+            end else begin
+              edge_code <= edge_middle;
               state     <= EDGE_MOVE;
             end
-          end else if (edge_out_now) begin
+          end else if (pass_all && edge_code == edge_out_limit) begin
             state <= edge_ret;
-          end else if (pass_all) begin
-            edge_result <= edge_code;
-            state       <= edge_ret;
-          end else if (edge_code == edge_in_limit) begin
+          end else if (!pass_all && edge_code == edge_in_limit) begin
             state <= FAILED;
           end else begin
-            edge_code <= edge_hi ? edge_code - 7'd1 : edge_code + 7'd1;
+            edge_code <= edge_next;
             state     <= EDGE_MOVE;
           end
         end
 
-        // retrack from the last known edges
+        // Retrack from the last known edges. An edge that has not moved costs
+        // two counts, and one that has moved is found in strides of the
+        // training's delay scan and then halved down to one code.
         RETRACK_BEGIN: begin
           edge_code      <= delay_lo;
-          edge_hi        <= 1'b0;
           edge_out_limit <= 7'd0;
           edge_in_limit  <= delay_hi;
-          edge_first     <= 1'b1;
+          edge_passed    <= 1'b0;
+          edge_failed    <= 1'b0;
+          edge_stride    <= 1'b1;
           edge_result    <= delay_lo;
           edge_ret       <= RETRACK_HI;
           state          <= EDGE_MOVE;
@@ -649,10 +757,10 @@ module eye_train
         RETRACK_HI: begin
           delay_lo       <= edge_result;
           edge_code      <= delay_hi;
-          edge_hi        <= 1'b1;
           edge_out_limit <= 7'd127;
           edge_in_limit  <= edge_result;
-          edge_first     <= 1'b1;
+          edge_passed    <= 1'b0;
+          edge_failed    <= 1'b0;
           edge_result    <= delay_hi;
           edge_ret       <= RETRACK_CENTRE;
           state          <= EDGE_MOVE;
@@ -673,17 +781,17 @@ module eye_train
         RETRACK_VREF_END:
           if (!(&track_valid)) state <= FAILED;
           else                 state <= RETRACK_STEP;
+        // The codes step toward their targets one code every two cycles.
+        // Nothing is counted until the burst has ended, and the device's
+        // pattern switch back to user words outlasts the reference's settling.
         RETRACK_STEP:
           if (&track_placed) begin
             state <= FINISH;
           end else begin
             recentre <= 1'b1;
-            timer_main <= 16'(SETTLE);
-            state    <= RETRACK_SETTLE;
+            ret      <= RETRACK_STEP;
+            state    <= PULSE_WAIT;
           end
-        RETRACK_SETTLE:
-          if (timer_main == 0) state <= RETRACK_STEP;
-          else                 timer_main <= timer_main - 16'd1;
 
         // one point of the two-dimensional scan
         SCAN_BEGIN: begin
@@ -701,9 +809,10 @@ module eye_train
           state   <= MEAS_WAIT;
         end
         SCAN_SUM: begin
-          total     <= '0;
-          sum_index <= '0;
-          state     <= SCAN_ADD;
+          word_count <= {32'd0, words_q};
+          total      <= '0;
+          sum_index  <= '0;
+          state      <= SCAN_ADD;
         end
         SCAN_ADD: begin
           // saturating sum over the slicers, one a cycle
@@ -711,13 +820,64 @@ module eye_train
           sum_index <= sum_index + 4'd1;
           if (sum_index == 4'(SLICERS - 1)) begin
             scan_count <= total_next[15:0];
-            restore    <= 1'b1;
-            edge_code <= delay_home;
-            move_go   <= 1'b1;
-            ret       <= FINISH;
-            state     <= MOVE_WAIT;
+            if (op_q == OP_SWEEP) begin
+              state <= SWEEP_HOLD;
+            end else begin
+              restore   <= 1'b1;
+              edge_code <= delay_home;
+              move_go   <= 1'b1;
+              ret       <= FINISH;
+              state     <= MOVE_WAIT;
+            end
           end
         end
+
+        // held scan, one point a request, codes restored at its end
+        SWEEP_BEGIN: begin
+          delay_home <= dly_code;
+          state      <= SWEEP_POINT;
+        end
+        SWEEP_POINT: begin
+          load_all      <= 1'b1;
+          load_all_code <= scan_vref;
+          edge_code     <= scan_delay;
+          move_go       <= 1'b1;
+          ret           <= SCAN_MEAS;
+          state         <= MOVE_WAIT;
+        end
+        SWEEP_HOLD:
+          if (!scan_hold)     state <= SWEEP_END;
+          else if (scan_next) state <= SWEEP_POINT;
+        SWEEP_END: begin
+          restore   <= 1'b1;
+          edge_code <= delay_home;
+          move_go   <= 1'b1;
+          ret       <= FINISH;
+          state     <= MOVE_WAIT;
+        end
+
+        // PRBS check at the trained codes; each window adds to the counts
+        // of the one before, and ERR_COUNT takes them as each closes
+        CHECK_BEGIN: begin
+          word_count <= '0;
+          meas_keep  <= 1'b0;
+          state      <= CHECK_MEAS;
+        end
+        CHECK_MEAS: begin
+          meas_go <= 1'b1;
+          ret     <= CHECK_EVAL;
+          state   <= MEAS_WAIT;
+        end
+        CHECK_EVAL: begin
+          word_count <= words_next[48] ? '1 : words_next[47:0];
+          meas_keep  <= 1'b1;
+          if (check_stop)        state <= FINISH;
+          else if (check_freeze) state <= CHECK_HOLD;
+          else                   state <= CHECK_MEAS;
+        end
+        CHECK_HOLD:
+          if (check_stop)         state <= FINISH;
+          else if (!check_freeze) state <= CHECK_MEAS;
 
         // word alignment, one seeded restart at each slip
         ALIGN_BEGIN: begin

@@ -13,6 +13,7 @@ module rx_ctrl
   // from ctl_clk800, levels and bundled data
   input  logic         meas_run,
   input  logic         meas_level, meas_align, meas_index_reset, meas_prbs15,
+  input  logic         meas_keep,
   input  logic         switch_req,
   input  logic [15:0]  switch_index,
   input  logic         switch_user,
@@ -36,6 +37,12 @@ module rx_ctrl
   logic        word_tick, align_mode, index_reset, starting;
   logic        pending, pending_user;
   logic [15:0] index, target;
+  logic        index_carry, words_carry, words_full, words_step, words_top;
+  logic        align_prbs15;
+  logic [7:0]  index_up;
+  logic        switching, switched, hit;
+  logic [1:0]  index_case;
+  logic [2:0]  near_target, near_switch;
   logic        first_seeded;
   logic [LANES-1:0] seeded;
 
@@ -47,7 +54,10 @@ module rx_ctrl
 
   // count window
   // Configuration is taken as the window opens; the controller changes it
-  // only while no window is open.
+  // only while no window is open. The count opens and closes on word
+  // boundaries, so a window counts whole words, and the window stays busy
+  // until the count has closed. A window with meas_keep adds to the counts
+  // of the one before it.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       meas_busy    <= 1'b0;
@@ -58,8 +68,12 @@ module rx_ctrl
       align_mode   <= 1'b0;
       index_reset  <= 1'b0;
       window_words <= '0;
+      words_carry  <= 1'b0;
+      words_full   <= 1'b0;
+      words_step   <= 1'b0;
+      words_top    <= 1'b0;
     end else begin
-      check_clear <= starting;
+      check_clear <= starting && !meas_keep;
       if (starting) begin
         meas_busy    <= 1'b1;
         check_level  <= meas_level;
@@ -67,15 +81,53 @@ module rx_ctrl
         align_mode   <= meas_align;
         index_reset  <= meas_index_reset;
         window_words <= '0;
-      end else if (!run_sync) begin
+      end else if (!run_sync && !check_count) begin
         meas_busy <= 1'b0;
       end
-      check_count <= meas_busy && run_sync && !user && !align_mode;
-      if (check_count && word_tick && window_words != 16'hFFFF)
-        window_words <= window_words + 16'd1;
+      if (word_tick)
+        check_count <= meas_busy && run_sync && !user && !align_mode;
+
+      // Each counted word steps the low byte on the cycle after its tick,
+      // and the low byte's carry reaches the high byte on the next tick. A
+      // carry into a high byte of all ones marks the count full, and a full
+      // count is set to all ones. Carries come at most once in 256 words,
+      // so whether the high byte is all ones is taken from a register.
+      words_step  <= check_count && word_tick;
+      words_top   <= &window_words[15:8];
+      words_carry <= 1'b0;
+      if (starting) begin
+        words_full <= 1'b0;
+      end else begin
+        if (words_carry && words_top)           words_full <= 1'b1;
+        else if (words_carry)                   window_words[15:8] <= window_words[15:8] + 8'd1;
+        if (words_full) window_words[7:0] <= 8'hFF;
+        else if (words_step)
+          {words_carry, window_words[7:0]} <= {1'b0, window_words[7:0]} + 9'd1;
+      end
     end
 
+  // The generators serve alignment windows alone, so they take the mode
+  // from their own register, which keeps them off check_prbs15's load.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                      align_prbs15 <= 1'b0;
+    else if (starting && meas_align) align_prbs15 <= meas_prbs15;
+
   // word framing, index and user data
+  assign switching = (switch_sync != switch_seen);
+
+  // The switch takes effect on the tick whose index equals the target.
+  // Each value that the index and the target can take at a tick is
+  // compared on the cycle before it, and the tick picks the comparison.
+  function automatic logic [2:0] near(input logic [15:0] value);
+    return {value == 16'd1, value == {index_up, index[7:0]}, value == index};
+  endfunction
+
+  function automatic logic pick(input logic [2:0] compared);
+    return index_case[1] ? compared[2] : (index_case[0] ? compared[1] : compared[0]);
+  endfunction
+
+  assign hit = pending && (switched ? pick(near_switch) : pick(near_target));
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       word_en      <= 1'b0;
@@ -85,6 +137,12 @@ module rx_ctrl
       pending_user <= 1'b0;
       target       <= '0;
       index        <= '0;
+      index_carry  <= 1'b0;
+      index_up     <= '0;
+      index_case   <= '0;
+      switched     <= 1'b0;
+      near_target  <= '0;
+      near_switch  <= '0;
       user         <= 1'b0;
       rx_word      <= '0;
       rx_valid     <= 1'b0;
@@ -93,16 +151,29 @@ module rx_ctrl
       word_tick <= word_en;
       rx_valid  <= 1'b0;
 
-      if (switch_sync != switch_seen) begin
+      if (switching) begin
         switch_seen  <= switch_sync;
         pending      <= 1'b1;
         target       <= switch_index;
         pending_user <= switch_user;
       end
 
+      // The index counts as the window's word count does, exact at every
+      // tick. Lane 0 finds its first seeded word on the cycle after that
+      // word's tick, which sets the index to 1 before the next tick.
+      index_up    <= index[15:8] + 8'd1;
+      index_carry <= 1'b0;
+      if (index_carry) index[15:8] <= index_up;
+      if (first_seeded && index_reset) index <= 16'd1;
+
+      index_case  <= {first_seeded && index_reset, index_carry};
+      switched    <= switching;
+      near_target <= near(target);
+      near_switch <= near(switch_index);
+
       if (word_tick) begin
-        index <= (first_seeded && index_reset) ? 16'd1 : index + 16'd1;
-        if (pending && index == target) begin
+        {index_carry, index[7:0]} <= {1'b0, index[7:0]} + 9'd1;
+        if (hit) begin
           user     <= pending_user;
           pending  <= 1'b0;
           rx_valid <= pending_user;
@@ -117,17 +188,35 @@ module rx_ctrl
   for (genvar lane = 0; lane < LANES; lane++) begin : lanes
     align_t      state;
     logic [15:0] expected, word;
-    logic [7:0]  matched;
-    logic        match, active;
+    logic [7:0]  matched, matched_up;
+    logic        match, active, nonzero, last;
+    logic [1:0]  half_match;
 
     assign word  = words[16 * lane +: 16];
-    assign match  = (word == expected);
-    assign active = word_tick && align_mode && meas_busy;
+    assign match = &half_match;
+
+    // A word is held for two cycles, so its comparison, and the match
+    // count's next value and end, are registered on its tick and acted on
+    // in the cycle after it.
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        active     <= 1'b0;
+        half_match <= '0;
+        nonzero    <= 1'b0;
+        last       <= 1'b0;
+        matched_up <= '0;
+      end else begin
+        active     <= word_tick && align_mode && meas_busy && !check_clear;
+        half_match <= {word[15:8] == expected[15:8], word[7:0] == expected[7:0]};
+        nonzero    <= (word != '0);
+        last       <= (matched == 8'(ALIGN_WORDS - 1));
+        matched_up <= matched + 8'd1;
+      end
 
     prbs_gen #(.SEED7(seed7(lane)), .SEED15(seed15(lane))) copy (
-      .clk, .rst_n, .prbs15(check_prbs15),
+      .clk, .rst_n, .prbs15(align_prbs15),
       .restart(check_clear),
-      .advance(active && match && (state == ALIGN_COMPARE || (state == ALIGN_WAIT && word != '0))),
+      .advance(active && match && (state == ALIGN_COMPARE || (state == ALIGN_WAIT && nonzero))),
       .word(expected)
     );
 
@@ -141,7 +230,7 @@ module rx_ctrl
       end else if (active) begin
         case (state)
           ALIGN_WAIT:
-            if (word != '0) begin
+            if (nonzero) begin
               matched <= 8'd1;
               if (!match)                state <= ALIGN_FAIL;
               else if (ALIGN_WORDS == 1) state <= ALIGN_PASS;
@@ -149,14 +238,14 @@ module rx_ctrl
             end
           ALIGN_COMPARE:
             if (!match)                              state <= ALIGN_FAIL;
-            else if (matched == 8'(ALIGN_WORDS - 1)) state <= ALIGN_PASS;
-            else                                     matched <= matched + 8'd1;
+            else if (last)                           state <= ALIGN_PASS;
+            else                                     matched <= matched_up;
           default: ;
         endcase
       end
 
     assign align_pass[lane] = (state == ALIGN_PASS);
-    assign seeded[lane]     = active && state == ALIGN_WAIT && word != '0 && match;
+    assign seeded[lane]     = active && state == ALIGN_WAIT && nonzero && match;
   end
 
   // lane 0's first seeded word is index 0

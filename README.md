@@ -88,7 +88,7 @@ row stands in `signoff/pending`. The bus meets its own rows (-6.00 dB at
 6.4 GHz, 39.1 ps loaded flight, -29.97 dB crosstalk). The whole `.ci/run`
 took 31.1 minutes on 8 cores and 211.6 CPU minutes, over the 30 minutes
 and 180 CPU minutes that it must stay within; that overrun stands in
-`signoff/pending`, and the datasheet, section 7, gives each bench's time.
+`signoff/pending`, and the datasheet, section 11, gives each bench's time.
 With the wire loads of the slicers and emphasis legs doubled, the ss lane
 keeps its bits and an eye of 169.45 mV and 0.781 UI, and no row met at 1x
 misses (`make wires`, outside CI, schematic; datasheet, section 8).
@@ -135,6 +135,7 @@ means that all that failed stands in `signoff/pending`.
     make logic         # the logic bench around the lane model
     make crossed       # each block's shortest bench at four crossed corners, outside CI
     make wires         # the doubled-wire study and its datasheet table, outside CI
+    make scan          # full vref against delay scans through the logic, outside CI
     make test          # every test: unit tests, then the whole sign-off run
 
 `make lane` runs the lane bench at tt: the model bench's characterisation
@@ -150,6 +151,11 @@ out (about 90 CPU minutes, one bench at a time; design notes, section 16).
 corner, `make model-params` remakes the lane model's tt, ss and ff parameter
 files that the logic bench reads (the model bench at each corner, about 10
 CPU minutes each; `make -j3 model-params` runs them side by side),
+`make scan` trains a byte on each corner's lane model through the logic and
+scans every vref code against every second delay code at about 100 words a
+point (about 25 CPU minutes a corner; `make -j2 scan` runs two corners side
+by side), then draws the worst slicer's scans at tt and ss
+(doc/figures/scan_tt.png and scan_ss.png; design notes, 20.6),
 `make leg-mismatch` runs the leg bench over 20 sense-pair mismatch seeds at
 every corner (outside CI), `make wires` runs the lane, emphasis, leg,
 slicer, slicer_tcq and des benches with the slicers' and emphasis legs' wire
