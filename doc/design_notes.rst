@@ -2116,7 +2116,7 @@ before any retrack (model bench, tt, schematic).
    top      CORE_UTILIZATION  PLACE_DENSITY  other
    =======  ================  =============  ==================================
    dev_top  35                0.50           CORE_MARGIN 2
-   ctl_top  45                0.60           CORE_MARGIN 2
+   ctl_top  40                0.50           CORE_MARGIN 2
    =======  ================  =============  ==================================
 
 19.2 Constraints
@@ -2167,6 +2167,105 @@ before any retrack (model bench, tt, schematic).
    after the edge that raises cmp_clk, and the comparator holds q from
    that strobe to the next. The SDC now gives the path from cmp_q two
    cycles for setup, with the hold check left at the strobe's edge.
+
+
+19.6 The register read mux as a one-cycle path
+   prdata and pslverr are decoded from paddr and psel through the read mux
+   in regs. With 40% of ctl_clk800's period outside on each side the mux
+   had 250 ps, and the placed ctl_top of the first run missed by 390.4 ps
+   at prdata[0]. The bus presents paddr and psel a cycle before penable
+   and takes prdata at the end of that second cycle (pready is always
+   high), so the SDC gives the paths from those pins to prdata and
+   pslverr two cycles for setup. pslverr's path from penable keeps one.
+
+19.7 ctl_top on the RTL before the timing restructure
+   The first ctl_top run (CORE_UTILIZATION 45, PLACE_DENSITY 0.60) was
+   timed after placement with the SDC of 19.2 (placement parasitics, slow
+   corner, 5% derate): no unconstrained endpoint, and 489 endpoints failed
+   setup on rx_clk1g6 and 348 on ctl_clk800. The worst of each register
+   group are listed below (slack in ps).
+
+   ==========================================  ===========  =======
+   endpoint                                    clock        slack
+   ==========================================  ===========  =======
+   prbs_check count_odd (lane 4)               rx_clk1g6    -913.3
+   rx_ctrl alignment match count (lane 5)      rx_clk1g6    -401.3
+   eye_train timer_main                        ctl_clk800   -376.4
+   rx_ctrl window_words                        rx_clk1g6    -338.6
+   eye_train state                             ctl_clk800   -336.4
+   rx_ctrl index                               rx_clk1g6    -307.6
+   vref_track code                             ctl_clk800   -273.1
+   eye_train scan_count                        ctl_clk800   -212.5
+   eye_train total                             ctl_clk800   -210.0
+   ==========================================  ===========  =======
+
+   The crossings met their bound (the worst, slip into des8to16's word,
+   52.2 ps). That run's repair after the tree had spent 18 minutes on 853
+   failing endpoints without moving the worst (-889.8 ps) when it was
+   stopped. A second run (with the SDC of 19.6, and TNS_END_PERCENT 5 and
+   SKIP_LAST_GASP 1 given on the command line, so that repair works on the
+   worst 5% only) took 26.7 minutes on the clock and 38.9 CPU minutes from
+   synthesis to global routing, with 887 endpoints still failing and a
+   worst slack of -968.5 ps after global routing. Its detailed routing ran
+   37.0 minutes (70.8 CPU minutes) and was 80% through its first iteration,
+   with 4,024 violations, when it was stopped for the restructured RTL.
+
+
+19.8 Results
+   dev_top, run by the flow_dev bench's command (python3 benches/flow.py
+   dev_top) on the restructured RTL of section 18, routed with no DRC or
+   antenna violation and met every own row. Its figures come from the
+   routed layout with the flow's extracted parasitics, not from an
+   extraction by signoff.
+
+   =============================  =============  ==================
+   figure                         dev_top        ctl_top
+   =============================  =============  ==================
+   cells (without fill and taps)  3,302          34,021 (timer)
+   area, um2                      466            4,241
+   utilisation                    41%            44%
+   violations (DRC and antenna)   0              not routed
+   setup slack, slow / fast, ps   153.4 / 234.7  20.1 / 188.8
+   hold slack, slow / fast, ps    35.9 / 15.3    37.8 / 15.6
+   unconstrained endpoints        0              0
+   =============================  =============  ==================
+
+   ctl_top's figures come from its global-routing database (5_1_grt.odb)
+   with global-route parasitics, each corner in its own openroad run with
+   the committed SDC and the 5% derate (its cell count is the timer's
+   instance count), since its detailed routing was
+   still running at the end of this work (CORE_UTILIZATION 40,
+   PLACE_DENSITY 0.50). Its worst setup paths at slow end in prbs_check's
+   even count (20.1 ps) and train_seq's step timer (25.9 ps), and the
+   crossings keep 61.5 ps of their bound. The flow bench has not yet run
+   both tops to the end.
+
+19.9 Cost
+   The flow's CPU minutes are those of flow.sh and every process under it
+   (user and system), at 2 threads, with other work on the machine (load
+   average 6 to 11 on 8 cores). Two runs of dev_top on the same RTL took
+   28.3 and 30.1 CPU minutes, 18.1 and 17.9 minutes on the clock; detailed
+   routing is about half of it (its first iteration leaves about 600
+   violations that the next ones clear). ctl_top on the restructured RTL
+   took 34.1 CPU minutes and 21.2 on the clock from synthesis to global
+   routing (synthesis 1.8, global placement 3.1, tree and repair 1.5,
+   global routing with its repair and pin access 11.0 on the clock).
+   Its detailed routing was not finished, so its total is not known; on
+   the earlier RTL at CORE_UTILIZATION 45 and PLACE_DENSITY 0.60 (19.7) the
+   first routing iteration alone had taken more than 37 minutes and 70.8
+   CPU minutes. Per-stage timing reports are skipped. The route is never
+   left out.
+
+19.10 The layout fault
+   tests/faults/flow_dev_swing_code_unconstrained.patch leaves swing_code
+   out of the device top's list of tx_clk800 outputs, a slip that leaves
+   64 ports without an output delay. The fault entry names the row
+   flow_dev_unconstrained, so the fault phase reruns dev_top's flow alone.
+   It was checked by applying the patch to a copy of the tree and running
+   python3 benches/flow.py dev_top there: the flow completed, every slack
+   and the violations were as without the patch, and the bench printed
+   unconstrained_endpoints = 64 against the row's 0. The sign-off's own
+   fault phase was not run.
 
 
 20. PRBS check mode and two-dimensional scan
