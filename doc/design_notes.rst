@@ -2268,6 +2268,12 @@ before any retrack (model bench, tt, schematic).
    fault phase was not run.
 
 
+19.11 Left open
+   ctl_top's detailed routing, its routed slacks and violations, its
+   layout picture and a run of the whole flow bench are not done, and the
+   flow's cost against the CI run's budget is open (signoff/pending).
+
+
 20. PRBS check mode and two-dimensional scan
 --------------------------------------------
 

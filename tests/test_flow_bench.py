@@ -119,3 +119,15 @@ def test_missing_report_fails(tmp_path):
 def test_no_top_fails():
     with pytest.raises(FlowError):
         flow.combine({})
+
+
+def test_unset_flow_home_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(FlowError, match="FLOW_HOME"):
+        flow.main(["dev_top"])
+
+
+def test_unknown_top_fails():
+    with pytest.raises(FlowError, match="nokit_top"):
+        flow.main(["nokit_top"])
