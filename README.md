@@ -136,6 +136,7 @@ means that all that failed stands in `signoff/pending`.
     make crossed       # each block's shortest bench at four crossed corners, outside CI
     make wires         # the doubled-wire study and its datasheet table, outside CI
     make scan          # full vref against delay scans through the logic, outside CI
+    make flow          # both logic tops through the stock flow, and their layout pictures
     make test          # every test: unit tests, then the whole sign-off run
 
 `make lane` runs the lane bench at tt: the model bench's characterisation
