@@ -2250,7 +2250,10 @@ before any retrack (model bench, tt, schematic).
    took 34.1 CPU minutes and 21.2 on the clock from synthesis to global
    routing (synthesis 1.8, global placement 3.1, tree and repair 1.5,
    global routing with its repair and pin access 11.0 on the clock).
-   Its detailed routing was not finished, so its total is not known; on
+   Its detailed routing was stopped at the end of this work after 24.3
+   minutes on the clock and 48.0 CPU minutes (pin access about 10 of
+   them), 40% through its first iteration with 1,458 violations, so its
+   total is not known; on
    the earlier RTL at CORE_UTILIZATION 45 and PLACE_DENSITY 0.60 (19.7) the
    first routing iteration alone had taken more than 37 minutes and 70.8
    CPU minutes. Per-stage timing reports are skipped. The route is never
