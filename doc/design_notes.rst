@@ -2234,7 +2234,7 @@ before any retrack (model bench, tt, schematic).
    with global-route parasitics, each corner in its own openroad run with
    the committed SDC and the 5% derate (its cell count is the timer's
    instance count), since its detailed routing was
-   still running at the end of this work (CORE_UTILIZATION 40,
+   stopped unfinished at the end of this work (CORE_UTILIZATION 40,
    PLACE_DENSITY 0.50). Its worst setup paths at slow end in prbs_check's
    even count (20.1 ps) and train_seq's step timer (25.9 ps), and the
    crossings keep 61.5 ps of their bound. The flow bench has not yet run
