@@ -2091,6 +2091,197 @@ before any retrack (model bench, tt, schematic).
    dev_top was unchanged. The logic bench passed every case (logic bench,
    tt model, at that revision).
 
+
+19. Logic flow
+--------------
+
+19.1 Flow and settings
+   Each top goes through the stock OpenROAD flow scripts on asap7 by
+   flow/flow.sh, with flow/dev_top.mk or flow/ctl_top.mk (both include
+   flow/common.mk) and the top's SDC. The flow reads the SystemVerilog
+   itself (SYNTH_HDL_FRONTEND = slang, VERILOG_FILES in the order of
+   rtl/files.f), maps at the slow corner (CORNER = WC) and repairs at slow
+   and fast (CORNERS = slow fast with the kit's WC and BC NLDM libraries).
+   The tree's own repair is replaced by flow/post_cts.tcl, which reads the
+   SDC again with the tree built, so that each port's budget counts from
+   its clock's mean arrival at the registers, and then repairs setup and
+   hold. Repair works to a margin of 20 ps on setup and 15 ps on hold, and
+   the per-stage timing reports are skipped (SKIP_REPORT_METRICS). After
+   the flow, flow/sta.tcl times the final database at each corner in its
+   own openroad run, with the flow's extracted parasitics (6_final.spef),
+   the committed SDC and a 5% derate (late 1.05, early 0.95), and counts
+   the unconstrained endpoints (OpenSTA's check_setup). The flow bench
+   (benches/flow.py) runs both tops side by side at 2 threads each; the
+   flow_dev bench runs dev_top alone for the layout fault. Build folders
+   go under build/ or the bench's run folder.
+
+   The floorplans are given below.
+
+   =======  ================  =============  ==================================
+   top      CORE_UTILIZATION  PLACE_DENSITY  other
+   =======  ================  =============  ==================================
+   dev_top  35                0.50           CORE_MARGIN 2
+   ctl_top  40                0.50           CORE_MARGIN 2
+   =======  ================  =============  ==================================
+
+19.2 Constraints
+   Both SDCs are in ps and fF and declare no clock groups, since OpenSTA
+   keeps a maximum delay between two clocks only within one group.
+   tx_clk1g6 and tx_clk800 rise together. Synchronous ports keep 40% of
+   their clock's period outside, and inputs hold 10% of it. tx_d must
+   settle within 311 ps of the rising tx_clk1g6 edge and may change from
+   309 ps before it (output delay 314 ps maximum, 309 ps minimum), and rx_q
+   changes 9 to 17 ps after rx_clk1g6 falls. Every path between ctl_clk800
+   and rx_clk1g6 (the measurement settings, switch index and slip one way,
+   the error counts, window words and alignment flags the other) has a
+   maximum delay of one rx_clk1g6 period with -ignore_clock_latency and a
+   minimum delay of 0. The sideband bundles (sb_addr, sb_wdata and the
+   request, sb_rdata and the acknowledge) have half a tx_clk800 period on
+   each side of the pins, and rst_n one rx_clk1g6 or tx_clk1g6 period to
+   its synchronisers.
+
+19.3 A false path left the synchronisers' first stages unconstrained
+   With false paths into the first stages of sync2 and rst_sync, and the
+   asynchronous inputs without a clock, check_setup counted the first
+   stage of dev_top's request synchroniser as unconstrained, so the
+   unconstrained-endpoint rows could never read 0. OpenSTA counts an
+   endpoint that only unclocked inputs reach as unconstrained, even under
+   a maximum delay. The false paths were replaced by the crossing's own
+   bound, and the asynchronous inputs (sb_req, sb_addr, sb_wdata, rst_n on
+   the device, sb_ack, sb_rdata, rst_n on the controller) carry a zero
+   input delay on the clock that takes them, which the maximum delays
+   replace. The only false path left is rst_n's hold (removal) check into
+   the reset synchronisers, where a minimum delay of 0 failed by 6.6 ps
+   against the flops' removal time and the second stage already covers
+   the release.
+
+19.4 Port budgets from the ideal clock
+   In the first dev_top run the port budgets counted from the ideal clock
+   edge at the pins. The tree's 140 to 180 ps of insertion delay then came
+   out of every output's budget (tx_d failed by 14 ps after the tree) and
+   added to every input's hold requirement, so the flow inserted 412 hold
+   buffers (6.5% of the area) on tx_word. With the budgets counted from
+   the mean arrival at the registers (the sign-off's own sdc.tcl,
+   at_mean_arrival, after the tree), the same repair inserted 21.
+
+19.5 The comparator input read as a one-cycle path
+   The next two dev_top runs failed setup at slow by 0.8 ps and then 17.0
+   ps (with a 20 ps repair margin) on the path from cmp_q through
+   swing_cal's adder into swing_code, with 500 ps of the tx_clk800 period
+   outside. swing_cal reads cmp_q only in its DECIDE state, two cycles
+   after the edge that raises cmp_clk, and the comparator holds q from
+   that strobe to the next. The SDC now gives the path from cmp_q two
+   cycles for setup, with the hold check left at the strobe's edge.
+
+
+19.6 The register read mux as a one-cycle path
+   prdata and pslverr are decoded from paddr and psel through the read mux
+   in regs. With 40% of ctl_clk800's period outside on each side the mux
+   had 250 ps, and the placed ctl_top of the first run missed by 390.4 ps
+   at prdata[0]. The bus presents paddr and psel a cycle before penable
+   and takes prdata at the end of that second cycle (pready is always
+   high), so the SDC gives the paths from those pins to prdata and
+   pslverr two cycles for setup. pslverr's path from penable keeps one.
+
+19.7 ctl_top on the RTL before the timing restructure
+   The first ctl_top run (CORE_UTILIZATION 45, PLACE_DENSITY 0.60) was
+   timed after placement with the SDC of 19.2 (placement parasitics, slow
+   corner, 5% derate): no unconstrained endpoint, and 489 endpoints failed
+   setup on rx_clk1g6 and 348 on ctl_clk800. The worst of each register
+   group are listed below (slack in ps).
+
+   ==========================================  ===========  =======
+   endpoint                                    clock        slack
+   ==========================================  ===========  =======
+   prbs_check count_odd (lane 4)               rx_clk1g6    -913.3
+   rx_ctrl alignment match count (lane 5)      rx_clk1g6    -401.3
+   eye_train timer_main                        ctl_clk800   -376.4
+   rx_ctrl window_words                        rx_clk1g6    -338.6
+   eye_train state                             ctl_clk800   -336.4
+   rx_ctrl index                               rx_clk1g6    -307.6
+   vref_track code                             ctl_clk800   -273.1
+   eye_train scan_count                        ctl_clk800   -212.5
+   eye_train total                             ctl_clk800   -210.0
+   ==========================================  ===========  =======
+
+   The crossings met their bound (the worst, slip into des8to16's word,
+   52.2 ps). That run's repair after the tree had spent 18 minutes on 853
+   failing endpoints without moving the worst (-889.8 ps) when it was
+   stopped. A second run (with the SDC of 19.6, and TNS_END_PERCENT 5 and
+   SKIP_LAST_GASP 1 given on the command line, so that repair works on the
+   worst 5% only) took 26.7 minutes on the clock and 38.9 CPU minutes from
+   synthesis to global routing, with 887 endpoints still failing and a
+   worst slack of -968.5 ps after global routing. Its detailed routing ran
+   37.0 minutes (70.8 CPU minutes) and was 80% through its first iteration,
+   with 4,024 violations, when it was stopped for the restructured RTL.
+
+
+19.8 Results
+   dev_top, run by the flow_dev bench's command (python3 benches/flow.py
+   dev_top) on the restructured RTL of section 18, routed with no DRC or
+   antenna violation and met every own row. Its figures come from the
+   routed layout with the flow's extracted parasitics, not from an
+   extraction by signoff.
+
+   =============================  =============  ==================
+   figure                         dev_top        ctl_top
+   =============================  =============  ==================
+   cells (without fill and taps)  3,302          34,021 (timer)
+   area, um2                      466            4,241
+   utilisation                    41%            44%
+   violations (DRC and antenna)   0              not routed
+   setup slack, slow / fast, ps   153.4 / 234.7  20.1 / 188.8
+   hold slack, slow / fast, ps    35.9 / 15.3    37.8 / 15.6
+   unconstrained endpoints        0              0
+   =============================  =============  ==================
+
+   ctl_top's figures come from its global-routing database (5_1_grt.odb)
+   with global-route parasitics, each corner in its own openroad run with
+   the committed SDC and the 5% derate (its cell count is the timer's
+   instance count), since its detailed routing was
+   stopped unfinished at the end of this work (CORE_UTILIZATION 40,
+   PLACE_DENSITY 0.50). Its worst setup paths at slow end in prbs_check's
+   even count (20.1 ps) and train_seq's step timer (25.9 ps), and the
+   crossings keep 61.5 ps of their bound. The flow bench has not yet run
+   both tops to the end.
+
+19.9 Cost
+   The flow's CPU minutes are those of flow.sh and every process under it
+   (user and system), at 2 threads, with other work on the machine (load
+   average 6 to 11 on 8 cores). Two runs of dev_top on the same RTL took
+   28.3 and 30.1 CPU minutes, 18.1 and 17.9 minutes on the clock; detailed
+   routing is about half of it (its first iteration leaves about 600
+   violations that the next ones clear). ctl_top on the restructured RTL
+   took 34.1 CPU minutes and 21.2 on the clock from synthesis to global
+   routing (synthesis 1.8, global placement 3.1, tree and repair 1.5,
+   global routing with its repair and pin access 11.0 on the clock).
+   Its detailed routing was stopped at the end of this work after 24.3
+   minutes on the clock and 48.0 CPU minutes (pin access about 10 of
+   them), 40% through its first iteration with 1,458 violations, so its
+   total is not known; on
+   the earlier RTL at CORE_UTILIZATION 45 and PLACE_DENSITY 0.60 (19.7) the
+   first routing iteration alone had taken more than 37 minutes and 70.8
+   CPU minutes. Per-stage timing reports are skipped. The route is never
+   left out.
+
+19.10 The layout fault
+   tests/faults/flow_dev_swing_code_unconstrained.patch leaves swing_code
+   out of the device top's list of tx_clk800 outputs, a slip that leaves
+   64 ports without an output delay. The fault entry names the row
+   flow_dev_unconstrained, so the fault phase reruns dev_top's flow alone.
+   It was checked by applying the patch to a copy of the tree and running
+   python3 benches/flow.py dev_top there: the flow completed, every slack
+   and the violations were as without the patch, and the bench printed
+   unconstrained_endpoints = 64 against the row's 0. The sign-off's own
+   fault phase was not run.
+
+
+19.11 Left open
+   ctl_top's detailed routing, its routed slacks and violations, its
+   layout picture and a run of the whole flow bench are not done, and the
+   flow's cost against the CI run's budget is open (signoff/pending).
+
+
 20. PRBS check mode and two-dimensional scan
 --------------------------------------------
 

@@ -139,6 +139,7 @@ means that all that failed stands in `signoff/pending`.
     make lane-prbs     # the tt lane on transistors carrying PRBS15, counted by prbs_check, outside CI
     make scan-points   # four scan points on the tt transistor lane against the model, outside CI
     make bathtub       # the ss bathtub of the lane model, doc/figures/bathtub_ss.png
+    make flow          # both logic tops through the stock flow, and their layout pictures
     make test          # every test: unit tests, then the whole sign-off run
 
 `make lane` runs the lane bench at tt: the model bench's characterisation
