@@ -55,7 +55,10 @@ module prbs_count_tb;
       $fatal(1);
     end
     count_en = 1'b0;
-    @(negedge clk);
+
+    // the checker's count is pipelined: final three cycles after the last
+    // byte, four when that byte's carry saturates it
+    repeat (5) @(negedge clk);
     $display("bytes_read = %0d", index);
     $display("bytes_counted = %0d", counted);
     $display("count_even = %0d", count_even);
