@@ -2432,6 +2432,16 @@ before, now counting for WINDOW cycles.
 
    The same at ss.
 
+20.7 Two sequencer hazards left open
+   Reading train_seq while the modes were added found two hazards that no
+   logic case runs. A START written while a retrack burst waits for its
+   operation (BURST_WAIT) is dropped. Writing CTRL bit 2 (PRBS15 for
+   training) while the byte runs changes the checkers' order at once but
+   leaves the device on its old order until the next START, so the next
+   retrack would count every word as an error; the check mode sends
+   CONFIG again as it ends, which covers only the mode. Neither is mended,
+   and both stand in signoff/pending.
+
 21. Retrack time
 ----------------
 
