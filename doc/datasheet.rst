@@ -162,8 +162,10 @@ sb_addr  name        write data                                                 
 4        SWING       [8] force, [7:0] code                                         echo
 =======  ==========  ============================================================  =====================================
 
-The registers are 16 bits wide, one an address, on ctl_clk800. They are
-listed below.
+The registers are 16 bits wide, one an address, on ctl_clk800. An access
+takes two cycles: psel with paddr (and pwrite and pwdata) in the first,
+penable added in the second, at whose end a write takes effect and
+prdata is taken (pready is always high). They are listed below.
 
 =========  ==============  =====  ======  =======  ==============================================================
 address    register        bits   access  reset    meaning
@@ -620,10 +622,74 @@ The logic is synthesisable SystemVerilog in rtl/, listed in order in
 rtl/files.f. The device top dev_top holds eight lanes of ser16to8 and
 prbs_gen and one swing_cal. The controller top ctl_top holds eight lanes of
 des8to16, rx_ctrl and prbs_check, and eye_train (with one vref_track per
-slicer), train_seq and regs. Both tops go through Yosys (read_slang) with no
-latch; ctl_top synthesises to about 25,000 generic cells and dev_top to
-about 2,100 (Yosys synth of each top, run while the logic was written and
-again after the range-rule retrack was added). The stock flow is not built yet.
+slicer), train_seq and regs. The receive side's checker counts are
+pipelined (errors, then each slicer's step, then a two-byte count with a
+registered carry), and the controller sees a count window as busy until
+its last count has settled, so the freeze-and-read crossing hands over
+final counts.
+
+The table below gives each top mapped to the kit's cells by the stock
+flow's synthesis at the slow corner, before and after the logic was
+restructured for timing, with its worst setup slack in each clock at the
+slow corner with a 5% derate and ideal clocks (synthesis, not placed;
+design notes, section 18).
+
+==========================  ===========  ===========  ==========  ====================================
+top (synthesis, slow)       cells        area         flip-flops  worst setup slack, ps
+==========================  ===========  ===========  ==========  ====================================
+ctl_top before              27,147       3,553.6 um2  3,355       -984.4 (rx_clk1g6), -351.7
+                                                                  (ctl_clk800)
+ctl_top                     28,752       3,909.5 um2  4,044       136.4 (rx_clk1g6), 134.1 (ctl_clk800)
+dev_top                     2,571        407.2 um2    549         353.3 (tx_clk1g6), 336.6 (tx_clk800)
+==========================  ===========  ===========  ==========  ====================================
+
+Each top goes through the kit's stock OpenROAD flow by flow/flow.sh, with
+flow/dev_top.mk or flow/ctl_top.mk and the top's SDC (make flow). The flow
+reads the SystemVerilog itself, maps at the slow corner and repairs at the
+slow and fast corners with margins of 20 ps on setup and 15 ps on hold.
+After the clock tree, flow/post_cts.tcl reads the SDC again, so that each
+port's budget counts from its clock's mean arrival at the registers. The
+routed database is then timed at each corner in its own run with the
+flow's extracted parasitics, the committed SDC and a 5% derate, and the
+unconstrained endpoints are counted. The SDCs are in ps and fF and declare
+no clock groups. tx_clk1g6 and tx_clk800 rise together. Every path between
+ctl_clk800 and rx_clk1g6 (the measurement settings, switch index and slip
+one way, the error counts, word counts and alignment flags the other) has a
+maximum delay of one rx_clk1g6 period that ignores clock latency, and a
+minimum delay of 0. Synchronous ports keep 40% of their clock's period
+outside and hold 10% of it, tx_d and rx_q follow section 5, and the
+sideband bundles have half a tx_clk800 period on each side. Two paths have
+two cycles for setup: cmp_q into swing_cal, which reads it two cycles after
+the comparator's strobe, and the register read mux from paddr and psel to
+prdata, which the bus takes at the end of the access's second cycle.
+
+The table below gives the flows' figures (python3 benches/flow.py dev_top
+and ctl_top's run to global routing, both on the revision whose commit
+begins "Merge branch timing: the controller top restructured"; design
+notes, 19.8 and 19.9). ctl_top's figures
+come from its global-routing database with global-route parasitics, since
+its detailed routing did not end. No figure here comes from an extraction
+by the sign-off.
+
+=================================  ==================  ===========================
+figure (stock flow)                dev_top, routed     ctl_top, global routing
+=================================  ==================  ===========================
+cells, without fill and taps       3,302               34,021
+area                               466 um2             4,241 um2
+utilisation                        41%                 44%
+DRC and antenna violations         0                   not routed
+setup slack, slow / fast           +153.4 / +234.7 ps  +20.1 / +188.8 ps
+hold slack, slow / fast            +35.9 / +15.3 ps    +37.8 / +15.6 ps
+unconstrained endpoints            0                   0
+CPU / wall minutes at 2 threads    28.3 to 30.1 /      34.1 / 21.2 to global
+                                   17.9 to 18.1        routing
+=================================  ==================  ===========================
+
+dev_top's detailed routing is about half of its flow's time, and ctl_top's
+did not end inside 24 minutes on the clock at 2 threads (40% through its
+first iteration, with 1,458 violations). The flow bench in CI therefore
+stops at its 30-minute limit, and the locked flow rows stand in
+signoff/pending.
 
 10. Plots
 ---------
