@@ -123,9 +123,10 @@ datasheet, section 8 (schematic).
 
 The project needs ngspice 45 with OSDI, Icarus Verilog 13, Python 3.11 with
 numpy, scipy, matplotlib, pytest and cocotb 2.1, the ASAP7 kit under
-`$PDK_ROOT`, and `signoff`, the machine's sign-off command (`signoff
-help`). Yosys with read_slang checks that the logic synthesises (`make
-rtl-lint`). `signoff run signoff/aldep.toml` judges every row of the locked
+`$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD,
+Yosys (read_slang built in) and KLayout's Python module, and `signoff`, the
+machine's sign-off command (`signoff help`). Yosys also checks that the
+logic synthesises (`make rtl-lint`). `signoff run signoff/aldep.toml` judges every row of the locked
 limits. Only `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN`
 means that all that failed stands in `signoff/pending`.
 
@@ -140,6 +141,7 @@ means that all that failed stands in `signoff/pending`.
     make scan-points   # four scan points on the tt transistor lane against the model, outside CI
     make bathtub       # the ss bathtub of the lane model, doc/figures/bathtub_ss.png
     make flow          # both logic tops through the stock flow, and their layout pictures
+    make train-timing  # each training step's length on the lane model at tt, ss and ff
     make test          # every test: unit tests, then the whole sign-off run
 
 `make lane` runs the lane bench at tt: the model bench's characterisation
@@ -184,4 +186,6 @@ logic. CI runs `.ci/run`, which installs what the project uses and calls
 | model/    | the aldep Python package: lane model, measurements, runner      |
 | tests/    | pytest tests, the logic's cocotb benches, cases/, faults/       |
 | signoff/  | aldep.toml, the locked aldep.limits.toml, pending               |
+| studies/  | configurations of the studies outside CI (doubled wires, lane checks) |
+| flow/     | the logic's stock-flow script, settings, SDCs, STA and layout picture |
 | doc/      | datasheet, design review, design notes, figures                 |
