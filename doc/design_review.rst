@@ -393,8 +393,7 @@ the ss lane's waveforms were read with independent code, mutants of the
 RTL were run against the logic bench, and ctl_top was synthesised to the
 kit's cells. A last reading of the work plan found findings 33 to 35. The
 table gives each finding with the repair made and the test or run that
-covers it. Findings 27 and 35 belong to work that has not been built
-yet, and the table says so.
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -473,10 +472,17 @@ yet, and the table says so.
      - Serious
      - Pipelining of the receive-domain checker and the slow paths, and a
        flow bench of dev_top alone for the layout fault.
-     - Not built yet: the logic's flow, its rows and the layout fault stand
-       in signoff/pending (flow, fault_layout). The cost of the whole run
-       is priced bench by bench in design notes 12.5 and recorded in the
-       datasheet, section 11.
+     - Design notes 18 and 19 and the datasheet, section 9. After the
+       restructure both tops keep at least 134 ps of setup slack after
+       synthesis at the slow corner with the derate, and the mutants of
+       findings 25 and 26 are caught again (18.7, 18.8). The flow and
+       flow_dev benches run in CI, dev_top routes with no violation and
+       positive slack at both corners, and the layout fault (a port bus
+       left without its output delay) is caught by flow_dev's
+       unconstrained-endpoint row. ctl_top met setup and hold after global
+       routing, but its detailed routing does not end inside the flow
+       bench's 30 minutes at 2 threads, so the flow rows and the run's
+       cost stand in signoff/pending (flow_cost, ci_cpu).
    * - 28
      - The lane ran on codes from a training that did not finish.
      - Serious
@@ -569,5 +575,8 @@ yet, and the table says so.
      - Serious
      - No clock groups; each crossing bus gets a maximum and a minimum
        delay, and the flow prints its unconstrained endpoints.
-     - Not built yet: it belongs to the logic's flow (signoff/pending,
-       flow).
+     - flow/dev_top.sdc and flow/ctl_top.sdc (no clock groups, every
+       crossing bus under a maximum and a minimum delay), the own rows
+       flow_unconstrained and flow_dev_unconstrained held at 0, and the
+       layout fault, which completes its flow and fails on 64
+       unconstrained endpoints (design notes, 19.2, 19.3 and 19.10).
