@@ -802,6 +802,22 @@ savings made; design notes 12.5 to 12.15 give the prices and attempts. The
 doubled-wire lane is not in the run (section 8). The overrun stands in
 signoff/pending (ci_cpu).
 
+The make targets outside CI took the times below, each in its own run
+named in the design notes (CPU minutes, on a machine shared with other
+work).
+
+=================  ====================  ===================================================
+target             CPU minutes           run
+=================  ====================  ===================================================
+make scan          24.6, 24.3, 24.1      tt, ss, ff, one corner a process (design notes, 20.6)
+make lane-prbs     78.9                  one ngspice run at tt, 82.1 minutes on the clock (22)
+make scan-points   65.7                  four points, one ngspice run, 68.0 on the clock (22)
+make bathtub       1.3                   ss lane model (22.4)
+make train-timing  about 1 a corner      tt, ss, ff (section 4)
+make wires         119.9                 20.9 minutes on 8 cores (17.5)
+make flow          28.3 to 30.1, dev_top ctl_top not finished (19.9)
+=================  ====================  ===================================================
+
 12. Not met
 -----------
 
