@@ -2277,9 +2277,40 @@ before any retrack (model bench, tt, schematic).
 
 
 19.11 Left open
-   ctl_top's detailed routing, its routed slacks and violations, its
-   layout picture and a run of the whole flow bench are not done, and the
-   flow's cost against the CI run's budget is open (signoff/pending).
+   ctl_top's detailed routing, its routed slacks and violations and its
+   layout picture are not done, and the flow's cost against the CI run's
+   budget is open (signoff/pending).
+
+19.12 Attempts to fit the flow into the run
+   Three attempts were made, and none brings the flow inside the run's
+   180 CPU minutes and 30 minutes.
+
+   A lower utilisation for dev_top (CORE_UTILIZATION 20 and PLACE_DENSITY
+   0.35 on the command line, 2 threads, the restructured logic) took 29.0
+   CPU minutes and 17.2 on the clock against 28.3 to 30.1 and 17.9 to
+   18.1 at 35 and 0.50. Its detailed routing took 11.3 minutes on the
+   clock (21.6 CPU) against 11.5 (21.7), and its first iteration still
+   left violations for the later ones, so the larger die was not kept.
+
+   Repair limited to the worst 5% of the failing endpoints with the last
+   gasp left out (TNS_END_PERCENT 5, SKIP_LAST_GASP 1, 19.7) bounded the
+   repair's time on the logic before its restructure, but its detailed
+   routing was still not through its first iteration after 37 minutes.
+
+   ctl_top on the merged revision (commit beginning "Merge branch 'flow'")
+   at 6 threads reached detailed routing after 18 minutes on the clock
+   (synthesis 2.3, global placement 2.5, tree 1.9 and global routing with
+   its repair 8.3, about 35 CPU minutes). Its detailed routing was 20%
+   through its first iteration after 11 minutes, on a machine that was
+   also running the CI run, and was stopped. More threads shorten the
+   clock time only and leave the CPU as it is.
+
+   The flow and flow_dev benches are listed first in signoff/aldep.toml,
+   and the flow bench is held to CI's 30 minutes, so that the run ends in
+   bounded time while ctl_top's detailed routing cannot finish; the locked
+   flow rows therefore stand in signoff/pending. A smaller controller top,
+   one search engine shared by the slicers for example, is the remaining
+   way to a routed ctl_top inside the run.
 
 
 20. PRBS check mode and two-dimensional scan
