@@ -2305,10 +2305,12 @@ before any retrack (model bench, tt, schematic).
    also running the CI run, and was stopped. More threads shorten the
    clock time only and leave the CPU as it is.
 
-   The flow and flow_dev benches are listed first in signoff/aldep.toml,
-   and the flow bench is held to CI's 30 minutes, so that the run ends in
+   The flow bench is held to CI's 30 minutes, so that the run ends in
    bounded time while ctl_top's detailed routing cannot finish; the locked
-   flow rows therefore stand in signoff/pending. A smaller controller top,
+   flow rows therefore stand in signoff/pending. Listing the two flow
+   benches first in signoff/aldep.toml did not start them first: in the
+   CI run the sign-off started the flow bench 24 minutes in, after the
+   benches with corners, and flow_dev later still. A smaller controller top,
    one search engine shared by the slicers for example, is the remaining
    way to a routed ctl_top inside the run.
 
