@@ -310,18 +310,18 @@ the model is linear in temperature between these points. The drift points
 keep the corner's swing code, because a retrack moves only the vref and
 delay codes. The figures below are the worst, over every checkpoint after a
 retrack, of both slicers' statistical eyes at 1e-12 with 3 mV rms noise
-and 0.8 ps rms jitter assumed (model bench, CI sign-off run of section 6).
+and 0.8 ps rms jitter assumed (model bench, CI run of the logic, section 6).
 
 =========================================  =========  =========  =========  ============
 figure (model bench)                       tt         ss         ff         row
 =========================================  =========  =========  =========  ============
-eye width after drift                      0.500 UI   0.391 UI   0.594 UI   0.20 UI
-eye height after drift                     96.3 mV    102.3 mV   117.8 mV   25 mV
-eye after the step, before a retrack       0.563 UI,  0.578 UI,  0.656 UI,
+eye width after drift                      0.500 UI   0.406 UI   0.594 UI   0.20 UI
+eye height after drift                     97.8 mV    102.3 mV   117.8 mV   25 mV
+eye after the step, before a retrack       0.563 UI,  0.547 UI,  0.656 UI,
                                            120.0 mV   67.8 mV    154.5 mV
 retracks after the step                    8          6          6
-model time of the ramp                     37.4 us    32.0 us    28.9 us
-retrain time                               6.39 us    7.02 us    5.94 us    2.0 us (stretch)
+model time of the ramp                     27.3 us    23.6 us    22.3 us
+retrain time                               3.80 us    4.57 us    3.68 us    2.0 us (stretch)
 =========================================  =========  =========  =========  ============
 
 The ramp's model time stands for seconds or more of real thermal drift,
@@ -347,10 +347,17 @@ eye centre (lane bench, CI sign-off run of section 6).
 6. Electrical figures
 ---------------------
 
-Every figure below comes from one run, the CI sign-off run: `.ci/run` on a
-clean clone of the revision whose commit begins "Leg-tap fault patch
-remade", which ended SIGNOFF OPEN. All are from the schematic except the model's
-rows, which say so. The table gives each figure at the three corners, from
+The block figures below come from the CI sign-off run of the datasheet's
+blocks: `.ci/run` on a clean clone of the revision whose commit begins
+"Leg-tap fault patch remade", which ended SIGNOFF OPEN. The figures that
+depend on the logic (its codes, the lane's sample margins and vref start,
+the drift rows and the retrain time) come from the CI run of the logic:
+`.ci/run` on a clean clone of the revision whose commit begins "Flow
+benches first", which also ended SIGNOFF OPEN. In that run the serialiser,
+driver, leg, slicer, vref and strobe rows of the table below were compared
+with the first run's and were the same, and the deserialiser's stage margin
+read 52.5, 43.5 and 57.7 ps. All are from the schematic except
+the model's rows, which say so. The table gives each figure at the three corners, from
 the bench named in the first column.
 
 ==============================================  ===========  ===========  ===========  ================
@@ -459,19 +466,19 @@ bit errors / bits compared (lane)                 0 / 137         0 / 137       
 slicer-input eye height (lane)                    213.4 mV        169.8 mV        247.7 mV        75 mV at ss
 slicer-input eye width (lane)                     0.859 UI        0.797 UI        0.922 UI        0.40 UI at ss
 sample offset, even / odd (lane)                  0.08/0.00       1.57/1.45       0.21/0.19       +/-6 ps
-sample margin, even / odd (lane)                  95.8/97.0       74.5/78.4       111.6/98.8      37.5 mV
-vref at first checked bit less final, e / o       -0.35/+0.29     -0.27/+0.23     -18.6/-35.1     +/-1.58 mV
+sample margin, even / odd (lane)                  95.8/96.9       74.5/79.4       111.6/98.8      37.5 mV
+vref at first checked bit less final, e / o       -0.35/+0.24     -0.27/+0.23     -18.6/-35.1     +/-1.58 mV
 training locked / stop step (lane, model)         1 / 0           1 / 0           1 / 0           1
 model's sampling offset less the lane's (lane)    -0.04/-0.01     -1.17/-1.11     -0.36/-0.37     +/-3 ps
 model's eye, same bits (lane, model)              199.2 mV        158.4 mV        236.0 mV
 model against lane eye height (lane)              6.7%            6.7%            4.7%            20%
 energy per bit (lane)                             0.277 pJ        0.241 pJ        0.323 pJ        1.0 pJ (stretch)
-codes swing / vref e, o / delay (logic)           112/63,29/36    206/63,28/53    52/62,29/77
+codes swing / vref e, o / delay (logic)           112/63,28/36    206/63,27/53    52/62,29/77
 eye height at 1e-12 (model)                       122.5 mV        85.5 mV         170.3 mV        100 mV at tt
 eye width at 1e-12 (model)                        0.625 UI        0.484 UI        0.703 UI
-eye width after drift, 1e-12 (model)              0.500 UI        0.391 UI        0.594 UI        0.20 UI
-eye height after drift, 1e-12 (model)             96.3 mV         102.3 mV        117.8 mV        25 mV
-retrain time (model)                              6.39 us         7.02 us         5.94 us         2.0 us (stretch)
+eye width after drift, 1e-12 (model)              0.500 UI        0.406 UI        0.594 UI        0.20 UI
+eye height after drift, 1e-12 (model)             97.8 mV         102.3 mV        117.8 mV        25 mV
+retrain time (model)                              3.80 us         4.57 us         3.68 us         2.0 us (stretch)
 repeated step against the first (model)           2.20 mV         2.45 mV         2.26 mV         5 mV
 ================================================  ==============  ==============  ==============  ================
 
@@ -712,7 +719,7 @@ its caption.
 .. figure:: figures/training_trace.png
 
    Training and retrack trace of lane 0 on the tt lane model (model
-   bench's drift case, CI sign-off run of section 6; model, with
+   bench's drift case, CI run of the logic, section 6; model, with
    parameters from schematic block simulations). The logic trains from
    reset at 0.70 V and 25 C; VDD and VDDQ then step to 0.665 V, and a
    retrack follows each temperature step from 25 to -20 C and then to
@@ -822,19 +829,34 @@ make flow          28.3 to 30.1, dev_top ctl_top not finished (19.9)
 -----------
 
 Every row not met, and every part not built, stands in signoff/pending,
-which CI prints. In the CI sign-off run of section 6 these rows were
-missed or not measured: the three flow rows (the flow is not built),
-lane_vref_start at ff (the lane's operating point was not found on the ff
-codes, design notes 9.17), slicer_noise, leg_tap_margin_dn,
-leg_tap_margin_up, leg_switch_off_dn and leg_switch_off_up, and the stretch
-rows slicer_raw (59.1 mV against 53 mV) and retrain_time (5.94 to 7.02 us
-against 2.0 us). The energy stretch row is met (0.323 pJ at ff, the worst
-corner). The built-in PRBS check mode, the two-dimensional scan and the
-logic's flow and its layout fault are not built. Two cases found at crossed corners outside CI (section 6), a restart
-hazard in the sequencer, the worst slicer seed past the top of the vref
-ladder at ss, and the budgets that were not met (the lane at ff, the model,
-strobe, emphasis, des and logic benches, and the whole run's CPU and wall
-time, section 11) are listed there too.
+which CI prints with its reason and best figure. The rows of the
+specification that the CI run of the logic (section 6) missed or could not
+measure are listed below.
+
+=====================  =========================================  ==================================
+row                    figure in the CI run of the logic          limit
+=====================  =========================================  ==================================
+flow_violations,       not measured: the flow bench stopped at    0, and no negative slack at slow
+flow_setup, flow_hold  its 30-minute limit inside ctl_top's       and fast with a 5% derate
+                       detailed routing (section 9)
+slicer_noise           3.05, 4.03, 2.61 mV at tt, ss, ff          1.5 mV
+leg_tap_margin_dn      28.5, 28.9, 27.3 mV                        30 mV
+leg_tap_margin_up      31.5, 23.0, 29.3 mV                        30 mV
+leg_switch_off_dn      30.2, 42.0, 22.8 ps                        15 ps
+leg_switch_off_up      62.2, 79.9, 47.8 ps                        15 ps
+lane_vref_start        -18.6 and -35.1 mV at ff (met at tt, ss)   +/-1.58 mV
+slicer_raw (stretch)   59.1 mV                                    53 mV
+retrain_time (stretch) 3.80, 4.57, 3.68 us                        2.0 us
+=====================  =========================================  ==================================
+
+The energy stretch row is met (0.323 pJ at ff, the worst corner). The own
+row flow_unconstrained was not measured with the flow rows, and the
+controller top's layout picture is not made. The list also holds two
+cases found at crossed corners outside CI (section 6), three hazards of
+the sequencer that no logic case runs, the worst slicer seed past the top
+of the vref ladder at ss, and the budgets not met: the flow's cost, the
+lane at ff, the model, strobe, emphasis, des and logic benches, and the
+whole run's CPU and wall time (section 11).
 
 13. Prior work
 --------------

@@ -32,9 +32,13 @@ the bus, the bench clocks and the data and strobe sources are the bench's.
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/aldep.toml`, made by
-`.ci/run` on a clean clone of the revision whose commit begins "Leg-tap
-fault patch remade"; it ended SIGNOFF OPEN. Figures marked schematic come
+The block figures below come from one `signoff run signoff/aldep.toml`,
+made by `.ci/run` on a clean clone of the revision whose commit begins
+"Leg-tap fault patch remade"; it ended SIGNOFF OPEN. The figures that
+depend on the logic (its codes, the sample margins and vref start, the
+drift rows, the retrain time and the flow) come from the CI run of the
+revision whose commit begins "Flow benches first", which also ended
+SIGNOFF OPEN. Figures marked schematic come
 from pre-layout transistors with estimated wire loads; figures marked model
 come from the lane model, whose parameters the model and lane benches take
 from block simulations at the same corner, the slicer's noise included, at
@@ -55,16 +59,16 @@ its own trained vref code.
 | slicer-input eye width (>= 0.40 UI at ss)        | lane, schematic     | 0.859 UI  | 0.797 UI  | 0.922 UI  |
 | sample offset, even / odd (+/-6 ps)              | lane, schematic     | 0.08/0.00 ps | 1.57/1.45 ps | 0.21/0.19 ps |
 | sample margin, worst slicer (>= 37.5 mV)         | lane, schematic     | 95.8 mV   | 74.5 mV   | 98.8 mV   |
-| vref at the first checked bit less final (+/-1.58 mV) | lane, schematic | -0.35/+0.29 mV | -0.27/+0.23 mV | -18.6/-35.1 mV (missed) |
+| vref at the first checked bit less final (+/-1.58 mV) | lane, schematic | -0.35/+0.24 mV | -0.27/+0.23 mV | -18.6/-35.1 mV (missed) |
 | training locked (1)                              | lane, model         | 1         | 1         | 1         |
 | model's sampling offset less the lane's (+/-3 ps)| lane, model and schematic | -0.04 ps | -1.17 ps | -0.37 ps |
 | model against lane eye height, same bits (<= 20%)| lane, model and schematic | 6.7%  | 6.7%      | 4.7%      |
 | energy per bit (stretch, <= 1.0 pJ)              | lane, schematic     | 0.277 pJ  | 0.241 pJ  | 0.323 pJ  |
-| codes found by the logic: swing / vref e, o / delay | model, model     | 112/63,29/36 | 206/63,28/53 | 52/62,29/77 |
+| codes found by the logic: swing / vref e, o / delay | model, model     | 112/63,28/36 | 206/63,27/53 | 52/62,29/77 |
 | eye at 1e-12, trained point (>= 100 mV at tt)    | model, model        | 122.5 mV, 0.625 UI | 85.5 mV, 0.484 UI | 170.3 mV, 0.703 UI |
-| eye width after drift, 1e-12 (>= 0.20 UI)        | model, model        | 0.500 UI  | 0.391 UI  | 0.594 UI  |
-| eye height after drift, 1e-12 (>= 25 mV)         | model, model        | 96.3 mV   | 102.3 mV  | 117.8 mV  |
-| retrain time (stretch, <= 2.0 us, missed)        | model, model        | 6.39 us   | 7.02 us   | 5.94 us   |
+| eye width after drift, 1e-12 (>= 0.20 UI)        | model, model        | 0.500 UI  | 0.406 UI  | 0.594 UI  |
+| eye height after drift, 1e-12 (>= 25 mV)         | model, model        | 97.8 mV   | 102.3 mV  | 117.8 mV  |
+| retrain time (stretch, <= 2.0 us, missed)        | model, model        | 3.80 us   | 4.57 us   | 3.68 us   |
 | logic bench failures (0), lanes checked (>= 8)   | logic, model        | 0, 8 |      |           |
 | unknown outputs after reset (0)                  | logic, Icarus       | 0         |           |           |
 | emphasis gain, legs on over off (>= 25%, tt)     | emphasis, schematic | 90.9%     |           |           |
@@ -75,7 +79,8 @@ its own trained vref code.
 | strobe delay range (>= 78 ps)                    | strobe, schematic   | 126.3 ps  | 137.7 ps  | 123.6 ps  |
 | residual slicer offset, worst of 20 seeds (<= 10 mV) | slicer, schematic | 2.4 mV  | 5.2 mV    | 2.2 mV    |
 | raw slicer offset, worst of 20 seeds (stretch, <= 53 mV, missed) | slicer, schematic | 59.1 mV | 59.1 mV | 59.1 mV |
-| logic flow violations and slack                  | flow                | not built |           |           |
+| device top's flow: violations, setup / hold slack (0, >= 0) | flow_dev, routed layout | 0, +153.4 / +15.3 ps | | |
+| controller top's flow (0, >= 0)                  | flow                | not finished in 30 min (pending) | | |
 
 The model's eye at the trained point, its drift eyes and its retrain time
 are estimates. The drift case trains at the corner, steps VDD and VDDQ by
