@@ -809,6 +809,19 @@ savings made; design notes 12.5 to 12.15 give the prices and attempts. The
 doubled-wire lane is not in the run (section 8). The overrun stands in
 signoff/pending (ci_cpu).
 
+The CI run of the logic (section 6) adds the flow. It took 75.3 minutes
+on 8 cores and 339.5 CPU minutes (main phase 56.3 minutes, fault phase
+16.4), ending SIGNOFF OPEN with all four faults caught. The sign-off
+started the flow bench 24 minutes in, after the benches with corners, and
+stopped it at its 30-minute limit with ctl_top in detailed routing. The
+flow_dev bench took 26.5 CPU minutes (16.1 on the clock), and the layout
+fault ran dev_top's flow once more in the fault phase. For the first 24
+minutes ctl_top's flow ran beside the run at 6 threads, outside it, so the
+run's clock times are longer than the machine alone would give, and its
+per-bench times are not used in the table above. A 2-core machine would
+need about 170 minutes, past CI's two hours (signoff/pending, ci_cpu and
+flow_cost).
+
 The make targets outside CI took the times below, each in its own run
 named in the design notes (CPU minutes, on a machine shared with other
 work).

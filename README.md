@@ -91,9 +91,14 @@ on these codes, so the lane started from uic with the reference networks'
 levels and its vrefs started up to 35 mV low (design notes, 9.17); that
 row stands in `signoff/pending`. The bus meets its own rows (-6.00 dB at
 6.4 GHz, 39.1 ps loaded flight, -29.97 dB crosstalk). The whole `.ci/run`
-took 31.1 minutes on 8 cores and 211.6 CPU minutes, over the 30 minutes
-and 180 CPU minutes that it must stay within; that overrun stands in
-`signoff/pending`, and the datasheet, section 11, gives each bench's time.
+took 31.1 minutes on 8 cores and 211.6 CPU minutes before the logic's flow
+joined it, and 75.3 minutes and 339.5 CPU minutes with it (the CI run of
+the logic, whose first 24 minutes shared the machine with a ctl_top flow
+outside it), over the 30 minutes and 180 CPU minutes that it must stay
+within. The flow bench stops at its 30-minute limit inside ctl_top's
+detailed routing, while dev_top routes with no violation and positive
+slack at both corners. These overruns stand in `signoff/pending`, and the
+datasheet, section 11, gives each bench's time.
 With the wire loads of the slicers and emphasis legs doubled, the ss lane
 keeps its bits and an eye of 169.45 mV and 0.781 UI, and no row met at 1x
 misses (`make wires`, outside CI, schematic; datasheet, section 8).
