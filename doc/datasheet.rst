@@ -692,6 +692,8 @@ CPU / wall minutes at 2 threads    28.3 to 30.1 /      34.1 / 21.2 to global
                                    17.9 to 18.1        routing
 =================================  ==================  ===========================
 
+The flow_dev bench of the CI run of the logic (section 6) gave dev_top's
+figures of the table again, at 26.5 CPU minutes and 16.1 on the clock.
 dev_top's detailed routing is about half of its flow's time, and ctl_top's
 did not end inside 24 minutes on the clock at 2 threads (40% through its
 first iteration, with 1,458 violations). The flow bench in CI therefore
@@ -755,6 +757,13 @@ its caption.
 .. figure:: figures/scan_ss.png
 
    The same at ss.
+
+.. figure:: figures/layout_dev_top.png
+
+   Routed layout of dev_top, about 34 um on a side (make flow,
+   flow/layout_png.py from the flow's GDS, routed layout; the flow of
+   section 9). ctl_top's layout is not shown, because its detailed routing
+   did not end.
 
 11. Run time
 ------------
@@ -835,7 +844,7 @@ make scan-points   65.7                  four points, one ngspice run, 68.0 on t
 make bathtub       1.3                   ss lane model (22.4)
 make train-timing  about 1 a corner      tt, ss, ff (section 4)
 make wires         119.9                 20.9 minutes on 8 cores (17.5)
-make flow          28.3 to 30.1, dev_top ctl_top not finished (19.9)
+make flow          28.3 to 30.1          dev_top; ctl_top not finished (19.9)
 =================  ====================  ===================================================
 
 12. Not met
@@ -858,8 +867,8 @@ leg_tap_margin_up      31.5, 23.0, 29.3 mV                        30 mV
 leg_switch_off_dn      30.2, 42.0, 22.8 ps                        15 ps
 leg_switch_off_up      62.2, 79.9, 47.8 ps                        15 ps
 lane_vref_start        -18.6 and -35.1 mV at ff (met at tt, ss)   +/-1.58 mV
-slicer_raw (stretch)   59.1 mV                                    53 mV
-retrain_time (stretch) 3.80, 4.57, 3.68 us                        2.0 us
+slicer_raw             59.1 mV (stretch row)                      53 mV
+retrain_time           3.80, 4.57, 3.68 us (stretch row)          2.0 us
 =====================  =========================================  ==================================
 
 The energy stretch row is met (0.323 pJ at ff, the worst corner). The own
