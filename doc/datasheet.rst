@@ -233,7 +233,7 @@ delay. The lane stays on training words between points, so the switch to
 training words and back (about 600 words) is paid once a scan. Clearing
 MODE bit 3 restores every vref code and walks the delay back to its
 trained code. Without bit 3, CTRL bit 4 takes one point in a burst of its
-own and returns to user words. The scan's results are in section 10.
+own and returns to user words. The scan's results are in sections 6.1 and 10.
 
 4. Training
 -----------
