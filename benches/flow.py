@@ -11,6 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+from aldep import spice  # noqa: E402
 
 TOPS    = {"dev_top": "dev", "ctl_top": "ctl"}
 CORNERS = ("slow", "fast")
@@ -20,7 +22,6 @@ STA_FIGURES = ("corner", "setup_slack_ps", "hold_slack_ps", "unconstrained_endpo
                "cells", "antenna_violations")
 FIGURE_LINE = re.compile(r"^figure (\w+) = (\S+)$")
 AREA_LINE   = re.compile(r"^Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization\.$")
-NUMBER      = re.compile(r"^-?[0-9]+(\.[0-9]+)?$")
 
 
 class FlowError(Exception):
@@ -46,7 +47,7 @@ def parse_sta(text, source):
         name, value = match.groups()
         if name in figures:
             raise FlowError(f"{source}: figure {name} printed twice")
-        if name != "corner" and not NUMBER.match(value):
+        if name != "corner" and not re.fullmatch(spice.NUMBER, value):
             raise FlowError(f"{source}: figure {name} is {value!r}, not a number")
         figures[name] = value if name == "corner" else float(value)
     missing = [name for name in STA_FIGURES if name not in figures]
