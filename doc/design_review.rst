@@ -340,20 +340,20 @@ followed it. Each names its test or run.
        bench 13.7, 13.8 and 19.6 CPU minutes at tt, ss and ff, the ff run
        over its 15). Both overruns stand in signoff/pending (ci_cpu,
        lane_cpu_ff).
-   * - Serialiser clock skew
+   * - Serialiser clock skew (finding 19)
      - The ser bench runs nominal, all-early and all-late clocks (ck3g2
        78 ps and ck6g4 39 ps against the slower clock), repeating a failing
        run stage by stage.
      - Own rows ser_skew_c_early/late (39 ps) and ser_skew_b_early/late
        (78 ps) at every corner.
-   * - Real loads and drives
+   * - Real loads and drives (finding 19)
      - ser's q and qb drive the whole drv cell; the emphasis bench's dq_rx
        carries two clocked slicers and its d and db take the serialiser's
        measured edges; one measured per-lane clock load (1.48 fF, the
        largest of the three corners) in the strobe and lane benches.
      - The ser and emphasis benches' rows, and the strobe bench's own row
        strobe_lane_load.
-   * - Energy
+   * - Energy (finding 20)
      - The strobe path has its own supply in the lane deck; each lane counts
        one eighth of it and of the strobe pair's terminations, plus the bench
        clock sources' drive.
@@ -368,14 +368,16 @@ followed it. Each names its test or run.
    * - Emphasis blind spots
      - As finding 18.
      - As finding 18.
-   * - Documents
+   * - Documents (finding 21)
      - Every figure of README.md and doc/datasheet.rst names its run; the
        strobe figures are re-recorded; the claim that emphasis met every row
        is gone; the slicer_raw stretch row is stated as missed. The full-load
        tail of the delay stage was reproduced at ss and fixed with a 4-fin
        pull-up (design note 7.6).
      - The strobe bench prints tail_high_mv and tail_low_mv at every corner
-       (make bench BENCH=strobe CORNER=ss reruns it).
+       (make bench BENCH=strobe CORNER=ss reruns it). The counts cross
+       by freeze-and-read, whose covering cases are the logic bench's
+       (findings 24 to 26 and section 5).
    * - The main command
      - The lane bench writes each step to its log as it starts and a line per
        tenth of the lane's simulated time; the README gives make lane's run
