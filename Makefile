@@ -8,43 +8,48 @@ CORNER  ?= tt
 
 export PYTHONPATH := $(CURDIR)/model:$(PYTHONPATH)
 
-.PHONY: all test unit signoff lane bench logic flow rtl-lint logic-reset model-params clean
+.PHONY: all deps test unit signoff lane bench logic flow rtl-lint logic-reset model-params clean
 
 all: test
+
+# pinned Python packages that the project imports; the benches run the
+# python3 on PATH, so PYTHON must name that interpreter
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # every test: unit tests, then the whole sign-off run
 test: unit signoff
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: deps
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'
 	$(SIGNOFF) run $(CONFIG)
 
 # typical lane on transistors, printed; its progress is in the bench's own log
-lane:
+lane: deps
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
 # one bench at one corner, e.g. make bench BENCH=driver CORNER=ss
-bench:
+bench: deps
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the logic bench around the lane model, and its reset test alone
-logic:
+logic: deps
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 # both tops through the stock flow side by side, then their layout pictures
 PYTHON_EXE ?= python3
 FLOW_WORK  := build/flow
 
-flow:
+flow: deps
 	SIGNOFF_DIR=$(CURDIR)/$(FLOW_WORK) $(PYTHON) benches/flow.py
 	$(PYTHON_EXE) flow/layout_png.py $(FLOW_WORK)/dev_top/results/asap7/dev_top/base/6_final.gds doc/figures/layout_dev_top.png
 	$(PYTHON_EXE) flow/layout_png.py $(FLOW_WORK)/ctl_top/results/asap7/ctl_top/base/6_final.gds doc/figures/layout_ctl_top.png
 
-logic-reset:
+logic-reset: deps
 	$(PYTHON) tests/logic/reset.py
 
 rtl-lint:
@@ -62,7 +67,7 @@ PARAMS := tt ss ff
 
 model-params: $(PARAMS:%=model-params-%)
 
-$(PARAMS:%=model-params-%): model-params-%:
+$(PARAMS:%=model-params-%): model-params-%: deps
 	rm -f build/model-params/$*/spec/model/$*/lane_model.json
 	-$(SIGNOFF) sim $(CONFIG) model --corner $* --out build/model-params/$*
 	cp build/model-params/$*/spec/model/$*/lane_model.json tests/cases/lane_model_$*.json
@@ -72,13 +77,13 @@ clean:
 
 # block benches at the crossed corners, one at a time, outside CI
 .PHONY: crossed
-crossed:
+crossed: deps
 	$(PYTHON) benches/crossed.py
 
 # emphasis leg trip levels over 20 seeded sense-pair mismatch samples at tt,
 # ss and ff, outside CI; each corner's seeds are kept in build/leg_mismatch
 .PHONY: leg-mismatch
-leg-mismatch:
+leg-mismatch: deps
 	mkdir -p build/leg_mismatch
 	for corner in tt ss ff; do \
 	  LEG_SEEDS=20 $(SIGNOFF) sim $(CONFIG) leg --corner $$corner | tee build/leg_mismatch/$$corner.txt; \
@@ -101,12 +106,12 @@ WIRES_RUN      ?= make wires run in build/wires/run
 .PHONY: wires wires-run wires-table
 wires: wires-run wires-table
 
-wires-run:
+wires-run: deps
 	$(PYTHON) benches/wires.py decks
 	-$(SIGNOFF) sim studies/aldep_wires.toml $(WIRES_BENCHES) --corner tt,ss,ff -j $(WIRES_JOBS) --out build/wires/run \
 	  | tee build/wires/run.txt
 
-wires-table:
+wires-table: deps
 	$(PYTHON) benches/wires.py table --base $(WIRES_BASE) --base-run "$(WIRES_BASE_RUN)" \
 	  --doubled build/wires/run/spec --doubled-run "$(WIRES_RUN)"
 	$(PYTHON) benches/plot_wires_eye.py $(WIRES_BASE)/lane/ss build/wires/run/spec/lane_wire2/ss
@@ -114,7 +119,7 @@ wires-table:
 # length of each training step and of one retrack burst on the lane model at
 # tt, ss and ff (the committed parameter files), outside CI
 .PHONY: train-timing
-train-timing:
+train-timing: deps
 	mkdir -p build/train-timing
 	for corner in tt ss ff; do \
 	  $(PYTHON) benches/train.py --params tests/cases/lane_model_$$corner.json --timeline \
@@ -131,12 +136,12 @@ SCAN_CORNERS := tt ss ff
 .PHONY: scan scan-plot $(SCAN_CORNERS:%=scan-%)
 scan: scan-plot
 
-$(SCAN_CORNERS:%=scan-%): scan-%:
+$(SCAN_CORNERS:%=scan-%): scan-%: deps
 	mkdir -p build/scan
 	$(PYTHON) benches/scan.py --corner $* --out build/scan/$* > build/scan/$*.txt || { cat build/scan/$*.txt; exit 1; }
 	cat build/scan/$*.txt
 
-scan-plot: $(SCAN_CORNERS:%=scan-%)
+scan-plot: deps $(SCAN_CORNERS:%=scan-%)
 	$(PYTHON) benches/plot_scan.py build/scan/tt build/scan/ss
 	$(PYTHON) benches/plot_scan.py build/scan/ff --figures build/scan/ff
 
@@ -146,12 +151,12 @@ scan-plot: $(SCAN_CORNERS:%=scan-%)
 # model's counts (SCAN_BITS a point, default 128). Each holds one ngspice run
 # at a time, so both can run at once.
 .PHONY: lane-prbs scan-points bathtub
-lane-prbs:
+lane-prbs: deps
 	$(SIGNOFF) sim studies/aldep_lanechecks.toml lane_prbs --corner tt --out build/lanechecks/prbs
 
-scan-points:
+scan-points: deps
 	$(SIGNOFF) sim studies/aldep_lanechecks.toml scan_points --corner tt --out build/lanechecks/scan
 
 # bathtub of the ss lane model at the logic's codes, doc/figures/bathtub_ss.png
-bathtub:
+bathtub: deps
 	$(PYTHON) benches/plot_bathtub.py

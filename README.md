@@ -131,14 +131,25 @@ datasheet, section 8 (schematic).
 
 ## 3. Tools
 
-The project needs ngspice 45 with OSDI, Icarus Verilog 13, Python 3.11 with
-numpy, scipy, matplotlib, pytest and cocotb 2.1, the ASAP7 kit under
-`$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD,
-Yosys (read_slang built in) and KLayout's Python module, and `signoff`, the
-machine's sign-off command (`signoff help`). Yosys also checks that the
-logic synthesises (`make rtl-lint`). `signoff run signoff/aldep.toml` judges every row of the locked
-limits. Only `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN`
-means that all that failed stands in `signoff/pending`.
+The system tools below must be on the machine, since neither make target
+installs them. `make lane` needs ngspice 45 with OSDI, Icarus Verilog 13
+(iverilog and vvp), the ASAP7 kit under `$PDK_ROOT`, GNU make and
+`signoff`, the machine's sign-off command (`signoff help`). `make test`
+needs these and also the OpenROAD flow scripts under `$FLOW_HOME` with
+OpenROAD, Yosys (read_slang built in) and KLayout with its Python module
+(`$PYTHON_EXE`), because the sign-off run routes both logic tops.
+
+Both targets first install the Python packages that the project imports,
+pinned in requirements.txt (numpy, scipy, matplotlib, pytest and cocotb
+2.1), into the Python 3.11 that runs as `python3` with pip (`make deps` does
+this alone). The benches are started by the sign-off as `python3`, so
+`PYTHON` must name that interpreter if it is set. `.ci/run` installs the
+same list.
+
+Yosys also checks that the logic synthesises (`make rtl-lint`). `signoff
+run signoff/aldep.toml` judges every row of the locked limits. Only
+`SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that
+all that failed stands in `signoff/pending`.
 
 ## 4. Use
 
