@@ -4,14 +4,33 @@
 # -----------------------------------------------------------------------------
 # layout_png.py GDS PNG  (run with $PYTHON_EXE, which has the klayout module)
 import os
+import re
 import struct
 import sys
 import zlib
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
-SIZE = 700
+SIZE  = 700
+LIMIT = 200 * 1024
+
+# -----------------------------------------------------------------------------
+# Layers
+# -----------------------------------------------------------------------------
+DIE_AREA = (235, 0)
+BOUNDARY = (100, 0)
+METALS   = [(40, 0), (50, 0), (60, 0), (70, 0)]
+POWER    = {"VDD", "VSS"}
+NET_KEY  = 1
+FILLERS  = re.compile(r"^(FILLER|DECAP|TAPCELL)")
+
+# derived layers: source, fill, frame, frame width, stipple (0 solid, 1 hollow)
+ROWS     = ("1000/0", 0x1C1C1C, 0x1C1C1C, 0, 0)
+LOGIC    = ("1000/1", 0x333333, 0x333333, 0, 0)
+GRID     = ("1000/2", 0x2E8B57, 0x2E8B57, 1, 0)
+CORE     = ("1000/3", 0x000000, 0x909090, 1, 1)
 
 
 def label(png, text):
@@ -23,38 +42,95 @@ def label(png, text):
     Path(png).write_bytes(data[:header_end] + chunk + data[header_end:])
 
 
+def floorplan(layout):
+    """Add the rows, the placed logic, the core and the power grid as layers of their own."""
+    top = layout.top_cell()
+    cells = layout.find_layer(*BOUNDARY)
+    rows = db.Region()
+    logic = db.Region()
+    if cells is not None:
+        shapes = top.begin_shapes_rec(cells)
+        while not shapes.at_end():
+            polygon = shapes.shape().polygon.transformed(shapes.trans())
+            rows.insert(polygon)
+            if not FILLERS.match(layout.cell(shapes.cell_index()).name):
+                logic.insert(polygon)
+            shapes.next()
+
+    top.shapes(layout.layer(db.LayerInfo.from_string(ROWS[0]))).insert(rows.merged())
+    top.shapes(layout.layer(db.LayerInfo.from_string(LOGIC[0]))).insert(logic.merged())
+    if not rows.is_empty():
+        top.shapes(layout.layer(db.LayerInfo.from_string(CORE[0]))).insert(rows.bbox())
+
+    # The stock flow's GDS writer keeps each routed shape's net name as
+    # property 1. The supply shapes are moved to the grid layer by that name,
+    # which leaves each metal's colour to its signal wires.
+    grid = top.shapes(layout.layer(db.LayerInfo.from_string(GRID[0])))
+    for metal in METALS:
+        index = layout.find_layer(*metal)
+        if index is None:
+            continue
+        shapes = top.shapes(index)
+        for shape in list(shapes.each()):
+            if shape.property(NET_KEY) in POWER:
+                grid.insert(shape)
+                shapes.erase(shape)
+
+
+def add_layer(view, at, layer):
+    source, fill, frame, width, stipple = layer
+    node = lay.LayerPropertiesNode()
+    node.source = source
+    node.fill_color = fill
+    node.frame_color = frame
+    node.dither_pattern = stipple
+    node.width = width
+    view.insert_layer(at, node)
+
+
 def main(gds, png):
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home:
-        sys.exit("layout_png: FLOW_HOME is not set (the stock flow's flow/ folder)")
-    layers = Path(flow_home) / "platforms/asap7/KLayout/asap7.lyp"
+    # The flow's copy of the layer properties tints every layer a near-white
+    # pastel, so the kit's own file gives the colours.
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("layout_png: PDK_ROOT is not set (the kit's folder)")
+    layers = Path(os.environ["PDK_ROOT"]) / "asap7/klayout/asap7.lyp"
     for path in (Path(gds), layers):
         if not path.is_file():
             sys.exit(f"layout_png: missing {path}")
 
-    view = lay.LayoutView()
+    # editable, so that the power shapes can be moved
+    view = lay.LayoutView(True)
     view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(gds), True)
+    floorplan(view.cellview(0).layout())
     view.load_layer_props(str(layers))
+
+    # kit layers shown, die outline widened
+    shown = set(METALS) | {DIE_AREA}
+    for props in view.each_layer():
+        layer = (props.source_layer, props.source_datatype)
+        props.visible = layer in shown
+        if layer == DIE_AREA:
+            props.width = 2
+
+    # A later entry is drawn over an earlier one.
+    add_layer(view, view.begin_layers(), LOGIC)
+    add_layer(view, view.begin_layers(), ROWS)
+    add_layer(view, view.end_layers(), GRID)
+    add_layer(view, view.end_layers(), CORE)
+
     view.max_hier()
     view.zoom_fit()
-
-    # The picture keeps the routing layers' drawings and the boundary; the
-    # cells' inner layers only darken it at this size.
-    shown = {"M2", "M3", "M4", "M5", "M6", "M7", "BOUNDARY"}
-    for props in view.each_layer():
-        words = props.name.split()
-        props.visible = len(words) >= 5 and words[3] in shown and words[4] == "drawing"
 
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(png), SIZE, SIZE)
     label(png, f"Generated by flow/layout_png.py from {Path(gds).name} of the routed layout")
     size = Path(png).stat().st_size
     print(f"{png}: {size // 1024} kB")
-    if size > 200 * 1024:
-        sys.exit(f"layout_png: {png} is {size // 1024} kB, over 200 kB")
+    if size > LIMIT:
+        sys.exit(f"layout_png: {png} is {size // 1024} kB, over {LIMIT // 1024} kB")
 
 
 if __name__ == "__main__":
