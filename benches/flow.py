@@ -84,7 +84,7 @@ def parse_drc(text, source):
 
 
 def parse_step(text, source):
-    """Wall minutes, CPU minutes and peak memory in GB of one stock-flow step
+    """Wall minutes, CPU minutes and peak memory in GiB of one stock-flow step
     log, from the closing line that the flow writes after the step."""
     lines = [line for line in text.splitlines() if line.startswith("Elapsed time:")]
     if len(lines) != 1:
@@ -96,7 +96,7 @@ def parse_step(text, source):
     return {
         "wall_minutes": int(hours or 0) * 60 + int(minutes) + float(seconds) / 60,
         "cpu_minutes":  (float(user) + float(system)) / 60,
-        "peak_gb":      int(peak_kb) / 1024**2,
+        "peak_gib":      int(peak_kb) / 1024**2,
     }
 
 
@@ -136,7 +136,7 @@ def stage_figures(logs):
         parts = [parse_step(read(path), path) for path in chosen]
         out[f"{stage}_minutes"] = sum(part["wall_minutes"] for part in parts)
         out[f"{stage}_cpu_minutes"] = sum(part["cpu_minutes"] for part in parts)
-        out[f"{stage}_peak_gb"] = max(part["peak_gb"] for part in parts)
+        out[f"{stage}_peak_gib"] = max(part["peak_gib"] for part in parts)
     return out
 
 
@@ -230,7 +230,7 @@ def run_top(work, top, threads):
     figures["threads"] = threads
     figures["cpu_minutes"] = cpu
     figures["wall_minutes"] = wall
-    figures["peak_memory_gb"] = usage.ru_maxrss / 1024**2
+    figures["peak_memory_gib"] = usage.ru_maxrss / 1024**2
     return figures
 
 

@@ -107,9 +107,9 @@ def test_step_log_time_and_memory():
     figures = flow.parse_step(step_log("1:02:30.00", "3000.0", "600.0", "11219763"), "step")
     assert figures["wall_minutes"] == pytest.approx(62.5)
     assert figures["cpu_minutes"] == pytest.approx(60.0)
-    assert figures["peak_gb"] == pytest.approx(10.7, abs=0.01)
+    assert figures["peak_gib"] == pytest.approx(10.7, abs=0.01)
     short = flow.parse_step(step_log("12:06.00", "60.0", "0.0", "1048576"), "step")
-    assert (short["wall_minutes"], short["cpu_minutes"], short["peak_gb"]) == (pytest.approx(12.1), 1.0, 1.0)
+    assert (short["wall_minutes"], short["cpu_minutes"], short["peak_gib"]) == (pytest.approx(12.1), 1.0, 1.0)
 
 
 def test_route_iterations_in_order():
@@ -125,8 +125,8 @@ def test_stages_sum_their_steps(tmp_path):
     figures = flow.top_figures(tmp_path, "dev_top")
     assert figures["finish_minutes"] == pytest.approx(1.0 + 7.36 / 60)
     assert figures["finish_cpu_minutes"] == pytest.approx(1.0 + 7.78 / 60)
-    assert figures["finish_peak_gb"] == pytest.approx(2.0)
-    assert figures["synth_peak_gb"] == pytest.approx(324952 / 1024**2)
+    assert figures["finish_peak_gib"] == pytest.approx(2.0)
+    assert figures["synth_peak_gib"] == pytest.approx(324952 / 1024**2)
     assert figures["route_iterations"] == 3
     assert figures["route_iteration0_violations"] == 627
     assert figures["route_iteration2_violations"] == 0
