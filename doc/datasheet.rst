@@ -670,41 +670,39 @@ two cycles for setup: cmp_q into swing_cal, which reads it two cycles after
 the comparator's strobe, and the register read mux from paddr and psel to
 prdata, which the bus takes at the end of the access's second cycle.
 
-The table below gives the flows' figures (python3 benches/flow.py dev_top
-and ctl_top's run to global routing, both on the revision whose commit
-begins "Merge branch timing: the controller top restructured"; design
-notes, 19.8 and 19.9). ctl_top's figures
-come from its global-routing database with global-route parasitics, since
-its detailed routing did not end. No figure here comes from an extraction
-by the sign-off.
+Both tops are routed in every CI run: the flow bench routes ctl_top at 4
+threads and the flow_dev bench routes dev_top at 2 (design notes, 19.13).
+The table below gives their figures in the CI run of the routed controller
+(section 11), from the routed layouts with the flow's own extracted
+parasitics, timed at each corner with the committed SDC and the 5% derate.
+No figure here comes from an extraction by the sign-off.
 
-=================================  ==================  ===========================
-figure (stock flow)                dev_top, routed     ctl_top, global routing
-=================================  ==================  ===========================
-cells, without fill and taps       3,302               34,021
-area                               466 um2             4,241 um2
+=================================  ==================  ==================
+figure (stock flow, routed)        dev_top             ctl_top
+=================================  ==================  ==================
+cells placed, without fill and     3,302               32,741
+taps
+die                                38.1 x 38.1 um      102.9 x 102.9 um
+standard-cell area                 466 um2             4,241 um2
 utilisation                        41%                 44%
-DRC and antenna violations         0                   not routed
-setup slack, slow / fast           +153.4 / +234.7 ps  +20.1 / +188.8 ps
-hold slack, slow / fast            +35.9 / +15.3 ps    +37.8 / +15.6 ps
+DRC and antenna violations         0                   0
+setup slack, slow / fast           +153.4 / +234.7 ps  +60.7 / +190.9 ps
+hold slack, slow / fast            +35.9 / +15.3 ps    +35.4 / +13.7 ps
 unconstrained endpoints            0                   0
-CPU / wall minutes at 2 threads    28.3 to 30.1 /      34.1 / 21.2 to global
-                                   17.9 to 18.1        routing
-=================================  ==================  ===========================
+threads                            2                   4
+clock / CPU minutes                13.1 / 16.8         50.2 / 147.2
+peak memory                        1.8 GiB             10.1 GiB
+=================================  ==================  ==================
 
-The flow_dev bench of the CI run of the logic (section 6) gave dev_top's
-figures of the table again, at 26.5 CPU minutes and 16.1 on the clock.
-dev_top's detailed routing is about half of its flow's time, and ctl_top's
-did not end inside 24 minutes on the clock at 2 threads (40% through its
-first iteration, with 1,458 violations). The flow bench in CI therefore
-stops at its 30-minute limit, and the locked flow rows stand in
-signoff/pending.
+ctl_top's detailed routing takes 31.7 of its 50.2 minutes and 118.0 of its
+147.2 CPU minutes, with 7,848, 616, 352, 8 and 0 violations after its five
+iterations, and it sets the length of the CI run (section 11).
 
 10. Plots
 ---------
 
-Every plot is made by a committed script in benches/ from the run named in
-its caption.
+Every plot is made by a committed script in benches/ or flow/ from the run
+named in its caption.
 
 .. figure:: figures/channel_loss.png
 
@@ -760,76 +758,79 @@ its caption.
 
 .. figure:: figures/layout_dev_top.png
 
-   Routed layout of dev_top, about 34 um on a side (make flow,
-   flow/layout_png.py from the flow's GDS, routed layout; the flow of
-   section 9). ctl_top's layout is not shown, because its detailed routing
-   did not end.
+   Routed layout of dev_top, 38.1 um on a side (flow/layout_png.py from the
+   GDS of the flow_dev bench in the CI run of the routed controller, routed
+   layout). Upper signal metals in the kit's colours (M4 brown, M5 blue),
+   the supply grid in green, the rows dark grey with the placed logic cells
+   lighter, and the die outlined in purple; M1 to M3 are not drawn.
+
+.. figure:: figures/layout_ctl_top.png
+
+   Routed layout of ctl_top, 102.9 um on a side, drawn the same way from
+   the GDS of the flow bench in the same run (M6 red, M7 lavender).
 
 11. Run time
 ------------
 
-The table gives each bench's time at every corner that its rows name, in
-the CI sign-off run of section 6. Benches run one ngspice thread each, eight
-side by side; the model and lane benches run their own decks side by side
-only on cores that the machine leaves idle, so under the whole run they run
-them one by one. The figures are each run's time under that load: for a
-bench of one process, the time from its command file to its log, which is
-its CPU time or more; the CPU that the lane and the model count themselves;
-and the CPU that the logic bench counts (three Icarus processes side by
-side, 3.1 minutes on the clock).
+The CI run of the routed controller is `.ci/run` on a clean clone of the
+revision whose commit begins "Flow rows measured on ctl_top", on 8 cores
+with nothing else on the machine. It ended SIGNOFF OPEN with every failure
+in signoff/pending and all four faults caught, and took 73.1 minutes and
+376.3 CPU minutes (/usr/bin/time over the run): set-up and unit tests 1.6
+minutes, the sign-off's main phase 61.2 and its fault phase 10.3. The
+table gives each bench's minutes on the clock in that run, from its
+command file to its log, at every corner that its rows name. A bench of
+one process takes its clock time or less of CPU; the lane, model, logic
+and flow benches count their CPU themselves (in parentheses). Benches run
+one ngspice thread each, eight side by side, and the model and lane
+benches run their own decks side by side only on cores that the machine
+leaves idle.
 
-============  ========  ========  ========  ===============================
-bench         tt        ss        ff        plan (CPU minutes a corner)
-============  ========  ========  ========  ===============================
-lane          12.7      12.0      18.0      15
-model         11.2      9.6       10.0      8
-des           11.0      10.3      12.3
-strobe        10.2      9.7       9.9       3
-emphasis      8.1       4.0       4.3       5
-slicer_noise  3.1       3.2       2.9
-slicer        1.8       1.5       1.9       4
-ser           1.2       1.1       1.7       2
-driver        1.6       1.9       1.8       2
-vref          1.2       1.1       1.2
-slicer_tcq    1.3       1.3       1.3
-leg           0.1       0.2       0.1
-logic         6.6                           3 (no corners)
-channel       0.1                           1
-============  ========  ========  ========  ===============================
+============  ============  ============  ============  =========================
+bench         tt            ss            ff            plan (CPU minutes a corner)
+============  ============  ============  ============  =========================
+flow          50.2 (147.2)                              measured (ctl_top)
+flow_dev      13.1 (16.8)                               12 to 27
+lane          11.9 (12.5)   11.2 (11.5)   18.7 (17.7)   15
+des           12.5          12.3          14.9
+model         11.5 (10.4)   9.2 (8.4)     9.9 (8.5)     8
+strobe        10.0          9.0           9.4           3
+emphasis      7.0           5.0           5.2           5
+slicer_noise  3.0           2.9           2.8
+logic         2.4 (5.0)                                 3 (no corners)
+slicer_tcq    1.8           1.7           1.4
+ser           1.3           1.2           1.8           2
+driver        1.7           1.5           1.5           2
+vref          1.6           1.5           1.8
+slicer        1.6           1.5           1.7           4
+leg           0.2           0.1           0.2
+channel       0.1                                       1
+============  ============  ============  ============  =========================
 
-The whole `.ci/run` took 31.1 minutes on 8 cores and 211.6 CPU minutes
-(/usr/bin/time over the run): the sign-off's main phase 24.5 minutes and
-its fault phase 5.0 minutes (the model bench at tt with the leg-tap fault,
-the logic bench and the driver bench at tt, side by side, all three faults
-caught), and the unit tests and set-up the rest. The run is over both its
-30 minutes and its 180 CPU minutes, and a 2-core machine would need at
-least 106 minutes, near CI's two hours. A CI run of the same benches an
-hour earlier, whose leg-tap fault did not apply, took 34.0 minutes and
-232.6 CPU minutes with every figure the same, so the load of the machine
-moves these times by a tenth or more (design notes, 12.5 and 12.15). The
-repairs of design review findings 22 to 31 added about 40 CPU minutes to
-the run of 191.2 before them: the des bench on two slicer cells and
-vref_dac, the emphasis bench's slicers on vref_dac, the slicer noise in
-every characterisation, and the lanes' operating points, of which the ff
-lane's fails and costs its CPU before the run from uic. The vref deck
-under KLU, the legs-off emphasis deck at tt only, the des rows listed first
-so that its runs start early, and the des deck's stored vectors were the
-savings made; design notes 12.5 to 12.15 give the prices and attempts. The
-doubled-wire lane is not in the run (section 8). The overrun stands in
-signoff/pending (ci_cpu).
+The sign-off starts the benches in the order of their first row, so the
+flow bench starts about 11 minutes in, once ten of the seventeen runs
+ahead of it have ended, and flow_dev, whose rows come first of the
+project's own, starts with it. Every other bench had ended 31.1 minutes
+in, so ctl_top's detailed routing ran alone on 4 of the 8 cores for the
+last 30 minutes of the main phase, which therefore lasts the flow bench's
+start plus ctl_top's flow. The fault phase runs the four faults side by
+side, and the layout fault's dev_top flow (10.3 minutes) sets it; the
+leg-tap fault's model run took 4.4 minutes, the logic fault's 2.3 and the
+comparator fault's 1.1. The machine's memory in use peaked at 10.6 GiB,
+while ctl_top's detailed routing ran alone.
 
-The CI run of the logic (section 6) adds the flow. It took 75.3 minutes
-on 8 cores and 339.5 CPU minutes (main phase 56.3 minutes, fault phase
-16.4), ending SIGNOFF OPEN with all four faults caught. The sign-off
-started the flow bench 24 minutes in, after the benches with corners, and
-stopped it at its 30-minute limit with ctl_top in detailed routing. The
-flow_dev bench took 26.5 CPU minutes (16.1 on the clock), and the layout
-fault ran dev_top's flow once more in the fault phase. For the first 24
-minutes ctl_top's flow ran beside the run at 6 threads, outside it, so the
-run's clock times are longer than the machine alone would give, and its
-per-bench times are not used in the table above. A 2-core machine would
-need about 170 minutes, past CI's two hours (signoff/pending, ci_cpu and
-flow_cost).
+The run met its 90-minute bound and is over its 30 minutes and 180 CPU
+minutes, so a 2-core machine would need at least 188 minutes, past CI's
+two hours. ctl_top's detailed routing alone takes 31.7 minutes at 4
+threads, so the 30-minute aim is out of reach while the present controller
+is routed in the run; the controller with one search engine shared by its
+sixteen slicers is the lever (design notes, 19.14; signoff/pending,
+ci_cpu and flow_cost). Before the flow joined it, the CI run of the
+revision whose commit begins "Leg-tap fault patch remade" took 31.1
+minutes and 211.6 CPU minutes, and the CI run of the logic (section 6),
+whose flow bench stopped ctl_top at 30 minutes, took 75.3 minutes and
+339.5 CPU minutes with a ctl_top flow running beside it outside the run
+for its first 24 minutes.
 
 The make targets outside CI took the times below, each in its own run
 named in the design notes (CPU minutes, on a machine shared with other
@@ -844,23 +845,22 @@ make scan-points   65.7                  four points, one ngspice run, 68.0 on t
 make bathtub       1.3                   ss lane model (22.4)
 make train-timing  about 1 a corner      tt, ss, ff (section 4)
 make wires         119.9                 20.9 minutes on 8 cores (17.5)
-make flow          28.3 to 30.1          dev_top; ctl_top not finished (19.9)
+make flow          143.2 and 18.0        ctl_top, dev_top, 4 threads, 44.4 and 7.3 min (19.13)
 =================  ====================  ===================================================
 
 12. Not met
 -----------
 
 Every row not met, and every part not built, stands in signoff/pending,
-which CI prints with its reason and best figure. The rows of the
-specification that the CI run of the logic (section 6) missed or could not
-measure are listed below.
+which CI prints with its reason and best figure. Every row of the
+specification is measured. The rows that the CI run of the routed
+controller (section 11) missed are listed below, with the same figures as
+in the CI run of the logic (section 6).
 
-=====================  =========================================  ==================================
-row                    figure in the CI run of the logic          limit
-=====================  =========================================  ==================================
-flow_violations,       not measured: the flow bench stopped at    0, and no negative slack at slow
-flow_setup, flow_hold  its 30-minute limit inside ctl_top's       and fast with a 5% derate
-                       detailed routing (section 9)
+=====================  =========================================  ==========
+row                    figure in the CI run of the routed         limit
+                       controller
+=====================  =========================================  ==========
 slicer_noise           3.05, 4.03, 2.61 mV at tt, ss, ff          1.5 mV
 leg_tap_margin_dn      28.5, 28.9, 27.3 mV                        30 mV
 leg_tap_margin_up      31.5, 23.0, 29.3 mV                        30 mV
@@ -869,16 +869,17 @@ leg_switch_off_up      62.2, 79.9, 47.8 ps                        15 ps
 lane_vref_start        -18.6 and -35.1 mV at ff (met at tt, ss)   +/-1.58 mV
 slicer_raw             59.1 mV (stretch row)                      53 mV
 retrain_time           3.80, 4.57, 3.68 us (stretch row)          2.0 us
-=====================  =========================================  ==================================
+=====================  =========================================  ==========
 
-The energy stretch row is met (0.323 pJ at ff, the worst corner). The own
-row flow_unconstrained was not measured with the flow rows, and the
-controller top's layout picture is not made. The list also holds two
-cases found at crossed corners outside CI (section 6), three hazards of
-the sequencer that no logic case runs, the worst slicer seed past the top
-of the vref ladder at ss, and the budgets not met: the flow's cost, the
-lane at ff, the model, strobe, emphasis, des and logic benches, and the
-whole run's CPU and wall time (section 11).
+The energy stretch row is met (0.323 pJ at ff, the worst corner), and so
+are the flow rows on both routed tops (section 9). The list also holds two
+cases found at crossed corners outside CI (section 6), six faults of the
+sequencer and its timers that no logic case runs yet, the legs' seeded
+mismatch and early trips, which no row in CI sees, the worst slicer seed
+past the top of the vref ladder at ss, the controller with one shared
+search engine, which is not built, and the budgets not met: the flow's
+cost, the lane at ff, the model, strobe, emphasis, des and logic benches,
+and the whole run's CPU and wall time (section 11).
 
 13. Prior work
 --------------

@@ -2277,9 +2277,10 @@ before any retrack (model bench, tt, schematic).
 
 
 19.11 Left open
-   ctl_top's detailed routing, its routed slacks and violations and its
-   layout picture are not done, and the flow's cost against the CI run's
-   budget is open (signoff/pending).
+   At this stage ctl_top's detailed routing, its routed slacks and
+   violations and its layout picture were not done, and the flow's cost
+   against the CI run's budget was open. Sections 19.13 to 19.16 close the
+   first three and price the run.
 
 19.12 Attempts to fit the flow into the run
    Three attempts were made, and none brings the flow inside the run's
@@ -2314,6 +2315,166 @@ before any retrack (model bench, tt, schematic).
    one search engine shared by the slicers for example, is the remaining
    way to a routed ctl_top inside the run.
 
+
+19.13 ctl_top routed in the run
+   The flow bench now runs ctl_top alone (python3 benches/flow.py ctl_top
+   --threads 4), so its flow rows are the controller's, and flow_dev runs
+   dev_top at 2 threads with its own rows and the layout fault. Each top
+   goes through the flow once in the main phase. The bench prints, beside
+   the rows' figures, each stage's clock and CPU minutes and peak memory
+   from the stock flow's step logs, the violations left after each
+   detailed-routing iteration, and the largest resident set of any process
+   of the flow.
+
+   Before it joined the run, flow/flow.sh routed ctl_top at 4 threads on
+   the revision whose commit begins "Design review: the repairs name
+   findings 19 to 21", beside dev_top's flow (its first 9 minutes) and a
+   lane bench (8 minutes). It took 44.4 minutes on the clock and 143.2 CPU
+   minutes (/usr/bin/time), 10.2 GiB at its peak in detailed routing, and
+   gave the figures of the CI run below. The flow bench's limit is 65
+   minutes, about half again over that run for a loaded machine; a
+   time-out there would still end the run inside 90 minutes (11 minutes
+   to the bench's start, 65, and a 10-minute fault phase). dev_top under
+   signoff sim took 8.7 minutes and 14.0 CPU minutes at 2 threads and 7.3
+   and 18.0 at 4, with the same figures, so flow_dev keeps 2 threads.
+
+   The sign-off starts the benches in the order of their first row. The
+   flow rows of the locked limits come last of those, so the flow bench
+   starts once ten of the seventeen runs ahead of it have ended, about 11
+   minutes in. In the CI run of the logic flow_dev started among the last
+   runs, beside ctl_top's detailed routing. Its rows are now the first of
+   the own rows, so it starts with the flow bench and runs beside
+   ctl_top's synthesis and placement, which use about one thread.
+
+   The CI run of the routed controller (`.ci/run` on a clean clone of the
+   revision whose commit begins "Flow rows measured on ctl_top", 8 cores,
+   CI=true, an empty HOME) ended SIGNOFF OPEN with every failure pending
+   and 4 of 4 faults caught. Both tops met every flow row. The figures
+   below come from the routed layouts with the flow's own extracted
+   parasitics (6_final.spef), timed by flow/sta.tcl at each corner with
+   the committed SDC and the 5% derate.
+
+   =============================  ===================  ===================
+   figure                         dev_top (flow_dev)   ctl_top (flow)
+   =============================  ===================  ===================
+   cells in synthesis (slow)      2,571                28,752
+   cells placed, without fill     3,302                32,741
+   and taps
+   die, um                        38.1 x 38.1          102.9 x 102.9
+   standard-cell area             466 um2              4,241 um2
+   utilisation                    41%                  44%
+   violations after each          627, 38, 17, 4, 0    7,848, 616, 352,
+   routing iteration                                   8, 0
+   DRC and antenna violations     0                    0
+   setup slack, slow / fast, ps   +153.4 / +234.7      +60.7 / +190.9
+   hold slack, slow / fast, ps    +35.9 / +15.3        +35.4 / +13.7
+   unconstrained endpoints        0                    0
+   threads                        2                    4
+   clock / CPU minutes            13.1 / 16.8          50.2 / 147.2
+   peak memory                    1.8 GiB              10.1 GiB
+   =============================  ===================  ===================
+
+   ctl_top's stages took the times below in that run (clock and CPU
+   minutes, peak memory, from the flow's step logs).
+
+   ==================  =====  =====  =========
+   stage               clock  CPU    peak GiB
+   ==================  =====  =====  =========
+   synthesis           2.0    1.7    0.34
+   floorplan           1.0    1.0    0.45
+   placement           4.8    6.8    0.85
+   clock tree          1.0    1.1    0.66
+   global routing      5.2    12.6   1.02
+   detailed routing    31.7   118.0  10.13
+   fill and GDS        2.0    2.2    1.21
+   ==================  =====  =====  =========
+
+   The other 2.4 minutes on the clock are the STA runs. The figures equal
+   those of the run outside CI to the last digit, and the routing
+   iterations are the ones that the review recorded.
+
+19.14 Price of the run with ctl_top routed
+   The run's clock time is the set-up and unit tests, the sign-off's main
+   phase and its fault phase. The main phase is at least the flow bench's
+   start plus ctl_top's flow, and the fault phase at least dev_top's flow,
+   which the layout fault reruns. In the CI run of the routed controller
+   this gave 1.6 + 61.2 + 10.3 = 73.1 minutes on 8 cores and 376.3 CPU
+   minutes (/usr/bin/time over .ci/run; the sign-off's own check times are
+   3,670.8 s for the rows and 617.9 s for the faults). The flow bench
+   started 11.0 minutes into the sign-off and ended at 61.2. Every other
+   bench had ended by 31.1 minutes, so for the last 30 minutes of the main
+   phase ctl_top's detailed routing ran alone on 4 of the 8 cores. The
+   fault phase ran the four faults side by side: the comparator fault 1.1
+   minutes, the logic fault 2.3, the leg-tap fault 4.4 (model bench at tt)
+   and the layout fault 10.3 (dev_top's flow). The machine's memory in
+   use, read every 15 s, peaked at 10.6 GiB, while ctl_top's detailed
+   routing ran alone; no process of the run passed 10.1 GiB.
+
+   The table gives each bench's minutes on the clock from its command file
+   to its log in that run, at every corner its rows name, with the CPU
+   minutes that the lane, model, logic and flow benches count themselves in
+   parentheses. A bench of one process takes its clock time or less of CPU.
+
+   ============  ============  ============  ============  ===============
+   bench         tt            ss            ff            start, minutes
+   ============  ============  ============  ============  ===============
+   flow          50.2 (147.2)                              11.0
+   flow_dev      13.1 (16.8)                               11.2
+   lane          11.9 (12.5)   11.2 (11.5)   18.7 (17.7)   0
+   des           12.5          12.3          14.9          11.9 to 16.2
+   model         11.5 (10.4)   9.2 (8.4)     9.9 (8.5)     6.5 to 10.0
+   strobe        10.0          9.0           9.4           0 to 1.5
+   emphasis      7.0           5.0           5.2           0 and 19.8
+   slicer_noise  3.0           2.9           2.8           24.4 to 25.1
+   logic         2.4 (5.0)                                 10.5
+   slicer_tcq    1.8           1.7           1.4           21.9 to 24.3
+   ser           1.3           1.2           1.8           18.2 to 19.6
+   driver        1.7           1.5           1.5           0
+   vref          1.6           1.5           1.8           25.3 to 25.7
+   slicer        1.6           1.5           1.7           1.7 to 4.8
+   leg           0.2           0.1           0.2           21.4 to 21.7
+   channel       0.1                                       18.1
+   ============  ============  ============  ============  ===============
+
+   The two flows took 164.0 of the main phase's CPU minutes and the layout
+   fault's flow 16.8 more, so the benches with corners, the logic, the
+   other faults and the unit tests took about 195. The run met its 90-minute bound on 8
+   cores, and stays over its 30 minutes and 180 CPU minutes. A run of 376
+   CPU minutes needs at least 188 minutes on a 2-core machine, past CI's
+   two hours. ctl_top's detailed routing alone (31.7 minutes on the clock
+   at 4 threads, 118.0 CPU minutes) is longer than the 30-minute aim, so
+   the aim is out of reach while the present controller is routed in the
+   run. The lever is its size: 28,752 cells against about 15,000 with one
+   search engine shared by the sixteen slicers (signoff/pending,
+   controller_halved, flow_cost and ci_cpu).
+
+19.15 Layout pictures
+   The first picture drew every shape of M2 to M7 and the boundary layer
+   with the stock flow's layer properties. Those tint every layer a
+   near-white pastel (M4 and M5 differ in the last digits of their colour),
+   and the boundary layer outlines every placed cell, so the 38 um dev_top
+   read as one pinkish tint and a 103 um ctl_top would have been a flat
+   one. flow/layout_png.py now takes the kit's own layer colours
+   ($PDK_ROOT/asap7/klayout/asap7.lyp) and hides M1 to M3, the vias and
+   the cells' inner layers. It draws the signal wires of M4 to M7 in the
+   kit's colours, and the supply shapes of those layers, found by the net
+   name that the flow's GDS keeps on each shape, in one colour of their
+   own. The rows are filled dark grey with the placed logic cells (fill,
+   decap and tap cells left out) lighter, and the die and the core are
+   outlined. Both pictures were drawn from the GDS of the CI run of the
+   routed controller.
+
+19.16 A fresh Python stopped `make lane`
+   With a Python that lacked the project's packages, `make lane` ended in
+   "No module named 'numpy'", since only .ci/run installed them. The
+   packages that the project imports are now pinned in requirements.txt,
+   and `make deps`, a prerequisite of `make lane`, `make test` and every
+   target that runs a bench, installs them into the interpreter that the
+   benches run; .ci/run installs the same list. It was checked with a new
+   virtual environment that held none of them first on PATH: `make lane`
+   installed the pinned packages and ran the tt lane to its end (8.1
+   minutes on the clock, 9.5 CPU minutes by the bench's count), with every
+   lane row met on the same codes and figures as in CI.
 
 20. PRBS check mode and two-dimensional scan
 --------------------------------------------

@@ -582,3 +582,104 @@ covers it.
        flow_unconstrained and flow_dev_unconstrained held at 0, and the
        layout fault, which completes its flow and fails on 64
        unconstrained endpoints (design notes, 19.2, 19.3 and 19.10).
+
+6. Review of the landed flow, modes, scan and legs
+--------------------------------------------------
+
+The landing of the repairs, the doubled-wire study and most of the flow,
+check-mode and scan work was read cell by cell and module by module, the
+logic's mode changes were driven in Icarus on the real tops, the legs'
+seeded runs were read against their margins, and each module of ctl_top
+was synthesised alone. A reading of the next work plan found findings 42
+to 46. The table gives each finding with its repair, or says that none is
+made yet, and the test or run that covers it. Findings 47 to 51 concern
+the next work on the lane model and the receiver, and nothing that they
+change is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 36
+     - One sense pair in twenty leaves a leg that never switches itself
+       off, and CI runs the nominal pair only.
+     - Serious
+     - None yet.
+     - None; signoff/pending, leg_mismatch_seeds.
+   * - 37
+     - A leg that trips early on its plateau is counted by no row.
+     - Serious
+     - None yet.
+     - None; signoff/pending, leg_early_trip.
+   * - 38
+     - A time-out while entering the check mode leaves the checkers on the
+       check mode's PRBS order, and START then stops at step 2.
+     - Serious
+     - None yet.
+     - None; signoff/pending, logic_timeout_check_order.
+   * - 39
+     - A DELAY_CODE write while the byte runs drops the sequencer's next
+       one-cycle request to eye_train.
+     - Serious
+     - None yet.
+     - None; signoff/pending, logic_delay_write_drop.
+   * - 40
+     - A single scan point with a long window always times out, because
+       the step timer runs through the window.
+     - Serious
+     - None yet.
+     - None; signoff/pending, logic_scan_window_timeout.
+   * - 41
+     - The controller is too large for its flow, its flow rows were not
+       measured, and dev_top was routed twice in the main phase.
+     - Serious
+     - The flow bench routes ctl_top alone at 4 threads with a 65-minute
+       limit, and flow_dev routes dev_top once with its own rows and the
+       layout fault (design notes, 19.13). One search engine shared by the
+       sixteen slicers is not built.
+     - The CI run of the routed controller: ctl_top routed with 0
+       violations and slacks of +60.7 / +190.9 ps (setup) and +35.4 /
+       +13.7 ps (hold) at slow / fast, every flow row met; the smaller
+       controller stands in signoff/pending (controller_halved).
+   * - 42
+     - A 10,000-cell target for the controller lay below the floor of its
+       replicated parts.
+     - Serious
+     - The target is about 15,000 cells, and the flow is priced on a
+       measured run of the rebuilt controller.
+     - None yet; signoff/pending, controller_halved.
+   * - 43
+     - The run's 30 minutes was out of reach before the flow was counted.
+     - Serious
+     - The run is priced part by part, and held to 90 minutes on 8 cores
+       while the present controller is routed in it.
+     - The CI run of the routed controller took 73.1 minutes: 11.0 to the
+       flow bench's start, 50.2 of ctl_top's flow and a 10.3-minute fault
+       phase (design notes, 19.14); the 30 minutes and 180 CPU minutes
+       stand in signoff/pending (ci_cpu, flow_cost).
+   * - 44
+     - A leg calibration landed after the flow would leave the routed
+       layouts and their pictures stale.
+     - Serious
+     - The flow runs in CI on every landing, so a change to a top is
+       routed and timed with it.
+     - The flow and flow_dev rows of every CI run; both layout pictures
+       are made from the CI run of the routed controller.
+   * - 45
+     - Pending rows could be deleted without their faults being mended.
+     - Serious
+     - Each row leaves signoff/pending only when what it names is met or
+       built.
+     - The rows of signoff/pending, each with its reason and figure; the
+       sign-off fails a pending row under which nothing fails.
+   * - 46
+     - An early-trip planted case at every corner would rerun three
+       emphasis runs in the fault phase.
+     - Serious
+     - A fifth fault on an own early-trip row held at ss alone.
+     - None yet; signoff/pending, leg_early_trip.

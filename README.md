@@ -10,6 +10,10 @@ against a bench resistor through a replica and a swapped comparator, and
 the controller's logic trains each slicer's VREF and the strobe delay and
 retracks them while user data runs.
 
+Every row of the specification is measured in CI, the routed logic tops'
+flow rows included. The rows that are not met, and the budgets over their
+plan, stand in `signoff/pending` with their figures (section 2).
+
 ## 1. Block diagram
 
 The lane below is simulated whole, on transistors, by the lane bench. Only
@@ -32,13 +36,13 @@ the bus, the bench clocks and the data and strobe sources are the bench's.
 
 ## 2. Results
 
-The block figures below come from one `signoff run signoff/aldep.toml`,
-made by `.ci/run` on a clean clone of the revision whose commit begins
-"Leg-tap fault patch remade"; it ended SIGNOFF OPEN. The figures that
-depend on the logic (its codes, the sample margins and vref start, the
-drift rows, the retrain time and the flow) come from the CI run of the
-revision whose commit begins "Flow benches first", which also ended
-SIGNOFF OPEN. Figures marked schematic come
+The figures below come from one `signoff run signoff/aldep.toml`, made by
+`.ci/run` on a clean clone of the revision whose commit begins "Flow rows
+measured on ctl_top" (the CI run of the routed controller); it ended
+SIGNOFF OPEN with all four faults caught. Every figure of the table except
+the flow rows is the same as in the two CI runs before it, of the
+revisions whose commits begin "Leg-tap fault patch remade" and "Flow
+benches first". Figures marked schematic come
 from pre-layout transistors with estimated wire loads; figures marked model
 come from the lane model, whose parameters the model and lane benches take
 from block simulations at the same corner, the slicer's noise included, at
@@ -80,7 +84,8 @@ its own trained vref code.
 | residual slicer offset, worst of 20 seeds (<= 10 mV) | slicer, schematic | 2.4 mV  | 5.2 mV    | 2.2 mV    |
 | raw slicer offset, worst of 20 seeds (stretch, <= 53 mV, missed) | slicer, schematic | 59.1 mV | 59.1 mV | 59.1 mV |
 | device top's flow: violations, setup / hold slack (0, >= 0) | flow_dev, routed layout | 0, +153.4 / +15.3 ps | | |
-| controller top's flow (0, >= 0)                  | flow                | not finished in 30 min (pending) | | |
+| controller top's flow: violations, setup / hold slack (0, >= 0) | flow, routed layout | 0, +60.7 / +13.7 ps | | |
+| unconstrained endpoints, dev_top / ctl_top (0)   | flow_dev, flow, routed layout | 0 / 0 | | |
 
 The model's eye at the trained point, its drift eyes and its retrain time
 are estimates. The drift case trains at the corner, steps VDD and VDDQ by
@@ -90,14 +95,14 @@ checkpoint after a retrack. At ff the lane's operating point was not found
 on these codes, so the lane started from uic with the reference networks'
 levels and its vrefs started up to 35 mV low (design notes, 9.17); that
 row stands in `signoff/pending`. The bus meets its own rows (-6.00 dB at
-6.4 GHz, 39.1 ps loaded flight, -29.97 dB crosstalk). The whole `.ci/run`
-took 31.1 minutes on 8 cores and 211.6 CPU minutes before the logic's flow
-joined it, and 75.3 minutes and 339.5 CPU minutes with it (the CI run of
-the logic, whose first 24 minutes shared the machine with a ctl_top flow
-outside it), over the 30 minutes and 180 CPU minutes that it must stay
-within. The flow bench stops at its 30-minute limit inside ctl_top's
-detailed routing, while dev_top routes with no violation and positive
-slack at both corners. These overruns stand in `signoff/pending`, and the
+6.4 GHz, 39.1 ps loaded flight, -29.97 dB crosstalk). The slacks are the
+worst of the slow and fast corners with a 5% derate, on the routed layouts
+with the flow's own extracted parasitics (datasheet, section 9). The whole
+`.ci/run` took 73.1 minutes on 8 cores and 376.3 CPU minutes, inside its
+90-minute bound and over the 30 minutes and 180 CPU minutes that it aims
+at: ctl_top's flow alone took 50.2 minutes and 147.2 CPU minutes of it,
+starting 11 minutes in, and the layout fault's dev_top flow set the
+10.3-minute fault phase. These overruns stand in `signoff/pending`, and the
 datasheet, section 11, gives each bench's time.
 With the wire loads of the slicers and emphasis legs doubled, the ss lane
 keeps its bits and an eye of 169.45 mV and 0.781 UI, and no row met at 1x
@@ -167,9 +172,11 @@ all that failed stands in `signoff/pending`.
 
 `make lane` runs the lane bench at tt: the model bench's characterisation
 and training at that corner, then the whole lane on transistors on the
-codes that the logic found, about 13 to 16 CPU minutes in one process
-(12.7 at tt in the CI sign-off run of section 2). Its progress, a line
-a step and one per tenth of the lane's simulated time, can be followed with
+codes that the logic found, about 10 to 16 CPU minutes in one process
+(12.5 at tt in the CI sign-off run of section 2, and 9.5 beside two
+flows after `make deps` had installed the pinned packages into a new
+virtual environment). Its progress, a line a step and one per tenth of
+the lane's simulated time, can be followed with
 `tail -f build/signoff/aldep.sim.lane/spec/lane/tt/command.log`. `make
 crossed` runs each block's shortest bench once at four crossings of
 process, supply, temperature and passives that the locked corners leave
