@@ -2448,6 +2448,18 @@ before any retrack (model bench, tt, schematic).
    search engine shared by the sixteen slicers (signoff/pending,
    controller_halved, flow_cost and ci_cpu).
 
+   More threads shorten the main phase's tail without more CPU. After the
+   CI run, flow/flow.sh routed ctl_top at 8 threads on the same revision
+   with nothing else on the machine: 27.7 minutes on the clock and 140.0
+   CPU minutes (/usr/bin/time), detailed routing 16.5 minutes and 114.3
+   CPU minutes against 31.9 and 120.6 at 4 threads, 11.2 GiB at its peak
+   against 10.2, and the same violations after each iteration and the
+   same slacks to the last digit. In the run, where ctl_top's routing runs
+   alone for its last 30 minutes, that would take about 12 minutes off the
+   main phase. The flow bench keeps 4 threads, the figure that its limit
+   was set from; the 8-thread figures are the measured choice for the run
+   with the halved controller.
+
 19.15 Layout pictures
    The first picture drew every shape of M2 to M7 and the boundary layer
    with the stock flow's layer properties. Those tint every layer a
