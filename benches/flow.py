@@ -96,7 +96,7 @@ def parse_step(text, source):
     return {
         "wall_minutes": int(hours or 0) * 60 + int(minutes) + float(seconds) / 60,
         "cpu_minutes":  (float(user) + float(system)) / 60,
-        "peak_gib":      int(peak_kb) / 1024**2,
+        "peak_gib":     int(peak_kb) / 1024**2,
     }
 
 

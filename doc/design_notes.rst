@@ -2448,6 +2448,13 @@ before any retrack (model bench, tt, schematic).
    search engine shared by the sixteen slicers (signoff/pending,
    controller_halved, flow_cost and ci_cpu).
 
+   A second CI run, on a clean clone of the revision whose commit begins
+   "Design note 19.14 and flow_cost" (the same benches, with docs and
+   signoff/pending changed), gave the same values.csv and took 68.8
+   minutes and 348.3 CPU minutes: main phase 56.8, fault phase 10.5, and
+   ctl_top's flow 46.1 minutes and 137.4 CPU minutes. Run-to-run load
+   moves these times by up to a tenth.
+
    More threads shorten the main phase's tail without more CPU. After the
    CI run, flow/flow.sh routed ctl_top at 8 threads on the same revision
    with nothing else on the machine: 27.7 minutes on the clock and 140.0
