@@ -6,8 +6,9 @@ controller's parallel output at 12.8 Gb/s (UI = 78.125 ps), with half-rate
 clocking from a forwarded differential strobe. Every figure in this document
 names the bench and the run that made it, and says whether it comes from
 the schematic (pre-layout ASAP7 transistors with 0.15 fF x cfac on every
-internal net) or from the lane model. No figure comes from an extracted
-layout.
+internal net) or from the lane model. No analog figure comes from an
+extracted layout; the logic's flow figures come from its routed layouts
+with the stock flow's own extracted parasitics (section 9).
 
 1. Operation
 ------------
