@@ -141,7 +141,7 @@ $(SCAN_CORNERS:%=scan-%): scan-%: deps
 	$(PYTHON) benches/scan.py --corner $* --out build/scan/$* > build/scan/$*.txt || { cat build/scan/$*.txt; exit 1; }
 	cat build/scan/$*.txt
 
-scan-plot: deps $(SCAN_CORNERS:%=scan-%)
+scan-plot: $(SCAN_CORNERS:%=scan-%)
 	$(PYTHON) benches/plot_scan.py build/scan/tt build/scan/ss
 	$(PYTHON) benches/plot_scan.py build/scan/ff --figures build/scan/ff
 

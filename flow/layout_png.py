@@ -46,21 +46,23 @@ def floorplan(layout):
     """Add the rows, the placed logic, the core and the power grid as layers of their own."""
     top = layout.top_cell()
     cells = layout.find_layer(*BOUNDARY)
+    if cells is None:
+        sys.exit("layout_png: the GDS has no cell boundaries, so no rows to draw")
     rows = db.Region()
     logic = db.Region()
-    if cells is not None:
-        shapes = top.begin_shapes_rec(cells)
-        while not shapes.at_end():
-            polygon = shapes.shape().polygon.transformed(shapes.trans())
-            rows.insert(polygon)
-            if not FILLERS.match(layout.cell(shapes.cell_index()).name):
-                logic.insert(polygon)
-            shapes.next()
+    shapes = top.begin_shapes_rec(cells)
+    while not shapes.at_end():
+        polygon = shapes.shape().polygon.transformed(shapes.trans())
+        rows.insert(polygon)
+        if not FILLERS.match(layout.cell(shapes.cell_index()).name):
+            logic.insert(polygon)
+        shapes.next()
+    if rows.is_empty() or logic.is_empty():
+        sys.exit("layout_png: no placed cells in the GDS")
 
     top.shapes(layout.layer(db.LayerInfo.from_string(ROWS[0]))).insert(rows.merged())
     top.shapes(layout.layer(db.LayerInfo.from_string(LOGIC[0]))).insert(logic.merged())
-    if not rows.is_empty():
-        top.shapes(layout.layer(db.LayerInfo.from_string(CORE[0]))).insert(rows.bbox())
+    top.shapes(layout.layer(db.LayerInfo.from_string(CORE[0]))).insert(rows.bbox())
 
     # The stock flow's GDS writer keeps each routed shape's net name as
     # property 1. The supply shapes are moved to the grid layer by that name,
@@ -75,6 +77,8 @@ def floorplan(layout):
             if shape.property(NET_KEY) in POWER:
                 grid.insert(shape)
                 shapes.erase(shape)
+    if grid.is_empty():
+        sys.exit("layout_png: no supply shape on M4 to M7 carries its net name")
 
 
 def add_layer(view, at, layer):

@@ -148,8 +148,8 @@ Both targets first install the Python packages that the project imports,
 pinned in requirements.txt (numpy, scipy, matplotlib, pytest and cocotb
 2.1), into the Python 3.11 that runs as `python3` with pip (`make deps` does
 this alone). The benches are started by the sign-off as `python3`, so
-`PYTHON` must name that interpreter if it is set. `.ci/run` installs the
-same list.
+`PYTHON` must name that interpreter if it is set. `.ci/run` calls `make
+test`, so it installs the same list.
 
 Yosys also checks that the logic synthesises (`make rtl-lint`). `signoff
 run signoff/aldep.toml` judges every row of the locked limits. Only
