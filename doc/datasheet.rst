@@ -361,9 +361,9 @@ read 52.5, 43.5 and 57.7 ps. All are from the schematic except
 the model's rows, which say so. The table gives each figure at the three corners, from
 the bench named in the first column.
 
-==============================================  ===========  ===========  ===========  ================
+==============================================  ===========  ===========  ===========  =====================================
 figure (bench)                                  tt           ss           ff           budget or row
-==============================================  ===========  ===========  ===========  ================
+==============================================  ===========  ===========  ===========  =====================================
 serialiser clock to q (ser)                     41.74 ps
 serialiser duty-cycle distortion (ser)          0.016 ps     0.045 ps     0.102 ps     2 ps
 serialiser bit errors (ser)                     0            0            0            0
@@ -373,7 +373,8 @@ applied swing code, seed 1 (driver)             113          206          53
 swing over 10 comparator seeds (driver)         249.2-250.1  235.2-235.8  264.6-265.9  230 to 270 mV
 output resistance at the low level (driver)     395.8 ohm    396.5 ohm    335.4 ohm    200 ohm
 largest applied code step (driver)              0.424%       0.308%       0.554%       0.9%
-pad capacitance, pull-down and clamps (driver)  133.1 fF     150.2 fF     115.9 fF     170 fF
+pad capacitance, pd low, pad at VDDQ (driver)   133.1 fF     150.2 fF     115.9 fF     170 fF, idle device (larger and over
+                                                                                       170 fF with pd high at the low level)
 pd 10-90% edge, slowest (driver)                19.0 ps      24.5 ps      16.2 ps      15 to 25 ps
 eye at dq_rx, legs on (emphasis)                217.3 mV     174.0 mV     251.9 mV
 eye at dq_rx, legs off (emphasis)               113.8 mV     not run      not run
@@ -399,7 +400,7 @@ lost or added divided edges (strobe)            0            0            0     
 one lane's clock load a phase (strobe)          1.30 fF      1.18 fF      1.48 fF      1.48 fF
 deserialiser bit errors, 4 states (des)         0            0            0            0
 deserialiser stage margin, worst (des)          52.0 ps      43.4 ps      57.2 ps      39 ps
-==============================================  ===========  ===========  ===========  ================
+==============================================  ===========  ===========  ===========  =====================================
 
 The slicer's raw offset misses its 53 mV stretch row at every corner
 (59.1 mV for seed 13), so about 6% of 16-slicer bytes would run out of trim
@@ -642,14 +643,14 @@ restructured for timing, with its worst setup slack in each clock at the
 slow corner with a 5% derate and ideal clocks (synthesis, not placed;
 design notes, section 18).
 
-==========================  ===========  ===========  ==========  ====================================
+==========================  ===========  ===========  ==========  =====================================
 top (synthesis, slow)       cells        area         flip-flops  worst setup slack, ps
-==========================  ===========  ===========  ==========  ====================================
+==========================  ===========  ===========  ==========  =====================================
 ctl_top before              27,147       3,553.6 um2  3,355       -984.4 (rx_clk1g6), -351.7
                                                                   (ctl_clk800)
 ctl_top                     28,752       3,909.5 um2  4,044       136.4 (rx_clk1g6), 134.1 (ctl_clk800)
 dev_top                     2,571        407.2 um2    549         353.3 (tx_clk1g6), 336.6 (tx_clk800)
-==========================  ===========  ===========  ==========  ====================================
+==========================  ===========  ===========  ==========  =====================================
 
 Each top goes through the kit's stock OpenROAD flow by flow/flow.sh, with
 flow/dev_top.mk or flow/ctl_top.mk and the top's SDC (make flow). The flow
