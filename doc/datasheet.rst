@@ -643,14 +643,14 @@ restructured for timing, with its worst setup slack in each clock at the
 slow corner with a 5% derate and ideal clocks (synthesis, not placed;
 design notes, section 18).
 
-==========================  ===========  ===========  ==========  =====================================
+==========================  ===========  ===========  ==========  ====================================
 top (synthesis, slow)       cells        area         flip-flops  worst setup slack, ps
-==========================  ===========  ===========  ==========  =====================================
+==========================  ===========  ===========  ==========  ====================================
 ctl_top before              27,147       3,553.6 um2  3,355       -984.4 (rx_clk1g6), -351.7
                                                                   (ctl_clk800)
 ctl_top                     28,752       3,909.5 um2  4,044       136.4 (rx_clk1g6), 134.1 (ctl_clk800)
 dev_top                     2,571        407.2 um2    549         353.3 (tx_clk1g6), 336.6 (tx_clk800)
-==========================  ===========  ===========  ==========  =====================================
+==========================  ===========  ===========  ==========  ====================================
 
 Each top goes through the kit's stock OpenROAD flow by flow/flow.sh, with
 flow/dev_top.mk or flow/ctl_top.mk and the top's SDC (make flow). The flow
